@@ -1,0 +1,5 @@
+import sys
+
+from tafgrid.cli import main
+
+sys.exit(main())

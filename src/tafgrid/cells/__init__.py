@@ -1,0 +1,1 @@
+"""Cell generators, one a file: params -> geometry, ports, subckt."""

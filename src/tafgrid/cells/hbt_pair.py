@@ -1,0 +1,58 @@
+"""hbt_pair: two npn13G2 transistors A and B, m separate devices a side, one row.
+
+Order in the row: ABBA blocks for even m (common centroid in x); odd m ends with AB.
+Emitters split (ports EA, EB) or shared (port E). A closed ptap ring surrounds the row.
+Ports: CA CB BA BB EA EB VSS (split) or CA CB BA BB E VSS (shared).
+"""
+from tafgrid import kit, netlist
+from tafgrid.cells import hbt_rows
+from tafgrid.cells.hbt_rows import Dev
+
+NAME = "hbt_pair"
+DEFAULTS = {"nx": 10, "m": 2, "emitters": "split", "sub_pitch_um": 2.0}
+M_MAX = 4
+
+
+def order(m):
+    """'A'/'B' sequence of the row for m devices a side."""
+    seq = "ABBA" * (m // 2) + ("AB" if m % 2 else "")
+    return list(seq)
+
+
+def ports(emitters):
+    return ["CA", "CB", "BA", "BB"] + (["EA", "EB"] if emitters == "split" else ["E"]) + ["VSS"]
+
+
+def check(nx, m, emitters, sub_pitch_um):
+    hbt_rows.check_nx(nx, "nx")
+    hbt_rows.check_count(m, "m", 1, M_MAX)
+    if emitters not in ("split", "shared"):
+        raise ValueError(f"emitters={emitters!r}: must be 'split' or 'shared'")
+    if isinstance(sub_pitch_um, bool) or not isinstance(sub_pitch_um, (int, float)) or not 1.0 <= sub_pitch_um <= 10.0:
+        raise ValueError(f"sub_pitch_um={sub_pitch_um!r}: must be a number from 1.0 to 10.0 um")
+    kit.nm(sub_pitch_um)
+
+
+def subckt(nx, m, emitters, devices):
+    s = netlist.Subckt(NAME, ports(emitters), comment=f"{NAME} nx={nx} m={m} emitters={emitters}")
+    for d in devices:
+        s.add(netlist.Instance(d.name, "npn13G2", [d.c, d.b, d.e, "VSS"], {"Nx": nx}))
+    return s
+
+
+def build(nx=DEFAULTS["nx"], m=DEFAULTS["m"], emitters=DEFAULTS["emitters"],
+          sub_pitch_um=DEFAULTS["sub_pitch_um"]):
+    check(nx, m, emitters, sub_pitch_um)
+    count = {"A": 0, "B": 0}
+    row = []
+    for side in order(m):
+        count[side] += 1
+        e = ("E" + side) if emitters == "split" else "E"
+        row.append(Dev(name=f"Q{side}{count[side]}", c="C" + side, b="B" + side, e=e))
+    emit = ["EA", "EB"] if emitters == "split" else ["E"]
+    channels = [["BA", "BB"] + emit, ["CA", "CB"]]   # bottom to top: emitters nearest the row
+    side = {"CA": "L", "BA": "L", "EA": "L", "E": "L", "CB": "R", "BB": "R", "EB": "R"}
+    built = hbt_rows.build(NAME, [row], channels, nx, kit.nm(sub_pitch_um), side)
+    built.subckt = subckt(nx, m, emitters, built.devices)
+    built.params = {"nx": nx, "m": m, "emitters": emitters, "sub_pitch_um": sub_pitch_um}
+    return built

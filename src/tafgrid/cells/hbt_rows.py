@@ -1,0 +1,383 @@
+"""Rows of npn13G2 devices with routing channels, shared by hbt_pair and switch_quad.
+
+Construction (all lengths in nm on the 5 nm grid):
+- Devices of one row share the 0.5 um p+ Activ bar of the kit PCell's substrate frame with
+  their neighbours (pitch = frame width - 0.5 um); the kit's DRC deck passes this sharing.
+- Rows are R0 (base bar down, collector bar up) or MX (mirrored).
+- A channel lies above or below each row. It holds horizontal Metal2 tracks, one a net.
+- Stubs are Metal1 verticals from a device bar to its track, joined to it by a Via1 array.
+  An emitter leaves its Metal2 strip on Metal2 over its own base or collector bar and drops
+  to Metal1 through a Via1 array before its channel, so Metal2 never crosses Metal2.
+- Substrate columns: Metal1 over each shared p+ bar, with one Cont every `sub_pitch`, run
+  from the outer ptap ring's bottom side to its top side.
+- Side verticals (Metal1) join copies of a net's track in two channels.
+- The outer ptap ring (Activ, pSD, Cont, Metal1) is closed and surrounds everything.
+- Ports: each named track runs on Metal2 over the ring to the cell's left or right edge and is
+  labelled there (Metal2.pin and Metal2.text); VSS is labelled on the ring's Metal1.
+"""
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from tafgrid import kit
+
+NX_MIN, NX_MAX = 1, 10
+
+TRACK_W = 700          # Metal2 track width
+TRACK_PITCH = 1200     # track width + 0.5 um space (M2.e 0.24)
+CH_MARGIN = 600        # channel edge to first track edge
+STUB_W = 700           # Metal1 stub width
+STUB_SPACE = 500       # Metal1 stub to stub / bar (M1.e 0.22)
+STUB_SPACE_MIN = 250   # base stub beside the emitter escape (M1.e 0.22)
+VIA = 190              # Via1 size (V1.a)
+VIA_SP = 220           # Via1 space (V1.b)
+VIA_ENC = 50           # metal enclosure of Via1 on every side (V1.c1)
+BAR_W = 500            # the PCell's p+ frame width (Activ)
+CNT = 160              # Cont size (Cnt.a)
+RING_W = 600           # outer ptap ring Activ width
+RING_GAP = 1000        # space inside the outer ring to anything else
+SIDE_W = 700           # side vertical width (Metal1)
+EDGE = 500             # Metal2 port run past the ring's outer edge
+
+
+def check_nx(nx, what="Nx"):
+    if isinstance(nx, bool) or not isinstance(nx, int):
+        raise ValueError(f"{what}={nx!r}: must be a whole number from {NX_MIN} to {NX_MAX}")
+    if not NX_MIN <= nx <= NX_MAX:
+        raise ValueError(f"{what}={nx}: npn13G2 takes {NX_MIN} to {NX_MAX} emitters")
+    return nx
+
+
+def check_count(v, what, lo, hi):
+    if isinstance(v, bool) or not isinstance(v, int):
+        raise ValueError(f"{what}={v!r}: must be a whole number from {lo} to {hi}")
+    if not lo <= v <= hi:
+        raise ValueError(f"{what}={v}: must be from {lo} to {hi}")
+    return v
+
+
+@dataclass
+class Dev:
+    name: str          # instance name in the netlist, e.g. QA1
+    c: str
+    b: str
+    e: str
+    dummy: bool = False
+    # filled by the builder
+    x: int = 0         # PCell origin (first emitter centre)
+    y: int = 0
+    mirror: bool = False
+
+
+@dataclass
+class PcellGeom:
+    frame: db.Box      # outer box of the p+ Activ frame
+    cbar: db.Box       # collector Metal1 bar
+    bbar: db.Box       # base Metal1 bar
+    ebox: db.Box       # emitter Metal2 (pin) strip
+
+
+@dataclass
+class Built:
+    layout: db.Layout
+    top: db.Cell
+    devices: list
+    ports: dict = field(default_factory=dict)     # net -> (layer name, db.Box)
+    sub_contacts: list = field(default_factory=list)  # centres of substrate-column contacts
+    ring: db.Box = None                           # outer box of the outer ring's Activ
+
+
+def pcell_geom(ly, cell):
+    def boxes(name):
+        return [it.shape().bbox().transformed(it.trans())
+                for it in cell.begin_shapes_rec(kit.layer(ly, name))]
+    m1 = sorted(boxes("Metal1.pin"), key=lambda b: b.bottom)
+    m2 = boxes("Metal2.pin")
+    act = db.Region(cell.begin_shapes_rec(kit.layer(ly, "Activ"))).bbox()
+    if len(m1) != 2 or len(m2) != 1:
+        raise kit.KitError("npn13G2 PCell: expected two Metal1 pins and one Metal2 pin")
+    return PcellGeom(frame=act, cbar=m1[1], bbar=m1[0], ebox=m2[0])
+
+
+class Drawer:
+    def __init__(self, ly, top):
+        self.ly, self.top = ly, top
+
+    def box(self, layer, x0, y0, x1, y1):
+        for v in (x0, y0, x1, y1):
+            if v % kit.GRID_NM:
+                raise kit.KitError(f"{layer}: coordinate {v} nm off the {kit.GRID_NM} nm grid")
+        self.top.shapes(kit.layer(self.ly, layer)).insert(db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def via1_array(self, x0, y0, x1, y1):
+        """Via1 cuts filling the overlap box (x0..x1, y0..y1) with enclosure VIA_ENC."""
+        self.box("Metal1", x0, y0, x1, y1)
+        self.box("Metal2", x0, y0, x1, y1)
+        for xs in _cuts(x0, x1):
+            for ys in _cuts(y0, y1):
+                self.box("Via1", xs, ys, xs + VIA, ys + VIA)
+
+    def label(self, layer, text, x, y):
+        ln, dt = kit.LAYERS[layer + ".text"]
+        self.top.shapes(self.ly.layer(ln, dt)).insert(db.Text(text, db.Trans(x, y)))
+
+
+def _cuts(a0, a1):
+    span = a1 - a0 - 2 * VIA_ENC
+    if span < VIA:
+        raise kit.KitError(f"via landing {a1 - a0} nm is smaller than {VIA + 2 * VIA_ENC} nm")
+    n = 1 + (span - VIA) // (VIA + VIA_SP)
+    used = n * VIA + (n - 1) * VIA_SP
+    start = a0 + VIA_ENC + ((span - used) // 2) // kit.GRID_NM * kit.GRID_NM
+    return [start + i * (VIA + VIA_SP) for i in range(n)]
+
+
+def _snap(v):
+    return v // kit.GRID_NM * kit.GRID_NM
+
+
+def build(name, rows, channels, nx, sub_pitch, port_side, joins=()):
+    """Draw the cell.
+
+    rows:      list (bottom to top) of lists of Dev, left to right; odd rows are mirrored (MX).
+    channels:  list of len(rows)+1 net lists, bottom to top; channel i lies below row i.
+    nx:        emitters a device (one PCell variant for every device).
+    sub_pitch: largest distance (nm) between substrate-column contacts.
+    port_side: net -> 'L' or 'R': the edge its port leaves on (first channel holding the net).
+    joins:     nets whose tracks in several channels are joined by a side vertical.
+    """
+    ly = kit.new_layout()
+    top = ly.create_cell(name)
+    npn = kit.pcell(ly, "npn13G2", {"Nx": nx})
+    g = pcell_geom(ly, npn)
+    d = Drawer(ly, top)
+
+    frame_w = g.frame.width()
+    pitch = frame_w - BAR_W
+    ncols = max(len(r) for r in rows)
+    if any(len(r) != ncols for r in rows):
+        raise ValueError(f"{name}: every row must hold {ncols} devices")
+
+    # vertical stack: channel 0, row 0, channel 1, row 1, ...
+    ch_h = [2 * CH_MARGIN + max(1, len(nets)) * TRACK_PITCH - (TRACK_PITCH - TRACK_W) for nets in channels]
+    y = 0
+    ch_y = []
+    row_y = []   # frame bottom of each row
+    for i, h in enumerate(ch_h):
+        ch_y.append((y, y + h))
+        y += h
+        if i < len(rows):
+            row_y.append(y)
+            y += g.frame.height()
+    height_inner = y
+
+    # side verticals: one column of SIDE_W each, left of the array for 'L' nets, right for 'R'
+    left_j = [n for n in joins if port_side[n] == "L"]
+    right_j = [n for n in joins if port_side[n] == "R"]
+    x_arr0 = RING_W + RING_GAP + len(left_j) * (SIDE_W + STUB_SPACE)
+    x_arr1 = x_arr0 + (ncols - 1) * pitch + frame_w
+    width_inner = x_arr1 + len(right_j) * (SIDE_W + STUB_SPACE) + RING_GAP + RING_W
+
+    # shift so that the ring's outer box starts at (0, 0)
+    y_off = RING_W + RING_GAP
+    ch_y = [(a + y_off, b + y_off) for a, b in ch_y]
+    row_y = [a + y_off for a in row_y]
+    ring = db.Box(0, 0, width_inner, height_inner + 2 * (RING_W + RING_GAP))
+
+    # tracks: net -> list of (channel index, y0, y1)
+    tracks = {}
+    for ci, nets in enumerate(channels):
+        y0 = ch_y[ci][0] + CH_MARGIN
+        for k, net in enumerate(nets):
+            tracks.setdefault(net, []).append((ci, y0 + k * TRACK_PITCH, y0 + k * TRACK_PITCH + TRACK_W))
+
+    def track(net, ci):
+        for c, a, b in tracks[net]:
+            if c == ci:
+                return a, b
+        raise ValueError(f"{name}: net {net} has no track in channel {ci}")
+
+    # place devices
+    devices = []
+    for ri, row in enumerate(rows):
+        mirror = ri % 2 == 1
+        for ci, dev in enumerate(row):
+            fx0 = x_arr0 + ci * pitch
+            ox = fx0 - g.frame.left
+            if mirror:
+                oy = row_y[ri] + g.frame.top
+                t = db.Trans(db.Trans.M0, ox, oy)
+            else:
+                oy = row_y[ri] - g.frame.bottom
+                t = db.Trans(0, False, ox, oy)
+            top.insert(db.CellInstArray(npn.cell_index(), t))
+            dev.x, dev.y, dev.mirror = ox, oy, mirror
+            devices.append(dev)
+
+            cbar, bbar, ebox = (b.transformed(t) for b in (g.cbar, g.bbar, g.ebox))
+            # channel each bar faces: R0 -> base below (channel ri), collector above (ri+1)
+            ch_b, ch_c = (ri, ri + 1) if not mirror else (ri + 1, ri)
+            if dev.dummy:
+                _tie_dummy(d, dev, cbar, bbar, ebox, fx0, ci, ncols, frame_w)
+                continue
+            # stub slots: K equal slots along a bar; rows sharing a channel use different slots
+            k = 3 if len(rows) == 1 else 6
+            ends, mid = ((0, k - 1), k // 2) if ri % 2 == 0 else ((1, k - 2), k // 2 - 1)
+            cs, bs = _slots(cbar, k), _slots(bbar, k)
+            _bar_stubs(d, cbar, track(dev.c, ch_c), [cs[i] for i in ends])
+            _emitter_escape(d, ebox, bbar, mirror, track(dev.e, ch_b), bs[mid])
+            _bar_stubs(d, bbar, track(dev.b, ch_b), [bs[i] for i in ends])
+
+    # substrate columns over every shared p+ bar, ring bottom to ring top
+    sub = []
+    for k in range(ncols + 1):
+        bx0 = x_arr0 + k * pitch
+        d.box("Metal1", bx0, RING_W // 2, bx0 + BAR_W, ring.top - RING_W // 2)
+        for ri in range(len(rows)):
+            fy0, fy1 = row_y[ri], row_y[ri] + g.frame.height()
+            n = max(1, -(-(fy1 - fy0 - BAR_W) // sub_pitch))
+            step = _snap((fy1 - fy0 - BAR_W) // n)
+            for j in range(n + 1):
+                cy = fy0 + BAR_W // 2 + j * step
+                d.box("Cont", bx0 + (BAR_W - CNT) // 2, cy - CNT // 2, bx0 + (BAR_W + CNT) // 2, cy + CNT // 2)
+                sub.append((bx0 + BAR_W // 2, cy))
+
+    # side verticals and track runs
+    xl_side = RING_W + RING_GAP
+    for net in tracks:
+        side = port_side[net]
+        if net in joins:
+            idx = (left_j if side == "L" else right_j).index(net)
+            if side == "L":
+                vx0 = xl_side + idx * (SIDE_W + STUB_SPACE)
+            else:
+                vx0 = x_arr1 + STUB_SPACE + idx * (SIDE_W + STUB_SPACE)
+            ys = [(a, b) for _, a, b in tracks[net]]
+            d.box("Metal1", vx0, min(a for a, _ in ys), vx0 + SIDE_W, max(b for _, b in ys))
+            for a, b in ys:
+                d.via1_array(vx0, a, vx0 + SIDE_W, b)
+        # each track spans the array; the first channel's copy runs out to the port edge
+        first = min(c for c, _, _ in tracks[net])
+        for c, a, b in tracks[net]:
+            x0, x1 = x_arr0, x_arr1
+            if net in joins:
+                x0, x1 = min(x0, vx0), max(x1, vx0 + SIDE_W)
+            if c == first:
+                if side == "L":
+                    x0 = -EDGE
+                else:
+                    x1 = ring.right + EDGE
+            d.box("Metal2", x0, a, x1, b)
+
+    # outer ptap ring
+    _ptap_ring(d, ring)
+
+    # ports
+    ports = {}
+    for net in tracks:
+        first = min(c for c, _, _ in tracks[net])
+        a, b = track(net, first)
+        if port_side[net] == "L":
+            pb = db.Box(-EDGE, a, -EDGE + TRACK_W, b)
+        else:
+            pb = db.Box(ring.right + EDGE - TRACK_W, a, ring.right + EDGE, b)
+        d.box("Metal2.pin", pb.left, pb.bottom, pb.right, pb.top)
+        d.label("Metal2", net, pb.center().x, pb.center().y)
+        ports[net] = ("Metal2", pb)
+    vb = db.Box(0, 0, ring.right, RING_W)
+    d.box("Metal1.pin", vb.left, vb.bottom, vb.right, vb.top)
+    d.label("Metal1", "VSS", vb.center().x, vb.center().y)
+    ports["VSS"] = ("Metal1", vb)
+
+    bound = db.Box(-EDGE, 0, ring.right + EDGE, ring.top)
+    d.box("prBoundary", bound.left, bound.bottom, bound.right, bound.top)
+    return Built(layout=ly, top=top, devices=devices, ports=ports, sub_contacts=sub, ring=ring)
+
+
+def _slots(bar, k):
+    """k equal stub slots (x0, x1) along a bar, STUB_SPACE_MIN apart, at most STUB_W wide."""
+    w = _snap((bar.width() - (k - 1) * STUB_SPACE_MIN) // k)
+    if w < VIA + 2 * VIA_ENC:
+        raise ValueError(f"a bar of {bar.width()} nm is too short for {k} stubs: use a larger nx")
+    pitch = w + STUB_SPACE_MIN
+    sw = min(w, STUB_W)
+    return [(_snap(bar.left + i * pitch + (w - sw) // 2), _snap(bar.left + i * pitch + (w - sw) // 2) + sw)
+            for i in range(k)]
+
+
+def _bar_stubs(d, bar, trk, slots):
+    """Metal1 stubs from a bar to its track, one a slot, joined to the track by Via1."""
+    ta, tb = trk
+    below = tb <= bar.bottom
+    for x0, x1 in slots:
+        if below:
+            d.box("Metal1", x0, ta, x1, bar.top)
+        else:
+            d.box("Metal1", x0, bar.bottom, x1, tb)
+        d.via1_array(x0, ta, x1, tb)
+
+
+def _emitter_escape(d, ebox, bbar, mirror, trk, slot):
+    """Metal2 from the emitter strip over the base bar, Via1 down, Metal1 on to the track."""
+    ta, tb = trk
+    x0, x1 = slot
+    pad = max(x1 - x0, VIA + 2 * VIA_ENC)
+    if not mirror:     # base bar below the emitter, channel below
+        vy1 = bbar.bottom - STUB_SPACE
+        vy0 = vy1 - pad
+        d.box("Metal2", x0, vy0, x1, ebox.bottom + 10)
+        d.via1_array(x0, vy0, x1, vy1)
+        d.box("Metal1", x0, ta, x1, vy1)
+    else:              # mirrored: base bar above, channel above
+        vy0 = bbar.top + STUB_SPACE
+        vy1 = vy0 + pad
+        d.box("Metal2", x0, ebox.top - 10, x1, vy1)
+        d.via1_array(x0, vy0, x1, vy1)
+        d.box("Metal1", x0, vy0, x1, tb)
+    d.via1_array(x0, ta, x1, tb)
+
+
+def _tie_dummy(d, dev, cbar, bbar, ebox, fx0, col, ncols, frame_w):
+    """Collector, base and emitter of a dummy joined to the substrate column at the row's end."""
+    if col == 0:
+        bx0, bx1 = fx0, fx0 + BAR_W
+        d.box("Metal1", bx0, cbar.bottom, cbar.left + 10, cbar.top)
+        d.box("Metal1", bx0, bbar.bottom, bbar.left + 10, bbar.top)
+        d.box("Metal2", bx0, ebox.bottom, ebox.left + 10, ebox.top)
+    else:
+        bx0, bx1 = fx0 + frame_w - BAR_W, fx0 + frame_w
+        d.box("Metal1", cbar.right - 10, cbar.bottom, bx1, cbar.top)
+        d.box("Metal1", bbar.right - 10, bbar.bottom, bx1, bbar.top)
+        d.box("Metal2", ebox.right - 10, ebox.bottom, bx1, ebox.top)
+    # Via1 from the emitter run onto the column's Metal1 (the column is BAR_W wide)
+    ey0 = _snap(ebox.center().y) - 150
+    d.box("Metal1", bx0, ey0 - VIA_ENC, bx1, ey0 + VIA + VIA_ENC)
+    xs = bx0 + (BAR_W - VIA) // 2 // kit.GRID_NM * kit.GRID_NM
+    d.box("Via1", xs, ey0, xs + VIA, ey0 + VIA)
+
+
+def _ptap_ring(d, ring):
+    """Closed ptap ring: Activ RING_W wide, pSD over it, Cont in a row along each side, Metal1."""
+    w = RING_W
+    sides = [
+        db.Box(ring.left, ring.bottom, ring.right, ring.bottom + w),
+        db.Box(ring.left, ring.top - w, ring.right, ring.top),
+        db.Box(ring.left, ring.bottom, ring.left + w, ring.top),
+        db.Box(ring.right - w, ring.bottom, ring.right, ring.top),
+    ]
+    for s in sides:
+        d.box("Activ", s.left, s.bottom, s.right, s.top)
+        d.box("pSD", s.left - 100, s.bottom - 100, s.right + 100, s.top + 100)
+        d.box("Metal1", s.left, s.bottom, s.right, s.top)
+    step = CNT + 2 * 180   # Cont at 0.52 um pitch (Cnt.b 0.18)
+    c0 = (w - CNT) // 2
+    for s in sides[:2]:
+        x = s.left + 300
+        while x + CNT <= s.right - 300:
+            d.box("Cont", x, s.bottom + c0, x + CNT, s.bottom + c0 + CNT)
+            x += step
+    for s in sides[2:]:
+        y = s.bottom + w + 300
+        while y + CNT <= s.top - w - 300:
+            d.box("Cont", s.left + c0, y, s.left + c0 + CNT, y + CNT)
+            y += step

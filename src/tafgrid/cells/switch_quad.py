@@ -1,0 +1,74 @@
+"""switch_quad: the Gilbert switching quad Q3 to Q6, cross-coupled, common centroid.
+
+Nets: Q3/Q5 collectors OUTP, Q4/Q6 collectors OUTN; Q3/Q6 bases LOP, Q4/Q5 bases LON;
+Q3/Q4 emitters EA, Q5/Q6 emitters EB. m devices a transistor, m rows (m even):
+rows alternate  D Q3 Q4 Q5 Q6 D  and  D Q6 Q5 Q4 Q3 D, so every transistor, and every pair,
+has its centroid at the array's centre. D is a dummy npn13G2 with C, B and E on VSS.
+Odd rows are mirrored, so collectors of two rows share one channel.
+Substrate columns (ptap contacts on every shared p+ bar, at most sub_pitch_um apart, Metal1
+to the ring) form the substrate grid; a closed ptap ring surrounds the array.
+Ports: OUTP OUTN LOP LON EA EB VSS.
+"""
+from tafgrid import kit, netlist
+from tafgrid.cells import hbt_rows
+from tafgrid.cells.hbt_rows import Dev
+
+NAME = "switch_quad"
+DEFAULTS = {"nx": 4, "m": 2, "sub_pitch_um": 2.0}
+PORTS = ["OUTP", "OUTN", "LOP", "LON", "EA", "EB", "VSS"]
+NETS = {  # transistor: (collector, base, emitter)
+    "Q3": ("OUTP", "LOP", "EA"),
+    "Q4": ("OUTN", "LON", "EA"),
+    "Q5": ("OUTP", "LON", "EB"),
+    "Q6": ("OUTN", "LOP", "EB"),
+}
+ROW_EVEN = ["Q3", "Q4", "Q5", "Q6"]
+ROW_ODD = ["Q6", "Q5", "Q4", "Q3"]
+
+
+def check(nx, m, sub_pitch_um):
+    hbt_rows.check_nx(nx, "nx")
+    hbt_rows.check_count(m, "m", 2, 4)
+    if m % 2:
+        raise ValueError(f"m={m}: the quad is common centroid only for an even m (2 or 4)")
+    if isinstance(sub_pitch_um, bool) or not isinstance(sub_pitch_um, (int, float)) or not 1.0 <= sub_pitch_um <= 10.0:
+        raise ValueError(f"sub_pitch_um={sub_pitch_um!r}: must be a number from 1.0 to 10.0 um")
+    kit.nm(sub_pitch_um)
+
+
+def subckt(nx, m, devices):
+    s = netlist.Subckt(NAME, PORTS, comment=f"{NAME} nx={nx} m={m}")
+    for d in devices:
+        s.add(netlist.Instance(d.name, "npn13G2", [d.c, d.b, d.e, "VSS"], {"Nx": nx}))
+    return s
+
+
+def build(nx=DEFAULTS["nx"], m=DEFAULTS["m"], sub_pitch_um=DEFAULTS["sub_pitch_um"]):
+    check(nx, m, sub_pitch_um)
+    rows, nd = [], 0
+    for r in range(m):
+        row = []
+        nd += 1
+        row.append(Dev(name=f"QD{nd}", c="VSS", b="VSS", e="VSS", dummy=True))
+        for q in (ROW_EVEN if r % 2 == 0 else ROW_ODD):
+            c, b, e = NETS[q]
+            row.append(Dev(name=f"{q}{'abcd'[r]}", c=c, b=b, e=e))
+        nd += 1
+        row.append(Dev(name=f"QD{nd}", c="VSS", b="VSS", e="VSS", dummy=True))
+        rows.append(row)
+    # channel i lies below row i; even channels face bases and emitters, odd ones collectors.
+    # The channel above a mirrored row holds its tracks in reverse order, so that for m = 2 each
+    # net's track lies as far from row 1 as from row 0.
+    base_ch = ["EA", "EB", "LOP", "LON"]
+    channels = [(base_ch if i % 4 == 0 else base_ch[::-1]) if i % 2 == 0 else ["OUTP", "OUTN"]
+                for i in range(m + 1)]
+    side = {"OUTP": "L", "LOP": "L", "EA": "L", "OUTN": "R", "LON": "R", "EB": "R"}
+    seen = {}
+    for nets in channels:
+        for n in nets:
+            seen[n] = seen.get(n, 0) + 1
+    joins = [n for n in ["EA", "LOP", "OUTP", "EB", "LON", "OUTN"] if seen.get(n, 0) > 1]
+    built = hbt_rows.build(NAME, rows, channels, nx, kit.nm(sub_pitch_um), side, joins)
+    built.subckt = subckt(nx, m, built.devices)
+    built.params = {"nx": nx, "m": m, "sub_pitch_um": sub_pitch_um}
+    return built

@@ -1,0 +1,136 @@
+"""IHP SG13G2 kit access: layers, the 5 nm grid, the rules the generators obey, SG13_dev PCells.
+
+Only the kit under $PDK_ROOT/ihp-sg13g2 is used. The PCell library SG13_dev is the kit's own
+Python code; it imports `pya`, which is served here by klayout.db.
+"""
+import os
+import sys
+
+import klayout.db as db
+
+KIT = "ihp-sg13g2"
+LIBRARY = "SG13_dev"
+TECHNOLOGY = "sg13g2"
+DBU_UM = 0.001          # 1 nm database unit
+GRID_NM = 5             # manufacturing grid
+
+# name -> (layer, datatype), from libs.tech/klayout/tech/sg13g2.map
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
+    "NWell": (31, 0),
+    "TRANS": (26, 0),
+    "prBoundary": (189, 4),
+}
+
+# Rules the generators obey (um), from the kit's DRC manual (drc/docs/main_rules.md).
+RULES = {
+    "Act.b": 0.21,      # Activ space
+    "Cnt.a": 0.16,      # Cont size
+    "Cnt.b": 0.18,      # Cont space
+    "Cnt.c": 0.07,      # Activ enclosure of Cont
+    "pSD.c1": 0.03,     # pSD enclosure of P+ Activ
+    "M1.a": 0.16,
+    "M1.b": 0.18,
+    "M1.e": 0.22,       # M1 space, a line wider than 0.3 um over more than 1 um
+    "M2.a": 0.20,
+    "M2.b": 0.21,
+    "M2.e": 0.24,       # M2 space, a line wider than 0.39 um over more than 1 um
+    "V1.a": 0.19,
+    "V1.b": 0.22,
+    "V1.c1": 0.05,      # metal endcap enclosure of Via1 (used on all sides here)
+}
+
+
+class KitError(RuntimeError):
+    """The kit is missing, wrong or unreadable."""
+
+
+def kit_root(pdk_root=None, kit=KIT):
+    """Folder of the kit; stops with a clear message when PDK_ROOT or the kit is missing."""
+    root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise KitError("PDK_ROOT is empty: set it to the folder that holds ihp-sg13g2")
+    if kit != KIT:
+        raise KitError(f"kit '{kit}' is not supported: tafgrid draws for {KIT} only")
+    path = os.path.join(root, kit)
+    pcells = os.path.join(path, "libs.tech", "klayout", "python", "sg13g2_pycell_lib")
+    if not os.path.isdir(pcells):
+        raise KitError(f"kit {kit} not found under PDK_ROOT={root}: no {pcells}")
+    return path
+
+
+def load_pcells(pdk_root=None, kit=KIT):
+    """Register the kit's SG13_dev PCell library in klayout.db and return it."""
+    lib = db.Library.library_by_name(LIBRARY)
+    if lib is not None:
+        return lib
+    path = kit_root(pdk_root, kit)
+    py = os.path.join(path, "libs.tech", "klayout", "python")
+    for p in (py, os.path.join(py, "pycell4klayout-api", "source", "python")):
+        if p not in sys.path:
+            sys.path.append(p)
+    sys.modules.setdefault("pya", db)
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    except Exception as exc:  # the kit's own code failed
+        raise KitError(f"kit {kit}: SG13_dev PCells did not load: {exc}") from exc
+    lib = db.Library.library_by_name(LIBRARY)
+    if lib is None:
+        raise KitError(f"kit {kit}: library {LIBRARY} was not registered")
+    return lib
+
+
+def new_layout():
+    """An empty layout in the kit's technology, 1 nm database unit."""
+    load_pcells()
+    ly = db.Layout()
+    ly.dbu = DBU_UM
+    ly.technology_name = TECHNOLOGY
+    return ly
+
+
+def layer(ly, name):
+    """Layer index of a kit layer by its name in LAYERS."""
+    if name not in LAYERS:
+        raise KitError(f"layer '{name}' is not in tafgrid.kit.LAYERS")
+    ln, dt = LAYERS[name]
+    return ly.layer(ln, dt)
+
+
+def nm(um):
+    """um -> integer nm on the 5 nm grid; a value off the grid stops."""
+    v = round(um * 1000)
+    if abs(v - um * 1000) > 1e-6 or v % GRID_NM:
+        raise KitError(f"{um} um is off the {GRID_NM} nm grid")
+    return v
+
+
+def on_grid(v_nm):
+    return v_nm % GRID_NM == 0
+
+
+def pcell(ly, name, params):
+    """A variant of an SG13_dev PCell; parameters as the kit names them."""
+    lib = load_pcells()
+    decl = lib.layout().pcell_declaration(name)
+    if decl is None:
+        raise KitError(f"{LIBRARY} has no PCell '{name}'")
+    cell = ly.create_cell(name, LIBRARY, params)
+    if cell is None:
+        raise KitError(f"{LIBRARY}.{name} did not build with {params}")
+    return cell

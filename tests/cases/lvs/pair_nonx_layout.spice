@@ -1,0 +1,5 @@
+* pair: layout side with XQ1 written without Nx; the reference has Nx=10
+.subckt pair C B2 B1 E VSS
+XQ1 C B2 M VSS npn13G2
+XQ2 M B1 E VSS npn13G2 Nx=10
+.ends pair

@@ -1,0 +1,120 @@
+import pytest
+
+from tafgrid import centroid
+from tafgrid.cells import hbt_pair, hbt_rows, switch_quad
+from tafgrid.cells.hbt_rows import Dev
+
+
+@pytest.mark.parametrize("mod", [hbt_pair, switch_quad])
+@pytest.mark.parametrize("nx", [0, 11, "10", 4.0, True])
+def test_garbled_nx_stops(mod, nx):
+    with pytest.raises(ValueError, match="nx="):
+        mod.build(nx=nx)
+
+
+@pytest.mark.parametrize("m", [0, 5, "2", 2.5])
+def test_garbled_m_stops(m):
+    with pytest.raises(ValueError, match="m="):
+        hbt_pair.build(m=m)
+
+
+@pytest.mark.parametrize("m", [1, 3, 6])
+def test_quad_odd_or_large_m_stops(m):
+    with pytest.raises(ValueError, match="m="):
+        switch_quad.build(m=m)
+
+
+def test_garbled_emitters_stops():
+    with pytest.raises(ValueError, match="emitters="):
+        hbt_pair.build(emitters="both")
+
+
+@pytest.mark.parametrize("p", [0.5, 2.002, "2"])
+def test_garbled_sub_pitch_stops(p):
+    with pytest.raises(Exception):
+        switch_quad.build(sub_pitch_um=p)
+
+
+def test_pair_order_is_abba():
+    assert hbt_pair.order(2) == list("ABBA")
+    assert hbt_pair.order(4) == list("ABBAABBA")
+
+
+def test_quad_is_common_centroid(built):
+    gds = str(built / "gds" / "switch_quad.gds")
+    assert centroid.check_quad(gds) == []
+    groups = centroid.quad_groups(centroid.devices(gds, "switch_quad"))
+    for a, b in (("Q3+Q6", "Q4+Q5"), ("OUTP", "OUTN"), ("EA", "EB")):
+        (ax, ay), (bx, by) = centroid.mean(groups[a]), centroid.mean(groups[b])
+        assert abs(ax - bx) <= 5 and abs(ay - by) <= 5, (a, b)
+    assert len(groups["Q3"]) == len(groups["Q6"]) == 2
+
+
+def test_pair_is_common_centroid_and_wired(built):
+    devs = centroid.devices(str(built / "gds" / "hbt_pair.gds"), "hbt_pair")
+    a = [d for d in devs if (d.c, d.b, d.e) == ("CA", "BA", "EA")]
+    b = [d for d in devs if (d.c, d.b, d.e) == ("CB", "BB", "EB")]
+    assert len(a) == len(b) == 2 and len(devs) == 4
+    dist, _ = centroid.worst_offset({"A": a, "B": b})
+    assert dist <= 5
+
+
+def _quad_rows(order0, order1):
+    nets = switch_quad.NETS
+
+    def row(order, r):
+        devs = [Dev(name=f"QD{2 * r + 1}", c="VSS", b="VSS", e="VSS", dummy=True)]
+        devs += [Dev(name=f"{q}{'ab'[r]}", c=nets[q][0], b=nets[q][1], e=nets[q][2]) for q in order]
+        devs.append(Dev(name=f"QD{2 * r + 2}", c="VSS", b="VSS", e="VSS", dummy=True))
+        return devs
+    return [row(order0, 0), row(order1, 1)]
+
+
+def _draw(tmp_path, rows, name="switch_quad"):
+    channels = [["EA", "EB", "LOP", "LON"], ["OUTP", "OUTN"], ["EA", "EB", "LOP", "LON"]]
+    side = {"OUTP": "L", "LOP": "L", "EA": "L", "OUTN": "R", "LON": "R", "EB": "R"}
+    b = hbt_rows.build(name, rows, channels, 4, 2000, side, ["EA", "LOP", "EB", "LON"])
+    gds = str(tmp_path / f"{name}.gds")
+    b.layout.write(gds)
+    return gds
+
+
+def test_quad_not_centroid_fails(tmp_path):
+    # second row repeats the first instead of mirroring it: Q3 sits left in both rows
+    gds = _draw(tmp_path, _quad_rows(["Q3", "Q4", "Q5", "Q6"], ["Q3", "Q4", "Q5", "Q6"]))
+    fails = centroid.check_quad(gds)
+    assert fails and "centroid of" in fails[0]
+
+
+def test_worst_offset_in_both_orders():
+    d = centroid.Device
+    near = [d("a", 0, 0, "x", "x", "x")]
+    far = [d("b", 30, 40, "x", "x", "x")]
+    mid = [d("c", 3, 4, "x", "x", "x")]
+    assert centroid.worst_offset({"r": near, "m": mid, "f": far}) == (50.0, "f")
+    assert centroid.worst_offset({"r": near, "f": far, "m": mid}) == (50.0, "f")
+
+
+def test_offset_just_past_the_grid_fails(tmp_path):
+    d = centroid.Device
+    g = {"a": [d("a", 0, 0, "x", "x", "x")], "b": [d("b", 6, 0, "x", "x", "x")]}
+    assert centroid.worst_offset(g)[0] > 5
+    g["b"][0].x = 5
+    assert centroid.worst_offset(g)[0] <= 5
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(centroid.CentroidError, match="no such file"):
+        centroid.check_quad(str(tmp_path / "none.gds"))
+
+
+def test_garbled_gds_fails(tmp_path):
+    p = tmp_path / "bad.gds"
+    p.write_bytes(b"\x00\x06\x00\x02garbage-not-a-gds")
+    with pytest.raises(centroid.CentroidError):
+        centroid.check_quad(str(p))
+
+
+def test_cell_missing_from_gds_fails(built):
+    with pytest.raises(centroid.CentroidError, match="no cell"):
+        centroid.check_quad(str(built / "gds" / "hbt_pair.gds"))

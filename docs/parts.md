@@ -1,0 +1,48 @@
+# Parts not built yet: the rules they must keep
+
+Each part below has a row in `signoff/pending` until it is built and signed off. The rules come
+from the plan (`../shared/architecture.md`), from design-review findings R1 to R9, and from the
+second review of the plan (issue 5, cases 1 to 3). A part that lands keeps its rules here until
+a test or a bench of its own holds it to them; the test's name then stands beside the rule.
+
+## probe_mux (review case 1)
+
+| rule | value |
+|---|---|
+| SEL = 0 | PROBE carries IFP |
+| SEL = 1 | PROBE carries IFN |
+| devices | two sg13_hv transmission gates and an inverter, ports IFP IFN PROBE SEL VCC VSS |
+
+The probe bench (`probe`) takes the complex ratio V(PROBE)/V(selected output) at 100 MHz, not
+only its magnitude. IFP and IFN have equal amplitude and opposite phase, so a magnitude-only
+loss passes a mux whose select is inverted or stuck. The bench fails the point unless the
+ratio's phase lies within 30 degrees of 0 (a swapped output reads about 180 degrees). The
+schematic and the layout of probe_mux both name which gate SEL = 0 turns on; LVS alone can't
+catch an inversion that both views share.
+
+## mixer_core and mixer_top extraction (review case 2)
+
+- Every binding row is judged on signoff's extraction of mixer_top, which keeps parasitics "c":
+  Magic's resistance extraction fails on the kit's antenna diodes (architecture section 4; the
+  failure is signoff's own note in 'signoff help drawn'; not yet seen in this project).
+- Wiring and via resistance in the gm pair's leads adds to the noise factor in series with the
+  50 ohm source: 5 ohm in each base and emitter lead of Q1/Q2 (20 ohm in the input loop)
+  adds about 20/50 = 0.40 to F. `studies/review2/` runs this on a schematic gm stage.
+- mixer_core has no antenna diodes. It is listed with parasitics = "rc", and the binding
+  benches (conv, noise, compress, dc) also run on mixer_core's rc extraction joined with the
+  c-extracted rf_pad and probe_mux, against the same limits.
+- When mixer_top lands, a pending row whose reason starts with 'tool:' stands for the full
+  tile's missing resistance, with what was seen, until signoff can extract it with "rc".
+
+## quad_stage, LO port and the LO benches (review case 3)
+
+| rule | value |
+|---|---|
+| LOP, LON coupling | DC-coupled: the pins are the quad bases |
+| LO bias | set on chip by the quad_stage divider; its value and Thevenin resistance are written in quad_stage's schematic and here when sized |
+| external LO source | floating, or through DC blocks; a generator with 50 ohm to ground at each output pulls the bases toward 0 V and turns the quad off |
+| static LO (noise, sparam) | a floating differential DC voltage between LOP and LON, about the on-chip bias; no node is forced to ground |
+| transient LO (conv, compress, twotone) | 100 ohm differential source, DC-blocked or floating, 0 dBm available |
+
+The README and the datasheet state the external DC blocks. The benches feed LO in the same
+way, so no bench hides a bias that a user's set-up would pull down.
