@@ -1,6 +1,8 @@
 import pytest
 
-from tafgrid import centroid
+import os
+
+from tafgrid import centroid, kit, lvs
 from tafgrid.cells import hbt_pair, hbt_rows, switch_quad
 from tafgrid.cells.hbt_rows import Dev
 
@@ -31,7 +33,7 @@ def test_garbled_emitters_stops():
 
 @pytest.mark.parametrize("p", [0.5, 2.002, "2"])
 def test_garbled_sub_pitch_stops(p):
-    with pytest.raises(Exception):
+    with pytest.raises((ValueError, kit.KitError)):
         switch_quad.build(sub_pitch_um=p)
 
 
@@ -118,3 +120,10 @@ def test_garbled_gds_fails(tmp_path):
 def test_cell_missing_from_gds_fails(built):
     with pytest.raises(centroid.CentroidError, match="no cell"):
         centroid.check_quad(str(built / "gds" / "hbt_pair.gds"))
+
+
+@pytest.mark.parametrize("cell", ["hbt_pair", "switch_quad"])
+def test_compiler_netlist_matches_reference(built, cell, tmp_path):
+    ref = os.path.join(os.path.dirname(__file__), "..", "schematics", f"{cell}.spice")
+    res = lvs.compare(str(built / "spice" / f"{cell}.spice"), ref, cell, str(tmp_path))
+    assert res.ok, res

@@ -63,10 +63,10 @@ def devices(gds, cell):
     l2n.connect(m2, t2)
     l2n.extract_netlist()
 
-    def net_at(layer, box):
+    def net_at(layer, layer_name, box):
         n = l2n.probe_net(layer, db.DPoint(box.center().x * ly.dbu, box.center().y * ly.dbu))
         if n is None or not n.name:
-            raise CentroidError(f"{cell}: no labelled net at {box} on {layer.name if hasattr(layer, 'name') else layer}")
+            raise CentroidError(f"{cell}: no labelled net at {box} on {layer_name}")
         return n.name
 
     out = []
@@ -84,7 +84,8 @@ def devices(gds, cell):
         c_box, b_box, e_box = (b.transformed(t) for b in (hi, lo, pins2[0]))
         centre = em.bbox().transformed(t).center()
         out.append(Device(inst=f"dev{k}", x=centre.x, y=centre.y,
-                          c=net_at(m1, c_box), b=net_at(m1, b_box), e=net_at(m2, e_box)))
+                          c=net_at(m1, "Metal1", c_box), b=net_at(m1, "Metal1", b_box),
+                          e=net_at(m2, "Metal2", e_box)))
     if not out:
         raise CentroidError(f"{cell}: no npn13G2 instance")
     return out

@@ -7,6 +7,8 @@ import argparse
 import os
 import sys
 
+import klayout.db as db
+
 from tafgrid import kit, netlist
 
 
@@ -18,7 +20,7 @@ def write_cell(name, out):
     sp = os.path.join(out, "spice", f"{name}.spice")
     os.makedirs(os.path.dirname(gds), exist_ok=True)
     os.makedirs(os.path.dirname(sp), exist_ok=True)
-    opt = __import__("klayout.db", fromlist=["SaveLayoutOptions"]).SaveLayoutOptions()
+    opt = db.SaveLayoutOptions()
     opt.write_context_info = False   # plain GDS: no PCell context records
     built.layout.write(gds, opt)
     with open(sp, "w") as f:

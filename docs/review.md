@@ -1,0 +1,44 @@
+# Tafgrid review table
+
+The project's own review table. One row per finding of `../shared/design-review.md` (R1 to R9,
+X1) and per case of the second review of the plan (issue 5, cases 1 to 3): what covers it, and
+its status. A finding stays open until the part it concerns exists and the named test or run
+shows it. Status words: open (part not built), covered (the named test or run exists and
+passes), listed (a row in `signoff/pending` holds it).
+
+## Findings of the design review
+
+| id | finding | covered by | status |
+|---|---|---|---|
+| R1 | quad fault does not reach the LO line | schematic run of the patched copy at 5 corners and 40 samples, figures beside `tafgrid:fault:quad_emitter_halved` | open: no mixer schematic or conv bench yet; listed |
+| R2 | a fault planted before its row passes can't flip anything | each `[[fault]]` lands with its row's first pass on mixer_top's extraction; `faults` PASS in that run | open: no fault planted yet; listed under the four `tafgrid:fault:*` rows |
+| R3 | the kit's LVS script and netgen say success on failure | netgen part: `src/tafgrid/lvs.py`, `tests/test_lvs.py` (a match, a mismatch, a missing netlist, a report with neither line, a stale report, a non-SPICE netlist, Nx=10 against Nx=4, Nx missing on one side, netgen missing, a time-out); `make compare` in `make test`. Kit `run_lvs.py` part: not run yet | netgen part covered; `run_lvs.py` part open, listed as `tafgrid:check:klayout_lvs` |
+| R4 | CI overruns 60 minutes at 60 s a transient | run table below, re-timed when a bench or the tile changes | open: run table begun; no transient bench yet |
+| R5 | the flow's pieces were not cells | five piece tiles with placement descriptions and references; `make flow` S1 | open: listed as `tafgrid:cell:gm_stage` ... `bias_gen` and `tafgrid:study:parasitic_flow` |
+| R6 | a strap across one degeneration resistor barely fails | degen_shorted joins e1, e2 and the tail node; fault run on the schematic, then the extraction | open: listed as `tafgrid:fault:degen_shorted` |
+| R7 | trnoise does not repeat; a short record is noisy | dsbnoise at typ, 1 us at 5 ps, spread printed | open: listed as `tafgrid:stretch:nf_dsb` |
+| R8 | headroom stack did not add up | `vce_peak` row at every corner | open: listed as `mixer:spec:vce_peak*` |
+| R9 | pad diodes too small to matter | nf_pad_rise with the drawn and the wider diodes | open: listed as `tafgrid:cell:rf_pad`, `tafgrid:fault:esd_4x_wider` |
+| X1 | rejected: "gain is 6 dB short" | test of conv.gain_db against (2/pi) R_L / (re + Re) | open: no conv bench yet; listed under `mixer:spec:conv_gain*` |
+
+## Cases of the second review of the plan (issue 5)
+
+Each case was found by reading the plan; the runs named here are this project's.
+
+| case | what it says | shortest run that shows it | result | status |
+|---|---|---|---|---|
+| 1 | a magnitude-only probe loss passes a mux whose SEL is inverted or stuck: IFP and IFN have equal amplitude at 100 MHz | none: no probe_mux yet; holds by reading, since \|V(IFN)\| = \|V(IFP)\| in the row's ratio | holds for the plan | open: rule (SEL 0 = IFP, SEL 1 = IFN; phase of V(PROBE)/V(selected) within 30 degrees of 0) in `docs/parts.md`; listed in the reasons of `mixer:spec:probe_loss*` and `tafgrid:cell:probe_mux` |
+| 2 | binding rows judged on a "c"-only extraction miss lead resistance | `studies/review2/case2_lead_resistance.sp`, typ, schematic gm pair, 5 ohm in each of the 4 Q1/Q2 leads: F 3.718 to 4.186 (NF 5.70 to 6.22 dB), dF = 0.468 against 0.40 from 20/50; 0.402 of it from the lead resistors' own noise | holds for the plan | open: rule (mixer_core extracted with "rc" and run by the binding benches; a 'tool:' row for mixer_top when it lands) in `docs/parts.md`; listed in the reasons of `tafgrid:cell:mixer_core` and `tafgrid:cell:mixer_top` |
+| 3 | the DC condition at LOP/LON is undefined | `studies/review2/case3_lo_dc.sp`, typ, quad with a 2.5 k / 9.4 k divider a base: floating LO 2.603 V at LOP and 3.00 mA in the quad; 50 ohm to ground at each LO pin 0.064 V and 78 pA; 10 pF series then 50 ohm 2.603 V and 3.00 mA | holds for the plan | open: rule (LOP/LON DC-coupled at the on-chip bias, external DC blocks or a floating source, static LO a floating differential voltage) in `docs/parts.md`; listed in the reason of `tafgrid:cell:quad_stage` |
+
+## Run table (finding R4)
+
+Wall time in seconds, measured with `date` around the command. Machine: this session's, 8 cores.
+CI's budget is 60 minutes on 2 cores; a later session's machine may have only 2 cores.
+
+| run | what it ran | cores | seconds | date |
+|---|---|---|---|---|
+| `signoff run signoff/mixer.toml` | drc, lvs, pex, lock, spec (no bench yet) on hbt_pair and switch_quad | 8 | 5.5 | 2026-12-22 |
+| `bash .ci/run` on a clean clone, empty HOME | venv and pip install, make test (layouts, netgen compare, pytest, signoff whole, pending) | 8 | 25.5 | 2026-12-22 |
+
+No transient bench exists yet, so the table has no bench rows.
