@@ -50,7 +50,9 @@ def build(nx=DEFAULTS["nx"], m=DEFAULTS["m"], emitters=DEFAULTS["emitters"],
         e = ("E" + side) if emitters == "split" else "E"
         row.append(Dev(name=f"Q{side}{count[side]}", c="C" + side, b="B" + side, e=e))
     emit = ["EA", "EB"] if emitters == "split" else ["E"]
-    channels = [["BA", "BB"] + emit, ["CA", "CB"]]   # bottom to top: emitters nearest the row
+    # bottom to top BA EA EB BB: C(BA,EA) = C(BB,EB) and C(BA,EB) = C(BB,EA) (adjacent and
+    # second-neighbour tracks); BA, the RF input, lies next to the ring
+    channels = [["BA"] + emit + ["BB"], ["CA", "CB"]]
     side = {"CA": "L", "BA": "L", "EA": "L", "E": "L", "CB": "R", "BB": "R", "EB": "R"}
     built = hbt_rows.build(NAME, [row], channels, nx, kit.nm(sub_pitch_um), side)
     built.subckt = subckt(nx, m, emitters, built.devices)

@@ -251,7 +251,8 @@ def build(name, rows, channels, nx, sub_pitch, port_side, joins=()):
             if side == "L":
                 vx0 = xl_side + idx * (SIDE_W + STUB_SPACE)
             else:
-                vx0 = x_arr1 + STUB_SPACE + idx * (SIDE_W + STUB_SPACE)
+                # mirror of the left side: the first 'R' net lies outermost, as the first 'L' net does
+                vx0 = x_arr1 + STUB_SPACE + (len(right_j) - 1 - idx) * (SIDE_W + STUB_SPACE)
             ys = [(a, b) for _, a, b in tracks[net]]
             d.box("Metal1", vx0, min(a for a, _ in ys), vx0 + SIDE_W, max(b for _, b in ys))
             for a, b in ys:

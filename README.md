@@ -53,4 +53,5 @@ schematics `schematics/CELL.spice` are written apart from the compiler.
 | schematics/ | reference netlists, one a cell |
 | signoff/ | mixer.toml, the locked limits copy, the pending list |
 | docs/review.md | the project's review table and run table |
+| docs/cells.md | construction and measured figures of each cell |
 | docs/parts.md | rules of the parts not built yet |
