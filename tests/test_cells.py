@@ -127,3 +127,11 @@ def test_compiler_netlist_matches_reference(built, cell, tmp_path):
     ref = os.path.join(os.path.dirname(__file__), "..", "schematics", f"{cell}.spice")
     res = lvs.compare(str(built / "spice" / f"{cell}.spice"), ref, cell, str(tmp_path))
     assert res.ok, res
+
+
+def test_drawn_spacings_keep_the_kit_rules():
+    nm = kit.nm
+    assert hbt_rows.TRACK_PITCH - hbt_rows.TRACK_W >= nm(kit.RULES["M2.e"])
+    assert hbt_rows.STUB_SPACE_MIN >= nm(kit.RULES["M1.e"])
+    assert hbt_rows.STUB_W >= hbt_rows.VIA + 2 * hbt_rows.VIA_ENC
+    assert hbt_rows.RING_W >= hbt_rows.CNT + 2 * nm(kit.RULES["Cnt.c"])

@@ -42,3 +42,45 @@ def test_cli_stops_on_a_missing_kit(tmp_path, root, says):
     assert r.returncode == 2
     assert says in r.stderr
     assert not (tmp_path / "b" / "gds").exists()
+
+
+def test_layer_map_comes_from_the_kit():
+    assert kit.layer_numbers("Metal1") == (8, 0)
+    assert kit.layer_numbers("Metal2.text") == (10, 25)
+    assert kit.layer_numbers("prBoundary.boundary") == (189, 4)
+    assert kit.read_grid_nm() == kit.GRID_NM == 5
+
+
+def test_unknown_layer_stops():
+    with pytest.raises(kit.KitError, match="not in the kit's layer map"):
+        kit.layer_numbers("Metal9")
+
+
+def _fake_kit(tmp_path, lyp_text):
+    d = tmp_path / "ihp-sg13g2"
+    (d / "libs.tech/klayout/python/sg13g2_pycell_lib").mkdir(parents=True)
+    (d / "libs.tech/klayout/tech").mkdir(parents=True)
+    if lyp_text is not None:
+        (d / kit.LYP).write_text(lyp_text)
+    return str(tmp_path)
+
+
+def test_missing_layer_map_stops(tmp_path):
+    with pytest.raises(kit.KitError, match="not readable"):
+        kit.read_layer_map(pdk_root=_fake_kit(tmp_path, None))
+
+
+def test_garbled_layer_map_stops(tmp_path):
+    with pytest.raises(kit.KitError, match="not readable"):
+        kit.read_layer_map(pdk_root=_fake_kit(tmp_path, "<layer-properties><properties>"))
+
+
+def test_layer_map_without_metal1_stops(tmp_path):
+    lyp = "<layer-properties><properties><name>Activ.drawing</name><source>1/0</source></properties></layer-properties>"
+    with pytest.raises(kit.KitError, match="no Metal1.drawing"):
+        kit.read_layer_map(pdk_root=_fake_kit(tmp_path, lyp))
+
+
+def test_missing_grid_stops(tmp_path):
+    with pytest.raises(kit.KitError, match="offgrid deck"):
+        kit.read_grid_nm(pdk_root=_fake_kit(tmp_path, None))

@@ -13,7 +13,6 @@ import klayout.db as db
 
 from tafgrid import kit
 
-EMWIND = (33, 0)
 
 
 class CentroidError(RuntimeError):
@@ -47,7 +46,7 @@ def _read(gds, cell):
 def devices(gds, cell):
     """Every npn13G2 instance of `cell` with its position and the nets of C, B and E."""
     ly, top = _read(gds, cell)
-    li = {n: ly.layer(*kit.LAYERS[n]) for n in ("Metal1", "Via1", "Metal2", "Metal1.text", "Metal2.text",
+    li = {n: kit.layer(ly, n) for n in ("Metal1", "Via1", "Metal2", "Metal1.text", "Metal2.text",
                                                  "Metal1.pin", "Metal2.pin")}
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
     m1 = l2n.make_layer(li["Metal1"], "m1")
@@ -77,7 +76,7 @@ def devices(gds, cell):
         t = inst.cplx_trans
         pins1 = [it.shape().bbox().transformed(it.trans()) for it in sub.begin_shapes_rec(li["Metal1.pin"])]
         pins2 = [it.shape().bbox().transformed(it.trans()) for it in sub.begin_shapes_rec(li["Metal2.pin"])]
-        em = db.Region(sub.begin_shapes_rec(ly.layer(*EMWIND)))
+        em = db.Region(sub.begin_shapes_rec(kit.layer(ly, "EmWind")))
         if len(pins1) != 2 or len(pins2) != 1 or em.is_empty():
             raise CentroidError(f"{cell}: instance {k} of {sub.name} lacks its pins or emitter windows")
         lo, hi = sorted(pins1, key=lambda b: b.bottom)   # PCell frame: base bar below collector bar

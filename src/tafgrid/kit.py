@@ -4,7 +4,9 @@ Only the kit under $PDK_ROOT/ihp-sg13g2 is used. The PCell library SG13_dev is t
 Python code; it imports `pya`, which is served here by klayout.db.
 """
 import os
+import re
 import sys
+import xml.etree.ElementTree as ET
 
 import klayout.db as db
 
@@ -14,28 +16,10 @@ TECHNOLOGY = "sg13g2"
 DBU_UM = 0.001          # 1 nm database unit
 GRID_NM = 5             # manufacturing grid
 
-# name -> (layer, datatype), from libs.tech/klayout/tech/sg13g2.map
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "nSD": (7, 0),
-    "Metal1": (8, 0),
-    "Metal1.pin": (8, 2),
-    "Metal1.text": (8, 25),
-    "pSD": (14, 0),
-    "Via1": (19, 0),
-    "Metal2": (10, 0),
-    "Metal2.pin": (10, 2),
-    "Metal2.text": (10, 25),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "Metal3.pin": (30, 2),
-    "Metal3.text": (30, 25),
-    "NWell": (31, 0),
-    "TRANS": (26, 0),
-    "prBoundary": (189, 4),
-}
+# The layer map is the kit's own layer-properties file; a name without a purpose is ".drawing".
+LYP = os.path.join("libs.tech", "klayout", "tech", "sg13g2.lyp")
+# The manufacturing grid, as the kit's DRC deck states it ("GRID = 5.nm").
+OFFGRID_DECK = os.path.join("libs.tech", "klayout", "tech", "drc", "rule_decks", "geometry", "3_1_offgrid.drc")
 
 # Rules the generators obey (um), from the kit's DRC manual (drc/docs/main_rules.md).
 RULES = {
@@ -74,6 +58,54 @@ def kit_root(pdk_root=None, kit=KIT):
     return path
 
 
+_layer_map = {}
+
+
+def read_layer_map(pdk_root=None, kit=KIT):
+    """{kit layer name: (layer, datatype)} from the kit's sg13g2.lyp, e.g. 'Metal1.pin': (8, 2)."""
+    path = os.path.join(kit_root(pdk_root, kit), LYP)
+    try:
+        tree = ET.parse(path)
+    except (OSError, ET.ParseError) as exc:
+        raise KitError(f"layer map {path} not readable: {exc}") from exc
+    out = {}
+    for props in tree.getroot().iter("properties"):
+        name, source = props.findtext("name"), props.findtext("source")
+        if not name or not source:
+            continue
+        m = re.match(r"^(\d+)/(\d+)", source.strip())
+        if m:
+            out[name.strip()] = (int(m.group(1)), int(m.group(2)))
+    if "Metal1.drawing" not in out:
+        raise KitError(f"layer map {path} names no Metal1.drawing layer")
+    return out
+
+
+def read_grid_nm(pdk_root=None, kit=KIT):
+    """The manufacturing grid in nm, read from the kit's offgrid DRC deck."""
+    path = os.path.join(kit_root(pdk_root, kit), OFFGRID_DECK)
+    try:
+        text = open(path).read()
+    except OSError as exc:
+        raise KitError(f"offgrid deck {path} not readable: {exc}") from exc
+    m = re.search(r"^\s*GRID\s*=\s*(\d+)\.nm", text, re.M)
+    if not m:
+        raise KitError(f"offgrid deck {path} states no GRID")
+    return int(m.group(1))
+
+
+def layer_numbers(name):
+    """(layer, datatype) of a kit layer: 'Metal1.pin', or 'Metal1' for 'Metal1.drawing'."""
+    if not _layer_map:
+        _layer_map.update(read_layer_map())
+        if read_grid_nm() != GRID_NM:
+            raise KitError(f"the kit's grid is not the {GRID_NM} nm that tafgrid draws on")
+    full = name if "." in name else name + ".drawing"
+    if full not in _layer_map:
+        raise KitError(f"layer '{name}' is not in the kit's layer map")
+    return _layer_map[full]
+
+
 def load_pcells(pdk_root=None, kit=KIT):
     """Register the kit's SG13_dev PCell library in klayout.db and return it."""
     lib = db.Library.library_by_name(LIBRARY)
@@ -105,10 +137,8 @@ def new_layout():
 
 
 def layer(ly, name):
-    """Layer index of a kit layer by its name in LAYERS."""
-    if name not in LAYERS:
-        raise KitError(f"layer '{name}' is not in tafgrid.kit.LAYERS")
-    ln, dt = LAYERS[name]
+    """Layer index of a kit layer by its kit name ('Metal1', 'Metal2.pin', 'prBoundary.boundary')."""
+    ln, dt = layer_numbers(name)
     return ly.layer(ln, dt)
 
 

@@ -29,11 +29,11 @@ CH_MARGIN = 600        # channel edge to first track edge
 STUB_W = 700           # Metal1 stub width
 STUB_SPACE = 500       # Metal1 stub to stub / bar (M1.e 0.22)
 STUB_SPACE_MIN = 250   # base stub beside the emitter escape (M1.e 0.22)
-VIA = 190              # Via1 size (V1.a)
-VIA_SP = 220           # Via1 space (V1.b)
-VIA_ENC = 50           # metal enclosure of Via1 on every side (V1.c1)
+VIA = kit.nm(kit.RULES["V1.a"])          # Via1 size
+VIA_SP = kit.nm(kit.RULES["V1.b"])       # Via1 space
+VIA_ENC = kit.nm(kit.RULES["V1.c1"])     # metal enclosure of Via1, on every side here
 BAR_W = 500            # the PCell's p+ frame width (Activ)
-CNT = 160              # Cont size (Cnt.a)
+CNT = kit.nm(kit.RULES["Cnt.a"])         # Cont size
 RING_W = 600           # outer ptap ring Activ width
 RING_GAP = 1000        # space inside the outer ring to anything else
 SIDE_W = 700           # side vertical width (Metal1)
@@ -118,8 +118,7 @@ class Drawer:
                 self.box("Via1", xs, ys, xs + VIA, ys + VIA)
 
     def label(self, layer, text, x, y):
-        ln, dt = kit.LAYERS[layer + ".text"]
-        self.top.shapes(self.ly.layer(ln, dt)).insert(db.Text(text, db.Trans(x, y)))
+        self.top.shapes(kit.layer(self.ly, layer + ".text")).insert(db.Text(text, db.Trans(x, y)))
 
 
 def _cuts(a0, a1):
@@ -291,7 +290,7 @@ def build(name, rows, channels, nx, sub_pitch, port_side, joins=()):
     ports["VSS"] = ("Metal1", vb)
 
     bound = db.Box(-EDGE, 0, ring.right + EDGE, ring.top)
-    d.box("prBoundary", bound.left, bound.bottom, bound.right, bound.top)
+    d.box("prBoundary.boundary", bound.left, bound.bottom, bound.right, bound.top)
     return Built(layout=ly, top=top, devices=devices, ports=ports, sub_contacts=sub, ring=ring)
 
 
@@ -370,7 +369,7 @@ def _ptap_ring(d, ring):
         d.box("Activ", s.left, s.bottom, s.right, s.top)
         d.box("pSD", s.left - 100, s.bottom - 100, s.right + 100, s.top + 100)
         d.box("Metal1", s.left, s.bottom, s.right, s.top)
-    step = CNT + 2 * 180   # Cont at 0.52 um pitch (Cnt.b 0.18)
+    step = CNT + 2 * kit.nm(kit.RULES["Cnt.b"])   # Cont at 0.52 um pitch
     c0 = (w - CNT) // 2
     for s in sides[:2]:
         x = s.left + 300
