@@ -217,7 +217,7 @@ def build(name, rows, channels, nx, sub_pitch, port_side, joins=()):
             # channel each bar faces: R0 -> base below (channel ri), collector above (ri+1)
             ch_b, ch_c = (ri, ri + 1) if not mirror else (ri + 1, ri)
             if dev.dummy:
-                _tie_dummy(d, dev, cbar, bbar, ebox, fx0, ci, ncols, frame_w)
+                _tie_dummy(d, cbar, bbar, ebox, fx0, ci == 0, frame_w)
                 continue
             # stub slots: K equal slots along a bar; rows sharing a channel use different slots
             k = 3 if len(rows) == 1 else 6
@@ -337,9 +337,9 @@ def _emitter_escape(d, ebox, bbar, mirror, trk, slot):
     d.via1_array(x0, ta, x1, tb)
 
 
-def _tie_dummy(d, dev, cbar, bbar, ebox, fx0, col, ncols, frame_w):
+def _tie_dummy(d, cbar, bbar, ebox, fx0, left_end, frame_w):
     """Collector, base and emitter of a dummy joined to the substrate column at the row's end."""
-    if col == 0:
+    if left_end:
         bx0, bx1 = fx0, fx0 + BAR_W
         d.box("Metal1", bx0, cbar.bottom, cbar.left + 10, cbar.top)
         d.box("Metal1", bx0, bbar.bottom, bbar.left + 10, bbar.top)

@@ -33,12 +33,15 @@ Each case was found by reading the plan; the runs named here are this project's.
 
 ## Run table (finding R4)
 
-Wall time in seconds, measured with `date` around the command. Machine: this session's, 8 cores.
+Wall time in seconds, measured with `date` around the command, on this session's 8-core machine;
+the 2-core rows pin the run to two cores with `taskset`.
 CI's budget is 60 minutes on 2 cores; a later session's machine may have only 2 cores.
 
 | run | what it ran | cores | seconds | date |
 |---|---|---|---|---|
 | `signoff run signoff/mixer.toml` | drc, lvs, pex, lock, spec (no bench yet) on hbt_pair and switch_quad | 8 | 5.5 | 2026-12-22 |
-| `bash .ci/run` on a clean clone, empty HOME | venv and pip install, make test (layouts, netgen compare, pytest, signoff whole, pending) | 8 | 25.5 | 2026-12-22 |
+| `signoff run signoff/mixer.toml` | the same, under `taskset -c 0,1` | 2 | 8.0 | 2026-12-22 |
+| `bash .ci/run` on a clean clone, empty HOME, commit 5eb8fe8 | venv and pip install, make test (layouts, netgen compare, pytest 66 tests, signoff whole, pending) | 8 | 27.4 | 2026-12-22 |
+| `bash .ci/run` on a clean clone, empty HOME, commit 5eb8fe8 | the same, under `taskset -c 0,1` | 2 | 28.1 | 2026-12-22 |
 
 No transient bench exists yet, so the table has no bench rows.

@@ -7,7 +7,7 @@ Two cases from the second review of the plan. Each is one ngspice deck for one b
 - Ideal sources and ideal resistors only. No rppd, no cmim, no pad, no wiring. These are study decks, not signed-off blocks.
 - No `.spiceinit` in this folder. No OSDI model is used (no MOS, no r3_cmc resistor). No `~/.spiceinit` exists, so none was read.
 - T = 27 C (ngspice default). Self-heating on (kit default `selft=1`).
-- Each run's output is kept beside its deck as `DECK.log`.
+- Each run writes its output beside its deck as `DECK.log`; .gitignore keeps logs out of the repository, so the figures below are copied from those logs.
 
 ## Decks
 
