@@ -23,10 +23,11 @@ pytest: layouts
 signoff: layouts
 	signoff run signoff/mixer.toml
 
-# build from source, netgen compare, pytest, signoff whole, print the pending list
+# build from source, pytest (its netgen compare of each cell is the one `make compare` runs),
+# signoff whole, print the pending list
 test:
 	rm -rf build
-	$(MAKE) layouts compare pytest
+	$(MAKE) layouts pytest
 	signoff run signoff/mixer.toml
 	@echo "== signoff/pending (open items; no release while it holds a row)"
 	@cat signoff/pending

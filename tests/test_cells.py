@@ -1,6 +1,6 @@
-import pytest
-
 import os
+
+import pytest
 
 from tafgrid import centroid, kit, lvs
 from tafgrid.cells import hbt_pair, hbt_rows, switch_quad

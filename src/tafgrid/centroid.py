@@ -14,7 +14,6 @@ import klayout.db as db
 from tafgrid import kit
 
 
-
 class CentroidError(RuntimeError):
     pass
 

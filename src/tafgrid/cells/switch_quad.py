@@ -60,7 +60,7 @@ def build(nx=DEFAULTS["nx"], m=DEFAULTS["m"], sub_pitch_um=DEFAULTS["sub_pitch_u
     # Every base channel holds LOP EA EB LON, bottom to top. For m = 2 this gives couplings that
     # are alike under LOP<->LON with EA<->EB: LOP lies next to the ring in channel 0 and next to
     # row 1 in channel 2, LON the other way round, and each transistor has one far and one near
-    # base stub (measured on signoff's extraction: docs/review.md, switch_quad couplings).
+    # base stub (measured on signoff's extraction: docs/cells.md, switch_quad couplings).
     base_ch = ["LOP", "EA", "EB", "LON"]
     channels = [base_ch if i % 2 == 0 else ["OUTP", "OUTN"] for i in range(m + 1)]
     side = {"OUTP": "L", "LOP": "L", "EA": "L", "OUTN": "R", "LON": "R", "EB": "R"}

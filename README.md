@@ -19,8 +19,8 @@ there and stops with a message naming the missing one.
 
     make test
 
-It removes `build/`, builds every cell from source (`make layouts`), compares each compiler
-netlist with its reference schematic in netgen (`make compare`), runs pytest, runs
+It removes `build/`, builds every cell from source (`make layouts`), runs pytest (which also
+compares each compiler netlist with its reference schematic in netgen, as `make compare` does), runs
 `signoff run signoff/mixer.toml` whole, and prints `signoff/pending`. `.ci/run` installs the
 above and calls it.
 

@@ -12,7 +12,7 @@ passes), listed (a row in `signoff/pending` holds it).
 |---|---|---|---|
 | R1 | quad fault does not reach the LO line | schematic run of the patched copy at 5 corners and 40 samples, figures beside `tafgrid:fault:quad_emitter_halved` | open: no mixer schematic or conv bench yet; listed |
 | R2 | a fault planted before its row passes can't flip anything | each `[[fault]]` lands with its row's first pass on mixer_top's extraction; `faults` PASS in that run | open: no fault planted yet; listed under the four `tafgrid:fault:*` rows |
-| R3 | the kit's LVS script and netgen say success on failure | netgen part: `src/tafgrid/lvs.py`, `tests/test_lvs.py` (a match, a mismatch, a missing netlist, a report with neither line, a stale report, a non-SPICE netlist, Nx=10 against Nx=4, Nx missing on one side, netgen missing, a time-out); `make compare` in `make test`. Kit `run_lvs.py` part: not run yet | netgen part covered; `run_lvs.py` part open, listed as `tafgrid:check:klayout_lvs` |
+| R3 | the kit's LVS script and netgen say success on failure | netgen part: `src/tafgrid/lvs.py`, `tests/test_lvs.py` (a match, a mismatch, a missing netlist, a report with neither line, a stale report, a non-SPICE netlist, Nx=10 against Nx=4, Nx missing on one side, netgen missing, a time-out); `tests/test_cells.py::test_compiler_netlist_matches_reference` in `make test` (`make compare` runs the same from the command line). Kit `run_lvs.py` part: not run yet | netgen part covered; `run_lvs.py` part open, listed as `tafgrid:check:klayout_lvs` |
 | R4 | CI overruns 60 minutes at 60 s a transient | run table below, re-timed when a bench or the tile changes | open: run table begun; no transient bench yet |
 | R5 | the flow's pieces were not cells | five piece tiles with placement descriptions and references; `make flow` S1 | open: listed as `tafgrid:cell:gm_stage` ... `bias_gen` and `tafgrid:study:parasitic_flow` |
 | R6 | a strap across one degeneration resistor barely fails | degen_shorted joins e1, e2 and the tail node; fault run on the schematic, then the extraction | open: listed as `tafgrid:fault:degen_shorted` |
@@ -41,7 +41,7 @@ CI's budget is 60 minutes on 2 cores; a later session's machine may have only 2 
 |---|---|---|---|---|
 | `signoff run signoff/mixer.toml` | drc, lvs, pex, lock, spec (no bench yet) on hbt_pair and switch_quad | 8 | 5.5 | 2026-12-22 |
 | `signoff run signoff/mixer.toml` | the same, under `taskset -c 0,1` | 2 | 8.0 | 2026-12-22 |
-| `bash .ci/run` on a clean clone, empty HOME, commit 5eb8fe8 | venv and pip install, make test (layouts, netgen compare, pytest 66 tests, signoff whole, pending) | 8 | 27.4 | 2026-12-22 |
+| `bash .ci/run` on a clean clone, empty HOME, commit 5eb8fe8 | venv and pip install, make test (layouts, netgen compare, pytest 66 tests, signoff whole, pending; commit 5eb8fe8 ran the netgen compare twice, once in `make compare`) | 8 | 27.4 | 2026-12-22 |
 | `bash .ci/run` on a clean clone, empty HOME, commit 5eb8fe8 | the same, under `taskset -c 0,1` | 2 | 28.1 | 2026-12-22 |
 
 No transient bench exists yet, so the table has no bench rows.
