@@ -43,5 +43,6 @@ CI's budget is 60 minutes on 2 cores; a later session's machine may have only 2 
 | `signoff run signoff/mixer.toml` | the same, under `taskset -c 0,1` | 2 | 8.0 | 2026-12-22 |
 | `bash .ci/run` on a clean clone, empty HOME, commit 5eb8fe8 | venv and pip install, make test (layouts, netgen compare, pytest 66 tests, signoff whole, pending; commit 5eb8fe8 ran the netgen compare twice, once in `make compare`) | 8 | 27.4 | 2026-12-22 |
 | `bash .ci/run` on a clean clone, empty HOME, commit 5eb8fe8 | the same, under `taskset -c 0,1` | 2 | 28.1 | 2026-12-22 |
+| `bash .ci/run` on a clean clone, empty HOME, commit 5d19182 | venv and pip install, make test (layouts, pytest 66 tests with the netgen compare, signoff whole, pending) | 8 | 24.4 | 2026-12-22 |
 
 No transient bench exists yet, so the table has no bench rows.
