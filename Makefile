@@ -1,33 +1,44 @@
 # Tafgrid. `make test` is the test command that .ci/run calls.
 PYTHON ?= .venv/bin/python
-CELLS := hbt_pair switch_quad
+CELLS := hbt_pair switch_quad rppd_array cmim_array sub_grid guard_ring
+DESIGNS := pair_tile
 SRC := $(wildcard src/tafgrid/*.py src/tafgrid/cells/*.py)
+CELL_GDS := $(CELLS:%=build/gds/%.gds)
+DESIGN_GDS := $(DESIGNS:%=build/gds/%.gds)
 
-.PHONY: all layouts compare pytest signoff test clean
+.PHONY: all layouts compare pytest rules signoff test clean
 
 all: layouts signoff
 
-# build/gds/CELL.gds and build/spice/CELL.spice for every cell
-layouts: $(foreach c,$(CELLS),build/gds/$(c).gds build/spice/$(c).spice)
+# build/gds/NAME.gds and build/spice/NAME.spice for every cell (at its defaults) and design
+layouts: $(CELL_GDS) $(DESIGN_GDS)
 
-build/gds/%.gds build/spice/%.spice: $(SRC)
+$(CELL_GDS): build/gds/%.gds: $(SRC)
 	$(PYTHON) -m tafgrid layouts --out build $*
+
+$(DESIGN_GDS): build/gds/%.gds: designs/%.toml $(SRC)
+	$(PYTHON) -m tafgrid build designs/$*.toml --out build
 
 # netgen: compiler netlist against the reference schematic, node for node
 compare: layouts
-	@set -e; for c in $(CELLS); do $(PYTHON) -m tafgrid compare $$c; done
+	@set -e; for c in $(CELLS) $(DESIGNS); do $(PYTHON) -m tafgrid compare $$c; done
 
 pytest: layouts
 	$(PYTHON) -m pytest -q
 
+# the layout rule script: rings closed, devices in rings, substrate-grid pitch, one-net cells
+rules: layouts
+	$(PYTHON) -m tafgrid rules --out build $(CELLS) $(DESIGNS)
+
 signoff: layouts
 	signoff run signoff/mixer.toml
 
-# build from source, pytest (its netgen compare of each cell is the one `make compare` runs),
-# signoff whole, print the pending list
+# build from source, pytest (its netgen compare of each cell and design is the one `make compare`
+# runs), the rule script, signoff whole, print the pending list
 test:
 	rm -rf build
-	$(MAKE) layouts pytest
+	$(MAKE) layouts
+	$(MAKE) pytest rules
 	signoff run signoff/mixer.toml
 	@echo "== signoff/pending (open items; no release while it holds a row)"
 	@cat signoff/pending

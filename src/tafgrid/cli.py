@@ -1,7 +1,10 @@
 """tafgrid command line.
 
     tafgrid layouts [--out build] [CELL ...]     GDS and SPICE of each cell at its defaults
-    tafgrid compare CELL [--out build]           netgen: compiler netlist against schematics/CELL.spice
+    tafgrid compare NAME [--out build]           netgen: compiler netlist against schematics/NAME.spice
+                                                 (a design: with its subcells on both sides)
+    tafgrid build designs/NAME.toml [--out build]  a tile from its placement description
+    tafgrid rules [--out build] NAME ...         the layout rule script on build/gds/NAME.gds
 """
 import argparse
 import os
@@ -22,6 +25,7 @@ def write_cell(name, out):
     os.makedirs(os.path.dirname(sp), exist_ok=True)
     opt = db.SaveLayoutOptions()
     opt.write_context_info = False   # plain GDS: no PCell context records
+    opt.gds2_write_timestamps = False   # same source, same bytes
     built.layout.write(gds, opt)
     with open(sp, "w") as f:
         f.write(netlist.write([built.subckt], f"{name}: compiler netlist, {built.params}"))
@@ -38,8 +42,25 @@ def main(argv=None):
     p.add_argument("cell")
     p.add_argument("--out", default="build")
     p.add_argument("--schematics", default="schematics")
+    p.add_argument("--designs", default="designs")
+    p = sub.add_parser("build")
+    p.add_argument("design")
+    p.add_argument("--out", default="build")
+    p = sub.add_parser("rules")
+    p.add_argument("names", nargs="+")
+    p.add_argument("--out", default="build")
+    p.add_argument("--designs", default="designs")
     a = ap.parse_args(argv)
     try:
+        if a.cmd == "build":
+            from tafgrid import compiler
+            tile = compiler.compile_tile(a.design)
+            gds, sp = compiler.write(tile, a.out)
+            print(f"{tile.desc.name}: {gds} {sp}")
+            return 0
+        if a.cmd == "rules":
+            from tafgrid import rules
+            return rules.main(a.names, a.out, a.designs)
         if a.cmd == "layouts":
             from tafgrid.cells import registry
             for name in a.cells or sorted(registry.CELLS):
@@ -48,7 +69,13 @@ def main(argv=None):
             return 0
         if a.cmd == "compare":
             from tafgrid import lvs
-            res = lvs.compare_cell(a.cell, a.out, a.schematics)
+            from tafgrid.cells import registry
+            design = os.path.join(a.designs, f"{a.cell}.toml")
+            if a.cell not in registry.CELLS and os.path.isfile(design):
+                from tafgrid import compiler
+                res = lvs.compare_tile(a.cell, compiler.subcell_names(design), a.out, a.schematics)
+            else:
+                res = lvs.compare_cell(a.cell, a.out, a.schematics)
             print(f"{a.cell}: {res.verdict}: {res.reason} ({res.report})")
             return 0 if res.ok else 1
     except (kit.KitError, ValueError, KeyError) as exc:

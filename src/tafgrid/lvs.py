@@ -201,3 +201,26 @@ def compare_cell(cell, build="build", schematics="schematics"):
     return compare(os.path.join(build, "spice", f"{cell}.spice"),
                    os.path.join(schematics, f"{cell}.spice"),
                    cell, os.path.join(build, "netgen", cell))
+
+
+def compare_tile(tile, subcells, build="build", schematics="schematics"):
+    """A compiled tile against its reference, each side with the netlists of its subcells.
+
+    Compiler side: build/spice/TILE.spice and build/spice/SUB.spice for each subcell.
+    Reference side: schematics/TILE.spice and schematics/SUB.spice. netgen compares the two
+    hierarchies, subcell by subcell. The joined files are written to build/netgen/TILE/."""
+    work = os.path.join(build, "netgen", tile)
+    os.makedirs(work, exist_ok=True)
+    sides = {}
+    for side, folder in (("layout", os.path.join(build, "spice")), ("reference", schematics)):
+        parts = [os.path.join(folder, f"{c}.spice") for c in [tile] + list(subcells)]
+        for p in parts:
+            if not os.path.isfile(p):
+                return _error(f"netlist missing: {p}", os.path.join(work, "lvs.report"))
+        joined = os.path.join(work, f"{side}.spice")
+        with open(joined, "w") as f:
+            for p in parts:
+                with open(p) as src:
+                    f.write(src.read().rstrip("\n") + "\n")
+        sides[side] = joined
+    return compare(sides["layout"], sides["reference"], tile, work)

@@ -9,6 +9,7 @@ from tafgrid.cells import hbt_rows
 from tafgrid.cells.hbt_rows import Dev
 
 NAME = "hbt_pair"
+SUB_GRID = ("sub_pitch_um", "y")   # substrate columns: contacts at most sub_pitch_um apart along y
 DEFAULTS = {"nx": 10, "m": 2, "emitters": "split", "sub_pitch_um": 2.0}
 M_MAX = 4
 

@@ -20,6 +20,9 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from tafgrid import kit
+from tafgrid.cells import guard_ring
+from tafgrid.cells import draw
+from tafgrid.cells.draw import Drawer
 
 NX_MIN, NX_MAX = 1, 10
 
@@ -97,38 +100,6 @@ def pcell_geom(ly, cell):
     if len(m1) != 2 or len(m2) != 1:
         raise kit.KitError("npn13G2 PCell: expected two Metal1 pins and one Metal2 pin")
     return PcellGeom(frame=act, cbar=m1[1], bbar=m1[0], ebox=m2[0])
-
-
-class Drawer:
-    def __init__(self, ly, top):
-        self.ly, self.top = ly, top
-
-    def box(self, layer, x0, y0, x1, y1):
-        for v in (x0, y0, x1, y1):
-            if v % kit.GRID_NM:
-                raise kit.KitError(f"{layer}: coordinate {v} nm off the {kit.GRID_NM} nm grid")
-        self.top.shapes(kit.layer(self.ly, layer)).insert(db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-    def via1_array(self, x0, y0, x1, y1):
-        """Via1 cuts filling the overlap box (x0..x1, y0..y1) with enclosure VIA_ENC."""
-        self.box("Metal1", x0, y0, x1, y1)
-        self.box("Metal2", x0, y0, x1, y1)
-        for xs in _cuts(x0, x1):
-            for ys in _cuts(y0, y1):
-                self.box("Via1", xs, ys, xs + VIA, ys + VIA)
-
-    def label(self, layer, text, x, y):
-        self.top.shapes(kit.layer(self.ly, layer + ".text")).insert(db.Text(text, db.Trans(x, y)))
-
-
-def _cuts(a0, a1):
-    span = a1 - a0 - 2 * VIA_ENC
-    if span < VIA:
-        raise kit.KitError(f"via landing {a1 - a0} nm is smaller than {VIA + 2 * VIA_ENC} nm")
-    n = 1 + (span - VIA) // (VIA + VIA_SP)
-    used = n * VIA + (n - 1) * VIA_SP
-    start = a0 + VIA_ENC + ((span - used) // 2) // kit.GRID_NM * kit.GRID_NM
-    return [start + i * (VIA + VIA_SP) for i in range(n)]
 
 
 def _snap(v):
@@ -270,7 +241,7 @@ def build(name, rows, channels, nx, sub_pitch, port_side, joins=()):
             d.box("Metal2", x0, a, x1, b)
 
     # outer ptap ring
-    _ptap_ring(d, ring)
+    guard_ring.draw(d, ring, "ptap", RING_W)
 
     # ports
     ports = {}
@@ -289,7 +260,7 @@ def build(name, rows, channels, nx, sub_pitch, port_side, joins=()):
     d.label("Metal1", "VSS", vb.center().x, vb.center().y)
     ports["VSS"] = ("Metal1", vb)
 
-    bound = db.Box(-EDGE, 0, ring.right + EDGE, ring.top)
+    bound = draw.halo_boundary(ly, top, ports)
     d.box("prBoundary.boundary", bound.left, bound.bottom, bound.right, bound.top)
     return Built(layout=ly, top=top, devices=devices, ports=ports, sub_contacts=sub, ring=ring)
 
@@ -354,30 +325,3 @@ def _tie_dummy(d, cbar, bbar, ebox, fx0, left_end, frame_w):
     d.box("Metal1", bx0, ey0 - VIA_ENC, bx1, ey0 + VIA + VIA_ENC)
     xs = bx0 + (BAR_W - VIA) // 2 // kit.GRID_NM * kit.GRID_NM
     d.box("Via1", xs, ey0, xs + VIA, ey0 + VIA)
-
-
-def _ptap_ring(d, ring):
-    """Closed ptap ring: Activ RING_W wide, pSD over it, Cont in a row along each side, Metal1."""
-    w = RING_W
-    sides = [
-        db.Box(ring.left, ring.bottom, ring.right, ring.bottom + w),
-        db.Box(ring.left, ring.top - w, ring.right, ring.top),
-        db.Box(ring.left, ring.bottom, ring.left + w, ring.top),
-        db.Box(ring.right - w, ring.bottom, ring.right, ring.top),
-    ]
-    for s in sides:
-        d.box("Activ", s.left, s.bottom, s.right, s.top)
-        d.box("pSD", s.left - 100, s.bottom - 100, s.right + 100, s.top + 100)
-        d.box("Metal1", s.left, s.bottom, s.right, s.top)
-    step = CNT + 2 * kit.nm(kit.RULES["Cnt.b"])   # Cont at 0.52 um pitch
-    c0 = (w - CNT) // 2
-    for s in sides[:2]:
-        x = s.left + 300
-        while x + CNT <= s.right - 300:
-            d.box("Cont", x, s.bottom + c0, x + CNT, s.bottom + c0 + CNT)
-            x += step
-    for s in sides[2:]:
-        y = s.bottom + w + 300
-        while y + CNT <= s.top - w - 300:
-            d.box("Cont", s.left + c0, y, s.left + c0 + CNT, y + CNT)
-            y += step

@@ -1,10 +1,10 @@
-"""The cells tafgrid builds, by name."""
-from tafgrid.cells import hbt_pair, switch_quad
+"""The cells tafgrid builds, by name: one generator module a cell, imported when asked for."""
+import importlib
 
-CELLS = {m.NAME: m for m in (hbt_pair, switch_quad)}
+CELLS = ("hbt_pair", "switch_quad", "rppd_array", "cmim_array", "sub_grid", "guard_ring")
 
 
 def get(name):
     if name not in CELLS:
         raise KeyError(f"unknown cell '{name}': tafgrid builds {', '.join(sorted(CELLS))}")
-    return CELLS[name]
+    return importlib.import_module(f"tafgrid.cells.{name}")

@@ -14,6 +14,7 @@ from tafgrid.cells import hbt_rows
 from tafgrid.cells.hbt_rows import Dev
 
 NAME = "switch_quad"
+SUB_GRID = ("sub_pitch_um", "y")   # substrate columns: contacts at most sub_pitch_um apart along y
 DEFAULTS = {"nx": 4, "m": 2, "sub_pitch_um": 2.0}
 PORTS = ["OUTP", "OUTN", "LOP", "LON", "EA", "EB", "VSS"]
 NETS = {  # transistor: (collector, base, emitter)

@@ -1,0 +1,269 @@
+"""Tiler: puts built cells on the fixed grid, finds the ports that abut, draws the straps.
+
+Slots: a cell takes ceil(width / grid) x ceil(height / grid) slots. Its prBoundary, turned by
+its orientation, has its lower-left corner at the lower-left of its first slot.
+
+Abutment: two cells abut where their slots share an edge. A pin of either cell that touches
+its own prBoundary on that edge faces the other cell. Two facing pins on the same metal whose
+spans along the edge overlap are joined; the tiler draws each one's metal on, across the
+padding of its slot, to the shared edge.
+
+Straps: from the first pin of one port to the first pin of another, on one metal of Metal3 to
+TopMetal2: a via stack from the pin's metal to the strap's on a square of the pin, as wide as the
+pin's narrower side (or the strap, where wider) and as near the other end as the pin allows,
+then two legs,
+horizontal and vertical ("h") or vertical and horizontal ("v"), between the pins' centres.
+A strap must keep the wide-line spacing of its metals (M*.e, TM*.b) from every strap of
+another net and from every cell shape that is not on its own landing pins.
+"""
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from tafgrid import kit
+from tafgrid.cells import draw
+
+ORIENT_TRANS = {"R0": db.Trans.R0, "MX": db.Trans.M0, "MY": db.Trans.M90, "R180": db.Trans.R180}
+# spacing kept by straps: wide-line rules M1.e, M2.e, M3.e ... (nm)
+SPACE = {"Metal1": 220, "Metal2": 240, "Metal3": 240, "Metal4": 240, "Metal5": 240,
+         "TopMetal1": 1640, "TopMetal2": 2000}
+DEFAULT_WIDTH = {"Metal3": 500, "Metal4": 500, "Metal5": 500, "TopMetal1": 1640, "TopMetal2": 2000}
+
+
+class TileError(ValueError):
+    """A geometric fault of the tile; the compiler turns it into a PlacementError."""
+
+    def __init__(self, msg, entry=None):
+        super().__init__(msg)
+        self.entry = entry
+
+
+@dataclass
+class Placed:
+    inst: str
+    cell: object          # tafgrid.cells.draw.Cell (or hbt_rows.Built)
+    trans: db.Trans       # cell coordinates -> tile coordinates
+    bound: db.Box         # prBoundary in the tile
+    slot: db.Box          # its slots in the tile
+    nets: dict
+    line: int = 0         # line of its entry in the description
+
+    def pins(self, port):
+        """Pins of a port in tile coordinates: [(metal, db.Box)]."""
+        return [(m, b.transformed(self.trans)) for m, b in pins_of(self.cell, port)]
+
+
+@dataclass
+class Join:
+    a: tuple              # (inst, port)
+    b: tuple
+    metal: str
+
+
+@dataclass
+class Wire:
+    """Shapes drawn by the tiler for one net: metal name -> list of db.Box; vias apart."""
+    net: str
+    owner: str            # "strap #k" or "abutment xa.P-xb.Q"
+    layer: str = None     # a strap's metal; None for an abutment
+    line: int = 0         # line of its entry in the description
+    shapes: dict = field(default_factory=dict)
+    lands: list = field(default_factory=list)   # (metal, pin box) it lands on
+
+    def add(self, metal, box):
+        self.shapes.setdefault(metal, []).append(box)
+
+
+def pins_of(cell, port):
+    v = cell.ports.get(port)
+    if v is None:
+        return []
+    if isinstance(v, tuple):
+        return [v]
+    return list(v)
+
+
+def boundary(cell):
+    """The cell's prBoundary box (its own coordinates); the bbox of its shapes if it has none."""
+    ly, top = cell.layout, cell.top
+    r = db.Region(top.shapes(kit.layer(ly, "prBoundary.boundary")))
+    return r.bbox() if not r.is_empty() else top.bbox()
+
+
+def place(inst, cell, at, orient, grid_nm, nets):
+    b = boundary(cell)
+    rot = db.Trans(ORIENT_TRANS[orient])
+    tb = b.transformed(rot)
+    x0, y0 = at[0] * grid_nm, at[1] * grid_nm
+    t = db.Trans(x0 - tb.left, y0 - tb.bottom) * rot
+    bound = b.transformed(t)
+    cols = math.ceil(bound.width() / grid_nm)
+    rows = math.ceil(bound.height() / grid_nm)
+    slot = db.Box(x0, y0, x0 + cols * grid_nm, y0 + rows * grid_nm)
+    return Placed(inst=inst, cell=cell, trans=t, bound=bound, slot=slot, nets=nets)
+
+
+def overlaps(placed):
+    """First pair of placed cells whose slots overlap, or None (checked in both orders)."""
+    for i, a in enumerate(placed):
+        for b in placed[i + 1:]:
+            if (a.slot & b.slot).area() > 0:
+                return a, b
+    return None
+
+
+def _edge_pins(p, side):
+    """(port, metal, box) of p's pins touching its prBoundary on side L/R/B/T."""
+    out = []
+    for port in p.cell.ports:
+        for metal, box in p.pins(port):
+            if ((side == "L" and box.left == p.bound.left) or (side == "R" and box.right == p.bound.right)
+                    or (side == "B" and box.bottom == p.bound.bottom) or (side == "T" and box.top == p.bound.top)):
+                out.append((port, metal, box))
+    return out
+
+
+def _extend(box, side, slot):
+    """The pin's metal carried from the prBoundary to the slot edge on `side`."""
+    if side == "R":
+        return db.Box(box.right, box.bottom, slot.right, box.top)
+    if side == "T":
+        return db.Box(box.left, box.top, box.right, slot.top)
+    if side == "L":
+        return db.Box(slot.left, box.bottom, box.left, box.top)
+    return db.Box(box.left, slot.bottom, box.right, box.bottom)
+
+
+def abutments(placed):
+    """Joins of facing pins, and the wires that carry them to the shared slot edge."""
+    joins, wires = [], []
+    for i, a in enumerate(placed):
+        for b in placed[i + 1:]:
+            for sa, sb, horizontal in _touching(a.slot, b.slot):
+                for pa, ma, ba in _edge_pins(a, sa):
+                    for pb, mb, bb in _edge_pins(b, sb):
+                        if ma != mb:
+                            continue
+                        lo, hi = (ba.bottom, ba.top) if horizontal else (ba.left, ba.right)
+                        lo2, hi2 = (bb.bottom, bb.top) if horizontal else (bb.left, bb.right)
+                        if min(hi, hi2) <= max(lo, lo2):
+                            continue
+                        na, nb = a.nets[pa], b.nets[pb]
+                        if na != nb:
+                            raise TileError(f"two joined ports with different nets: {a.inst}.{pa} (net {na}) "
+                                            f"abuts {b.inst}.{pb} (net {nb}) on {ma}", entry=f"place {b.inst}")
+                        joins.append(Join(a=(a.inst, pa), b=(b.inst, pb), metal=ma))
+                        w = Wire(net=na, owner=f"abutment {a.inst}.{pa}-{b.inst}.{pb}", line=b.line)
+                        for box, side, slot in ((ba, sa, a.slot), (bb, sb, b.slot)):
+                            ext = _extend(box, side, slot)
+                            if ext.width() > 0 and ext.height() > 0:
+                                w.add(ma, ext)
+                        w.lands += [(ma, ba), (mb, bb)]
+                        wires.append(w)
+    return joins, wires
+
+
+def _touching(sa, sb):
+    """Sides of slot a and slot b that touch, with their shared edge of positive length."""
+    out = []
+    if sa.right == sb.left and min(sa.top, sb.top) > max(sa.bottom, sb.bottom):
+        out.append(("R", "L", True))
+    if sb.right == sa.left and min(sa.top, sb.top) > max(sa.bottom, sb.bottom):
+        out.append(("L", "R", True))
+    if sa.top == sb.bottom and min(sa.right, sb.right) > max(sa.left, sb.left):
+        out.append(("T", "B", False))
+    if sb.top == sa.bottom and min(sa.right, sb.right) > max(sa.left, sb.left):
+        out.append(("B", "T", False))
+    return out
+
+
+def _landing(pin, toward, side):
+    """A box of side `side` (or the pin's own width or height, where smaller) inside the pin box,
+    as near as it can lie to the point `toward`."""
+    sx, sy = min(side, pin.width()), min(side, pin.height())
+    x0 = min(max(draw.snap(toward.x - sx // 2), pin.left), pin.right - sx)
+    y0 = min(max(draw.snap(toward.y - sy // 2), pin.bottom), pin.top - sy)
+    return db.Box(x0, y0, x0 + sx, y0 + sy)
+
+
+def strap_wire(strap, pa, pb):
+    """The shapes of one strap between pin pa and pin pb, each (metal, box) in the tile."""
+    layer = strap.layer
+    w = kit.nm(strap.width_um) if strap.width_um is not None else DEFAULT_WIDTH[layer]
+    wire = Wire(net=strap.net, owner=f"strap #{strap.index}", layer=layer, line=strap.line)
+    centres = []
+    for (metal, box), (_, other) in ((pa, pb), (pb, pa)):
+        lo, hi = sorted((draw.metal_index(metal), draw.metal_index(layer)))
+        # a square as wide as the pin's narrower side, for as many cuts as it holds
+        side = max([w, min(box.width(), box.height())]
+                   + [draw.MIN_WIDTH[draw.METALS[k]] for k in range(lo, hi + 1)]
+                   + [draw.VIAS[k][1] + 2 * max(draw.VIAS[k][3:]) for k in range(lo, hi)])
+        side += side % (2 * kit.GRID_NM)
+        land = _landing(box, other.center(), side)
+        for k in range(lo, hi):
+            via, size, _, enc_lo, enc_hi = draw.VIAS[k]
+            need = size + 2 * max(enc_lo, enc_hi)
+            if land.width() < need or land.height() < need:
+                raise TileError(f"strap #{strap.index}: the pin at {box} on {metal} is too small for "
+                                f"{via} ({need} nm a side)", entry=f"strap #{strap.index}")
+        for k in range(lo, hi + 1):
+            wire.add(draw.METALS[k], land)
+        wire.lands.append((metal, land))
+        centres.append(db.Point(draw.snap(land.center().x), draw.snap(land.center().y)))
+    p, q = centres
+    h = w // 2
+    corner = db.Point(q.x, p.y) if strap.first == "h" else db.Point(p.x, q.y)
+    for a, b in ((p, corner), (corner, q)):
+        wire.add(layer, db.Box(min(a.x, b.x) - h, min(a.y, b.y) - h, max(a.x, b.x) + h, max(a.y, b.y) + h))
+    return wire
+
+
+def cell_metal(placed, metal):
+    """Every shape of every placed cell on one metal, in the tile, merged."""
+    r = db.Region()
+    for p in placed:
+        ly = p.cell.layout
+        r.insert(db.Region(p.cell.top.begin_shapes_rec(kit.layer(ly, metal))).transformed(p.trans))
+    return r.merged()
+
+
+def shorts(wires, placed):
+    """First fault of spacing between the tiler's wires and other nets, as (wire, text), or None.
+
+    A wire must keep SPACE[metal] from each wire of another net, and from each cell shape on the
+    same metal that does not touch one of its own landing pins."""
+    metals = sorted({m for w in wires for m in w.shapes}, key=draw.metal_index)
+    for metal in metals:
+        sp = SPACE[metal]
+        cells = cell_metal(placed, metal)
+        regs = [(w, db.Region(w.shapes.get(metal, [])).merged()) for w in wires]
+        for i, (w, r) in enumerate(regs):
+            if r.is_empty():
+                continue
+            own = db.Region([b for m, b in w.lands if m == metal])
+            others = cells - cells.interacting(own) if not own.is_empty() else cells
+            near = others.sized(sp) & r
+            if not near.is_empty():
+                return w, f"{w.owner} (net {w.net}) comes within {sp} nm of a cell's {metal} at {near.bbox()}"
+            for w2, r2 in regs[i + 1:]:
+                if w2.net == w.net or r2.is_empty():
+                    continue
+                near = r2.sized(sp) & r
+                if not near.is_empty():
+                    return w, (f"{w.owner} (net {w.net}) and {w2.owner} (net {w2.net}) come within {sp} nm "
+                               f"on {metal} at {near.bbox()}")
+    return None
+
+
+def draw_wire(d, wire):
+    for metal, boxes in wire.shapes.items():
+        for b in boxes:
+            d.box(metal, b.left, b.bottom, b.right, b.top)
+    if wire.layer is None:
+        return
+    # via cuts of each landing stack
+    for metal, box in wire.lands:
+        lo, hi = sorted((draw.metal_index(metal), draw.metal_index(wire.layer)))
+        for k in range(lo, hi):
+            d.cuts(draw.VIAS[k][0], box.left, box.bottom, box.right, box.top)

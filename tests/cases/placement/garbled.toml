@@ -1,0 +1,3 @@
+# Error case: not TOML: a table header is never closed.
+[tile
+name = "x"

@@ -1,0 +1,148 @@
+"""guard_ring: parameters, a closed ring of either kind, prBoundary and pin, bytes, the ptap
+shapes that hbt_pair and switch_quad draw through draw(), compiler netlist against
+schematics/guard_ring.spice.
+
+netgen 1.5.321 does not compare a cell with no device (see tests/test_sub_grid.py); the test
+holds netgen to its "Not checked." line and compares the port lists and empty bodies itself.
+"""
+import hashlib
+import os
+
+import klayout.db as db
+import pytest
+
+from tafgrid import cli, kit, lvs
+from tafgrid.cells import guard_ring
+from tafgrid.cells import draw
+from tafgrid.cells.draw import Drawer
+
+REF = os.path.join(os.path.dirname(__file__), "..", "schematics", "guard_ring.spice")
+SETS = [{}, {"kind": "ntap"}, {"inner_w_um": 40.0, "inner_h_um": 12.0},
+        {"kind": "ntap", "inner_w_um": 1.0, "inner_h_um": 1.0}, {"inner_w_um": 1.0, "inner_h_um": 1.0},
+        {"kind": "ntap", "inner_w_um": 7.005, "inner_h_um": 3.0, "ring_w_um": 1.2}]
+
+
+@pytest.mark.parametrize("name, value", [
+    ("inner_w_um", 0.5), ("inner_w_um", 1000.5), ("inner_w_um", "10"), ("inner_w_um", True),
+    ("inner_w_um", None), ("inner_w_um", 10.002),
+    ("inner_h_um", 0.0), ("inner_h_um", "10"), ("inner_h_um", 10.0001), ("inner_h_um", False),
+    ("ring_w_um", 0.5), ("ring_w_um", 0.605), ("ring_w_um", "0.6"), ("ring_w_um", True), ("ring_w_um", 0.6001),
+    ("kind", "PTAP"), ("kind", ""), ("kind", None), ("kind", ["ptap"]), ("kind", 1),
+])
+def test_garbled_parameter_stops_with_its_name(name, value):
+    with pytest.raises(ValueError, match=f"^{name}="):
+        guard_ring.build(**{name: value})
+
+
+def _read(tmp_path, kw):
+    b = guard_ring.build(**kw)
+    path = str(tmp_path / "guard_ring.gds")
+    b.layout.write(path)
+    ly = db.Layout()
+    ly.read(path)
+    return ly, ly.cell(guard_ring.NAME), dict(guard_ring.DEFAULTS, **kw)
+
+
+def _region(ly, top, name):
+    return db.Region(top.shapes(kit.layer(ly, name)))
+
+
+@pytest.mark.parametrize("kw", SETS)
+def test_ring_is_closed(tmp_path, kw):
+    ly, top, p = _read(tmp_path, kw)
+    act = _region(ly, top, "Activ").merged()
+    assert act.count() == 1
+    (ring,) = list(act.each())
+    assert ring.holes() == 1
+    w = kit.nm(p["ring_w_um"])
+    hole = db.Polygon(list(ring.each_point_hole(0))).bbox()
+    assert (hole.width(), hole.height()) == (kit.nm(p["inner_w_um"]), kit.nm(p["inner_h_um"]))
+    assert ring.bbox() == hole.enlarged(w, w)
+    # every Cont on the ring's Activ, at least Cnt.c inside it; the Metal1 ring is closed too
+    cont = _region(ly, top, "Cont")
+    enc = kit.nm(kit.RULES["Cnt.c"])
+    assert cont.count() > 4 and (cont - act.sized(-enc)).is_empty()
+    m1 = _region(ly, top, "Metal1").merged()
+    assert m1.count() == 1 and list(m1.each())[0].holes() == 1
+
+
+@pytest.mark.parametrize("kw", SETS)
+def test_implant_well_boundary_and_pin(tmp_path, kw):
+    ly, top, p = _read(tmp_path, kw)
+    act = _region(ly, top, "Activ")
+    psd, nwell = _region(ly, top, "pSD"), _region(ly, top, "NWell")
+    if p["kind"] == "ptap":
+        assert nwell.is_empty() and (act - psd).is_empty()
+        port = "VSS"
+    else:
+        # n+ ring: no pSD; one NWell over the ring and all it surrounds, 0.24 um (NW.e) or more
+        assert psd.is_empty()
+        assert nwell.merged().count() == 1 and nwell.merged().is_box()
+        assert act.bbox().enlarged(240, 240).inside(nwell.bbox())
+        port = "VCC"
+    (bound,) = [s.bbox() for s in top.shapes(kit.layer(ly, "prBoundary.boundary")).each()]
+    assert top.bbox().inside(bound)                   # prBoundary holds every shape
+    assert draw.check_halo(ly, top, guard_ring.build(**kw).ports, bound) == []   # with its halo
+    (pin,) = [s.bbox() for s in top.shapes(kit.layer(ly, "Metal1.pin")).each()]
+    assert pin.bottom == bound.bottom                 # the pin reaches the cell's edge
+    assert (db.Region(pin) - _region(ly, top, "Metal1")).is_empty()
+    texts = [s.text for s in top.shapes(kit.layer(ly, "Metal1.text")).each() if s.is_text()]
+    assert [t.string for t in texts] == [port] and pin.contains(db.Point(texts[0].trans.disp.x, texts[0].trans.disp.y))
+    assert guard_ring.build(**kw).subckt.ports == [port]
+
+
+def _gds_bytes(b):
+    opt = db.SaveLayoutOptions()
+    opt.format = "GDS2"
+    opt.write_context_info = False
+    opt.gds2_write_timestamps = False      # klayout stamps the write time otherwise
+    return b.layout.write_bytes(opt)
+
+
+@pytest.mark.parametrize("kind", ["ptap", "ntap"])
+def test_same_input_gives_same_bytes(kind):
+    a, b = guard_ring.build(kind=kind), guard_ring.build(kind=kind)
+    assert _gds_bytes(a) == _gds_bytes(b)
+    assert a.subckt.spice() == b.subckt.spice()
+
+
+def draw_digest(kind, box, w):
+    """sha256 of the shapes draw() writes, one sorted line a shape: 'layer/datatype box'."""
+    ly = kit.new_layout()
+    top = ly.create_cell("t")
+    guard_ring.draw(Drawer(ly, top), box, kind, w)
+    rows = sorted(f"{ly.get_info(li).layer}/{ly.get_info(li).datatype} {s.bbox()}"
+                  for li in ly.layer_indexes() for s in top.shapes(li).each())
+    return hashlib.sha256("\n".join(rows).encode()).hexdigest()
+
+
+# Digests of the guard_ring.py that hbt_pair and switch_quad were built with before the ntap kind
+# and the standalone cell were finished (2026-12-22): draw() must keep writing these shapes.
+DRAWN = [
+    ("ptap", db.Box(0, 0, 11200, 11200), 600, "03ecb6962a8ff6441e4c1b8e7e3ff4c02dacb1de2b7d919a43308a38b9816769"),
+    ("ptap", db.Box(-3000, 500, 40000, 17700), 600, "294e76963b866f93072f4b112a363a6151f48ce0bc2d45028121f72638d2911a"),
+    ("ntap", db.Box(0, 0, 11200, 11200), 600, "9e5e56941ea4ee84ce52845ad05699ce310164d9e0cabcaa4bfe4d2a2ee78f0b"),
+]
+
+
+@pytest.mark.parametrize("kind, box, w, digest", DRAWN)
+def test_draw_writes_the_shapes_it_wrote_before(kind, box, w, digest):
+    assert draw_digest(kind, box, w) == digest
+
+
+def _subckt(path, cell):
+    """(ports, body lines) of subcircuit `cell` in a SPICE file; comments and blanks dropped."""
+    lines = [l.split() for l in open(path).read().splitlines() if l.strip() and not l.startswith("*")]
+    start = next(i for i, l in enumerate(lines) if l[:2] == [".subckt", cell])
+    end = next(i for i, l in enumerate(lines) if i > start and l[0] == ".ends")
+    return lines[start][2:], lines[start + 1:end]
+
+
+def test_compiler_netlist_against_reference_by_netgen(tmp_path):
+    _, sp = cli.write_cell("guard_ring", str(tmp_path / "build"))
+    assert _subckt(sp, "guard_ring") == _subckt(REF, "guard_ring") == (["VSS"], [])
+    res = lvs.compare(sp, REF, "guard_ring", str(tmp_path / "netgen"))
+    # netgen read both files, then declined: no device, nothing to check. Its pin table is no
+    # check either: a VCC cell against this VSS reference also gets "Cell pin lists are equivalent."
+    assert res.verdict == "mismatch", res
+    assert "has no elements and/or nodes. Not checked." in res.reason, res

@@ -1,0 +1,131 @@
+"""Tiler and compiler: slots, orientations, abutment, straps, netlist. Inputs in tests/cases/placement/."""
+import os
+
+import klayout.db as db
+import pytest
+
+from tafgrid import compiler, kit, lvs, netlist, placement, tiler
+from tafgrid.cells import guard_ring, hbt_pair
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "placement")
+SCHEMATICS = os.path.join(os.path.dirname(__file__), "..", "schematics")
+
+
+def _case(name):
+    return os.path.join(CASES, name)
+
+
+@pytest.fixture(scope="module")
+def ring():
+    return guard_ring.build(inner_w_um=7.0, inner_h_um=3.0)
+
+
+@pytest.mark.parametrize("orient", placement.ORIENTS)
+def test_each_orientation_sits_at_the_lower_left_of_its_slot(ring, orient):
+    p = tiler.place("x", ring, (2, 3), orient, 5000, {"VSS": "VSS"})
+    assert (p.bound.left, p.bound.bottom) == (10000, 15000)
+    assert p.bound.width() == tiler.boundary(ring).width()
+    assert p.slot == db.Box(10000, 15000, 10000 + 5000 * -(-p.bound.width() // 5000),
+                            15000 + 5000 * -(-p.bound.height() // 5000))
+    (metal, pin), = p.pins("VSS")
+    assert metal == "Metal1" and p.bound.contains(pin.p1) and p.bound.contains(pin.p2)
+
+
+def test_mirror_moves_the_bottom_pin_to_the_top(ring):
+    r0 = tiler.place("x", ring, (0, 0), "R0", 5000, {"VSS": "VSS"})
+    mx = tiler.place("x", ring, (0, 0), "MX", 5000, {"VSS": "VSS"})
+    assert r0.pins("VSS")[0][1].bottom < r0.bound.center().y < mx.pins("VSS")[0][1].top
+
+
+def test_overlap_found_in_both_orders(ring):
+    a = tiler.place("a", ring, (0, 0), "R0", 5000, {})
+    b = tiler.place("b", ring, (1, 0), "R0", 5000, {})
+    c = tiler.place("c", ring, (9, 9), "R0", 5000, {})
+    assert {p.inst for p in tiler.overlaps([a, c, b])} == {"a", "b"}
+    assert {p.inst for p in tiler.overlaps([b, c, a])} == {"a", "b"}
+    assert tiler.overlaps([a, c]) is None
+
+
+def test_abutment_joins_the_facing_ports():
+    tile = compiler.compile_tile(_case("abut_ok.toml"))
+    joined = sorted((j.a, j.b) for j in tile.joins if j.metal == "Metal2")
+    assert joined == [(("xa", "BB"), ("xb", "BB")), (("xa", "CB"), ("xb", "CB")), (("xa", "EB"), ("xb", "EB"))]
+    # each of xa's pins is carried 0.5 um across the padding of its 19 slots to the shared edge
+    ext = [b for w in tile.wires if w.layer is None for b in w.shapes["Metal2"]]
+    assert len(ext) == 3 and all(b.left == 94500 and b.right == 95000 for b in ext)
+
+
+def test_straps_on_two_metals_cross_without_fault():
+    tile = compiler.compile_tile(_case("ok_two_my.toml"))
+    layers = {w.owner: w.layer for w in tile.wires}
+    assert layers == {"strap #1": "Metal3", "strap #2": "Metal3", "strap #3": "Metal4"}
+
+
+def test_strap_lands_inside_its_pin_with_a_via_stack():
+    tile = compiler.compile_tile(_case("ok_two.toml"))
+    w = [w for w in tile.wires if w.owner == "strap #1"][0]     # VSS, Metal1 pins to Metal3
+    assert set(w.shapes) == {"Metal1", "Metal2", "Metal3"}
+    for metal, land in w.lands:
+        assert (metal, land.width(), land.height()) == ("Metal1", 600, 600)   # the ring side is 0.6 um
+
+
+def test_landing_lies_in_the_pin_nearest_the_target():
+    pin = db.Box(0, 0, 90000, 600)
+    assert tiler._landing(pin, db.Point(40000, 30000), 500) == db.Box(39750, 100, 40250, 600)
+    assert tiler._landing(pin, db.Point(-9000, 0), 500) == db.Box(0, 0, 500, 500)
+    assert tiler._landing(pin, db.Point(99000, 0), 500) == db.Box(89500, 0, 90000, 500)
+
+
+def test_pin_too_small_for_a_via_stack_stops():
+    s = placement.Strap(index=1, net="n", layer="Metal3", frm=("a", "P"), to=("b", "Q"),
+                        width_um=None, first="h", line=3)
+    with pytest.raises(tiler.TileError, match="too small for Via2"):
+        tiler.strap_wire(s, ("Metal2", db.Box(0, 0, 250, 250)), ("Metal2", db.Box(9000, 0, 9700, 700)))
+
+
+def test_variant_names_say_their_parameters():
+    assert compiler.variant_name("hbt_pair", dict(hbt_pair.DEFAULTS), hbt_pair.DEFAULTS) == "hbt_pair"
+    assert compiler.variant_name("hbt_pair", dict(hbt_pair.DEFAULTS, nx=4, sub_pitch_um=2.5),
+                                 hbt_pair.DEFAULTS) == "hbt_pair_nx4_sub_pitch_um2p5"
+
+
+def test_compiled_netlist_is_from_the_declared_nets(tmp_path):
+    tile = compiler.compile_tile(_case("ok_two.toml"))
+    gds, sp = compiler.write(tile, str(tmp_path))
+    text = open(sp).read()
+    assert "Xxgm c1 c2 BA BB EA EB VSS hbt_pair" in text
+    assert "Xxquad OUTP OUTN LOP LON c1 c2 VSS switch_quad" in text
+    assert sorted(os.listdir(tmp_path / "spice")) == ["hbt_pair.spice", "switch_quad.spice", "two.spice"]
+    again = compiler.compile_tile(_case("ok_two.toml"))
+    assert netlist.write([again.subckt], "x") == netlist.write([tile.subckt], "x")
+
+
+def test_tile_gds_holds_its_subcells_and_port_labels(tmp_path):
+    gds, _ = compiler.write(compiler.compile_tile(_case("ok_two.toml")), str(tmp_path))
+    ly = db.Layout()
+    ly.read(gds)
+    top = ly.cell("two")
+    assert {ly.cell(i.cell_index).name for i in top.each_inst()} == {"hbt_pair", "switch_quad"}
+    labels = {s.text_string for li in ly.layer_indexes() if ly.get_info(li).datatype == 25
+              for s in top.shapes(li).each() if s.is_text()}
+    assert labels == {"BA", "BB", "EA", "EB", "VSS", "OUTP", "OUTN", "LOP", "LON"}
+
+
+def test_compiled_tile_matches_its_netlist_by_netgen(tmp_path):
+    """The compiler netlist of ok_two against a reference assembled from the cells' references."""
+    tile = compiler.compile_tile(_case("ok_two.toml"))
+    _, sp = compiler.write(tile, str(tmp_path))
+    ref = tmp_path / "ref.spice"
+    ref.write_text(".subckt two BA BB EA EB VSS OUTP OUTN LOP LON\n"
+                   "X1 c1 c2 BA BB EA EB VSS hbt_pair\nX2 OUTP OUTN LOP LON c1 c2 VSS switch_quad\n.ends two\n"
+                   + open(os.path.join(SCHEMATICS, "hbt_pair.spice")).read()
+                   + open(os.path.join(SCHEMATICS, "switch_quad.spice")).read())
+    lay = tmp_path / "lay.spice"
+    lay.write_text(open(sp).read() + "".join(open(tmp_path / "spice" / f"{c}.spice").read()
+                                             for c in ("hbt_pair", "switch_quad")))
+    res = lvs.compare(str(lay), str(ref), "two", str(tmp_path / "netgen"))
+    assert res.ok, res
+    bad = tmp_path / "bad.spice"
+    bad.write_text(ref.read_text().replace("X2 OUTP OUTN LOP LON c1 c2", "X2 OUTP OUTN LOP LON c2 c1"))
+    res = lvs.compare(str(lay), str(bad), "two", str(tmp_path / "netgen2"))
+    assert (res.ok, res.verdict) == (False, "mismatch"), res
