@@ -19,9 +19,11 @@ $(CELL_GDS): build/gds/%.gds: $(SRC)
 $(DESIGN_GDS): build/gds/%.gds: designs/%.toml $(SRC)
 	$(PYTHON) -m tafgrid build designs/$*.toml --out build
 
-# netgen: compiler netlist against the reference schematic, node for node
+# netgen: compiler netlist against the reference schematic, node for node; not sub_grid and
+# guard_ring, which hold no device ("Not checked." in netgen; `make rules` checks them as one net)
+COMPARED := $(filter-out sub_grid guard_ring,$(CELLS)) $(DESIGNS)
 compare: layouts
-	@set -e; for c in $(CELLS) $(DESIGNS); do $(PYTHON) -m tafgrid compare $$c; done
+	@set -e; for c in $(COMPARED); do $(PYTHON) -m tafgrid compare $$c; done
 
 pytest: layouts
 	$(PYTHON) -m pytest -q

@@ -129,3 +129,30 @@ def test_compiled_tile_matches_its_netlist_by_netgen(tmp_path):
     bad.write_text(ref.read_text().replace("X2 OUTP OUTN LOP LON c1 c2", "X2 OUTP OUTN LOP LON c2 c1"))
     res = lvs.compare(str(lay), str(bad), "two", str(tmp_path / "netgen2"))
     assert (res.ok, res.verdict) == (False, "mismatch"), res
+
+
+def test_pair_tile_netlist_matches_its_reference(built):
+    design = os.path.join(os.path.dirname(__file__), "..", "designs", "pair_tile.toml")
+    subs = compiler.subcell_names(design)
+    assert subs == ["hbt_pair", "rppd_array", "cmim_array"]
+    res = lvs.compare_tile("pair_tile", subs, str(built), SCHEMATICS)
+    assert res.ok, res
+
+
+@pytest.mark.parametrize("name", sorted(__import__("tafgrid.cells.registry", fromlist=["CELLS"]).CELLS))
+def test_every_cell_keeps_its_halo(name):
+    from tafgrid.cells import draw, registry
+    b = registry.get(name).build()
+    bound = tiler.boundary(b)
+    assert bound.contains(b.top.bbox().p1) and bound.contains(b.top.bbox().p2)
+    assert draw.check_halo(b.layout, b.top, b.ports, bound) == []
+
+
+def test_a_shape_inside_the_halo_is_found():
+    from tafgrid.cells import draw
+    b = guard_ring.build()
+    bound = tiler.boundary(b)
+    Drawer = draw.Drawer(b.layout, b.top)
+    Drawer.box("Activ", bound.left + 100, 5000, bound.left + 400, 5300)      # 100 nm from the edge
+    fails = draw.check_halo(b.layout, b.top, b.ports, bound)
+    assert len(fails) == 1 and "Activ" in fails[0] and "within 110 nm" in fails[0]
