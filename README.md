@@ -19,10 +19,27 @@ there and stops with a message naming the missing one.
 
     make test
 
-It removes `build/`, builds every cell from source (`make layouts`), runs pytest (which also
-compares each compiler netlist with its reference schematic in netgen, as `make compare` does), runs
-`signoff run signoff/mixer.toml` whole, and prints `signoff/pending`. `.ci/run` installs the
-above and calls it.
+It removes `build/`, builds every cell and design from source (`make layouts`), runs pytest
+(which also compares each compiler netlist with its reference schematic in netgen, as `make
+compare` does), runs the layout rule script (`make rules`), runs `signoff run
+signoff/mixer.toml` whole, and prints `signoff/pending`. `.ci/run` installs the above and
+calls it.
+
+## Compiling a tile
+
+    .venv/bin/tafgrid build designs/NAME.toml
+
+reads a placement description (the form is in `src/tafgrid/placement.py`), places the cells on
+its grid, joins the ports that abut, draws its straps, and writes `build/gds/NAME.gds` and
+`build/spice/NAME.spice`. An error names the file, the line and the entry.
+
+## Layout rule script
+
+    make rules        # tafgrid rules --out build CELL ... DESIGN ...
+
+Every guard ring closed, every kit device on the substrate inside a closed ring, each stated
+substrate-grid pitch met, and each cell with no device one net. It exits 1 and names the ring,
+the device or the contacts on a failure, and on a missing or unreadable GDS.
 
 ## Sign-off
 
@@ -37,9 +54,16 @@ row.
 |---|---|---|---|
 | hbt_pair | two npn13G2 A and B, m separate devices a side, ABBA in one row, split or shared emitters, closed ptap ring | CA CB BA BB EA EB VSS (E when shared) | nx=10, m=2, split |
 | switch_quad | Q3 to Q6 cross-coupled, m rows alternating D Q3 Q4 Q5 Q6 D and D Q6 Q5 Q4 Q3 D, dummies tied to VSS, substrate columns with a ptap contact at most sub_pitch_um apart, closed ptap ring | OUTP OUTN LOP LON EA EB VSS | nx=4, m=2, sub_pitch_um=2.0 |
+| rppd_array | unit rppd (b=0) in one row, a dummy at each end on VSS, groups A (and B, interleaved ABBA) in series or parallel, closed ptap ring | A1 A2 (B1 B2) VSS | w_um=1.0, l_um=4.0, units=2, groups=2, parallel |
+| cmim_array | nx x ny cap_cmim, one Metal5 bottom plate, one TopMetal1 top plate | TOP BOT | 2 x 2, 6.99 x 6.99 um |
+| sub_grid | ptap plate, Cont at pitch_um in x and y, Metal1 mesh to all four edges | VSS | 5 x 5, pitch_um=2.0 |
+| guard_ring | closed ptap ring (VSS), or ntap ring in an NWell (VCC), around an empty box | VSS or VCC | 10 x 10 um, ptap, 0.6 um |
+| pair_tile | compiled from `designs/pair_tile.toml`: hbt_pair, rppd_array as degeneration, cmim_array on BB | CA CB BA BB T VSS | |
 
 `make layouts` writes `build/gds/CELL.gds` and `build/spice/CELL.spice`. The reference
-schematics `schematics/CELL.spice` are written apart from the compiler.
+schematics `schematics/CELL.spice` are written apart from the compiler. sub_grid and guard_ring
+hold no device: signoff's lvs refuses them, and a `tool:` row in `signoff/pending` says so
+(`docs/cells.md`).
 
 ## Files
 
@@ -47,7 +71,13 @@ schematics `schematics/CELL.spice` are written apart from the compiler.
 |---|---|
 | src/tafgrid/kit.py | kit access: SG13_dev PCells from `$PDK_ROOT`, layers, 5 nm grid |
 | src/tafgrid/netlist.py | Subckt, Instance, Net; deterministic SPICE |
-| src/tafgrid/cells/ | one generator a cell; hbt_rows.py draws rows of npn13G2 with routing channels |
+| src/tafgrid/cells/ | one generator a cell; hbt_rows.py draws rows of npn13G2 with routing channels; draw.py boxes, pins, via stacks and the halo |
+| src/tafgrid/placement.py | reads and checks a placement description |
+| src/tafgrid/tiler.py | slots, orientations, abutment, straps, spacing of the tiler's wires |
+| src/tafgrid/compiler.py | placement description -> tile GDS and netlist |
+| src/tafgrid/rules.py | layout rule script: rings, devices in rings, substrate-grid pitch, one net |
+| designs/ | placement descriptions of tiles |
+| tests/faults/ | planted faults, applied by signoff to a copy |
 | src/tafgrid/lvs.py | netgen comparison of compiler and reference netlists, read per finding R3 |
 | src/tafgrid/centroid.py | common-centroid measure of an npn13G2 array from its GDS |
 | schematics/ | reference netlists, one a cell |
