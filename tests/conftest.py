@@ -17,3 +17,17 @@ def built(tmp_path_factory):
     for d in DESIGNS:
         assert cli.main(["build", os.path.join(ROOT, "designs", f"{d}.toml"), "--out", str(out)]) == 0
     return out
+
+
+def _subckt(path, cell):
+    """(ports, body lines) of subcircuit `cell` in a SPICE file; comments and blanks dropped."""
+    lines = [l.split() for l in open(path).read().splitlines() if l.strip() and not l.startswith("*")]
+    start = next(i for i, l in enumerate(lines) if l[:2] == [".subckt", cell])
+    end = next(i for i, l in enumerate(lines) if i > start and l[0] == ".ends")
+    return lines[start][2:], lines[start + 1:end]
+
+
+@pytest.fixture
+def subckt_of():
+    """The reader of a subcircuit's ports and body lines, for the tests of cells with no device."""
+    return _subckt

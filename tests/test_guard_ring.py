@@ -130,17 +130,9 @@ def test_draw_writes_the_shapes_it_wrote_before(kind, box, w, digest):
     assert draw_digest(kind, box, w) == digest
 
 
-def _subckt(path, cell):
-    """(ports, body lines) of subcircuit `cell` in a SPICE file; comments and blanks dropped."""
-    lines = [l.split() for l in open(path).read().splitlines() if l.strip() and not l.startswith("*")]
-    start = next(i for i, l in enumerate(lines) if l[:2] == [".subckt", cell])
-    end = next(i for i, l in enumerate(lines) if i > start and l[0] == ".ends")
-    return lines[start][2:], lines[start + 1:end]
-
-
-def test_compiler_netlist_against_reference_by_netgen(tmp_path):
+def test_compiler_netlist_against_reference_by_netgen(tmp_path, subckt_of):
     _, sp = cli.write_cell("guard_ring", str(tmp_path / "build"))
-    assert _subckt(sp, "guard_ring") == _subckt(REF, "guard_ring") == (["VSS"], [])
+    assert subckt_of(sp, "guard_ring") == subckt_of(REF, "guard_ring") == (["VSS"], [])
     res = lvs.compare(sp, REF, "guard_ring", str(tmp_path / "netgen"))
     # netgen read both files, then declined: no device, nothing to check. Its pin table is no
     # check either: a VCC cell against this VSS reference also gets "Cell pin lists are equivalent."

@@ -106,17 +106,9 @@ def test_same_input_gives_same_bytes():
     assert _gds_bytes(sub_grid.build()) != _gds_bytes(a)
 
 
-def _subckt(path, cell):
-    """(ports, body lines) of subcircuit `cell` in a SPICE file; comments and blanks dropped."""
-    lines = [l.split() for l in open(path).read().splitlines() if l.strip() and not l.startswith("*")]
-    start = next(i for i, l in enumerate(lines) if l[:2] == [".subckt", cell])
-    end = next(i for i, l in enumerate(lines) if i > start and l[0] == ".ends")
-    return lines[start][2:], lines[start + 1:end]
-
-
-def test_compiler_netlist_against_reference_by_netgen(tmp_path):
+def test_compiler_netlist_against_reference_by_netgen(tmp_path, subckt_of):
     _, sp = cli.write_cell("sub_grid", str(tmp_path / "build"))
-    assert _subckt(sp, "sub_grid") == _subckt(REF, "sub_grid") == (["VSS"], [])
+    assert subckt_of(sp, "sub_grid") == subckt_of(REF, "sub_grid") == (["VSS"], [])
     res = lvs.compare(sp, REF, "sub_grid", str(tmp_path / "netgen"))
     # netgen read both files and compared the pins, then declined: no device, nothing to check
     assert res.verdict == "mismatch", res

@@ -4,7 +4,7 @@ import os
 import klayout.db as db
 import pytest
 
-from tafgrid import compiler, kit, lvs, netlist, placement, tiler
+from tafgrid import compiler, lvs, netlist, placement, tiler
 from tafgrid.cells import guard_ring, hbt_pair
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "placement")

@@ -6,7 +6,6 @@ the top cell (klayout.db LayoutToNetlist). Its position is the centre of its emi
 (EmWind, 33/0). A group of devices (say, all whose base is on LOP) has the mean position of
 its members. Two groups are common centroid when their means agree within tol_nm.
 """
-import os
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -29,17 +28,7 @@ class Device:
 
 
 def _read(gds, cell):
-    if not os.path.isfile(gds):
-        raise CentroidError(f"{gds}: no such file")
-    ly = db.Layout()
-    try:
-        ly.read(gds)
-    except Exception as exc:
-        raise CentroidError(f"{gds}: not a readable GDS: {exc}") from exc
-    top = ly.cell(cell)
-    if top is None:
-        raise CentroidError(f"{gds}: no cell {cell}")
-    return ly, top
+    return kit.read_gds(gds, cell, CentroidError)
 
 
 def devices(gds, cell):

@@ -17,7 +17,6 @@ import klayout.db as db
 from tafgrid import kit, netlist, placement, tiler
 from tafgrid.cells import registry
 from tafgrid.cells.draw import Drawer, boundary
-from tafgrid.placement import PlacementError
 
 
 @dataclass

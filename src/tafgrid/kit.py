@@ -136,6 +136,22 @@ def new_layout():
     return ly
 
 
+def read_gds(path, cell, error):
+    """(layout, top cell) of a GDS file; raises `error` on a missing file, a file that is no
+    readable GDS, or a GDS without the cell."""
+    if not os.path.isfile(path):
+        raise error(f"{path}: no such file")
+    ly = db.Layout()
+    try:
+        ly.read(path)
+    except Exception as exc:
+        raise error(f"{path}: not a readable GDS: {exc}") from exc
+    top = ly.cell(cell)
+    if top is None:
+        raise error(f"{path}: no cell {cell}")
+    return ly, top
+
+
 def layer(ly, name):
     """Layer index of a kit layer by its kit name ('Metal1', 'Metal2.pin', 'prBoundary.boundary')."""
     ln, dt = layer_numbers(name)

@@ -69,17 +69,7 @@ def base_name(name):
 
 
 def read(gds, cell):
-    if not os.path.isfile(gds):
-        raise RulesError(f"{gds}: no such file")
-    ly = db.Layout()
-    try:
-        ly.read(gds)
-    except Exception as exc:
-        raise RulesError(f"{gds}: not a readable GDS: {exc}") from exc
-    top = ly.cell(cell)
-    if top is None:
-        raise RulesError(f"{gds}: no cell {cell}")
-    return ly, top
+    return kit.read_gds(gds, cell, RulesError)
 
 
 def _kit_cells(ly):

@@ -123,12 +123,18 @@ HALO_DEFAULT = 160      # layers not named in HALO (markers, device layers insid
 NO_HALO = ("prBoundary", "TEXT")
 
 
-def halo_boundary(ly, top, ports):
-    """The smallest box that holds every pin and keeps every other shape its HALO inside."""
+def _pin_regions(ports):
+    """{metal: db.Region of its pins}; a port's pins are a list, or one (metal, box)."""
     pins = {}
     for plist in ports.values():
         for metal, box in (plist if isinstance(plist, list) else [plist]):
             pins.setdefault(metal, db.Region()).insert(box)
+    return pins
+
+
+def halo_boundary(ly, top, ports):
+    """The smallest box that holds every pin and keeps every other shape its HALO inside."""
+    pins = _pin_regions(ports)
     out = db.Box()
     for li in ly.layer_indexes():
         info = ly.get_info(li)
@@ -159,10 +165,7 @@ _NAMES = {}
 
 def check_halo(ly, top, ports, bound):
     """Shapes (other than pins) that come nearer the prBoundary than their HALO: text lines."""
-    pins = {}
-    for plist in ports.values():
-        for metal, box in (plist if isinstance(plist, list) else [plist]):
-            pins.setdefault(metal, db.Region()).insert(box)
+    pins = _pin_regions(ports)
     fails = []
     for li in ly.layer_indexes():
         info = ly.get_info(li)
