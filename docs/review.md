@@ -12,9 +12,9 @@ passes), listed (a row in `signoff/pending` holds it).
 |---|---|---|---|
 | R1 | quad fault does not reach the LO line | schematic run of the patched copy at 5 corners and 40 samples, figures beside `tafgrid:fault:quad_emitter_halved` | open: no mixer schematic or conv bench yet; listed |
 | R2 | a fault planted before its row passes can't flip anything | each `[[fault]]` lands with its row's first pass on mixer_top's extraction; `faults` PASS in that run | open: no fault planted yet; listed under the four `tafgrid:fault:*` rows |
-| R3 | the kit's LVS script and netgen say success on failure | netgen part: `src/tafgrid/lvs.py`, `tests/test_lvs.py` (a match, a mismatch, a missing netlist, a report with neither line, a stale report, a non-SPICE netlist, Nx=10 against Nx=4, Nx missing on one side, netgen missing, a time-out); `tests/test_cells.py::test_compiler_netlist_matches_reference` in `make test` (`make compare` runs the same from the command line). Kit `run_lvs.py` part: not run yet | netgen part covered; `run_lvs.py` part open, listed as `tafgrid:check:klayout_lvs` |
+| R3 | the kit's LVS script and netgen say success on failure | netgen part: `src/tafgrid/lvs.py`, `tests/test_lvs.py` (a match, a mismatch, a missing netlist, a report with neither line, a stale report, a non-SPICE netlist, Nx=10 against Nx=4, Nx missing on one side, netgen missing, a time-out); `tests/test_cells.py::test_compiler_netlist_matches_reference` in `make test` (`make compare` runs the same from the command line); tiles: `lvs.compare_tile`, the tile and its subcells on both sides, `tests/test_tiler.py::test_pair_tile_netlist_matches_its_reference` and `test_compiled_tile_matches_its_netlist_by_netgen` (a swapped strap net is a mismatch). netgen on a cell with no device (sub_grid, guard_ring) ends "Not checked.", read as a mismatch (`tests/test_sub_grid.py`, `tests/test_guard_ring.py`). Kit `run_lvs.py` part: not run yet | netgen part covered; `run_lvs.py` part open, listed as `tafgrid:check:klayout_lvs` |
 | R4 | CI overruns 60 minutes at 60 s a transient | run table below, re-timed when a bench or the tile changes | open: run table begun; no transient bench yet |
-| R5 | the flow's pieces were not cells | five piece tiles with placement descriptions and references; `make flow` S1 | open: listed as `tafgrid:cell:gm_stage` ... `bias_gen` and `tafgrid:study:parasitic_flow` |
+| R5 | the flow's pieces were not cells | five piece tiles with placement descriptions and references; `make flow` S1 | open: the compiler that builds them exists (`tafgrid build`, issue 3; pair_tile signed off in drc, lvs, pex); the five pieces are listed as `tafgrid:cell:gm_stage` ... `bias_gen` and `tafgrid:study:parasitic_flow` |
 | R6 | a strap across one degeneration resistor barely fails | degen_shorted joins e1, e2 and the tail node; fault run on the schematic, then the extraction | open: listed as `tafgrid:fault:degen_shorted` |
 | R7 | trnoise does not repeat; a short record is noisy | dsbnoise at typ, 1 us at 5 ps, spread printed | open: listed as `tafgrid:stretch:nf_dsb` |
 | R8 | headroom stack did not add up | `vce_peak` row at every corner | open: listed as `mixer:spec:vce_peak*` |
@@ -31,6 +31,21 @@ Each case was found by reading the plan; the runs named here are this project's.
 | 2 | binding rows judged on a "c"-only extraction miss lead resistance | `studies/review2/case2_lead_resistance.sp`, typ, schematic gm pair, 5 ohm in each of the 4 Q1/Q2 leads: F 3.718 to 4.186 (NF 5.70 to 6.22 dB), dF = 0.468 against 0.40 from 20/50; 0.402 of it from the lead resistors' own noise | holds for the plan | open: rule (mixer_core extracted with "rc" and run by the binding benches; a 'tool:' row for mixer_top when it lands) in `docs/parts.md`; listed in the reasons of `tafgrid:cell:mixer_core` and `tafgrid:cell:mixer_top` |
 | 3 | the DC condition at LOP/LON is undefined | `studies/review2/case3_lo_dc.sp`, typ, quad with a 2.5 k / 9.4 k divider a base: floating LO 2.603 V at LOP and 3.00 mA in the quad; 50 ohm to ground at each LO pin 0.064 V and 78 pA; 10 pF series then 50 ohm 2.603 V and 3.00 mA | holds for the plan | open: rule (LOP/LON DC-coupled at the on-chip bias, external DC blocks or a floating source, static LO a floating differential voltage) in `docs/parts.md`; listed in the reason of `tafgrid:cell:quad_stage` |
 
+## Checks added with the compiler (issue 3)
+
+Not findings of a review; each is a gate of the part it guards, listed here with what holds it.
+
+| check | held by | status |
+|---|---|---|
+| placement errors name file, line and entry | `tests/test_placement.py`: the seven errors of the issue and 19 field checks, inputs `tests/cases/placement/` | covered |
+| abutment joins facing pins; different nets stop | `tests/test_tiler.py::test_abutment_joins_the_facing_ports`, `abut_different_nets.toml`; `abut_ok.toml` through signoff drc and lvs in a scratch run (docs/cells.md) | covered |
+| straps keep their space from other nets | `strap_short.toml`; `ok_two_my.toml` (Metal4 across Metal3) compiles and passed signoff drc and lvs in a scratch run | covered |
+| rings closed; devices in a closed ring | `tests/test_rules.py` (a side removed, each side and kind; two sides removed; a device beside a ring); `make rules` in `make test`; fault `ring_segment_removed`: signoff `faults` PASS, "the command exited with 2 and printed 'ring open'" | covered |
+| substrate-grid pitch | `tests/test_rules.py`: 2.000 um passes and 2.005 um fails against 2.0 um, an end contact 1.005 um from its p+ end fails, the same answer in both orders of the contacts; `make rules` on hbt_pair, switch_quad, sub_grid and pair_tile | covered |
+| LVS of sub_grid and guard_ring | signoff refuses a schematic with no device; `tafgrid.rules.one_net` stands in (`tests/test_rules.py`: two pieces fail, another label fails) | listed: `mixer:lvs:sub_grid`, `mixer:lvs:guard_ring` ('tool:' rows) |
+| every cell keeps its halo | `tests/test_tiler.py::test_every_cell_keeps_its_halo`, and a shape placed inside the halo is found | covered |
+| a pin at an edge facing a neighbour's shape nearer than the metal's space | not checked by the tiler where it joins no pins; the tile's drc in signoff finds it | open (docs/cells.md, known limit) |
+
 ## Run table (finding R4)
 
 Wall time in seconds, measured with `date` around the command, on this session's 8-core machine;
@@ -44,5 +59,10 @@ CI's budget is 60 minutes on 2 cores; a later session's machine may have only 2 
 | `bash .ci/run` on a clean clone, empty HOME, commit 5eb8fe8 | venv and pip install, make test (layouts, netgen compare, pytest 66 tests, signoff whole, pending; commit 5eb8fe8 ran the netgen compare twice, once in `make compare`) | 8 | 27.4 | 2026-12-22 |
 | `bash .ci/run` on a clean clone, empty HOME, commit 5eb8fe8 | the same, under `taskset -c 0,1` | 2 | 28.1 | 2026-12-22 |
 | `bash .ci/run` on a clean clone, empty HOME, commit 5d19182 | venv and pip install, make test (layouts, pytest 66 tests with the netgen compare, signoff whole, pending) | 8 | 24.4 | 2026-12-22 |
+
+| `make test` in the work tree, commit 544b583 | layouts of six cells and pair_tile, pytest 315 tests, `make rules`, signoff whole with the fault run | 8 | 19.9 | 2026-12-22 |
+| `signoff run signoff/mixer.toml --only faults` | the fault ring_segment_removed: copy, patch, `make layouts`, `make rules` | 8 | 5 (signoff's own figure) | 2026-12-22 |
+| `bash .ci/run` on a clean clone beside the work tree, empty HOME, commit 6e8c8ac | venv and pip install, make test (layouts, pytest 323 tests, rules 7 of 7, signoff whole: drc 13 s, lvs 6 s, pex 6 s, faults 6 s) | 2 (`taskset -c 0,1`) | 50.6 | 2026-12-22 |
+| the same clone after `git clean -fdx`, commit 6e8c8ac | the same | 8 | 42.1 | 2026-12-22 |
 
 No transient bench exists yet, so the table has no bench rows.
