@@ -102,8 +102,7 @@ def pcell_geom(ly, cell):
     return PcellGeom(frame=act, cbar=m1[1], bbar=m1[0], ebox=m2[0])
 
 
-def _snap(v):
-    return v // kit.GRID_NM * kit.GRID_NM
+_snap = draw.snap
 
 
 def build(name, rows, channels, nx, sub_pitch, port_side, joins=()):

@@ -66,7 +66,8 @@ def build(cols=DEFAULTS["cols"], rows=DEFAULTS["rows"], pitch_um=DEFAULTS["pitch
     p = kit.nm(pitch_um)
     w, h = cols * p, rows * p
     c0 = snap(p // 2)
-    assert c0 - CNT // 2 - PLATE_IN >= CNT_ENC and p - MESH_W >= kit.nm(kit.RULES["M1.b"])
+    if c0 - CNT // 2 - PLATE_IN < CNT_ENC or p - MESH_W < kit.nm(kit.RULES["M1.b"]):
+        raise kit.KitError(f"pitch_um={pitch_um}: no room for Cnt.c or M1.b; check() should have stopped it")
     ly = kit.new_layout()
     top = ly.create_cell(NAME)
     d = Drawer(ly, top)
