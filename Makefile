@@ -6,7 +6,7 @@ SRC := $(wildcard src/tafgrid/*.py src/tafgrid/cells/*.py)
 CELL_GDS := $(CELLS:%=build/gds/%.gds)
 DESIGN_GDS := $(DESIGNS:%=build/gds/%.gds)
 
-.PHONY: all layouts compare pytest rules signoff test clean
+.PHONY: all layouts compare pytest rules signoff sizes test clean
 
 all: layouts signoff
 
@@ -34,6 +34,14 @@ rules: layouts
 
 signoff: layouts
 	signoff run signoff/mixer.toml
+
+# designs/sizes.toml from the operating point (npn13G2, rppd, cap_cmim at the specification's
+# corners, then closed forms). Generated and committed; tests/test_sizes.py regenerates it and
+# holds the committed file and the reference schematics equal to it.
+SIZING_SRC := $(wildcard src/tafgrid/sizing/*.py)
+sizes: designs/sizes.toml
+designs/sizes.toml: $(SIZING_SRC) signoff/mixer.limits.toml
+	$(PYTHON) -m tafgrid size --out $@
 
 # build from source, pytest (its netgen compare of each cell and design is the one `make compare`
 # runs), the rule script, signoff whole, print the pending list

@@ -5,6 +5,7 @@
                                                  (a design: with its subcells on both sides)
     tafgrid build designs/NAME.toml [--out build]  a tile from its placement description
     tafgrid rules [--out build] NAME ...         the layout rule script on build/gds/NAME.gds
+    tafgrid size [--out designs/sizes.toml]      the mixer's sizes from its operating point
 """
 import argparse
 import os
@@ -50,8 +51,22 @@ def main(argv=None):
     p.add_argument("names", nargs="+")
     p.add_argument("--out", default="build")
     p.add_argument("--designs", default="designs")
+    p = sub.add_parser("size")
+    p.add_argument("--limits", default="signoff/mixer.limits.toml")
+    p.add_argument("--out", default="designs/sizes.toml")
+    p.add_argument("--work", default="build/sizing")
     a = ap.parse_args(argv)
     try:
+        if a.cmd == "size":
+            from tafgrid import sizing
+            from tafgrid.sizing import core, device, spec, spice
+            try:
+                out = sizing.main(a.limits, a.out, a.work)
+            except (core.SizingError, device.DeviceError, spec.SpecError, spice.SpiceError) as exc:
+                print(f"tafgrid size: {exc}", file=sys.stderr)
+                return 1
+            print(f"sizes: {out}")
+            return 0
         if a.cmd == "build":
             from tafgrid import compiler
             tile = compiler.compile_tile(a.design)

@@ -1,0 +1,29 @@
+* quad_stage: reference schematic, written apart from the compiler. Sizes equal designs/sizes.toml
+* [quad_stage] (tests/test_sizes.py).
+* Switching quad Q3 to Q6 (switch_quad: npn13G2 Nx=1, two devices a transistor), collectors
+* cross-coupled: Q3, Q5 to OUTP; Q4, Q6 to OUTN. Bases: Q3, Q6 on LOP; Q4, Q5 on LON.
+* Emitters: Q3, Q4 on C1 (Q1's collector); Q5, Q6 on C2.
+* LO bias: the divider RTOP/RBOT from VCC sets vlo (2.57 V planned, 3.8 kOhm Thevenin), held by
+* the cap_cmim CLO; RLO1, RLO2 (102 ohm each) feed LOP and LON from vlo. LOP and LON are the
+* quad bases, DC-coupled (docs/parts.md, review 2 case 3): an LO source must float or be DC-blocked.
+.subckt quad_stage C1 C2 OUTP OUTN LOP LON VCC VSS
+XQ3_1 OUTP LOP C1 VSS npn13G2 Nx=1
+XQ3_2 OUTP LOP C1 VSS npn13G2 Nx=1
+XQ4_1 OUTN LON C1 VSS npn13G2 Nx=1
+XQ4_2 OUTN LON C1 VSS npn13G2 Nx=1
+XQ5_1 OUTP LON C2 VSS npn13G2 Nx=1
+XQ5_2 OUTP LON C2 VSS npn13G2 Nx=1
+XQ6_1 OUTN LOP C2 VSS npn13G2 Nx=1
+XQ6_2 OUTN LOP C2 VSS npn13G2 Nx=1
+XRTOP VCC vlo VSS rppd w=0.5u l=9.18u
+XRBOT vlo VSS VSS rppd w=0.5u l=32.97u
+XRLO1_1 vlo LOP VSS rppd w=0.5u l=0.52u
+XRLO1_2 vlo LOP VSS rppd w=0.5u l=0.52u
+XRLO1_3 vlo LOP VSS rppd w=0.5u l=0.52u
+XRLO1_4 vlo LOP VSS rppd w=0.5u l=0.52u
+XRLO2_1 vlo LON VSS rppd w=0.5u l=0.52u
+XRLO2_2 vlo LON VSS rppd w=0.5u l=0.52u
+XRLO2_3 vlo LON VSS rppd w=0.5u l=0.52u
+XRLO2_4 vlo LON VSS rppd w=0.5u l=0.52u
+XCLO vlo VSS cap_cmim w=26u l=26u
+.ends quad_stage

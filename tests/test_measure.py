@@ -1,0 +1,255 @@
+"""tafgrid.measure: tone amplitude and phase, window limits, wrdata reading, printed figures.
+
+Data are made with numpy; one test runs ngspice on an ideal RC low-pass (no kit models).
+"""
+import cmath
+import math
+import subprocess
+
+import numpy as np
+import pytest
+
+from tafgrid.measure import (MeasureError, db20, gain_db, loft_db, parse_printed, printed,
+                             read_wrdata, tone, vce_peak)
+
+DT = 5e-12
+T = np.arange(2001) * DT          # 0 .. 10 ns, 5 ps step
+F_LO = 2.4e9                      # 24 periods in 10 ns
+
+
+def _cos(a, f, phase_deg=0.0):
+    return a * np.cos(2 * np.pi * f * T + math.radians(phase_deg))
+
+
+# ---- tone
+
+def test_tone_amplitude_of_a_pure_sine():
+    amp = tone(T, 0.0123 * np.sin(2 * np.pi * F_LO * T), F_LO, 0.0, 10e-9)
+    assert abs(db20(abs(amp) / 0.0123)) < 0.01
+
+
+def test_tone_phase():
+    amp = tone(T, _cos(0.0123, F_LO, 37.0), F_LO, 0.0, 10e-9)
+    assert abs(db20(abs(amp) / 0.0123)) < 0.01
+    assert abs(math.degrees(cmath.phase(amp)) - 37.0) < 0.1
+
+
+def test_tone_separates_two_tones():
+    v = _cos(0.5, 100e6) + _cos(0.002, 2.3e9, -60.0)
+    lo = tone(T, v, 100e6, 0.0, 10e-9)
+    hi = tone(T, v, 2.3e9, 0.0, 10e-9)
+    assert abs(db20(abs(lo) / 0.5)) < 0.01
+    assert abs(db20(abs(hi) / 0.002)) < 0.01
+    assert abs(math.degrees(cmath.phase(hi)) + 60.0) < 0.1
+
+
+def test_tone_dc_is_the_mean():
+    assert tone(T, 0.3 + _cos(0.1, F_LO), 0.0, 0.0, 10e-9) == pytest.approx(0.3, abs=1e-12)
+
+
+def test_window_whole_periods_limit():
+    ok = (24 + 5e-7) / F_LO
+    past = (24 + 2e-6) / F_LO
+    tone(T, _cos(0.01, F_LO), F_LO, 0.0, ok)
+    with pytest.raises(MeasureError, match="periods"):
+        tone(T, _cos(0.01, F_LO), F_LO, 0.0, past)
+
+
+def test_window_of_no_whole_period_fails():
+    with pytest.raises(MeasureError, match="periods"):
+        tone(T, _cos(0.01, 100e6), 100e6, 0.0, 5e-9)
+
+
+def test_uniform_step_limit():
+    within = T.copy()
+    within[1000] += 0.5e-6 * DT
+    tone(within, _cos(0.01, F_LO), F_LO, 0.0, 10e-9)
+    past = T.copy()
+    past[1000] += 1.5e-6 * DT
+    with pytest.raises(MeasureError, match="uniform"):
+        tone(past, _cos(0.01, F_LO), F_LO, 0.0, 10e-9)
+
+
+def test_samples_per_period_limit():
+    f_ok = 499 / 10e-9             # 4.008 samples a period
+    f_past = 500 / 10e-9           # 4 samples a period: not below a quarter of the sample rate
+    tone(T, _cos(0.01, f_ok), f_ok, 0.0, 10e-9)
+    with pytest.raises(MeasureError, match="samples a period"):
+        tone(T, _cos(0.01, f_past), f_past, 0.0, 10e-9)
+
+
+def test_snap_limit():
+    v = 0.3 + 0 * T
+    assert tone(T, v, 0.0, 0.9e-3 * DT, 10e-9) == pytest.approx(0.3)
+    with pytest.raises(MeasureError, match="t0"):
+        tone(T, v, 0.0, 1.1e-3 * DT, 10e-9)
+    with pytest.raises(MeasureError, match="t1"):
+        tone(T, v, 0.0, 0.0, 10e-9 + DT)
+
+
+def test_empty_window_fails():
+    with pytest.raises(MeasureError, match="no sample"):
+        tone(T, 0 * T, 0.0, 5e-9, 5e-9)
+
+
+def test_garbled_wave_fails():
+    v = _cos(0.01, F_LO)
+    v[7] = np.nan
+    with pytest.raises(MeasureError, match="finite"):
+        tone(T, v, F_LO, 0.0, 10e-9)
+    with pytest.raises(MeasureError, match="equal length"):
+        tone(T, v[:-1], F_LO, 0.0, 10e-9)
+
+
+# ---- dB figures
+
+def test_loft_db_sense():
+    def record(lo_amp):
+        v = _cos(0.01, 100e6) + _cos(lo_amp, F_LO)
+        return loft_db(tone(T, v, 100e6, 0.0, 10e-9), tone(T, v, F_LO, 0.0, 10e-9))
+    small_lo, large_lo = record(1e-3), record(2e-3)
+    assert large_lo < small_lo
+    assert small_lo == pytest.approx(20.0, abs=0.01)
+    assert large_lo == pytest.approx(20.0 - db20(2.0), abs=0.01)
+
+
+def test_gain_db():
+    assert gain_db(0.5j, -0.05) == pytest.approx(20.0)
+    with pytest.raises(MeasureError):
+        gain_db(0.5, 0.0)
+
+
+@pytest.mark.parametrize("ratio", [0.0, -1.0, float("nan"), float("inf"), "x"])
+def test_db20_fails(ratio):
+    with pytest.raises(MeasureError):
+        db20(ratio)
+
+
+# ---- vce_peak
+
+WAVES = {"c1": np.array([1.0, 2.5, 1.0]), "e1": np.array([0.0, 1.0, 0.0]),     # peak 1.5 V
+         "c2": np.array([2.0, 1.0, 3.0]), "e2": np.array([0.5, 0.0, 1.0])}     # peak 2.0 V
+
+
+@pytest.mark.parametrize("pairs", [[("qa", "c1", "e1"), ("qb", "c2", "e2")],
+                                   [("qb", "c2", "e2"), ("qa", "c1", "e1")]])
+def test_vce_peak_picks_greater_in_both_orders(pairs):
+    assert vce_peak(WAVES, pairs) == (pytest.approx(2.0), "qb")
+
+
+def test_vce_peak_tie_goes_to_first():
+    assert vce_peak(WAVES, [("qx", "c1", "e1"), ("qy", "c1", "e1")])[1] == "qx"
+
+
+def test_vce_peak_fails():
+    with pytest.raises(MeasureError, match="no pair"):
+        vce_peak(WAVES, [])
+    with pytest.raises(MeasureError, match="c9"):
+        vce_peak(WAVES, [("qa", "c1", "e1"), ("qz", "c9", "e1")])
+
+
+# ---- read_wrdata
+
+GOOD = (" time            v(a)            time            v(b)\n"
+        " 0.00000000e+00  1.00000000e+00  0.00000000e+00 -2.00000000e+00\n"
+        " 5.00000000e-12  1.50000000e+00  5.00000000e-12 -2.50000000e+00\n"
+        " 1.00000000e-11  2.00000000e+00  1.00000000e-11 -3.00000000e+00\n")
+
+
+def _file(tmp_path, text):
+    p = tmp_path / "w.dat"
+    p.write_text(text)
+    return str(p)
+
+
+def test_read_wrdata_good(tmp_path):
+    for text in (GOOD, GOOD.split("\n", 1)[1]):     # with and without the name line
+        w = read_wrdata(_file(tmp_path, text), ["v(a)", "v(b)"])
+        assert list(w["time"]) == [0.0, 5e-12, 1e-11]
+        assert list(w["v(a)"]) == [1.0, 1.5, 2.0]
+        assert list(w["v(b)"]) == [-2.0, -2.5, -3.0]
+
+
+def test_read_wrdata_missing_and_empty(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        read_wrdata(str(tmp_path / "none.dat"), ["v(a)", "v(b)"])
+    with pytest.raises(MeasureError, match="empty"):
+        read_wrdata(_file(tmp_path, ""), ["v(a)", "v(b)"])
+
+
+@pytest.mark.parametrize("text, names, match", [
+    (GOOD.replace("1.50000000e+00", "1.5x0000e+00"), ["v(a)", "v(b)"], "parse"),
+    (GOOD, ["v(a)"], "columns"),
+    (GOOD, ["v(a)", "v(b)", "v(c)"], "columns"),
+    (GOOD.replace(" 5.00000000e-12 -2.5", " 5.00000001e-12 -2.5"), ["v(a)", "v(b)"], "x column"),
+    (GOOD, ["v(a)", "v(c)"], "v\\(c\\)"),
+    (GOOD.replace("1.00000000e-11", "5.00000000e-12"), ["v(a)", "v(b)"], "increasing"),
+    ("\n".join(GOOD.splitlines()[:2]), ["v(a)", "v(b)"], "rows"),
+])
+def test_read_wrdata_fails(tmp_path, text, names, match):
+    with pytest.raises(MeasureError, match=match):
+        read_wrdata(_file(tmp_path, text), names)
+
+
+# ---- printed figures
+
+def test_parse_printed_good():
+    text = ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+            "No. of Data Rows : 4008\n"
+            "gain_db = 1.234560e-03\n"
+            "  nf_db = -5\n"
+            "loft_db=12.5\n")
+    assert parse_printed(text) == {"gain_db": 1.23456e-3, "nf_db": -5.0, "loft_db": 12.5}
+
+
+@pytest.mark.parametrize("text, match", [
+    ("gain_db = 1.2.3\n", "not a number"),
+    ("gain_db = nan\n", "not a number"),
+    ("gain_db = 1.0\nnf_db = 3\ngain_db = 1.0\n", "twice"),
+])
+def test_parse_printed_fails(text, match):
+    with pytest.raises(MeasureError, match=match):
+        parse_printed(text)
+
+
+def test_printed_round_trip():
+    line = printed("vce_peak_v", 1.23456789)
+    assert line == "vce_peak_v = 1.23457"
+    assert parse_printed(line) == {"vce_peak_v": 1.23457}
+    for bad in (float("nan"), float("inf")):
+        with pytest.raises(MeasureError):
+            printed("vce_peak_v", bad)
+
+
+# ---- second simulation: ngspice on an ideal RC low-pass
+
+R_OHM = 1e3
+FP = 200e6
+F_IN = 100e6
+DECK = f"""rc low-pass, pole {FP:g} Hz, 1 V {F_IN:g} Hz in
+V1 in 0 SIN(0 1 {F_IN:g})
+R1 in out {R_OHM:g}
+C1 out 0 {1 / (2 * math.pi * R_OHM * FP):.9e}
+.control
+set num_threads=1
+tran 5p 20n
+linearize v(in) v(out)
+wrdata rc.dat v(in) v(out)
+.endc
+.end
+"""
+
+
+def test_ngspice_rc_lowpass(tmp_path):
+    (tmp_path / "rc.cir").write_text(DECK)
+    run = subprocess.run(["ngspice", "-b", "rc.cir"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    w = read_wrdata(str(tmp_path / "rc.dat"), ["v(in)", "v(out)"])
+    v_in = tone(w["time"], w["v(in)"], F_IN, 10e-9, 20e-9)
+    v_out = tone(w["time"], w["v(out)"], F_IN, 10e-9, 20e-9)
+    h_db = db20(1 / math.sqrt(1 + (F_IN / FP) ** 2))
+    h_deg = -math.degrees(math.atan(F_IN / FP))
+    assert abs(db20(abs(v_in)) - 0.0) < 0.02
+    assert abs(db20(abs(v_out)) - h_db) < 0.02
+    assert abs(gain_db(v_out, v_in) - h_db) < 0.02
+    assert abs(math.degrees(cmath.phase(v_out / v_in)) - h_deg) < 1.0
