@@ -42,6 +42,7 @@ SIZING_SRC := $(wildcard src/tafgrid/sizing/*.py)
 sizes: designs/sizes.toml
 designs/sizes.toml: $(SIZING_SRC) signoff/mixer.limits.toml
 	$(PYTHON) -m tafgrid size --out $@
+	$(PYTHON) -m tafgrid size-table --doc docs/mixer.md --sizes $@
 
 # build from source, pytest (its netgen compare of each cell and design is the one `make compare`
 # runs), the rule script, signoff whole, print the pending list

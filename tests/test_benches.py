@@ -155,3 +155,28 @@ def test_a_dropped_vce_line_is_found(tmp_path):
     path = tmp_path / "conv.sp"
     path.write_text(deck.replace("* vce QT xdut.xcore.xgm.tail xdut.xcore.xgm.et\n", ""))
     assert [p[0] for p in missing_pairs(str(path))] == ["xdut.xcore.xgm.xqt_1", "xdut.xcore.xgm.xqt_2"]
+
+
+VCE_NODES = {   # budget row: (collector, emitter) in the dc bench's node names
+    "tail": ("xdut.xcore.xgm.tail", "xdut.xcore.xgm.et"),
+    "gm": ("xdut.xcore.c1", "xdut.xcore.xgm.e1"),
+    "quad": ("xdut.xcore.outp", "xdut.xcore.c1"),
+    "follower": ("xdut.xcore.xls.cf1", "xdut.xcore.xls.fp"),
+    "sink": ("ifp", "xdut.xcore.xls.sp"),
+}
+
+
+def test_vce_budget_operating_point_against_simulation(tmp_path, sizes):
+    """sizes.toml's planned Vce at the operating point (typ) within 40 mV of the dc bench's."""
+    deck = open(os.path.join(ROOT, "benches", "dc.sp")).read()
+    prints = " ".join(f"v({c})-v({e})" for c, e in VCE_NODES.values())
+    path = tmp_path / "dc_vce.sp"
+    path.write_text(deck.replace("print idd_ma", f"print idd_ma {prints}"))
+    log = run_deck(str(path), str(tmp_path / "run"))
+    got = {}
+    for row, (c, e) in VCE_NODES.items():
+        m = re.search(rf"^v\({re.escape(c)}\)-v\({re.escape(e)}\) = (\S+)", log, re.M)
+        assert m, f"{row}: not printed"
+        got[row] = float(m.group(1))
+    for row, value in got.items():
+        assert abs(value - sizes["vce"]["typ"][row][0]) <= 0.04, (row, value)

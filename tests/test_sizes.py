@@ -218,3 +218,17 @@ def test_pad_and_mux_schematics_hold_sizes(sizes):
         for name, (card, params) in found.items():
             kind, w, l = want[(cell, name)]
             assert (card, um(params["w"]), um(params["l"])) == (kind, w, l), name
+
+
+def test_doc_size_table_equals_the_file(sizes):
+    from tafgrid.sizing import table
+    text = open(os.path.join(ROOT, "docs", "mixer.md")).read()
+    assert table.markdown(sizes) in text
+
+
+def test_size_table_update_fails_without_markers(tmp_path):
+    from tafgrid.sizing import table
+    doc = tmp_path / "doc.md"
+    doc.write_text("# no markers\n")
+    with pytest.raises(ValueError, match="no size table markers"):
+        table.update(str(doc), SIZES)

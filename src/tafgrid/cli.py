@@ -6,6 +6,7 @@
     tafgrid build designs/NAME.toml [--out build]  a tile from its placement description
     tafgrid rules [--out build] NAME ...         the layout rule script on build/gds/NAME.gds
     tafgrid size [--out designs/sizes.toml]      the mixer's sizes from its operating point
+    tafgrid size-table [--doc docs/mixer.md]     rewrite the size table of the doc from sizes.toml
 """
 import argparse
 import os
@@ -55,8 +56,15 @@ def main(argv=None):
     p.add_argument("--limits", default="signoff/mixer.limits.toml")
     p.add_argument("--out", default="designs/sizes.toml")
     p.add_argument("--work", default="build/sizing")
+    p = sub.add_parser("size-table")
+    p.add_argument("--doc", default="docs/mixer.md")
+    p.add_argument("--sizes", default="designs/sizes.toml")
     a = ap.parse_args(argv)
     try:
+        if a.cmd == "size-table":
+            from tafgrid.sizing import table
+            print(f"size table: {table.update(a.doc, a.sizes)}")
+            return 0
         if a.cmd == "size":
             from tafgrid import sizing
             from tafgrid.sizing import core, device, spec, spice

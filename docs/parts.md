@@ -13,6 +13,11 @@ a test or a bench of its own holds it to them; the test's name then stands besid
 | SEL = 1 | PROBE carries IFN |
 | devices | two sg13_hv transmission gates and an inverter, ports IFP IFN PROBE SEL VCC VSS |
 
+Built so far: the schematic `schematics/probe_mux.spice` (SEL 0 = IFP, SEL 1 = IFN, named in
+its comment) and `studies/probe_mux/sel_sense.sp`, which prints the loss and phase of
+V(PROBE)/V(selected) at both SEL values and exits 1 when a phase lies 30 degrees or more from 0.
+Not built: the layout and the probe bench.
+
 The probe bench (`probe`) takes the complex ratio V(PROBE)/V(selected output) at 100 MHz, not
 only its magnitude. IFP and IFN have equal amplitude and opposite phase, so a magnitude-only
 loss passes a mux whose select is inverted or stuck. The bench fails the point unless the
@@ -39,7 +44,7 @@ catch an inversion that both views share.
 | rule | value |
 |---|---|
 | LOP, LON coupling | DC-coupled: the pins are the quad bases |
-| LO bias | set on chip by the quad_stage divider; its value and Thevenin resistance are written in quad_stage's schematic and here when sized |
+| LO bias | set on chip by the quad_stage divider: 2.57 V planned (designs/sizes.toml [plan] vlo_v), 2.55 V in the dc bench at typ; divider Thevenin 3.8 kOhm, then 102 ohm to each base (schematics/quad_stage.spice) |
 | external LO source | floating, or through DC blocks; a generator with 50 ohm to ground at each output pulls the bases toward 0 V and turns the quad off |
 | static LO (noise, sparam) | a floating differential DC voltage between LOP and LON, about the on-chip bias; no node is forced to ground |
 | transient LO (conv, compress, twotone) | 100 ohm differential source, DC-blocked or floating, 0 dBm available |

@@ -13,13 +13,13 @@ passes), listed (a row in `signoff/pending` holds it).
 | R1 | quad fault does not reach the LO line | schematic run of the patched copy at 5 corners and 40 samples, figures beside `tafgrid:fault:quad_emitter_halved` | open: no mixer schematic or conv bench yet; listed |
 | R2 | a fault planted before its row passes can't flip anything | each `[[fault]]` lands with its row's first pass on mixer_top's extraction; `faults` PASS in that run | open: no fault planted yet; listed under the four `tafgrid:fault:*` rows |
 | R3 | the kit's LVS script and netgen say success on failure | netgen part: `src/tafgrid/lvs.py`, `tests/test_lvs.py` (a match, a mismatch, a missing netlist, a report with neither line, a stale report, a non-SPICE netlist, Nx=10 against Nx=4, Nx missing on one side, netgen missing, a time-out); `tests/test_cells.py::test_compiler_netlist_matches_reference` in `make test` (`make compare` runs the same from the command line); tiles: `lvs.compare_tile`, the tile and its subcells on both sides, `tests/test_tiler.py::test_pair_tile_netlist_matches_its_reference` and `test_compiled_tile_matches_its_netlist_by_netgen` (a swapped strap net is a mismatch). netgen on a cell with no device (sub_grid, guard_ring) ends "Not checked.", read as a mismatch (`tests/test_sub_grid.py`, `tests/test_guard_ring.py`). Kit `run_lvs.py` part: not run yet | netgen part covered; `run_lvs.py` part open, listed as `tafgrid:check:klayout_lvs` |
-| R4 | CI overruns 60 minutes at 60 s a transient | run table below, re-timed when a bench or the tile changes | open: run table begun; no transient bench yet |
+| R4 | CI overruns 60 minutes at 60 s a transient | run table below, re-timed when a bench or the tile changes | schematic part covered: conv from the operating point, 5 ns + 10 ns at 5 ps; 1.4 s a run on the schematic (one thread); the 45 conv runs of a signoff run took 44.0 s under `taskset -c 0,1` (run table). Open for the extracted tile: listed under `mixer:spec:conv_gain`, `loft_*` |
 | R5 | the flow's pieces were not cells | five piece tiles with placement descriptions and references; `make flow` S1 | open: the compiler that builds them exists (`tafgrid build`, issue 3; pair_tile signed off in drc, lvs, pex); the five pieces are listed as `tafgrid:cell:gm_stage` ... `bias_gen` and `tafgrid:study:parasitic_flow` |
 | R6 | a strap across one degeneration resistor barely fails | degen_shorted joins e1, e2 and the tail node; fault run on the schematic, then the extraction | open: listed as `tafgrid:fault:degen_shorted` |
 | R7 | trnoise does not repeat; a short record is noisy | dsbnoise at typ, 1 us at 5 ps, spread printed | open: listed as `tafgrid:stretch:nf_dsb` |
-| R8 | headroom stack did not add up | `vce_peak` row at every corner | open: listed as `mixer:spec:vce_peak*` |
+| R8 | headroom stack did not add up | `vce_peak` row at every corner; the sizing script's Vce budget, refused past 1.5 V (`tests/test_sizes.py::test_vce_budget_refused_just_past_the_limit`, 1.499 V passes, 1.501 V is refused naming quad and the corner); the budget's operating point against the dc bench within 40 mV (`tests/test_benches.py::test_vce_budget_operating_point_against_simulation`) | schematic covered: vce_peak/schematic 1.222 V worst (slow, QF1), `signoff run` at ce5f9d1; the layout item stays listed as `mixer:spec:vce_peak` |
 | R9 | pad diodes too small to matter | nf_pad_rise with the drawn and the wider diodes | open: listed as `tafgrid:cell:rf_pad`, `tafgrid:fault:esd_4x_wider` |
-| X1 | rejected: "gain is 6 dB short" | test of conv.gain_db against (2/pi) R_L / (re + Re) | open: no conv bench yet; listed under `mixer:spec:conv_gain*` |
+| X1 | rejected: "gain is 6 dB short" | `tests/test_benches.py::test_gain_base_against_closed_form`: conv.gain_base_db 13.15 dB against the closed form with the load pole, 13.42 dB, at typ (1 dB window; a halved current, 6 dB, fails: `test_closed_form_catches_a_factor_of_two`) | covered on the schematic |
 
 ## Cases of the second review of the plan (issue 5)
 
@@ -30,6 +30,18 @@ Each case was found by reading the plan; the runs named here are this project's.
 | 1 | a magnitude-only probe loss passes a mux whose SEL is inverted or stuck: IFP and IFN have equal amplitude at 100 MHz | none: no probe_mux yet; holds by reading, since \|V(IFN)\| = \|V(IFP)\| in the row's ratio | holds for the plan | open: rule (SEL 0 = IFP, SEL 1 = IFN; phase of V(PROBE)/V(selected) within 30 degrees of 0) in `docs/parts.md`; listed in the reasons of `mixer:spec:probe_loss*` and `tafgrid:cell:probe_mux` |
 | 2 | binding rows judged on a "c"-only extraction miss lead resistance | `studies/review2/case2_lead_resistance.sp`, typ, schematic gm pair, 5 ohm in each of the 4 Q1/Q2 leads: F 3.718 to 4.186 (NF 5.70 to 6.22 dB), dF = 0.468 against 0.40 from 20/50; 0.402 of it from the lead resistors' own noise | holds for the plan | open: rule (mixer_core extracted with "rc" and run by the binding benches; a 'tool:' row for mixer_top when it lands) in `docs/parts.md`; listed in the reasons of `tafgrid:cell:mixer_core` and `tafgrid:cell:mixer_top` |
 | 3 | the DC condition at LOP/LON is undefined | `studies/review2/case3_lo_dc.sp`, typ, quad with a 2.5 k / 9.4 k divider a base: floating LO 2.603 V at LOP and 3.00 mA in the quad; 50 ohm to ground at each LO pin 0.064 V and 78 pA; 10 pF series then 50 ohm 2.603 V and 3.00 mA | holds for the plan | open: rule (LOP/LON DC-coupled at the on-chip bias, external DC blocks or a floating source, static LO a floating differential voltage) in `docs/parts.md`; listed in the reason of `tafgrid:cell:quad_stage` |
+
+## Cases of the review of the work orders (issue 10, design-review second round F1 to F5)
+
+Each case is taken with the order it concerns.
+
+| case | concerns | what covers it | status |
+|---|---|---|---|
+| F1 | noise bench: both NF terms from one extraction mode | the noise bench (issue 8) | not built yet; listed under `mixer:spec:nf_pad_rise*` |
+| F2 | rf_pad: pad metal capacitance beside the junctions | rf_pad's layout and its budget in docs/cells.md (issue 9) | not built yet; listed under `tafgrid:cell:rf_pad`. The schematic's 125 fF is junction only |
+| F3 | compress bench: a fixed power list, at most 12 segments | the compress bench (issue 8) | not built yet; listed under `mixer:spec:p1db_in*` |
+| F4 | gain hand check at the right points | conv prints gain_base_db (Q1's base to the loads); held to (2/pi) R_L / (re + Re) x the load pole within 1 dB; gain_db held to that x the follower, second-pole and coupling factors of sizes.toml within 1 dB (`tests/test_benches.py`) | fixed: 13.15 against 13.42 dB and 11.91 against 12.57 dB at typ |
+| F5 | probe bench: loss from \|H\|, phase within 30 degrees | the probe bench (issue 8); `studies/probe_mux/sel_sense.sp` prints both on the mux schematic | not built yet; listed under `mixer:spec:probe_loss*` |
 
 ## Checks added with the compiler (issue 3)
 
@@ -65,4 +77,11 @@ CI's budget is 60 minutes on 2 cores; a later session's machine may have only 2 
 | `bash .ci/run` on a clean clone beside the work tree, empty HOME, commit 6e8c8ac | venv and pip install, make test (layouts, pytest 323 tests, rules 7 of 7, signoff whole: drc 13 s, lvs 6 s, pex 6 s, faults 6 s) | 2 (`taskset -c 0,1`) | 50.6 | 2026-12-22 |
 | the same clone after `git clean -fdx`, commit 6e8c8ac | the same | 8 | 42.1 | 2026-12-22 |
 
-No transient bench exists yet, so the table has no bench rows.
+| `signoff run signoff/mixer.toml`, commit ce5f9d1 | drc, lvs, pex, lock, spec with dc (5 runs) and conv (5 corners + 40 samples), faults | 8 | 21.1 | 2026-12-22 |
+| `signoff sim signoff/mixer.toml conv --schematic --samples 40` | 45 conv runs with post | 2 (`taskset -c 0,1`) | 44.0 | 2026-12-22 |
+| one conv run at typ, standalone (tests/benchrun.py, `ngspice -b`) | 3000-point transient on mixer_top's schematic | 1 | 1.4 | 2026-12-22 |
+| `signoff sim signoff/mixer.toml dc --schematic` | 5 operating points | 8 | 1.1 | 2026-12-22 |
+| `make sizes` (`tafgrid size`) | 29 ngspice runs and the closed forms | 1 | 4.3 | 2026-12-22 |
+
+Projection for CI on 2 cores from these: conv 45 runs x 1.4 s / 2 = 32 s plus post scripts; the
+issue-8 benches are not yet built.
