@@ -6,10 +6,6 @@ resistances in ohm, capacitances in F, lengths in um, unless a key says otherwis
 """
 import math
 
-K_B = 1.380649e-23
-Q_E = 1.602176634e-19
-T_NOM = 300.15                 # 27 C, the specification's temperature
-
 RS = 50.0                      # RF source (specification header)
 F_RF, F_LO, F_IF = 2.4e9, 2.3e9, 0.1e9
 RF_NOMINAL_DBM = -30.0
@@ -58,10 +54,6 @@ SLEW_FACTOR = 2                # follower current at least 2 x the IF node's pea
 
 class SizingError(ValueError):
     pass
-
-
-def vt():
-    return K_B * T_NOM / Q_E
 
 
 def dbm_to_emf(dbm, r):
@@ -122,16 +114,14 @@ def pole(f, fp):
 
 def size_core(npn, rp, cm, spec):
     """npn: {corner: device.Npn}; rp: device.Rppd; cm: device.Cmim; spec: limits read by
-    tafgrid.sizing.spec. Returns (sizes, plan, budget)."""
+    tafgrid.sizing.spec. Returns (sizes, plan, budget, nets): nets are the operating-point values
+    that vce_budget reads."""
     typ = npn["typ"]
     vcc = spec["vdd"]
-    v_t = vt()
     p1db_dbm = spec["p1db_min_dbm"] + P1DB_MARGIN_DB
     v_p1 = dbm_to_emf(p1db_dbm, RS)
     v_rf = dbm_to_emf(RF_NOMINAL_DBM, RS)
 
-    # reference, sinks and followers share one density (mirrors of one Vbe)
-    # tail: two devices of the gm pair's Nx; reference: one Nx=1 device
     # the IF node: the specification's load, the mux, two anti-parallel cmim of the smallest unit
     c_p = capacitor("level_shifter.cp", cm.farad(CMIM_SIDE[0], CMIM_SIDE[0]), cm)
     c_own = 2 * 2 * c_p["ff"] * 1e-15
@@ -143,6 +133,8 @@ def size_core(npn, rp, cm, spec):
                      None)
         if gm_nx is None:
             continue
+        # tail: two devices of the gm pair's Nx; reference: one Nx=1 device at the tail's density;
+        # sinks and followers at the same density (mirrors of one Vbe)
         tail_nx = gm_nx
         i_ref = i_tail / (GM_M * tail_nx)
         # follower current: the IF node's charging current at the design P1dB, at the gain aim + 2 dB

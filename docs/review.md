@@ -83,5 +83,7 @@ CI's budget is 60 minutes on 2 cores; a later session's machine may have only 2 
 | `signoff sim signoff/mixer.toml dc --schematic` | 5 operating points | 8 | 1.1 | 2026-12-22 |
 | `make sizes` (`tafgrid size`) | 29 ngspice runs and the closed forms | 1 | 4.3 | 2026-12-22 |
 
+| `bash .ci/run` on a clean clone beside the work tree, empty HOME, commit e4d66b3 | venv and pip install, make test (layouts, pytest 399 tests, rules 7 of 7, signoff whole: drc 11 s, lvs 6 s, pex 6 s, spec 47 s with dc and conv, faults 5 s) | 2 (`taskset -c 0,1`) | 85.3 | 2026-12-22 |
+
 Projection for CI on 2 cores from these: conv 45 runs x 1.4 s / 2 = 32 s plus post scripts; the
 issue-8 benches are not yet built.
