@@ -17,6 +17,7 @@ import math
 import numpy as np
 
 from tafgrid.sizing import spice
+from tafgrid.sizing.core import SizingError   # one error for every refused size; `tafgrid size` reports it
 
 VCC_V = 3.3
 GRID_UM = 0.005
@@ -44,10 +45,6 @@ P_OVER_N = 2.0                # sg13_hv PMOS carries about half the NMOS current
 INV_N_W_UM = 1.0              # the select is static; the inverter only holds SELB at a rail
 INV_P_W_UM = 2.0
 F_RON_HZ = 1e3
-
-
-class SizingError(RuntimeError):
-    pass
 
 
 def snap(x_um):
