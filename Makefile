@@ -6,7 +6,7 @@ SRC := $(wildcard src/tafgrid/*.py src/tafgrid/cells/*.py)
 CELL_GDS := $(CELLS:%=build/gds/%.gds)
 DESIGN_GDS := $(DESIGNS:%=build/gds/%.gds)
 
-.PHONY: all layouts compare pytest rules signoff sizes test clean
+.PHONY: all layouts compare pytest rules signoff sizes fault-figures test clean
 
 all: layouts signoff
 
@@ -43,6 +43,15 @@ sizes: designs/sizes.toml
 designs/sizes.toml: $(SIZING_SRC) signoff/mixer.limits.toml
 	$(PYTHON) -m tafgrid size --out $@
 	$(PYTHON) -m tafgrid size-table --doc docs/mixer.md --sizes $@
+
+# The three circuit faults of the plan, each on a patched copy's schematic, on the bench of the
+# row it must fail (architecture section 7). Not part of `make test`; figures in docs/review.md.
+FAULT_RUNS := quad_emitter_halved:conv degen_shorted:compress esd_4x_wider:noise
+fault-figures:
+	@mkdir -p build/faults
+	@set -e; for r in $(FAULT_RUNS); do f=$${r%%:*}; b=$${r#*:}; \
+	  echo "== $$f on $$b"; tests/faults/schematic_run.sh $$f $$b > build/faults/$$f.$$b.txt; \
+	  cat build/faults/$$f.$$b.txt; done
 
 # build from source, pytest (its netgen compare of each cell and design is the one `make compare`
 # runs), the rule script, signoff whole, print the pending list

@@ -3,8 +3,8 @@
 * 100 ohm differential source; IF loads 0.5 pF each side; PROBE into 1 MOhm || 0.2 pF; SEL on VSS.
 * Transient from the operating point: 5 ns settle + 10 ns kept (one IF period), 5 ps step.
 * The post script benches/conv_post.py prints gain_db, gain_base_db, loft_db, vce_peak_v.
-* Standalone: run from the repository root, `ngspice -b benches/conv.sp` (benches/.spiceinit
-* is read when run from benches/; signoff drops the .lib and .include lines below).
+* Standalone: `cd benches && ngspice -b conv.sp` (benches/.spiceinit loads the kit's OSDI models);
+* signoff drops the .lib and .include lines below and supplies its own.
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ

@@ -1,7 +1,8 @@
 * dc: supply current of mixer_top, LO and RF off
 * All current from VCC: bias, core, level shifter and mux. RF source 0 V behind 50 ohm; LO
 * source 0 V behind its floating 100 ohm; IF loads 0.5 pF; PROBE into 1 MOhm || 0.2 pF; SEL on VSS.
-* Standalone: `ngspice -b benches/dc.sp` from the repository root.
+* Standalone: `cd benches && ngspice -b dc.sp` (benches/.spiceinit loads the kit's OSDI models);
+* signoff drops the .lib and .include lines below and supplies its own.
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ

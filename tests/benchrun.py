@@ -1,23 +1,33 @@
 """Runs a bench deck standalone, as signoff does: its own .lib and .include lines dropped, the
-corner's model lines (tafgrid.sizing.spice.header) and the reference schematics put in."""
+corner's model lines (tafgrid.sizing.spice.header), `.param` lines of the given parameters and
+the reference schematics put in above it. Also a command: from the repository root,
+
+    .venv/bin/python tests/benchrun.py DECK WORKDIR [CORNER] [NAME=VALUE ...]
+
+writes WORKDIR/run.sp and WORKDIR/.spiceinit, runs ngspice there and prints its output.
+"""
 import os
 import re
 import subprocess
-
-from tafgrid.sizing import spice
+import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, os.path.join(ROOT, "src"))
+
+from tafgrid.sizing import spice  # noqa: E402
+
 MIXER_CELLS = ["gm_stage", "quad_stage", "load_filter", "level_shifter", "bias_gen",
                "mixer_core", "rf_pad", "probe_mux", "mixer_top"]
 
 
-def run_deck(deck, workdir, corner="typ", cells=MIXER_CELLS):
+def run_deck(deck, workdir, corner="typ", cells=MIXER_CELLS, params=None):
     lines = open(deck).read().splitlines()
     body = [l for l in lines[1:] if not re.match(r"^\s*\.(lib|include)\b", l, re.I)]
     inc = [f".include {os.path.join(ROOT, 'schematics', c + '.spice')}" for c in cells]
+    par = [f".param {k}={v}" for k, v in (params or {}).items()]
     os.makedirs(workdir, exist_ok=True)
     with open(os.path.join(workdir, "run.sp"), "w") as f:
-        f.write("\n".join([lines[0], spice.header(corner)] + inc + body) + "\n")
+        f.write("\n".join([lines[0], spice.header(corner)] + par + inc + body) + "\n")
     with open(os.path.join(workdir, ".spiceinit"), "w") as f:
         f.write(spice.spiceinit())
     res = subprocess.run(["ngspice", "-b", "run.sp"], cwd=workdir, capture_output=True, text=True)
@@ -25,3 +35,19 @@ def run_deck(deck, workdir, corner="typ", cells=MIXER_CELLS):
     if res.returncode != 0 or re.search(r"^\s*error\b", log, re.I | re.M):
         raise RuntimeError(f"{deck} at {corner}: ngspice failed:\n{log[-2000:]}")
     return log
+
+
+def main(argv):
+    if len(argv) < 3:
+        print(__doc__, file=sys.stderr)
+        return 2
+    deck, workdir = argv[1], argv[2]
+    rest = argv[3:]
+    corner = rest.pop(0) if rest and "=" not in rest[0] else "typ"
+    params = dict(a.split("=", 1) for a in rest)
+    print(run_deck(deck, os.path.abspath(workdir), corner, params=params))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -253,3 +253,159 @@ def test_ngspice_rc_lowpass(tmp_path):
     assert abs(db20(abs(v_out)) - h_db) < 0.02
     assert abs(gain_db(v_out, v_in) - h_db) < 0.02
     assert abs(math.degrees(cmath.phase(v_out / v_in)) - h_deg) < 1.0
+
+
+# ---- noise figure, probe loss, compression, one-point rows (measure.py: nf_db to spice_number)
+
+from tafgrid.measure import (K_BOLTZMANN, nf_db, p1db_dbm, plateaus, probe_loss,  # noqa: E402
+                             read_ac, read_noise, read_rows, spice_number)
+
+K4_T0_R = 4 * K_BOLTZMANN * 290.0 * 50.0        # 4kT0R, 50 ohm, V^2/Hz
+K4_T27_R = 4 * K_BOLTZMANN * 300.15 * 50.0      # 4kTR at 27 C
+
+
+def test_nf_db_negative_noise_limit():
+    assert nf_db(math.sqrt(K4_T0_R), 50.0, 16.85) == pytest.approx(0.0, abs=1e-9)
+    assert nf_db(math.sqrt(K4_T0_R * (1 - 0.5e-9)), 50.0, 16.85) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(MeasureError, match="below"):
+        nf_db(math.sqrt(K4_T0_R * (1 - 2e-9)), 50.0, 16.85)
+
+
+@pytest.mark.parametrize("inoise, rs_ohm, temp_c", [
+    (float("nan"), 50.0, 27.0), (float("inf"), 50.0, 27.0), (0.0, 50.0, 27.0), (-1e-9, 50.0, 27.0),
+    (1e-9, float("nan"), 27.0), (1e-9, 0.0, 27.0), (1e-9, -50.0, 27.0),
+    (1e-9, 50.0, float("inf")), (1e-9, 50.0, -273.15), (1e-9, 50.0, -300.0), (1e-9, 50.0, "27"),
+])
+def test_nf_db_fails(inoise, rs_ohm, temp_c):
+    with pytest.raises(MeasureError):
+        nf_db(inoise, rs_ohm, temp_c)
+
+
+def test_nf_db_hand_values():
+    """F = 4 at 290 K: 6.0206 dB. At 27 C the same added 3 x 4kTR: F = 1 + 3 x 300.15/290 = 4.105,
+    6.133 dB; T and T0 swapped would give 1 + 4 - 290/300.15 = 4.034, 6.057 dB."""
+    assert nf_db(math.sqrt(4 * K4_T0_R), 50.0, 16.85) == pytest.approx(6.0206, abs=1e-4)
+    assert nf_db(math.sqrt(4 * K4_T27_R), 50.0, 27.0) == pytest.approx(
+        10 * math.log10(1 + 3 * 300.15 / 290), abs=1e-6)
+
+
+def test_probe_loss_phase_limit():
+    h = 0.9 * cmath.exp(1j * math.radians(29.9))
+    loss, phase = probe_loss(h)
+    assert loss == pytest.approx(-db20(0.9)) and phase == pytest.approx(29.9)
+    loss, phase = probe_loss(0.9 * cmath.exp(1j * math.radians(-30.1)))
+    assert loss == 99.0 and phase == pytest.approx(-30.1)
+
+
+def test_probe_loss_hand_values():
+    assert probe_loss(1.0) == (0.0, 0.0)
+    assert probe_loss(-1.0)[0] == 99.0
+    loss, phase = probe_loss(1 / (1 + 0.268j))          # |h|: 0.301 dB; in-phase part: 0.602 dB
+    assert loss == pytest.approx(10 * math.log10(1 + 0.268 ** 2), abs=1e-9)
+    assert abs(loss - 0.30) < 0.005 and phase == pytest.approx(-math.degrees(math.atan(0.268)))
+
+
+@pytest.mark.parametrize("h", [0, 0j, float("nan"), complex(1, float("nan")), "x", None])
+def test_probe_loss_fails(h):
+    with pytest.raises(MeasureError):
+        probe_loss(h)
+
+
+def test_plateaus_merge_and_ramps():
+    pts = [(0, -40), (5e-9, -40), (10e-9, -40), (10.001e-9, -30), (20e-9, -30), (21e-9, -25),
+           (22e-9, -20), (30e-9, -20)]
+    assert plateaus(pts) == [(-40.0, 0.0, 10e-9), (-30.0, 10.001e-9, 20e-9), (-20.0, 22e-9, 30e-9)]
+
+
+@pytest.mark.parametrize("pts, match", [
+    ([(0, 1), (0, 1)], "increase"), ([(0, 1), (2, 1), (1, 1)], "increase"),
+    ([(0, 1)], "at least 2"), ([], "at least 2"),
+    ([(0, 1), (1, 2), (2, 3)], "no level"), ([(0, 1), (1, float("nan"))], "finite"),
+])
+def test_plateaus_fails(pts, match):
+    with pytest.raises(MeasureError, match=match):
+        plateaus(pts)
+
+
+@pytest.mark.parametrize("pts", [[(0, "x"), (1, "x")], [(0, 1, 2), (1, 1, 2)], [(0, None), (1, None)]])
+def test_plateaus_fails_on_garbled_points(pts):
+    with pytest.raises(MeasureError):
+        plateaus(pts)
+
+
+def test_p1db_just_past_the_drop():
+    with pytest.raises(MeasureError, match="stays within"):
+        p1db_dbm([(-40, 10.0), (-20, 10.0 - 0.999)])
+    assert p1db_dbm([(-40, 10.0), (-20, 10.0 - 1.001)]) == pytest.approx(-40 + 20 / 1.001)
+    assert p1db_dbm([(-40, 0.0), (-20, -1.0)]) == -20.0        # the last point at the drop: that point
+
+
+def test_p1db_hand_interpolation_and_order():
+    """Gain -0.8 dB at -13 dBm, -1.3 dB at -12 dBm: 1 dB at -13 + 0.2/0.5 = -12.6 dBm."""
+    pts = [(-50, 5.0), (-40, 0.0), (-20, -0.1), (-14, -0.4), (-13, -0.8), (-12, -1.3), (-11, -2.0)]
+    assert p1db_dbm(pts) == pytest.approx(-12.6)
+    assert p1db_dbm(pts[::-1]) == pytest.approx(-12.6)
+    assert p1db_dbm(pts[3:] + pts[:3]) == pytest.approx(-12.6)
+
+
+def test_p1db_first_crossing():
+    """Crosses between -13 and -12 dBm, recovers at -11, crosses again at -10."""
+    pts = [(-40, 0.0), (-13, -0.5), (-12, -1.5), (-11, -0.5), (-10, -2.0)]
+    assert p1db_dbm(pts) == pytest.approx(-12.5)
+
+
+@pytest.mark.parametrize("pts, match", [
+    ([(-40, 0.0), (-12, -2.0), (-12, -1.0)], "repeat"),
+    ([(-41, 0.0), (-12, -2.0)], "reference"),
+    ([(-40, 0.0), (-12, -0.5)], "stays within 1.0 dB of 0 dB up to -12"),
+    ([(-40, 0.0), "xy"], "not \\(power, gain\\)"),
+    ([(-40, 0.0), (-12, float("nan"))], "finite"),
+    ([(-40, 0.0), (-12,)], "not \\(power, gain\\)"),
+])
+def test_p1db_fails(pts, match):
+    with pytest.raises(MeasureError, match=match):
+        p1db_dbm(pts)
+
+
+NOISE_ROW = "2.4e9 1.79e-09 2.4e9 4.47e-10\n"
+AC_ROW = "1e8 1 0 1e8 1 0 1e8 -1 0\n"
+
+
+def test_read_noise_and_ac_good(tmp_path):
+    assert read_noise(_file(tmp_path, NOISE_ROW)) == (2.4e9, 1.79e-9, 4.47e-10)
+    ac = read_ac(_file(tmp_path, AC_ROW), ["h_sel", "h_ifp", "h_ifn"])
+    assert list(ac["freq"]) == [1e8] and ac["h_ifn"][0] == -1 + 0j
+
+
+@pytest.mark.parametrize("read, text, match", [
+    (lambda p: read_rows(p + ".none", 4), NOISE_ROW, "missing"),
+    (lambda p: read_rows(p, 4), NOISE_ROW.replace("1.79e-09", "1.79x-09"), "parse"),
+    (lambda p: read_rows(p, 4), "2.4e9 nan 2.4e9 1e-9\n", "finite"),
+    (lambda p: read_rows(p, 4), "", "0 data rows"),
+    (read_noise, "2.4e9 1.79e-09 2.4e9\n", "columns"),
+    (read_noise, NOISE_ROW * 2, "2 rows"),
+    (read_noise, "2.4e9 1.79e-09 2.5e9 4.47e-10\n", "differ"),
+    (read_noise, "2.4e9 0 2.4e9 4.47e-10\n", "must be > 0"),
+    (lambda p: read_ac(p, ["h_sel", "h_ifp", "h_ifn"]), "1e8 1 0 1e8 1 0\n", "columns"),
+    (lambda p: read_ac(p, ["h_sel", "h_ifp", "h_ifn"]), AC_ROW.replace("1e8 -1", "2e8 -1"), "differs"),
+])
+def test_one_point_rows_fail(tmp_path, read, text, match):
+    with pytest.raises(MeasureError, match=match):
+        read(_file(tmp_path, text))
+
+
+@pytest.mark.parametrize("text, value", [("12.5n", 12.5e-9), ("12.5ns", 12.5e-9), ("1meg", 1e6),
+                                         ("1M", 1e-3), ("50", 50.0), ("-40", -40.0),
+                                         ("2.4e9", 2.4e9), ("0.6126p", 0.6126e-12)])
+def test_spice_number(text, value):
+    assert spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["abc", "", "1..2", "e9"])
+def test_spice_number_fails(text):
+    with pytest.raises(MeasureError):
+        spice_number(text)
+
+
+def test_spice_number_mil():
+    assert spice_number("1mil") == pytest.approx(25.4e-6)

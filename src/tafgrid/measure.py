@@ -218,3 +218,188 @@ def printed(name, value):
     if not math.isfinite(x):
         raise MeasureError(f"printed: {name} = {value!r} is not finite")
     return f"{name} = {x:.6g}"
+
+
+# ---- rows written by `wrdata` from one-point analyses (.noise, .ac)
+
+def read_rows(path, ncol, min_rows=1):
+    """Numeric rows of exactly ncol floats from a wrdata file with no header line."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: file missing")
+    rows = []
+    for n, line in enumerate(open(path).read().splitlines(), 1):
+        tokens = line.split()
+        if not tokens:
+            continue
+        row = _floats(tokens)
+        if row is None:
+            raise MeasureError(f"{path}:{n}: line does not parse as floats")
+        if len(row) != ncol:
+            raise MeasureError(f"{path}:{n}: {len(row)} columns, expected {ncol}")
+        if not all(math.isfinite(x) for x in row):
+            raise MeasureError(f"{path}:{n}: value not finite")
+        rows.append(row)
+    if len(rows) < min_rows:
+        raise MeasureError(f"{path}: {len(rows)} data rows, at least {min_rows} needed")
+    return np.array(rows)
+
+
+def read_noise(path):
+    """(f, inoise, onoise) from `wrdata FILE inoise_spectrum onoise_spectrum` after a one-point
+    .noise: one row f, inoise (V/rtHz at the source), f, onoise (V/rtHz at the output)."""
+    rows = read_rows(path, 4)
+    if len(rows) != 1:
+        raise MeasureError(f"{path}: {len(rows)} rows, a one-point .noise writes 1")
+    f, inoise, f2, onoise = rows[0]
+    if f != f2:
+        raise MeasureError(f"{path}: frequency columns differ ({f} and {f2} Hz)")
+    if not (f > 0 and inoise > 0 and onoise > 0):
+        raise MeasureError(f"{path}: f = {f}, inoise = {inoise}, onoise = {onoise}: each must be > 0")
+    return float(f), float(inoise), float(onoise)
+
+
+def read_ac(path, names):
+    """{"freq": array, name: complex array} from `wrdata FILE v1 v2 ...` of complex vectors
+    (three columns a vector: f, real, imaginary)."""
+    names = list(names)
+    if not names or len(set(names)) != len(names) or "freq" in names:
+        raise MeasureError(f"{path}: names {names} empty, repeated or using the key 'freq'")
+    rows = read_rows(path, 3 * len(names))
+    freq = rows[:, 0]
+    for j in range(1, len(names)):
+        if np.any(rows[:, 3 * j] != freq):
+            raise MeasureError(f"{path}: frequency column of {names[j]} differs from the first")
+    out = {"freq": freq}
+    for j, name in enumerate(names):
+        out[name] = rows[:, 3 * j + 1] + 1j * rows[:, 3 * j + 2]
+    return out
+
+
+# ---- noise figure
+
+# ngspice's own constant (CODATA 2014), so that the source's 4kTR subtracts exactly what ngspice
+# put in inoise; CODATA 2018's 1.380649e-23 leaves 3.5e-7 of it (tests/test_bench_posts.py)
+K_BOLTZMANN = 1.38064852e-23   # J/K
+T0_K = 290.0                   # IEEE reference temperature of the noise figure
+KELVIN = 273.15
+
+
+def nf_db(inoise, rs_ohm, temp_c):
+    """IEEE noise figure, dB, of a stage fed from a source resistor rs_ohm at temp_c.
+
+    inoise: total noise referred to the source EMF, V/rtHz (ngspice inoise_spectrum); it holds
+    the source resistor's own 4kTR at the simulation's temperature. F = 1 + (inoise^2 - 4kTR) /
+    (4kT0R), T0 = 290 K: the noise added by the stage over the source's noise at T0.
+    """
+    for label, x in (("inoise", inoise), ("rs_ohm", rs_ohm), ("temp_c", temp_c)):
+        if not isinstance(x, (int, float)) or not math.isfinite(x):
+            raise MeasureError(f"nf_db: {label} = {x!r} is not a finite number")
+    if inoise <= 0 or rs_ohm <= 0 or temp_c + KELVIN <= 0:
+        raise MeasureError(f"nf_db: inoise = {inoise}, rs_ohm = {rs_ohm}, temp_c = {temp_c}: "
+                           f"inoise, rs_ohm and the absolute temperature must be > 0")
+    source = 4 * K_BOLTZMANN * (temp_c + KELVIN) * rs_ohm
+    added = inoise ** 2 - source
+    # a stage never adds negative noise; a model with negative thermal noise gives this
+    if added < -1e-9 * source:
+        raise MeasureError(f"nf_db: inoise^2 = {inoise ** 2:.6g} V^2/Hz is below the source's "
+                           f"4kTR = {source:.6g} V^2/Hz")
+    return 10.0 * math.log10(1.0 + max(added, 0.0) / (4 * K_BOLTZMANN * T0_K * rs_ohm))
+
+
+# ---- probe loss
+
+PROBE_MAX_PHASE_DEG = 30.0     # design-review F5: a point whose ratio lies further from 0 fails
+PHASE_FAIL_LOSS_DB = 99.0      # printed loss of such a point, past any loss limit
+
+
+def probe_loss(h):
+    """(loss_db, phase_deg) of the complex ratio h = V(PROBE)/V(selected output).
+
+    loss_db = -20 log10 |h| (design-review F5, not the in-phase part). When |arg h| is more than
+    PROBE_MAX_PHASE_DEG (an inverted or stuck select reads about 180 degrees), loss_db is
+    PHASE_FAIL_LOSS_DB so that the point fails its limit.
+    """
+    if isinstance(h, (str, bytes)):
+        raise MeasureError(f"probe_loss: ratio {h!r} is not a number")
+    try:
+        h = complex(h)
+    except (TypeError, ValueError):
+        raise MeasureError(f"probe_loss: ratio {h!r} is not a number") from None
+    if not (math.isfinite(h.real) and math.isfinite(h.imag)) or h == 0:
+        raise MeasureError(f"probe_loss: ratio {h!r} is not finite and non-zero")
+    phase = math.degrees(math.atan2(h.imag, h.real))
+    if abs(phase) > PROBE_MAX_PHASE_DEG:
+        return PHASE_FAIL_LOSS_DB, phase
+    return -db20(abs(h)), phase
+
+
+# ---- compression
+
+def plateaus(points):
+    """[(value, t_start, t_end)] of a PWL source's (t, value) points: each span of positive
+    length over which the value holds; ramps between them are left out."""
+    try:
+        pts = [(float(t), float(v)) for t, v in points]
+    except (TypeError, ValueError):
+        raise MeasureError(f"plateaus: points {points!r} are not (time, value) pairs") from None
+    if len(pts) < 2:
+        raise MeasureError(f"plateaus: {len(pts)} points, at least 2 needed")
+    if not all(math.isfinite(t) and math.isfinite(v) for t, v in pts):
+        raise MeasureError("plateaus: a point is not finite")
+    if any(b[0] <= a[0] for a, b in zip(pts, pts[1:])):
+        raise MeasureError("plateaus: times do not increase")
+    out = []
+    for (t0, v0), (t1, v1) in zip(pts, pts[1:]):
+        if v0 == v1:
+            if out and out[-1][0] == v0 and out[-1][2] == t0:
+                out[-1] = (v0, out[-1][1], t1)
+            else:
+                out.append((v0, t0, t1))
+    if not out:
+        raise MeasureError("plateaus: the source holds no level")
+    return out
+
+
+def p1db_dbm(points, ref_dbm=-40.0, drop_db=1.0):
+    """Input power, dBm, at which the gain has fallen drop_db below its value at ref_dbm.
+
+    points: (power_dbm, gain_db) in any order, one a power. Taken in rising power from ref_dbm;
+    the first point at or past the drop and the one below it are interpolated linearly in dB.
+    """
+    pts = []
+    for p in points:
+        try:
+            pw, g = float(p[0]), float(p[1])
+        except (TypeError, ValueError, IndexError):
+            raise MeasureError(f"p1db: point {p!r} is not (power, gain)") from None
+        if not (math.isfinite(pw) and math.isfinite(g)):
+            raise MeasureError(f"p1db: point {p!r} is not finite")
+        pts.append((pw, g))
+    powers = [pw for pw, _ in pts]
+    if len(set(powers)) != len(powers):
+        raise MeasureError(f"p1db: powers {powers} repeat")
+    pts.sort()
+    ref = [g for pw, g in pts if pw == ref_dbm]
+    if not ref:
+        raise MeasureError(f"p1db: no point at the reference {ref_dbm} dBm")
+    target = ref[0] - drop_db
+    above = [(pw, g) for pw, g in pts if pw >= ref_dbm]
+    for (p0, g0), (p1, g1) in zip(above, above[1:]):
+        if g1 <= target:
+            return p0 + (g0 - target) * (p1 - p0) / (g0 - g1)
+    raise MeasureError(f"p1db: the gain stays within {drop_db} dB of {ref[0]:.4g} dB "
+                       f"up to {above[-1][0]} dBm")
+
+
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6,
+           "n": 1e-9, "p": 1e-12, "f": 1e-15}
+_SPICE_NUMBER = re.compile(rf"^({FLOAT})(meg|mil|[tgkmunpf])?([a-z]*)$")
+
+
+def spice_number(text):
+    """A SPICE number: 12.5n, 50, 1meg, 1mil, 2.4e9, -40; letters after the scale (12.5ns) are a unit."""
+    m = _SPICE_NUMBER.match(str(text).strip().lower())
+    if not m:
+        raise MeasureError(f"spice_number: '{text}' is not a SPICE number")
+    value, scale, _unit = m.groups()
+    return float(value) * _SUFFIX.get(scale, 1.0)

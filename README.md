@@ -49,10 +49,22 @@ The sizing script simulates the kit's npn13G2, rppd and cap_cmim at the specific
 (ngspice through spicelib, one thread a run) and sizes the mixer by closed forms; it refuses a
 size set whose Vce budget passes 1.5 V. The reference schematics of gm_stage, quad_stage,
 load_filter, level_shifter, bias_gen, mixer_core, rf_pad, probe_mux and mixer_top hold its
-sizes (`tests/test_sizes.py`). The benches `benches/dc.sp` and `benches/conv.sp` (post script
-`benches/conv_post.py`, measures in `src/tafgrid/measure.py`) run under signoff on mixer_top's
-schematic, since no layout of it exists yet. Figures, margins and the runs that made them:
-`docs/mixer.md`.
+sizes (`tests/test_sizes.py`). Five benches run under signoff on mixer_top's schematic, since no
+layout of it exists yet; each prints `name = number`, the post scripts through the measures in
+`src/tafgrid/measure.py`. Figures, margins and the runs that made them: `docs/mixer.md`.
+
+| bench | analysis | figures |
+|---|---|---|
+| `benches/dc.sp` | operating point | idd_ma |
+| `benches/conv.sp`, `conv_post.py` | transient, RF -30 dBm, LO 0 dBm, 5 ns + 10 ns | gain_db, gain_base_db, loft_db, vce_peak_v |
+| `benches/noise.sp`, `noise_post.py` | `.noise` at 2.4 GHz, LO static, mixer_top and mixer_core | nf_static_db, nf_core_db, nf_pad_rise_db |
+| `benches/compress.sp`, `compress_post.py` | one transient, 12 RF power levels, -40 to -8 dBm | p1db_dbm, gain_ref_db |
+| `benches/probe.sp`, `probe_post.py` | AC at 100 MHz, at sel 0 and 1 | loss_db, phase_deg |
+
+Standalone: `cd benches && ngspice -b conv.sp` (benches/.spiceinit loads the kit's OSDI models),
+or `.venv/bin/python tests/benchrun.py benches/probe.sp build/bench/probe typ sel=0` at a corner
+with parameters. The three circuit faults of the plan are patches in `tests/faults/`;
+`tests/faults/schematic_run.sh FAULT BENCH` runs one bench on a patched copy's schematic.
 
 Test set-up: LO 2.3 GHz from a floating or DC-blocked 100 ohm differential source; LOP and LON
 are the quad bases at the on-chip LO bias, and a source with 50 ohm to ground at each pin turns

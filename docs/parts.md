@@ -16,12 +16,15 @@ a test or a bench of its own holds it to them; the test's name then stands besid
 Built so far: the schematic `schematics/probe_mux.spice` (SEL 0 = IFP, SEL 1 = IFN, named in
 its comment) and `studies/probe_mux/sel_sense.sp`, which prints the loss and phase of
 V(PROBE)/V(selected) at both SEL values and exits 1 when a phase lies 30 degrees or more from 0.
-Not built: the layout and the probe bench.
+The probe bench `benches/probe.sp` with `benches/probe_post.py` (issue 8). Not built: the
+layout.
 
-The probe bench (`probe`) takes the complex ratio V(PROBE)/V(selected output) at 100 MHz, not
-only its magnitude. IFP and IFN have equal amplitude and opposite phase, so a magnitude-only
-loss passes a mux whose select is inverted or stuck. The bench fails the point unless the
-ratio's phase lies within 30 degrees of 0 (a swapped output reads about 180 degrees). The
+The probe bench takes the complex ratio V(PROBE)/V(selected output) at 100 MHz, not only its
+magnitude. IFP and IFN have equal amplitude and opposite phase, so a magnitude-only loss passes a
+mux whose select is inverted or stuck. loss_db = -20 log10 |V(PROBE)/V(selected)| (design-review
+F5); a point whose phase lies more than 30 degrees from 0 prints loss_db = 99 and fails (a
+swapped output reads about 180 degrees). Held by `tests/test_bench_posts.py` (an ideal inverted
+probe reads 99 dB, a plain one 0 dB). The
 schematic and the layout of probe_mux both name which gate SEL = 0 turns on; LVS alone can't
 catch an inversion that both views share.
 
@@ -33,9 +36,15 @@ catch an inversion that both views share.
 - Wiring and via resistance in the gm pair's leads adds to the noise factor in series with the
   50 ohm source: 5 ohm in each base and emitter lead of Q1/Q2 (20 ohm in the input loop)
   adds about 20/50 = 0.40 to F. `studies/review2/` runs this on a schematic gm stage.
-- mixer_core has no antenna diodes. It is listed with parasitics = "rc", and the binding
-  benches (conv, noise, compress, dc) also run on mixer_core's rc extraction joined with the
-  c-extracted rf_pad and probe_mux, against the same limits.
+- nf_pad_rise subtracts mixer_core's noise figure from mixer_top's. Both terms come from
+  netlists of one kind (design-review F1): on the schematic both are the reference schematics
+  (`benches/noise.sp`, one deck, the same source, static LO and loads); on the layout,
+  mixer_core is listed with the same parasitics as mixer_top ("c"). With mixer_top "c" and
+  mixer_core "rc", the core's lead resistance (0.40 to 0.47 in F, above) would hide in the
+  difference: a true 0.9 dB rise reads 0.38 dB.
+- The lead resistance is judged by a bench of its own (noise_rc, not built yet): mixer_core's
+  "rc" extraction against its "c" extraction, the same noise deck. How signoff supplies two
+  extractions of one cell is settled when mixer_core lands.
 - When mixer_top lands, a pending row whose reason starts with 'tool:' stands for the full
   tile's missing resistance, with what was seen, until signoff can extract it with "rc".
 
