@@ -1,5 +1,6 @@
 # Tafgrid. `make test` is the test command that .ci/run calls.
 PYTHON ?= .venv/bin/python
+SHELL := /bin/bash
 CELLS := hbt_pair switch_quad rppd_array cmim_array sub_grid guard_ring
 DESIGNS := pair_tile
 SRC := $(wildcard src/tafgrid/*.py src/tafgrid/cells/*.py)
@@ -46,12 +47,14 @@ designs/sizes.toml: $(SIZING_SRC) signoff/mixer.limits.toml
 
 # The three circuit faults of the plan, each on a patched copy's schematic, on the bench of the
 # row it must fail (architecture section 7). Not part of `make test`; figures in docs/review.md.
-FAULT_RUNS := quad_emitter_halved:conv degen_shorted:compress esd_4x_wider:noise
+# signoff sim exits 1 when a row is missed, as a caught fault's row is; the run fails here only
+# when the row's figure line is missing from its output.
+FAULT_RUNS := quad_emitter_halved:conv:loft_corners degen_shorted:compress:p1db_in esd_4x_wider:noise:nf_pad_rise
 fault-figures:
 	@mkdir -p build/faults
-	@set -e; for r in $(FAULT_RUNS); do f=$${r%%:*}; b=$${r#*:}; \
-	  echo "== $$f on $$b"; tests/faults/schematic_run.sh $$f $$b > build/faults/$$f.$$b.txt; \
-	  cat build/faults/$$f.$$b.txt; done
+	@set -e; for r in $(FAULT_RUNS); do IFS=: read f b row <<< "$$r"; out=build/faults/$$f.$$b.txt; \
+	  echo "== $$f on $$b"; tests/faults/schematic_run.sh $$f $$b > $$out 2>&1 || true; cat $$out; \
+	  grep -q "^row $$row, \(met\|missed\) on the schematic" $$out || { echo "$$f: no figure of row $$row" >&2; exit 1; }; done
 
 # build from source, pytest (its netgen compare of each cell and design is the one `make compare`
 # runs), the rule script, signoff whole, print the pending list

@@ -75,16 +75,11 @@ def figures(path, deck=DECK):
 
 def main(argv):
     path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "compress.txt")
-    try:
+
+    def compute():
         figs, gains = figures(path)
-    except measure.MeasureError as exc:
-        print(f"compress_post: {exc}", file=sys.stderr)
-        return 1
-    for p, g in gains:
-        print(f"segment {p:g} dBm: gain {g:.4f} dB")
-    for k, v in figs.items():
-        print(measure.printed(k, v))
-    return 0
+        return figs, [f"segment {p:g} dBm: gain {g:.4f} dB" for p, g in gains]
+    return measure.run_post("compress_post", compute)
 
 
 if __name__ == "__main__":

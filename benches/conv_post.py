@@ -76,15 +76,11 @@ def figures(path, deck=DECK):
 
 def main(argv):
     path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "conv.txt")
-    try:
+
+    def compute():
         figs, which = figures(path)
-    except measure.MeasureError as exc:
-        print(f"conv_post: {exc}", file=sys.stderr)
-        return 1
-    for k, v in figs.items():
-        print(measure.printed(k, v))
-    print(f"vce_peak at {which}")
-    return 0
+        return figs, [f"vce_peak at {which}"]
+    return measure.run_post("conv_post", compute)
 
 
 if __name__ == "__main__":

@@ -49,16 +49,12 @@ def figures(folder, temp_c, deck=DECK):
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     temp = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_TEMP")
-    try:
+
+    def compute():
         if temp is None:
             raise measure.MeasureError("no temperature: set SIGNOFF_TEMP or give it as argument 2")
-        figs = figures(folder, measure.spice_number(temp))
-    except measure.MeasureError as exc:
-        print(f"noise_post: {exc}", file=sys.stderr)
-        return 1
-    for k, v in figs.items():
-        print(measure.printed(k, v))
-    return 0
+        return figures(folder, measure.spice_number(temp)), []
+    return measure.run_post("noise_post", compute)
 
 
 if __name__ == "__main__":

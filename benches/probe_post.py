@@ -27,14 +27,7 @@ def figures(path):
 
 def main(argv):
     path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "probe.txt")
-    try:
-        figs = figures(path)
-    except measure.MeasureError as exc:
-        print(f"probe_post: {exc}", file=sys.stderr)
-        return 1
-    for k, v in figs.items():
-        print(measure.printed(k, v))
-    return 0
+    return measure.run_post("probe_post", lambda: (figures(path), []))
 
 
 if __name__ == "__main__":

@@ -409,3 +409,28 @@ def test_spice_number_fails(text):
 
 def test_spice_number_mil():
     assert spice_number("1mil") == pytest.approx(25.4e-6)
+
+
+# ---- run_post
+
+def test_run_post_prints_figures_then_notes(capsys):
+    from tafgrid.measure import run_post
+    assert run_post("x_post", lambda: ({"a_db": 1.5, "b": 2}, ["note"])) == 0
+    assert capsys.readouterr().out == "a_db = 1.5\nb = 2\nnote\n"
+
+
+@pytest.mark.parametrize("figs", [{"a": float("nan")}, {"a b": 1.0}, {"a": "x"}])
+def test_run_post_fails_whole_on_a_bad_figure(capsys, figs):
+    from tafgrid.measure import run_post
+    assert run_post("x_post", lambda: ({"ok": 1.0, **figs}, [])) == 1
+    out = capsys.readouterr()
+    assert out.out == "" and out.err.startswith("x_post: ")
+
+
+def test_run_post_fails_on_a_measure_error(capsys):
+    from tafgrid.measure import run_post
+
+    def compute():
+        raise MeasureError("file missing")
+    assert run_post("x_post", compute) == 1
+    assert capsys.readouterr().out == ""

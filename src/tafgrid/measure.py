@@ -6,6 +6,7 @@ Every failure raises MeasureError; no measure returns a default value.
 import math
 import os
 import re
+import sys
 
 import numpy as np
 
@@ -33,6 +34,18 @@ def _floats(tokens):
         return None
 
 
+def _row(path, n, tokens, ncol, what=""):
+    """Line n's tokens as ncol finite floats."""
+    row = _floats(tokens)
+    if row is None:
+        raise MeasureError(f"{path}:{n}: line does not parse as floats")
+    if len(row) != ncol:
+        raise MeasureError(f"{path}:{n}: {len(row)} columns, expected {ncol}{what}")
+    if not all(math.isfinite(x) for x in row):
+        raise MeasureError(f"{path}:{n}: value not finite")
+    return row
+
+
 def read_wrdata(path, names):
     """{"time": array, name: array} from a `wrdata FILE v1 v2 ...` file of len(names) vectors."""
     names = list(names)
@@ -56,16 +69,7 @@ def read_wrdata(path, names):
                 raise MeasureError(f"{path}:{first_no}: column {2 * j + 2} is '{first[2 * j + 1]}', "
                                    f"expected '{name}'")
         lines = lines[1:]
-    rows = []
-    for n, tokens in lines:
-        row = _floats(tokens)
-        if row is None:
-            raise MeasureError(f"{path}:{n}: line does not parse as floats")
-        if len(row) != ncol:
-            raise MeasureError(f"{path}:{n}: {len(row)} columns, expected {ncol} for {names}")
-        if not all(math.isfinite(x) for x in row):
-            raise MeasureError(f"{path}:{n}: value not finite")
-        rows.append(row)
+    rows = [_row(path, n, tokens, ncol, f" for {names}") for n, tokens in lines]
     if len(rows) < 2:
         raise MeasureError(f"{path}: {len(rows)} data rows, at least 2 needed")
     data = np.array(rows)
@@ -208,6 +212,22 @@ def parse_printed(text):
     return out
 
 
+def run_post(prog, compute):
+    """A post script's main: prints `name = number` for each figure of compute(), then its notes.
+
+    compute() returns (figures, notes). A MeasureError goes to stderr and gives exit status 1,
+    with nothing on stdout.
+    """
+    try:
+        figs, notes = compute()
+        lines = [printed(k, v) for k, v in figs.items()]
+    except MeasureError as exc:
+        print(f"{prog}: {exc}", file=sys.stderr)
+        return 1
+    print("\n".join(lines + list(notes)))
+    return 0
+
+
 def printed(name, value):
     if not _NAME.match(str(name)):
         raise MeasureError(f"printed: '{name}' is not a figure name")
@@ -226,19 +246,8 @@ def read_rows(path, ncol, min_rows=1):
     """Numeric rows of exactly ncol floats from a wrdata file with no header line."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: file missing")
-    rows = []
-    for n, line in enumerate(open(path).read().splitlines(), 1):
-        tokens = line.split()
-        if not tokens:
-            continue
-        row = _floats(tokens)
-        if row is None:
-            raise MeasureError(f"{path}:{n}: line does not parse as floats")
-        if len(row) != ncol:
-            raise MeasureError(f"{path}:{n}: {len(row)} columns, expected {ncol}")
-        if not all(math.isfinite(x) for x in row):
-            raise MeasureError(f"{path}:{n}: value not finite")
-        rows.append(row)
+    rows = [_row(path, n, line.split(), ncol)
+            for n, line in enumerate(open(path).read().splitlines(), 1) if line.split()]
     if len(rows) < min_rows:
         raise MeasureError(f"{path}: {len(rows)} data rows, at least {min_rows} needed")
     return np.array(rows)

@@ -4,7 +4,8 @@
 # its [[fault]] entry lands).
 #   tests/faults/schematic_run.sh FAULT BENCH [signoff sim options, e.g. --samples 40]
 # The copy holds the work tree's tracked and untracked, not ignored, files; .venv is linked.
-# Prints signoff sim's output; exits non-zero when the patch does not apply or signoff fails.
+# Prints signoff sim's output. Exits 2 when the patch is missing, non-zero when it does not apply,
+# else with signoff sim's status, which is 1 also when a row is missed (as a caught fault's is).
 set -euo pipefail
 [ $# -ge 2 ] || { echo "usage: $0 FAULT BENCH [signoff sim options]" >&2; exit 2; }
 fault=$1; bench=$2; shift 2

@@ -118,26 +118,52 @@ Generated from `designs/sizes.toml` by `tafgrid size-table` (run by `make sizes`
 
 ## Figures on the schematic
 
-Run: `signoff run signoff/mixer.toml` at commit ce5f9d1, 2026-12-22, 8 cores; the rows'
-schematic items (ROW/schematic). Margins are to the specification's limit; the aim is issue 7's.
+Run: `bash .ci/run` on a clean clone at commit c205300, 2026-12-22, `taskset -c 0,1`; its
+`signoff run signoff/mixer.toml` judged each row's schematic item (ROW/schematic) at the five
+corners. Figures from that run's `build/signoff/mixer/spec/values.csv`. Margins are to the
+specification's limit; the aim is issue 7's.
 
 | row | limit | aim | typ | slow | fast | slowhbt_lowres | fasthbt_highres | worst | margin |
 |---|---|---|---|---|---|---|---|---|---|
 | conv_gain, dB | >= 8 | >= 11 | 11.91 | 11.42 | 12.26 | 11.72 | 11.92 | 11.42 (slow) | 3.42 dB |
+| nf_static, dB | <= 7 | | 5.17 | 5.50 | 4.85 | 5.24 | 5.13 | 5.50 (slow) | 1.50 dB |
+| nf_pad_rise, dB | <= 0.5 | | 0.268 | 0.272 | 0.264 | 0.269 | 0.268 | 0.272 (slow) | 0.228 dB |
+| p1db_in, dBm | >= -15 | | -11.07 | -11.47 | -10.75 | -10.84 | -11.33 | -11.47 (slow) | 3.53 dB |
 | loft_corners, dB | >= 30 | | 43.86 | 45.25 | 42.32 | 41.41 | 46.23 | 41.41 (slowhbt_lowres) | 11.41 dB |
 | supply_current, mA | <= 8 | <= 6 | 5.15 | 4.56 | 5.80 | 5.51 | 4.80 | 5.80 (fast) | 2.20 mA |
 | vce_peak, V | <= 1.5 | <= 1.35 | 1.194 | 1.222 | 1.166 | 1.190 | 1.193 | 1.222 (slow, QF1) | 0.278 V |
+| probe_loss, dB, sel 0 | <= 1 | | 0.140 | 0.189 | 0.107 | 0.188 | 0.107 | 0.189 (slow) | 0.811 dB |
+| probe_loss, dB, sel 1 | <= 1 | | 0.140 | 0.190 | 0.107 | 0.188 | 0.107 | 0.190 (slow) | 0.810 dB |
 
-loft_mc (40 samples, fixed seeds, typical corner): least 39.06 dB (sample 34), greatest 45.57 dB,
-sigma 1.64 dB (from `signoff sim signoff/mixer.toml conv --schematic --samples 40`, the same
-commit's circuit); margin 9.06 dB.
+loft_mc (40 samples, fixed seeds, typical corner): least 39.06 dB (sample 34), greatest 45.57 dB;
+margin 9.06 dB (same run). The sigma, 1.64 dB, is from `signoff sim signoff/mixer.toml conv
+--schematic --samples 40` at commit ce5f9d1, the same circuit.
 
-Other figures of the conv bench (same run): gain_base_db, Q1's base to the loads, 13.15 (typ),
-12.86 (slow), 13.31 (fast), 12.88 (slowhbt_lowres), 13.27 (fasthbt_highres) dB. The largest Vce
-is QF1's (the follower) at every corner.
+Other figures of the same run:
+- conv.gain_base_db, Q1's base to the loads: 13.15 (typ), 12.86 (slow), 13.31 (fast), 12.88
+  (slowhbt_lowres), 13.27 (fasthbt_highres) dB. The largest Vce is QF1's at every corner.
+- noise.nf_core_db, mixer_core from its RF input: 4.90 (typ), 5.23 (slow), 4.58 (fast), 4.97
+  (slowhbt_lowres), 4.87 (fasthbt_highres) dB.
+- compress.gain_ref_db, the gain at -40 dBm: 11.91 (typ), 11.41 (slow), 12.27 (fast), 11.72
+  (slowhbt_lowres), 11.91 (fasthbt_highres) dB; equal to conv.gain_db within 0.02 dB.
+- probe.phase_deg: -9.7 (typ) to -11.3 (slow) degrees at both SEL values; the limit on the phase
+  is 30 degrees (design-review F5).
 
-Not measured yet (issue 8): nf_static, nf_pad_rise, p1db_in, probe_loss. Closed forms only:
-NF 4.51 dB with the pad's planned 0.3 dB, P1dB near -12 dBm by design.
+Bench conditions (each deck's header says the rest):
+- noise: LO static, a floating 0.8944 V DC source (the 0 dBm LO's peak EMF) behind 50 ohm a side;
+  `.noise` at 2.4 GHz to V(outp) - V(outn) at the load resistors. mixer_top and mixer_core in one
+  deck, each with its own 50 ohm source, static LO and loads. Noise figure by the IEEE
+  definition: F = 1 + (inoise^2 - 4kTR) / (4kT0R), T0 = 290 K, the circuit at 27 C.
+- compress: one transient, 12 levels (-40, -30, -20, then -16 to -8 dBm in 1 dB steps),
+  5 ns + 12 x 12.5 ns; each level's last IF period kept (design-review F3). Holding each level
+  20 ns moved p1db_dbm by 0.017 dB (typ) and 0.012 dB (slow): `studies/compress_settle/`.
+- probe: AC at 100 MHz into the RF pad with the LO static, so IFP and IFN carry opposite phases;
+  loss_db = -20 log10 |V(PROBE)/V(selected)|, 99 when the phase lies past 30 degrees.
+
+Against the sizing's closed forms (designs/sizes.toml [plan]): NF 4.51 dB with the pad's planned
+0.3 dB, against 5.17 dB at typ; the closed form leaves out base shot noise, the quad and the
+coupling capacitor's 32 ohm reactance at 2.4 GHz, and reads 0.66 dB low. The pad's rise, 0.30 dB
+planned, is 0.27 dB. The design P1dB, -12 dBm, is 0.93 dB under the bench's -11.07 dBm at typ.
 
 ## Hand checks
 
@@ -149,6 +175,10 @@ NF 4.51 dB with the pad's planned 0.3 dB, P1dB near -12 dBm by design.
 | Vce at the operating point | sizes.toml [vce.typ]: tail 0.500, gm 0.725, quad 0.945, follower 1.000, sink 1.046 V | dc bench: 0.500, 0.704, 0.966, 1.000, 1.052 V | `test_vce_budget_operating_point_against_simulation`, 40 mV window |
 | FFT amplitude | a pure sine of known amplitude | within 0.01 dB | `tests/test_measure.py` |
 | post script | ideal tones: gain 12.04 dB, base gain 12.49 dB, loft 32.04 dB; a 4 x larger LO line gives 12.04 dB less loft | within 0.01 dB | `test_post_figures_and_loft_sense` |
+| noise figure (noise_post, nf_db) | matched 6 dB pi attenuator (150 / 37.5 / 150 ohm), noiseless load, 290 K: 6.0206 dB; at 27 C, 1 + 3 x 300.15/290: 6.1331 dB; noisy 50 ohm loads: 9.03 / 3.01 / 6.02 dB (top / core / rise) | 6.0206, 6.1331, 9.031 / 3.010 / 6.021 dB | `tests/test_bench_posts.py`, deck `tests/cases/benches/noise_attenuator.sp`, 0.02 dB window; the circuit at 290 K read as 27 C gives 5.98 dB and is told apart |
+| noise constant | ngspice's k (1.38064852e-23): a bare 50 ohm source reads inoise^2 = 4kT0R | within 1e-9 | `test_bare_source_reads_4ktr_of_measure` |
+| P1dB (compress_post, p1db_dbm) | a tanh stage, V0 = 0.22 V: the fundamental of tanh(a sin), integrated: -12.105 dBm | -12.109 dBm | `tests/test_bench_posts.py`, deck `tests/cases/benches/compress_tanh.sp`, 0.2 dB window; V0 halved reads 6.35 dB lower (6.02 dB closed form; 0.36 dB from the 4 dB step between -20 and -16 dBm), 0.5 dB window |
+| probe loss (probe_post, probe_loss) | ideal probe on the selected output: 0 dB, 0 degrees; on the other output: 99 dB; a 1 kOhm into 0.6126 pF pole: 0.600 dB (the in-phase part would read 1.200 dB) | 0.000 dB; 99 dB, 180 degrees; 0.600 dB, -21.05 degrees | `tests/test_bench_posts.py`, deck `tests/cases/benches/probe_ideal.sp`, 0.01 dB window |
 
 The Vce budget's nominal peaks are not a bound on the bench: the budget gives the followers 1.06 V
 at slow, the bench 1.22 V. The budget adds only the IF swing; the bench's followers also carry the
@@ -162,3 +192,9 @@ LO and RF residue at the loads. The row judges the bench's figure.
 | `signoff sim signoff/mixer.toml conv --schematic --samples 40` (45 runs), `taskset -c 0,1` | 44.0 |
 | the same, 8 cores | 17.5 |
 | `signoff sim signoff/mixer.toml dc --schematic` (5 runs), 8 cores | 1.1 |
+| noise, one run at typ, standalone (tests/benchrun.py), one thread | 0.36 |
+| compress, one run at typ, standalone, one thread (155 ns at 5 ps) | 12.3 |
+| probe, one run at typ, sel 0, standalone, one thread | 0.28 |
+| `signoff sim signoff/mixer.toml noise --schematic` (5 runs), `taskset -c 0,1` | 1.6 |
+| `signoff sim signoff/mixer.toml compress --schematic` (5 runs), `taskset -c 0,1` | 42.1 |
+| `signoff sim signoff/mixer.toml probe --schematic` (10 runs), `taskset -c 0,1` | 2.2 |

@@ -10,15 +10,15 @@ passes), listed (a row in `signoff/pending` holds it).
 
 | id | finding | covered by | status |
 |---|---|---|---|
-| R1 | quad fault does not reach the LO line | schematic run of the patched copy at 5 corners and 40 samples, figures beside `tafgrid:fault:quad_emitter_halved` | open: no mixer schematic or conv bench yet; listed |
-| R2 | a fault planted before its row passes can't flip anything | each `[[fault]]` lands with its row's first pass on mixer_top's extraction; `faults` PASS in that run | open: no fault planted yet; listed under the four `tafgrid:fault:*` rows |
+| R1 | quad fault does not reach the LO line | `tests/faults/quad_emitter_halved.patch` (Q3's XQ3_2 left out: half its emitter length) run by `make fault-figures` on conv at 5 corners and 40 samples; figures below and beside `tafgrid:fault:quad_emitter_halved` | holds on the schematic: no row catches the fault (loft_corners 43.21 dB worst with it, 41.41 clean; loft_mc 39.06 with it, 39.06 clean). Not planted; listed. The design is not weakened |
+| R2 | a fault planted before its row passes can't flip anything | each `[[fault]]` lands with its row's first pass on mixer_top's extraction; `faults` PASS in that run | open: the three circuit faults are patches tried on the schematic only (`make fault-figures`); none is a `[[fault]]` yet; listed under the three `tafgrid:fault:*` rows |
 | R3 | the kit's LVS script and netgen say success on failure | netgen part: `src/tafgrid/lvs.py`, `tests/test_lvs.py` (a match, a mismatch, a missing netlist, a report with neither line, a stale report, a non-SPICE netlist, Nx=10 against Nx=4, Nx missing on one side, netgen missing, a time-out); `tests/test_cells.py::test_compiler_netlist_matches_reference` in `make test` (`make compare` runs the same from the command line); tiles: `lvs.compare_tile`, the tile and its subcells on both sides, `tests/test_tiler.py::test_pair_tile_netlist_matches_its_reference` and `test_compiled_tile_matches_its_netlist_by_netgen` (a swapped strap net is a mismatch). netgen on a cell with no device (sub_grid, guard_ring) ends "Not checked.", read as a mismatch (`tests/test_sub_grid.py`, `tests/test_guard_ring.py`). Kit `run_lvs.py` part: not run yet | netgen part covered; `run_lvs.py` part open, listed as `tafgrid:check:klayout_lvs` |
-| R4 | CI overruns 60 minutes at 60 s a transient | run table below, re-timed when a bench or the tile changes | schematic part covered: conv from the operating point, 5 ns + 10 ns at 5 ps; 1.4 s a run on the schematic (one thread); the 45 conv runs of a signoff run took 44.0 s under `taskset -c 0,1` (run table). Open for the extracted tile: listed under `mixer:spec:conv_gain`, `loft_*` |
+| R4 | CI overruns 60 minutes at 60 s a transient | run table below, re-timed when a bench or the tile changes | schematic part covered: conv from the operating point, 5 ns + 10 ns at 5 ps, 1.4 s a run; compress one stepped transient a corner, 12.3 s a run (one thread, schematic); the gate at c205300 took 141.3 s under `taskset -c 0,1` (run table, with the projection for the extracted tile). Open for the extracted tile: listed under the rows' layout items |
 | R5 | the flow's pieces were not cells | five piece tiles with placement descriptions and references; `make flow` S1 | open: the compiler that builds them exists (`tafgrid build`, issue 3; pair_tile signed off in drc, lvs, pex); the five pieces are listed as `tafgrid:cell:gm_stage` ... `bias_gen` and `tafgrid:study:parasitic_flow` |
-| R6 | a strap across one degeneration resistor barely fails | degen_shorted joins e1, e2 and the tail node; fault run on the schematic, then the extraction | open: listed as `tafgrid:fault:degen_shorted` |
+| R6 | a strap across one degeneration resistor barely fails | `tests/faults/degen_shorted.patch` joins e1, e2 and the tail node; `make fault-figures` runs compress on the patched schematic at 5 corners; the extraction run comes with the layout | schematic: caught at every corner (p1db_in -22.24 to -24.04 dBm with the fault, -10.75 to -11.47 clean); the layout run is listed as `tafgrid:fault:degen_shorted` |
 | R7 | trnoise does not repeat; a short record is noisy | dsbnoise at typ, 1 us at 5 ps, spread printed | open: listed as `tafgrid:stretch:nf_dsb` |
 | R8 | headroom stack did not add up | `vce_peak` row at every corner; the sizing script's Vce budget, refused past 1.5 V (`tests/test_sizes.py::test_vce_budget_refused_just_past_the_limit`, 1.499 V passes, 1.501 V is refused naming quad and the corner); the budget's operating point against the dc bench within 40 mV (`tests/test_benches.py::test_vce_budget_operating_point_against_simulation`) | schematic covered: vce_peak/schematic 1.222 V worst (slow, QF1), `signoff run` at ce5f9d1; the layout item stays listed as `mixer:spec:vce_peak` |
-| R9 | pad diodes too small to matter | nf_pad_rise with the drawn and the wider diodes | open: listed as `tafgrid:cell:rf_pad`, `tafgrid:fault:esd_4x_wider` |
+| R9 | pad diodes too small to matter | rf_pad's diodes 125 fF of junction (schematic); `tests/faults/esd_4x_wider.patch` (both diodes w x 4); `make fault-figures` runs noise on the patched schematic at 5 corners | schematic: caught at every corner (nf_pad_rise 1.016 to 1.047 dB with the fault, 0.264 to 0.272 clean); the drawn pad (its metal too, F2) is listed as `tafgrid:cell:rf_pad`, the planted fault as `tafgrid:fault:esd_4x_wider` |
 | X1 | rejected: "gain is 6 dB short" | `tests/test_benches.py::test_gain_base_against_closed_form`: conv.gain_base_db 13.15 dB against the closed form with the load pole, 13.42 dB, at typ (1 dB window; a halved current, 6 dB, fails: `test_closed_form_catches_a_factor_of_two`) | covered on the schematic |
 
 ## Cases of the second review of the plan (issue 5)
@@ -27,8 +27,8 @@ Each case was found by reading the plan; the runs named here are this project's.
 
 | case | what it says | shortest run that shows it | result | status |
 |---|---|---|---|---|
-| 1 | a magnitude-only probe loss passes a mux whose SEL is inverted or stuck: IFP and IFN have equal amplitude at 100 MHz | none: no probe_mux yet; holds by reading, since \|V(IFN)\| = \|V(IFP)\| in the row's ratio | holds for the plan | open: rule (SEL 0 = IFP, SEL 1 = IFN; phase of V(PROBE)/V(selected) within 30 degrees of 0) in `docs/parts.md`; listed in the reasons of `mixer:spec:probe_loss*` and `tafgrid:cell:probe_mux` |
-| 2 | binding rows judged on a "c"-only extraction miss lead resistance | `studies/review2/case2_lead_resistance.sp`, typ, schematic gm pair, 5 ohm in each of the 4 Q1/Q2 leads: F 3.718 to 4.186 (NF 5.70 to 6.22 dB), dF = 0.468 against 0.40 from 20/50; 0.402 of it from the lead resistors' own noise | holds for the plan | open: rule (mixer_core extracted with "rc" and run by the binding benches; a 'tool:' row for mixer_top when it lands) in `docs/parts.md`; listed in the reasons of `tafgrid:cell:mixer_core` and `tafgrid:cell:mixer_top` |
+| 1 | a magnitude-only probe loss passes a mux whose SEL is inverted or stuck: IFP and IFN have equal amplitude at 100 MHz | none: no probe_mux yet; holds by reading, since \|V(IFN)\| = \|V(IFP)\| in the row's ratio | holds for the plan | schematic covered: `benches/probe.sp` reads the phase of V(PROBE)/V(selected) at sel 0 and 1 (-9.7 to -11.3 degrees at the five corners, c205300); an ideal probe on the other output reads 99 dB (`tests/test_bench_posts.py`). The layout of probe_mux is listed as `tafgrid:cell:probe_mux` |
+| 2 | binding rows judged on a "c"-only extraction miss lead resistance | `studies/review2/case2_lead_resistance.sp`, typ, schematic gm pair, 5 ohm in each of the 4 Q1/Q2 leads: F 3.718 to 4.186 (NF 5.70 to 6.22 dB), dF = 0.468 against 0.40 from 20/50; 0.402 of it from the lead resistors' own noise | holds for the plan | open: rule (mixer_core extracted like mixer_top, so nf_pad_rise subtracts like from like (F1); its "rc" extraction in a bench of its own; a 'tool:' row for mixer_top when it lands) in `docs/parts.md`; listed in the reasons of `tafgrid:cell:mixer_core` and `tafgrid:cell:mixer_top` |
 | 3 | the DC condition at LOP/LON is undefined | `studies/review2/case3_lo_dc.sp`, typ, quad with a 2.5 k / 9.4 k divider a base: floating LO 2.603 V at LOP and 3.00 mA in the quad; 50 ohm to ground at each LO pin 0.064 V and 78 pA; 10 pF series then 50 ohm 2.603 V and 3.00 mA | holds for the plan | open: rule (LOP/LON DC-coupled at the on-chip bias, external DC blocks or a floating source, static LO a floating differential voltage) in `docs/parts.md`; listed in the reason of `tafgrid:cell:quad_stage` |
 
 ## Cases of the review of the work orders (issue 10, design-review second round F1 to F5)
@@ -37,11 +37,36 @@ Each case is taken with the order it concerns.
 
 | case | concerns | what covers it | status |
 |---|---|---|---|
-| F1 | noise bench: both NF terms from one extraction mode | the noise bench (issue 8) | not built yet; listed under `mixer:spec:nf_pad_rise*` |
+| F1 | noise bench: both NF terms from one extraction mode | `benches/noise.sp`: mixer_top and mixer_core in one deck, the same source, static LO and loads (`tests/test_bench_decks.py::test_noise_bench_feeds_both_devices_alike`); on the schematic both terms are reference schematics | schematic: fixed. Extraction: not built yet; the rule (mixer_core listed like mixer_top, the "rc" comparison a bench of its own) is in `docs/parts.md` and the reason of `tafgrid:cell:mixer_core` |
 | F2 | rf_pad: pad metal capacitance beside the junctions | rf_pad's layout and its budget in docs/cells.md (issue 9) | not built yet; listed under `tafgrid:cell:rf_pad`. The schematic's 125 fF is junction only |
-| F3 | compress bench: a fixed power list, at most 12 segments | the compress bench (issue 8) | not built yet; listed under `mixer:spec:p1db_in*` |
+| F3 | compress bench: a fixed power list, at most 12 segments | `benches/compress.sp`: -40, -30, -20, then -16 to -8 dBm in 1 dB steps, 12 levels of 12.5 ns (2.5 ns settling + one IF period) after 5 ns; `tests/test_bench_decks.py::test_compress_power_list_keeps_f3` | fixed: 12.3 s a corner on the schematic (one thread); 20 ns levels moved p1db_dbm by 0.017 dB (`studies/compress_settle/`) |
 | F4 | gain hand check at the right points | conv prints gain_base_db (Q1's base to the loads); held to (2/pi) R_L / (re + Re) x the load pole within 1 dB; gain_db held to that x the follower, second-pole and coupling factors of sizes.toml within 1 dB (`tests/test_benches.py`) | fixed: 13.15 against 13.42 dB and 11.91 against 12.57 dB at typ |
-| F5 | probe bench: loss from \|H\|, phase within 30 degrees | the probe bench (issue 8); `studies/probe_mux/sel_sense.sp` prints both on the mux schematic | not built yet; listed under `mixer:spec:probe_loss*` |
+| F5 | probe bench: loss from \|H\|, phase within 30 degrees | `tafgrid.measure.probe_loss`, `benches/probe_post.py`; tests: 29.9 degrees passes, 30.1 fails with 99 dB; a one-pole 0.600 dB reads 0.600 dB, not 1.200 (`tests/test_measure.py`, `tests/test_bench_posts.py`) | fixed |
+
+## The three circuit faults on the schematic (issue 8; R1, R2, R6, R9)
+
+Each fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug.
+`tests/faults/schematic_run.sh FAULT BENCH` copies the work tree, applies the patch and runs
+`signoff sim signoff/mixer.toml BENCH --schematic`; `make fault-figures` runs the three below.
+Faulted figures: `make fault-figures` in the work tree at commit c205300 (the target as committed
+after it), 2026-12-22. Clean figures: the gate at c205300 (`bash .ci/run`, signoff run whole).
+Not in `make test`; no `[[fault]]` entry yet (R2: each lands with mixer_top's extraction).
+
+| fault | patch | row | corner | clean | with the fault | caught |
+|---|---|---|---|---|---|---|
+| quad_emitter_halved | Q3's XQ3_2 left out (half Q3's emitter length) in schematics/quad_stage.spice; no placement description exists yet | loft_corners, dB (>= 30) | typ / slow / fast / slowhbt_lowres / fasthbt_highres | 43.86 / 45.25 / 42.32 / 41.41 / 46.23 | 45.23 / 46.93 / 43.43 / 43.21 / 47.31 | no |
+| quad_emitter_halved | the same | loft_mc, dB (>= 30), 40 samples at typ | least of 40 | 39.06 (sample 34) | 39.06 (sample 19) | no |
+| degen_shorted | e1, e2 and the tail node one net in schematics/gm_stage.spice | p1db_in, dBm (>= -15) | typ / slow / fast / slowhbt_lowres / fasthbt_highres | -11.07 / -11.47 / -10.75 / -10.84 / -11.33 | -23.29 / -23.16 / -23.53 / -22.24 / -24.04 | yes, at every corner |
+| esd_4x_wider | both diodes w x 4 in schematics/rf_pad.spice | nf_pad_rise, dB (<= 0.5) | typ / slow / fast / slowhbt_lowres / fasthbt_highres | 0.268 / 0.272 / 0.264 / 0.269 / 0.268 | 1.032 / 1.047 / 1.016 / 1.034 / 1.031 | yes, at every corner |
+
+- quad_emitter_halved raises loft_db by 1.1 to 1.8 dB at the corners: a quad offset moves energy to
+  DC and 2 x LO, not to the LO line (R1). No row catches it on the schematic. It stays a listed
+  fault row with these figures; when it is planted and still missed, its row moves to
+  `mixer:faults:quad_emitter_halved` (a listed miss). The design is not weakened.
+- degen_shorted: the gain at -40 dBm rises from 11.9 to 20.0 dB (typ); the 1 dB point falls between
+  the -30 and -20 dBm levels and is interpolated across that 10 dB step, which reads low. Either
+  way it lies 7 dB or more past -15 dBm.
+- esd_4x_wider: nf_static rises to 5.60 to 6.28 dB (still under 7 dB); nf_pad_rise catches it.
 
 ## Checks added with the compiler (issue 3)
 
@@ -85,5 +110,19 @@ CI's budget is 60 minutes on 2 cores; a later session's machine may have only 2 
 
 | `bash .ci/run` on a clean clone beside the work tree, empty HOME, commit e4d66b3 | venv and pip install, make test (layouts, pytest 399 tests, rules 7 of 7, signoff whole: drc 11 s, lvs 6 s, pex 6 s, spec 47 s with dc and conv, faults 5 s) | 2 (`taskset -c 0,1`) | 85.3 | 2026-12-22 |
 
-Projection for CI on 2 cores from these: conv 45 runs x 1.4 s / 2 = 32 s plus post scripts; the
-issue-8 benches are not yet built.
+| `signoff sim signoff/mixer.toml noise --schematic`, commit c205300 work tree | 5 noise runs with post | 2 (`taskset -c 0,1`) | 1.6 | 2026-12-22 |
+| `signoff sim signoff/mixer.toml compress --schematic`, the same | 5 compress runs (155 ns at 5 ps each) with post | 2 (`taskset -c 0,1`) | 42.1 | 2026-12-22 |
+| `signoff sim signoff/mixer.toml probe --schematic`, the same | 10 probe runs (5 corners x sel 0, 1) with post | 2 (`taskset -c 0,1`) | 2.2 | 2026-12-22 |
+| one run each at typ, standalone (tests/benchrun.py), one thread | noise 0.36 s, compress 12.3 s, probe 0.28 s | 1 | | 2026-12-22 |
+| `make fault-figures`, work tree at c205300 | three patched copies: conv (45 runs), compress (5), noise (5) | 6 (`taskset -c 2-7`) | 34.3 | 2026-12-22 |
+| `bash .ci/run` on a clean clone beside the work tree, empty HOME, commit c205300 | venv and pip install, make test (layouts, pytest 487 tests, rules 7 of 7, signoff whole: drc 13 s, lvs 7 s, pex 7 s, spec 89 s with dc, conv, noise, compress and probe, faults 6 s) | 2 (`taskset -c 0,1`) | 141.3 | 2026-12-22 |
+
+Seconds a corner on the schematic, one thread: conv 1.4, compress 12.3, noise 0.36, probe 0.28
+(two runs, sel 0 and 1), dc under 0.3.
+
+Projection for CI on 2 cores with the extracted tile. Assumption: the extraction runs 10 times
+slower than the schematic (conv then takes 14 s, inside the plan's 15 s cap; not measured, no
+extraction exists). conv 45 x 14 s = 630 s; compress 5 x 123 s = 615 s (over the plan's 60 s
+cap a run); noise, probe and dc 20 runs x 3 s = 60 s; the three faults' runs on the extraction
+630 + 615 + 18 s. In all about 2,570 CPU-seconds, 21 minutes on 2 cores, plus the 141 s of
+today's gate: within the 60 minutes. compress's cap is re-judged when the extraction is timed.
