@@ -141,7 +141,7 @@ def test_probe_ideal_one_pole(tmp_path):
     x = 2 * math.pi * 100e6 * 1e3 * 0.6126e-12
     assert abs(figs["loss_db"] - 0.60) < 0.01
     assert abs(figs["phase_deg"] + math.degrees(math.atan(x))) < 0.01
-    assert figs["loss_db"] < 1.0                                 # fails a 1 dB limit at 1.2 dB
+    assert figs["loss_db"] < 1.0             # passes 1 dB; the in-phase part, 1.2 dB, would fail
 
 
 # ---- the post scripts as commands
