@@ -27,19 +27,7 @@ COLUMNS = ["rf", "ifp", "ifn", "pow"]
 
 def deck_pwl(deck, source="vpow"):
     """(t, value) points of the PWL of `source` in the deck; '+' lines continue it."""
-    lines = open(deck).read().splitlines()
-    text = None
-    for i, line in enumerate(lines):
-        tok = line.split()
-        if tok and tok[0].lower() == source:
-            text = line
-            for more in lines[i + 1:]:
-                if not more.startswith("+"):
-                    break
-                text += " " + more[1:]
-            break
-    if text is None:
-        raise measure.MeasureError(f"{deck}: no source {source}")
+    text = " ".join(measure.deck_card(deck, source))
     m = re.search(r"pwl\s*\(([^()]*)\)", text, re.I)
     if not m:
         raise measure.MeasureError(f"{deck}: {source} has no pwl(...)")

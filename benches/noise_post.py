@@ -8,7 +8,6 @@ $SIGNOFF_TEMP (or the second argument, degrees C). No default stands in for a mi
   nf_pad_rise_db  nf_static_db - nf_core_db
 """
 import os
-import re
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -22,13 +21,10 @@ F_RF = 2.4e9
 
 def source_ohms(deck, name):
     """Value of the resistor `name` in the deck, ohm; it must be a plain number."""
-    for line in open(deck).read().splitlines():
-        tok = line.split()
-        if tok and tok[0].lower() == name:
-            if len(tok) != 4:
-                raise measure.MeasureError(f"{deck}: '{line}' is not 'NAME N1 N2 VALUE'")
-            return measure.spice_number(tok[3])
-    raise measure.MeasureError(f"{deck}: no resistor {name}")
+    tok = measure.deck_card(deck, name)
+    if len(tok) != 4:
+        raise measure.MeasureError(f"{deck}: '{' '.join(tok)}' is not 'NAME N1 N2 VALUE'")
+    return measure.spice_number(tok[3])
 
 
 def figures(folder, temp_c, deck=DECK):

@@ -27,6 +27,23 @@ def _subckt(path, cell):
     return lines[start][2:], lines[start + 1:end]
 
 
+def _written_and_read(tmp_path, module, kw):
+    """(layout, top cell, parameters) of module.build(**kw), written to GDS and read back."""
+    from klayout import db
+    b = module.build(**kw)
+    path = str(tmp_path / f"{module.NAME}.gds")
+    b.layout.write(path)
+    ly = db.Layout()
+    ly.read(path)
+    return ly, ly.cell(module.NAME), dict(module.DEFAULTS, **kw)
+
+
+@pytest.fixture
+def written_and_read():
+    """The writer and reader of a built cell's GDS, for the tests of sub_grid and guard_ring."""
+    return _written_and_read
+
+
 @pytest.fixture
 def subckt_of():
     """The reader of a subcircuit's ports and body lines, for the tests of cells with no device."""

@@ -42,20 +42,12 @@ def test_compress_level_shorter_than_its_window_fails(tmp_path):
         compress_post.segment_gains(str(wave), deck=str(deck))
 
 
-def deck_line(deck, name):
-    for line in open(deck).read().splitlines():
-        tok = line.split()
-        if tok and tok[0].lower() == name:
-            return tok
-    raise AssertionError(f"{deck}: no element {name}")
-
-
 def test_noise_bench_feeds_both_devices_alike():
     deck = os.path.join(ROOT, "benches", "noise.sp")
     for top, core in [("rrft", "rrfc"), ("vlot", "vloc"), ("rlopt", "rlopc"), ("rlont", "rlonc"),
                       ("cifpt", "cifpc"), ("cifnt", "cifnc")]:
-        assert deck_line(deck, top)[3:] == deck_line(deck, core)[3:], (top, core)
-    assert deck_line(deck, "vrft")[3:] == deck_line(deck, "vrfc")[3:]
+        assert measure.deck_card(deck, top)[3:] == measure.deck_card(deck, core)[3:], (top, core)
+    assert measure.deck_card(deck, "vrft")[3:] == measure.deck_card(deck, "vrfc")[3:]
 
 
 @pytest.mark.parametrize("fault", SCHEMATIC_FAULTS)

@@ -34,22 +34,13 @@ def test_garbled_parameter_stops_with_its_name(name, value):
         guard_ring.build(**{name: value})
 
 
-def _read(tmp_path, kw):
-    b = guard_ring.build(**kw)
-    path = str(tmp_path / "guard_ring.gds")
-    b.layout.write(path)
-    ly = db.Layout()
-    ly.read(path)
-    return ly, ly.cell(guard_ring.NAME), dict(guard_ring.DEFAULTS, **kw)
-
-
 def _region(ly, top, name):
     return db.Region(top.shapes(kit.layer(ly, name)))
 
 
 @pytest.mark.parametrize("kw", SETS)
-def test_ring_is_closed(tmp_path, kw):
-    ly, top, p = _read(tmp_path, kw)
+def test_ring_is_closed(tmp_path, kw, written_and_read):
+    ly, top, p = written_and_read(tmp_path, guard_ring, kw)
     act = _region(ly, top, "Activ").merged()
     assert act.count() == 1
     (ring,) = list(act.each())
@@ -67,8 +58,8 @@ def test_ring_is_closed(tmp_path, kw):
 
 
 @pytest.mark.parametrize("kw", SETS)
-def test_implant_well_boundary_and_pin(tmp_path, kw):
-    ly, top, p = _read(tmp_path, kw)
+def test_implant_well_boundary_and_pin(tmp_path, kw, written_and_read):
+    ly, top, p = written_and_read(tmp_path, guard_ring, kw)
     act = _region(ly, top, "Activ")
     psd, nwell = _region(ly, top, "pSD"), _region(ly, top, "NWell")
     if p["kind"] == "ptap":

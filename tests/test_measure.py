@@ -434,3 +434,17 @@ def test_run_post_fails_on_a_measure_error(capsys):
         raise MeasureError("file missing")
     assert run_post("x_post", compute) == 1
     assert capsys.readouterr().out == ""
+
+
+# ---- deck_card
+
+def test_deck_card_joins_continuations_and_fails_on_missing(tmp_path):
+    from tafgrid.measure import deck_card
+    deck = tmp_path / "d.sp"
+    deck.write_text("* title\nR1 a b 50\nVP p 0 pwl(0 1\n+ 2 3)\n* VQ q 0 1\n")
+    assert deck_card(str(deck), "vp") == ["VP", "p", "0", "pwl(0", "1", "2", "3)"]
+    assert deck_card(str(deck), "r1") == ["R1", "a", "b", "50"]
+    with pytest.raises(MeasureError, match="no element vq"):
+        deck_card(str(deck), "vq")
+    with pytest.raises(MeasureError, match="file missing"):
+        deck_card(str(tmp_path / "none.sp"), "r1")

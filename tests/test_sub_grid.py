@@ -30,22 +30,13 @@ def test_garbled_parameter_stops_with_its_name(name, value):
         sub_grid.build(**{name: value})
 
 
-def _read(tmp_path, kw):
-    b = sub_grid.build(**kw)
-    path = str(tmp_path / "sub_grid.gds")
-    b.layout.write(path)
-    ly = db.Layout()
-    ly.read(path)
-    return ly, ly.cell(sub_grid.NAME), dict(sub_grid.DEFAULTS, **kw)
-
-
 def _boxes(ly, top, name):
     return [s.bbox() for s in top.shapes(kit.layer(ly, name)).each()]
 
 
 @pytest.mark.parametrize("kw", SETS)
-def test_contacts_lie_exactly_at_the_pitch(tmp_path, kw):
-    ly, top, p = _read(tmp_path, kw)
+def test_contacts_lie_exactly_at_the_pitch(tmp_path, kw, written_and_read):
+    ly, top, p = written_and_read(tmp_path, sub_grid, kw)
     pitch = kit.nm(p["pitch_um"])
     conts = _boxes(ly, top, "Cont")
     assert len(conts) == p["cols"] * p["rows"]
@@ -68,8 +59,8 @@ def test_contacts_lie_exactly_at_the_pitch(tmp_path, kw):
 
 
 @pytest.mark.parametrize("kw", SETS)
-def test_vss_pins_touch_all_four_edges_and_the_boundary_holds_every_shape(tmp_path, kw):
-    ly, top, p = _read(tmp_path, kw)
+def test_vss_pins_touch_all_four_edges_and_the_boundary_holds_every_shape(tmp_path, kw, written_and_read):
+    ly, top, p = written_and_read(tmp_path, sub_grid, kw)
     (bound,) = _boxes(ly, top, "prBoundary.boundary")
     pins = _boxes(ly, top, "Metal1.pin")
     assert len(pins) == 2 * (p["cols"] + p["rows"])

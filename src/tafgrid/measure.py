@@ -400,6 +400,22 @@ def p1db_dbm(points, ref_dbm=-40.0, drop_db=1.0):
                        f"up to {above[-1][0]} dBm")
 
 
+def deck_card(deck, name):
+    """Tokens of the element `name` in a SPICE deck, its '+' continuation lines joined."""
+    if not os.path.isfile(deck):
+        raise MeasureError(f"{deck}: file missing")
+    lines = open(deck).read().splitlines()
+    for i, line in enumerate(lines):
+        tok = line.split()
+        if tok and tok[0].lower() == name.lower():
+            for more in lines[i + 1:]:
+                if not more.startswith("+"):
+                    break
+                tok += more[1:].split()
+            return tok
+    raise MeasureError(f"{deck}: no element {name}")
+
+
 _SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6,
            "n": 1e-9, "p": 1e-12, "f": 1e-15}
 _SPICE_NUMBER = re.compile(rf"^({FLOAT})(meg|mil|[tgkmunpf])?([a-z]*)$")
