@@ -20,10 +20,21 @@ MIXER_CELLS = ["gm_stage", "quad_stage", "load_filter", "level_shifter", "bias_g
                "mixer_core", "rf_pad", "probe_mux", "mixer_top"]
 
 
+def netlist_path(cell):
+    """schematics/CELL.spice for a cell's name; a path ending in .spice stands as given."""
+    if cell.endswith(".spice"):
+        return os.path.abspath(cell)
+    return os.path.join(ROOT, "schematics", cell + ".spice")
+
+
 def run_deck(deck, workdir, corner="typ", cells=MIXER_CELLS, params=None):
+    """cells: names of reference schematics, or netlist paths (an extraction) in their place."""
     lines = open(deck).read().splitlines()
     body = [l for l in lines[1:] if not re.match(r"^\s*\.(lib|include)\b", l, re.I)]
-    inc = [f".include {os.path.join(ROOT, 'schematics', c + '.spice')}" for c in cells]
+    for c in cells:
+        if not os.path.isfile(netlist_path(c)):
+            raise FileNotFoundError(f"{deck}: no netlist {netlist_path(c)}")
+    inc = [f".include {netlist_path(c)}" for c in cells]
     par = [f".param {k}={v}" for k, v in (params or {}).items()]
     os.makedirs(workdir, exist_ok=True)
     with open(os.path.join(workdir, "run.sp"), "w") as f:
