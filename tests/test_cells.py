@@ -122,7 +122,7 @@ def test_cell_missing_from_gds_fails(built):
         centroid.check_quad(str(built / "gds" / "hbt_pair.gds"))
 
 
-@pytest.mark.parametrize("cell", ["hbt_pair", "switch_quad"])
+@pytest.mark.parametrize("cell", ["hbt_pair", "switch_quad", "probe_mux"])
 def test_compiler_netlist_matches_reference(built, cell, tmp_path):
     ref = os.path.join(os.path.dirname(__file__), "..", "schematics", f"{cell}.spice")
     res = lvs.compare(str(built / "spice" / f"{cell}.spice"), ref, cell, str(tmp_path))

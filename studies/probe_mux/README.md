@@ -45,3 +45,26 @@ and fails.
 - Corners other than typ; IF DC other than 1.5 V (the sizing decks of
   `tafgrid.sizing.pad_mux` cover five corners and 1.35, 1.5, 1.65 V for SEL = 0 only).
 - Layout, extraction, the 1 kohm / 0.5 pF source of the real IF outputs.
+
+# probe_mux: the probe bench with the drawn mux
+
+`probe_extracted.py` runs `benches/probe.sp` at the five corners and at sel 0 and 1, once with
+the reference schematic of probe_mux and once with its extraction, the rest of mixer_top on its
+reference schematics.
+
+    signoff extract signoff/mixer.toml probe_mux
+    .venv/bin/python studies/probe_mux/probe_extracted.py build/extracted/probe_mux.spice build/probe_extracted
+
+ngspice-45, one thread a run, 2026-12-22, 2.4 s for the 20 runs. loss_db (phase_deg):
+
+| corner | schematic sel 0 | schematic sel 1 | extracted sel 0 | extracted sel 1 |
+|---|---|---|---|---|
+| typ | 0.1401 (-9.73) | 0.1402 (-9.74) | 0.1472 (-10.02) | 0.1476 (-10.02) |
+| slow | 0.1895 (-11.33) | 0.1895 (-11.33) | 0.1993 (-11.66) | 0.1996 (-11.67) |
+| fast | 0.1066 (-8.47) | 0.1067 (-8.47) | 0.1118 (-8.72) | 0.1122 (-8.72) |
+| slowhbt_lowres | 0.1883 (-11.29) | 0.1884 (-11.30) | 0.1981 (-11.63) | 0.1986 (-11.63) |
+| fasthbt_highres | 0.1070 (-8.49) | 0.1071 (-8.49) | 0.1122 (-8.73) | 0.1125 (-8.74) |
+
+The extraction's wiring (8.9 fF on PROBE) adds 0.005 to 0.010 dB. The worst, 0.1996 dB at slow
+and sel 1, leaves 0.80 dB to the row's 1 dB. The schematic figures equal signoff's own
+probe_loss/schematic items. Not run: mixer_top's own extraction, which does not exist yet.
