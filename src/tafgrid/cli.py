@@ -5,6 +5,7 @@
                                                  (a design: with its subcells on both sides)
     tafgrid build designs/NAME.toml [--out build]  a tile from its placement description
     tafgrid rules [--out build] NAME ...         the layout rule script on build/gds/NAME.gds
+    tafgrid klvs [--out build] CELL ...          the kit's KLayout LVS deck against schematics/CELL.spice
     tafgrid size [--out designs/sizes.toml]      the mixer's sizes from its operating point
     tafgrid size-table [--doc docs/mixer.md]     rewrite the size table of the doc from sizes.toml
 """
@@ -52,6 +53,10 @@ def main(argv=None):
     p.add_argument("names", nargs="+")
     p.add_argument("--out", default="build")
     p.add_argument("--designs", default="designs")
+    p = sub.add_parser("klvs")
+    p.add_argument("cells", nargs="+")
+    p.add_argument("--out", default="build")
+    p.add_argument("--schematics", default="schematics")
     p = sub.add_parser("size")
     p.add_argument("--limits", default="signoff/mixer.limits.toml")
     p.add_argument("--out", default="designs/sizes.toml")
@@ -84,6 +89,14 @@ def main(argv=None):
         if a.cmd == "rules":
             from tafgrid import rules
             return rules.main(a.names, a.out, a.designs)
+        if a.cmd == "klvs":
+            from tafgrid import klvs
+            failed = 0
+            for cell in a.cells:
+                res = klvs.run_cell(cell, a.out, a.schematics)
+                print(f"{cell}: {res.verdict}: {res.reason} ({res.seconds:.1f} s)", flush=True)
+                failed += not res.ok
+            return 1 if failed else 0
         if a.cmd == "layouts":
             from tafgrid.cells import registry
             for name in a.cells or sorted(registry.CELLS):

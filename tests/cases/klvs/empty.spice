@@ -1,0 +1,1 @@
+* No subcircuit at all.
