@@ -1,13 +1,13 @@
 # Tafgrid. `make test` is the test command that .ci/run calls.
 PYTHON ?= .venv/bin/python
 SHELL := /bin/bash
-CELLS := hbt_pair switch_quad rppd_array cmim_array sub_grid guard_ring
+CELLS := hbt_pair switch_quad rppd_array cmim_array sub_grid guard_ring rf_pad probe_mux
 DESIGNS := pair_tile
 SRC := $(wildcard src/tafgrid/*.py src/tafgrid/cells/*.py)
 CELL_GDS := $(CELLS:%=build/gds/%.gds)
 DESIGN_GDS := $(DESIGNS:%=build/gds/%.gds)
 
-.PHONY: all layouts compare pytest rules signoff sizes fault-figures test clean
+.PHONY: all layouts klvs compare pytest rules signoff sizes fault-figures test clean
 
 all: layouts signoff
 
@@ -19,6 +19,11 @@ $(CELL_GDS): build/gds/%.gds: $(SRC)
 
 $(DESIGN_GDS): build/gds/%.gds: designs/%.toml $(SRC)
 	$(PYTHON) -m tafgrid build designs/$*.toml --out build
+
+# the kit's KLayout LVS deck on every cell against its reference schematic, one run folder a
+# cell in build/klvs/; sub_grid and guard_ring hold no device and fail (signoff/pending)
+klvs: layouts
+	$(PYTHON) -m tafgrid klvs --out build $(CELLS)
 
 # netgen: compiler netlist against the reference schematic, node for node; not sub_grid and
 # guard_ring, which hold no device ("Not checked." in netgen; `make rules` checks them as one net)

@@ -48,6 +48,18 @@ class Cell:
     params: dict = field(default_factory=dict)
 
 
+def length_nm(name, v, lo, hi):
+    """A length parameter in um, checked to lie from lo to hi on the grid; returns nm."""
+    if isinstance(v, bool) or not isinstance(v, (int, float)):
+        raise ValueError(f"{name}={v!r}: must be a number from {lo} to {hi} um")
+    if not lo <= v <= hi:
+        raise ValueError(f"{name}={v}: must be from {lo} to {hi} um")
+    try:
+        return kit.nm(v)
+    except kit.KitError as exc:
+        raise ValueError(f"{name}={v}: {exc}") from None
+
+
 def snap(v):
     return v // kit.GRID_NM * kit.GRID_NM
 

@@ -36,7 +36,7 @@ import klayout.db as db
 
 from tafgrid import kit, netlist
 from tafgrid.cells import guard_ring, hbt_rows
-from tafgrid.cells.draw import Cell, Drawer, boundary, halo_boundary
+from tafgrid.cells.draw import Cell, Drawer, boundary, halo_boundary, length_nm
 
 NAME = "rppd_array"
 DEFAULTS = {"w_um": 1.0, "l_um": 4.0, "units": 2, "groups": 2, "join": "parallel"}
@@ -61,20 +61,9 @@ RING_GAP = hbt_rows.RING_GAP
 EDGE = hbt_rows.EDGE
 
 
-def _number(name, v, lo, hi):
-    if isinstance(v, bool) or not isinstance(v, (int, float)):
-        raise ValueError(f"{name}={v!r}: must be a number from {lo} to {hi} um")
-    if not lo <= v <= hi:
-        raise ValueError(f"{name}={v}: must be from {lo} to {hi} um")
-    try:
-        return kit.nm(v)
-    except kit.KitError as exc:
-        raise ValueError(f"{name}={v}: {exc}") from None
-
-
 def check(w_um, l_um, units, groups, join):
-    _number("w_um", w_um, W_MIN, W_MAX)
-    _number("l_um", l_um, L_MIN, L_MAX)
+    length_nm("w_um", w_um, W_MIN, W_MAX)
+    length_nm("l_um", l_um, L_MIN, L_MAX)
     hbt_rows.check_count(units, "units", 1, UNITS_MAX)
     hbt_rows.check_count(groups, "groups", 1, 2)
     if join not in JOINS:

@@ -433,3 +433,258 @@ Reading:
 - e1-e2, 10.14 fF, lies across the degeneration (2 x 548.9 ohm here). At 2.4 GHz it is 6.5 kohm.
   8.12 fF of it is hbt_pair's own (adjacent EA and EB tracks in its lower channel); the hbt_pair
   coupling table above did not list it.
+
+## rf_pad
+
+The RF input's bond pad and its two ESD diodes. Generator `src/tafgrid/cells/rf_pad.py`;
+reference `schematics/rf_pad.spice`; tests `tests/test_rf_pad.py`. A dpantenna takes the pad to
+VCC and a dantenna takes it to VSS, so a charge on the pad finds a junction to a rail in either
+sense.
+
+| item | value |
+|---|---|
+| defaults | pad_um=80.0, dn_w_um=8.13, dn_l_um=8.13, dp_w_um=11.44, dp_l_um=11.44 (designs/sizes.toml [rf_pad]) |
+| pad | the kit's bondpad PCell (SG13_dev), octagon, 80 um across, `stack = nil`: TopMetal2, Passiv opening 2.1 um inside it (Pas.c), dfpad over it |
+| under the pad | nothing: no lower metal, via, Activ or well (`test_nothing_but_top_metal_under_the_pad`) |
+| exit | TopMetal2, 24.4 um tall, from 5 um inside the pad's right flat edge to the cell's right edge; 27.85 um run past the pad (Pad.fR asks 7 um) |
+| stack to Metal1 | on each diode's contact field: Metal1 to TopMetal2 over the PCell's Metal1 grown 0.05 um (M1.c1), with Via1 to Via4, TopVia1 and TopVia2 arrays; no TopVia2 under the opening (Pad.kR) |
+| dpantenna | PCell dpantenna 11.44 x 11.44 um: p+ Activ (anode, PAD) in its NWell (cathode, VCC) |
+| dantenna | PCell dantenna 8.13 x 8.13 um: n+ Activ (cathode, PAD) on the substrate (anode, VSS) |
+| rings | dpantenna in a closed ntap ring (VCC) whose NWell covers the ring and the diode; dantenna in a closed ptap ring (VSS); both 0.6 um wide (`guard_ring.draw`), 1.0 um from the diode's Activ, 2.0 um apart; the dpantenna's ring above |
+| pad to Activ | 12.0 um from the pad's flat edge to the rings (Pad.d1R asks 11.2 um) |
+| ports | all three on the right edge: PAD on TopMetal2 (the exit's last 2 um, 24.4 um tall), VCC and VSS on Metal1 runs 2 um tall from the right side of their rings |
+| area | 8926.8 um2, 108.85 x 82.01 um (signoff figure rf_pad.area_um2) |
+
+Why these diodes. They are sized for ESD, not for noise. The kit's default 0.78 um diodes hold
+about 1 fF together and protect nothing, so the plan asks for 100 to 150 fF of junction in all
+(design-review R9). The sizing script picks the two squares in `tafgrid.sizing.pad_mux` from the
+kit's models; no ESD strike was simulated and the diodes' current rating is not checked here.
+
+Junctions, from the kit's models at PAD = 0 V DC (designs/sizes.toml [rf_pad], an ngspice .ac
+run by `tafgrid size`; the same at every corner, since cornerDIO has no corner for these
+diodes). The kit's KLayout deck reads the same area and perimeter from the layout.
+
+| diode | junction area | perimeter | bias | capacitance |
+|---|---|---|---|---|
+| dantenna | 66.10 um2 | 32.52 um | 0 V | 62.53 fF |
+| dpantenna | 130.87 um2 | 45.76 um | 3.3 V reverse | 62.49 fF |
+
+The pad's capacitance comes on top of the junctions (design-review F2), and the two are budgeted
+together. Wiring from `signoff extract signoff/mixer.toml rf_pad` (parasitics "c"), 2026-12-22:
+
+| item | fF |
+|---|---|
+| junctions, both diodes | 125.02 |
+| PAD to VSS, wiring (pad, exit and stacks to the substrate) | 38.60 |
+| PAD to VCC, wiring | 4.30 |
+| total at PAD | 167.92 |
+| VCC to VSS, wiring (not on PAD) | 2.09 |
+| more at PAD that nf_pad_rise allows, worst corner (slow) | 263 |
+
+The last row and the noise figures below come from `studies/pad_budget/` (noise bench, five
+corners, 2026-12-22). With the reference schematic of rf_pad, nf_pad_rise_db is 0.264 to 0.272
+dB. With its extraction in the schematic tile it is 0.277 to 0.287 dB (slow the highest); the
+pad's metal adds 0.013 to 0.015 dB. Most of the rise is the diodes' series resistance (the
+kit's model, 3.3 kOhm for the dantenna), not their capacitance: a plain 125 fF capacitor gives
+0.046 dB. With the fault `esd_4x_wider` in the layout and the schematic, the same run on the
+patched extraction gives 1.050 to 1.084 dB.
+
+Checks at the defaults: `signoff run signoff/mixer.toml` (2026-12-22) drc "no violation", lvs
+"2 devices and 3 ports match", pex 44.98 fF of wiring. netgen, compiler netlist against the
+reference: "Circuits match uniquely." (`tests/test_rf_pad.py::test_compiler_netlist_matches_reference`).
+The kit's KLayout LVS deck: "Congratulations! Netlists match.", 2 device pairs (section below).
+Rule script: two closed rings, both diodes inside one. Magic extracts both diodes with "c"
+parasitics. With "rc" (scratch configuration, `--only pex`, 2026-12-22) signoff reported "the
+resistance extraction of rf_pad failed ... magic exited with -11", a crash, so the cell keeps
+"c" and any tile holding it will too (architecture section 4; `signoff help drawn`).
+
+## probe_mux
+
+The probe mux lets the probe pad see one IF output. SEL = 0 puts IFP on PROBE and SEL = 1 puts
+IFN. It holds two transmission gates of sg13_hv devices and an inverter that makes SELB.
+Generator `src/tafgrid/cells/probe_mux.py`, reference schematic `schematics/probe_mux.spice`,
+tests `tests/test_probe_mux.py`.
+
+| item | value |
+|---|---|
+| devices | kit PCells nmosHV and pmosHV (SG13_dev), one finger each; cards sg13_hv_nmos and sg13_hv_pmos |
+| parameters | tg_n_w_um, tg_p_w_um, inv_n_w_um, inv_p_w_um from 0.3 to 10.0 um (the PCells' Wmin and maxW); l_um from 0.45 to 10.0 um (Gat.a3, maxL); all on the 5 nm grid |
+| defaults | tg_n_w_um=2.0, tg_p_w_um=4.0, l_um=0.45, inv_n_w_um=1.0, inv_p_w_um=2.0, equal to designs/sizes.toml [probe_mux] |
+| select sense | named once in the generator (`SEL_LOW = "IFP"`); the gate nets of the layout and of the netlist both follow it |
+| columns | gate P (MNP, MPP) left, inverter (MNI, MPI) centre, gate N right as the mirror image of gate P; Activ 1.0 um apart |
+| rows | NMOS in a closed ptap ring below, PMOS in a closed ntap ring above; the ntap ring's NWell covers the ring and everything inside it; rings drawn by `guard_ring.draw`, 1.0 um from every device |
+| ThickGateOx | one rectangle for each row over the PCells' own markers, so they merge (TGO.e 0.86 um) |
+| gate contacts | on the channel side of each device; Cont 0.14 um off the Activ (Cnt.e), then a Metal1 pad and Via1 |
+| Metal2 lines | 0.21 um wide over each source and drain strip, with Via1 along the strip; each line sits flush with the strip's outer side, 0.23 um from the gate line (centred it would be 0.205 um, under M2.b); IF, PROBE and SELB lines run from the NMOS strip to the PMOS strip across both rings |
+| channel | Metal1 tracks 0.5 um wide at 0.8 um pitch between the rings, bottom to top: SELB, IF exits (Metal2), SEL, PROBE, SELB |
+| rails | the inverter's sources run on Metal1 to the outer side of their ring |
+| free layers | nothing on Metal3 or above |
+| prBoundary | `draw.halo_boundary`; the NWell sets the sides and top (1.21 um past the ntap Activ), the ptap pSD sets the bottom (0.26 um) |
+| netlist card | `XMNP PROBE SELB IFP VSS sg13_hv_nmos w=2u l=0.45u`, with the six devices in the reference's order |
+| area | 204.46 um2 (11.01 x 18.57 um); wiring 20.90 fF (signoff figures probe_mux.area_um2 and probe_mux.wiring_fF) |
+
+An NMOS gate line ends on its net's lowest channel track and a PMOS gate line on its highest,
+so SELB needs a track on each side of SEL. SEL sits in the middle so that the gate lines beside
+IFP and beside IFN leave gaps of the same length.
+
+| port | metal | place | pin |
+|---|---|---|---|
+| IFP | Metal2 | left edge, in the channel | 0.5 x 0.5 um |
+| IFN | Metal2 | right edge, in the channel | 0.5 x 0.5 um |
+| PROBE | Metal1 | one track to both edges | 0.5 x 0.5 um at each end |
+| SEL | Metal1 | one track to both edges | 0.5 x 0.5 um at each end |
+| VCC | Metal1 | the ntap ring's top side, run to the top edge | 8.59 x 1.81 um |
+| VSS | Metal1 | the ptap ring's bottom side, run to the bottom edge | 8.59 x 0.86 um |
+
+Checks at the defaults:
+
+| check | run | result |
+|---|---|---|
+| rule script | `tafgrid rules`, in `make rules` | 2 closed rings, every kit device inside one |
+| netgen | `tests/test_cells.py`, `tests/test_probe_mux.py` | "Circuits match uniquely."; a different w or l on any device is a mismatch |
+| signoff | `signoff run signoff/mixer.toml`, 2026-12-22 | drc no violation; lvs "6 devices and 6 ports match"; pex PASS |
+| select sense | `tests/test_probe_mux.py`, klayout.db extraction of the GDS | SEL = 0 turns on the NMOS and PMOS to IFP |
+| kit KLayout LVS deck | `make klvs` (section below) | "Congratulations! Netlists match.", 6 device pairs |
+
+LVS alone can't catch a select inversion that both views share. A build with `SEL_LOW = "IFN"`,
+in memory only, passed signoff drc and lvs against its own netlist, and the sense test fails on
+it.
+
+Parameter sets (scratch configuration, `signoff run var.toml --only drc,lvs`, 7.6 s for all
+six), each layout against the generator's own netlist. All six passed both.
+
+| set | tg_n_w / tg_p_w | inv_n_w / inv_p_w | l (um) | area (um2) |
+|---|---|---|---|---|
+| v1 | 0.3 / 0.3 | 0.3 / 0.3 | 0.45 | 145.0 |
+| v2 | 10 / 10 | 10 / 10 | 10.0 | 1291.7 |
+| v3 | 3.005 / 6.005 | 1.005 / 2.005 | 0.455 | 237.92 |
+| v4 | 2 / 4 | 1 / 2 | 1.0 | 235.1 |
+| v5 | 4 / 1 | 2 / 0.5 | 0.45 | 193.45 |
+| inv | defaults, sense inverted | | | 204.46 |
+
+Couplings at the defaults (fF), `signoff extract signoff/mixer.toml probe_mux`, wiring only:
+
+| pair | value | mirror pair | value |
+|---|---|---|---|
+| IFP-PROBE | 0.866 | IFN-PROBE | 0.873 |
+| IFP-SEL | 0.998 | IFN-SEL | 0.953 |
+| IFP-SELB | 0.525 | IFN-SELB | 0.571 |
+| IFP-VSS | 0.769 | IFN-VSS | 0.767 |
+| IFP-VCC | 0.382 | IFN-VCC | 0.382 |
+| IFP total | 3.540 | IFN total | 3.546 |
+
+IFP and IFN carry the same load within 0.006 fF (0.2 %). The SEL and SELB shares differ by
+0.045 fF in opposite directions, and both nets are held static. An earlier track order with SEL
+next to the lower SELB track was extracted and dropped: it gave 3.695 fF against 3.479 fF.
+There is no IFP-IFN coupling in the extracted netlist. PROBE carries 8.89 fF in total: 3.365 to
+SEL, 2.030 to SELB, 0.956 to VSS and 0.798 to VCC, plus the two IF pairs above.
+
+### On-resistance and loss, by hand
+
+At typ, IF DC 1.5 V, SEL = 0. Card values are from sg13g2_moshv_parm.lib with the mos_tt
+factors of cornerMOShv.lib; each device is taken in triode at Vds = 0. Vt is read from an
+ngspice `.op` (@vth), because the PSP model has no threshold parameter; the closed form from
+vfbo, nsubo and dphibo reads 0.21 V low for the NMOS and 0.36 V low for the PMOS. The PMOS
+Coulomb term is a charge-sheet approximation of PSP's.
+
+| quantity | NMOS, 2/0.45 um | PMOS, 4/0.45 um | read from |
+|---|---|---|---|
+| Cox | 4.65 fF/um2 | 4.97 fF/um2 | toxo, epsroxo |
+| LE, WE | 0.350, 1.94 um | 0.379, 4.0 um | lap, lvaro, lvarl, wot |
+| beta = uo Cox WE GWE / (GPE LE) | 1.19 mA/V2 | 1.66 mA/V2 | uo, fbet1, lp1, fbet2, lp2, betw1, betw2 |
+| Vgs, Vsb | 1.8, 1.5 V | 1.5, 1.8 V | bias |
+| Vt | 0.893 V | 1.235 V | ngspice `.op` @vth |
+| Gmob | 1.09 | 3.32 (Coulomb term 1.26) | mueo, themuo, fetao, cso, csl, thecso |
+| 2 RS | 291 ohm | 914 ohm | rsw1, rsw2, rsgo |
+| R = Gmob / (beta (Vgs - Vt)) + 2 RS | 1299 ohm | 8471 ohm | |
+| ngspice 1/gds at Vds = 0 (scratch deck, not committed) | 1469 ohm | 10668 ohm | |
+
+The two in parallel give the gate's Ron by hand, 1126 ohm, against 1291.4 ohm from ngspice on
+the reference (designs/sizes.toml [probe_mux] ron_ohm, from `tafgrid size`), 13 % lower.
+
+The pole is set by Ron and the capacitance at PROBE: 200 fF of probe load, 8.89 fF of extracted
+wiring and about 11.1 fF of devices (junctions 3.3 fF, gate overlaps 2.4 fF, half the on
+channels 5.4 fF), 220 fF in all. That puts the pole at 642 MHz and the loss at 100 MHz at
+0.104 dB, plus 0.010 dB for the divider of Ron into 1 MOhm, 0.114 dB in all. The 0.5 pF on each
+IF node does not enter V(PROBE)/V(IF), because the bench drives the ratio from the IF node
+itself. A Ron twice as large would read about 0.5 dB.
+
+| view | loss at typ, sel 0 / 1 | worst of five corners | run |
+|---|---|---|---|
+| hand calculation | 0.114 dB | | above |
+| reference schematic, probe bench | 0.1401 / 0.1402 dB | 0.1895 dB (slow) | `studies/probe_mux/probe_extracted.py` |
+| extraction, probe bench | 0.1472 / 0.1476 dB | 0.1996 dB (slow, sel 1) | the same |
+
+The worst loss leaves 0.80 dB to the row's 1 dB (probe_loss). The phase is -10.0 degrees at
+typ and -11.7 degrees at slow on the extraction.
+
+## The kit's KLayout LVS deck
+
+`make klvs` (`tafgrid klvs --out build CELL ...`) runs the kit's own deck,
+`$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py`, on each cell's GDS
+against its reference schematic. The deck compares in its strict port mode, and we pass it no
+other option. Every run gets a fresh folder, build/klvs/CELL/, with the deck's reference, the
+command line (klvs.cmd), the deck's output (klvs.out), its log, the .lvsdb and the extracted
+netlist. A run takes 3 to 5 s. `tests/test_klvs.py` runs the deck on every cell of the registry,
+so `make test` covers it.
+
+The deck reads device cards only (M, C, R, Q, L, D). An X card of a kit device is read as a call
+of an undefined subcircuit and drops out of the comparison. The schematics keep their X cards,
+which netgen and signoff read, and `tafgrid.klvs` writes the deck its own copy,
+CELL.reference.spice. In that copy each X card takes the deck's prefix letter for its model,
+from the PREFIX_MAP of the deck's globals.lvs. For example, `XA1 CA BA EA VSS npn13G2 Nx=10`
+becomes `QA1 CA BA EA VSS npn13G2 Nx=10 we=0.07u le=0.9u`. An npn13G2 card without an emitter
+size gets the default of the kit's PCell (0.07 x 0.9 um), which is what our generators draw. A
+device with every terminal on one net, such as the dummies of switch_quad and rppd_array, is
+left out of the copy and named in a comment line. The deck removes such devices from the
+extracted netlist only (`purge_devices` in rfmos_model_mapping.lvs), so it can't compare them.
+netgen and signoff still do. A test holds the copy equal to the schematic in ports, devices,
+nets and parameters, apart from these two changes. Only the models tried with the deck are
+converted (npn13G2, rppd, cap_cmim, dantenna, dpantenna, sg13_hv_nmos, sg13_hv_pmos). Any other
+model, card or line stops the run.
+
+The deck exits 0 on "Netlists don't match", and its wrapper prints PASS whenever the log holds
+the positive line, so neither counts as a verdict (finding R3). A run passes only when all of
+the following hold:
+
+- the deck exits 0 within 120 s;
+- its log, .lvsdb and extracted netlist are newer than klvs.cmd;
+- the log holds "Congratulations! Netlists match." and not "Netlists don't match";
+- the comparison ran in strict port mode;
+- no other ERROR, WARNING or Traceback line appears in the log or the output;
+- the log names this run's own layout and reference;
+- the .lvsdb has every circuit, device, net and pin matched, at least one device, and no error
+  message.
+
+A port mismatch appears only as a message in the .lvsdb. Every other outcome fails with a
+one-line reason.
+
+Why hbt_pair first failed: with the schematic as written, the deck's reference netlist came out
+empty. Its reader turned the four X cards into calls of an empty subcircuit `NPN13G2(NX=10)`,
+which the alignment step flattened away. With Q cards the devices still did not match, because
+the reference gave we = le = 0 against the layout's 0.07 and 0.9 um. With Q cards and the
+PCell's emitter, the cell matched. Port order was no cause, and the deck extracts no ptap1 from
+our rings, because it extracts ptap1 only under the kit PCell's Substrate marker with a `sub!`
+label. rf_pad and probe_mux failed the same way with their X cards before the copy was written.
+
+Results (`tafgrid klvs --out build` on the eight primitives, 2026-12-22, 30.9 s in all):
+
+| cell | verdict | device pairs | left out of the deck's copy | s |
+|---|---|---|---|---|
+| hbt_pair | match | 2 (m=2 each) | | 4.6 |
+| switch_quad | match | 4 | XDUM1 to XDUM4 | 4.1 |
+| rppd_array | match | 2 | XDUM1, XDUM2 | 3.6 |
+| cmim_array | match | 1 (m=4) | | 3.7 |
+| sub_grid | mismatch: both netlists empty | | | 3.9 |
+| guard_ring | mismatch: both netlists empty | | | 3.7 |
+| rf_pad | match | 2 | | 3.6 |
+| probe_mux | match | 6 | | 3.2 |
+
+sub_grid and guard_ring hold no device. The deck extracts nothing from their taps, and it prints
+"Netlists don't match" with no circuit on either side of the .lvsdb. The pending row
+`tafgrid:check:klayout_lvs` names both, and the test asserts this exact refusal, so a change in
+the deck's behaviour will show. `make klvs` exits 1 while they fail.
+
+Limits of the deck: it compares diode area and perimeter within 1 %. A dpantenna with
+l = 11.5 um in the reference matched a drawn 11.44 um (scratch run). It also can't see a shorted
+dummy, so it can't see one that is missing from a layout either.

@@ -16,8 +16,9 @@ a test or a bench of its own holds it to them; the test's name then stands besid
 Built so far: the schematic `schematics/probe_mux.spice` (SEL 0 = IFP, SEL 1 = IFN, named in
 its comment) and `studies/probe_mux/sel_sense.sp`, which prints the loss and phase of
 V(PROBE)/V(selected) at both SEL values and exits 1 when a phase lies 30 degrees or more from 0.
-The probe bench `benches/probe.sp` with `benches/probe_post.py` (issue 8). Not built: the
-layout.
+The probe bench `benches/probe.sp` with `benches/probe_post.py` (issue 8). The layout,
+`src/tafgrid/cells/probe_mux.py` (docs/cells.md), names the sense once (`SEL_LOW = "IFP"`), and
+`tests/test_probe_mux.py` reads it back from the drawn gates.
 
 The probe bench takes the complex ratio V(PROBE)/V(selected output) at 100 MHz, not only its
 magnitude. IFP and IFN have equal amplitude and opposite phase, so a magnitude-only loss passes a

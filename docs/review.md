@@ -18,7 +18,7 @@ passes), listed (a row in `signoff/pending` holds it).
 | R6 | a strap across one degeneration resistor barely fails | `tests/faults/degen_shorted.patch` joins e1, e2 and the tail node; `make fault-figures` runs compress on the patched schematic at 5 corners; the extraction run comes with the layout | schematic: caught at every corner (p1db_in -22.24 to -24.04 dBm with the fault, -10.75 to -11.47 clean); the layout run is listed as `tafgrid:fault:degen_shorted` |
 | R7 | trnoise does not repeat; a short record is noisy | dsbnoise at typ, 1 us at 5 ps, spread printed | open: listed as `tafgrid:stretch:nf_dsb` |
 | R8 | headroom stack did not add up | `vce_peak` row at every corner; the sizing script's Vce budget, refused past 1.5 V (`tests/test_sizes.py::test_vce_budget_refused_just_past_the_limit`, 1.499 V passes, 1.501 V is refused naming quad and the corner); the budget's operating point against the dc bench within 40 mV (`tests/test_benches.py::test_vce_budget_operating_point_against_simulation`) | schematic covered: vce_peak/schematic 1.222 V worst (slow, QF1), `signoff run` at ce5f9d1; the layout item stays listed as `mixer:spec:vce_peak` |
-| R9 | pad diodes too small to matter | rf_pad's diodes 125 fF of junction (schematic); `tests/faults/esd_4x_wider.patch` (both diodes w x 4); `make fault-figures` runs noise on the patched schematic at 5 corners | schematic: caught at every corner (nf_pad_rise 1.016 to 1.047 dB with the fault, 0.264 to 0.272 clean); the drawn pad (its metal too, F2) is listed as `tafgrid:cell:rf_pad`, the planted fault as `tafgrid:fault:esd_4x_wider` |
+| R9 | pad diodes too small to matter | rf_pad drawn with 125 fF of junction (`src/tafgrid/cells/rf_pad.py`, docs/cells.md); `tests/faults/esd_4x_wider.patch` (both diodes w x 4, layout defaults and schematic); `make fault-figures` runs noise on the patched schematic at 5 corners; `studies/pad_budget/pad_noise.py` runs noise with the patched rf_pad's extraction | schematic: caught at every corner (nf_pad_rise 1.016 to 1.047 dB with the fault, 0.264 to 0.272 clean); with rf_pad's extraction in the schematic tile: 1.050 to 1.084 dB with the fault, 0.277 to 0.287 clean (studies/pad_budget, 2026-12-22); the patched layout passed signoff drc and lvs in a scratch run. Not planted yet: listed as `tafgrid:fault:esd_4x_wider` until mixer_top's extraction (R2) |
 | X1 | rejected: "gain is 6 dB short" | `tests/test_benches.py::test_gain_base_against_closed_form`: conv.gain_base_db 13.15 dB against the closed form with the load pole, 13.42 dB, at typ (1 dB window; a halved current, 6 dB, fails: `test_closed_form_catches_a_factor_of_two`) | covered on the schematic |
 
 ## Cases of the second review of the plan (issue 5)
@@ -38,7 +38,7 @@ Each case is taken with the order it concerns.
 | case | concerns | what covers it | status |
 |---|---|---|---|
 | F1 | noise bench: both NF terms from one extraction mode | `benches/noise.sp`: mixer_top and mixer_core in one deck, the same source, static LO and loads (`tests/test_bench_decks.py::test_noise_bench_feeds_both_devices_alike`); on the schematic both terms are reference schematics | schematic: fixed. Extraction: not built yet; the rule (mixer_core listed like mixer_top, the "rc" comparison a bench of its own) is in `docs/parts.md` and the reason of `tafgrid:cell:mixer_core` |
-| F2 | rf_pad: pad metal capacitance beside the junctions | rf_pad's layout and its budget in docs/cells.md (issue 9) | not built yet; listed under `tafgrid:cell:rf_pad`. The schematic's 125 fF is junction only |
+| F2 | rf_pad: pad metal capacitance beside the junctions | rf_pad drawn with nothing under its TopMetal2 pad (`tests/test_rf_pad.py::test_nothing_but_top_metal_under_the_pad`); the budget of junction and pad together in docs/cells.md (125.0 fF of junction, 42.9 fF of wiring on PAD, 167.9 fF in all); `studies/pad_budget/pad_noise.py` reruns the noise bench with rf_pad's extraction at 5 corners | fixed for rf_pad: nf_pad_rise 0.277 to 0.287 dB with the extraction against 0.264 to 0.272 with the schematic; the pad's metal adds 0.013 to 0.015 dB; the row allows 263 fF more at the pad (slow). Most of the rise is the diodes' model series resistance: a plain 125 fF capacitor gives 0.046 dB. mixer_top's own extraction is not built yet |
 | F3 | compress bench: a fixed power list, at most 12 segments | `benches/compress.sp`: -40, -30, -20, then -16 to -8 dBm in 1 dB steps, 12 levels of 12.5 ns (2.5 ns settling + one IF period) after 5 ns; `tests/test_bench_decks.py::test_compress_power_list_keeps_f3` | fixed: 12.3 s a corner on the schematic (one thread); 20 ns levels moved p1db_dbm by 0.017 dB (`studies/compress_settle/`) |
 | F4 | gain hand check at the right points | conv prints gain_base_db (Q1's base to the loads); held to (2/pi) R_L / (re + Re) x the load pole within 1 dB; gain_db held to that x the follower, second-pole and coupling factors of sizes.toml within 1 dB (`tests/test_benches.py`) | fixed: 13.15 against 13.42 dB and 11.91 against 12.57 dB at typ |
 | F5 | probe bench: loss from \|H\|, phase within 30 degrees | `tafgrid.measure.probe_loss`, `benches/probe_post.py`; tests: 29.9 degrees passes, 30.1 fails with 99 dB; a one-pole 0.600 dB reads 0.600 dB, not 1.200 (`tests/test_measure.py`, `tests/test_bench_posts.py`) | fixed |
