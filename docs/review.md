@@ -12,7 +12,7 @@ passes), listed (a row in `signoff/pending` holds it).
 |---|---|---|---|
 | R1 | quad fault does not reach the LO line | `tests/faults/quad_emitter_halved.patch` (Q3's XQ3_2 left out: half its emitter length) run by `make fault-figures` on conv at 5 corners and 40 samples; figures below and beside `tafgrid:fault:quad_emitter_halved` | holds on the schematic: no row catches the fault (loft_corners 43.21 dB worst with it, 41.41 clean; loft_mc 39.06 with it, 39.06 clean). Not planted; listed. The design is not weakened |
 | R2 | a fault planted before its row passes can't flip anything | each `[[fault]]` lands with its row's first pass on mixer_top's extraction; `faults` PASS in that run | open: the three circuit faults are patches tried on the schematic only (`make fault-figures`); none is a `[[fault]]` yet; listed under the three `tafgrid:fault:*` rows |
-| R3 | the kit's LVS script and netgen say success on failure | netgen part: `src/tafgrid/lvs.py`, `tests/test_lvs.py` (a match, a mismatch, a missing netlist, a report with neither line, a stale report, a non-SPICE netlist, Nx=10 against Nx=4, Nx missing on one side, netgen missing, a time-out); `tests/test_cells.py::test_compiler_netlist_matches_reference` in `make test` (`make compare` runs the same from the command line); tiles: `lvs.compare_tile`, the tile and its subcells on both sides, `tests/test_tiler.py::test_pair_tile_netlist_matches_its_reference` and `test_compiled_tile_matches_its_netlist_by_netgen` (a swapped strap net is a mismatch). netgen on a cell with no device (sub_grid, guard_ring) ends "Not checked.", read as a mismatch (`tests/test_sub_grid.py`, `tests/test_guard_ring.py`). Kit `run_lvs.py` part: not run yet | netgen part covered; `run_lvs.py` part open, listed as `tafgrid:check:klayout_lvs` |
+| R3 | the kit's LVS script and netgen say success on failure | netgen part: `src/tafgrid/lvs.py`, `tests/test_lvs.py` (a match, a mismatch, a missing netlist, a report with neither line, a stale report, a non-SPICE netlist, Nx=10 against Nx=4, Nx missing on one side, netgen missing, a time-out); `tests/test_cells.py::test_compiler_netlist_matches_reference` in `make test` (`make compare` runs the same from the command line); tiles: `lvs.compare_tile`, the tile and its subcells on both sides, `tests/test_tiler.py::test_pair_tile_netlist_matches_its_reference` and `test_compiled_tile_matches_its_netlist_by_netgen` (a swapped strap net is a mismatch). netgen on a cell with no device (sub_grid, guard_ring) ends "Not checked.", read as a mismatch (`tests/test_sub_grid.py`, `tests/test_guard_ring.py`). Kit `run_lvs.py` part: `src/tafgrid/klvs.py`, `tests/test_klvs.py` (a match, a mismatch, a missing netlist, GDS, deck or Python, a log with neither line, a log with both, a stale log or .lvsdb, a crash, a time-out, a log that says match while the .lvsdb does not, a loose port mode); `make klvs` and the deck on every cell of the registry in `make test` | covered on the primitives: the deck matches hbt_pair, switch_quad, rppd_array, cmim_array, rf_pad and probe_mux (docs/cells.md); it can't serve sub_grid and guard_ring (no device), listed as `tafgrid:check:klayout_lvs` with the tiles |
 | R4 | CI overruns 60 minutes at 60 s a transient | run table below, re-timed when a bench or the tile changes | schematic part covered: conv from the operating point, 5 ns + 10 ns at 5 ps, 1.4 s a run; compress one stepped transient a corner, 12.3 s a run (one thread, schematic); the gate at c205300 took 141.3 s under `taskset -c 0,1` (run table, with the projection for the extracted tile). Open for the extracted tile: listed under the rows' layout items |
 | R5 | the flow's pieces were not cells | five piece tiles with placement descriptions and references; `make flow` S1 | open: the compiler that builds them exists (`tafgrid build`, issue 3; pair_tile signed off in drc, lvs, pex); the five pieces are listed as `tafgrid:cell:gm_stage` ... `bias_gen` and `tafgrid:study:parasitic_flow` |
 | R6 | a strap across one degeneration resistor barely fails | `tests/faults/degen_shorted.patch` joins e1, e2 and the tail node; `make fault-figures` runs compress on the patched schematic at 5 corners; the extraction run comes with the layout | schematic: caught at every corner (p1db_in -22.24 to -24.04 dBm with the fault, -10.75 to -11.47 clean); the layout run is listed as `tafgrid:fault:degen_shorted` |
@@ -42,6 +42,17 @@ Each case is taken with the order it concerns.
 | F3 | compress bench: a fixed power list, at most 12 segments | `benches/compress.sp`: -40, -30, -20, then -16 to -8 dBm in 1 dB steps, 12 levels of 12.5 ns (2.5 ns settling + one IF period) after 5 ns; `tests/test_bench_decks.py::test_compress_power_list_keeps_f3` | fixed: 12.3 s a corner on the schematic (one thread); 20 ns levels moved p1db_dbm by 0.017 dB (`studies/compress_settle/`) |
 | F4 | gain hand check at the right points | conv prints gain_base_db (Q1's base to the loads); held to (2/pi) R_L / (re + Re) x the load pole within 1 dB; gain_db held to that x the follower, second-pole and coupling factors of sizes.toml within 1 dB (`tests/test_benches.py`) | fixed: 13.15 against 13.42 dB and 11.91 against 12.57 dB at typ |
 | F5 | probe bench: loss from \|H\|, phase within 30 degrees | `tafgrid.measure.probe_loss`, `benches/probe_post.py`; tests: 29.9 degrees passes, 30.1 fails with 99 dB; a one-pole 0.600 dB reads 0.600 dB, not 1.200 (`tests/test_measure.py`, `tests/test_bench_posts.py`) | fixed |
+
+## Findings of the third review round (design-review T1 to T4)
+
+The reviewer ran the landed schematic and its benches; each finding is kept for the layout steps.
+
+| id | finding | covered by | status |
+|---|---|---|---|
+| T1 | the quad fault moves no LO line | the R1 runs above (`make fault-figures`) | holds on the schematic; listed as `tafgrid:fault:quad_emitter_halved` until its extraction run |
+| T2 | the clean LO line (485 uV at typ, RF off) is the circuit's own, from the unequal base terminations | the LO coupling imbalance budget of the gm and quad stage tiles (their extracted couplings added to mixer_top's schematic, loft_db moved by less than 3 dB) | open: the two tiles are not laid out; listed as `tafgrid:cell:gm_stage` and `tafgrid:cell:quad_stage` |
+| T3 | the tail sink QT is the HBT nearest saturation (Vce 0.488 V at the operating point, 0.432 V at -8 dBm) | QT's Vce read in every extraction run | open: no extraction of gm_stage or mixer_top exists; listed as `tafgrid:cell:gm_stage` |
+| T4 | Magic's extraction gives an npn13G2's wires no resistance | the Q1/Q2 lead resistance computed from the drawn shapes where the extraction gives none | open: listed as `tafgrid:cell:gm_stage`; rf_pad adds a second limit, Magic's "rc" extraction crashes on it (exit -11, docs/cells.md), named in `tafgrid:cell:mixer_top` |
 
 ## The three circuit faults on the schematic (issue 8; R1, R2, R6, R9)
 
@@ -77,6 +88,8 @@ Not findings of a review; each is a gate of the part it guards, listed here with
 | placement errors name file, line and entry | `tests/test_placement.py`: the seven errors of the issue and 19 field checks, inputs `tests/cases/placement/` | covered |
 | abutment joins facing pins; different nets stop | `tests/test_tiler.py::test_abutment_joins_the_facing_ports`, `abut_different_nets.toml`; `abut_ok.toml` through signoff drc and lvs in a scratch run (docs/cells.md) | covered |
 | straps keep their space from other nets | `strap_short.toml`; `ok_two_my.toml` (Metal4 across Metal3) compiles and passed signoff drc and lvs in a scratch run | covered |
+| rf_pad: nothing under the pad; Pad.d1R, Pad.fR, Pad.kR kept | `tests/test_rf_pad.py` (the layers under dfpad, Activ 11.2 um from the pad, a 7 um TopMetal2 exit, no TopVia2 under Passiv; parameters just past each limit) | covered |
+| probe_mux: SEL 0 puts IFP on PROBE in the drawn gates | `tests/test_probe_mux.py` (a klayout.db MOS extraction of the GDS; swapped IF labels, a gate on neither SEL nor SELB and a half inverter each caught) | covered |
 | rings closed; devices in a closed ring | `tests/test_rules.py` (a side removed, each side and kind; two sides removed; a device beside a ring); `make rules` in `make test`; fault `ring_segment_removed`: signoff `faults` PASS, "the command exited with 2 and printed 'ring open'" | covered |
 | substrate-grid pitch | `tests/test_rules.py`: 2.000 um passes and 2.005 um fails against 2.0 um, an end contact 1.005 um from its p+ end fails, the same answer in both orders of the contacts; `make rules` on hbt_pair, switch_quad, sub_grid and pair_tile | covered |
 | LVS of sub_grid and guard_ring | signoff refuses a schematic with no device; `tafgrid.rules.one_net` stands in (`tests/test_rules.py`: two pieces fail, another label fails) | listed: `mixer:lvs:sub_grid`, `mixer:lvs:guard_ring` ('tool:' rows) |
