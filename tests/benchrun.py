@@ -27,6 +27,19 @@ def netlist_path(cell):
     return os.path.join(ROOT, "schematics", cell + ".spice")
 
 
+def with_extraction(argv, cell, work_name):
+    """For a study run as `SCRIPT [EXTRACTED] [WORKDIR]`: (MIXER_CELLS with CELL's extraction in
+    place of its schematic, the work folder). EXTRACTED defaults to build/extracted/CELL.spice,
+    as `signoff extract` writes it, WORKDIR to build/WORK_NAME. None, with a line on stderr,
+    when the extraction is missing."""
+    extracted = os.path.abspath(argv[1] if len(argv) > 1 else os.path.join(ROOT, "build", "extracted", f"{cell}.spice"))
+    work = os.path.abspath(argv[2] if len(argv) > 2 else os.path.join(ROOT, "build", work_name))
+    if not os.path.isfile(extracted):
+        print(f"{os.path.basename(argv[0])}: no extracted netlist {extracted}", file=sys.stderr)
+        return None
+    return [extracted if c == cell else c for c in MIXER_CELLS], work
+
+
 def run_deck(deck, workdir, corner="typ", cells=MIXER_CELLS, params=None):
     """cells: names of reference schematics, or netlist paths (an extraction) in their place."""
     lines = open(deck).read().splitlines()

@@ -46,5 +46,6 @@ def written_and_read():
 
 @pytest.fixture
 def subckt_of():
-    """The reader of a subcircuit's ports and body lines, for the tests of cells with no device."""
+    """The reader of a subcircuit's ports and body lines, for the tests of sub_grid, guard_ring
+    and probe_mux."""
     return _subckt

@@ -57,7 +57,7 @@ def test_device_count_is_nx_ny(params):
     b = cmim_array.build(**params)
     p = dict(cmim_array.DEFAULTS, **params)
     n = p["nx"] * p["ny"]
-    w, l = cmim_array.um_text(kit.nm(p["w_um"])), cmim_array.um_text(kit.nm(p["l_um"]))
+    w, l = draw.um_text(kit.nm(p["w_um"])), draw.um_text(kit.nm(p["l_um"]))
     assert [i.card() for i in b.subckt.instances] == [f"XC{k + 1} TOP BOT cap_cmim w={w} l={l}" for k in range(n)]
     assert b.subckt.ports == ["TOP", "BOT"]
     assert sum(1 for _ in b.top.each_inst()) == n

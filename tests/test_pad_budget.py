@@ -46,3 +46,19 @@ def test_deck_without_the_mixer_card_stops(tmp_path, monkeypatch):
 def test_missing_extraction_fails(tmp_path, capsys):
     assert pad_noise.main(["pad_noise.py", str(tmp_path / "absent.spice"), str(tmp_path)]) == 1
     assert "no extracted netlist" in capsys.readouterr().err
+
+
+def test_probe_study_missing_extraction_fails(tmp_path, capsys):
+    sys.path.insert(0, os.path.join(ROOT, "studies", "probe_mux"))
+    import probe_extracted
+    assert probe_extracted.main(["probe_extracted.py", str(tmp_path / "absent.spice"), str(tmp_path)]) == 1
+    assert "no extracted netlist" in capsys.readouterr().err
+
+
+def test_extraction_takes_the_cell_place(tmp_path):
+    from benchrun import MIXER_CELLS, with_extraction
+    path = tmp_path / "rf_pad.spice"
+    path.write_text("* extracted\n")
+    cells, work = with_extraction(["s.py", str(path), str(tmp_path / "w")], "rf_pad", "unused")
+    assert cells == [str(path) if c == "rf_pad" else c for c in MIXER_CELLS]
+    assert work == str(tmp_path / "w")

@@ -42,18 +42,12 @@ def test_limits_themselves_build(params):
     assert len(b.subckt.instances) == 6
 
 
-def _cards(path):
+def _cards(subckt_of, path):
     """{instance: (nets, model, sizes)} of probe_mux in a SPICE file."""
-    out, inside = {}, False
-    for line in open(path):
-        t = line.split()
-        if t[:2] == [".subckt", "probe_mux"]:
-            inside = True
-        elif t and t[0].startswith(".ends"):
-            inside = False
-        elif inside and t and t[0].startswith("X"):
-            words = [x for x in t if "=" not in x]
-            out[t[0]] = (tuple(words[1:-1]), words[-1], dict(x.split("=") for x in t if "=" in x))
+    out = {}
+    for t in subckt_of(path, "probe_mux")[1]:
+        words = [x for x in t if "=" not in x]
+        out[t[0]] = (tuple(words[1:-1]), words[-1], dict(x.split("=") for x in t if "=" in x))
     return out
 
 
@@ -62,9 +56,9 @@ def _write(b, path):
     return str(path)
 
 
-def test_devices_nets_and_sizes_equal_the_reference(mux, tmp_path):
-    ours = _cards(_write(mux, tmp_path / "probe_mux.spice"))
-    assert ours == _cards(REF) and len(ours) == 6
+def test_devices_nets_and_sizes_equal_the_reference(mux, tmp_path, subckt_of):
+    ours = _cards(subckt_of, _write(mux, tmp_path / "probe_mux.spice"))
+    assert ours == _cards(subckt_of, REF) and len(ours) == 6
     assert mux.subckt.ports == probe_mux.PORTS == ["IFP", "IFN", "PROBE", "SEL", "VCC", "VSS"]
 
 

@@ -19,7 +19,7 @@ sys.path.insert(0, os.path.join(ROOT, "src"))
 sys.path.insert(0, os.path.join(ROOT, "tests"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from benchrun import MIXER_CELLS, run_deck  # noqa: E402
+from benchrun import MIXER_CELLS, run_deck, with_extraction  # noqa: E402
 import noise_post  # noqa: E402
 from tafgrid.sizing.spice import CORNERS  # noqa: E402
 
@@ -66,12 +66,10 @@ def crossing(points, limit):
 
 
 def main(argv):
-    extracted = os.path.abspath(argv[1] if len(argv) > 1 else os.path.join(ROOT, "build", "extracted", "rf_pad.spice"))
-    work = os.path.abspath(argv[2] if len(argv) > 2 else os.path.join(ROOT, "build", "pad_budget"))
-    if not os.path.isfile(extracted):
-        print(f"pad_noise: no extracted netlist {extracted}", file=sys.stderr)
+    found = with_extraction(argv, "rf_pad", "pad_budget")
+    if found is None:
         return 1
-    cells_x = [extracted if c == "rf_pad" else c for c in MIXER_CELLS]
+    cells_x, work = found
     for corner in CORNERS:
         wd = os.path.join(work, corner)
         os.makedirs(wd, exist_ok=True)

@@ -14,7 +14,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 for sub in ("src", "tests", "benches"):
     sys.path.insert(0, os.path.join(ROOT, sub))
 
-from benchrun import MIXER_CELLS, run_deck  # noqa: E402
+from benchrun import MIXER_CELLS, run_deck, with_extraction  # noqa: E402
 import probe_post  # noqa: E402
 from tafgrid.sizing.spice import CORNERS  # noqa: E402
 
@@ -22,12 +22,11 @@ DECK = os.path.join(ROOT, "benches", "probe.sp")
 
 
 def main(argv):
-    extracted = os.path.abspath(argv[1] if len(argv) > 1 else os.path.join(ROOT, "build", "extracted", "probe_mux.spice"))
-    work = os.path.abspath(argv[2] if len(argv) > 2 else os.path.join(ROOT, "build", "probe_extracted"))
-    if not os.path.isfile(extracted):
-        print(f"probe_extracted: no extracted netlist {extracted}", file=sys.stderr)
+    found = with_extraction(argv, "probe_mux", "probe_extracted")
+    if found is None:
         return 1
-    views = {"schematic": MIXER_CELLS, "extracted": [extracted if c == "probe_mux" else c for c in MIXER_CELLS]}
+    views = {"schematic": MIXER_CELLS, "extracted": found[0]}
+    work = found[1]
     for corner in CORNERS:
         for view, cells in views.items():
             for sel in (0, 1):

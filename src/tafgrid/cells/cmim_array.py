@@ -50,7 +50,7 @@ from the lower-left unit.
 import klayout.db as db
 
 from tafgrid import kit, netlist
-from tafgrid.cells.draw import HALO, Cell, Drawer, boundary
+from tafgrid.cells.draw import HALO, Cell, Drawer, boundary, um_text
 
 NAME = "cmim_array"
 DEFAULTS = {"nx": 2, "ny": 2, "w_um": 6.99, "l_um": 6.99}
@@ -112,12 +112,6 @@ def check(nx, ny, w_um, l_um):
     if area > MIM_AREA_MAX_UM2:
         raise ValueError(f"nx={nx}, ny={ny}, w_um={w_um}, l_um={l_um}: {area:.0f} um2 of MIM is over "
                          f"MIM.gR {MIM_AREA_MAX_UM2:.0f} um2 a chip")
-
-
-def um_text(v_nm):
-    """1500 -> '1.5u', 10000 -> '10u': the PCell's and the netlist's length text."""
-    whole, frac = divmod(v_nm, 1000)
-    return (f"{whole}.{frac:03d}".rstrip("0").rstrip(".")) + "u"
 
 
 def subckt(nx, ny, w_nm, l_nm):

@@ -48,6 +48,12 @@ class Cell:
     params: dict = field(default_factory=dict)
 
 
+def um_text(v_nm):
+    """nm -> the kit's length text in um, for PCells and netlists: 1500 -> '1.5u', 1005 -> '1.005u'."""
+    whole, frac = divmod(v_nm, 1000)
+    return (f"{whole}.{frac:03d}".rstrip("0").rstrip(".")) + "u"
+
+
 def length_nm(name, v, lo, hi):
     """A length parameter in um, checked to lie from lo to hi on the grid; returns nm."""
     if isinstance(v, bool) or not isinstance(v, (int, float)):

@@ -5,7 +5,7 @@ import klayout.db as db
 
 from tafgrid import kit, netlist
 from tafgrid.cells import guard_ring
-from tafgrid.cells.draw import Cell, Drawer, boundary, halo_boundary, length_nm
+from tafgrid.cells.draw import Cell, Drawer, boundary, halo_boundary, length_nm, um_text
 
 NAME = "probe_mux"
 DEFAULTS = {"tg_n_w_um": 2.0, "tg_p_w_um": 4.0, "l_um": 0.45, "inv_n_w_um": 1.0, "inv_p_w_um": 2.0}
@@ -88,10 +88,6 @@ def check(tg_n_w_um, tg_p_w_um, l_um, inv_n_w_um, inv_p_w_um):
     length_nm("l_um", l_um, L_MIN, L_MAX)
 
 
-def _um(v_nm):
-    return f"{v_nm / 1000:.3f}".rstrip("0").rstrip(".") + "u"
-
-
 def subckt(tg_n_w_um, tg_p_w_um, l_um, inv_n_w_um, inv_p_w_um):
     s = netlist.Subckt(NAME, PORTS, comment=(
         f"{NAME} tg_n_w_um={tg_n_w_um} tg_p_w_um={tg_p_w_um} l_um={l_um} "
@@ -99,7 +95,7 @@ def subckt(tg_n_w_um, tg_p_w_um, l_um, inv_n_w_um, inv_p_w_um):
         f"SEL = 0 puts {SEL_LOW} on PROBE, SEL = 1 puts {SEL_HIGH}"))
     for m in devices(tg_n_w_um, tg_p_w_um, inv_n_w_um, inv_p_w_um):
         s.add(netlist.Instance(m.name, MODELS[m.pcell], [m.drain, m.gate, m.source, m.bulk],
-                               {"w": _um(kit.nm(m.w_um)), "l": _um(kit.nm(l_um))}))
+                               {"w": um_text(kit.nm(m.w_um)), "l": um_text(kit.nm(l_um))}))
     return s
 
 
@@ -176,13 +172,13 @@ def build(tg_n_w_um=DEFAULTS["tg_n_w_um"], tg_p_w_um=DEFAULTS["tg_p_w_um"], l_um
     ly = kit.new_layout()
     top = ly.create_cell(NAME)
     d = Drawer(ly, top)
-    l = _um(kit.nm(l_um))
+    l = um_text(kit.nm(l_um))
     mos = devices(tg_n_w_um, tg_p_w_um, inv_n_w_um, inv_p_w_um)
     variants = {}
     for m in mos:
         key = (m.pcell, kit.nm(m.w_um))
         if key not in variants:
-            variants[key] = kit.pcell(ly, m.pcell, {"w": _um(key[1]), "l": l, "ng": 1})
+            variants[key] = kit.pcell(ly, m.pcell, {"w": um_text(key[1]), "l": l, "ng": 1})
 
     # columns left, centre, right; the right column is the left one mirrored
     act_w = max(_boxes(ly, v, "Activ")[0].width() for v in variants.values())

@@ -22,8 +22,7 @@ import klayout.db as db
 
 from tafgrid import kit, netlist
 from tafgrid.cells import guard_ring
-from tafgrid.cells.cmim_array import um_text
-from tafgrid.cells.draw import Cell, Drawer, boundary, halo_boundary, length_nm
+from tafgrid.cells.draw import Cell, Drawer, boundary, halo_boundary, length_nm, um_text
 
 NAME = "rf_pad"
 PORTS = ["PAD", "VCC", "VSS"]

@@ -36,7 +36,7 @@ import klayout.db as db
 
 from tafgrid import kit, netlist
 from tafgrid.cells import guard_ring, hbt_rows
-from tafgrid.cells.draw import Cell, Drawer, boundary, halo_boundary, length_nm
+from tafgrid.cells.draw import Cell, Drawer, boundary, halo_boundary, length_nm, um_text
 
 NAME = "rppd_array"
 DEFAULTS = {"w_um": 1.0, "l_um": 4.0, "units": 2, "groups": 2, "join": "parallel"}
@@ -113,14 +113,8 @@ def pads(k, groups, join):
     return out
 
 
-def _um(v_nm):
-    """nm -> the kit's string form in um: 1000 -> '1u', 1005 -> '1.005u'."""
-    s = f"{v_nm / 1000:.3f}".rstrip("0").rstrip(".")
-    return s + "u"
-
-
 def subckt(w_um, l_um, units, groups, join):
-    w, l = _um(kit.nm(w_um)), _um(kit.nm(l_um))
+    w, l = um_text(kit.nm(w_um)), um_text(kit.nm(l_um))
     s = netlist.Subckt(NAME, ports(groups),
                        comment=f"{NAME} w_um={w_um} l_um={l_um} units={units} groups={groups} join={join}")
     for name, _, n1, n2 in wiring(units, groups, join):
@@ -155,7 +149,7 @@ def build(w_um=DEFAULTS["w_um"], l_um=DEFAULTS["l_um"], units=DEFAULTS["units"],
     w, l = kit.nm(w_um), kit.nm(l_um)
     ly = kit.new_layout()
     top = ly.create_cell(NAME)
-    unit = kit.pcell(ly, "rppd", {"w": _um(w), "l": _um(l), "b": 0})
+    unit = kit.pcell(ly, "rppd", {"w": um_text(w), "l": um_text(l), "b": 0})
     d = Drawer(ly, top)
 
     act = pads(units, groups, join)
