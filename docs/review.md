@@ -135,6 +135,7 @@ CI's budget is 60 minutes on 2 cores; a later session's machine may have only 2 
 | `studies/pad_budget/pad_noise.py` | 45 noise runs: 5 corners x (schematic, capacitor, extraction + 0 to 400 fF) | 1 | 4.4 | 2026-12-22 |
 | `studies/probe_mux/probe_extracted.py` | 20 probe runs: 5 corners x sel 0, 1 x (schematic, extraction) | 1 | 2.4 | 2026-12-22 |
 | `bash .ci/run` on a clean clone beside the work tree, empty HOME, commit 5f2a1ac | venv and pip install, make test (layouts of eight cells and pair_tile, pytest 624 tests with the kit deck on every cell, rules 9 of 9, signoff whole: drc 11 s, lvs 6 s, pex 6 s, spec 84 s, faults; pending) | 2 (`taskset -c 0,1`) | 165.7 | 2026-12-22 |
+| `bash .ci/run` on a clean clone beside the work tree, empty HOME, commit e003aea (review mends) | the same, pytest 626 tests, signoff spec 88 s | 2 (`taskset -c 0,1`) | 189.3 | 2026-12-22 |
 
 Seconds a corner on the schematic, one thread: conv 1.4, compress 12.3, noise 0.36, probe 0.28
 (two runs, sel 0 and 1), dc under 0.3.
