@@ -1,8 +1,8 @@
 # Tafgrid. `make test` is the test command that .ci/run calls.
 PYTHON ?= .venv/bin/python
 SHELL := /bin/bash
-CELLS := hbt_pair switch_quad rppd_array cmim_array sub_grid guard_ring rf_pad probe_mux
-DESIGNS := pair_tile
+CELLS := hbt_pair switch_quad rppd_array cmim_array sub_grid guard_ring rf_pad probe_mux hbt_single
+DESIGNS := pair_tile gm_stage quad_stage
 SRC := $(wildcard src/tafgrid/*.py src/tafgrid/cells/*.py)
 CELL_GDS := $(CELLS:%=build/gds/%.gds)
 DESIGN_GDS := $(DESIGNS:%=build/gds/%.gds)

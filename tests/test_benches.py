@@ -142,12 +142,15 @@ def missing_pairs(deck):
     top = [n.lower() for n in m.group(1).split()]
     _, pairs = conv_post.deck_columns(deck)
     listed = {(c, e) for _, c, e in pairs}
-    return [p for p in hbt_pairs(top) if (p[1], p[2]) not in listed]
+    # a dummy with its collector and emitter on one node has no Vce to watch
+    return [p for p in hbt_pairs(top) if (p[1], p[2]) not in listed and p[1] != p[2]]
 
 
 def test_every_hbt_has_a_vce_pair():
     assert missing_pairs(os.path.join(ROOT, "benches", "conv.sp")) == []
-    assert len(hbt_pairs(["rf", "lop", "lon", "ifp", "ifn", "probe", "0", "vcc", "0"])) == 19
+    pairs = hbt_pairs(["rf", "lop", "lon", "ifp", "ifn", "probe", "0", "vcc", "0"])
+    assert len(pairs) == 21
+    assert [p[0] for p in pairs if p[1] == p[2]] == ["xdut.xcore.xquad.xdq_1", "xdut.xcore.xquad.xdq_2"]
 
 
 def test_a_dropped_vce_line_is_found(tmp_path):

@@ -53,6 +53,7 @@ def _write(tmp_path, text):
 
 TILE = '[tile]\nname = "t"\ngrid_um = 5.0\nports = ["VSS"]\n'
 RING = '[[place]]\ninst = "xr"\ncell = "guard_ring"\nat = [0, 0]\nnets = { VSS = "VSS" }\n'
+EXIT = '[[exit]]\nnet = "VSS"\nlayer = "Metal3"\nfrom = "xr.VSS"\nside = "L"\n'
 
 
 @pytest.mark.parametrize("text, says", [
@@ -80,6 +81,14 @@ RING = '[[place]]\ninst = "xr"\ncell = "guard_ring"\nat = [0, 0]\nnets = { VSS =
     (TILE + RING.replace("nets", "params = { size = 3 }\nnets"), "cell guard_ring has no parameter(s) size"),
     (TILE + RING.replace('"guard_ring"', '"nokit_cell"'), "unknown cell 'nokit_cell'"),
     (TILE + RING.replace('"VSS" }', '"GND" }'), "[tile]: port VSS is the net of no placed port"),
+    (TILE + RING + EXIT.replace('net = "VSS"', 'net = "X"'), "exit #1: net 'X' is not a port of the tile"),
+    (TILE + RING + EXIT + EXIT, "exit #2: port VSS has a second exit"),
+    (TILE + RING + EXIT.replace('"L"', '"W"'), "exit #1: side='W': must be one of L, R, B, T"),
+    (TILE + RING + EXIT.replace('"Metal3"', '"Metal1"'), "exit #1: layer='Metal1': exits run on Metal3"),
+    (TILE + RING + EXIT.replace('"xr.VSS"', '"xs.VSS"'), "exit #1: instance xs is not placed"),
+    (TILE + RING + EXIT + "colour = 1\n", "exit #1: unknown key(s) colour"),
+    (TILE + RING + EXIT + "width_um = 0.505\n", "exit #1: width_um=0.505: must be a whole number of 10 nm"),
+    (TILE + RING + EXIT.replace('"xr.VSS"', '"xr.X"'), "exit #1: xr (guard_ring) has no port X"),
 ])
 def test_each_field_is_checked(tmp_path, text, says):
     path = _write(tmp_path, text)

@@ -8,17 +8,22 @@ import pytest
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 SIZES = os.path.join(ROOT, "designs", "sizes.toml")
 
-# cell: [(instance group, kind, sizes key, count key)]; a group of n > 1 is X<group>_1 .. _n
+# cell: [(instance group, kind, sizes key, count)]; a group of n > 1 is X<group>_1 .. _n. The
+# count is a sizes key, None (an npn: one; else the size's units) or a number. Groups XD... are
+# the dummies a tile draws, every node on VSS, at the size of the devices they flank.
 NPN, RES, CAP = "npn13G2", "rppd", "cap_cmim"
 GROUPS = {
     "gm_stage": [("XQ1", NPN, "q_nx", "q_m"), ("XQ2", NPN, "q_nx", "q_m"),
                  ("XQT", NPN, "tail_nx", "tail_m"),
                  ("XRE1", RES, "re", None), ("XRE2", RES, "re", None), ("XRT", RES, "rt", None),
                  ("XRB1", RES, "rb", None), ("XRB2", RES, "rb", None),
-                 ("XCC", CAP, "cc", None), ("XCD", CAP, "cd", None)],
+                 ("XCC", CAP, "cc", None), ("XCD", CAP, "cd", None),
+                 ("XDRE", RES, "re", 2), ("XDRT", RES, "rt", 2), ("XDRB", RES, "rb", 2)],
     "quad_stage": [(f"XQ{k}", NPN, "q_nx", "q_m") for k in (3, 4, 5, 6)]
     + [("XRTOP", RES, "rtop", None), ("XRBOT", RES, "rbot", None),
-       ("XRLO1", RES, "rlo", None), ("XRLO2", RES, "rlo", None), ("XCLO", CAP, "clo", None)],
+       ("XRLO1", RES, "rlo", None), ("XRLO2", RES, "rlo", None), ("XCLO", CAP, "clo", None),
+       ("XDQ", NPN, "q_nx", 2), ("XDRLO", RES, "rlo", 2), ("XDRTOP", RES, "rtop", 2),
+       ("XDRBOT", RES, "rbot", 2)],
     "load_filter": [("XRL1", RES, "rl", None), ("XRL2", RES, "rl", None),
                     ("XCF1", CAP, "cf", None), ("XCF2", CAP, "cf", None)],
     "level_shifter": [("XQF1", NPN, "qf_nx", None), ("XQF2", NPN, "qf_nx", None),
@@ -43,8 +48,8 @@ def um(v):
     return float(m.group(1))
 
 
-def devices(cell):
-    """{instance: (card, {param: value})} of a schematic's kit devices."""
+def cards(cell):
+    """{instance: (card, [nodes], {param: value})} of a schematic's instances."""
     out = {}
     for line in open(os.path.join(ROOT, "schematics", f"{cell}.spice")):
         t = line.split()
@@ -52,8 +57,13 @@ def devices(cell):
             continue
         params = dict(x.split("=", 1) for x in t if "=" in x)
         words = [x for x in t if "=" not in x]
-        out[t[0]] = (words[-1], params)
+        out[t[0]] = (words[-1], words[1:-1], params)
     return out
+
+
+def devices(cell):
+    """{instance: (card, {param: value})} of a schematic's kit devices."""
+    return {k: (card, params) for k, (card, _, params) in cards(cell).items()}
 
 
 def expected(cell, sizes):
@@ -61,12 +71,15 @@ def expected(cell, sizes):
     for group, kind, key, count_key in GROUPS[cell]:
         s = sizes[cell][key]
         if kind == NPN:
-            n = sizes[cell][count_key] if count_key else 1
-            p = {"Nx": s}
+            n, p = 1, {"Nx": s}
         elif kind == RES:
             n, p = s["units"], {"w": s["w_um"], "l": s["l_um"]}
         else:
             n, p = s["units"], {"w": s["side_um"], "l": s["side_um"]}
+        if isinstance(count_key, int):
+            n = count_key
+        elif count_key:
+            n = sizes[cell][count_key]
         names = [group] if n == 1 else [f"{group}_{k}" for k in range(1, n + 1)]
         for name in names:
             exp[name] = (kind, p)
@@ -101,6 +114,32 @@ def sizes():
 @pytest.mark.parametrize("cell", sorted(GROUPS))
 def test_schematic_holds_sizes(cell, sizes):
     assert compare(cell, sizes, devices(cell)) == []
+
+
+def dummy_problems(found):
+    """A device named XD... must have every node on VSS, and a device with every node on VSS
+    must be named XD..."""
+    problems = []
+    for name, (card, nodes, _) in found.items():
+        if card not in KIT_CARDS:
+            continue
+        tied = all(n == "VSS" for n in nodes)
+        if name.startswith("XD") != tied:
+            problems.append(f"{name}: nodes {' '.join(nodes)}")
+    return problems
+
+
+@pytest.mark.parametrize("cell", sorted(GROUPS))
+def test_dummies_are_tied_to_vss(cell):
+    assert dummy_problems(cards(cell)) == []
+
+
+def test_an_untied_dummy_and_a_tied_device_are_found():
+    found = cards("gm_stage")
+    card, nodes, params = found["XDRE_1"]
+    found["XDRE_1"] = (card, ["e1", "VSS", "VSS"], params)
+    found["XQ9"] = ("npn13G2", ["VSS"] * 4, {"Nx": "10"})
+    assert dummy_problems(found) == ["XDRE_1: nodes e1 VSS VSS", "XQ9: nodes VSS VSS VSS VSS"]
 
 
 def test_a_changed_size_is_found(sizes):

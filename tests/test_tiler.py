@@ -156,3 +156,116 @@ def test_a_shape_inside_the_halo_is_found():
     Drawer.box("Activ", bound.left + 100, 5000, bound.left + 400, 5300)      # 100 nm from the edge
     fails = draw.check_halo(b.layout, b.top, b.ports, bound)
     assert len(fails) == 1 and "Activ" in fails[0] and "within 110 nm" in fails[0]
+
+
+# ---- exits and landings ----
+
+THREE = '''[tile]
+name = "t"
+grid_um = 5.0
+ports = ["VSS"]
+[[place]]
+inst = "xa"
+cell = "guard_ring"
+at = [2, 2]
+nets = { VSS = "VSS" }
+[[place]]
+inst = "xb"
+cell = "guard_ring"
+at = [0, 6]
+nets = { VSS = "VSS" }
+[[place]]
+inst = "xc"
+cell = "guard_ring"
+at = [6, 0]
+nets = { VSS = "VSS" }
+[[strap]]
+net = "VSS"
+layer = "Metal3"
+from = "xa.VSS"
+to = "xb.VSS"
+[[strap]]
+net = "VSS"
+layer = "Metal3"
+from = "xa.VSS"
+to = "xc.VSS"
+'''
+
+
+def _tile(tmp_path, text):
+    p = tmp_path / "t.toml"
+    p.write_text(text)
+    return compiler.compile_tile(str(p))
+
+
+@pytest.mark.parametrize("side", ["L", "R", "B", "T"])
+def test_exit_runs_to_its_edge_and_is_labelled_there(tmp_path, side):
+    tile = _tile(tmp_path, THREE + f'[[exit]]\nnet = "VSS"\nlayer = "Metal4"\nfrom = "xa.VSS"\nside = "{side}"\n')
+    edge = db.Box()
+    for p in tile.placed:
+        edge = edge + p.slot
+    assert (edge.left, edge.bottom, edge.right, edge.top) == (0, 0, 45000, 45000)
+    ly, top = tile.layout, tile.top
+    pins = [s.bbox() for s in top.shapes(_info(ly, "Metal4.pin")).each()]
+    assert len(pins) == 1
+    pin = pins[0]
+    side_of = {"L": pin.left == edge.left, "R": pin.right == edge.right,
+               "B": pin.bottom == edge.bottom, "T": pin.top == edge.top}
+    assert [k for k, v in side_of.items() if v] == [side]
+    texts = [s.text_string for s in top.shapes(_info(ly, "Metal4.text")).each() if s.is_text()]
+    assert texts == ["VSS"]
+    leg = db.Region(top.shapes(_info(ly, "Metal4"))).merged()
+    assert leg.interacting(db.Region(pin)).count() == 1
+    xa = tile.placed[0].pins("VSS")[0][1]
+    assert not (leg & db.Region(xa)).is_empty()
+
+
+def _info(ly, name):
+    from tafgrid import kit
+    return kit.layer(ly, name)
+
+
+def test_an_exit_too_near_another_net_stops(tmp_path):
+    """xc (net X) exits left across the vertical leg of the VSS strap from xa to xb."""
+    text = THREE.replace('ports = ["VSS"]', 'ports = ["VSS", "X"]').replace(
+        'at = [6, 0]\nnets = { VSS = "VSS" }', 'at = [5, 5]\nnets = { VSS = "X" }')
+    text = text[:text.rindex("[[strap]]")]
+    text += '[[exit]]\nnet = "X"\nlayer = "Metal3"\nfrom = "xc.VSS"\nside = "L"\n'
+    with pytest.raises(placement.PlacementError, match=r"\(net X\) come within 240 nm on Metal3"):
+        _tile(tmp_path, text)
+    assert _tile(tmp_path, text.replace('layer = "Metal3"\nfrom = "xc.VSS"', 'layer = "Metal4"\nfrom = "xc.VSS"')).wires
+
+
+def test_overlapping_landings_on_one_pin_stop(tmp_path):
+    """Two straps of one net toward one place, of different widths, land on squares that overlap
+    and differ: their via cuts would overlap off pitch."""
+    text = THREE.replace("at = [6, 0]", "at = [0, 10]").replace(
+        'from = "xa.VSS"\nto = "xc.VSS"\n', 'from = "xa.VSS"\nto = "xc.VSS"\nwidth_um = 1.0\n')
+    with pytest.raises(placement.PlacementError, match="strap #1 and strap #2 land on overlapping squares"):
+        _tile(tmp_path, text)
+    same = THREE.replace("at = [6, 0]", "at = [0, 10]")
+    assert _tile(tmp_path, same).wires
+
+
+@pytest.mark.parametrize("tile", ["gm_stage", "quad_stage"])
+def test_piece_netlist_matches_its_flat_reference(built, tile, tmp_path):
+    """The compiler's hierarchy against the flat reference; a copy of the reference with one
+    resistor's ends swapped does not match."""
+    design = os.path.join(os.path.dirname(__file__), "..", "designs", f"{tile}.toml")
+    subs = compiler.subcell_names(design)
+    res = lvs.compare_tile(tile, subs, str(built), SCHEMATICS)
+    assert res.ok, res
+    refs = tmp_path / "refs"
+    refs.mkdir()
+    text = open(os.path.join(SCHEMATICS, f"{tile}.spice")).read()
+    swap = {"gm_stage": ("XRE1_1 tail e1 VSS", "XRE1_1 e1 tail VSS"),
+            "quad_stage": ("XRLO2_1 LON vlo VSS", "XRLO2_1 vlo LON VSS")}[tile]
+    assert swap[0] in text
+    (refs / f"{tile}.spice").write_text(text.replace(swap[0], swap[1]))
+    res = lvs.compare_tile(tile, subs, str(built), str(refs))
+    assert (res.ok, res.verdict) == (False, "mismatch"), res
+
+
+def test_flat_reference_calls_no_subcell():
+    assert lvs._called(os.path.join(SCHEMATICS, "gm_stage.spice")) == {"npn13G2", "rppd", "cap_cmim"}
+    assert "hbt_pair" in lvs._called(os.path.join(SCHEMATICS, "pair_tile.spice"))

@@ -96,25 +96,28 @@ def compile_tile(path):
         raise desc.error(line, exc.entry, str(exc)) from exc
 
     for s in desc.straps:
-        ends = []
-        for inst, port in (s.frm, s.to):
-            p = built[inst]
-            if port not in p.nets:
-                raise desc.error(s.line, f"strap #{s.index}", f"{inst} ({p.cell.subckt.name}) has no port {port}")
-            if p.nets[port] != s.net:
-                raise desc.error(s.line, f"strap #{s.index}",
-                                 f"{inst}.{port} carries net {p.nets[port]}, not the strap's net {s.net}")
-            pins = p.pins(port)
-            if not pins:
-                raise desc.error(s.line, f"strap #{s.index}", f"{inst}.{port} has no pin to land on")
-            ends.append(pins[0])
+        ends = [_pin_of(desc, built, end, s.net, s.line, f"strap #{s.index}") for end in (s.frm, s.to)]
         try:
             wires.append(tiler.strap_wire(s, ends[0], ends[1]))
         except tiler.TileError as exc:
             raise desc.error(s.line, f"strap #{s.index}", str(exc)) from exc
         joins.append(tiler.Join(a=s.frm, b=s.to, metal=s.layer))
 
-    fault = tiler.shorts(wires, placed)
+    # tile ports out to the slots' edge
+    edge = db.Box()
+    for p in placed:
+        edge += p.slot
+    exits = {}
+    for e in desc.exits:
+        pin = _pin_of(desc, built, e.frm, e.net, e.line, f"exit #{e.index}")
+        try:
+            wire, box = tiler.exit_wire(e, pin, edge)
+        except tiler.TileError as exc:
+            raise desc.error(e.line, f"exit #{e.index}", str(exc)) from exc
+        wires.append(wire)
+        exits[e.net] = (e.layer, box)
+
+    fault = tiler.shorts(wires, placed) or tiler.landings(wires)
     if fault:
         wire, text = fault
         raise desc.error(wire.line, wire.owner.split(" (")[0], text)
@@ -132,11 +135,8 @@ def compile_tile(path):
     d = Drawer(ly, top)
     for w in wires:
         tiler.draw_wire(d, w)
-    _label_ports(desc, built, d)
-    box = db.Box()
-    for p in placed:
-        box += p.slot
-    boundary(d, box)
+    _label_ports(desc, built, d, exits)
+    boundary(d, edge)
 
     s = netlist.Subckt(desc.name, desc.ports, comment=f"{desc.name}: compiled from {os.path.basename(desc.path)}")
     for p in desc.places:
@@ -180,9 +180,27 @@ def _check_nets(desc, joins):
                              f"net {net}: only {inst}.{port} carries it and it is not a port of the tile")
 
 
-def _label_ports(desc, built, d):
-    """Each tile port labelled on the first pin that carries its net, in the top cell."""
+def _pin_of(desc, built, end, net, line, entry):
+    """The first pin of port inst.PORT, which must carry `net`."""
+    inst, port = end
+    p = built[inst]
+    if port not in p.nets:
+        raise desc.error(line, entry, f"{inst} ({p.cell.subckt.name}) has no port {port}")
+    if p.nets[port] != net:
+        raise desc.error(line, entry, f"{inst}.{port} carries net {p.nets[port]}, not the {entry.split()[0]}'s net {net}")
+    pins = p.pins(port)
+    if not pins:
+        raise desc.error(line, entry, f"{inst}.{port} has no pin to land on")
+    return pins[0]
+
+
+def _label_ports(desc, built, d, exits):
+    """Each tile port labelled at its exit on the tile's edge, or else on the first pin that
+    carries its net, in the top cell."""
     for port in desc.ports:
+        if port in exits:
+            d.pin(exits[port][0], port, exits[port][1])
+            continue
         for p in desc.places:
             hit = [q for q in built[p.inst].cell.subckt.ports if p.nets[q] == port]
             if hit:

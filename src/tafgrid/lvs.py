@@ -207,13 +207,19 @@ def compare_tile(tile, subcells, build="build", schematics="schematics"):
     """A compiled tile against its reference, each side with the netlists of its subcells.
 
     Compiler side: build/spice/TILE.spice and build/spice/SUB.spice for each subcell.
-    Reference side: schematics/TILE.spice and schematics/SUB.spice. netgen compares the two
-    hierarchies, subcell by subcell. The joined files are written to build/netgen/TILE/."""
+    Reference side: schematics/TILE.spice and schematics/SUB.spice for each subcell that it
+    calls; a reference written flat, with kit devices only, calls none, and netgen then
+    flattens the compiler's subcells. The joined files are written to build/netgen/TILE/."""
     work = os.path.join(build, "netgen", tile)
     os.makedirs(work, exist_ok=True)
+    top = os.path.join(schematics, f"{tile}.spice")
+    if not os.path.isfile(top):
+        return _error(f"netlist missing: {top}", os.path.join(work, "lvs.report"))
+    called = _called(top)
     sides = {}
     for side, folder in (("layout", os.path.join(build, "spice")), ("reference", schematics)):
-        parts = [os.path.join(folder, f"{c}.spice") for c in [tile] + list(subcells)]
+        subs = list(subcells) if side == "layout" else [c for c in subcells if c in called]
+        parts = [os.path.join(folder, f"{c}.spice") for c in [tile] + subs]
         for p in parts:
             if not os.path.isfile(p):
                 return _error(f"netlist missing: {p}", os.path.join(work, "lvs.report"))
@@ -224,3 +230,15 @@ def compare_tile(tile, subcells, build="build", schematics="schematics"):
                     f.write(src.read().rstrip("\n") + "\n")
         sides[side] = joined
     return compare(sides["layout"], sides["reference"], tile, work)
+
+
+def _called(path):
+    """Subcircuit names that the X cards of a netlist call (the last word without '=')."""
+    names = set()
+    for line in open(path):
+        t = line.split()
+        if t and t[0][0] in "Xx":
+            words = [w for w in t[1:] if "=" not in w]
+            if words:
+                names.add(words[-1])
+    return names

@@ -24,6 +24,16 @@ Form (architecture section 3):
     width_um = 0.5              # optional
     first = "h"                 # optional: "h" (horizontal leg first) or "v"
 
+    [[exit]]                    # a tile port brought out to the tile's edge
+    net = "RFIN"                # a port of the tile, one exit a port
+    layer = "Metal3"            # as a strap
+    from = "xcc.TOP"
+    side = "L"                  # L, R, B or T: the edge of the tile's slots it runs to
+    width_um = 2.0              # optional
+
+A port with an exit is labelled where the exit meets the edge; one without is labelled on the
+first pin that carries its net.
+
 Every error names the file, the line and the entry. The checks that need the cells' geometry
 (ports, overlaps, abutment, joins) are the compiler's (tafgrid.compiler); it raises the same
 PlacementError.
@@ -41,6 +51,8 @@ _NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 TILE_KEYS = {"name", "grid_um", "ports", "sizes"}
 PLACE_KEYS = {"inst", "cell", "at", "orient", "params", "nets"}
 STRAP_KEYS = {"net", "layer", "from", "to", "width_um", "first"}
+EXIT_KEYS = {"net", "layer", "from", "side", "width_um"}
+SIDES = ("L", "R", "B", "T")
 
 
 class PlacementError(ValueError):
@@ -71,6 +83,17 @@ class Strap:
 
 
 @dataclass
+class Exit:
+    index: int          # 1-based, in file order
+    net: str
+    layer: str
+    frm: tuple          # (inst, port)
+    side: str
+    width_um: float
+    line: int
+
+
+@dataclass
 class Description:
     path: str
     name: str
@@ -78,6 +101,7 @@ class Description:
     ports: list
     places: list = field(default_factory=list)
     straps: list = field(default_factory=list)
+    exits: list = field(default_factory=list)
     tile_line: int = 1
 
     def error(self, line, entry, msg):
@@ -116,7 +140,7 @@ def load(path, known_cells=None):
         raise PlacementError(f"{path}: not a TOML file: {exc}") from exc
     lines = text.splitlines()
 
-    unknown = set(data) - {"tile", "place", "strap"}
+    unknown = set(data) - {"tile", "place", "strap", "exit"}
     if unknown:
         raise PlacementError(f"{path}: unknown table(s) {', '.join(sorted(unknown))}")
     tline = _line_of(lines, r"^\s*\[tile\]")
@@ -158,6 +182,11 @@ def load(path, known_cells=None):
         raise PlacementError(f"{path}: [[strap]] must be an array of tables")
     for k, s in enumerate(straps):
         desc.straps.append(_strap(desc, lines, k, s))
+    exits = data.get("exit", [])
+    if not isinstance(exits, list):
+        raise PlacementError(f"{path}: [[exit]] must be an array of tables")
+    for k, e in enumerate(exits):
+        desc.exits.append(_exit(desc, lines, k, e))
     return desc
 
 
@@ -242,6 +271,18 @@ def _endpoint(v, err, what):
     return inst, port
 
 
+def _width(width, err):
+    if width is not None:
+        if isinstance(width, bool) or not isinstance(width, (int, float)) or not 0.2 <= width <= 20:
+            raise err(f"width_um={width!r}: must be a number from 0.2 to 20 um")
+        try:
+            if kit.nm(width) % (2 * kit.GRID_NM):
+                raise err(f"width_um={width}: must be a whole number of 10 nm (its half lies on the grid)")
+        except kit.KitError as exc:
+            raise err(f"width_um={width}: {exc}") from exc
+    return width
+
+
 def _strap(desc, lines, k, s):
     line = _line_of(lines, r"^\s*\[\[strap\]\]", k)
     entry = f"strap #{k + 1}"
@@ -263,15 +304,7 @@ def _strap(desc, lines, k, s):
     to = _endpoint(s.get("to"), err, "to")
     if frm == to:
         raise err(f"from and to are one port, {frm[0]}.{frm[1]}")
-    width = s.get("width_um")
-    if width is not None:
-        if isinstance(width, bool) or not isinstance(width, (int, float)) or not 0.2 <= width <= 20:
-            raise err(f"width_um={width!r}: must be a number from 0.2 to 20 um")
-        try:
-            if kit.nm(width) % (2 * kit.GRID_NM):
-                raise err(f"width_um={width}: must be a whole number of 10 nm (its half lies on the grid)")
-        except kit.KitError as exc:
-            raise err(f"width_um={width}: {exc}") from exc
+    width = _width(s.get("width_um"), err)
     first = s.get("first", "h")
     if first not in ("h", "v"):
         raise err(f"first={first!r}: must be 'h' or 'v'")
@@ -280,3 +313,32 @@ def _strap(desc, lines, k, s):
             raise err(f"instance {inst} is not placed")
     return Strap(index=k + 1, net=net, layer=layer, frm=frm, to=to,
                  width_um=width, first=first, line=line)
+
+
+def _exit(desc, lines, k, e):
+    line = _line_of(lines, r"^\s*\[\[exit\]\]", k)
+    entry = f"exit #{k + 1}"
+
+    def err(msg):
+        return desc.error(line, entry, msg)
+    if not isinstance(e, dict):
+        raise err("must be a table")
+    bad = set(e) - EXIT_KEYS
+    if bad:
+        raise err(f"unknown key(s) {', '.join(sorted(bad))}")
+    net = e.get("net")
+    if net not in desc.ports:
+        raise err(f"net {net!r} is not a port of the tile ({' '.join(desc.ports)})")
+    if any(x.net == net for x in desc.exits):
+        raise err(f"port {net} has a second exit")
+    layer = e.get("layer")
+    if layer not in STRAP_LAYERS:
+        raise err(f"layer={layer!r}: exits run on {', '.join(STRAP_LAYERS)}")
+    frm = _endpoint(e.get("from"), err, "from")
+    if desc.place(frm[0]) is None:
+        raise err(f"instance {frm[0]} is not placed")
+    side = e.get("side")
+    if side not in SIDES:
+        raise err(f"side={side!r}: must be one of {', '.join(SIDES)}")
+    width = _width(e.get("width_um"), err)
+    return Exit(index=k + 1, net=net, layer=layer, frm=frm, side=side, width_um=width, line=line)

@@ -187,36 +187,72 @@ def _landing(pin, toward, side):
     return db.Box(x0, y0, x0 + sx, y0 + sy)
 
 
+def _land(wire, pin, toward, layer, w, owner):
+    """A via stack from the pin's metal up (or down) to `layer` on a square of the pin, as near
+    `toward` as the pin allows; returns the square's centre on the grid."""
+    metal, box = pin
+    lo, hi = sorted((draw.metal_index(metal), draw.metal_index(layer)))
+    # a square as wide as the pin's narrower side, for as many cuts as it holds
+    side = max([w, min(box.width(), box.height())]
+               + [draw.MIN_WIDTH[draw.METALS[k]] for k in range(lo, hi + 1)]
+               + [draw.VIAS[k][1] + 2 * max(draw.VIAS[k][3:]) for k in range(lo, hi)])
+    side += side % (2 * kit.GRID_NM)
+    land = _landing(box, toward, side)
+    for k in range(lo, hi):
+        via, size, _, enc_lo, enc_hi = draw.VIAS[k]
+        need = size + 2 * max(enc_lo, enc_hi)
+        if land.width() < need or land.height() < need:
+            raise TileError(f"{owner}: the pin at {box} on {metal} is too small for "
+                            f"{via} ({need} nm a side)", entry=owner)
+    for k in range(lo, hi + 1):
+        wire.add(draw.METALS[k], land)
+    wire.lands.append((metal, land))
+    return db.Point(draw.snap(land.center().x), draw.snap(land.center().y))
+
+
+def _width(width_um, layer):
+    return kit.nm(width_um) if width_um is not None else DEFAULT_WIDTH[layer]
+
+
 def strap_wire(strap, pa, pb):
     """The shapes of one strap between pin pa and pin pb, each (metal, box) in the tile."""
     layer = strap.layer
-    w = kit.nm(strap.width_um) if strap.width_um is not None else DEFAULT_WIDTH[layer]
-    wire = Wire(net=strap.net, owner=f"strap #{strap.index}", layer=layer, line=strap.line)
-    centres = []
-    for (metal, box), (_, other) in ((pa, pb), (pb, pa)):
-        lo, hi = sorted((draw.metal_index(metal), draw.metal_index(layer)))
-        # a square as wide as the pin's narrower side, for as many cuts as it holds
-        side = max([w, min(box.width(), box.height())]
-                   + [draw.MIN_WIDTH[draw.METALS[k]] for k in range(lo, hi + 1)]
-                   + [draw.VIAS[k][1] + 2 * max(draw.VIAS[k][3:]) for k in range(lo, hi)])
-        side += side % (2 * kit.GRID_NM)
-        land = _landing(box, other.center(), side)
-        for k in range(lo, hi):
-            via, size, _, enc_lo, enc_hi = draw.VIAS[k]
-            need = size + 2 * max(enc_lo, enc_hi)
-            if land.width() < need or land.height() < need:
-                raise TileError(f"strap #{strap.index}: the pin at {box} on {metal} is too small for "
-                                f"{via} ({need} nm a side)", entry=f"strap #{strap.index}")
-        for k in range(lo, hi + 1):
-            wire.add(draw.METALS[k], land)
-        wire.lands.append((metal, land))
-        centres.append(db.Point(draw.snap(land.center().x), draw.snap(land.center().y)))
-    p, q = centres
+    w = _width(strap.width_um, layer)
+    owner = f"strap #{strap.index}"
+    wire = Wire(net=strap.net, owner=owner, layer=layer, line=strap.line)
+    p = _land(wire, pa, pb[1].center(), layer, w, owner)
+    q = _land(wire, pb, pa[1].center(), layer, w, owner)
     h = w // 2
     corner = db.Point(q.x, p.y) if strap.first == "h" else db.Point(p.x, q.y)
     for a, b in ((p, corner), (corner, q)):
         wire.add(layer, db.Box(min(a.x, b.x) - h, min(a.y, b.y) - h, max(a.x, b.x) + h, max(a.y, b.y) + h))
     return wire
+
+
+def exit_wire(exit, pin, edge):
+    """The shapes of one exit: a via stack on the pin, then a straight leg to side `exit.side` of
+    the box `edge` (the tile's slots). Returns the wire and the port's box at the edge."""
+    layer = exit.layer
+    w = _width(exit.width_um, layer)
+    owner = f"exit #{exit.index}"
+    wire = Wire(net=exit.net, owner=owner, layer=layer, line=exit.line)
+    c = pin[1].center()
+    toward = {"L": db.Point(edge.left, c.y), "R": db.Point(edge.right, c.y),
+              "B": db.Point(c.x, edge.bottom), "T": db.Point(c.x, edge.top)}[exit.side]
+    p = _land(wire, pin, toward, layer, w, owner)
+    h = w // 2
+    if exit.side == "L":
+        leg, port = db.Box(edge.left, p.y - h, p.x + h, p.y + h), db.Box(edge.left, p.y - h, edge.left + w, p.y + h)
+    elif exit.side == "R":
+        leg, port = db.Box(p.x - h, p.y - h, edge.right, p.y + h), db.Box(edge.right - w, p.y - h, edge.right, p.y + h)
+    elif exit.side == "B":
+        leg, port = db.Box(p.x - h, edge.bottom, p.x + h, p.y + h), db.Box(p.x - h, edge.bottom, p.x + h, edge.bottom + w)
+    else:
+        leg, port = db.Box(p.x - h, p.y - h, p.x + h, edge.top), db.Box(p.x - h, edge.top - w, p.x + h, edge.top)
+    if not edge.contains(p):
+        raise TileError(f"{owner}: its pin lies outside the tile", entry=owner)
+    wire.add(layer, leg)
+    return wire, port
 
 
 def cell_metal(placed, metal):
@@ -253,6 +289,17 @@ def shorts(wires, placed):
                 if not near.is_empty():
                     return w, (f"{w.owner} (net {w.net}) and {w2.owner} (net {w2.net}) come within {sp} nm "
                                f"on {metal} at {near.bbox()}")
+    return None
+
+
+def landings(wires):
+    """First pair of strap or exit landings that overlap without being the same square, as
+    (wire, text), or None. Their via arrays would overlap off their pitch (V*.a, V*.b)."""
+    squares = [(w, m, b) for w in wires if w.layer is not None for m, b in w.lands]
+    for i, (w, m, b) in enumerate(squares):
+        for w2, m2, b2 in squares[i + 1:]:
+            if b != b2 and (b & b2).area() > 0:
+                return w, f"{w.owner} and {w2.owner} land on overlapping squares {b} and {b2} ({m}, {m2})"
     return None
 
 

@@ -3,6 +3,8 @@
 Order in the row: ABBA blocks for even m (common centroid in x); odd m ends with AB.
 Emitters split (ports EA, EB) or shared (port E). A closed ptap ring surrounds the row.
 Ports: CA CB BA BB EA EB VSS (split) or CA CB BA BB E VSS (shared).
+track_um and stub_um widen the Metal2 tracks (and their pins) and the Metal1 stubs for low lead
+resistance.
 """
 from tafgrid import kit, netlist
 from tafgrid.cells import hbt_rows
@@ -10,7 +12,7 @@ from tafgrid.cells.hbt_rows import Dev
 
 NAME = "hbt_pair"
 SUB_GRID = ("sub_pitch_um", "y")   # substrate columns: contacts at most sub_pitch_um apart along y
-DEFAULTS = {"nx": 10, "m": 2, "emitters": "split", "sub_pitch_um": 2.0}
+DEFAULTS = {"nx": 10, "m": 2, "emitters": "split", "sub_pitch_um": 2.0, "track_um": 0.7, "stub_um": 0.7}
 M_MAX = 4
 
 
@@ -24,7 +26,7 @@ def ports(emitters):
     return ["CA", "CB", "BA", "BB"] + (["EA", "EB"] if emitters == "split" else ["E"]) + ["VSS"]
 
 
-def check(nx, m, emitters, sub_pitch_um):
+def check(nx, m, emitters, sub_pitch_um, track_um=0.7, stub_um=0.7):
     hbt_rows.check_nx(nx, "nx")
     hbt_rows.check_count(m, "m", 1, M_MAX)
     if emitters not in ("split", "shared"):
@@ -32,18 +34,20 @@ def check(nx, m, emitters, sub_pitch_um):
     if isinstance(sub_pitch_um, bool) or not isinstance(sub_pitch_um, (int, float)) or not 1.0 <= sub_pitch_um <= 10.0:
         raise ValueError(f"sub_pitch_um={sub_pitch_um!r}: must be a number from 1.0 to 10.0 um")
     kit.nm(sub_pitch_um)
+    return hbt_rows.check_widths(track_um, stub_um)
 
 
-def subckt(nx, m, emitters, devices):
-    s = netlist.Subckt(NAME, ports(emitters), comment=f"{NAME} nx={nx} m={m} emitters={emitters}")
+def subckt(nx, m, emitters, devices, widths=None):
+    wide = hbt_rows.width_text(widths or {})
+    s = netlist.Subckt(NAME, ports(emitters), comment=f"{NAME} nx={nx} m={m} emitters={emitters}{wide}")
     for d in devices:
         s.add(netlist.Instance(d.name, "npn13G2", [d.c, d.b, d.e, "VSS"], {"Nx": nx}))
     return s
 
 
 def build(nx=DEFAULTS["nx"], m=DEFAULTS["m"], emitters=DEFAULTS["emitters"],
-          sub_pitch_um=DEFAULTS["sub_pitch_um"]):
-    check(nx, m, emitters, sub_pitch_um)
+          sub_pitch_um=DEFAULTS["sub_pitch_um"], track_um=DEFAULTS["track_um"], stub_um=DEFAULTS["stub_um"]):
+    track, stub = check(nx, m, emitters, sub_pitch_um, track_um, stub_um)
     count = {"A": 0, "B": 0}
     row = []
     for side in order(m):
@@ -55,7 +59,8 @@ def build(nx=DEFAULTS["nx"], m=DEFAULTS["m"], emitters=DEFAULTS["emitters"],
     # second-neighbour tracks); BA, the RF input, lies next to the ring
     channels = [["BA"] + emit + ["BB"], ["CA", "CB"]]
     side = {"CA": "L", "BA": "L", "EA": "L", "E": "L", "CB": "R", "BB": "R", "EB": "R"}
-    built = hbt_rows.build(NAME, [row], channels, nx, kit.nm(sub_pitch_um), side)
-    built.subckt = subckt(nx, m, emitters, built.devices)
-    built.params = {"nx": nx, "m": m, "emitters": emitters, "sub_pitch_um": sub_pitch_um}
+    built = hbt_rows.build(NAME, [row], channels, nx, kit.nm(sub_pitch_um), side, track=track, stub=stub)
+    widths = hbt_rows.width_params(track_um, stub_um)
+    built.subckt = subckt(nx, m, emitters, built.devices, widths)
+    built.params = {"nx": nx, "m": m, "emitters": emitters, "sub_pitch_um": sub_pitch_um, **widths}
     return built

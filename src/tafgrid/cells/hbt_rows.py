@@ -4,8 +4,10 @@ Construction (all lengths in nm on the 5 nm grid):
 - Devices of one row share the 0.5 um p+ Activ bar of the kit PCell's substrate frame with
   their neighbours (pitch = frame width - 0.5 um); the kit's DRC deck passes this sharing.
 - Rows are R0 (base bar down, collector bar up) or MX (mirrored).
-- A channel lies above or below each row. It holds horizontal Metal2 tracks, one a net.
-- Stubs are Metal1 verticals from a device bar to its track, joined to it by a Via1 array.
+- A channel lies above or below each row. It holds horizontal Metal2 tracks, one a net,
+  `track` wide at `track` + 0.5 um pitch.
+- Stubs are Metal1 verticals from a device bar to its track, joined to it by a Via1 array
+  over their whole overlap; a stub is as wide as its slot along the bar, at most `stub`.
   An emitter leaves its Metal2 strip on Metal2 over its own base or collector bar and drops
   to Metal1 through a Via1 array before its channel, so Metal2 never crosses Metal2.
 - Substrate columns: Metal1 over each shared p+ bar, with one Cont every `sub_pitch`, run
@@ -13,7 +15,8 @@ Construction (all lengths in nm on the 5 nm grid):
 - Side verticals (Metal1) join copies of a net's track in two channels.
 - The outer ptap ring (Activ, pSD, Cont, Metal1) is closed and surrounds everything.
 - Ports: each named track runs on Metal2 over the ring to the cell's left or right edge and is
-  labelled there (Metal2.pin and Metal2.text); VSS is labelled on the ring's Metal1.
+  labelled there on a track x track square (Metal2.pin and Metal2.text); VSS is labelled on
+  the ring's Metal1.
 """
 from dataclasses import dataclass, field
 
@@ -26,10 +29,14 @@ from tafgrid.cells.draw import Drawer
 
 NX_MIN, NX_MAX = 1, 10
 
-TRACK_W = 700          # Metal2 track width
+TRACK_W = 700          # Metal2 track width, default
 TRACK_PITCH = 1200     # track width + 0.5 um space (M2.e 0.24)
+TRACK_SPACE = TRACK_PITCH - TRACK_W
+TRACK_MAX = 4000       # under M2.f's 10 um, so M2.e's 0.24 um is the space to keep
 CH_MARGIN = 600        # channel edge to first track edge
-STUB_W = 700           # Metal1 stub width
+STUB_W = 700           # widest Metal1 stub, default
+STUB_MAX = 8000        # under M1.f's 10 um
+WIDTH_STEP = 10        # widths on 10 nm, so a centred label or cut stays on the 5 nm grid
 STUB_SPACE = 500       # Metal1 stub to stub / bar (M1.e 0.22)
 STUB_SPACE_MIN = 250   # base stub beside the emitter escape (M1.e 0.22)
 VIA = kit.nm(kit.RULES["V1.a"])          # Via1 size
@@ -49,6 +56,35 @@ def check_nx(nx, what="Nx"):
     if not NX_MIN <= nx <= NX_MAX:
         raise ValueError(f"{what}={nx}: npn13G2 takes {NX_MIN} to {NX_MAX} emitters")
     return nx
+
+
+def check_width(name, v, lo_nm, hi_nm):
+    """A track or stub width in um, from lo to hi on the 10 nm grid; returns nm."""
+    w = draw.length_nm(name, v, lo_nm / 1000, hi_nm / 1000)
+    if w % WIDTH_STEP:
+        raise ValueError(f"{name}={v}: must be a multiple of {WIDTH_STEP / 1000} um")
+    return w
+
+
+def check_widths(track_um, stub_um):
+    """(track, stub) in nm from the cells' track_um and stub_um."""
+    return (check_width("track_um", track_um, TRACK_W, TRACK_MAX),
+            check_width("stub_um", stub_um, STUB_W, STUB_MAX))
+
+
+def width_params(track_um, stub_um):
+    """track_um and stub_um where they differ from the defaults, for params and comments."""
+    out = {}
+    if kit.nm(track_um) != TRACK_W:
+        out["track_um"] = track_um
+    if kit.nm(stub_um) != STUB_W:
+        out["stub_um"] = stub_um
+    return out
+
+
+def width_text(widths):
+    """' track_um=3.0 stub_um=4.0' for a netlist comment; '' at the defaults."""
+    return "".join(f" {k}={v}" for k, v in widths.items())
 
 
 def check_count(v, what, lo, hi):
@@ -105,7 +141,7 @@ def pcell_geom(ly, cell):
 _snap = draw.snap
 
 
-def build(name, rows, channels, nx, sub_pitch, port_side, joins=()):
+def build(name, rows, channels, nx, sub_pitch, port_side, joins=(), track=TRACK_W, stub=STUB_W):
     """Draw the cell.
 
     rows:      list (bottom to top) of lists of Dev, left to right; odd rows are mirrored (MX).
@@ -114,6 +150,8 @@ def build(name, rows, channels, nx, sub_pitch, port_side, joins=()):
     sub_pitch: largest distance (nm) between substrate-column contacts.
     port_side: net -> 'L' or 'R': the edge its port leaves on (first channel holding the net).
     joins:     nets whose tracks in several channels are joined by a side vertical.
+    track:     Metal2 track width (nm); the port pins are track x track squares.
+    stub:      widest Metal1 stub (nm).
     """
     ly = kit.new_layout()
     top = ly.create_cell(name)
@@ -128,7 +166,8 @@ def build(name, rows, channels, nx, sub_pitch, port_side, joins=()):
         raise ValueError(f"{name}: every row must hold {ncols} devices")
 
     # vertical stack: channel 0, row 0, channel 1, row 1, ...
-    ch_h = [2 * CH_MARGIN + max(1, len(nets)) * TRACK_PITCH - (TRACK_PITCH - TRACK_W) for nets in channels]
+    pitch_t = track + TRACK_SPACE
+    ch_h = [2 * CH_MARGIN + max(1, len(nets)) * pitch_t - TRACK_SPACE for nets in channels]
     y = 0
     ch_y = []
     row_y = []   # frame bottom of each row
@@ -158,9 +197,9 @@ def build(name, rows, channels, nx, sub_pitch, port_side, joins=()):
     for ci, nets in enumerate(channels):
         y0 = ch_y[ci][0] + CH_MARGIN
         for k, net in enumerate(nets):
-            tracks.setdefault(net, []).append((ci, y0 + k * TRACK_PITCH, y0 + k * TRACK_PITCH + TRACK_W))
+            tracks.setdefault(net, []).append((ci, y0 + k * pitch_t, y0 + k * pitch_t + track))
 
-    def track(net, ci):
+    def track_at(net, ci):
         for c, a, b in tracks[net]:
             if c == ci:
                 return a, b
@@ -183,7 +222,7 @@ def build(name, rows, channels, nx, sub_pitch, port_side, joins=()):
             dev.x, dev.y, dev.mirror = ox, oy, mirror
             devices.append(dev)
 
-            cbar, bbar, ebox = (b.transformed(t) for b in (g.cbar, g.bbar, g.ebox))
+            cbar, bbar, ebox, frame = (b.transformed(t) for b in (g.cbar, g.bbar, g.ebox, g.frame))
             # channel each bar faces: R0 -> base below (channel ri), collector above (ri+1)
             ch_b, ch_c = (ri, ri + 1) if not mirror else (ri + 1, ri)
             if dev.dummy:
@@ -192,10 +231,10 @@ def build(name, rows, channels, nx, sub_pitch, port_side, joins=()):
             # stub slots: K equal slots along a bar; rows sharing a channel use different slots
             k = 3 if len(rows) == 1 else 6
             ends, mid = ((0, k - 1), k // 2) if ri % 2 == 0 else ((1, k - 2), k // 2 - 1)
-            cs, bs = _slots(cbar, k), _slots(bbar, k)
-            _bar_stubs(d, cbar, track(dev.c, ch_c), [cs[i] for i in ends])
-            _emitter_escape(d, ebox, bbar, mirror, track(dev.e, ch_b), bs[mid])
-            _bar_stubs(d, bbar, track(dev.b, ch_b), [bs[i] for i in ends])
+            cs, bs = _slots(cbar, k, stub), _slots(bbar, k, stub)
+            _bar_stubs(d, cbar, track_at(dev.c, ch_c), [cs[i] for i in ends])
+            _emitter_escape(d, ebox, bbar, frame, mirror, track_at(dev.e, ch_b), bs[mid])
+            _bar_stubs(d, bbar, track_at(dev.b, ch_b), [bs[i] for i in ends])
 
     # substrate columns over every shared p+ bar, ring bottom to ring top
     sub = []
@@ -246,11 +285,11 @@ def build(name, rows, channels, nx, sub_pitch, port_side, joins=()):
     ports = {}
     for net in tracks:
         first = min(c for c, _, _ in tracks[net])
-        a, b = track(net, first)
+        a, b = track_at(net, first)
         if port_side[net] == "L":
-            pb = db.Box(-EDGE, a, -EDGE + TRACK_W, b)
+            pb = db.Box(-EDGE, a, -EDGE + track, b)
         else:
-            pb = db.Box(ring.right + EDGE - TRACK_W, a, ring.right + EDGE, b)
+            pb = db.Box(ring.right + EDGE - track, a, ring.right + EDGE, b)
         d.box("Metal2.pin", pb.left, pb.bottom, pb.right, pb.top)
         d.label("Metal2", net, pb.center().x, pb.center().y)
         ports[net] = ("Metal2", pb)
@@ -264,13 +303,13 @@ def build(name, rows, channels, nx, sub_pitch, port_side, joins=()):
     return Built(layout=ly, top=top, devices=devices, ports=ports, sub_contacts=sub, ring=ring)
 
 
-def _slots(bar, k):
-    """k equal stub slots (x0, x1) along a bar, STUB_SPACE_MIN apart, at most STUB_W wide."""
+def _slots(bar, k, stub=STUB_W):
+    """k equal stub slots (x0, x1) along a bar, STUB_SPACE_MIN apart, at most stub wide."""
     w = _snap((bar.width() - (k - 1) * STUB_SPACE_MIN) // k)
     if w < VIA + 2 * VIA_ENC:
         raise ValueError(f"a bar of {bar.width()} nm is too short for {k} stubs: use a larger nx")
     pitch = w + STUB_SPACE_MIN
-    sw = min(w, STUB_W)
+    sw = min(w, stub)
     return [(_snap(bar.left + i * pitch + (w - sw) // 2), _snap(bar.left + i * pitch + (w - sw) // 2) + sw)
             for i in range(k)]
 
@@ -287,20 +326,24 @@ def _bar_stubs(d, bar, trk, slots):
         d.via1_array(x0, ta, x1, tb)
 
 
-def _emitter_escape(d, ebox, bbar, mirror, trk, slot):
+def _emitter_escape(d, ebox, bbar, frame, mirror, trk, slot):
     """Metal2 from the emitter strip over the base bar, Via1 down, Metal1 on to the track."""
     ta, tb = trk
     x0, x1 = slot
     pad = max(x1 - x0, VIA + 2 * VIA_ENC)
+    # A wide pad stops at the frame's edge. Its Metal2 is the emitter's, so it must keep
+    # CH_MARGIN from the channel's nearest track, which may be another net.
+    room = bbar.bottom - STUB_SPACE - frame.bottom if not mirror else frame.top - bbar.top - STUB_SPACE
+    pad_h = min(pad, room)
     if not mirror:     # base bar below the emitter, channel below
         vy1 = bbar.bottom - STUB_SPACE
-        vy0 = vy1 - pad
+        vy0 = vy1 - pad_h
         d.box("Metal2", x0, vy0, x1, ebox.bottom + 10)
         d.via1_array(x0, vy0, x1, vy1)
         d.box("Metal1", x0, ta, x1, vy1)
     else:              # mirrored: base bar above, channel above
         vy0 = bbar.top + STUB_SPACE
-        vy1 = vy0 + pad
+        vy1 = vy0 + pad_h
         d.box("Metal2", x0, ebox.top - 10, x1, vy1)
         d.via1_array(x0, vy0, x1, vy1)
         d.box("Metal1", x0, vy0, x1, tb)

@@ -1,7 +1,7 @@
 """The cells tafgrid builds, by name: one generator module a cell, imported when asked for."""
 import importlib
 
-CELLS = ("hbt_pair", "switch_quad", "rppd_array", "cmim_array", "sub_grid", "guard_ring", "rf_pad", "probe_mux")
+CELLS = ("hbt_pair", "switch_quad", "rppd_array", "cmim_array", "sub_grid", "guard_ring", "rf_pad", "probe_mux", "hbt_single")
 
 
 def get(name):

@@ -19,15 +19,15 @@ Construction (nm, 5 nm grid):
 - Group B is drawn turned over: where A has X1 on a unit's foot, B has B1 on the head. So A1
   and B1 sit in different channels at the same place, as do A2 and B2.
 - Routing: a channel below the row (feet) and one above it (heads) hold horizontal Metal2
-  tracks, one net a track. A Metal1 stub, as wide as the pad, runs from each pad to its track
-  and meets it in a Via1 array. Only tracks are Metal2, so Metal2 never crosses Metal2; nothing
-  is drawn on Metal3 or above.
+  tracks, one net a track, track_um wide at track_um + 0.5 um pitch. A Metal1 stub, as wide as
+  the pad, runs from each pad to its track and meets it in a Via1 array. Only tracks are
+  Metal2, so Metal2 never crosses Metal2; nothing is drawn on Metal3 or above.
 - Track order in each channel, from the ring inwards: X2 ends, X1 ends, links (next to the
   row). End tracks span every active unit; links span the units they join.
 - A closed ptap ring (guard_ring.draw, Activ 0.6 um) surrounds everything, 1 um away.
 - prBoundary: the port runs, and every other shape its halo inside (draw.halo_boundary).
 - Ports: A1 A2 (B1 B2) leave as their Metal2 tracks run 0.5 um past the ring, group A on the
-  left edge, group B on the right (Metal2.pin, Metal2.text; 0.7 x 0.7 um); VSS is the Metal1 of
+  left edge, group B on the right (Metal2.pin, Metal2.text; track_um square); VSS is the Metal1 of
   the ring's bottom side, 0.6 um tall (Metal1.pin, Metal1.text), reached by a strap.
 Netlist: XR<name> <n1> <n2> VSS rppd w=<w>u l=<l>u, n1 the unit's node nearer X1 (the kit's
 resistors_mod.lib: .subckt rppd 1 2 bn); dummies XRD1, XRD2 on VSS VSS VSS.
@@ -39,7 +39,7 @@ from tafgrid.cells import guard_ring, hbt_rows
 from tafgrid.cells.draw import Cell, Drawer, boundary, halo_boundary, length_nm, um_text
 
 NAME = "rppd_array"
-DEFAULTS = {"w_um": 1.0, "l_um": 4.0, "units": 2, "groups": 2, "join": "parallel"}
+DEFAULTS = {"w_um": 1.0, "l_um": 4.0, "units": 2, "groups": 2, "join": "parallel", "track_um": 0.7}
 W_MIN, W_MAX = 0.5, 10.0      # um; 0.5 is the PCell's Wmin (Rppd.a)
 L_MIN, L_MAX = 0.5, 50.0      # um; 0.5 is the PCell's Lmin
 UNITS_MAX = 8                 # units a group
@@ -54,20 +54,22 @@ ROW_ABOVE = 610       # ... and as far above it
 SAL_OVER = 200        # SalBlock past the poly's sides
 
 TRACK_W = hbt_rows.TRACK_W
-TRACK_PITCH = hbt_rows.TRACK_PITCH
+TRACK_SPACE = hbt_rows.TRACK_SPACE
+TRACK_MAX = hbt_rows.TRACK_MAX
 CH_MARGIN = hbt_rows.CH_MARGIN
 RING_W = hbt_rows.RING_W
 RING_GAP = hbt_rows.RING_GAP
 EDGE = hbt_rows.EDGE
 
 
-def check(w_um, l_um, units, groups, join):
+def check(w_um, l_um, units, groups, join, track_um=0.7):
     length_nm("w_um", w_um, W_MIN, W_MAX)
     length_nm("l_um", l_um, L_MIN, L_MAX)
     hbt_rows.check_count(units, "units", 1, UNITS_MAX)
     hbt_rows.check_count(groups, "groups", 1, 2)
     if join not in JOINS:
         raise ValueError(f"join={join!r}: must be 'series' or 'parallel'")
+    return hbt_rows.check_width("track_um", track_um, TRACK_W, TRACK_MAX)
 
 
 def order(k, groups=2):
@@ -113,10 +115,15 @@ def pads(k, groups, join):
     return out
 
 
-def subckt(w_um, l_um, units, groups, join):
+def _widths(track_um):
+    return {} if kit.nm(track_um) == TRACK_W else {"track_um": track_um}
+
+
+def subckt(w_um, l_um, units, groups, join, track_um=0.7):
     w, l = um_text(kit.nm(w_um)), um_text(kit.nm(l_um))
+    wide = hbt_rows.width_text(_widths(track_um))
     s = netlist.Subckt(NAME, ports(groups),
-                       comment=f"{NAME} w_um={w_um} l_um={l_um} units={units} groups={groups} join={join}")
+                       comment=f"{NAME} w_um={w_um} l_um={l_um} units={units} groups={groups} join={join}{wide}")
     for name, _, n1, n2 in wiring(units, groups, join):
         s.add(netlist.Instance(name, "rppd", [n1, n2, "VSS"], {"w": w, "l": l}))
     for name in ("RD1", "RD2"):
@@ -139,13 +146,13 @@ def channels(k, groups, join):
     return inward(feet), inward(heads)[::-1]
 
 
-def _ch_height(n):
-    return 2 * CH_MARGIN + n * TRACK_PITCH - (TRACK_PITCH - TRACK_W)
+def _ch_height(n, track):
+    return 2 * CH_MARGIN + n * (track + TRACK_SPACE) - TRACK_SPACE
 
 
 def build(w_um=DEFAULTS["w_um"], l_um=DEFAULTS["l_um"], units=DEFAULTS["units"],
-          groups=DEFAULTS["groups"], join=DEFAULTS["join"]):
-    check(w_um, l_um, units, groups, join)
+          groups=DEFAULTS["groups"], join=DEFAULTS["join"], track_um=DEFAULTS["track_um"]):
+    track = check(w_um, l_um, units, groups, join, track_um)
     w, l = kit.nm(w_um), kit.nm(l_um)
     ly = kit.new_layout()
     top = ly.create_cell(NAME)
@@ -162,16 +169,16 @@ def build(w_um=DEFAULTS["w_um"], l_um=DEFAULTS["l_um"], units=DEFAULTS["units"],
     xs = [x0 + i * pitch for i in range(len(row))]
     ring_r = xs[-1] + w + SAL_OVER + RING_GAP + RING_W
     # y: ring side, gap, bottom channel, row, top channel, gap, ring side
-    ch0 = (RING_W + RING_GAP, RING_W + RING_GAP + _ch_height(len(bottom)))
+    ch0 = (RING_W + RING_GAP, RING_W + RING_GAP + _ch_height(len(bottom), track))
     y0 = ch0[1] + ROW_BELOW                           # body bottom (PCell origin)
-    ch1 = (y0 + l + ROW_ABOVE, y0 + l + ROW_ABOVE + _ch_height(len(upper)))
+    ch1 = (y0 + l + ROW_ABOVE, y0 + l + ROW_ABOVE + _ch_height(len(upper), track))
     ring = db.Box(0, 0, ring_r, ch1[1] + RING_GAP + RING_W)
 
     tracks = {}
     for (c0, _), nets in ((ch0, bottom), (ch1, upper)):
         for i, net in enumerate(nets):
-            a = c0 + CH_MARGIN + i * TRACK_PITCH
-            tracks[net] = (a, a + TRACK_W)
+            a = c0 + CH_MARGIN + i * (track + TRACK_SPACE)
+            tracks[net] = (a, a + track)
 
     foot_y = (y0 + PAD_FOOT[0], y0 + PAD_FOOT[1])
     head_y = (y0 + l + PAD_HEAD[0], y0 + l + PAD_HEAD[1])
@@ -204,10 +211,10 @@ def build(w_um=DEFAULTS["w_um"], l_um=DEFAULTS["l_um"], units=DEFAULTS["units"],
             continue
         if net[0] == "A":
             d.box("Metal2", -EDGE, a, last, b)
-            pb = db.Box(-EDGE, a, -EDGE + TRACK_W, b)
+            pb = db.Box(-EDGE, a, -EDGE + track, b)
         else:
             d.box("Metal2", first, a, ring_r + EDGE, b)
-            pb = db.Box(ring_r + EDGE - TRACK_W, a, ring_r + EDGE, b)
+            pb = db.Box(ring_r + EDGE - track, a, ring_r + EDGE, b)
         d.pin("Metal2", net, pb)
         ports_out[net] = [("Metal2", pb)]
 
@@ -218,6 +225,7 @@ def build(w_um=DEFAULTS["w_um"], l_um=DEFAULTS["l_um"], units=DEFAULTS["units"],
     boundary(d, halo_boundary(ly, top, ports_out))
 
     ports_sorted = {p: ports_out[p] for p in ports(groups)}
-    return Cell(layout=ly, top=top, subckt=subckt(w_um, l_um, units, groups, join),
+    return Cell(layout=ly, top=top, subckt=subckt(w_um, l_um, units, groups, join, track_um),
                 ports=ports_sorted,
-                params={"w_um": w_um, "l_um": l_um, "units": units, "groups": groups, "join": join})
+                params={"w_um": w_um, "l_um": l_um, "units": units, "groups": groups, "join": join,
+                        **_widths(track_um)})

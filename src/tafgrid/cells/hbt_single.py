@@ -1,0 +1,40 @@
+"""hbt_single: one npn13G2 transistor of m parallel devices Q1 to Qm in one row, closed ptap ring."""
+from tafgrid import kit, netlist
+from tafgrid.cells import draw, hbt_rows
+from tafgrid.cells.hbt_rows import Dev
+
+NAME = "hbt_single"
+SUB_GRID = ("sub_pitch_um", "y")   # substrate columns: contacts at most sub_pitch_um apart along y
+DEFAULTS = {"nx": 10, "m": 2, "sub_pitch_um": 2.0, "track_um": 0.7, "stub_um": 0.7}
+PORTS = ["C", "B", "E", "VSS"]
+M_MAX = 4
+
+# B lies next to the ring and E next to the row, as BA and EA do in hbt_pair
+CHANNELS = [["B", "E"], ["C"]]
+SIDE = {"C": "L", "B": "L", "E": "R"}
+
+
+def check(nx, m, sub_pitch_um, track_um=0.7, stub_um=0.7):
+    hbt_rows.check_nx(nx, "nx")
+    hbt_rows.check_count(m, "m", 1, M_MAX)
+    draw.length_nm("sub_pitch_um", sub_pitch_um, 1.0, 10.0)
+    return hbt_rows.check_widths(track_um, stub_um)
+
+
+def subckt(nx, m, devices, widths=None):
+    wide = hbt_rows.width_text(widths or {})
+    s = netlist.Subckt(NAME, PORTS, comment=f"{NAME} nx={nx} m={m}{wide}")
+    for d in devices:
+        s.add(netlist.Instance(d.name, "npn13G2", [d.c, d.b, d.e, "VSS"], {"Nx": nx}))
+    return s
+
+
+def build(nx=DEFAULTS["nx"], m=DEFAULTS["m"], sub_pitch_um=DEFAULTS["sub_pitch_um"],
+          track_um=DEFAULTS["track_um"], stub_um=DEFAULTS["stub_um"]):
+    track, stub = check(nx, m, sub_pitch_um, track_um, stub_um)
+    row = [Dev(name=f"Q{k}", c="C", b="B", e="E") for k in range(1, m + 1)]
+    built = hbt_rows.build(NAME, [row], CHANNELS, nx, kit.nm(sub_pitch_um), SIDE, track=track, stub=stub)
+    widths = hbt_rows.width_params(track_um, stub_um)
+    built.subckt = subckt(nx, m, built.devices, widths)
+    built.params = {"nx": nx, "m": m, "sub_pitch_um": sub_pitch_um, **widths}
+    return built
