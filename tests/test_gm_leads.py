@@ -69,3 +69,27 @@ def test_nf_deck_fails_without_the_side(tmp_path):
     bad.write_text(open(nf_leads.REFERENCE).read().replace(" b2 e2 VSS npn13G2", " b9 e2 VSS npn13G2"))
     with pytest.raises(ValueError, match="no npn13G2 with its base on b2"):
         nf_leads.gm_with({name: 1.0 for name in nf_leads.LEADS}, str(tmp_path / "w"), str(bad))
+
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "gm_leads")
+EMITTER_TO_RPPD = ([("npn13g2", "emitter")], [("rppd", "plus"), ("rppd", "minus")])
+
+
+def test_magic_lead_by_hand():
+    """2 ohm, then 4 ohm to each of two rppd ends in parallel: 4 ohm; either order."""
+    path = os.path.join(CASES, "network.spice")
+    assert gm_leads.magic_lead(path, "e1", *EMITTER_TO_RPPD) == pytest.approx(4.0)
+    assert gm_leads.magic_lead(path, "e1", *reversed(EMITTER_TO_RPPD)) == pytest.approx(4.0)
+
+
+def test_magic_lead_on_one_node_is_none_not_zero():
+    path = os.path.join(CASES, "network.spice")
+    assert gm_leads.magic_lead(path, "b1", [("cap_cmim", "bottom")], [("npn13g2", "base")]) is None
+
+
+def test_magic_lead_fails_on_a_garbled_line_or_a_missing_terminal():
+    with pytest.raises(ValueError, match="garbled.spice:9: resistor not read"):
+        gm_leads.magic_lead(os.path.join(CASES, "garbled.spice"), "e1", *EMITTER_TO_RPPD)
+    with pytest.raises(ValueError, match="no cap_cmim top on b1"):
+        gm_leads.magic_lead(os.path.join(CASES, "network.spice"), "b1", [("cap_cmim", "top")],
+                            [("npn13g2", "base")])

@@ -6,7 +6,8 @@ Views, each at the five corners: the schematic; gm_stage's "c" extraction with i
 resistances (studies/gm_leads/nf_leads.py puts them in); quad_stage's "c" extraction; both.
 The extractions are build/extracted/gm_stage.spice and quad_stage.spice from
 `signoff extract signoff/mixer.toml gm_stage quad_stage`; the leads are measured on
-build/gds/gm_stage.gds. Prints gain_db, loft_db and vce_peak_v with the HBT that sets it.
+build/gds/gm_stage.gds. Prints gain_db, loft_db and vce_peak_v with the HBT that sets it, and
+the tail sink QT's Vce at the operating point and its least over the record (design-review T3).
 """
 import os
 import sys
@@ -19,9 +20,22 @@ for sub in ("src", "tests", "benches", os.path.join("studies", "gm_leads")):
 from benchrun import MIXER_CELLS, run_deck  # noqa: E402
 import conv_post  # noqa: E402
 import nf_leads  # noqa: E402
+from tafgrid import measure  # noqa: E402
 from tafgrid.sizing.spice import CORNERS  # noqa: E402
 
 DECK = os.path.join(ROOT, "benches", "conv.sp")
+
+
+def least_vce(path, name):
+    """(operating point, least) v(c) - v(e) of the deck's vce pair `name` over the whole record."""
+    names, pairs = conv_post.deck_columns(DECK)
+    found = [p for p in pairs if p[0] == name]
+    if len(found) != 1:
+        raise measure.MeasureError(f"{DECK}: {len(found)} vce lines for {name}")
+    _, c, e = found[0]
+    w = measure.read_wrdata(path, names)
+    vce = w[c] - w[e]
+    return float(vce[0]), float(vce.min())
 
 
 def main(argv):
@@ -41,8 +55,9 @@ def main(argv):
             wd = os.path.join(work, corner, view)
             run_deck(DECK, wd, corner, cells)
             figs, which = conv_post.figures(os.path.join(wd, "conv.txt"))
+            op, least = least_vce(os.path.join(wd, "conv.txt"), "QT")
             print(f"{corner} {view}: gain_db = {figs['gain_db']:.3f} loft_db = {figs['loft_db']:.3f} "
-                  f"vce_peak_v = {figs['vce_peak_v']:.4f} ({which})")
+                  f"vce_peak_v = {figs['vce_peak_v']:.4f} ({which}) qt_vce_op_v = {op:.4f} qt_vce_least_v = {least:.4f}")
     return 0
 
 

@@ -26,12 +26,12 @@ for pins that it does not join; the tile's DRC in signoff finds it.
 |---|---|
 | device | kit PCell npn13G2 (SG13_dev), Nx emitters of 0.07 x 0.9 um, one PCell variant a cell |
 | device pitch in a row | frame width - 0.5 um: neighbours share the PCell's 0.5 um p+ Activ frame bar (Nx=4: 11.35 um; Nx=10: 22.45 um) |
-| routing channel | Metal2 tracks 0.7 um wide at 1.2 um pitch, 0.6 um margins; one net a track |
-| stubs | Metal1, at most 0.7 um wide, from a bar to its track; Via1 arrays (0.19 um cuts, 0.22 um space, 0.05 um enclosure) |
+| routing channel | Metal2 tracks track_um wide (0.7 um by default) at track_um + 0.5 um pitch, 0.6 um margins; one net a track |
+| stubs | Metal1, as wide as the slot on the bar up to stub_um (0.7 um by default), from a bar to its track; a Via1 array over the whole overlap (0.19 um cuts, 0.22 um space, 0.05 um enclosure) |
 | emitter escape | Metal2 over the device's own base bar, Via1 to Metal1 before the channel: no Metal2 crossing |
 | substrate columns | Metal1 over every shared p+ bar, one Cont every sub_pitch_um or less within each row, run to the ring |
 | outer ring | ptap, drawn by `guard_ring.draw`: Activ 0.6 um, pSD 0.1 um past it, Cont at 0.52 um pitch, Metal1 over it; closed |
-| ports | Metal2 track runs 0.5 um past the ring to the left or right edge: Metal2.pin and Metal2.text; VSS on the ring's bottom side (Metal1.pin, Metal1.text) |
+| ports | Metal2 track runs 0.5 um past the ring to the left or right edge, a track_um square pin there: Metal2.pin and Metal2.text; VSS on the ring's bottom side (Metal1.pin, Metal1.text) |
 | free layers | nothing on Metal3 or above |
 | prBoundary | `draw.halo_boundary`: the port runs left and right, and every other shape its halo inside (the ring's pSD 0.16 um inside it above and below); since issue 3, 0.26 um taller at each of top and bottom than before |
 
@@ -90,6 +90,86 @@ The LO-to-output couplings differ by 0.002 fF. Two earlier track orders were ext
 dropped: EA EB LOP LON in both base channels gave EB-LOP 14.2 fF against EA-LON 2.5 fF; the
 same order reversed in the upper channel gave LOP-VSS 17.8 fF against LON-VSS 11.6 fF.
 
+### switch_quad in one row
+
+The quad stage uses the switches at Nx=1 (designs/sizes.toml [quad_stage] q_nx = 1, q_m = 2). In
+the two-row form the collector channel between the rows is shared, so every bar carries six stub
+slots. An Nx=1 bar is 1.85 um long, and six stubs of 0.29 um with five gaps of 0.25 um need 2.99
+um. With `single_row=True` all 4 m devices stand in one row between two dummies, and a bar needs
+three slots. The row is D Q3 Q4 Q5 Q6 Q6 Q5 Q4 Q3 D for m = 2, and m = 4 repeats the eight
+devices. Every transistor, each pair and OUTP against OUTN keep one centroid along the row.
+Device names are those of the two-row form (Q3a, Q3b, ...), so the netlists read alike.
+
+| item | value |
+|---|---|
+| parameter | single_row: true or false, default false (the default cell's GDS is unchanged, its sha256 is pinned in `tests/test_switch_quad.py`) |
+| channels, bottom to top | EA LOP LON EB; OUTP OUTN |
+| port edges | OUTP LOP EA left; OUTN LON EB right; VSS on the ring |
+| common centroid | every transistor, Q3+Q6 against Q4+Q5, OUTP against OUTN, EA against EB: within 5 nm of the row's centre at nx=1 m=2, nx=1 m=4 and nx=4 m=2 (`tests/test_switch_quad.py`, on the GDS) |
+
+Parameter sets (scratch configuration, `signoff run VAR.toml --only drc,lvs,pex`, drc 5.0 s,
+lvs 0.6 s, pex 0.5 s for all three), each against a reference written by hand:
+
+| set | size (um) | area (um2) | drc | lvs | wiring (fF) |
+|---|---|---|---|---|---|
+| nx=1 m=2 | 62.7 x 19.03 | 1193.2 | no violation | 10 devices and 7 ports match | 69.92 |
+| nx=1 m=4 | 109.1 x 19.03 | 2076.2 | no violation | 18 devices and 7 ports match | 129.5 |
+| nx=4 m=2 | 118.2 x 19.03 | 2249.3 | no violation | 10 devices and 7 ports match | 117.0 |
+
+At nx=1 m=2 the kit's KLayout LVS deck gives "Congratulations! Netlists match." with 4 device
+pairs, and the rule script finds one closed ring and a grid pitch of 1.550 um.
+
+We chose the base channel's order by extraction (`signoff extract`, scratch configuration,
+parasitics "c", nx=1 m=2). The track next to the row couples to OUTP across the devices. With the
+two-row form's order LOP EA EB LON that track is LON, and it gave LON-OUTP 0.219 fF against
+LOP-OUTP 0.034 fF. With an emitter next to the row the imbalance goes away:
+
+| order, bottom to top | LO-out imbalance at OUTP / OUTN (fF) | LOP-VSS / LON-VSS (fF) | EA-VSS / EB-VSS (fF) |
+|---|---|---|---|
+| LOP EA EB LON | 0.185 / 0 | 7.85 / 4.94 | 4.10 / 3.68 |
+| EA LOP LON EB (kept) | 0 / 0 | 5.22 / 4.47 | 6.44 / 4.45 |
+| LOP LON EA EB | 0 / 0 | 7.98 / 5.23 | 3.56 / 4.47 |
+| EA EB LOP LON | 0.185 / 0 | 4.49 / 4.96 | 6.79 / 4.27 |
+| EA LON LOP EB | 0 / 0 | 4.49 / 5.25 | 6.46 / 4.47 |
+
+One row can't balance the loads to the ring as two rows do: EA and OUTN lie next to it, which
+gives EA-VSS 2.0 fF above EB-VSS and OUTN-VSS 1.5 fF above OUTP-VSS in the cell alone. Magic's
+"rc" extraction runs on the cell without a crash but puts its resistors on VSS only, and signoff
+reports 0 resistors of wiring.
+
+## hbt_single
+
+hbt_single is one npn13G2 transistor built from m separate devices in parallel, in one row Q1 to
+Qm with no dummies, drawn by hbt_rows like hbt_pair. At its defaults it is the gm stage's tail
+sink QT (two Nx=10 devices, designs/sizes.toml [gm_stage] tail_nx and tail_m). The bias generator
+and the level shifter will use it for their single transistors. Generator
+`src/tafgrid/cells/hbt_single.py`, reference `schematics/hbt_single.spice`, tests
+`tests/test_hbt_single.py`.
+
+| item | value |
+|---|---|
+| defaults | nx=10, m=2, sub_pitch_um=2.0 (and track_um, stub_um 0.7, below) |
+| parameters | nx 1 to 10, m 1 to 4, sub_pitch_um 1.0 to 10.0 um on the 5 nm grid |
+| channels | below the row B E, bottom to top; above the row C |
+| port edges | C and B left, E right; VSS on the ring's bottom side |
+| netlist card | `XQ1 C B E VSS npn13G2 Nx=10`, one a device |
+| area | 765.33 um2, 49.6 x 15.43 um (signoff figure hbt_single.area_um2) |
+
+Couplings at the defaults (fF), `signoff extract` on a scratch configuration, parasitics "c",
+wiring only: B-E 7.66, C-VSS 7.30, B-VSS 6.41, E-VSS 5.14, C-E 3.48, C-B 0.337. B-E is the
+largest because the base stubs cross the emitter track. In the gm stage B is the held bias VBT.
+
+| check | run | result |
+|---|---|---|
+| netgen | `tafgrid compare hbt_single`, `tests/test_hbt_single.py` | "Circuits match uniquely."; nx=4 or m=3 is a mismatch |
+| kit KLayout LVS deck | `tafgrid klvs hbt_single` | "Congratulations! Netlists match.", 1 device pair (the deck merges the two into m=2), 4.4 s |
+| rule script | `tafgrid rules hbt_single` | 1 closed ring; substrate contacts 1.550 um apart at most |
+| signoff | scratch configuration, `--only drc,lvs,pex`, 5.3 s for three sets | drc no violation; lvs "2 devices and 4 ports match"; pex 30.33 fF |
+
+The same run passed m=1 nx=4 (247.65 um2, 9.00 fF) and m=4 nx=2 (544.68 um2, 23.34 fF) against
+references written by hand. With "rc" Magic logged errors on both emitter nodes and signoff
+extracted no resistor.
+
 ## Parameter sweep of hbt_pair and switch_quad (one run, not in CI, before the halo)
 
 Five parameter sets were built and run through signoff's drc and lvs in a scratch configuration
@@ -107,6 +187,59 @@ compiler's own netlist of that set, not against a reference schematic. All five 
 The coupling tables hold for the defaults only; no other set was extracted. In an m = 4 quad the
 middle base channel serves rows 1 and 2 both. Only the defaults are listed cells of
 `signoff/mixer.toml`.
+
+## Wide tracks and stubs
+
+The gm stage needs the leads of Q1 and Q2 under 2 ohm each (below), and at the defaults the
+cells' own wiring takes more than that: a 0.7 um Metal2 track is 0.126 ohm/um, and a strap lands
+2 x 2 cuts of 9 ohm on a 0.7 um pin. hbt_pair, switch_quad and hbt_single therefore take a track
+width and a stub width, and rppd_array a track width. At the defaults each cell is drawn exactly
+as before (`tests/test_hbt_wide.py` holds the sha256 of each GDS), and neither parameter shows in
+the netlist comment or the parameters. A tile that sets one gets a variant such as
+`hbt_pair_stub_um6p0_track_um4p0`.
+
+| parameter | cells | default | range |
+|---|---|---|---|
+| track_um | hbt_pair, switch_quad, hbt_single, rppd_array | 0.7 | 0.7 to 4.0 um, 10 nm steps |
+| stub_um | hbt_pair, switch_quad, hbt_single | 0.7 | 0.7 to 8.0 um, 10 nm steps |
+
+Tracks are drawn at track_um + 0.5 um pitch. Below 10 um of width M2.f does not apply, so the
+0.5 um space keeps M2.e. A stub is as wide as its slot, up to stub_um; the slots are 6.03 um at
+nx=10 in one row. The emitter's escape pad is as wide as its stub and at most 1.37 um tall, so
+that it stays 0.6 um from the channel's nearest track. Port pins are track_um squares, so the
+compiler's straps land more cuts on them.
+
+| set | stub over track | Via1 | emitter pad | Via1 | cell total |
+|---|---|---|---|---|---|
+| hbt_pair defaults | 0.7 x 0.7 um | 2 x 2 | 0.7 x 0.7 um | 2 x 2 | 96 |
+| hbt_pair track_um=2.0 stub_um=2.0 | 2.0 x 2.0 um | 4 x 5 | 2.0 x 1.37 um | 5 x 3 | 460 |
+| hbt_pair track_um=3.0 stub_um=4.0 | 4.0 x 3.0 um | 8 x 7 | 4.0 x 1.37 um | 10 x 3 | 1240 |
+| rppd_array w_um=2.0 l_um=0.5 units=4 track_um=3.0 | 1.96 x 3.0 um | 4 x 7 | | | 448 |
+
+Sign-off of each set against a reference written by hand (scratch configuration,
+`--only drc,lvs,pex`, 5.8 s for all): every drc had no violation and every lvs matched.
+
+| set | area (um2) | at track_um=0.7 | lvs | wiring (fF) |
+|---|---|---|---|---|
+| hbt_pair 3.0 / 4.0 | 3102.4 | 1798.3 | 4 devices, 7 ports match | 169.7 |
+| hbt_pair 2.0 / 2.0 | 2535.4 | 1798.3 | 4 devices, 7 ports match | 129.8 |
+| rppd_array w 2.0 l 0.5 units 4, track 3.0 | 700.22 | 391.1 | 10 devices, 5 ports match | 36.9 (22.8 at 0.7) |
+| switch_quad 3.0 / 1.0 | 4209.0 | 2424.2 | 12 devices, 7 ports match | 219.6 |
+| hbt_single 4.0 / 8.0 | 1256.4 | 765.3 | 2 devices, 4 ports match | 64.9 |
+
+Resistance of hbt_pair from each A-side pin to both A devices (`tafgrid.leads`, 100 nm grid):
+
+| lead | 0.7 / 0.7 | 2.0 / 2.0 | 3.0 / 4.0 |
+|---|---|---|---|
+| EA to the emitters | 5.45 ohm | 1.62 ohm | 0.88 ohm |
+| BA to the base bars | 2.61 ohm | 0.81 ohm | 0.44 ohm |
+| CA to the collector bars | 2.39 ohm | 0.63 ohm | 0.30 ohm |
+
+The price is capacitance. BA's stubs cross EA, EB and BB on Metal1, and those crossings grow
+with both widths (fF, signoff pex): BA's total 22.86, 34.35 and 50.92; BA-VSS 9.88, 16.43 and
+23.99; BA-EB against BB-EA 0.42 / 0.78, 1.84 / 1.69 and 4.45 / 3.24. Magic "rc" and the kit's
+deck were not run on the wide sets alone; the gm stage below uses hbt_pair at 4.0 / 6.0 and
+passed signoff as a tile.
 
 ## rppd_array
 
@@ -385,6 +518,10 @@ build/spice/NAME.spice (the tile's subcircuit), and build/spice/SUB.spice for ea
 | spacing | every strap and pin extension keeps the wide-line space of its metals (M*.e 0.24 um, TM1 1.64, TM2 2.0 um) from other nets' straps and from cell shapes that do not touch its own pins; else the compiler stops |
 | netlist | from the declared nets, never read back from the geometry; a subcell at its generator's defaults keeps the generator's name, another set is named after its parameters (hbt_pair_m1_nx4) |
 | subcells | copied into the tile's layout; two variants of one kit PCell get KLayout's names npn13G2 and npn13G2$1 (seen in `tests/cases/placement/ok_two.toml`; that tile passed signoff drc and lvs in a scratch run) |
+| exits | `[[exit]]` brings a tile port from a cell's pin to side L, R, B or T of the tile's slots: a via stack on the pin as for a strap, one straight leg, and the port's pin and label on a square of the leg's width at the edge; one exit a port; a port without one is labelled on its first pin as before (`tests/test_tiler.py`, each side) |
+| landings | two strap or exit landings that overlap without being the same square stop the compiler, since their via cuts would overlap off pitch (V*.a, V*.b); two straps toward one place land on the same square and pass (`tests/test_tiler.py::test_overlapping_landings_on_one_pin_stop`) |
+| wide straps | a strap wider than its pin overhangs the pin by half the difference; the tiler checks other nets only, so an overhang into a cell's own shapes of the same net (a cmim plate) is found by the tile's DRC (gm_stage: MIM.e and TM1.b on the first try) |
+| flat references | `tafgrid compare` of a tile joins the reference subcells that the reference calls; a reference written flat with kit devices calls none, and netgen flattens the compiler's subcells (gm_stage, quad_stage) |
 
 Runs of the compiler's test tiles through signoff (scratch configurations, `signoff run
 VAR.toml --only drc,lvs`, 2026-12-22), each against its compiled netlist joined with the cells'
@@ -433,6 +570,225 @@ Reading:
 - e1-e2, 10.14 fF, lies across the degeneration (2 x 548.9 ohm here). At 2.4 GHz it is 6.5 kohm.
   8.12 fF of it is hbt_pair's own (adjacent EA and EB tracks in its lower channel); the hbt_pair
   coupling table above did not list it.
+
+## Lead resistance (src/tafgrid/leads.py)
+
+The noise figure of the gm stage rises with the series resistance of each Q1 and Q2 lead, and
+signoff's Magic extraction gives an npn13G2's wires none. `leads.Conductors(gds, top).resistance(A,
+B)` computes the resistance between two sets of terminals from the drawn shapes. Every terminal
+of a set is shorted to the others, so a set can hold parallel devices. The conductors are Metal1
+to TopMetal2 with Via1 to TopVia2, flattened; Cont, Activ and poly belong to the device models.
+Sheet and via resistances are read at run time from the kit's `sg13g2_typ.itf` (Metal2 to Metal5
+0.088 ohm/sq, TopMetal1 0.018, TopMetal2 0.011; Via1 to Via4 9 ohm a cut, TopVia1 2.2, TopVia2
+1.1), the figures at which every corner of the specification stands (27 C).
+
+Each conductor polygon gets a rectilinear grid whose lines follow its edges, its cuts and its
+terminals, with no cell wider than 100 nm. Each cut is a node with RPV/2 to the cells under it
+and RPV/2 to those over it. The two sets are held 1 V apart and scipy solves the system. The
+result gives R, each layer's share of R, the cuts that carry current, and the current split among
+the terminals. `method="tess"` builds the same lead through klayout.pex on a tesselation, and we
+use it as a check. A terminal that touches no conductor, sets that no conductor joins, sets that
+share conductor area, a slanted edge, or an ITF that is missing, garbled or lacks a layer the
+lead uses stops the measure; it never returns zero or infinity.
+
+| helper | terminals |
+|---|---|
+| `npn("base")`, `npn("collector")`, `npn("emitter")` | each npn13G2's lower Metal1 pin, upper Metal1 pin or Metal2 pin, in the PCell's own coordinates (a mirrored instance keeps its base bar) |
+| `rppd()` | each rppd's two Metal1 pads, foot first |
+| `cmim("bottom")`, `cmim("top")` | each cmim's Metal5 or TopMetal1 plate |
+| `pins(text)` | the pin shapes under a label |
+| `on_net(terminals, seed)` | those of the terminals on the seed's conductors |
+
+Checks (`tests/test_leads.py`, 30 cases): a Metal3 strap 1 um wide between two 4-cut Via2
+landings 20 um apart, 0.088 x 20 + 9/4 + 9/4 = 6.26 ohm by hand, reads 6.24 ohm (tess 6.28); one
+cut removed adds 0.747 ohm (9/3 - 9/4 = 0.75 by hand); a Metal1 L reads 0.9406 against 0.9404 by
+hand; an open strap and an island device fail with their names. On pair_tile the measure agreed
+with Magic's "rc" resistors within 0.6 % on the spans Magic resolves (e1 from QA1's first emitter
+to the A2 track: 22.56 against 22.69 ohm).
+
+Magic's "rc" netlist hangs each npn13G2 terminal on one node of its net, so its figure for a lead
+spans something else. `studies/gm_leads/gm_leads.py` reads it beside ours (`magic_lead`, tested on
+a hand network in `tests/cases/gm_leads/`): from the cap plate to the node of the bases it runs to
+the RB resistor's contact, and on the emitters it starts at one emitter finger and ends inside
+the rppd contacts, which the kit's rppd model already holds (its end resistance).
+
+## gm_stage (designs/gm_stage.toml)
+
+The RF transconductance piece: the pair Q1/Q2 (hbt_pair, two npn13G2 Nx=10 a side, ABBA), the
+degeneration Re (four rppd units a side, interleaved), the tail sink QT (hbt_single, two Nx=10)
+with RT, the base bias resistors RB1/RB2, the RF coupling cap CC and Q2's base decoupling CD. Every
+size comes from designs/sizes.toml [gm_stage] through `sizes.KEY`. The reference is
+schematics/gm_stage.spice, written flat with kit devices; it holds the six rppd dummies that the
+tile draws (XDRE, XDRT, XDRB, every node on VSS) and writes XRE1's units from the tail to e1 as the
+array draws them, and `tests/test_sizes.py` holds both to sizes.toml.
+
+| inst | cell | parameters | slots (um, x and y) |
+|---|---|---|---|
+| xq | hbt_pair | Q1 (A), Q2 (B): nx 10, m 2, split, track_um 4.0, stub_um 6.0 | 45-140, 60-100 |
+| xcc | cmim_array | CC: one 37.1 um unit, 2070.6 fF | 0-45, 55-95 |
+| xcd | cmim_array, MY | CD: one 51.45 um unit, 3978.9 fF; top plate pin on the right | 0-60, 0-55 |
+| xre | rppd_array | Re: w 2.0, l 0.5, 4 units a group, groups A (tail to e1) and B (e2 to tail), track_um 4.0 | 75-110, 35-60 |
+| xrb | rppd_array | RB1 (A, VBRF to b1), RB2 (B, VBRF to b2): w 0.5, l 9.43, one unit a group | 60-70, 20-45 |
+| xqt | hbt_single | QT: nx 10, m 2 | 65-115, 0-20 |
+| xrt | rppd_array | RT: w 2.0, l 3.22, 4 units, one group | 115-140, 0-15 |
+
+| port | side | metal | from |
+|---|---|---|---|
+| RFIN | left | TopMetal1 | CC's top plate |
+| C1, C2 | top | Metal3, 4 um | Q1's and Q2's collector tracks (CA left, CB right) |
+| VBRF | bottom | Metal3 | RB1's and RB2's joined far ends |
+| VBT | bottom | Metal3 | QT's base |
+| VSS | bottom | Metal4 | QT's ring; every ring and CD's bottom plate are strapped to it |
+
+The straps that the leads feel: CC's bottom plate to BA on Metal4, 4 um; BB to CD's top plate on
+TopMetal1 and TopMetal2 in parallel, 2 um each (a wider TopMetal1 leg would overhang the pin into
+the MIM, MIM.e and TM1.b); EA to Re's A2 and EB to Re's B1 each on Metal3, Metal4 and Metal5 in
+parallel, 4 um wide, the same shape on both sides. The tile is 140 x 100 um, 14000 um2
+(signoff figure gm_stage.area_um2).
+
+Checks (2026-12-23, layout of commit 086c7e1): signoff drc no violation, lvs "28 devices and 6
+ports match", pex 413.7 fF of wiring (scratch configuration, `--only drc,lvs,pex`, 6 s; CI runs
+the same in `signoff run signoff/mixer.toml`); netgen "Circuits match uniquely." against the flat
+reference (`tests/test_tiler.py::test_piece_netlist_matches_its_flat_reference`, which also
+fails a reference with one Re unit's ends swapped); rule script 5 closed rings.
+
+### Lead resistance of Q1 and Q2
+
+From the drawn shapes (`studies/gm_leads/gm_leads.py`, tafgrid.leads, 100 nm grid; the same at
+50 and 200 nm within 0.11 %, and e2 by the tesselation check 1.998 ohm), and from Magic's "rc"
+netlist (`signoff extract studies/gm_leads/rc.toml gm_stage --to build/gm_leads_rc`):
+
+| lead | from | to | R (ohm) | in vias (ohm) | each device alone (ohm) | Magic "rc" (ohm) |
+|---|---|---|---|---|---|---|
+| Q1 base | RFIN to CC's top plate, and CC's bottom plate | the two Q1 base bars | 0.0065 + 0.862 = 0.869 | 0.49 | 0.87, 2.31 | 30.25, to RB1's contact |
+| Q2 base | CD's top plate | the two Q2 base bars | 1.812 | 0.67 | 2.26, 1.81 | 31.58, to RB2's contact |
+| Q1 emitter | the two Q1 emitter strips | Re group A's four pads on e1 | 1.584 | 0.58 | 1.69, 3.15 | 3.86 |
+| Q2 emitter | the two Q2 emitter strips | Re group B's four pads on e2 | 1.997 | 0.56 | 2.61, 2.13 | 4.79 |
+| Q1 collector | the C1 port | the two Q1 collector bars | 1.733 | 0.17 | 1.73, 3.16 | not read |
+| Q2 collector | the C2 port | the two Q2 collector bars | 1.477 | 0.16 | 1.93, 1.49 | not read |
+
+Every base and emitter lead is within the plan's 2 ohm; Q2's emitter by 3 mohm. In it, 0.95 ohm is
+Metal2: hbt_pair's EB track from the two middle devices to the right edge, and Re's B1 track. The
+ABBA row puts one Q1 device next to the EA pin, while both Q2 devices sit 27 um and more from
+EB's, so the Q2 leads are the longer ones.
+
+Three layouts were measured on the way (the same script, each on its own build):
+
+| layout | Q1 base | Q2 base | Q1 emitter | Q2 emitter | nf_static rise, leads alone |
+|---|---|---|---|---|---|
+| 1: cells at 0.7 um tracks, straps 0.5 to 0.7 um | 7.88 | 12.41 | 16.94 | 19.69 | 1.66 to 1.86 dB |
+| 2: hbt_pair 3.0 / 4.0, Re track 3.0, 3 um straps, emitters on Metal3 and Metal4, Q2's base on TopMetal1 | 1.34 | 1.89 | 2.47 | 3.08 | 0.29 to 0.33 dB |
+| 3: hbt_pair 4.0 / 6.0, Re track 4.0, 4 um straps, emitters on Metal3, Metal4 and Metal5 (200 x 95 um) | 0.87 | 1.18 | 1.58 | 2.00 | |
+| kept: layout 3 folded to 140 x 100 um, CD under CC, Q2's base on TopMetal1 and TopMetal2 | 0.87 | 1.81 | 1.58 | 2.00 | 0.21 to 0.24 dB |
+
+The NF of these leads: `studies/gm_leads/nf_leads.py` puts each lead (collectors too) in as a
+resistor between the net and its side's devices, in the reference and in the tile's "c"
+extraction, and runs benches/noise.sp at the five corners (27 C):
+
+| corner | schematic | with the leads | extraction | extraction with the leads |
+|---|---|---|---|---|
+| typ | 5.166 | 5.387 | 5.452 | 5.681 |
+| slow | 5.501 | 5.708 | 5.789 | 6.002 |
+| fast | 4.848 | 5.085 | 5.139 | 5.386 |
+| slowhbt_lowres | 5.241 | 5.464 | 5.560 | 5.792 |
+| fasthbt_highres | 5.133 | 5.352 | 5.393 | 5.619 |
+
+nf_static_db, dB; the row allows 7 dB. The wiring's capacitance now costs more than its
+resistance: b1 has 51 fF of wiring to VSS (the wide tracks, the 4 um strap and CC's bottom plate).
+
+### Capacitance
+
+`signoff extract signoff/mixer.toml gm_stage`, parasitics "c", summed by net pair (fF):
+
+| pair | value | mirror pair | value |
+|---|---|---|---|
+| b1-VSS | 51.19 | b2-VSS | 41.66 |
+| e1-VSS | 29.24 | e2-VSS | 24.59 |
+| b1-e1 | 33.87 | b2-e2 | 27.35 |
+| b1-e2 | 10.66 | b2-e1 | 6.30 |
+| C1-VSS | 17.36 | C2-VSS | 26.78 |
+| C1-e1 | 3.84 | C2-e2 | 3.39 |
+| b1-b2 | 8.94 | e1-e2 | 23.93 |
+| C1-C2 | 17.44 | tail-VSS | 26.21 |
+| RFIN-b1 | 4.78 | RFIN-VSS | 4.81 |
+
+All wiring: 413.7 fF. b1 carries more than b2 because BA lies next to the ring and its stubs
+cross the other three tracks; b2 is held by CD, so its share lands on a grounded node. e1 and e2
+differ by 4.7 fF to VSS, 0.2 % of Re's admittance at 2.4 GHz. C1 and C2 run side by side over
+the pair (17.4 fF); at 2.4 GHz that is 3.8 kOhm across the quad's emitters, whose own impedance
+is about 13 ohm.
+
+## quad_stage (designs/quad_stage.toml)
+
+The switching quad Q3 to Q6 (switch_quad at Nx=1, two devices a transistor, one row), the LO feeds
+RLO1/RLO2, the LO bias divider RTOP/RBOT and its cap CLO, sizes from designs/sizes.toml
+[quad_stage]. The reference, schematics/quad_stage.spice, holds the tile's two quad dummies and
+six rppd dummies (XDQ, XDRLO, XDRTOP, XDRBOT) and writes RLO2's units from LON to vlo as the array
+draws them.
+
+| inst | cell | parameters | slots (um, x and y) |
+|---|---|---|---|
+| xquad | switch_quad | nx 1, m 2, single_row | 10-75, 55-75 |
+| xrlo | rppd_array | RLO1 (A, vlo to LOP), RLO2 (B, LON to vlo): w 0.5, l 0.52, 4 units a group | 30-50, 35-50 |
+| xrtop | rppd_array | RTOP: w 0.5, l 9.18, one unit | 0-10, 5-25 |
+| xrbot | rppd_array | RBOT: w 0.5, l 32.97, one unit | 75-85, 0-45 |
+| xclo | cmim_array | CLO: one 26 um unit, 1018.2 fF | 25-60, 0-30 |
+
+| port | side | metal | from |
+|---|---|---|---|
+| LOP, LON | left, right | Metal3 | the quad's LOP and LON tracks |
+| OUTP, OUTN | top | Metal3 | the quad's collector tracks |
+| C1, C2 | bottom | Metal5 | the quad's EA and EB tracks |
+| VCC | top | Metal5 | RTOP's far end |
+| VSS | bottom | Metal4 | CLO's bottom plate; every ring, RBOT's far end and CLO strapped to it |
+
+The LO feeds run from RLO's A2 and B1 straight up and then out to the quad's LOP and LON pins, the
+same shape on both sides; so do the OUTP and OUTN and the C1 and C2 exits. They are mirror images
+within what the cells allow: LON's pin lies one track (1.2 um) above LOP's, RLO's B1 one track
+below its A2, and the LON exit is 2.3 um longer than LOP's, because the quad's 62.7 um does not
+fall on the 5 um grid. The tile is 85 x 75 um, 6375 um2.
+
+Checks (same run): signoff drc no violation, lvs "27 devices and 8 ports match", pex 137.7 fF;
+netgen "Circuits match uniquely." (a reference with one RLO2 unit's ends swapped fails); rule
+script 4 closed rings.
+
+Capacitance, `signoff extract signoff/mixer.toml quad_stage`, "c", summed by net pair (fF):
+
+| pair | value | pair | value |
+|---|---|---|---|
+| LOP-OUTP | 0.0353 | LON-OUTP | 0.0386 |
+| LOP-OUTN | 0.0347 | LON-OUTN | 0.0359 |
+| LOP-VSS | 10.19 | LON-VSS | 9.16 |
+| LOP-C1 | 9.43 | LON-C2 | 8.35 |
+| LOP-C2 | 2.70 | LON-C1 | 3.16 |
+| C1-VSS | 10.04 | C2-VSS | 8.24 |
+| OUTP-VSS | 6.25 | OUTN-VSS | 7.69 |
+| LOP-LON | 7.75 | OUTP-OUTN | 5.77 |
+
+The LO-to-output imbalance is |C(LOP,OUTP) - C(LON,OUTP)| = 0.0033 fF and 0.0012 fF at OUTN.
+`studies/lo_coupling/lo_coupling.py` adds the four couplings as capacitors to the reference
+quad_stage and runs benches/conv.sp at typ: loft_db 43.860 dB without and 43.860 dB with them.
+Its sweep shows where the budget lies: 10 fF more from LON to OUTP lowers loft_db to 42.52 dB and
+30 fF to 40.45 dB, so about 25 fF of imbalance would move it by 3 dB; the same from LOP raises it.
+With the whole extraction in place of the reference (every coupling, LO to C1 and C2 too)
+loft_db is 43.08 dB ("c") and 42.11 dB ("rc").
+
+### Both pieces in the conv bench
+
+`studies/pieces/conv_pieces.py` runs benches/conv.sp at the five corners with gm_stage's
+extraction and its lead resistors, quad_stage's extraction, and both, in place of the references:
+
+| corner | gain_db sch. / both | loft_db sch. / gm / quad / both | vce_peak_v sch. / both | QT Vce least, sch. / both |
+|---|---|---|---|---|
+| typ | 11.910 / 11.151 | 43.86 / 45.77 / 43.08 / 44.91 | 1.194 / 1.300 | 0.488 / 0.485 |
+| slow | 11.418 / 10.701 | 45.25 / 47.58 / 44.50 / 46.73 | 1.222 / 1.334 | 0.477 / 0.473 |
+| fast | 12.263 / 11.445 | 42.32 / 43.85 / 41.52 / 43.02 | 1.166 / 1.263 | 0.495 / 0.491 |
+| slowhbt_lowres | 11.717 / 10.904 | 41.41 / 43.12 / 40.74 / 42.40 | 1.190 / 1.282 | 0.476 / 0.472 |
+| fasthbt_highres | 11.920 / 11.207 | 46.23 / 48.48 / 45.32 / 47.46 | 1.193 / 1.313 | 0.497 / 0.493 |
+
+The gain falls by 0.7 to 0.8 dB, most of it the emitter leads in series with Re and b1's wiring;
+the rows' limits (8 dB, 30 dB, 1.5 V) keep their margins. vce_peak is QF1 in every view. QT, the
+HBT nearest saturation (design-review T3), keeps 0.47 V or more.
 
 ## rf_pad
 
@@ -672,6 +1028,7 @@ Results (`tafgrid klvs --out build` on the eight primitives, 2026-12-22, 30.9 s 
 | cell | verdict | device pairs | left out of the deck's copy | s |
 |---|---|---|---|---|
 | hbt_pair | match | 2 (m=2 each) | | 4.6 |
+| hbt_single | match (a later run, `tafgrid klvs hbt_single`) | 1 (m=2) | | 4.4 |
 | switch_quad | match | 4 | XDUM1 to XDUM4 | 4.1 |
 | rppd_array | match | 2 | XDUM1, XDUM2 | 3.6 |
 | cmim_array | match | 1 (m=4) | | 3.7 |
@@ -679,6 +1036,12 @@ Results (`tafgrid klvs --out build` on the eight primitives, 2026-12-22, 30.9 s 
 | guard_ring | mismatch: both netlists empty | | | 3.7 |
 | rf_pad | match | 2 | | 3.6 |
 | probe_mux | match | 6 | | 3.2 |
+
+On the tiles (`tafgrid klvs gm_stage quad_stage pair_tile`, scratch run) the deck fails. On
+gm_stage it takes the subcells' pin labels as names of the tile's ports ("Port mismatch
+'A1,B1,VBRF' vs. 'VBRF'"), on quad_stage it pairs LOP with LON "from an ambiguous group of nets",
+and pair_tile's reference calls subcircuits that the converter does not take. netgen and signoff
+match all three; the row `tafgrid:check:klayout_lvs` names this.
 
 sub_grid and guard_ring hold no device. The deck extracts nothing from their taps, and it prints
 "Netlists don't match" with no circuit on either side of the .lvsdb. The pending row

@@ -137,7 +137,10 @@ specification's limit; the aim is issue 7's.
 
 loft_mc (40 samples, fixed seeds, typical corner): least 39.06 dB (sample 34), greatest 45.57 dB;
 margin 9.06 dB (same run). The sigma, 1.64 dB, is from `signoff sim signoff/mixer.toml conv
---schematic --samples 40` at commit ce5f9d1, the same circuit.
+--schematic --samples 40` at commit ce5f9d1, the same circuit. Since the tiles' dummies entered
+the reference schematics (issue 15), the mismatch draws fall on other instances: the same command
+on 2026-12-23 gave least 38.93 dB (sample 34), greatest 45.41 dB, sigma 1.69 dB; the five corners
+did not move.
 
 Other figures of the same run:
 - conv.gain_base_db, Q1's base to the loads: 13.15 (typ), 12.86 (slow), 13.31 (fast), 12.88

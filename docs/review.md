@@ -10,11 +10,11 @@ passes), listed (a row in `signoff/pending` holds it).
 
 | id | finding | covered by | status |
 |---|---|---|---|
-| R1 | quad fault does not reach the LO line | `tests/faults/quad_emitter_halved.patch` (Q3's XQ3_2 left out: half its emitter length) run by `make fault-figures` on conv at 5 corners and 40 samples; figures below and beside `tafgrid:fault:quad_emitter_halved` | holds on the schematic: no row catches the fault (loft_corners 43.21 dB worst with it, 41.41 clean; loft_mc 39.06 with it, 39.06 clean). Not planted; listed. The design is not weakened |
+| R1 | quad fault does not reach the LO line | `tests/faults/quad_emitter_halved.patch` (Q3's second device drawn as a tied dummy in switch_quad.py and written so in the reference: half its emitter length, layout and schematic) run by `make fault-figures` on conv at 5 corners and 40 samples; figures below and beside `tafgrid:fault:quad_emitter_halved` | holds on the schematic: no row catches the fault (loft_corners 43.20 dB worst with it, 41.41 clean; loft_mc 38.85 with it, 38.93 clean, 2026-12-23). The patched quad_stage passed signoff drc and lvs in a scratch run. Not planted; listed. The design is not weakened |
 | R2 | a fault planted before its row passes can't flip anything | each `[[fault]]` lands with its row's first pass on mixer_top's extraction; `faults` PASS in that run | open: the three circuit faults are patches tried on the schematic only (`make fault-figures`); none is a `[[fault]]` yet; listed under the three `tafgrid:fault:*` rows |
-| R3 | the kit's LVS script and netgen say success on failure | netgen part: `src/tafgrid/lvs.py`, `tests/test_lvs.py` (a match, a mismatch, a missing netlist, a report with neither line, a stale report, a non-SPICE netlist, Nx=10 against Nx=4, Nx missing on one side, netgen missing, a time-out); `tests/test_cells.py::test_compiler_netlist_matches_reference` in `make test` (`make compare` runs the same from the command line); tiles: `lvs.compare_tile`, the tile and its subcells on both sides, `tests/test_tiler.py::test_pair_tile_netlist_matches_its_reference` and `test_compiled_tile_matches_its_netlist_by_netgen` (a swapped strap net is a mismatch). netgen on a cell with no device (sub_grid, guard_ring) ends "Not checked.", read as a mismatch (`tests/test_sub_grid.py`, `tests/test_guard_ring.py`). Kit `run_lvs.py` part: `src/tafgrid/klvs.py`, `tests/test_klvs.py` (a match, a mismatch, a missing netlist, GDS, deck or Python, a log with neither line, a log with both, a stale log or .lvsdb, a crash, a time-out, a log that says match while the .lvsdb does not, a loose port mode); `make klvs` and the deck on every cell of the registry in `make test` | covered on the primitives: the deck matches hbt_pair, switch_quad, rppd_array, cmim_array, rf_pad and probe_mux (docs/cells.md); it can't serve sub_grid and guard_ring (no device), listed as `tafgrid:check:klayout_lvs` with the tiles |
+| R3 | the kit's LVS script and netgen say success on failure | netgen part: `src/tafgrid/lvs.py`, `tests/test_lvs.py` (a match, a mismatch, a missing netlist, a report with neither line, a stale report, a non-SPICE netlist, Nx=10 against Nx=4, Nx missing on one side, netgen missing, a time-out); `tests/test_cells.py::test_compiler_netlist_matches_reference` in `make test` (`make compare` runs the same from the command line); tiles: `lvs.compare_tile`, the tile and its subcells on both sides, `tests/test_tiler.py::test_pair_tile_netlist_matches_its_reference` and `test_compiled_tile_matches_its_netlist_by_netgen` (a swapped strap net is a mismatch). netgen on a cell with no device (sub_grid, guard_ring) ends "Not checked.", read as a mismatch (`tests/test_sub_grid.py`, `tests/test_guard_ring.py`). Kit `run_lvs.py` part: `src/tafgrid/klvs.py`, `tests/test_klvs.py` (a match, a mismatch, a missing netlist, GDS, deck or Python, a log with neither line, a log with both, a stale log or .lvsdb, a crash, a time-out, a log that says match while the .lvsdb does not, a loose port mode); `make klvs` and the deck on every cell of the registry in `make test` | covered on the primitives: the deck matches hbt_pair, switch_quad, rppd_array, cmim_array, rf_pad, probe_mux and hbt_single (docs/cells.md); it can't serve sub_grid and guard_ring (no device), and it fails on the tiles (gm_stage, quad_stage, pair_tile: subcell labels read as ports), listed as `tafgrid:check:klayout_lvs`. netgen compares gm_stage and quad_stage against their flat references (`tests/test_tiler.py`) |
 | R4 | CI overruns 60 minutes at 60 s a transient | run table below, re-timed when a bench or the tile changes | schematic part covered: conv from the operating point, 5 ns + 10 ns at 5 ps, 1.4 s a run; compress one stepped transient a corner, 12.3 s a run (one thread, schematic); the gate at c205300 took 141.3 s under `taskset -c 0,1` (run table, with the projection for the extracted tile). Open for the extracted tile: listed under the rows' layout items |
-| R5 | the flow's pieces were not cells | five piece tiles with placement descriptions and references; `make flow` S1 | open: the compiler that builds them exists (`tafgrid build`, issue 3; pair_tile signed off in drc, lvs, pex); the five pieces are listed as `tafgrid:cell:gm_stage` ... `bias_gen` and `tafgrid:study:parasitic_flow` |
+| R5 | the flow's pieces were not cells | five piece tiles with placement descriptions and references; `make flow` S1 | two of five: gm_stage and quad_stage are listed cells of signoff/mixer.toml (drc, lvs, pex in `make test`; netgen against their flat references in pytest), and `studies/pieces/conv_pieces.py` runs conv with either or both extracted (docs/cells.md). Open: load_filter, level_shifter, bias_gen (`tafgrid:cell:*`) and `make flow` (`tafgrid:study:parasitic_flow`) |
 | R6 | a strap across one degeneration resistor barely fails | `tests/faults/degen_shorted.patch` joins e1, e2 and the tail node; `make fault-figures` runs compress on the patched schematic at 5 corners; the extraction run comes with the layout | schematic: caught at every corner (p1db_in -22.24 to -24.04 dBm with the fault, -10.75 to -11.47 clean); the layout run is listed as `tafgrid:fault:degen_shorted` |
 | R7 | trnoise does not repeat; a short record is noisy | dsbnoise at typ, 1 us at 5 ps, spread printed | open: listed as `tafgrid:stretch:nf_dsb` |
 | R8 | headroom stack did not add up | `vce_peak` row at every corner; the sizing script's Vce budget, refused past 1.5 V (`tests/test_sizes.py::test_vce_budget_refused_just_past_the_limit`, 1.499 V passes, 1.501 V is refused naming quad and the corner); the budget's operating point against the dc bench within 40 mV (`tests/test_benches.py::test_vce_budget_operating_point_against_simulation`) | schematic covered: vce_peak/schematic 1.222 V worst (slow, QF1), `signoff run` at ce5f9d1; the layout item stays listed as `mixer:spec:vce_peak` |
@@ -28,7 +28,7 @@ Each case was found by reading the plan; the runs named here are this project's.
 | case | what it says | shortest run that shows it | result | status |
 |---|---|---|---|---|
 | 1 | a magnitude-only probe loss passes a mux whose SEL is inverted or stuck: IFP and IFN have equal amplitude at 100 MHz | none: no probe_mux yet; holds by reading, since \|V(IFN)\| = \|V(IFP)\| in the row's ratio | holds for the plan | schematic covered: `benches/probe.sp` reads the phase of V(PROBE)/V(selected) at sel 0 and 1 (-9.7 to -11.3 degrees at the five corners, c205300); an ideal probe on the other output reads 99 dB (`tests/test_bench_posts.py`). The layout of probe_mux is listed as `tafgrid:cell:probe_mux` |
-| 2 | binding rows judged on a "c"-only extraction miss lead resistance | `studies/review2/case2_lead_resistance.sp`, typ, schematic gm pair, 5 ohm in each of the 4 Q1/Q2 leads: F 3.718 to 4.186 (NF 5.70 to 6.22 dB), dF = 0.468 against 0.40 from 20/50; 0.402 of it from the lead resistors' own noise | holds for the plan | open: rule (mixer_core extracted like mixer_top, so nf_pad_rise subtracts like from like (F1); its "rc" extraction in a bench of its own; a 'tool:' row for mixer_top when it lands) in `docs/parts.md`; listed in the reasons of `tafgrid:cell:mixer_core` and `tafgrid:cell:mixer_top` |
+| 2 | binding rows judged on a "c"-only extraction miss lead resistance | `studies/review2/case2_lead_resistance.sp`, typ, schematic gm pair, 5 ohm in each of the 4 Q1/Q2 leads: F 3.718 to 4.186 (NF 5.70 to 6.22 dB), dF = 0.468 against 0.40 from 20/50; 0.402 of it from the lead resistors' own noise | holds for the plan | gm_stage: the budget of 2 ohm a lead is held on the drawn shapes (`studies/gm_leads/gm_leads.py`, tafgrid.leads: Q1 base 0.87, Q2 base 1.81, Q1 emitter 1.58, Q2 emitter 2.00 ohm; three layouts measured on the way, the first at 7.9 to 19.7 ohm); `studies/gm_leads/nf_leads.py` runs noise with them, nf_static 6.00 dB worst with the leads and the "c" extraction (docs/cells.md, 2026-12-23). Open for mixer_core and mixer_top: rule in `docs/parts.md`, listed in `tafgrid:cell:mixer_core` and `tafgrid:cell:mixer_top` |
 | 3 | the DC condition at LOP/LON is undefined | `studies/review2/case3_lo_dc.sp`, typ, quad with a 2.5 k / 9.4 k divider a base: floating LO 2.603 V at LOP and 3.00 mA in the quad; 50 ohm to ground at each LO pin 0.064 V and 78 pA; 10 pF series then 50 ohm 2.603 V and 3.00 mA | holds for the plan | open: rule (LOP/LON DC-coupled at the on-chip bias, external DC blocks or a floating source, static LO a floating differential voltage) in `docs/parts.md`; listed in the reason of `tafgrid:cell:quad_stage` |
 
 ## Cases of the review of the work orders (issue 10, design-review second round F1 to F5)
@@ -50,9 +50,9 @@ The reviewer ran the landed schematic and its benches; each finding is kept for 
 | id | finding | covered by | status |
 |---|---|---|---|
 | T1 | the quad fault moves no LO line | the R1 runs above (`make fault-figures`) | holds on the schematic; listed as `tafgrid:fault:quad_emitter_halved` until its extraction run |
-| T2 | the clean LO line (485 uV at typ, RF off) is the circuit's own, from the unequal base terminations | the LO coupling imbalance budget of the gm and quad stage tiles (their extracted couplings added to mixer_top's schematic, loft_db moved by less than 3 dB) | open: the two tiles are not laid out; listed as `tafgrid:cell:gm_stage` and `tafgrid:cell:quad_stage` |
-| T3 | the tail sink QT is the HBT nearest saturation (Vce 0.488 V at the operating point, 0.432 V at -8 dBm) | QT's Vce read in every extraction run | open: no extraction of gm_stage or mixer_top exists; listed as `tafgrid:cell:gm_stage` |
-| T4 | Magic's extraction gives an npn13G2's wires no resistance | the Q1/Q2 lead resistance computed from the drawn shapes where the extraction gives none | open: listed as `tafgrid:cell:gm_stage`; rf_pad adds a second limit, Magic's "rc" extraction crashes on it (exit -11, docs/cells.md), named in `tafgrid:cell:mixer_top` |
+| T2 | the clean LO line (485 uV at typ, RF off) is the circuit's own, from the unequal base terminations | the LO coupling imbalance budget of the quad stage tile: `studies/lo_coupling/lo_coupling.py` adds its extracted LO-to-output couplings to mixer_top's schematic; `tests/test_lo_coupling.py` | covered for quad_stage: imbalance 0.0033 fF at OUTP and 0.0012 fF at OUTN, loft_db 43.860 dB with and without at typ; about 25 fF would move it 3 dB; the whole extraction gives 43.08 dB (2026-12-23) |
+| T3 | the tail sink QT is the HBT nearest saturation (Vce 0.488 V at the operating point, 0.432 V at -8 dBm) | QT's Vce read in every extraction run | pieces: `studies/pieces/conv_pieces.py` prints QT's Vce with gm_stage and quad_stage extracted: 0.472 V least at -30 dBm (slowhbt_lowres), 0.476 on the schematic (2026-12-23). Open for mixer_top's extraction and for compress's -8 dBm, listed under `mixer:spec:vce_peak` and `tafgrid:cell:mixer_top` |
+| T4 | Magic's extraction gives an npn13G2's wires no resistance | `src/tafgrid/leads.py` computes a lead from the drawn shapes (`tests/test_leads.py`: a strap by hand within 1 %, one cut removed, an open lead fails; the grid against klayout.pex's tesselation); `studies/gm_leads/gm_leads.py` reads Magic's "rc" figures beside it (`magic_lead`, tested on a hand network) | covered for gm_stage: Magic hangs the bases on the RB contact's node (30.2 and 31.6 ohm there against 0.87 and 1.81 ohm on the drawn path). rf_pad's "rc" crash stays named in `tafgrid:cell:mixer_top` |
 
 ## The three circuit faults on the schematic (issue 8; R1, R2, R6, R9)
 
@@ -65,8 +65,8 @@ Not in `make test`; no `[[fault]]` entry yet (R2: each lands with mixer_top's ex
 
 | fault | patch | row | corner | clean | with the fault | caught |
 |---|---|---|---|---|---|---|
-| quad_emitter_halved | Q3's XQ3_2 left out (half Q3's emitter length) in schematics/quad_stage.spice; no placement description exists yet | loft_corners, dB (>= 30) | typ / slow / fast / slowhbt_lowres / fasthbt_highres | 43.86 / 45.25 / 42.32 / 41.41 / 46.23 | 45.23 / 46.93 / 43.43 / 43.21 / 47.31 | no |
-| quad_emitter_halved | the same | loft_mc, dB (>= 30), 40 samples at typ | least of 40 | 39.06 (sample 34) | 39.06 (sample 19) | no |
+| quad_emitter_halved | Q3's second device a tied dummy in switch_quad.py, XQ3_2 so in schematics/quad_stage.spice (run 2026-12-23; the 2026-12-22 run left XQ3_2 out and read the same to 0.01 dB on loft_corners) | loft_corners, dB (>= 30) | typ / slow / fast / slowhbt_lowres / fasthbt_highres | 43.86 / 45.25 / 42.32 / 41.41 / 46.23 | 45.23 / 46.93 / 43.43 / 43.20 / 47.31 | no |
+| quad_emitter_halved | the same | loft_mc, dB (>= 30), 40 samples at typ | least of 40 | 38.93 (sample 34) | 38.85 (sample 19) | no |
 | degen_shorted | e1, e2 and the tail node one net in schematics/gm_stage.spice | p1db_in, dBm (>= -15) | typ / slow / fast / slowhbt_lowres / fasthbt_highres | -11.07 / -11.47 / -10.75 / -10.84 / -11.33 | -23.29 / -23.16 / -23.53 / -22.24 / -24.04 | yes, at every corner |
 | esd_4x_wider | both diodes w x 4 in schematics/rf_pad.spice | nf_pad_rise, dB (<= 0.5) | typ / slow / fast / slowhbt_lowres / fasthbt_highres | 0.268 / 0.272 / 0.264 / 0.269 / 0.268 | 1.032 / 1.047 / 1.016 / 1.034 / 1.031 | yes, at every corner |
 
@@ -95,6 +95,12 @@ Not findings of a review; each is a gate of the part it guards, listed here with
 | LVS of sub_grid and guard_ring | signoff refuses a schematic with no device; `tafgrid.rules.one_net` stands in (`tests/test_rules.py`: two pieces fail, another label fails) | listed: `mixer:lvs:sub_grid`, `mixer:lvs:guard_ring` ('tool:' rows) |
 | every cell keeps its halo | `tests/test_tiler.py::test_every_cell_keeps_its_halo`, and a shape placed inside the halo is found | covered |
 | a pin at an edge facing a neighbour's shape nearer than the metal's space | not checked by the tiler where it joins no pins; the tile's drc in signoff finds it | open (docs/cells.md, known limit) |
+| exits reach their edge and carry the port's label | `tests/test_tiler.py::test_exit_runs_to_its_edge_and_is_labelled_there` (each side), `test_an_exit_too_near_another_net_stops`; field checks in `tests/test_placement.py` | covered |
+| strap landings on one pin do not overlap off pitch | `tests/test_tiler.py::test_overlapping_landings_on_one_pin_stop` (two widths toward one place stop; one width passes) | covered |
+| a strap wider than its pin overhanging into the cell's own shapes | not checked by the tiler (same net); found by the tile's drc (gm_stage's first fold: MIM.e and TM1.b) | open (docs/cells.md, compiler table) |
+| a flat reference against the compiler's hierarchy | `tests/test_tiler.py::test_piece_netlist_matches_its_flat_reference` (gm_stage and quad_stage match; one rppd's ends swapped in a copy of the reference fails) | covered |
+| dummies in a reference are tied and sized | `tests/test_sizes.py::test_dummies_are_tied_to_vss` and `test_an_untied_dummy_and_a_tied_device_are_found`; their sizes held to sizes.toml like the devices | covered |
+| wide tracks leave the default cells unchanged | `tests/test_hbt_wide.py` (sha256 of hbt_pair, switch_quad, hbt_single and rppd_array at their defaults; cut counts by hand at 2.0 and 3.0 um) | covered |
 
 ## Run table (finding R4)
 
@@ -136,6 +142,13 @@ CI's budget is 60 minutes on 2 cores; a later session's machine may have only 2 
 | `studies/probe_mux/probe_extracted.py` | 20 probe runs: 5 corners x sel 0, 1 x (schematic, extraction) | 1 | 2.4 | 2026-12-22 |
 | `bash .ci/run` on a clean clone beside the work tree, empty HOME, commit 5f2a1ac | venv and pip install, make test (layouts of eight cells and pair_tile, pytest 624 tests with the kit deck on every cell, rules 9 of 9, signoff whole: drc 11 s, lvs 6 s, pex 6 s, spec 84 s, faults; pending) | 2 (`taskset -c 0,1`) | 165.7 | 2026-12-22 |
 | `bash .ci/run` on a clean clone beside the work tree, empty HOME, commit e003aea (review mends) | the same, pytest 626 tests, signoff spec 88 s | 2 (`taskset -c 0,1`) | 189.3 | 2026-12-22 |
+
+| `signoff run build/lead/gm.toml --only drc,lvs,pex` (scratch, gm_stage and quad_stage) | drc 5 s, lvs and pex 1 s | 8 | 6 (signoff's own figures) | 2026-12-23 |
+| `tafgrid klvs --out build gm_stage quad_stage pair_tile` | the kit's deck on the three tiles (it fails on them; pending) | 8 | 7.8 | 2026-12-23 |
+| `studies/gm_leads/gm_leads.py` | 19 lead solves on gm_stage's GDS, 100 nm grid, and Magic's four figures | 1 | 16.1 | 2026-12-23 |
+| `studies/gm_leads/nf_leads.py` | 20 noise runs: 5 corners x (schematic, leads, extraction, extraction and leads) | 1 | 9.9 | 2026-12-23 |
+| `studies/lo_coupling/lo_coupling.py` | 13 conv runs at typ | 1 | 19.2 | 2026-12-23 |
+| `studies/pieces/conv_pieces.py` | 20 conv runs: 5 corners x 4 views, 1.9 s a run on average against 1.4 s on the schematic alone | 1 | 38.9 | 2026-12-23 |
 
 Seconds a corner on the schematic, one thread: conv 1.4, compress 12.3, noise 0.36, probe 0.28
 (two runs, sel 0 and 1), dc under 0.3.

@@ -1,0 +1,34 @@
+# LO coupling of the quad stage
+
+The LO reaches the IF outputs through the quad's wiring where LOP and LON couple unequally to an
+output. `lo_coupling.py` reads C(LOP,OUTP), C(LON,OUTP), C(LOP,OUTN) and C(LON,OUTN) from
+quad_stage's extraction, adds them as capacitors to the reference quad_stage, and runs
+benches/conv.sp at typ with and without them. It also runs the bench with the whole extraction in
+place of the reference, and sweeps one extra capacitor from LOP, then from LON, to OUTP. It exits 1
+when the couplings move loft_db by 3 dB or more.
+
+## Run
+
+    make layouts
+    signoff extract signoff/mixer.toml quad_stage
+    .venv/bin/python studies/lo_coupling/lo_coupling.py [build/extracted/quad_stage.spice] [build/lo_coupling]
+
+On 2026-12-23, quad_stage of commit 086c7e1, 13 conv runs in 19.2 s. Tests:
+`tests/test_lo_coupling.py` (the reader on hand netlists in tests/cases/lo_coupling/, and a
+100 fF imbalance that must lower loft_db by more than 3 dB in the deck).
+
+## Result
+
+| figure | value |
+|---|---|
+| C(LOP,OUTP), C(LON,OUTP) | 0.0353, 0.0386 fF |
+| C(LOP,OUTN), C(LON,OUTN) | 0.0347, 0.0359 fF |
+| imbalance at OUTP, OUTN | 0.0033, 0.0012 fF |
+| loft_db, reference / with the four couplings | 43.860 / 43.860 dB |
+| loft_db with the whole "c" extraction | 43.084 dB |
+| loft_db with LON-OUTP 10, 30, 100 fF more | 42.52, 40.45, 36.34 dB |
+| loft_db with LOP-OUTP 10, 30, 100 fF more | 45.45, 49.64, 48.61 dB |
+
+About 25 fF of imbalance from LON to OUTP would move loft_db by 3 dB; the drawn one is four
+orders below that. The whole extraction moves loft_db by 0.8 dB, through LO-to-C1/C2 coupling
+(9.4 fF LOP-C1 against 8.3 fF LON-C2), not through the outputs.
