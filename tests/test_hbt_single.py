@@ -51,11 +51,7 @@ def test_netlist_devices_and_nets(kw):
 # the GDS
 
 def _write(built, path):
-    opt = db.SaveLayoutOptions()
-    opt.write_context_info = False
-    opt.gds2_write_timestamps = False
-    built.layout.write(str(path), opt)
-    return str(path)
+    return kit.write_gds(built.layout, path)
 
 
 def _region(built, name):

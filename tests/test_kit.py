@@ -84,3 +84,18 @@ def test_layer_map_without_metal1_stops(tmp_path):
 def test_missing_grid_stops(tmp_path):
     with pytest.raises(kit.KitError, match="offgrid deck"):
         kit.read_grid_nm(pdk_root=_fake_kit(tmp_path, None))
+
+
+def test_pcells_load_in_parallel_processes(tmp_path):
+    """Eight processes load the kit's PCells at once, twice; each builds a cell that needs them.
+    The kit's loader writes and removes one fixed file name in the temp folder."""
+    import subprocess
+    import sys
+    code = ("from tafgrid import kit; kit.load_pcells(); from tafgrid.cells import rf_pad; "
+            "rf_pad.build(); print('ok')")
+    for _ in range(2):
+        runs = [subprocess.Popen([sys.executable, "-c", code], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                 text=True, env=dict(os.environ, TMPDIR=str(tmp_path))) for _ in range(8)]
+        outs = [r.communicate(timeout=120)[0] for r in runs]
+        assert all(r.returncode == 0 and o.strip().endswith("ok") for r, o in zip(runs, outs)), outs
+    assert os.listdir(tmp_path) == []

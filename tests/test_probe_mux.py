@@ -230,11 +230,7 @@ def test_nothing_above_metal2_and_pins_on_the_edge(mux):
 
 
 def _save(b, path):
-    opt = db.SaveLayoutOptions()
-    opt.write_context_info = False
-    opt.gds2_write_timestamps = False
-    b.layout.write(str(path), opt)
-    return str(path)
+    return kit.write_gds(b.layout, path)
 
 
 @pytest.mark.parametrize("params", [{}, {"tg_n_w_um": 0.3, "tg_p_w_um": 10.0, "l_um": 1.0}])

@@ -4,7 +4,6 @@ import hashlib
 import subprocess
 import sys
 
-import klayout.db as db
 import pytest
 
 from tafgrid import centroid, kit, lvs, netlist, tiler
@@ -37,11 +36,7 @@ XDUM2 VSS VSS VSS VSS npn13G2 Nx=1
 
 
 def _write(built, path):
-    opt = db.SaveLayoutOptions()
-    opt.write_context_info = False
-    opt.gds2_write_timestamps = False
-    built.layout.write(str(path), opt)
-    return str(path)
+    return kit.write_gds(built.layout, path)
 
 
 def _centre_offsets(gds):

@@ -13,7 +13,6 @@ import argparse
 import os
 import sys
 
-import klayout.db as db
 
 from tafgrid import kit, netlist
 
@@ -26,13 +25,7 @@ def write_cell(name, out):
     sp = os.path.join(out, "spice", f"{name}.spice")
     os.makedirs(os.path.dirname(gds), exist_ok=True)
     os.makedirs(os.path.dirname(sp), exist_ok=True)
-    opt = db.SaveLayoutOptions()
-    opt.write_context_info = False   # plain GDS: no PCell context records
-    # No timestamps, so a rebuild in the same order writes the same bytes. A kit PCell's shapes
-    # follow the order in which the process first made each layer: rppd_array, rf_pad and
-    # probe_mux built after other cells differ in bytes from a lone build, with an empty XOR.
-    opt.gds2_write_timestamps = False
-    built.layout.write(gds, opt)
+    kit.write_gds(built.layout, gds)
     with open(sp, "w") as f:
         f.write(netlist.write([built.subckt], f"{name}: compiler netlist, {built.params}"))
     return gds, sp

@@ -214,11 +214,7 @@ def write(tile, out):
     gds_dir, sp_dir = os.path.join(out, "gds"), os.path.join(out, "spice")
     os.makedirs(gds_dir, exist_ok=True)
     os.makedirs(sp_dir, exist_ok=True)
-    gds = os.path.join(gds_dir, f"{tile.desc.name}.gds")
-    opt = db.SaveLayoutOptions()
-    opt.write_context_info = False
-    opt.gds2_write_timestamps = False
-    tile.layout.write(gds, opt)
+    gds = kit.write_gds(tile.layout, os.path.join(gds_dir, f"{tile.desc.name}.gds"))
     sp = os.path.join(sp_dir, f"{tile.desc.name}.spice")
     with open(sp, "w") as f:
         f.write(netlist.write([tile.subckt], f"{tile.desc.name}: compiler netlist of {tile.desc.path}"))

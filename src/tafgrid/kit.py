@@ -5,7 +5,9 @@ Python code; it imports `pya`, which is served here by klayout.db.
 """
 import os
 import re
+import shutil
 import sys
+import tempfile
 import xml.etree.ElementTree as ET
 
 import klayout.db as db
@@ -117,10 +119,17 @@ def load_pcells(pdk_root=None, kit=KIT):
         if p not in sys.path:
             sys.path.append(p)
     sys.modules.setdefault("pya", db)
+    # The kit's loader writes NAME_pre.py into the temp folder and removes it after the import, so
+    # two processes loading at once can lose each other's file. Each load gets a folder of its own.
+    private = tempfile.mkdtemp(prefix="tafgrid_pcells_")
+    saved, tempfile.tempdir = tempfile.tempdir, private
     try:
         import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
     except Exception as exc:  # the kit's own code failed
         raise KitError(f"kit {kit}: SG13_dev PCells did not load: {exc}") from exc
+    finally:
+        tempfile.tempdir = saved
+        shutil.rmtree(private, ignore_errors=True)
     lib = db.Library.library_by_name(LIBRARY)
     if lib is None:
         raise KitError(f"kit {kit}: library {LIBRARY} was not registered")
@@ -134,6 +143,18 @@ def new_layout():
     ly.dbu = DBU_UM
     ly.technology_name = TECHNOLOGY
     return ly
+
+
+def write_gds(layout, path):
+    """A plain GDS: no PCell context records and no timestamps, so a rebuild in the same order
+    writes the same bytes. A kit PCell's shapes follow the order in which the process first made
+    each layer: rppd_array, rf_pad and probe_mux built after other cells differ in bytes from a
+    lone build, with an empty XOR."""
+    opt = db.SaveLayoutOptions()
+    opt.write_context_info = False
+    opt.gds2_write_timestamps = False
+    layout.write(str(path), opt)
+    return str(path)
 
 
 def read_gds(path, cell, error):

@@ -283,17 +283,23 @@ def _width(width, err):
     return width
 
 
-def _strap(desc, lines, k, s):
-    line = _line_of(lines, r"^\s*\[\[strap\]\]", k)
-    entry = f"strap #{k + 1}"
+def _entry(desc, lines, k, table, kind, keys):
+    """(line, error maker) of the k-th [[kind]] entry, after its type and keys are checked."""
+    line = _line_of(lines, r"^\s*\[\[" + kind + r"\]\]", k)
+    entry = f"{kind} #{k + 1}"
 
     def err(msg):
         return desc.error(line, entry, msg)
-    if not isinstance(s, dict):
+    if not isinstance(table, dict):
         raise err("must be a table")
-    bad = set(s) - STRAP_KEYS
+    bad = set(table) - keys
     if bad:
         raise err(f"unknown key(s) {', '.join(sorted(bad))}")
+    return line, err
+
+
+def _strap(desc, lines, k, s):
+    line, err = _entry(desc, lines, k, s, "strap", STRAP_KEYS)
     net = s.get("net")
     if not _is_name(net):
         raise err(f"net {net!r} is not a SPICE name")
@@ -316,16 +322,7 @@ def _strap(desc, lines, k, s):
 
 
 def _exit(desc, lines, k, e):
-    line = _line_of(lines, r"^\s*\[\[exit\]\]", k)
-    entry = f"exit #{k + 1}"
-
-    def err(msg):
-        return desc.error(line, entry, msg)
-    if not isinstance(e, dict):
-        raise err("must be a table")
-    bad = set(e) - EXIT_KEYS
-    if bad:
-        raise err(f"unknown key(s) {', '.join(sorted(bad))}")
+    line, err = _entry(desc, lines, k, e, "exit", EXIT_KEYS)
     net = e.get("net")
     if net not in desc.ports:
         raise err(f"net {net!r} is not a port of the tile ({' '.join(desc.ports)})")
