@@ -148,6 +148,8 @@ CI's budget is 60 minutes on 2 cores; a later session's machine may have only 2 
 | `studies/gm_leads/gm_leads.py` | 19 lead solves on gm_stage's GDS, 100 nm grid, and Magic's four figures | 1 | 16.1 | 2026-12-23 |
 | `studies/gm_leads/nf_leads.py` | 20 noise runs: 5 corners x (schematic, leads, extraction, extraction and leads) | 1 | 9.9 | 2026-12-23 |
 | `studies/lo_coupling/lo_coupling.py` | 13 conv runs at typ | 1 | 19.2 | 2026-12-23 |
+| `bash .ci/run` on a clean clone beside the work tree, empty HOME, commit 20420a1 | venv and pip install, make test (layouts of nine cells, pair_tile, gm_stage and quad_stage, pytest 856 tests, rules 12 of 12, signoff whole: drc 14 s, spec about 90 s; pending); other jobs of the session ran on the other cores | 2 (`taskset -c 0,1`) | 207.8 | 2026-12-23 |
+| the same at commit f71fe95 (review mends, the kit loader's own temp folder) | pytest 857 tests, rules 12 of 12, signoff: drc 12 s, lvs 12 s, pex 12 s, spec 90 s, faults 8 s; SIGNOFF OPEN | 2 (`taskset -c 0,1`) | 211.2 | 2026-12-23 |
 | `studies/pieces/conv_pieces.py` | 20 conv runs: 5 corners x 4 views, 1.9 s a run on average against 1.4 s on the schematic alone | 1 | 38.9 | 2026-12-23 |
 
 Seconds a corner on the schematic, one thread: conv 1.4, compress 12.3, noise 0.36, probe 0.28
