@@ -31,9 +31,7 @@ def check(nx, m, emitters, sub_pitch_um, track_um=0.7, stub_um=0.7):
     hbt_rows.check_count(m, "m", 1, M_MAX)
     if emitters not in ("split", "shared"):
         raise ValueError(f"emitters={emitters!r}: must be 'split' or 'shared'")
-    if isinstance(sub_pitch_um, bool) or not isinstance(sub_pitch_um, (int, float)) or not 1.0 <= sub_pitch_um <= 10.0:
-        raise ValueError(f"sub_pitch_um={sub_pitch_um!r}: must be a number from 1.0 to 10.0 um")
-    kit.nm(sub_pitch_um)
+    hbt_rows.check_sub_pitch(sub_pitch_um)
     return hbt_rows.check_widths(track_um, stub_um)
 
 

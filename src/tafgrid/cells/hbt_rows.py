@@ -72,14 +72,20 @@ def check_widths(track_um, stub_um):
             check_width("stub_um", stub_um, STUB_W, STUB_MAX))
 
 
-def width_params(track_um, stub_um):
-    """track_um and stub_um where they differ from the defaults, for params and comments."""
+def width_params(track_um, stub_um=None):
+    """track_um and stub_um (if given) where they differ from the defaults, for params and
+    comments."""
     out = {}
     if kit.nm(track_um) != TRACK_W:
         out["track_um"] = track_um
-    if kit.nm(stub_um) != STUB_W:
+    if stub_um is not None and kit.nm(stub_um) != STUB_W:
         out["stub_um"] = stub_um
     return out
+
+
+def check_sub_pitch(sub_pitch_um):
+    """The substrate columns' largest contact distance, 1.0 to 10.0 um on the grid; returns nm."""
+    return draw.length_nm("sub_pitch_um", sub_pitch_um, 1.0, 10.0)
 
 
 def width_text(widths):

@@ -1,6 +1,6 @@
 """hbt_single: one npn13G2 transistor of m parallel devices Q1 to Qm in one row, closed ptap ring."""
 from tafgrid import kit, netlist
-from tafgrid.cells import draw, hbt_rows
+from tafgrid.cells import hbt_rows
 from tafgrid.cells.hbt_rows import Dev
 
 NAME = "hbt_single"
@@ -17,7 +17,7 @@ SIDE = {"C": "L", "B": "L", "E": "R"}
 def check(nx, m, sub_pitch_um, track_um=0.7, stub_um=0.7):
     hbt_rows.check_nx(nx, "nx")
     hbt_rows.check_count(m, "m", 1, M_MAX)
-    draw.length_nm("sub_pitch_um", sub_pitch_um, 1.0, 10.0)
+    hbt_rows.check_sub_pitch(sub_pitch_um)
     return hbt_rows.check_widths(track_um, stub_um)
 
 

@@ -115,13 +115,9 @@ def pads(k, groups, join):
     return out
 
 
-def _widths(track_um):
-    return {} if kit.nm(track_um) == TRACK_W else {"track_um": track_um}
-
-
 def subckt(w_um, l_um, units, groups, join, track_um=0.7):
     w, l = um_text(kit.nm(w_um)), um_text(kit.nm(l_um))
-    wide = hbt_rows.width_text(_widths(track_um))
+    wide = hbt_rows.width_text(hbt_rows.width_params(track_um))
     s = netlist.Subckt(NAME, ports(groups),
                        comment=f"{NAME} w_um={w_um} l_um={l_um} units={units} groups={groups} join={join}{wide}")
     for name, _, n1, n2 in wiring(units, groups, join):
@@ -228,4 +224,4 @@ def build(w_um=DEFAULTS["w_um"], l_um=DEFAULTS["l_um"], units=DEFAULTS["units"],
     return Cell(layout=ly, top=top, subckt=subckt(w_um, l_um, units, groups, join, track_um),
                 ports=ports_sorted,
                 params={"w_um": w_um, "l_um": l_um, "units": units, "groups": groups, "join": join,
-                        **_widths(track_um)})
+                        **hbt_rows.width_params(track_um)})

@@ -41,9 +41,7 @@ def check(nx, m, sub_pitch_um, single_row=False, track_um=0.7, stub_um=0.7):
     hbt_rows.check_count(m, "m", 2, 4)
     if m % 2:
         raise ValueError(f"m={m}: the quad is common centroid only for an even m (2 or 4)")
-    if isinstance(sub_pitch_um, bool) or not isinstance(sub_pitch_um, (int, float)) or not 1.0 <= sub_pitch_um <= 10.0:
-        raise ValueError(f"sub_pitch_um={sub_pitch_um!r}: must be a number from 1.0 to 10.0 um")
-    kit.nm(sub_pitch_um)
+    hbt_rows.check_sub_pitch(sub_pitch_um)
     if not isinstance(single_row, bool):
         raise ValueError(f"single_row={single_row!r}: must be true or false")
     return hbt_rows.check_widths(track_um, stub_um)
