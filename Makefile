@@ -2,7 +2,7 @@
 PYTHON ?= .venv/bin/python
 SHELL := /bin/bash
 CELLS := hbt_pair switch_quad rppd_array cmim_array sub_grid guard_ring rf_pad probe_mux hbt_single
-DESIGNS := pair_tile gm_stage quad_stage
+DESIGNS := pair_tile gm_stage quad_stage load_filter level_shifter bias_gen
 SRC := $(wildcard src/tafgrid/*.py src/tafgrid/cells/*.py)
 CELL_GDS := $(CELLS:%=build/gds/%.gds)
 DESIGN_GDS := $(DESIGNS:%=build/gds/%.gds)
@@ -17,7 +17,7 @@ layouts: $(CELL_GDS) $(DESIGN_GDS)
 $(CELL_GDS): build/gds/%.gds: $(SRC)
 	$(PYTHON) -m tafgrid layouts --out build $*
 
-$(DESIGN_GDS): build/gds/%.gds: designs/%.toml $(SRC)
+$(DESIGN_GDS): build/gds/%.gds: designs/%.toml designs/sizes.toml $(SRC)
 	$(PYTHON) -m tafgrid build designs/$*.toml --out build
 
 # the kit's KLayout LVS deck on every cell against its reference schematic, one run folder a

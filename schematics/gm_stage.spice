@@ -23,18 +23,18 @@ XRE2_3 e2 tail VSS rppd w=2u l=0.5u
 XRE2_4 e2 tail VSS rppd w=2u l=0.5u
 XQT_1 tail VBT et VSS npn13G2 Nx=10
 XQT_2 tail VBT et VSS npn13G2 Nx=10
-XRT_1 et VSS VSS rppd w=2u l=3.22u
-XRT_2 et VSS VSS rppd w=2u l=3.22u
-XRT_3 et VSS VSS rppd w=2u l=3.22u
-XRT_4 et VSS VSS rppd w=2u l=3.22u
+XRT_1 et VSS VSS rppd w=2u l=3.61u
+XRT_2 et VSS VSS rppd w=2u l=3.61u
+XRT_3 et VSS VSS rppd w=2u l=3.61u
+XRT_4 et VSS VSS rppd w=2u l=3.61u
 XRB1 VBRF b1 VSS rppd w=0.5u l=9.43u
 XRB2 VBRF b2 VSS rppd w=0.5u l=9.43u
 XCC RFIN b1 cap_cmim w=37.1u l=37.1u
 XCD b2 VSS cap_cmim w=51.45u l=51.45u
 XDRE_1 VSS VSS VSS rppd w=2u l=0.5u
 XDRE_2 VSS VSS VSS rppd w=2u l=0.5u
-XDRT_1 VSS VSS VSS rppd w=2u l=3.22u
-XDRT_2 VSS VSS VSS rppd w=2u l=3.22u
+XDRT_1 VSS VSS VSS rppd w=2u l=3.61u
+XDRT_2 VSS VSS VSS rppd w=2u l=3.61u
 XDRB_1 VSS VSS VSS rppd w=0.5u l=9.43u
 XDRB_2 VSS VSS VSS rppd w=0.5u l=9.43u
 .ends gm_stage

@@ -3,11 +3,15 @@
 * rppd loads RL1 (VCC to OUTP) and RL2 (VCC to OUTN), two units in parallel each (2 mA: 0.5 mA
 * a um of width). First IF pole at 250 MHz: two cap_cmim CF1, CF2 between OUTP and OUTN, top
 * plates on opposite sides so that both outputs see the same plate parasitics.
+* The dummies at the ends of the rppd row of the tile (designs/load_filter.toml) are the XDRL
+* cards, every node on VSS. Each XRL2 unit is written from OUTN to VCC, as the tile draws it.
 .subckt load_filter OUTP OUTN VCC VSS
 XRL1_1 VCC OUTP VSS rppd w=2u l=4.62u
 XRL1_2 VCC OUTP VSS rppd w=2u l=4.62u
-XRL2_1 VCC OUTN VSS rppd w=2u l=4.62u
-XRL2_2 VCC OUTN VSS rppd w=2u l=4.62u
+XRL2_1 OUTN VCC VSS rppd w=2u l=4.62u
+XRL2_2 OUTN VCC VSS rppd w=2u l=4.62u
 XCF1 OUTP OUTN cap_cmim w=18.3u l=18.3u
 XCF2 OUTN OUTP cap_cmim w=18.3u l=18.3u
+XDRL_1 VSS VSS VSS rppd w=2u l=4.62u
+XDRL_2 VSS VSS VSS rppd w=2u l=4.62u
 .ends load_filter

@@ -17,8 +17,8 @@ XQ5_1 OUTP LON C2 VSS npn13G2 Nx=1
 XQ5_2 OUTP LON C2 VSS npn13G2 Nx=1
 XQ6_1 OUTN LOP C2 VSS npn13G2 Nx=1
 XQ6_2 OUTN LOP C2 VSS npn13G2 Nx=1
-XRTOP VCC vlo VSS rppd w=0.5u l=9.18u
-XRBOT vlo VSS VSS rppd w=0.5u l=32.97u
+XRTOP VCC vlo VSS rppd w=0.5u l=8.85u
+XRBOT vlo VSS VSS rppd w=0.5u l=33.29u
 XRLO1_1 vlo LOP VSS rppd w=0.5u l=0.52u
 XRLO1_2 vlo LOP VSS rppd w=0.5u l=0.52u
 XRLO1_3 vlo LOP VSS rppd w=0.5u l=0.52u
@@ -32,8 +32,8 @@ XDQ_1 VSS VSS VSS VSS npn13G2 Nx=1
 XDQ_2 VSS VSS VSS VSS npn13G2 Nx=1
 XDRLO_1 VSS VSS VSS rppd w=0.5u l=0.52u
 XDRLO_2 VSS VSS VSS rppd w=0.5u l=0.52u
-XDRTOP_1 VSS VSS VSS rppd w=0.5u l=9.18u
-XDRTOP_2 VSS VSS VSS rppd w=0.5u l=9.18u
-XDRBOT_1 VSS VSS VSS rppd w=0.5u l=32.97u
-XDRBOT_2 VSS VSS VSS rppd w=0.5u l=32.97u
+XDRTOP_1 VSS VSS VSS rppd w=0.5u l=8.85u
+XDRTOP_2 VSS VSS VSS rppd w=0.5u l=8.85u
+XDRBOT_1 VSS VSS VSS rppd w=0.5u l=33.29u
+XDRBOT_2 VSS VSS VSS rppd w=0.5u l=33.29u
 .ends quad_stage

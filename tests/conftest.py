@@ -5,7 +5,7 @@ import pytest
 from tafgrid import cli
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
-DESIGNS = ("pair_tile", "gm_stage", "quad_stage")
+DESIGNS = ("pair_tile", "gm_stage", "quad_stage", "load_filter", "level_shifter", "bias_gen")
 
 
 @pytest.fixture(scope="session")

@@ -25,17 +25,20 @@ GROUPS = {
        ("XDQ", NPN, "q_nx", 2), ("XDRLO", RES, "rlo", 2), ("XDRTOP", RES, "rtop", 2),
        ("XDRBOT", RES, "rbot", 2)],
     "load_filter": [("XRL1", RES, "rl", None), ("XRL2", RES, "rl", None),
-                    ("XCF1", CAP, "cf", None), ("XCF2", CAP, "cf", None)],
+                    ("XCF1", CAP, "cf", None), ("XCF2", CAP, "cf", None), ("XDRL", RES, "rl", 2)],
     "level_shifter": [("XQF1", NPN, "qf_nx", None), ("XQF2", NPN, "qf_nx", None),
                       ("XQS1", NPN, "qs_nx", None), ("XQS2", NPN, "qs_nx", None),
                       ("XRC1", RES, "rc", None), ("XRC2", RES, "rc", None),
                       ("XRS1", RES, "rs", None), ("XRS2", RES, "rs", None),
                       ("XRE1", RES, "re", None), ("XRE2", RES, "re", None),
-                      ("XCP1", CAP, "cp", None), ("XCP2", CAP, "cp", None)],
+                      ("XCP1", CAP, "cp", None), ("XCP2", CAP, "cp", None),
+                      ("XDRC", RES, "rc", 2), ("XDRS", RES, "rs", 2), ("XDRE", RES, "re", 2)],
     "bias_gen": [("XQR", NPN, "qr_nx", None), ("XRREF", RES, "rref", None),
                  ("XRSH", RES, "rsh", None), ("XRER", RES, "reref", None),
                  ("XRISO", RES, "riso", None), ("XCVBRF", CAP, "cdec", None),
-                 ("XCVBT", CAP, "cdec", None), ("XCVBS", CAP, "cdec", None)],
+                 ("XCVBT", CAP, "cdec", None), ("XCVBS", CAP, "cdec", None),
+                 ("XDRREF", RES, "rref", 2), ("XDRSH", RES, "rsh", 2), ("XDRER", RES, "reref", 2),
+                 ("XDRISO", RES, "riso", 2)],
     "mixer_core": [("XCS", CAP, "cs", None)],
 }
 KIT_CARDS = {"npn13G2", "rppd", "cap_cmim", "dantenna", "dpantenna", "sg13_hv_nmos", "sg13_hv_pmos"}
@@ -177,7 +180,9 @@ def core_run(tmp_path_factory):
     npn = {c: device.npn(c, wd) for c in spice.CORNERS}
     rp, cm = device.rppd(wd), device.cmim(wd)
     limits = spec.read(os.path.join(ROOT, "signoff", "mixer.limits.toml"))
-    return npn, core.size_core(npn, rp, cm, limits)
+    with open(SIZES, "rb") as f:
+        mux = tomllib.load(f)["probe_mux"]
+    return npn, core.size_core(npn, rp, cm, limits, mux)
 
 
 def test_make_sizes_regenerates_the_file(tmp_path):
@@ -271,3 +276,12 @@ def test_size_table_update_fails_without_markers(tmp_path):
     doc.write_text("# no markers\n")
     with pytest.raises(ValueError, match="no size table markers"):
         table.update(str(doc), SIZES)
+
+
+def test_mux_capacitance_by_hand():
+    """1291.4 ohm into 0.2 pF at 250 MHz: Im(1 / (R - j 3183.1)) = 2.6976e-4 S, 171.74 fF; the
+    mean with 2.85 fF on the other side is 87.29 fF. No resistance gives the plain mean."""
+    from tafgrid.sizing import core
+    assert core.mux_farad(1291.4, 2.85e-15, 250e6) == pytest.approx(87.29e-15, rel=1e-3)
+    assert core.mux_farad(0.0, 2.85e-15, 250e6) == pytest.approx((0.2e-12 + 2.85e-15) / 2, rel=1e-9)
+    assert core.mux_farad(2582.8, 2.85e-15, 250e6) < core.mux_farad(1291.4, 2.85e-15, 250e6)

@@ -83,6 +83,71 @@ def test_pin_too_small_for_a_via_stack_stops():
         tiler.strap_wire(s, ("Metal2", db.Box(0, 0, 250, 250)), ("Metal2", db.Box(9000, 0, 9700, 700)))
 
 
+def _strap(first="h"):
+    return placement.Strap(index=1, net="n", layer="Metal3", frm=("a", "P"), to=("b", "Q"),
+                           width_um=None, first=first, line=3)
+
+
+def _notches(wire):
+    r = db.Region()
+    for box in wire.shapes["Metal3"]:
+        r.insert(box)
+    return r.merged().notch_check(tiler.SPACE["Metal3"]).count()
+
+
+@pytest.mark.parametrize("gap, filled", [(50, True), (235, True), (240, False), (400, False)])
+def test_bend_near_a_landing_square_leaves_no_notch(gap, filled):
+    """A 0.7 um pin, a 0.5 um strap: its bend starts `gap` nm past the landing square."""
+    pa = ("Metal2", db.Box(0, 0, 700, 700))
+    x = 700 + gap + 250
+    pb = ("Metal2", db.Box(x - 350, 20000, x + 350, 20700))
+    wire = tiler.strap_wire(_strap(), pa, pb)
+    hull = db.Box(0, 0, 700, 700) + db.Box(x - 250, 100, x + 250, 600)
+    assert (hull in wire.shapes["Metal3"]) == filled
+    assert _notches(wire) == 0
+
+
+def test_second_landing_takes_the_earlier_square():
+    """A cap pin 2 x 3.8 um, one strap toward each end: the squares overlap unless the second
+    takes the first's."""
+    pin = ("Metal5", db.Box(0, 0, 2000, 3800))
+    up, down = ("Metal2", db.Box(0, 20000, 700, 20700)), ("Metal2", db.Box(0, -20700, 700, -20000))
+    first = tiler.strap_wire(_strap("v"), pin, up)
+    alone = tiler.strap_wire(_strap("v"), pin, down)
+    assert first.lands[0][1] != alone.lands[0][1]
+    assert (first.lands[0][1] & alone.lands[0][1]).area() > 0
+    second = tiler.strap_wire(_strap("v"), pin, down, taken=first.lands)
+    assert second.lands[0] == first.lands[0]
+    assert tiler.landings([first, second]) is None
+    assert tiler.landings([first, alone]) is not None
+
+
+def test_earlier_square_of_another_size_is_not_taken():
+    pin = ("Metal5", db.Box(0, 0, 2000, 3800))
+    up, down = ("Metal2", db.Box(0, 20000, 700, 20700)), ("Metal2", db.Box(0, -20700, 700, -20000))
+    wide = placement.Strap(index=2, net="n", layer="Metal3", frm=("a", "P"), to=("b", "Q"),
+                           width_um=3.0, first="v", line=4)
+    first = tiler.strap_wire(wide, pin, up)
+    second = tiler.strap_wire(_strap("v"), pin, down, taken=first.lands)
+    assert second.lands[0] != first.lands[0]
+    assert tiler.landings([first, second]) is not None
+
+
+def test_a_wire_past_the_tile_edge_is_found():
+    """A 2 um strap leaving a 0.7 um pin that touches the tile's edge reaches 0.65 um past it."""
+    edge = db.Box(0, 0, 20000, 20000)
+    pa = ("Metal2", db.Box(0, 1000, 700, 1700))
+    pb = ("Metal2", db.Box(0, 15000, 700, 15700))
+    wide = placement.Strap(index=7, net="n", layer="Metal3", frm=("a", "P"), to=("b", "Q"),
+                           width_um=2.0, first="v", line=9)
+    wire = tiler.strap_wire(wide, pa, pb)
+    fault = tiler.outside([wire], edge)
+    assert fault and "strap #7 (net n) reaches past the tile's edge" in fault[1]
+    assert tiler.outside([tiler.strap_wire(_strap("v"), pa, pb)], edge) is None
+    inside = db.Box(-650, 0, 20000, 20000)
+    assert tiler.outside([wire], inside) is None
+
+
 def test_variant_names_say_their_parameters():
     assert compiler.variant_name("hbt_pair", dict(hbt_pair.DEFAULTS), hbt_pair.DEFAULTS) == "hbt_pair"
     assert compiler.variant_name("hbt_pair", dict(hbt_pair.DEFAULTS, nx=4, sub_pitch_um=2.5),
@@ -241,13 +306,16 @@ def test_overlapping_landings_on_one_pin_stop(tmp_path):
     and differ: their via cuts would overlap off pitch."""
     text = THREE.replace("at = [6, 0]", "at = [0, 10]").replace(
         'from = "xa.VSS"\nto = "xc.VSS"\n', 'from = "xa.VSS"\nto = "xc.VSS"\nwidth_um = 1.0\n')
+    # xd at [6, 0] keeps the tile's bottom edge under the 1 um strap
+    text = text.replace("[[strap]]", '[[place]]\ninst = "xd"\ncell = "guard_ring"\nat = [6, 0]\n'
+                        'nets = { VSS = "VSS" }\n[[strap]]', 1)
     with pytest.raises(placement.PlacementError, match="strap #1 and strap #2 land on overlapping squares"):
         _tile(tmp_path, text)
     same = THREE.replace("at = [6, 0]", "at = [0, 10]")
     assert _tile(tmp_path, same).wires
 
 
-@pytest.mark.parametrize("tile", ["gm_stage", "quad_stage"])
+@pytest.mark.parametrize("tile", ["gm_stage", "quad_stage", "load_filter", "level_shifter", "bias_gen"])
 def test_piece_netlist_matches_its_flat_reference(built, tile, tmp_path):
     """The compiler's hierarchy against the flat reference; a copy of the reference with one
     resistor's ends swapped does not match."""
@@ -259,7 +327,10 @@ def test_piece_netlist_matches_its_flat_reference(built, tile, tmp_path):
     refs.mkdir()
     text = open(os.path.join(SCHEMATICS, f"{tile}.spice")).read()
     swap = {"gm_stage": ("XRE1_1 tail e1 VSS", "XRE1_1 e1 tail VSS"),
-            "quad_stage": ("XRLO2_1 LON vlo VSS", "XRLO2_1 vlo LON VSS")}[tile]
+            "quad_stage": ("XRLO2_1 LON vlo VSS", "XRLO2_1 vlo LON VSS"),
+            "load_filter": ("XRL2_1 OUTN VCC VSS", "XRL2_1 VCC OUTN VSS"),
+            "level_shifter": ("XRS2 IFN fn VSS", "XRS2 fn IFN VSS"),
+            "bias_gen": ("XRSH VBRF VBT VSS", "XRSH VBT VBRF VSS")}[tile]
     assert swap[0] in text
     (refs / f"{tile}.spice").write_text(text.replace(swap[0], swap[1]))
     res = lvs.compare_tile(tile, subs, str(built), str(refs))

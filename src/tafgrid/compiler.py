@@ -98,7 +98,7 @@ def compile_tile(path):
     for s in desc.straps:
         ends = [_pin_of(desc, built, end, s.net, s.line, f"strap #{s.index}") for end in (s.frm, s.to)]
         try:
-            wires.append(tiler.strap_wire(s, ends[0], ends[1]))
+            wires.append(tiler.strap_wire(s, ends[0], ends[1], _taken(wires)))
         except tiler.TileError as exc:
             raise desc.error(s.line, f"strap #{s.index}", str(exc)) from exc
         joins.append(tiler.Join(a=s.frm, b=s.to, metal=s.layer))
@@ -111,13 +111,13 @@ def compile_tile(path):
     for e in desc.exits:
         pin = _pin_of(desc, built, e.frm, e.net, e.line, f"exit #{e.index}")
         try:
-            wire, box = tiler.exit_wire(e, pin, edge)
+            wire, box = tiler.exit_wire(e, pin, edge, _taken(wires))
         except tiler.TileError as exc:
             raise desc.error(e.line, f"exit #{e.index}", str(exc)) from exc
         wires.append(wire)
         exits[e.net] = (e.layer, box)
 
-    fault = tiler.shorts(wires, placed) or tiler.landings(wires)
+    fault = tiler.outside(wires, edge) or tiler.shorts(wires, placed) or tiler.landings(wires)
     if fault:
         wire, text = fault
         raise desc.error(wire.line, wire.owner.split(" (")[0], text)
@@ -145,6 +145,10 @@ def compile_tile(path):
     tile = Tile(desc=desc, layout=ly, top=top, subckt=s, placed=placed, joins=joins, wires=wires,
                 subcells=subcells, variant=variant)
     return tile
+
+
+def _taken(wires):
+    return [land for w in wires if w.layer is not None for land in w.lands]
 
 
 def _check_nets(desc, joins):

@@ -208,8 +208,9 @@ def cmim_plates(layout, kind, top=None):
     return out
 
 
-def pins(layout, text, top=None):
-    """The pin shapes under every label `text` (on any metal), in top coordinates."""
+def pins(layout, text, top=None, own=False):
+    """The pin shapes under every label `text` (on any metal), in top coordinates; with own, only
+    the labels drawn in the top cell itself (a tile's ports, not its subcells' pins)."""
     ly, top = _open(layout, top)
     out = []
     for metal in METALS:
@@ -218,6 +219,8 @@ def pins(layout, text, top=None):
         if li is None:
             continue
         it = top.begin_shapes_rec(li)
+        if own:
+            it.max_depth = 0
         while not it.at_end():
             shape = it.shape()
             if shape.is_text() and shape.text_string == text:
@@ -347,8 +350,8 @@ class Conductors:
     def cmim(self, kind):
         return cmim_plates(self.layout, kind, self.top)
 
-    def pins(self, text):
-        return pins(self.layout, text, self.top)
+    def pins(self, text, own=False):
+        return pins(self.layout, text, self.top, own)
 
     def on_net(self, terminals, seed):
         """The terminals that lie on the conductors joined to the seed terminal."""

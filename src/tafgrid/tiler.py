@@ -187,9 +187,12 @@ def _landing(pin, toward, side):
     return db.Box(x0, y0, x0 + sx, y0 + sy)
 
 
-def _land(wire, pin, toward, layer, w, owner):
+def _land(wire, pin, toward, layer, w, owner, taken=()):
     """A via stack from the pin's metal up (or down) to `layer` on a square of the pin, as near
-    `toward` as the pin allows; returns the square's centre on the grid."""
+    `toward` as the pin allows; returns the square's centre on the grid. Where an earlier
+    landing of the same size (`taken`, (metal, box)) on the pin overlaps that square or lies
+    nearer to it than the metals' spacing, the stack takes the earlier square: a pin too short
+    for two squares still carries two straps, and no notch is left between two stacks."""
     metal, box = pin
     lo, hi = sorted((draw.metal_index(metal), draw.metal_index(layer)))
     # a square as wide as the pin's narrower side, for as many cuts as it holds
@@ -198,6 +201,13 @@ def _land(wire, pin, toward, layer, w, owner):
                + [draw.VIAS[k][1] + 2 * max(draw.VIAS[k][3:]) for k in range(lo, hi)])
     side += side % (2 * kit.GRID_NM)
     land = _landing(box, toward, side)
+    space = max(SPACE[draw.METALS[k]] for k in range(lo, hi + 1))
+    for m, t in taken:
+        gap = max(t.left - land.right, land.left - t.right, t.bottom - land.top, land.bottom - t.top)
+        if m == metal and t != land and gap < space and (t & box) == t \
+                and (t.width(), t.height()) == (land.width(), land.height()):
+            land = t
+            break
     for k in range(lo, hi):
         via, size, _, enc_lo, enc_hi = draw.VIAS[k]
         need = size + 2 * max(enc_lo, enc_hi)
@@ -214,22 +224,35 @@ def _width(width_um, layer):
     return kit.nm(width_um) if width_um is not None else DEFAULT_WIDTH[layer]
 
 
-def strap_wire(strap, pa, pb):
-    """The shapes of one strap between pin pa and pin pb, each (metal, box) in the tile."""
+def strap_wire(strap, pa, pb, taken=()):
+    """The shapes of one strap between pin pa and pin pb, each (metal, box) in the tile; taken:
+    the landings drawn before it."""
     layer = strap.layer
     w = _width(strap.width_um, layer)
     owner = f"strap #{strap.index}"
     wire = Wire(net=strap.net, owner=owner, layer=layer, line=strap.line)
-    p = _land(wire, pa, pb[1].center(), layer, w, owner)
-    q = _land(wire, pb, pa[1].center(), layer, w, owner)
+    p = _land(wire, pa, pb[1].center(), layer, w, owner, taken)
+    q = _land(wire, pb, pa[1].center(), layer, w, owner, taken)
     h = w // 2
     corner = db.Point(q.x, p.y) if strap.first == "h" else db.Point(p.x, q.y)
     for a, b in ((p, corner), (corner, q)):
         wire.add(layer, db.Box(min(a.x, b.x) - h, min(a.y, b.y) - h, max(a.x, b.x) + h, max(a.y, b.y) + h))
+    squares = [box for _, box in wire.lands]
+    _fill_notches(wire, layer, squares, db.Box(corner.x - h, corner.y - h, corner.x + h, corner.y + h))
     return wire
 
 
-def exit_wire(exit, pin, edge):
+def _fill_notches(wire, layer, squares, bend):
+    """A bend that lies closer to a landing square than the metal's spacing leaves a notch
+    between them beside the leg (M3.b and alike); the hull of the two fills it."""
+    for square in squares:
+        gap = max(bend.left - square.right, square.left - bend.right,
+                  bend.bottom - square.top, square.bottom - bend.top)
+        if 0 < gap < SPACE[layer]:
+            wire.add(layer, square + bend)
+
+
+def exit_wire(exit, pin, edge, taken=()):
     """The shapes of one exit: a via stack on the pin, then a straight leg to side `exit.side` of
     the box `edge` (the tile's slots). Returns the wire and the port's box at the edge."""
     layer = exit.layer
@@ -239,7 +262,7 @@ def exit_wire(exit, pin, edge):
     c = pin[1].center()
     toward = {"L": db.Point(edge.left, c.y), "R": db.Point(edge.right, c.y),
               "B": db.Point(c.x, edge.bottom), "T": db.Point(c.x, edge.top)}[exit.side]
-    p = _land(wire, pin, toward, layer, w, owner)
+    p = _land(wire, pin, toward, layer, w, owner, taken)
     h = w // 2
     if exit.side == "L":
         leg, port = db.Box(edge.left, p.y - h, p.x + h, p.y + h), db.Box(edge.left, p.y - h, edge.left + w, p.y + h)
@@ -289,6 +312,17 @@ def shorts(wires, placed):
                 if not near.is_empty():
                     return w, (f"{w.owner} (net {w.net}) and {w2.owner} (net {w2.net}) come within {sp} nm "
                                f"on {metal} at {near.bbox()}")
+    return None
+
+
+def outside(wires, edge):
+    """First wire with a shape past the tile's edge (the union of its slots), as (wire, text), or
+    None. A strap wider than the pin it leaves from reaches past the pin's sides."""
+    for w in wires:
+        for metal, boxes in w.shapes.items():
+            for b in boxes:
+                if (b & edge) != b:
+                    return w, f"{w.owner} (net {w.net}) reaches past the tile's edge {edge} on {metal} at {b}"
     return None
 
 

@@ -3,9 +3,10 @@
     .venv/bin/python studies/pieces/conv_pieces.py [WORKDIR]
 
 Views, each at the five corners: the schematic; gm_stage's "c" extraction with its drawn lead
-resistances (studies/gm_leads/nf_leads.py puts them in); quad_stage's "c" extraction; both.
-The extractions are build/extracted/gm_stage.spice and quad_stage.spice from
-`signoff extract signoff/mixer.toml gm_stage quad_stage`; the leads are measured on
+resistances (studies/gm_leads/nf_leads.py puts them in); quad_stage's "c" extraction; both;
+all five pieces ("five": load_filter, level_shifter and bias_gen's "c" extractions too).
+The extractions are build/extracted/CELL.spice from `signoff extract signoff/mixer.toml
+gm_stage quad_stage load_filter level_shifter bias_gen`; the leads are measured on
 build/gds/gm_stage.gds. Prints gain_db, loft_db and vce_peak_v with the HBT that sets it, and
 the tail sink QT's Vce at the operating point and its least over the record (design-review T3).
 """
@@ -24,6 +25,7 @@ from tafgrid import measure  # noqa: E402
 from tafgrid.sizing.spice import CORNERS  # noqa: E402
 
 DECK = os.path.join(ROOT, "benches", "conv.sp")
+PIECES = ("gm_stage", "quad_stage", "load_filter", "level_shifter", "bias_gen")
 
 
 def least_vce(path, name):
@@ -40,7 +42,7 @@ def least_vce(path, name):
 
 def main(argv):
     work = os.path.abspath(argv[1] if len(argv) > 1 else os.path.join(ROOT, "build", "conv_pieces"))
-    extracted = {c: os.path.join(ROOT, "build", "extracted", f"{c}.spice") for c in ("gm_stage", "quad_stage")}
+    extracted = {c: os.path.join(ROOT, "build", "extracted", f"{c}.spice") for c in PIECES}
     for path in extracted.values():
         if not os.path.isfile(path):
             print(f"conv_pieces.py: no extraction {path}", file=sys.stderr)
@@ -48,7 +50,8 @@ def main(argv):
     ohm = nf_leads.measured(os.path.join(ROOT, "build", "gds", "gm_stage.gds"))
     gm = nf_leads.gm_with(ohm, os.path.join(work, "gm_leads"), extracted["gm_stage"])
     views = {"schematic": {}, "gm_stage": {"gm_stage": gm}, "quad_stage": {"quad_stage": extracted["quad_stage"]},
-             "both": {"gm_stage": gm, "quad_stage": extracted["quad_stage"]}}
+             "both": {"gm_stage": gm, "quad_stage": extracted["quad_stage"]},
+             "five": dict(extracted, gm_stage=gm)}
     for corner in CORNERS:
         for view, swap in views.items():
             cells = [swap.get(c, c) for c in MIXER_CELLS]

@@ -58,9 +58,10 @@ def size(limits, workdir):
     rp = device.rppd(os.path.join(workdir, "passives"))
     cm = device.cmim(os.path.join(workdir, "passives"))
     sp = spec.read(limits)
-    sizes, plan, budget, _ = core.size_core(npn, rp, cm, sp)
+    mux = pad_mux.probe_mux_sizes(os.path.join(workdir, "probe_mux"))
+    sizes, plan, budget, _ = core.size_core(npn, rp, cm, sp, mux)
     sizes["rf_pad"] = pad_mux.rf_pad_sizes(os.path.join(workdir, "rf_pad"))
-    sizes["probe_mux"] = pad_mux.probe_mux_sizes(os.path.join(workdir, "probe_mux"))
+    sizes["probe_mux"] = mux
     tables = {"plan": {k: float(v) for k, v in plan.items()}}
     tables["kit"] = {"rppd_rsh_ohm": rp.rsh, "rppd_rend_ohm_um": rp.rend,
                      "cmim_ff_um2": cm.ca * 1e15, "cmim_edge_ff_um": cm.cp * 1e15}

@@ -11,8 +11,10 @@ F_RF, F_LO, F_IF = 2.4e9, 2.3e9, 0.1e9
 RF_NOMINAL_DBM = -30.0
 LO_DBM, LO_R = 0.0, 100.0      # LO available power and differential source resistance
 C_IF_LOAD = 0.5e-12            # each IF side (specification header)
-C_MUX_EST = 0.05e-12           # estimate of the probe mux's load on each IF node; the conv bench simulates the
-                               # mux itself (with SEL = 0, IFP also sees the 0.2 pF probe load through ~1.3 kOhm)
+C_PROBE = 0.2e-12              # PROBE's load (specification header), seen by IFP through the mux with SEL = 0
+# IF node wiring from level_shifter's "c" extraction (docs/cells.md): 11.2 fF to VSS a side and
+# 5.8 fF from IFP to IFN, counted twice, so that the second pole holds the tile's own wiring
+C_IF_WIRING = 23e-15
 
 # Aims (issue 7): the margins to aim at, inside the specification's limits.
 AIM = {"gain_db": 11.0, "nf_db": 5.5, "idd_ma": 6.0, "vce_v": 1.35}
@@ -21,7 +23,10 @@ PAD_RISE_DB = 0.3              # planned NF rise of the RF pad's diodes (review 
 VCE_REFUSE = 1.5               # the specification's vce_peak limit: a budget past it is refused
 
 # Plan constants.
-V_RE = 0.45                    # every mirror's emitter-resistor drop; the follower sinks need 0.45 V or more (review R8)
+# Every mirror's emitter-resistor drop. The follower sinks need 0.45 V or more at every corner
+# (review R8); the bias is referred to RREF, so the drop follows the resistor corner: planned at
+# 0.45 V it read 0.429 V at slow (studies/bias_dc), hence 0.5 V.
+V_RE = 0.5
 TAIL_VCE = 0.5                 # tail sink Vce at the operating point
 FOLLOWER_VCE = 1.0             # emitter follower Vce at the operating point
 LO_BASE_AMP = 0.6              # differential LO amplitude at the quad bases: 0.6 V = 23 VT, full switching
@@ -112,20 +117,29 @@ def pole(f, fp):
     return 1 / math.sqrt(1 + (f / fp) ** 2)
 
 
-def size_core(npn, rp, cm, spec):
+def mux_farad(ron, c_off, f):
+    """Capacitance that the probe mux puts on the IF pair at f with SEL = 0, the mean of its two
+    sides: IFP sees C_PROBE through the on-gate's ron, IFN the off gate's c_off."""
+    y = 1 / (ron + 1 / (2j * math.pi * f * C_PROBE))
+    return (y.imag / (2 * math.pi * f) + c_off) / 2
+
+
+def size_core(npn, rp, cm, spec, mux):
     """npn: {corner: device.Npn}; rp: device.Rppd; cm: device.Cmim; spec: limits read by
-    tafgrid.sizing.spec. Returns (sizes, plan, budget, nets): nets are the operating-point values
-    that vce_budget reads."""
+    tafgrid.sizing.spec; mux: probe_mux's sizes (ron_ohm, c_off_ff). Returns (sizes, plan,
+    budget, nets): nets are the operating-point values that vce_budget reads."""
     typ = npn["typ"]
     vcc = spec["vdd"]
     p1db_dbm = spec["p1db_min_dbm"] + P1DB_MARGIN_DB
     v_p1 = dbm_to_emf(p1db_dbm, RS)
     v_rf = dbm_to_emf(RF_NOMINAL_DBM, RS)
 
-    # the IF node: the specification's load, the mux, two anti-parallel cmim of the smallest unit
+    # the IF node: the specification's load, the mux, two anti-parallel cmim of the smallest unit, wiring
+    fp = POLE_OVER_IF * F_IF
     c_p = capacitor("level_shifter.cp", cm.farad(CMIM_SIDE[0], CMIM_SIDE[0]), cm)
     c_own = 2 * 2 * c_p["ff"] * 1e-15
-    c_node = C_IF_LOAD + C_MUX_EST + c_own
+    c_mux = mux_farad(mux["ron_ohm"], mux["c_off_ff"] * 1e-15, fp)
+    c_node = C_IF_LOAD + c_mux + c_own + C_IF_WIRING
     for i_tail in sorted(TAIL_LIST, reverse=True):
         i_half = i_tail / 2
         gm_nx = next((nx for nx in GM_NX_LIST
@@ -164,10 +178,10 @@ def size_core(npn, rp, cm, spec):
     re_deg = r_e["ohm"]
     r_bias = R_BIAS_OVER_RS * RS
 
-    # IF poles
-    fp = POLE_OVER_IF * F_IF
+    # IF poles; the follower's own emitter resistance is in series with RS
+    re_foll = typ.re_at(i_f / foll_nx) / foll_nx
+    r_s_val = 1 / (2 * math.pi * fp * c_node) - re_foll
     # load from the gain aim: conv gain at the worst corner >= the aim + the closed form's allowance
-    r_s_val = 1 / (2 * math.pi * fp * c_node)
 
     def gain_parts(r_load, n):
         """(2/pi) R_L / (re + Re), and the follower into R_s and the IF node, pole 2 included."""

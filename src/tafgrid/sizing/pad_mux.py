@@ -17,7 +17,7 @@ import math
 import numpy as np
 
 from tafgrid.sizing import spice
-from tafgrid.sizing.core import SizingError   # one error for every refused size; `tafgrid size` reports it
+from tafgrid.sizing.core import C_PROBE as PROBE_C_F, SizingError   # one error for every refused size
 
 VCC_V = 3.3
 GRID_UM = 0.005
@@ -36,7 +36,6 @@ FIT_TOLERANCE = 0.01          # closed form against the second run
 F_IF_HZ = 100e6
 IF_DC_V = (1.35, 1.5, 1.65)   # the IF outputs' DC over corners, and typical
 PROBE_R_OHM = 1e6
-PROBE_C_F = 0.2e-12
 LOSS_TARGET_DB = 0.3
 PHASE_LIMIT_DEG = 30.0
 L_UM = 0.45                   # Gat.a3 (3.3 V NFET, 0.45 um) > Gat.a4 (3.3 V PFET, 0.40 um): one l for both

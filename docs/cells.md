@@ -519,9 +519,11 @@ build/spice/NAME.spice (the tile's subcircuit), and build/spice/SUB.spice for ea
 | netlist | from the declared nets, never read back from the geometry; a subcell at its generator's defaults keeps the generator's name, another set is named after its parameters (hbt_pair_m1_nx4) |
 | subcells | copied into the tile's layout; two variants of one kit PCell get KLayout's names npn13G2 and npn13G2$1 (seen in `tests/cases/placement/ok_two.toml`; that tile passed signoff drc and lvs in a scratch run) |
 | exits | `[[exit]]` brings a tile port from a cell's pin to side L, R, B or T of the tile's slots: a via stack on the pin as for a strap, one straight leg, and the port's pin and label on a square of the leg's width at the edge; one exit a port; a port without one is labelled on its first pin as before (`tests/test_tiler.py`, each side) |
-| landings | two strap or exit landings that overlap without being the same square stop the compiler, since their via cuts would overlap off pitch (V*.a, V*.b); two straps toward one place land on the same square and pass (`tests/test_tiler.py::test_overlapping_landings_on_one_pin_stop`) |
+| landings | two strap or exit landings that overlap without being the same square stop the compiler, since their via cuts would overlap off pitch (V*.a, V*.b); two straps toward one place land on the same square and pass (`tests/test_tiler.py::test_overlapping_landings_on_one_pin_stop`). A landing takes an earlier square of the same size on its pin when the two would overlap or lie nearer than the metals' space, so a pin too short for two squares (a 5 um cap's 3.8 um pin) carries two straps and no notch is left between two stacks |
+| bends | where a strap's bend lies nearer a landing square than the metal's space, the hull of the two is drawn, since the leg alone leaves a notch beside it (M3.b on load_filter's first layout) |
+| tile edge | a strap or exit with a shape past the tile's edge (the union of its slots) stops the compiler; a strap wider than a pin on the edge reaches past it |
 | wide straps | a strap wider than its pin overhangs the pin by half the difference; the tiler checks other nets only, so an overhang into a cell's own shapes of the same net (a cmim plate) is found by the tile's DRC (gm_stage: MIM.e and TM1.b on the first try) |
-| flat references | `tafgrid compare` of a tile joins the reference subcells that the reference calls; a reference written flat with kit devices calls none, and netgen flattens the compiler's subcells (gm_stage, quad_stage) |
+| flat references | `tafgrid compare` of a tile joins the reference subcells that the reference calls; a reference written flat with kit devices calls none, and netgen flattens the compiler's subcells (the five pieces) |
 
 Runs of the compiler's test tiles through signoff (scratch configurations, `signoff run
 VAR.toml --only drc,lvs`, 2026-12-22), each against its compiled netlist joined with the cells'
@@ -628,9 +630,9 @@ array draws them, and `tests/test_sizes.py` holds both to sizes.toml.
 | xcc | cmim_array | CC: one 37.1 um unit, 2070.6 fF | 0-45, 55-95 |
 | xcd | cmim_array, MY | CD: one 51.45 um unit, 3978.9 fF; top plate pin on the right | 0-60, 0-55 |
 | xre | rppd_array | Re: w 2.0, l 0.5, 4 units a group, groups A (tail to e1) and B (e2 to tail), track_um 4.0 | 75-110, 35-60 |
-| xrb | rppd_array | RB1 (A, VBRF to b1), RB2 (B, VBRF to b2): w 0.5, l 9.43, one unit a group | 60-70, 20-45 |
-| xqt | hbt_single | QT: nx 10, m 2 | 65-115, 0-20 |
-| xrt | rppd_array | RT: w 2.0, l 3.22, 4 units, one group | 115-140, 0-15 |
+| xrb | rppd_array | RB1 (A, VBRF to b1), RB2 (B, VBRF to b2): w 0.5, l 9.43, one unit a group | 60-70, 30-55 |
+| xqt | hbt_single | QT: nx 10, m 2, track_um 4.0, stub_um 6.0 | 65-115, 0-30 |
+| xrt | rppd_array | RT: w 2.0, l 3.61, 4 units, one group, track_um 4.0 | 115-140, 0-20 |
 
 | port | side | metal | from |
 |---|---|---|---|
@@ -638,7 +640,7 @@ array draws them, and `tests/test_sizes.py` holds both to sizes.toml.
 | C1, C2 | top | Metal3, 4 um | Q1's and Q2's collector tracks (CA left, CB right) |
 | VBRF | bottom | Metal3 | RB1's and RB2's joined far ends |
 | VBT | bottom | Metal3 | QT's base |
-| VSS | bottom | Metal4 | QT's ring; every ring and CD's bottom plate are strapped to it |
+| VSS | bottom | Metal4, 4 um | RT's far end (A2); every ring and CD's bottom plate are strapped to it |
 
 The straps that the leads feel: CC's bottom plate to BA on Metal4, 4 um; BB to CD's top plate on
 TopMetal1 and TopMetal2 in parallel, 2 um each (a wider TopMetal1 leg would overhang the pin into
@@ -646,9 +648,18 @@ the MIM, MIM.e and TM1.b); EA to Re's A2 and EB to Re's B1 each on Metal3, Metal
 parallel, 4 um wide, the same shape on both sides. The tile is 140 x 100 um, 14000 um2
 (signoff figure gm_stage.area_um2).
 
-Checks (2026-12-23, layout of commit 086c7e1): signoff drc no violation, lvs "28 devices and 6
-ports match", pex 413.7 fF of wiring (scratch configuration, `--only drc,lvs,pex`, 6 s; CI runs
-the same in `signoff run signoff/mixer.toml`); netgen "Circuits match uniquely." against the flat
+The tail current leaves the tile on a 4 um path: QT's emitter track and RT's tracks are 4 um
+wide, QT's emitter reaches RT on a 4 um Metal3 strap, and the VSS port is RT's own far-end track.
+In the layout of issue 15 the tail current went from RT's far pads through RT's ring, a 0.5 um
+strap and QT's ring to the VSS port, on one via cut a level: 60.5 ohm of leads on RT (then 112
+ohm), a tail mirror error of -34 % that the "c" extraction does not show. Now RT's leads are
+1.68 ohm (`studies/piece_leads/`, 2026-12-23), and the dc bench with Magic's "rc" netlists of
+gm_stage, level_shifter and bias_gen reads the tail current 2.5 % under the schematic's at typ
+(`studies/bias_dc/`).
+
+Checks of the layout of issue 16 (2026-12-23, `signoff run signoff/mixer.toml --only
+drc,lvs,pex`): drc no violation, lvs "28 devices and 6 ports match", pex 455.7 fF of wiring
+(the layout of issue 15, commit 086c7e1, had 413.7 fF); netgen "Circuits match uniquely." against the flat
 reference (`tests/test_tiler.py::test_piece_netlist_matches_its_flat_reference`, which also
 fails a reference with one Re unit's ends swapped); rule script 5 closed rings.
 
@@ -683,36 +694,40 @@ Three layouts were measured on the way (the same script, each on its own build):
 
 The NF of these leads: `studies/gm_leads/nf_leads.py` puts each lead (collectors too) in as a
 resistor between the net and its side's devices, in the reference and in the tile's "c"
-extraction, and runs benches/noise.sp at the five corners (27 C):
+extraction, and runs benches/noise.sp at the five corners (27 C; 2026-12-23, sizes and layout
+of issue 16, 20 runs in 11.4 s):
 
 | corner | schematic | with the leads | extraction | extraction with the leads |
 |---|---|---|---|---|
-| typ | 5.166 | 5.387 | 5.452 | 5.681 |
-| slow | 5.501 | 5.708 | 5.789 | 6.002 |
-| fast | 4.848 | 5.085 | 5.139 | 5.386 |
-| slowhbt_lowres | 5.241 | 5.464 | 5.560 | 5.792 |
-| fasthbt_highres | 5.133 | 5.352 | 5.393 | 5.619 |
+| typ | 5.166 | 5.387 | 5.450 | 5.679 |
+| slow | 5.501 | 5.708 | 5.785 | 5.999 |
+| fast | 4.848 | 5.085 | 5.137 | 5.383 |
+| slowhbt_lowres | 5.240 | 5.463 | 5.556 | 5.788 |
+| fasthbt_highres | 5.134 | 5.352 | 5.391 | 5.616 |
 
 nf_static_db, dB; the row allows 7 dB. The wiring's capacitance now costs more than its
-resistance: b1 has 51 fF of wiring to VSS (the wide tracks, the 4 um strap and CC's bottom plate).
+resistance: b1 has 50 fF of wiring to VSS (the wide tracks, the 4 um strap and CC's bottom plate).
 
 ### Capacitance
 
-`signoff extract signoff/mixer.toml gm_stage`, parasitics "c", summed by net pair (fF):
+`signoff extract signoff/mixer.toml gm_stage`, parasitics "c", summed by net pair (fF), layout
+of issue 16 (2026-12-23):
 
 | pair | value | mirror pair | value |
 |---|---|---|---|
-| b1-VSS | 51.19 | b2-VSS | 41.66 |
+| b1-VSS | 50.47 | b2-VSS | 41.64 |
 | e1-VSS | 29.24 | e2-VSS | 24.59 |
 | b1-e1 | 33.87 | b2-e2 | 27.35 |
 | b1-e2 | 10.66 | b2-e1 | 6.30 |
 | C1-VSS | 17.36 | C2-VSS | 26.78 |
 | C1-e1 | 3.84 | C2-e2 | 3.39 |
-| b1-b2 | 8.94 | e1-e2 | 23.93 |
-| C1-C2 | 17.44 | tail-VSS | 26.21 |
+| b1-b2 | 8.90 | e1-e2 | 23.93 |
+| C1-C2 | 17.44 | tail-VSS | 34.50 |
 | RFIN-b1 | 4.78 | RFIN-VSS | 4.81 |
+| et-VSS | 16.96 | et-VBT | 20.56 |
 
-All wiring: 413.7 fF. b1 carries more than b2 because BA lies next to the ring and its stubs
+All wiring: 455.7 fF; the wider tail sink and RT added most of the 42 fF over issue 15's layout
+(tail-VSS 26.21, b1-VSS 51.19 fF then). b1 carries more than b2 because BA lies next to the ring and its stubs
 cross the other three tracks; b2 is held by CD, so its share lands on a grounded node. e1 and e2
 differ by 4.7 fF to VSS, 0.2 % of Re's admittance at 2.4 GHz. C1 and C2 run side by side over
 the pair (17.4 fF); at 2.4 GHz that is 3.8 kOhm across the quad's emitters, whose own impedance
@@ -767,28 +782,249 @@ Capacitance, `signoff extract signoff/mixer.toml quad_stage`, "c", summed by net
 
 The LO-to-output imbalance is |C(LOP,OUTP) - C(LON,OUTP)| = 0.0033 fF and 0.0012 fF at OUTN.
 `studies/lo_coupling/lo_coupling.py` adds the four couplings as capacitors to the reference
-quad_stage and runs benches/conv.sp at typ: loft_db 43.860 dB without and 43.860 dB with them.
-Its sweep shows where the budget lies: 10 fF more from LON to OUTP lowers loft_db to 42.52 dB and
-30 fF to 40.45 dB, so about 25 fF of imbalance would move it by 3 dB; the same from LOP raises it.
-With the whole extraction in place of the reference (every coupling, LO to C1 and C2 too)
-loft_db is 43.08 dB ("c") and 42.11 dB ("rc").
+quad_stage and runs benches/conv.sp at typ: loft_db 42.639 dB without and 42.638 dB with them
+(2026-12-23, sizes of issue 16, 13 runs in 23.4 s). Its sweep shows where the budget lies: 10 fF
+more from LON to OUTP lowers loft_db to 41.27 dB and 30 fF to 39.17 dB, so about 25 fF of
+imbalance would move it by 3 dB; the same from LOP raises it. With the whole "c" extraction in
+place of the reference (every coupling, LO to C1 and C2 too) loft_db is 41.87 dB. With the sizes
+of issue 15 the same runs read 43.860, 43.860 and 43.08 dB, and 42.11 dB with the "rc"
+extraction, which was not rerun.
 
-### Both pieces in the conv bench
+## load_filter (designs/load_filter.toml)
 
-`studies/pieces/conv_pieces.py` runs benches/conv.sp at the five corners with gm_stage's
-extraction and its lead resistors, quad_stage's extraction, and both, in place of the references:
+The loads RL1 (VCC to OUTP) and RL2 (OUTN to VCC) and the first IF pole. RL1 and RL2 are the two
+groups of one rppd_array, two 2 x 4.62 um units each, interleaved ABBA between dummies, so they
+share one centroid. CF1 and CF2 (18.3 um cap_cmim each, 505 fF) sit between OUTP and OUTN with
+their plates turned against each other, as the schematic has them: CF1's top plate is on OUTP,
+CF2's on OUTN, so each output carries one top and one bottom plate. The tile is a column, 25 x
+65 um, 1625 um2.
 
-| corner | gain_db sch. / both | loft_db sch. / gm / quad / both | vce_peak_v sch. / both | QT Vce least, sch. / both |
+| inst | cell | parameters | slots (um, x and y) |
+|---|---|---|---|
+| xcf1 | cmim_array | CF1: top OUTP (left pin), bottom OUTN (right pin) | 5-30, 0-20 |
+| xcf2 | cmim_array, R180 | CF2: top OUTN (right pin), bottom OUTP (left pin) | 5-30, 20-40 |
+| xrl | rppd_array, MX | RL1 (A), RL2 (B): w 2.0, l 4.62, 2 units a group, track_um 2.0 | 5-30, 40-65 |
+
+| port | side | metal | from |
+|---|---|---|---|
+| OUTP | left | Metal3, 2 um | RL1's output track |
+| OUTN | right | Metal3, 2 um | RL2's output track |
+| VCC | top | Metal3, 2 um | RL1's supply track; RL2's is strapped to it |
+| VSS | top | Metal4 | the array's ring |
+
+OUTP runs down the left side from RL1's track to CF2's bottom plate and on to CF1's top plate;
+OUTN does the same on the right. The two are mirror images but for 3.2 um: the array is 21.6 um
+wide in a 25 um slot, so RL2's pins stand 3.2 um left of the cap pins and OUTN's straps jog
+where OUTP's run straight. In the first layout OUTP and OUTN left the tile from CF1's pins, so
+the load current crossed both caps' TopVia1 stacks: 13.6 ohm from RL1 to its port. They now
+leave from the array's own tracks (1.08 and 1.18 ohm).
+
+Checks (2026-12-23, `signoff run signoff/mixer.toml --only drc,lvs,pex`, sizes and layouts of
+issue 16): drc no violation, lvs "8 devices and 4 ports match", pex 51.37 fF of wiring; netgen
+"Circuits match uniquely." against the flat reference (`tests/test_tiler.py`, which also fails a
+reference with one RL2 unit's ends swapped); rule script one closed ring. Wiring by net pair
+(fF): OUTP-VSS 12.52, OUTN-VSS 11.76, OUTP-OUTN 10.51, VCC-VSS 7.94. OUTP carries 0.76 fF more
+to VSS than OUTN, 0.04 % of the 2.02 pF that each output sees.
+
+## level_shifter (designs/level_shifter.toml)
+
+The emitter followers QF1/QF2 with their collector drops RC1/RC2, the level-shift resistors
+RS1/RS2, the sinks QS1/QS2 with RE1/RE2, and the second-pole caps CP1/CP2. QF1/QF2 are one
+hbt_pair (Nx=2, one device a side) and so are QS1/QS2; each resistor pair is one rppd_array of
+two groups, so each pair shares a ring and its dummies. The tile is one column, 20 x 150 um,
+3000 um2, with the signal going down: OUTP and OUTN in at the followers' bases, RS, the IF node
+with its caps, the sinks, RE at the bottom.
+
+| inst | cell | parameters | slots (um, x and y) |
+|---|---|---|---|
+| xre | rppd_array | RE1 (A, VSS to sp), RE2 (B, sn to VSS): w 1.0, l 4.58, track_um 2.0 | 5-20, 0-25 |
+| xqs | hbt_pair | QS1 (A), QS2 (B): nx 2, m 1, track_um 2.0, stub_um 2.0; bases on VBS | 0-20, 25-55 |
+| xcp1 | cmim_array | CP1: top IFP, bottom IFN, 5 um | 5-20, 55-65 |
+| xcp2 | cmim_array, R180 | CP2: top IFN, bottom IFP | 5-20, 65-75 |
+| xrs | rppd_array, MX | RS1 (A, fp to IFP), RS2 (B, IFN to fn): w 1.0, l 2.65, track_um 2.0 | 5-20, 75-95 |
+| xqf | hbt_pair | QF1 (A), QF2 (B): nx 2, m 1, track_um 2.0, stub_um 2.0 | 0-20, 95-125 |
+| xrc | rppd_array, MX | RC1 (A, VCC to cf1), RC2 (B, cf2 to VCC): w 1.0, l 4.02, track_um 2.0 | 5-20, 125-150 |
+
+| port | side | metal | from |
+|---|---|---|---|
+| OUTP, OUTN | left, right | Metal3 | the followers' base tracks |
+| IFP, IFN | left, right | Metal3, 2 um | RS1's and RS2's output tracks |
+| VBS | bottom | Metal5 | the sinks' base track (BA; BB strapped to it on Metal5) |
+| VCC | top | Metal3, 2 um | RC1's supply track |
+| VSS | bottom | Metal4, 2 um | RE's far-end track; every ring is strapped to it |
+
+Each side's wires are the other's mirror image: the collector, emitter and IF straps are 2 um
+wide, the emitters on Metal4 and the IF nodes on Metal3. The reference writes XRC2, XRS2 and XRE1
+in the order the arrays draw them, and holds the six rppd dummies (XDRC, XDRS, XDRE).
+
+Checks (same run): drc no violation, lvs "18 devices and 7 ports match", pex 129.0 fF; netgen
+"Circuits match uniquely." (one RS2 unit swapped fails); rule script five closed rings. Wiring by
+net pair (fF):
+
+| pair | value | mirror pair | value |
+|---|---|---|---|
+| IFP-VSS | 10.98 | IFN-VSS | 11.33 |
+| IFP-IFN | 5.79 | | |
+| OUTP-fp | 5.84 | OUTN-fn | 3.80 |
+| VBS-sp | 6.73 | VBS-sn | 5.39 |
+| cf1-VSS | 6.63 | cf2-VSS | 6.94 |
+| fp-VSS | 5.60 | fn-VSS | 5.76 |
+
+OUTP-fp and OUTN-fn differ by 2.0 fF: the pair's channel holds BA EA EB BB from the ring up, and
+the OUTP exit and the fp strap leave on the same side, one over the other. Across a follower's
+base and emitter a few fF are bootstrapped away (the follower's gain is near 1), so neither load
+on OUTP and OUTN differs by more than a fraction of a fF.
+
+## bias_gen (designs/bias_gen.toml)
+
+The reference branch VCC - RREF - VBRF - RSH - VBT - QR - RER - VSS, RISO from VBT to VBS, and
+the three decoupling caps (20.95 um cap_cmim, 662 fF each). QR is one hbt_single device (Nx=1)
+with its collector strapped to its base; each resistor is its own rppd_array with dummies, since
+the four lengths differ. The tile is one row, 145 x 25 um, 3625 um2, ordered as the branch runs.
+
+| inst | cell | parameters | slots (um, x and y) |
+|---|---|---|---|
+| xcbrf | cmim_array, MY | CVBRF: top VBRF (right pin), bottom VSS | 0-30, 0-25 |
+| xrref | rppd_array | RREF: w 0.5, l 13.02 | 30-40, 0-25 |
+| xrsh | rppd_array | RSH: w 0.5, l 4.81 | 40-50, 0-15 |
+| xcbt | cmim_array | CVBT | 50-80, 0-25 |
+| xqr | hbt_single | QR: nx 1, m 1, track_um 2.0, stub_um 2.0 | 80-95, 5-25 |
+| xrer | rppd_array | RER: w 0.5, l 4.58, track_um 2.0 | 95-105, 5-25 |
+| xriso | rppd_array | RISO: w 0.5, l 9.43 | 105-115, 0-20 |
+| xcbs | cmim_array | CVBS | 115-145, 0-25 |
+
+| port | side | metal | from |
+|---|---|---|---|
+| VBRF | top | Metal3 | CVBRF's top plate |
+| VBT | top | Metal3 | RSH's VBT end |
+| VBS | top | Metal3 | RISO's VBS end |
+| VCC | top | Metal5 | RREF's VCC end |
+| VSS | bottom | Metal4, 2 um | RER's far-end track; every ring and bottom plate strapped to it |
+
+QR's emitter reaches RER on a 2 um Metal3 strap, and the reference current leaves through RER's
+own far-end track, so RER's leads are 19.1 ohm, 0.76 % of its 2500 ohm. RT's in gm_stage are
+1.34 %, and the two shares set the tail mirror's error, -0.57 % (studies/piece_leads).
+
+Where QR sits. The tail current of QT mirrors QR's, and a kelvin between the two moves it by
+about 0.4 % (Vbe's 2 mV/K against the 0.5 V on the emitter resistors). QT burns about 2 mW
+(4 mA at 0.5 V) and the gm pair above it about 2.7 mW, so QR belongs next to QT's middle, in
+the same orientation. In mixer_core, bias_gen goes under gm_stage with its
+left edge 5 um right of gm_stage's: QR's emitter then lies 0.45 um to the right of the midpoint
+of QT's two devices (gm_stage x 78.6 and 101.0 um) and 24.0 um below them, as near as the two
+tiles allow as drawn (QT sits in gm_stage's bottom row, QR one grid row up in bias_gen, its
+emitter 9.3 um under the top edge). Both are drawn by hbt_rows and placed R0. Keeping the quad
+and the level shifter away from this corner is left to mixer_core's floor plan.
+
+Checks (same run): drc no violation, lvs "16 devices and 5 ports match", pex 64.0 fF; netgen
+"Circuits match uniquely." (RSH's ends swapped fails); rule script five closed rings. Wiring
+(fF): VBT-VSS 21.60, VBRF-VSS 10.39, VBS-VSS 8.85, each under 3.3 % of its 662 fF cap.
+
+## The five pieces in the benches
+
+The three tiles of issue 16 need no new generator: QR is hbt_single with its collector strapped
+to its base, the followers and sinks are hbt_pair at m=1, and every resistor and cap is an
+rppd_array or cmim_array. The five pieces take 28,625 um2 (gm_stage 14,000, quad_stage 6,375,
+load_filter 1,625, level_shifter 3,000, bias_gen 3,625); with the two 51.85 um supply caps of
+mixer_core (60 x 55 um of slots each at one unit, 3,300 um2) 4,775 um2 of core_area's
+40,000 um2 is left for mixer_core's own wiring and rings.
+
+### IF poles
+
+`studies/if_chain/if_chain.py` measures the two IF poles on mixer_top with the LO static, as in
+benches/noise.sp: H1 from the gm pair's bases (b1 - b2) to OUTP - OUTN, H2 from OUTP - OUTN to
+IFP - IFN, each relative to its value at 10 MHz, the pole at half power. Views: the schematic,
+load_filter extracted, level_shifter extracted, both ("c"); gm_stage stays its schematic so that
+b1 and b2 exist. 2026-12-23, sizes and layouts of issue 16, 20 AC runs in 4.5 s:
+
+| corner | pole 1 (MHz), sch. / both | pole 2 (MHz), sch. / both | move, pole 1, pole 2 (%) | chain loss at 100 MHz (dB) | chain loss at 2.3 GHz (dB) |
+|---|---|---|---|---|---|
+| plan | 250.4 | 250.4 | | 1.28 | 38.64 |
+| typ | 253.6 / 248.8 | 240.1 / 233.2 | -1.89, -2.87 | 1.32 / 1.38 | 37.69 / 38.14 |
+| slow | 210.4 / 206.8 | 215.2 / 209.0 | -1.72, -2.85 | 1.74 / 1.81 | 40.24 / 40.67 |
+| fast | 311.6 / 305.1 | 270.3 / 262.3 | -2.10, -2.96 | 0.96 / 1.01 | 34.92 / 35.39 |
+| slowhbt_lowres | 310.1 / 303.5 | 267.0 / 259.0 | -2.11, -2.99 | 1.00 / 1.05 | 35.02 / 35.50 |
+| fasthbt_highres | 211.3 / 207.6 | 218.0 / 211.9 | -1.72, -2.80 | 1.70 / 1.77 | 40.15 / 40.58 |
+
+The wiring moves pole 1 by 1.8 % at most (load_filter alone) and pole 2 by 3.0 % at most
+(level_shifter alone), under the 10 % at which a cap is resized. The corners move both poles far
+more (-17 to +24 % from the plan), as the corner models move the rppd and cap_cmim values.
+
+The first run of this study, with the sizes of issue 15, put pole 2 at 203 MHz at typ on the
+schematic, 19 % under the plan, before any wiring: the sizing script set RS for 250 MHz from the
+0.5 pF load, CP and a 0.05 pF guess for the mux, and left out the follower's own emitter
+resistance in series with RS (about 65 ohm at 0.4 mA) and the probe's 0.2 pF, which IFP sees
+through the mux's 1.3 kOhm. The script now subtracts the follower's emitter resistance, counts
+the mux as the mean of its two sides at 250 MHz (0.2 pF through ron on IFP, the off gate's
+capacitance on IFN) and adds the tile's 23 fF of IF wiring. `make sizes` moved RS from 905 to
+753 ohm and pole 2 to 240 MHz on the schematic, 233 MHz with the extraction. The remaining 4 %
+on the schematic is not split into parts; the closed form leaves out the devices' own capacitance
+at the IF node. The schematic rows were rerun (docs/mixer.md).
+
+### Leads
+
+`studies/piece_leads/piece_leads.py` solves the leads of RL, RS, RE, RC, RER, RREF and RT on the
+drawn shapes (its README has the table). RL's leads are 0.77 % and 1.14 % of RL, RS's 1.33 %
+and 1.28 %, and the mirrors' errors from their leads are -0.57 % (tail) and -0.08 %, -0.11 %
+(follower sinks). `tests/test_piece_leads.py` holds every mirror error within 3 %.
+
+### Bias branch and headroom
+
+`studies/bias_dc/bias_dc.py` reads bias_gen's branch currents from its port currents (0 V
+sources in a copy of mixer_core), the tail and follower currents, and the level shifter's
+headroom, at the operating point of mixer_top. signoff's "c" extractions add no resistance, and
+with them every figure equals the schematic's (the run prints both). Magic's "rc" extractions of
+gm_stage, level_shifter and bias_gen (`studies/bias_dc/rc.toml`) put the wire resistance in.
+2026-12-23, sizes and layouts of issue 16 (currents in mA, volts in V; schematic / "rc"):
+
+| corner | I(RREF) | I(RSH) | I(RISO), uA | I(QR) | tail | follower | VBRF | VBT | VBS |
+|---|---|---|---|---|---|---|---|---|---|
+| plan | | | | 0.2 | 4.0 | 0.4 | 1.8525 | 1.3116 | |
+| typ | 0.2142 | 0.2092 | 1.01 | 0.2032 / 0.2015 | 3.987 / 3.889 | 0.3987 / 0.3966 | 1.8535 | 1.3131 | 1.3081 |
+| slow | 0.1972 | 0.1894 | 1.57 | 0.1799 / 0.1786 | 3.527 / 3.449 | 0.3499 / 0.3484 | 1.8382 | 1.3029 | 1.2945 |
+| fast | 0.2358 | 0.2328 | 0.62 | 0.2291 / 0.2269 | 4.494 / 4.370 | 0.4518 / 0.4491 | 1.8639 | 1.3197 | 1.3169 |
+| slowhbt_lowres | 0.2387 | 0.2292 | 1.91 | 0.2177 / 0.2158 | 4.258 / 4.145 | 0.4235 / 0.4212 | 1.8463 | 1.3102 | 1.3017 |
+| fasthbt_highres | 0.1948 | 0.1923 | 0.51 | 0.1892 / 0.1878 | 3.722 / 3.637 | 0.3733 / 0.3714 | 1.8562 | 1.3128 | 1.3100 |
+
+I(QR) is 1.6 % over the plan at typ. It follows RREF over the corners, -10.0 % at slow to
++14.5 % at fast, and the tail and follower currents follow it. With the wires in, the tail
+current falls 2.2 % to 2.8 % more; Magic's figure for QT's emitter leads alone, 3.7 ohm on RT's
+125 ohm, is about that much. The reference and follower currents move by 1 % or less.
+
+| corner | QF1, QF2 Vce | QS1, QS2 Vce | RE1 drop, sch. / "rc" |
+|---|---|---|---|
+| typ | 1.000, 1.001 | 1.062, 1.063 | 0.4974 / 0.5002 |
+| slow | 1.002, 1.004 | 1.109, 1.110 | 0.4785 / 0.4812 |
+| fast | 0.997, 0.999 | 1.031, 1.032 | 0.5100 / 0.5130 |
+| slowhbt_lowres | 1.007, 1.008 | 1.100, 1.101 | 0.4794 / 0.4826 |
+| fasthbt_highres | 0.993, 0.995 | 1.040, 1.041 | 0.5090 / 0.5115 |
+
+The plan's [vce] follower and sink figures are 1.000 and 1.057 V at typ; the followers stay
+within 7 mV of theirs at every corner. RE2's drop equals RE1's within 0.1 mV. Every drop is
+0.4785 V or more, above the 0.45 V of design-review R8. With the sizes of issue 15 the drops were
+0.4469 V at typ and 0.4291 V at slow: the bias is referred to RREF, so the drop follows the
+resistor corner, and a drop planned at exactly 0.45 V could not hold. The sizing script now
+plans 0.5 V on every mirror's emitter resistor (docs/mixer.md).
+
+### conv with the pieces
+
+`studies/pieces/conv_pieces.py` runs benches/conv.sp at the five corners with the pieces' "c"
+extractions in place of their references: gm_stage (with its drawn lead resistors), quad_stage,
+both, and all five. 2026-12-23, sizes and layouts of issue 16, 25 runs in 74.4 s:
+
+| corner | gain_db sch. / both / five | loft_db sch. / gm / quad / both / five | vce_peak_v sch. / both / five | QT Vce least, sch. / five |
 |---|---|---|---|---|
-| typ | 11.910 / 11.151 | 43.86 / 45.77 / 43.08 / 44.91 | 1.194 / 1.300 | 0.488 / 0.485 |
-| slow | 11.418 / 10.701 | 45.25 / 47.58 / 44.50 / 46.73 | 1.222 / 1.334 | 0.477 / 0.473 |
-| fast | 12.263 / 11.445 | 42.32 / 43.85 / 41.52 / 43.02 | 1.166 / 1.263 | 0.495 / 0.491 |
-| slowhbt_lowres | 11.717 / 10.904 | 41.41 / 43.12 / 40.74 / 42.40 | 1.190 / 1.282 | 0.476 / 0.472 |
-| fasthbt_highres | 11.920 / 11.207 | 46.23 / 48.48 / 45.32 / 47.46 | 1.193 / 1.313 | 0.497 / 0.493 |
+| typ | 12.148 / 11.392 / 11.332 | 42.64 / 44.49 / 41.87 / 43.66 / 44.09 | 1.205 / 1.321 / 1.282 (QF2) | 0.488 / 0.484 |
+| slow | 11.701 / 10.987 / 10.915 | 44.04 / 46.29 / 43.31 / 45.45 / 45.90 | 1.235 / 1.356 / 1.309 (QF2) | 0.477 / 0.473 |
+| fast | 12.459 / 11.645 / 11.596 | 41.08 / 42.57 / 40.29 / 41.75 / 42.20 | 1.176 / 1.282 / 1.252 (QF1) | 0.494 / 0.490 |
+| slowhbt_lowres | 11.919 / 11.109 / 11.059 | 40.18 / 41.86 / 39.52 / 41.15 / 41.61 | 1.202 / 1.301 / 1.270 (QF2) | 0.476 / 0.472 |
+| fasthbt_highres | 12.198 / 11.488 / 11.417 | 45.01 / 47.17 / 44.11 / 46.17 / 46.59 | 1.205 / 1.335 / 1.290 (QF1) | 0.496 / 0.493 |
 
-The gain falls by 0.7 to 0.8 dB, most of it the emitter leads in series with Re and b1's wiring;
-the rows' limits (8 dB, 30 dB, 1.5 V) keep their margins. vce_peak is QF1 in every view. QT, the
-HBT nearest saturation (design-review T3), keeps 0.47 V or more.
+The gain falls by 0.7 to 0.8 dB with gm_stage's extraction, most of it the emitter leads in
+series with Re and b1's wiring; the other three pieces take 0.05 to 0.07 dB more. The rows'
+limits (8 dB, 30 dB, 1.5 V) keep their margins. The HBT at vce_peak is a follower in every
+view. QT, the HBT nearest saturation (design-review T3), keeps 0.47 V or more. None of these
+views has a wire resistance but gm_stage's leads; Magic's "rc" runs stay with mixer_top's
+extraction (`tafgrid:cell:mixer_top`).
 
 ## rf_pad
 
@@ -968,11 +1204,14 @@ itself. A Ron twice as large would read about 0.5 dB.
 | view | loss at typ, sel 0 / 1 | worst of five corners | run |
 |---|---|---|---|
 | hand calculation | 0.114 dB | | above |
-| reference schematic, probe bench | 0.1401 / 0.1402 dB | 0.1895 dB (slow) | `studies/probe_mux/probe_extracted.py` |
-| extraction, probe bench | 0.1472 / 0.1476 dB | 0.1996 dB (slow, sel 1) | the same |
+| reference schematic, probe bench | 0.1460 / 0.1462 dB | 0.1996 dB (slow, sel 1) | `studies/probe_mux/probe_extracted.py`, 2026-12-23 |
+| extraction, probe bench | 0.1535 / 0.1538 dB | 0.2102 dB (slow, sel 1) | the same |
 
-The worst loss leaves 0.80 dB to the row's 1 dB (probe_loss). The phase is -10.0 degrees at
-typ and -11.7 degrees at slow on the extraction.
+The worst loss leaves 0.79 dB to the row's 1 dB (probe_loss). The phase is -10.2 degrees at
+typ and -12.0 degrees at slow on the extraction. These runs hold the sizes of issue 16, whose
+IF level sits 61 mV higher (sizes.toml [plan] if_dc_v 1.557 V); with the sizes of issue 15
+(2026-12-22) the same script read 0.1401 / 0.1402 dB and 0.1895 dB on the schematic, 0.1472 /
+0.1476 dB and 0.1996 dB on the extraction.
 
 ## The kit's KLayout LVS deck
 

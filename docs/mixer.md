@@ -15,7 +15,7 @@ Double Balanced IF Down-conversion Mixer"): a Gilbert cell, emitter followers as
 | gm_stage | Q1/Q2 (2 x npn13G2 Nx=10 a side), Re to the tail node, tail sink QT with emitter resistor, RF coupling cmim into Q1's base, Q2's base decoupled by cmim, both bases biased from VBRF through 5 kOhm | RFIN C1 C2 VBRF VBT VSS |
 | quad_stage | Q3 to Q6 (2 x npn13G2 Nx=1 a transistor), LO bias divider to node vlo, 102 ohm feeds to LOP and LON | C1 C2 OUTP OUTN LOP LON VCC VSS |
 | load_filter | rppd loads R_L, first IF pole: cmim between OUTP and OUTN | OUTP OUTN VCC VSS |
-| level_shifter | followers QF1/QF2 with collector drop, series RS (level shift and second IF pole), sinks QS1/QS2 with 0.45 V emitter resistors, cmim between IFP and IFN | OUTP OUTN IFP IFN VBS VCC VSS |
+| level_shifter | followers QF1/QF2 with collector drop, series RS (level shift and second IF pole), sinks QS1/QS2 with 0.5 V emitter resistors, cmim between IFP and IFN | OUTP OUTN IFP IFN VBS VCC VSS |
 | bias_gen | VCC - RREF - VBRF - RSH - VBT - QR (diode) - RER - VSS; VBS from VBT through 5 kOhm; decoupling cmim on each | VBRF VBT VBS VCC VSS |
 | mixer_core | the five pieces, supply decoupling cmim | RFIN LOP LON IFP IFN VCC VSS |
 | rf_pad | dpantenna PAD to VCC, dantenna VSS to PAD, 125 fF of junction in all (ESD; review R9) | PAD VCC VSS |
@@ -46,8 +46,8 @@ source must float or be DC-blocked (docs/parts.md, review 2 case 3). RF is AC-co
 | quad Nx | the smallest Nx whose density when fully on stays at half the peak-fT density (2.36 mA a unit at typ), at every corner: Nx=1 |
 | Re | the per-side signal current reaches I_T/2 at the design P1dB (limit + 3 dB = -12 dBm): Re + re = v(-12 dBm) / I_T |
 | R_L | the least value whose closed-form conversion gain at the worst corner reaches the 11 dB aim + 1.5 dB (X1's 1 dB + 0.5 dB: the closed form read 0.66 dB above conv.gain_db at typ) |
-| IF poles | each at 2.5 x f_IF = 250 MHz: 0.65 dB at 100 MHz, 19.3 dB at 2.3 GHz |
-| mirrors | one density (reference Nx=1 at 0.2 mA); every emitter resistor drops 0.45 V (review R8) |
+| IF poles | each at 2.5 x f_IF = 250 MHz: 0.65 dB at 100 MHz, 19.3 dB at 2.3 GHz. Pole 1 is R_L with CF; pole 2 is RS plus the follower's own emitter resistance with the IF node's capacitance: the 0.5 pF load, CP, the probe mux (0.2 pF through the on-gate's resistance on IFP, the off gate on IFN, their mean at 250 MHz) and 18 fF of the tile's wiring |
+| mirrors | one density (reference Nx=1 at 0.2 mA); every emitter resistor drops 0.5 V, so that the follower sinks keep 0.45 V at the slow corner (review R8) |
 | followers | current: twice the IF node's charging current at the design P1dB, a whole multiple of the reference: 0.4 mA; collector drop for Vce 1.0 V |
 | LO bias | quad and gm Vce peaks made equal; 102 ohm feeds give 0.6 V differential LO at the bases from 0 dBm in 100 ohm |
 | refusal | a Vce budget (operating point plus LO lift and IF swing) past 1.5 V at any corner stops the script, naming the transistor and corner |
@@ -64,13 +64,13 @@ Generated from `designs/sizes.toml` by `tafgrid size-table` (run by `make sizes`
 | gm_stage | XQ1, XQ2 | RF pair Q1/Q2, a side | npn13G2 | Nx=10, 2 devices |
 | gm_stage | XQT | tail sink | npn13G2 | Nx=10, 2 devices |
 | gm_stage | XRE1, XRE2 | degeneration Re, a side | rppd | 4 x w 2.0 um, l 0.5 um: 24.87 ohm |
-| gm_stage | XRT | tail emitter resistor | rppd | 4 x w 2.0 um, l 3.22 um: 112.48 ohm |
+| gm_stage | XRT | tail emitter resistor | rppd | 4 x w 2.0 um, l 3.61 um: 125.04 ohm |
 | gm_stage | XRB1, XRB2 | gm base bias from VBRF | rppd | w 0.5 um, l 9.43 um: 4999.96 ohm |
 | gm_stage | XCC | RF coupling | cap_cmim | 37.1 x 37.1 um: 2070.6 fF |
 | gm_stage | XCD | Q2 base decoupling | cap_cmim | 51.45 x 51.45 um: 3978.9 fF |
 | quad_stage | XQ3 .. XQ6 | switching quad, a transistor | npn13G2 | Nx=1, 2 devices |
-| quad_stage | XRTOP | LO bias divider, top | rppd | w 0.5 um, l 9.18 um: 4871.12 ohm |
-| quad_stage | XRBOT | LO bias divider, bottom | rppd | w 0.5 um, l 32.97 um: 17131.2 ohm |
+| quad_stage | XRTOP | LO bias divider, top | rppd | w 0.5 um, l 8.85 um: 4701.05 ohm |
+| quad_stage | XRBOT | LO bias divider, bottom | rppd | w 0.5 um, l 33.29 um: 17296.11 ohm |
 | quad_stage | XRLO1, XRLO2 | LO bias feed to each base | rppd | 4 x w 0.5 um, l 0.52 um: 102.06 ohm |
 | quad_stage | XCLO | LO bias node decoupling | cap_cmim | 26.0 x 26.0 um: 1018.2 fF |
 | load_filter | XRL1, XRL2 | load R_L, a side | rppd | 2 x w 2.0 um, l 4.62 um: 315.14 ohm |
@@ -78,13 +78,13 @@ Generated from `designs/sizes.toml` by `tafgrid size-table` (run by `make sizes`
 | level_shifter | XQF1, XQF2 | emitter followers | npn13G2 | Nx=2 |
 | level_shifter | XQS1, XQS2 | follower sinks | npn13G2 | Nx=2 |
 | level_shifter | XRC1, XRC2 | follower collector drop | rppd | w 1.0 um, l 4.02 um: 1105.97 ohm |
-| level_shifter | XRS1, XRS2 | level shift and second IF pole | rppd | w 1.0 um, l 3.24 um: 904.98 ohm |
-| level_shifter | XRE1, XRE2 | sink emitter resistor | rppd | w 1.0 um, l 4.09 um: 1124.0 ohm |
+| level_shifter | XRS1, XRS2 | level shift and second IF pole | rppd | w 1.0 um, l 2.65 um: 752.95 ohm |
+| level_shifter | XRE1, XRE2 | sink emitter resistor | rppd | w 1.0 um, l 4.58 um: 1250.26 ohm |
 | level_shifter | XCP1, XCP2 | second IF pole, IFP to IFN | cap_cmim | 5.0 x 5.0 um: 38.3 fF |
 | bias_gen | XQR | reference diode | npn13G2 | Nx=1 |
-| bias_gen | XRREF | reference resistor | rppd | w 0.5 um, l 13.48 um: 7087.11 ohm |
+| bias_gen | XRREF | reference resistor | rppd | w 0.5 um, l 13.02 um: 6850.05 ohm |
 | bias_gen | XRSH | VBRF above VBT | rppd | w 0.5 um, l 4.81 um: 2619.06 ohm |
-| bias_gen | XRER | reference emitter resistor | rppd | w 0.5 um, l 4.09 um: 2248.01 ohm |
+| bias_gen | XRER | reference emitter resistor | rppd | w 0.5 um, l 4.58 um: 2500.53 ohm |
 | bias_gen | XRISO | VBT to VBS | rppd | w 0.5 um, l 9.43 um: 4999.96 ohm |
 | bias_gen | XCVBRF, XCVBT, XCVBS | bias decoupling, each | cap_cmim | 20.95 x 20.95 um: 661.7 fF |
 | mixer_core | XCS | supply decoupling | cap_cmim | 2 x 51.85 x 51.85 um: 8081.9 fF |
@@ -106,51 +106,54 @@ Generated from `designs/sizes.toml` by `tafgrid size-table` (run by `make sizes`
 | gm pair fT, least corner, GHz | 83.5407 |
 | peak-fT current a unit Nx, mA (typ) | 2.3614 |
 | closed form (2/pi) R_L/(re+Re), dB | 14.0685 |
-| closed-form conversion gain, dB | 12.5676 |
+| closed-form conversion gain, dB | 12.6793 |
 | closed-form NF with pad, dB | 4.5052 |
 | design P1dB, dBm | -12.0 |
-| LO bias, V | 2.5696 |
-| VBRF, V | 1.8025 |
-| VBT, V | 1.2616 |
-| IF output DC, V | 1.4961 |
+| LO bias, V | 2.5946 |
+| VBRF, V | 1.8525 |
+| VBT, V | 1.3116 |
+| IF output DC, V | 1.5569 |
 
 <!-- end of size table -->
 
 ## Figures on the schematic
 
-Run: `bash .ci/run` on a clean clone at commit c205300, 2026-12-22, `taskset -c 0,1`; its
-`signoff run signoff/mixer.toml` judged each row's schematic item (ROW/schematic) at the five
-corners. Figures from that run's `build/signoff/mixer/spec/values.csv`. Margins are to the
-specification's limit; the aim is issue 7's.
+Run: `signoff run signoff/mixer.toml --only spec` on 2026-12-23 with the sizes of issue 16
+(every mirror's emitter resistor at 0.5 V; RS sized with the follower's emitter resistance, the
+probe mux and the wiring); it judged each row's schematic item (ROW/schematic) at the five
+corners in 26.6 s on 8 cores. Figures from that run's `build/signoff/mixer/spec/values.csv`.
+The clean-clone gate of the commit that holds these sizes runs the same rows (docs/review.md,
+run table). Margins are to the specification's limit; the aim is issue 7's.
 
 | row | limit | aim | typ | slow | fast | slowhbt_lowres | fasthbt_highres | worst | margin |
 |---|---|---|---|---|---|---|---|---|---|
-| conv_gain, dB | >= 8 | >= 11 | 11.91 | 11.42 | 12.26 | 11.72 | 11.92 | 11.42 (slow) | 3.42 dB |
+| conv_gain, dB | >= 8 | >= 11 | 12.15 | 11.70 | 12.46 | 11.92 | 12.20 | 11.70 (slow) | 3.70 dB |
 | nf_static, dB | <= 7 | | 5.17 | 5.50 | 4.85 | 5.24 | 5.13 | 5.50 (slow) | 1.50 dB |
 | nf_pad_rise, dB | <= 0.5 | | 0.268 | 0.272 | 0.264 | 0.269 | 0.268 | 0.272 (slow) | 0.228 dB |
-| p1db_in, dBm | >= -15 | | -11.07 | -11.47 | -10.75 | -10.84 | -11.33 | -11.47 (slow) | 3.53 dB |
-| loft_corners, dB | >= 30 | | 43.86 | 45.25 | 42.32 | 41.41 | 46.23 | 41.41 (slowhbt_lowres) | 11.41 dB |
+| p1db_in, dBm | >= -15 | | -11.06 | -11.47 | -10.76 | -10.83 | -11.34 | -11.47 (slow) | 3.53 dB |
+| loft_corners, dB | >= 30 | | 42.64 | 44.04 | 41.08 | 40.18 | 45.01 | 40.18 (slowhbt_lowres) | 10.18 dB |
 | supply_current, mA | <= 8 | <= 6 | 5.15 | 4.56 | 5.80 | 5.51 | 4.80 | 5.80 (fast) | 2.20 mA |
-| vce_peak, V | <= 1.5 | <= 1.35 | 1.194 | 1.222 | 1.166 | 1.190 | 1.193 | 1.222 (slow, QF1) | 0.278 V |
-| probe_loss, dB, sel 0 | <= 1 | | 0.140 | 0.189 | 0.107 | 0.188 | 0.107 | 0.189 (slow) | 0.811 dB |
-| probe_loss, dB, sel 1 | <= 1 | | 0.140 | 0.190 | 0.107 | 0.188 | 0.107 | 0.190 (slow) | 0.810 dB |
+| vce_peak, V | <= 1.5 | <= 1.35 | 1.205 | 1.235 | 1.176 | 1.202 | 1.205 | 1.235 (slow, QF1) | 0.265 V |
+| probe_loss, dB, sel 0 | <= 1 | | 0.146 | 0.200 | 0.110 | 0.198 | 0.111 | 0.200 (slow) | 0.800 dB |
+| probe_loss, dB, sel 1 | <= 1 | | 0.146 | 0.200 | 0.110 | 0.198 | 0.111 | 0.200 (slow) | 0.800 dB |
 
-loft_mc (40 samples, fixed seeds, typical corner): least 39.06 dB (sample 34), greatest 45.57 dB;
-margin 9.06 dB (same run). The sigma, 1.64 dB, is from `signoff sim signoff/mixer.toml conv
---schematic --samples 40` at commit ce5f9d1, the same circuit. Since the tiles' dummies entered
-the reference schematics (issue 15), the mismatch draws fall on other instances: the same command
-on 2026-12-23 gave least 38.93 dB (sample 34), greatest 45.41 dB, sigma 1.69 dB; the five corners
-did not move.
+loft_mc (40 samples, fixed seeds, typical corner): least 37.70 dB (sample 34), greatest 44.23 dB;
+margin 7.70 dB (same run).
+
+Against the sizes of issue 15 (the gate at 9700413) the gain rose 0.28 dB at each corner and the
+LO feedthrough fell 1.2 dB: the second IF pole moved up from 203 to 238 MHz at typ
+(studies/if_chain), so it passes a little more of both the IF and the LO. vce_peak rose 13 mV.
+The other rows moved by less than 0.01 in their units.
 
 Other figures of the same run:
-- conv.gain_base_db, Q1's base to the loads: 13.15 (typ), 12.86 (slow), 13.31 (fast), 12.88
+- conv.gain_base_db, Q1's base to the loads: 13.15 (typ), 12.87 (slow), 13.31 (fast), 12.88
   (slowhbt_lowres), 13.27 (fasthbt_highres) dB. The largest Vce is QF1's at every corner.
 - noise.nf_core_db, mixer_core from its RF input: 4.90 (typ), 5.23 (slow), 4.58 (fast), 4.97
   (slowhbt_lowres), 4.87 (fasthbt_highres) dB.
-- compress.gain_ref_db, the gain at -40 dBm: 11.91 (typ), 11.41 (slow), 12.27 (fast), 11.72
-  (slowhbt_lowres), 11.91 (fasthbt_highres) dB; equal to conv.gain_db within 0.02 dB.
-- probe.phase_deg: -9.7 (typ) to -11.3 (slow) degrees at both SEL values; the limit on the phase
-  is 30 degrees (design-review F5).
+- compress.gain_ref_db, the gain at -40 dBm: 12.15 (typ), 11.70 (slow), 12.47 (fast), 11.93
+  (slowhbt_lowres), 12.20 (fasthbt_highres) dB; equal to conv.gain_db within 0.01 dB.
+- probe.phase_deg: -8.6 (fast) to -11.6 (slow) degrees at both SEL values; the limit on the
+  phase is 30 degrees (design-review F5).
 
 Bench conditions (each deck's header says the rest):
 - noise: LO static, a floating 0.8944 V DC source (the 0 dBm LO's peak EMF) behind 50 ohm a side;
@@ -166,16 +169,16 @@ Bench conditions (each deck's header says the rest):
 Against the sizing's closed forms (designs/sizes.toml [plan]): NF 4.51 dB with the pad's planned
 0.3 dB, against 5.17 dB at typ; the closed form leaves out base shot noise, the quad and the
 coupling capacitor's 32 ohm reactance at 2.4 GHz, and reads 0.66 dB low. The pad's rise, 0.30 dB
-planned, is 0.27 dB. The design P1dB, -12 dBm, is 0.93 dB under the bench's -11.07 dBm at typ.
+planned, is 0.27 dB. The design P1dB, -12 dBm, is 0.94 dB under the bench's -11.06 dBm at typ.
 
 ## Hand checks
 
 | check | closed form or second run | bench | test |
 |---|---|---|---|
 | gain, Q1's base to the loads (X1, F4) | (2/pi) R_L / (re + Re) x the load pole at 100 MHz: 13.42 dB | 13.15 dB (typ) | `tests/test_benches.py::test_gain_base_against_closed_form`, 1 dB window |
-| conversion gain (F4) | the above x follower and second pole (-0.76 dB) x coupling (-0.10 dB): 12.57 dB | 11.91 dB (typ) | `test_gain_against_closed_form_with_factors`, 1 dB window |
+| conversion gain (F4) | the above x follower and second pole (-0.64 dB) x coupling (-0.10 dB): 12.68 dB | 12.15 dB (typ) | `test_gain_against_closed_form_with_factors`, 1 dB window |
 | supply current | planned branches 4.0 + 0.2 + 2 x 0.4 + 0.15 = 5.15 mA | 5.15 mA (typ) | `test_idd_against_planned_branches`, 10 % window |
-| Vce at the operating point | sizes.toml [vce.typ]: tail 0.500, gm 0.725, quad 0.945, follower 1.000, sink 1.046 V | dc bench: 0.500, 0.704, 0.966, 1.000, 1.052 V | `test_vce_budget_operating_point_against_simulation`, 40 mV window |
+| Vce at the operating point | sizes.toml [vce.typ]: tail 0.500, gm 0.700, quad 0.920, follower 1.000, sink 1.057 V | dc bench: 0.500, 0.679, 0.940, 1.000, 1.062 V (2026-12-23, the sizes of issue 16) | `test_vce_budget_operating_point_against_simulation`, 40 mV window |
 | FFT amplitude | a pure sine of known amplitude | within 0.01 dB | `tests/test_measure.py` |
 | post script | ideal tones: gain 12.04 dB, base gain 12.49 dB, loft 32.04 dB; a 4 x larger LO line gives 12.04 dB less loft | within 0.01 dB | `test_post_figures_and_loft_sense` |
 | noise figure (noise_post, nf_db) | matched 6 dB pi attenuator (150 / 37.5 / 150 ohm), noiseless load, 290 K: 6.0206 dB; at 27 C, 1 + 3 x 300.15/290: 6.1331 dB; noisy 50 ohm loads: 9.03 / 3.01 / 6.02 dB (top / core / rise) | 6.0206, 6.1331, 9.031 / 3.010 / 6.021 dB | `tests/test_bench_posts.py`, deck `tests/cases/benches/noise_attenuator.sp`, 0.02 dB window; the circuit at 290 K read as 27 C gives 5.98 dB and is told apart |

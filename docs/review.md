@@ -10,14 +10,14 @@ passes), listed (a row in `signoff/pending` holds it).
 
 | id | finding | covered by | status |
 |---|---|---|---|
-| R1 | quad fault does not reach the LO line | `tests/faults/quad_emitter_halved.patch` (Q3's second device drawn as a tied dummy in switch_quad.py and written so in the reference: half its emitter length, layout and schematic) run by `make fault-figures` on conv at 5 corners and 40 samples; figures below and beside `tafgrid:fault:quad_emitter_halved` | holds on the schematic: no row catches the fault (loft_corners 43.20 dB worst with it, 41.41 clean; loft_mc 38.85 with it, 38.93 clean, 2026-12-23). The patched quad_stage passed signoff drc and lvs in a scratch run. Not planted; listed. The design is not weakened |
+| R1 | quad fault does not reach the LO line | `tests/faults/quad_emitter_halved.patch` (Q3's second device drawn as a tied dummy in switch_quad.py and written so in the reference: half its emitter length, layout and schematic) run by `make fault-figures` on conv at 5 corners and 40 samples; figures below and beside `tafgrid:fault:quad_emitter_halved` | holds on the schematic: no row catches the fault (loft_corners 41.98 dB worst with it, 40.18 clean; loft_mc 37.74 with it, 37.70 clean; sizes of issue 16, 2026-12-23). The patched quad_stage passed signoff drc and lvs in a scratch run. Not planted; listed. The design is not weakened |
 | R2 | a fault planted before its row passes can't flip anything | each `[[fault]]` lands with its row's first pass on mixer_top's extraction; `faults` PASS in that run | open: the three circuit faults are patches tried on the schematic only (`make fault-figures`); none is a `[[fault]]` yet; listed under the three `tafgrid:fault:*` rows |
-| R3 | the kit's LVS script and netgen say success on failure | netgen part: `src/tafgrid/lvs.py`, `tests/test_lvs.py` (a match, a mismatch, a missing netlist, a report with neither line, a stale report, a non-SPICE netlist, Nx=10 against Nx=4, Nx missing on one side, netgen missing, a time-out); `tests/test_cells.py::test_compiler_netlist_matches_reference` in `make test` (`make compare` runs the same from the command line); tiles: `lvs.compare_tile`, the tile and its subcells on both sides, `tests/test_tiler.py::test_pair_tile_netlist_matches_its_reference` and `test_compiled_tile_matches_its_netlist_by_netgen` (a swapped strap net is a mismatch). netgen on a cell with no device (sub_grid, guard_ring) ends "Not checked.", read as a mismatch (`tests/test_sub_grid.py`, `tests/test_guard_ring.py`). Kit `run_lvs.py` part: `src/tafgrid/klvs.py`, `tests/test_klvs.py` (a match, a mismatch, a missing netlist, GDS, deck or Python, a log with neither line, a log with both, a stale log or .lvsdb, a crash, a time-out, a log that says match while the .lvsdb does not, a loose port mode); `make klvs` and the deck on every cell of the registry in `make test` | covered on the primitives: the deck matches hbt_pair, switch_quad, rppd_array, cmim_array, rf_pad, probe_mux and hbt_single (docs/cells.md); it can't serve sub_grid and guard_ring (no device), and it fails on the tiles (gm_stage, quad_stage, pair_tile: subcell labels read as ports), listed as `tafgrid:check:klayout_lvs`. netgen compares gm_stage and quad_stage against their flat references (`tests/test_tiler.py`) |
+| R3 | the kit's LVS script and netgen say success on failure | netgen part: `src/tafgrid/lvs.py`, `tests/test_lvs.py` (a match, a mismatch, a missing netlist, a report with neither line, a stale report, a non-SPICE netlist, Nx=10 against Nx=4, Nx missing on one side, netgen missing, a time-out); `tests/test_cells.py::test_compiler_netlist_matches_reference` in `make test` (`make compare` runs the same from the command line); tiles: `lvs.compare_tile`, the tile and its subcells on both sides, `tests/test_tiler.py::test_pair_tile_netlist_matches_its_reference` and `test_compiled_tile_matches_its_netlist_by_netgen` (a swapped strap net is a mismatch). netgen on a cell with no device (sub_grid, guard_ring) ends "Not checked.", read as a mismatch (`tests/test_sub_grid.py`, `tests/test_guard_ring.py`). Kit `run_lvs.py` part: `src/tafgrid/klvs.py`, `tests/test_klvs.py` (a match, a mismatch, a missing netlist, GDS, deck or Python, a log with neither line, a log with both, a stale log or .lvsdb, a crash, a time-out, a log that says match while the .lvsdb does not, a loose port mode); `make klvs` and the deck on every cell of the registry in `make test` | covered on the primitives: the deck matches hbt_pair, switch_quad, rppd_array, cmim_array, rf_pad, probe_mux and hbt_single (docs/cells.md); it can't serve sub_grid and guard_ring (no device), and it fails on the tiles (gm_stage, quad_stage, pair_tile: subcell labels read as ports), listed as `tafgrid:check:klayout_lvs`. netgen compares the five pieces against their flat references (`tests/test_tiler.py`) |
 | R4 | CI overruns 60 minutes at 60 s a transient | run table below, re-timed when a bench or the tile changes | schematic part covered: conv from the operating point, 5 ns + 10 ns at 5 ps, 1.4 s a run; compress one stepped transient a corner, 12.3 s a run (one thread, schematic); the gate at c205300 took 141.3 s under `taskset -c 0,1` (run table, with the projection for the extracted tile). Open for the extracted tile: listed under the rows' layout items |
-| R5 | the flow's pieces were not cells | five piece tiles with placement descriptions and references; `make flow` S1 | two of five: gm_stage and quad_stage are listed cells of signoff/mixer.toml (drc, lvs, pex in `make test`; netgen against their flat references in pytest), and `studies/pieces/conv_pieces.py` runs conv with either or both extracted (docs/cells.md). Open: load_filter, level_shifter, bias_gen (`tafgrid:cell:*`) and `make flow` (`tafgrid:study:parasitic_flow`) |
-| R6 | a strap across one degeneration resistor barely fails | `tests/faults/degen_shorted.patch` joins e1, e2 and the tail node; `make fault-figures` runs compress on the patched schematic at 5 corners; the extraction run comes with the layout | schematic: caught at every corner (p1db_in -22.24 to -24.04 dBm with the fault, -10.75 to -11.47 clean); the layout run is listed as `tafgrid:fault:degen_shorted` |
+| R5 | the flow's pieces were not cells | five piece tiles with placement descriptions and references; `make flow` S1 | five of five: gm_stage, quad_stage, load_filter, level_shifter and bias_gen are listed cells of signoff/mixer.toml (drc, lvs, pex in `make test`; netgen against their flat references in pytest); `studies/pieces/conv_pieces.py` runs conv with gm_stage, quad_stage, both or all five extracted (docs/cells.md, 2026-12-23). Open: mixer_core and `make flow` (`tafgrid:cell:mixer_core`, `tafgrid:study:parasitic_flow`) |
+| R6 | a strap across one degeneration resistor barely fails | `tests/faults/degen_shorted.patch` joins e1, e2 and the tail node; `make fault-figures` runs compress on the patched schematic at 5 corners; the extraction run comes with the layout | schematic: caught at every corner (p1db_in -22.22 to -24.07 dBm with the fault, -10.76 to -11.47 clean; sizes of issue 16); the layout run is listed as `tafgrid:fault:degen_shorted` |
 | R7 | trnoise does not repeat; a short record is noisy | dsbnoise at typ, 1 us at 5 ps, spread printed | open: listed as `tafgrid:stretch:nf_dsb` |
-| R8 | headroom stack did not add up | `vce_peak` row at every corner; the sizing script's Vce budget, refused past 1.5 V (`tests/test_sizes.py::test_vce_budget_refused_just_past_the_limit`, 1.499 V passes, 1.501 V is refused naming quad and the corner); the budget's operating point against the dc bench within 40 mV (`tests/test_benches.py::test_vce_budget_operating_point_against_simulation`) | schematic covered: vce_peak/schematic 1.222 V worst (slow, QF1), `signoff run` at ce5f9d1; the layout item stays listed as `mixer:spec:vce_peak` |
+| R8 | headroom stack did not add up | `vce_peak` row at every corner; the sizing script's Vce budget, refused past 1.5 V (`tests/test_sizes.py::test_vce_budget_refused_just_past_the_limit`, 1.499 V passes, 1.501 V is refused naming quad and the corner); the budget's operating point against the dc bench within 40 mV (`tests/test_benches.py::test_vce_budget_operating_point_against_simulation`) | schematic covered: vce_peak/schematic 1.235 V worst (slow, QF1), `signoff run --only spec` with the sizes of issue 16 (docs/mixer.md). The follower sinks' 0.45 V on RE: `studies/bias_dc/bias_dc.py` exits 1 below it (tests/test_bias_dc.py); with the sizes of issue 15 it read 0.4291 V at slow, so the sizing script now plans 0.5 V on every mirror's emitter resistor; now 0.4785 V least (slow), schematic and extractions. The layout item stays listed as `mixer:spec:vce_peak` |
 | R9 | pad diodes too small to matter | rf_pad drawn with 125 fF of junction (`src/tafgrid/cells/rf_pad.py`, docs/cells.md); `tests/faults/esd_4x_wider.patch` (both diodes w x 4, layout defaults and schematic); `make fault-figures` runs noise on the patched schematic at 5 corners; `studies/pad_budget/pad_noise.py` runs noise with the patched rf_pad's extraction | schematic: caught at every corner (nf_pad_rise 1.016 to 1.047 dB with the fault, 0.264 to 0.272 clean); with rf_pad's extraction in the schematic tile: 1.050 to 1.084 dB with the fault, 0.277 to 0.287 clean (studies/pad_budget, 2026-12-22); the patched layout passed signoff drc and lvs in a scratch run. Not planted yet: listed as `tafgrid:fault:esd_4x_wider` until mixer_top's extraction (R2) |
 | X1 | rejected: "gain is 6 dB short" | `tests/test_benches.py::test_gain_base_against_closed_form`: conv.gain_base_db 13.15 dB against the closed form with the load pole, 13.42 dB, at typ (1 dB window; a halved current, 6 dB, fails: `test_closed_form_catches_a_factor_of_two`) | covered on the schematic |
 
@@ -59,22 +59,24 @@ The reviewer ran the landed schematic and its benches; each finding is kept for 
 Each fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug.
 `tests/faults/schematic_run.sh FAULT BENCH` copies the work tree, applies the patch and runs
 `signoff sim signoff/mixer.toml BENCH --schematic`; `make fault-figures` runs the three below.
-Faulted figures: `make fault-figures` in the work tree at commit c205300 (the target as committed
-after it), 2026-12-22. Clean figures: the gate at c205300 (`bash .ci/run`, signoff run whole).
+Faulted figures: `make fault-figures` in the work tree with the sizes of issue 16, 2026-12-23 (35.4 s);
+it prints each row's worst and range. Clean figures: `signoff run signoff/mixer.toml --only spec`
+the same day (docs/mixer.md).
 Not in `make test`; no `[[fault]]` entry yet (R2: each lands with mixer_top's extraction).
 
 | fault | patch | row | corner | clean | with the fault | caught |
 |---|---|---|---|---|---|---|
-| quad_emitter_halved | Q3's second device a tied dummy in switch_quad.py, XQ3_2 so in schematics/quad_stage.spice (run 2026-12-23; the 2026-12-22 run left XQ3_2 out and read the same to 0.01 dB on loft_corners) | loft_corners, dB (>= 30) | typ / slow / fast / slowhbt_lowres / fasthbt_highres | 43.86 / 45.25 / 42.32 / 41.41 / 46.23 | 45.23 / 46.93 / 43.43 / 43.20 / 47.31 | no |
-| quad_emitter_halved | the same | loft_mc, dB (>= 30), 40 samples at typ | least of 40 | 38.93 (sample 34) | 38.85 (sample 19) | no |
-| degen_shorted | e1, e2 and the tail node one net in schematics/gm_stage.spice | p1db_in, dBm (>= -15) | typ / slow / fast / slowhbt_lowres / fasthbt_highres | -11.07 / -11.47 / -10.75 / -10.84 / -11.33 | -23.29 / -23.16 / -23.53 / -22.24 / -24.04 | yes, at every corner |
-| esd_4x_wider | both diodes w x 4 in schematics/rf_pad.spice | nf_pad_rise, dB (<= 0.5) | typ / slow / fast / slowhbt_lowres / fasthbt_highres | 0.268 / 0.272 / 0.264 / 0.269 / 0.268 | 1.032 / 1.047 / 1.016 / 1.034 / 1.031 | yes, at every corner |
+| quad_emitter_halved | Q3's second device a tied dummy in switch_quad.py, XQ3_2 so in schematics/quad_stage.spice | loft_corners, dB (>= 30) | five corners | 42.64 / 44.04 / 41.08 / 40.18 / 45.01 (typ / slow / fast / slowhbt_lowres / fasthbt_highres) | 41.98 (slowhbt_lowres) to 46.07 | no |
+| quad_emitter_halved | the same | loft_mc, dB (>= 30), 40 samples at typ | least of 40 | 37.70 (sample 34) | 37.74 (sample 19) | no |
+| degen_shorted | e1, e2 and the tail node one net in schematics/gm_stage.spice | p1db_in, dBm (>= -15) | five corners | -11.06 / -11.47 / -10.76 / -10.83 / -11.34 | -24.07 (fasthbt_highres) to -22.22 | yes, at every corner |
+| esd_4x_wider | both diodes w x 4 in schematics/rf_pad.spice | nf_pad_rise, dB (<= 0.5) | five corners | 0.268 / 0.272 / 0.264 / 0.269 / 0.268 | 1.016 to 1.047 (slow) | yes, at every corner |
 
-- quad_emitter_halved raises loft_db by 1.1 to 1.8 dB at the corners: a quad offset moves energy to
+- quad_emitter_halved raises the worst loft_db by 1.8 dB (1.1 to 1.8 dB at the corners in the run of
+  2026-12-23 with the sizes of issue 15): a quad offset moves energy to
   DC and 2 x LO, not to the LO line (R1). No row catches it on the schematic. It stays a listed
   fault row with these figures; when it is planted and still missed, its row moves to
   `mixer:faults:quad_emitter_halved` (a listed miss). The design is not weakened.
-- degen_shorted: the gain at -40 dBm rises from 11.9 to 20.0 dB (typ); the 1 dB point falls between
+- degen_shorted: the gain at -40 dBm rises from 11.9 to 20.0 dB (typ, sizes of issue 15); the 1 dB point falls between
   the -30 and -20 dBm levels and is interpolated across that 10 dB step, which reads low. Either
   way it lies 7 dB or more past -15 dBm.
 - esd_4x_wider: nf_static rises to 5.60 to 6.28 dB (still under 7 dB); nf_pad_rise catches it.
@@ -98,7 +100,11 @@ Not findings of a review; each is a gate of the part it guards, listed here with
 | exits reach their edge and carry the port's label | `tests/test_tiler.py::test_exit_runs_to_its_edge_and_is_labelled_there` (each side), `test_an_exit_too_near_another_net_stops`; field checks in `tests/test_placement.py` | covered |
 | strap landings on one pin do not overlap off pitch | `tests/test_tiler.py::test_overlapping_landings_on_one_pin_stop` (two widths toward one place stop; one width passes) | covered |
 | a strap wider than its pin overhanging into the cell's own shapes | not checked by the tiler (same net); found by the tile's drc (gm_stage's first fold: MIM.e and TM1.b) | open (docs/cells.md, compiler table) |
-| a flat reference against the compiler's hierarchy | `tests/test_tiler.py::test_piece_netlist_matches_its_flat_reference` (gm_stage and quad_stage match; one rppd's ends swapped in a copy of the reference fails) | covered |
+| a strap or exit reaching past the tile's edge | `tiler.outside`, `tests/test_tiler.py::test_a_wire_past_the_tile_edge_is_found` (a 2 um strap from a 0.7 um pin on the edge, 0.65 um past it; the default width passes); found when level_shifter's first IF strap overhung its left edge and drc passed | covered |
+| a strap's bend nearer a landing square than the metal's space leaves a notch (M3.b) | `tiler._fill_notches`, `tests/test_tiler.py::test_bend_near_a_landing_square_leaves_no_notch` (gaps of 50 and 235 nm filled, 240 and 400 nm left; no notch under 240 nm either way); found by signoff drc on load_filter's first layout | covered |
+| two straps on a pin too short for two landing squares | an earlier square of the same size on the pin that overlaps or lies within the metal's space is taken again (`tests/test_tiler.py::test_second_landing_takes_the_earlier_square`, and `test_earlier_square_of_another_size_is_not_taken`, which the landing check then stops) | covered |
+| leads of the mirror resistors (the tail's return through rings put 60.5 ohm on RT) | `tests/test_piece_leads.py::test_mirrors_keep_their_ratio_through_the_leads` (tail and follower sinks within 3 %), the arithmetic by hand in `test_mirror_error_by_hand`; a tile port is its own label (`leads.pins(own=True)`), a tile without it fails | covered: -0.57 %, -0.08 %, -0.11 % (studies/piece_leads, 2026-12-23) |
+| a flat reference against the compiler's hierarchy | `tests/test_tiler.py::test_piece_netlist_matches_its_flat_reference` (the five pieces match; one rppd's ends swapped in a copy of each reference fails) | covered |
 | dummies in a reference are tied and sized | `tests/test_sizes.py::test_dummies_are_tied_to_vss` and `test_an_untied_dummy_and_a_tied_device_are_found`; their sizes held to sizes.toml like the devices | covered |
 | wide tracks leave the default cells unchanged | `tests/test_hbt_wide.py` (sha256 of hbt_pair, switch_quad, hbt_single and rppd_array at their defaults; cut counts by hand at 2.0 and 3.0 um) | covered |
 
@@ -151,6 +157,18 @@ CI's budget is 60 minutes on 2 cores; a later session's machine may have only 2 
 | `bash .ci/run` on a clean clone beside the work tree, empty HOME, commit 20420a1 | venv and pip install, make test (layouts of nine cells, pair_tile, gm_stage and quad_stage, pytest 856 tests, rules 12 of 12, signoff whole: drc 14 s, spec about 90 s; pending); other jobs of the session ran on the other cores | 2 (`taskset -c 0,1`) | 207.8 | 2026-12-23 |
 | the same at commit f71fe95 (review mends, the kit loader's own temp folder) | pytest 857 tests, rules 12 of 12, signoff: drc 12 s, lvs 12 s, pex 12 s, spec 90 s, faults 8 s; SIGNOFF OPEN | 2 (`taskset -c 0,1`) | 211.2 | 2026-12-23 |
 | `studies/pieces/conv_pieces.py` | 20 conv runs: 5 corners x 4 views, 1.9 s a run on average against 1.4 s on the schematic alone | 1 | 38.9 | 2026-12-23 |
+
+| `signoff run build/lf/lf.toml --only drc,lvs,pex` (scratch, one piece; likewise for level_shifter, bias_gen and the new gm_stage) | drc 5 s, lvs and pex under 1 s | 8 | 6.3 | 2026-12-23 |
+| `signoff run signoff/mixer.toml --only drc,lvs,pex`, 15 cells with the five pieces | drc 9 s, lvs 2 s, pex 2 s (signoff's own figures) | 8 | 13 | 2026-12-23 |
+| `make sizes`, sizes of issue 16 (probe_mux sized first, then the core) | the sizing runs and the closed forms | 1 | 4.5 | 2026-12-23 |
+| `signoff run signoff/mixer.toml --only spec`, sizes of issue 16 | dc, conv (5 + 40 samples), noise, compress, probe on the schematic | 8 | 26.6 | 2026-12-23 |
+| `make fault-figures`, sizes of issue 16 | three patched copies: conv (45 runs), compress (5), noise (5) | 8 | 35.4 | 2026-12-23 |
+| `studies/if_chain/if_chain.py` | 20 AC runs: 5 corners x 4 views | 1 | 4.5 | 2026-12-23 |
+| `studies/bias_dc/bias_dc.py`, "c" and then "rc" netlists | 20 operating points each: 5 corners x 4 views | 1 | 4.6, 5.0 | 2026-12-23 |
+| `studies/piece_leads/piece_leads.py` | 28 lead solves on four tiles, 100 nm grid | 1 | 10.4 | 2026-12-23 |
+| `studies/pieces/conv_pieces.py`, five views | 25 conv runs: 5 corners x 5 views | 1 | 74.4 | 2026-12-23 |
+| `studies/gm_leads/nf_leads.py`, sizes of issue 16 | 20 noise runs | 1 | 11.4 | 2026-12-23 |
+| `studies/lo_coupling/lo_coupling.py`, sizes of issue 16 | 13 conv runs at typ | 1 | 23.4 | 2026-12-23 |
 
 Seconds a corner on the schematic, one thread: conv 1.4, compress 12.3, noise 0.36, probe 0.28
 (two runs, sel 0 and 1), dc under 0.3.

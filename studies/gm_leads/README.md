@@ -43,4 +43,5 @@ docs/cells.md (gm_stage). Tests: `tests/test_gm_leads.py`.
 Magic hangs the bases on the node of the RB resistor's contact, so its base figures run from the
 cap plate to that contact; its emitter figures start at one emitter finger and end inside the rppd
 contacts. nf_static_db at slow: 5.501 dB schematic, 5.708 with the leads, 5.789 with the "c"
-extraction, 6.002 with both (7 dB allowed).
+extraction, 6.002 with both (7 dB allowed). Rerun with the sizes and layout of issue 16
+(2026-12-23, 11.4 s; the gm pair's leads are unchanged): 5.501, 5.708, 5.785 and 5.999 dB.

@@ -13,7 +13,8 @@ when the couplings move loft_db by 3 dB or more.
     signoff extract signoff/mixer.toml quad_stage
     .venv/bin/python studies/lo_coupling/lo_coupling.py [build/extracted/quad_stage.spice] [build/lo_coupling]
 
-On 2026-12-23, quad_stage of commit 086c7e1, 13 conv runs in 19.2 s. Tests:
+Run first on 2026-12-23 on quad_stage of commit 086c7e1, then again with the sizes of issue 16
+(figures below). Tests:
 `tests/test_lo_coupling.py` (the reader on hand netlists in tests/cases/lo_coupling/, and a
 100 fF imbalance that must lower loft_db by more than 3 dB in the deck).
 
@@ -24,10 +25,14 @@ On 2026-12-23, quad_stage of commit 086c7e1, 13 conv runs in 19.2 s. Tests:
 | C(LOP,OUTP), C(LON,OUTP) | 0.0353, 0.0386 fF |
 | C(LOP,OUTN), C(LON,OUTN) | 0.0347, 0.0359 fF |
 | imbalance at OUTP, OUTN | 0.0033, 0.0012 fF |
-| loft_db, reference / with the four couplings | 43.860 / 43.860 dB |
-| loft_db with the whole "c" extraction | 43.084 dB |
-| loft_db with LON-OUTP 10, 30, 100 fF more | 42.52, 40.45, 36.34 dB |
-| loft_db with LOP-OUTP 10, 30, 100 fF more | 45.45, 49.64, 48.61 dB |
+| loft_db, reference / with the four couplings | 42.639 / 42.638 dB |
+| loft_db with the whole "c" extraction | 41.873 dB |
+| loft_db with LON-OUTP 10, 30, 100 fF more | 41.27, 39.17, 35.00 dB |
+| loft_db with LOP-OUTP 10, 30, 100 fF more | 44.26, 48.61, 47.04 dB |
+
+These are the sizes of issue 16 (2026-12-23, 13 runs in 23.4 s); with those of issue 15 (quad_stage
+of commit 086c7e1, 19.2 s) the first three rows read 43.860 / 43.860, 43.084 and 42.52, 40.45,
+36.34 dB.
 
 About 25 fF of imbalance from LON to OUTP would move loft_db by 3 dB; the drawn one is four
 orders below that. The whole extraction moves loft_db by 0.8 dB, through LO-to-C1/C2 coupling
