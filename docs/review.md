@@ -157,7 +157,6 @@ CI's budget is 60 minutes on 2 cores; a later session's machine may have only 2 
 | `bash .ci/run` on a clean clone beside the work tree, empty HOME, commit 20420a1 | venv and pip install, make test (layouts of nine cells, pair_tile, gm_stage and quad_stage, pytest 856 tests, rules 12 of 12, signoff whole: drc 14 s, spec about 90 s; pending); other jobs of the session ran on the other cores | 2 (`taskset -c 0,1`) | 207.8 | 2026-12-23 |
 | the same at commit f71fe95 (review mends, the kit loader's own temp folder) | pytest 857 tests, rules 12 of 12, signoff: drc 12 s, lvs 12 s, pex 12 s, spec 90 s, faults 8 s; SIGNOFF OPEN | 2 (`taskset -c 0,1`) | 211.2 | 2026-12-23 |
 | `studies/pieces/conv_pieces.py` | 20 conv runs: 5 corners x 4 views, 1.9 s a run on average against 1.4 s on the schematic alone | 1 | 38.9 | 2026-12-23 |
-
 | `signoff run build/lf/lf.toml --only drc,lvs,pex` (scratch, one piece; likewise for level_shifter, bias_gen and the new gm_stage) | drc 5 s, lvs and pex under 1 s | 8 | 6.3 | 2026-12-23 |
 | `signoff run signoff/mixer.toml --only drc,lvs,pex`, 15 cells with the five pieces | drc 9 s, lvs 2 s, pex 2 s (signoff's own figures) | 8 | 13 | 2026-12-23 |
 | `make sizes`, sizes of issue 16 (probe_mux sized first, then the core) | the sizing runs and the closed forms | 1 | 4.5 | 2026-12-23 |
@@ -169,6 +168,7 @@ CI's budget is 60 minutes on 2 cores; a later session's machine may have only 2 
 | `studies/pieces/conv_pieces.py`, five views | 25 conv runs: 5 corners x 5 views | 1 | 74.4 | 2026-12-23 |
 | `studies/gm_leads/nf_leads.py`, sizes of issue 16 | 20 noise runs | 1 | 11.4 | 2026-12-23 |
 | `studies/lo_coupling/lo_coupling.py`, sizes of issue 16 | 13 conv runs at typ | 1 | 23.4 | 2026-12-23 |
+| `bash .ci/run` on a clean clone beside the work tree, empty HOME, commit dfa14e1 (issue 16) | venv and pip install, make test (`make sizes` ran, since the clone's sizes.toml is older than its sources; layouts of nine cells and six tiles, pytest 896 tests in 93 s, rules 15 of 15, signoff whole: drc 21 s, lvs 16 s, pex 16 s, spec 123 s, faults 10 s; SIGNOFF OPEN) | 2 (`taskset -c 0,1`) | 260 | 2026-12-23 |
 
 Seconds a corner on the schematic, one thread: conv 1.4, compress 12.3, noise 0.36, probe 0.28
 (two runs, sel 0 and 1), dc under 0.3.
