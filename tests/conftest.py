@@ -1,4 +1,5 @@
 import os
+import tomllib
 
 import pytest
 
@@ -6,6 +7,13 @@ from tafgrid import cli
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 DESIGNS = ("pair_tile", "gm_stage", "quad_stage", "load_filter", "level_shifter", "bias_gen")
+
+
+@pytest.fixture(scope="session")
+def sizes():
+    """The committed designs/sizes.toml."""
+    with open(os.path.join(ROOT, "designs", "sizes.toml"), "rb") as f:
+        return tomllib.load(f)
 
 
 @pytest.fixture(scope="session")

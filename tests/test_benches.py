@@ -5,7 +5,6 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 
 import pytest
 
@@ -16,12 +15,6 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import conv_post  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "benches")
-
-
-@pytest.fixture(scope="module")
-def sizes():
-    with open(os.path.join(ROOT, "designs", "sizes.toml"), "rb") as f:
-        return tomllib.load(f)
 
 
 @pytest.fixture(scope="module")

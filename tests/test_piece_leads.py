@@ -2,7 +2,6 @@
 import os
 import shutil
 import sys
-import tomllib
 
 import klayout.db as db
 import pytest
@@ -14,12 +13,6 @@ import piece_leads  # noqa: E402
 from tafgrid import kit, leads  # noqa: E402
 
 MIRROR_ERR_MAX_PCT = 3.0
-
-
-@pytest.fixture(scope="module")
-def sizes():
-    with open(os.path.join(ROOT, "designs", "sizes.toml"), "rb") as f:
-        return tomllib.load(f)
 
 
 @pytest.fixture(scope="module")

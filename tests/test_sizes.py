@@ -108,12 +108,6 @@ def compare(cell, sizes, found):
     return problems
 
 
-@pytest.fixture(scope="module")
-def sizes():
-    with open(SIZES, "rb") as f:
-        return tomllib.load(f)
-
-
 @pytest.mark.parametrize("cell", sorted(GROUPS))
 def test_schematic_holds_sizes(cell, sizes):
     assert compare(cell, sizes, devices(cell)) == []
