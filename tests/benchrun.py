@@ -27,6 +27,14 @@ def netlist_path(cell):
     return os.path.join(ROOT, "schematics", cell + ".spice")
 
 
+def cells_with(swap):
+    """MIXER_CELLS with some cells' netlists ({cell: path}) in place of their schematics."""
+    missing = set(swap) - set(MIXER_CELLS)
+    if missing:
+        raise ValueError(f"not mixer cells: {', '.join(sorted(missing))}")
+    return [swap.get(c, c) for c in MIXER_CELLS]
+
+
 def with_extraction(argv, cell, work_name):
     """For a study run as `SCRIPT [EXTRACTED] [WORKDIR]`: (MIXER_CELLS with CELL's extraction in
     place of its schematic, the work folder). EXTRACTED defaults to build/extracted/CELL.spice,
@@ -37,7 +45,7 @@ def with_extraction(argv, cell, work_name):
     if not os.path.isfile(extracted):
         print(f"{os.path.basename(argv[0])}: no extracted netlist {extracted}", file=sys.stderr)
         return None
-    return [extracted if c == cell else c for c in MIXER_CELLS], work
+    return cells_with({cell: extracted}), work
 
 
 def run_deck(deck, workdir, corner="typ", cells=MIXER_CELLS, params=None):

@@ -62,3 +62,9 @@ def test_extraction_takes_the_cell_place(tmp_path):
     cells, work = with_extraction(["s.py", str(path), str(tmp_path / "w")], "rf_pad", "unused")
     assert cells == [str(path) if c == "rf_pad" else c for c in MIXER_CELLS]
     assert work == str(tmp_path / "w")
+
+
+def test_a_swap_of_no_mixer_cell_stops():
+    from benchrun import cells_with
+    with pytest.raises(ValueError, match="not mixer cells: nocell"):
+        cells_with({"nocell": "x.spice"})

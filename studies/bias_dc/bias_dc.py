@@ -19,8 +19,8 @@ ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
 for sub in ("src", "tests", os.path.join("studies", "if_chain")):
     sys.path.insert(0, os.path.join(ROOT, sub))
 
-from benchrun import run_deck  # noqa: E402
-from if_chain import cells_with, netlist_for  # noqa: E402
+from benchrun import cells_with, run_deck  # noqa: E402
+from if_chain import netlist_for  # noqa: E402
 from tafgrid import measure  # noqa: E402
 from tafgrid.sizing.spice import CORNERS  # noqa: E402
 

@@ -19,7 +19,7 @@ ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
 for sub in ("src", "tests"):
     sys.path.insert(0, os.path.join(ROOT, sub))
 
-from benchrun import MIXER_CELLS, run_deck  # noqa: E402
+from benchrun import cells_with, run_deck  # noqa: E402
 from tafgrid import measure  # noqa: E402
 from tafgrid.sizing import core  # noqa: E402
 from tafgrid.sizing.spice import CORNERS  # noqa: E402
@@ -64,13 +64,6 @@ def netlist_for(cell, path):
     if ports != wanted:
         raise ValueError(f"{path}: {cell} ports {' '.join(ports)}, the schematic's are {' '.join(wanted)}")
     return path, os.path.samefile(path, schematic) or open(path).read() == open(schematic).read()
-
-
-def cells_with(swap):
-    missing = set(swap) - set(MIXER_CELLS)
-    if missing:
-        raise ValueError(f"not mixer cells: {', '.join(sorted(missing))}")
-    return [swap.get(c, c) for c in MIXER_CELLS]
 
 
 # measures

@@ -18,7 +18,7 @@ ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
 for sub in ("src", "tests", "benches", os.path.join("studies", "gm_leads")):
     sys.path.insert(0, os.path.join(ROOT, sub))
 
-from benchrun import MIXER_CELLS, run_deck  # noqa: E402
+from benchrun import cells_with, run_deck  # noqa: E402
 import conv_post  # noqa: E402
 import nf_leads  # noqa: E402
 from tafgrid import measure  # noqa: E402
@@ -54,7 +54,7 @@ def main(argv):
              "five": dict(extracted, gm_stage=gm)}
     for corner in CORNERS:
         for view, swap in views.items():
-            cells = [swap.get(c, c) for c in MIXER_CELLS]
+            cells = cells_with(swap)
             wd = os.path.join(work, corner, view)
             run_deck(DECK, wd, corner, cells)
             figs, which = conv_post.figures(os.path.join(wd, "conv.txt"))
