@@ -5,6 +5,7 @@
                                                  (a design: with its subcells on both sides)
     tafgrid build designs/NAME.toml [--out build]  a tile from its placement description
     tafgrid rules [--out build] NAME ...         the layout rule script on build/gds/NAME.gds
+    tafgrid spans [--out build] TILE ...         drawn spans of the piece tiles against their budgets
     tafgrid klvs [--out build] CELL ...          the kit's KLayout LVS deck against schematics/CELL.spice
     tafgrid size [--out designs/sizes.toml]      the mixer's sizes from its operating point
     tafgrid size-table [--doc docs/mixer.md]     rewrite the size table of the doc from sizes.toml
@@ -49,6 +50,10 @@ def main(argv=None):
     p.add_argument("names", nargs="+")
     p.add_argument("--out", default="build")
     p.add_argument("--designs", default="designs")
+    p = sub.add_parser("spans")
+    p.add_argument("tiles", nargs="+")
+    p.add_argument("--out", default="build")
+    p.add_argument("--sizes", default="designs/sizes.toml")
     p = sub.add_parser("klvs")
     p.add_argument("cells", nargs="+")
     p.add_argument("--out", default="build")
@@ -85,6 +90,9 @@ def main(argv=None):
         if a.cmd == "rules":
             from tafgrid import rules
             return rules.main(a.names, a.out, a.designs)
+        if a.cmd == "spans":
+            from tafgrid import spans
+            return spans.main(a.tiles, a.out, a.sizes)
         if a.cmd == "klvs":
             from tafgrid import klvs
             failed = 0

@@ -210,7 +210,8 @@ def cmim_plates(layout, kind, top=None):
 
 def pins(layout, text, top=None, own=False):
     """The pin shapes under every label `text` (on any metal), in top coordinates; with own, only
-    the labels drawn in the top cell itself (a tile's ports, not its subcells' pins)."""
+    the labels drawn in the top cell itself (a tile's ports, not its subcells' pins), on the top
+    cell's own pin shape where one lies under the label."""
     ly, top = _open(layout, top)
     out = []
     for metal in METALS:
@@ -225,7 +226,10 @@ def pins(layout, text, top=None, own=False):
             shape = it.shape()
             if shape.is_text() and shape.text_string == text:
                 point = shape.text.transformed(it.trans()).position()
-                found = [b for b in _pin_boxes(ly, top, metal) if b.contains(point)]
+                # a tile's port: its own pin shape, where the top cell draws one under the label
+                found = [b for b in _pin_boxes(ly, top, metal, own) if b.contains(point)]
+                if own and not found:
+                    found = [b for b in _pin_boxes(ly, top, metal) if b.contains(point)]
                 if not found:
                     raise LeadError(f"label {text} at {point} has no {metal}.pin shape under it")
                 for box in found:
@@ -238,11 +242,13 @@ def pins(layout, text, top=None, own=False):
     return out
 
 
-def _pin_boxes(ly, top, metal):
+def _pin_boxes(ly, top, metal, own=False):
     ln, dt = kit.layer_numbers(metal + ".pin")
     li = ly.find_layer(ln, dt)
     if li is None:
         return []
+    if own:
+        return [s.bbox() for s in top.shapes(li).each()]
     return [it.shape().bbox().transformed(it.trans()) for it in top.begin_shapes_rec(li)]
 
 
