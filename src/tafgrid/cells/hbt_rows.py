@@ -154,7 +154,8 @@ def build(name, rows, channels, nx, sub_pitch, port_side, joins=(), track=TRACK_
     channels:  list of len(rows)+1 net lists, bottom to top; channel i lies below row i.
     nx:        emitters a device (one PCell variant for every device).
     sub_pitch: largest distance (nm) between substrate-column contacts.
-    port_side: net -> 'L' or 'R': the edge its port leaves on (first channel holding the net).
+    port_side: net -> 'L' or 'R': the edge its port leaves on (first channel holding the net),
+               or 'M': its pin sits at the middle of that track, for a strap from above.
     joins:     nets whose tracks in several channels are joined by a side vertical.
     track:     Metal2 track width (nm); the port pins are track x track squares.
     stub:      widest Metal1 stub (nm).
@@ -186,6 +187,8 @@ def build(name, rows, channels, nx, sub_pitch, port_side, joins=(), track=TRACK_
     height_inner = y
 
     # side verticals: one column of SIDE_W each, left of the array for 'L' nets, right for 'R'
+    if any(port_side[n] not in ("L", "R") for n in joins):
+        raise ValueError(f"{name}: a net joined by a side vertical leaves on 'L' or 'R'")
     left_j = [n for n in joins if port_side[n] == "L"]
     right_j = [n for n in joins if port_side[n] == "R"]
     x_arr0 = RING_W + RING_GAP + len(left_j) * (SIDE_W + STUB_SPACE)
@@ -277,7 +280,7 @@ def build(name, rows, channels, nx, sub_pitch, port_side, joins=(), track=TRACK_
             x0, x1 = x_arr0, x_arr1
             if net in joins:
                 x0, x1 = min(x0, vx0), max(x1, vx0 + SIDE_W)
-            if c == first:
+            if c == first and side != "M":
                 if side == "L":
                     x0 = -EDGE
                 else:
@@ -294,6 +297,9 @@ def build(name, rows, channels, nx, sub_pitch, port_side, joins=(), track=TRACK_
         a, b = track_at(net, first)
         if port_side[net] == "L":
             pb = db.Box(-EDGE, a, -EDGE + track, b)
+        elif port_side[net] == "M":
+            mx = _snap((x_arr0 + x_arr1 - track) // 2)
+            pb = db.Box(mx, a, mx + track, b)
         else:
             pb = db.Box(ring.right + EDGE - track, a, ring.right + EDGE, b)
         d.box("Metal2.pin", pb.left, pb.bottom, pb.right, pb.top)

@@ -5,16 +5,20 @@ from tafgrid.cells.hbt_rows import Dev
 
 NAME = "hbt_single"
 SUB_GRID = ("sub_pitch_um", "y")   # substrate columns: contacts at most sub_pitch_um apart along y
-DEFAULTS = {"nx": 10, "m": 2, "sub_pitch_um": 2.0, "track_um": 0.7, "stub_um": 0.7}
+DEFAULTS = {"nx": 10, "m": 2, "sub_pitch_um": 2.0, "track_um": 0.7, "stub_um": 0.7, "collector_pin": "left"}
 PORTS = ["C", "B", "E", "VSS"]
 M_MAX = 4
 
 # B lies next to the ring and E next to the row, as BA and EA do in hbt_pair
 CHANNELS = [["B", "E"], ["C"]]
 SIDE = {"C": "L", "B": "L", "E": "R"}
+# "middle": C's pin at the middle of its track, so that a strap from above feeds both ends alike
+COLLECTOR_PINS = {"left": "L", "middle": "M"}
 
 
-def check(nx, m, sub_pitch_um, track_um=0.7, stub_um=0.7):
+def check(nx, m, sub_pitch_um, track_um=0.7, stub_um=0.7, collector_pin="left"):
+    if collector_pin not in COLLECTOR_PINS:
+        raise ValueError(f"collector_pin={collector_pin!r}: must be one of {', '.join(COLLECTOR_PINS)}")
     hbt_rows.check_nx(nx, "nx")
     hbt_rows.check_count(m, "m", 1, M_MAX)
     hbt_rows.check_sub_pitch(sub_pitch_um)
@@ -30,11 +34,14 @@ def subckt(nx, m, devices, widths=None):
 
 
 def build(nx=DEFAULTS["nx"], m=DEFAULTS["m"], sub_pitch_um=DEFAULTS["sub_pitch_um"],
-          track_um=DEFAULTS["track_um"], stub_um=DEFAULTS["stub_um"]):
-    track, stub = check(nx, m, sub_pitch_um, track_um, stub_um)
+          track_um=DEFAULTS["track_um"], stub_um=DEFAULTS["stub_um"], collector_pin=DEFAULTS["collector_pin"]):
+    track, stub = check(nx, m, sub_pitch_um, track_um, stub_um, collector_pin)
     row = [Dev(name=f"Q{k}", c="C", b="B", e="E") for k in range(1, m + 1)]
-    built = hbt_rows.build(NAME, [row], CHANNELS, nx, kit.nm(sub_pitch_um), SIDE, track=track, stub=stub)
+    side = dict(SIDE, C=COLLECTOR_PINS[collector_pin])
+    built = hbt_rows.build(NAME, [row], CHANNELS, nx, kit.nm(sub_pitch_um), side, track=track, stub=stub)
     widths = hbt_rows.width_params(track_um, stub_um)
     built.subckt = subckt(nx, m, built.devices, widths)
     built.params = {"nx": nx, "m": m, "sub_pitch_um": sub_pitch_um, **widths}
+    if collector_pin != DEFAULTS["collector_pin"]:
+        built.params["collector_pin"] = collector_pin
     return built
