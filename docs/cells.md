@@ -745,50 +745,138 @@ draws them.
 |---|---|---|---|
 | xquad | switch_quad | nx 1, m 2, single_row | 10-75, 55-75 |
 | xrlo | rppd_array | RLO1 (A, vlo to LOP), RLO2 (B, LON to vlo): w 0.5, l 0.52, 4 units a group | 30-50, 35-50 |
-| xrtop | rppd_array | RTOP: w 0.5, l 9.18, one unit | 0-10, 5-25 |
-| xrbot | rppd_array | RBOT: w 0.5, l 32.97, one unit | 75-85, 0-45 |
+| xrtop | rppd_array | RTOP: w 0.5, l 8.85, one unit | 0-10, 5-25 |
+| xrbot | rppd_array | RBOT: w 0.5, l 33.29, one unit | 75-85, 0-45 |
 | xclo | cmim_array | CLO: one 26 um unit, 1018.2 fF | 25-60, 0-30 |
 
-| port | side | metal | from |
+| port | side | exit | from |
 |---|---|---|---|
-| LOP, LON | left, right | Metal3 | the quad's LOP and LON tracks |
-| OUTP, OUTN | top | Metal3 | the quad's collector tracks |
-| C1, C2 | bottom | Metal5 | the quad's EA and EB tracks |
-| VCC | top | Metal5 | RTOP's far end |
-| VSS | bottom | Metal4 | CLO's bottom plate; every ring, RBOT's far end and CLO strapped to it |
+| LOP, LON | left, right | Metal3, 0.7 and 1.2 um | the quad's LOP and LON tracks |
+| OUTP, OUTN | top | Metal3, 0.5 and 2.0 um | the quad's collector tracks |
+| C1, C2 | bottom | Metal4, 2.0 and 3.0 um | the quad's EA and EB tracks |
+| VCC | top | Metal5, 0.5 um | RTOP's far end |
+| VSS | bottom | Metal4, 0.5 um | CLO's bottom plate; every ring, RBOT's far end and CLO strapped to it |
 
 The LO feeds run from RLO's A2 and B1 straight up and then out to the quad's LOP and LON pins, the
-same shape on both sides; so do the OUTP and OUTN and the C1 and C2 exits. They are mirror images
-within what the cells allow: LON's pin lies one track (1.2 um) above LOP's, RLO's B1 one track
-below its A2, and the LON exit is 2.3 um longer than LOP's, because the quad's 62.7 um does not
-fall on the 5 um grid. The tile is 85 x 75 um, 6375 um2.
+same shape on both sides. LON's pin lies one track (1.2 um) above LOP's, and RLO's B1 one track
+below its A2. The exits differ in width on purpose (below). The vlo strap from RTOP to CLO runs on
+Metal3 under the C1 exit, and the VSS strap from CLO to RBOT on Metal5 over the C2 exit. The tile
+is 85 x 75 um, 6375 um2.
 
-Checks (same run): signoff drc no violation, lvs "27 devices and 8 ports match", pex 137.7 fF;
-netgen "Circuits match uniquely." (a reference with one RLO2 unit's ends swapped fails); rule
-script 4 closed rings.
+### Spans
 
-Capacitance, `signoff extract signoff/mixer.toml quad_stage`, "c", summed by net pair (fF):
+`tafgrid spans quad_stage` solves each half of the quad's three differential paths on the drawn
+metal and vias, from the tile's port to the four device terminals of its net, the four shorted
+together. The two halves of a pair must lie within 0.5 ohm (architecture section 9).
+
+switch_quad brings OUTP, LOP and EA out on the left and OUTN, LON and EB on the right, and the row
+D Q3 Q4 Q5 Q6 Q6 Q5 Q4 Q3 D puts each net's devices at other distances from its pin. EA's devices
+are the two at each end of the row, so one of them stands next to EA's pin, while EB's four stand
+two to five device pitches (5.8 um each) from EB's pin. OUTP against OUTN and LOP against LON go
+the same way, less strongly. On the 0.7 um tracks this gives EB 1.11 ohm more Metal2 than EA, OUTN
+0.76 ohm more than OUTP and LON 0.58 ohm more than LOP. A single row that is common centroid for
+every transistor always does this: each transistor's two devices stand at mirrored places, so no
+two nets hold the same set of places. On top of that, LON's exit is 2.3 um longer than LOP's (the
+quad's 62.7 um does not fall on the 5 um grid) and C2's 3.6 um longer than C1's (EB's pin lies
+three tracks above EA's). At commit 4275e55 every exit was 0.5 um wide and the pairs read 1.373,
+0.496 and 0.803 ohm apart.
+
+We trim at the exits: the half with the higher span inside the cell gets the wider exit. The C1
+and C2 exits also moved from Metal5 to Metal4, which takes a via level (2.25 ohm) out of each
+emitter lead, and the two straps that crossed their path moved off Metal4.
+
+| exit | at 4275e55 | now | limit |
+|---|---|---|---|
+| LOP / LON | Metal3, 0.5 / 0.5 um | Metal3, 0.7 / 1.2 um | LON at most 1.22 um, for Metal3 space to the C2 via stack on EB's pin above it (likewise LOP and C1) |
+| OUTP / OUTN | Metal3, 0.5 / 0.5 um | Metal3, 0.5 / 2.0 um | |
+| C1 / C2 | Metal5, 0.5 / 0.5 um | Metal4, 2.0 / 3.0 um | C2 at most 4.8 um, for Metal4 space to the VSS stack on RBOT's A2 |
+
+Spans, `.venv/bin/python -m tafgrid spans quad_stage` (2026-12-23, commit 780edc0, 100 nm grid,
+0.8 s):
+
+| pair | halves | half A (ohm) | half B (ohm) | apart (ohm) | budget (ohm) | margin (ohm) | at 4275e55 (ohm) |
+|---|---|---|---|---|---|---|---|
+| emitters | C1, C2 port to the four emitter strips of its net | 13.149 | 13.151 | 0.002 | 0.5 | 0.498 | 23.009 and 24.382 (1.373 apart) |
+| outputs | OUTP, OUTN port to the four collector bars | 5.743 | 5.761 | 0.019 | 0.5 | 0.481 | 5.743 and 6.239 (0.496 apart) |
+| lo | LOP, LON port to the four base bars | 6.341 | 6.371 | 0.030 | 0.5 | 0.470 | 6.852 and 7.655 (0.803 apart) |
+
+On a 50 nm and a 200 nm grid, and by the tesselation check, each pair lies between 0.001 and 0.033
+ohm apart (`Conductors.resistance` with step_nm 50 and 200 and method "tess", same GDS).
+
+Each half by layer, from `leads.Conductors(gds, "quad_stage").resistance(a, b).text()` with the
+terminal sets of `spans.quad_stage` (same run), ohm:
+
+| layer | C1 | C2 | OUTP | OUTN | LOP | LON |
+|---|---|---|---|---|---|---|
+| Metal1 | 0.338 | 0.115 | 0.150 | 0.184 | 0.227 | 0.153 |
+| Via1 | 3.560 | 3.415 | 0.859 | 0.768 | 0.864 | 0.758 |
+| Metal2 | 2.292 | 3.399 | 1.712 | 2.477 | 1.795 | 2.373 |
+| Via2 | 2.250 | 2.250 | 2.250 | 2.250 | 2.250 | 2.250 |
+| Via3 | 2.250 | 2.250 | | | | |
+| exit (Metal4 or Metal3) | 2.459 | 1.722 | 0.771 | 0.082 | 1.206 | 0.838 |
+| total | 13.149 | 13.151 | 5.743 | 5.761 | 6.341 | 6.371 |
+
+Via1 carries on 12 of the 44 cuts of an emitter net, all 16 of an output net and 16 of the 24 of
+a base net. Every stack on a port pin has 2 x 2 cuts, since the pin is a 0.7 um square, and so
+takes 2.25 ohm a via level. The emitter leads were 23.0 and 24.4 ohm, of which 10.1 and 10.7 ohm lay
+in the 0.5 um Metal5 exits 58 and 62 um long and 2.25 ohm in Via4. Of the 13.15 ohm left, 6.2 to
+6.9 ohm lie inside switch_quad (the emitter escapes' Via1 arrays and the 0.7 um EA and EB tracks)
+and 4.5 ohm in the stacks on the pins. Cutting these would take a larger port pin or wider tracks
+(switch_quad's track_um). At track_um 1.2 the quad is already 22.03 um tall, past its four rows
+of 5 um slots.
+
+The check shorts a half's four terminals. Each device alone sees a longer lead, and the two
+devices of one transistor see unequal ones: 7.58 ohm from LOP to Q3's first base bar against 12.68
+ohm to its second, and 23.3 to 28.4 ohm from C1 to the four emitters one by one. This follows from
+the one-sided pins, lies inside switch_quad and is not judged by the check.
+
+### Checks and capacitance
+
+Runs of 2026-12-23 on commit 780edc0:
+
+| check | command | result | seconds |
+|---|---|---|---|
+| drc, lvs, pex | `signoff run build/quad.toml --only drc,lvs,pex` (scratch configuration: signoff/mixer.limits.toml and quad_stage alone) | drc no violation; lvs "27 devices and 8 ports match"; pex 143.5 fF of wiring (137.7 fF at 4275e55) | 8.0, 0.5, 0.5 |
+| netgen | `.venv/bin/python -m tafgrid compare quad_stage` | "Circuits match uniquely." (a reference with one RLO2 unit's ends swapped fails, `tests/test_tiler.py`) | 0.3 |
+| rule script | `.venv/bin/python -m tafgrid rules quad_stage` | 4 closed rings; the quad's substrate columns at 1.550 um against 2.0 um | 0.3 |
+| tests | `.venv/bin/python -m pytest -q tests/test_tiler.py tests/test_switch_quad.py tests/test_hbt_wide.py tests/test_lo_coupling.py` | 160 passed | 8.3 |
+
+Capacitance, `signoff extract signoff/mixer.toml quad_stage` (same commit, 1.1 s), "c", summed by
+net pair (fF), with the figure at 4275e55 where it moved:
 
 | pair | value | pair | value |
 |---|---|---|---|
 | LOP-OUTP | 0.0353 | LON-OUTP | 0.0386 |
 | LOP-OUTN | 0.0347 | LON-OUTN | 0.0359 |
-| LOP-VSS | 10.19 | LON-VSS | 9.16 |
-| LOP-C1 | 9.43 | LON-C2 | 8.35 |
-| LOP-C2 | 2.70 | LON-C1 | 3.16 |
-| C1-VSS | 10.04 | C2-VSS | 8.24 |
-| OUTP-VSS | 6.25 | OUTN-VSS | 7.69 |
+| LOP-VSS | 10.22 (10.19) | LON-VSS | 9.31 (9.16) |
+| LOP-C1 | 9.55 (9.43) | LON-C2 | 8.88 (8.35) |
+| LOP-C2 | 2.72 (2.70) | LON-C1 | 3.16 |
+| C1-VSS | 11.35 (10.04) | C2-VSS | 10.75 (8.24) |
+| OUTP-VSS | 6.25 | OUTN-VSS | 7.93 (7.69) |
 | LOP-LON | 7.75 | OUTP-OUTN | 5.77 |
+| C1-vlo | 0.27 (0.10) | C2-vlo | 0.84 (0.17) |
 
-The LO-to-output imbalance is |C(LOP,OUTP) - C(LON,OUTP)| = 0.0033 fF and 0.0012 fF at OUTN.
+The wider exits add 5.9 fF of wiring, most of it C1 and C2 to VSS and the C2 exit's run beside
+vlo's Metal3 strap to RBOT. The LO-to-output couplings did not move. The imbalance is
+|C(LOP,OUTP) - C(LON,OUTP)| = 0.0033 fF, and 0.0012 fF at OUTN.
+
 `studies/lo_coupling/lo_coupling.py` adds the four couplings as capacitors to the reference
-quad_stage and runs benches/conv.sp at typ: loft_db 42.639 dB without and 42.638 dB with them
-(2026-12-23, sizes of issue 16, 13 runs in 23.4 s). Its sweep shows where the budget lies: 10 fF
-more from LON to OUTP lowers loft_db to 41.27 dB and 30 fF to 39.17 dB, so about 25 fF of
-imbalance would move it by 3 dB; the same from LOP raises it. With the whole "c" extraction in
-place of the reference (every coupling, LO to C1 and C2 too) loft_db is 41.87 dB. With the sizes
-of issue 15 the same runs read 43.860, 43.860 and 43.08 dB, and 42.11 dB with the "rc"
-extraction, which was not rerun.
+quad_stage and runs benches/conv.sp at typ (same commit, 13 runs in 19.9 s): loft_db 42.639 dB
+without them and 42.638 dB with them. Its sweep shows where the budget lies. 10 fF more from LON
+to OUTP lowers loft_db to 41.27 dB and 30 fF to 39.17 dB, so about 25 fF of imbalance would move
+it by 3 dB, and the same from LOP raises it. With the whole "c" extraction in place of the
+reference (every coupling, LO to C1 and C2 too) loft_db is 42.330 dB, against 41.873 dB when the
+study runs on the extraction of 4275e55's layout (same day, 20.1 s). That figure sums several
+small imbalances. With C2-VSS set back to its old 8.24 fF in the extracted netlist, the new layout
+reads 41.82 dB (benches/conv.sp at typ through tests/benchrun.py, same day), so the rise is no
+margin to count on. With the sizes of issue 15 (layout of commit 086c7e1) the study read 43.860,
+43.860 and 43.08 dB, and 42.11 dB with the "rc" extraction, which has not been rerun since.
+
+`studies/pieces/conv_pieces.py` (same commit, 25 runs in 60.4 s) against the same runs with
+4275e55's quad_stage extraction (68.2 s): in every view that holds quad_stage, at every corner, loft_db is
+0.40 to 0.63 dB higher, vce_peak_v 5.4 to 8.7 mV higher (1.364 V at most, in the "both" view at
+slow) and gain_db 0 to 0.003 dB lower. The table in "conv with the pieces" below holds the layout
+of 4275e55.
 
 ## load_filter (designs/load_filter.toml)
 
