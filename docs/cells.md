@@ -803,28 +803,61 @@ CF2's on OUTN, so each output carries one top and one bottom plate. The tile is 
 |---|---|---|---|
 | xcf1 | cmim_array | CF1: top OUTP (left pin), bottom OUTN (right pin) | 5-30, 0-20 |
 | xcf2 | cmim_array, R180 | CF2: top OUTN (right pin), bottom OUTP (left pin) | 5-30, 20-40 |
-| xrl | rppd_array, MX | RL1 (A), RL2 (B): w 2.0, l 4.62, 2 units a group, track_um 2.0 | 5-30, 40-65 |
+| xrl | rppd_array, MX | RL1 (A), RL2 (B): w 2.0, l 4.62, 2 units a group, track_um 3.0 | 5-30, 40-65 |
 
 | port | side | metal | from |
 |---|---|---|---|
 | OUTP | left | Metal3, 2 um | RL1's output track |
 | OUTN | right | Metal3, 2 um | RL2's output track |
-| VCC | top | Metal3, 2 um | RL1's supply track; RL2's is strapped to it |
+| VCC | top | Metal3, 3 um | RL2's supply track, and RL1's through the VCC plate |
 | VSS | top | Metal4 | the array's ring |
 
 OUTP runs down the left side from RL1's track to CF2's bottom plate and on to CF1's top plate;
 OUTN does the same on the right. The two are mirror images but for 3.2 um: the array is 21.6 um
 wide in a 25 um slot, so RL2's pins stand 3.2 um left of the cap pins and OUTN's straps jog
 where OUTP's run straight. In the first layout OUTP and OUTN left the tile from CF1's pins, so
-the load current crossed both caps' TopVia1 stacks: 13.6 ohm from RL1 to its port. They now
-leave from the array's own tracks (1.08 and 1.18 ohm).
+the load current crossed both caps' TopVia1 stacks: 13.6 ohm from RL1 to its port. They leave
+from the array's own tracks.
 
-Checks (2026-12-23, `signoff run signoff/mixer.toml --only drc,lvs,pex`, sizes and layouts of
-issue 16): drc no violation, lvs "8 devices and 4 ports match", pex 51.37 fF of wiring; netgen
-"Circuits match uniquely." against the flat reference (`tests/test_tiler.py`, which also fails a
-reference with one RL2 unit's ends swapped); rule script one closed ring. Wiring by net pair
-(fF): OUTP-VSS 12.52, OUTN-VSS 11.76, OUTP-OUTN 10.51, VCC-VSS 7.94. OUTP carries 0.76 fF more
-to VSS than OUTN, 0.04 % of the 2.02 pF that each output sees.
+The supply tracks end at opposite edges of the array (RL1's A1 on the left, RL2's B2 on the
+right), so no pin lies midway for the VCC exit. VCC first left from RL1's pin and a 2 um Metal3
+strap ran 20 um across to RL2's, which put 1.06 ohm more on RL2's supply than on RL1's, and the
+pair stood 1.17 ohm apart. Now every track of the array is 3 um wide (it still fits its 25 um
+row), VCC leaves from RL2's pin, and two 3 um straps from RL1's pin, one running across first
+and one climbing first, cover the supply channel as one Metal3 plate. A 3 um pin on the tile's
+edge takes no wider strap, hence two. RL1's supply now carries the plate, 0.14 ohm more than
+RL2's, while RL2's output carries the OUTN exit's 3.4 um leg, 0.05 ohm more than RL1's. The wider
+tracks and their larger via arrays take every part down, by 0.37 ohm or more.
+
+Drawn spans (`tafgrid spans load_filter level_shifter`, 2026-12-23, commit e6741b0, and the
+earlier figures of commit 4275e55). Each half is the VCC port to its load's supply pads plus its
+output pads to its output port. The budget is 0.5 ohm between the halves.
+
+| pair | RL1 half (ohm) | RL2 half (ohm) | difference (ohm) | margin (ohm) |
+|---|---|---|---|---|
+| loads | 0.905 + 0.703 = 1.607 | 0.769 + 0.755 = 1.524 | 0.083 | 0.417 |
+| loads at 4275e55 | 1.337 + 1.076 = 2.413 | 2.396 + 1.185 = 3.581 | 1.168 | -0.668 |
+
+Checks (2026-12-23, commit e6741b0): signoff drc no violation, lvs "8 devices and 4 ports
+match", pex 55.12 fF of wiring (`signoff run` of a scratch configuration holding load_filter and
+level_shifter, `--only drc,lvs,pex`, 9.1 s for both tiles). netgen "Circuits match uniquely."
+against the flat reference (`tafgrid compare load_filter`, and `tests/test_tiler.py` fails a
+reference with one RL2 unit's ends swapped). Rule script: one closed ring.
+
+Wiring by net pair, `signoff extract signoff/mixer.toml load_filter level_shifter` (fF, same
+commit, with 4275e55 in parentheses):
+
+| pair | value | pair | value |
+|---|---|---|---|
+| OUTP-VSS | 13.50 (12.52) | OUTN-VSS | 12.47 (11.76) |
+| OUTP-OUTN | 10.91 (10.51) | VCC-VSS | 9.60 (7.94) |
+
+The wider tracks add about 1 fF to each output. OUTP carries 1.03 fF more to VSS than OUTN,
+0.05 % of the 2.02 pF that each output sees, and the level shifter's followers now load OUTN
+more than OUTP (its section). With this extraction `studies/if_chain/if_chain.py` (same commit,
+20 AC runs in 3.1 s) moves pole 1 by -1.69 % at typ and -1.89 % at most with load_filter alone,
+-2.19 % at most with both tiles, against -1.61, -1.80 and -2.11 % at 4275e55. The table under
+"IF poles" is of the earlier run.
 
 ## level_shifter (designs/level_shifter.toml)
 
@@ -842,38 +875,76 @@ with its caps, the sinks, RE at the bottom.
 | xcp1 | cmim_array | CP1: top IFP, bottom IFN, 5 um | 5-20, 55-65 |
 | xcp2 | cmim_array, R180 | CP2: top IFN, bottom IFP | 5-20, 65-75 |
 | xrs | rppd_array, MX | RS1 (A, fp to IFP), RS2 (B, IFN to fn): w 1.0, l 2.65, track_um 2.0 | 5-20, 75-95 |
-| xqf | hbt_pair | QF1 (A), QF2 (B): nx 2, m 1, track_um 2.0, stub_um 2.0 | 0-20, 95-125 |
-| xrc | rppd_array, MX | RC1 (A, VCC to cf1), RC2 (B, cf2 to VCC): w 1.0, l 4.02, track_um 2.0 | 5-20, 125-150 |
+| xqf | hbt_pair, MY | QF1 (B, on the left), QF2 (A, on the right): nx 2, m 1, track_um 2.0, stub_um 2.0 | 0-20, 95-125 |
+| xrc | rppd_array, MX | RC1 (A, VCC to cf1), RC2 (B, cf2 to VCC): w 1.0, l 4.02, track_um 3.0 | 5-20, 125-150 |
 
 | port | side | metal | from |
 |---|---|---|---|
-| OUTP, OUTN | left, right | Metal3 | the followers' base tracks |
+| OUTP, OUTN | left, right | Metal3 | the followers' base tracks (BB, BA) |
 | IFP, IFN | left, right | Metal3, 2 um | RS1's and RS2's output tracks |
 | VBS | bottom | Metal5 | the sinks' base track (BA; BB strapped to it on Metal5) |
-| VCC | top | Metal3, 2 um | RC1's supply track |
+| VCC | top | Metal3, 3 um | RC2's supply track, and RC1's through the VCC plate |
 | VSS | bottom | Metal4, 2 um | RE's far-end track; every ring is strapped to it |
 
 Each side's wires are the other's mirror image: the collector, emitter and IF straps are 2 um
-wide, the emitters on Metal4 and the IF nodes on Metal3. The reference writes XRC2, XRS2 and XRE1
-in the order the arrays draw them, and holds the six rppd dummies (XDRC, XDRS, XDRE).
+wide, the emitters on Metal4 with a Metal5 strap over each, and the IF nodes on Metal3. The
+reference writes XRC2, XRS2 and XRE1 in the order the arrays draw them, and holds the six rppd
+dummies (XDRC, XDRS, XDRE).
 
-Checks (same run): drc no violation, lvs "18 devices and 7 ports match", pex 129.0 fF; netgen
-"Circuits match uniquely." (one RS2 unit swapped fails); rule script five closed rings. Wiring by
-net pair (fF):
+The collector drops first stood 0.518 ohm apart, for the reason load_filter's loads did: VCC
+left from RC1's pin and a 2 um strap ran across to RC2's. RC now has 3 um tracks and the same
+VCC plate, fed at RC2's pin. The followers stood 0.391 ohm apart, within budget but with 0.109
+ohm to spare. hbt_pair's lower channel holds BA EA EB BB from its ring up, so EA's emitter stubs
+are one track (2.5 um) longer than EB's, about 0.14 ohm (the turn below moves each emitter lead
+by that much). Every array is 11.6 um wide in a 15 um slot, so its left pins stand 5 um from the
+tile's edge and its right pins 3.4 um, and the left side's straps and exits are the longer. Both
+put their surplus on QF1. The follower pair is now turned over (MY), with QF1 on its B device,
+so the longer emitter stub sits on the right under the shorter straps. That alone brought the
+pair to 0.111 ohm, but QF2's emitter lead grew from 7.886 to 8.026 ohm. A Metal5 strap over each
+Metal4 emitter strap takes both emitter leads below their first values.
+
+Drawn spans (`tafgrid spans load_filter level_shifter`, 2026-12-23, commit e6741b0, and the
+earlier figures of commit 4275e55). A follower half is its emitter to RS's near pad plus RS's
+far pad to the IF port; a drop half is the VCC port to RC's far pad plus RC's near pad to the
+follower's collector. Pairs are held within 0.5 ohm, a mirror's two leads within 1 % of RE
+(12.503 ohm).
+
+| span | half 1 or RE1 (ohm) | half 2 or RE2 (ohm) | difference (ohm) | margin (ohm) |
+|---|---|---|---|---|
+| followers | 7.510 + 2.118 = 9.628 | 7.878 + 1.761 = 9.639 | 0.011 | 0.489 |
+| drops | 1.326 + 3.561 = 4.887 | 1.578 + 3.223 = 4.801 | 0.085 | 0.415 |
+| re1, re2 (mirror) | 8.231 + 2.282 = 10.513 (0.84 %) | 7.845 + 3.034 = 10.878 (0.87 %) | | 1.989, 1.624 |
+| followers at 4275e55 | 7.920 + 2.118 = 10.038 | 7.886 + 1.761 = 9.647 | 0.391 | 0.109 |
+| drops at 4275e55 | 2.033 + 3.923 = 5.956 | 2.778 + 3.696 = 6.474 | 0.518 | -0.018 |
+
+RE and its straps did not move. RE2's far pad reaches the VSS port 0.75 ohm farther than RE1's,
+because the VSS exit leaves from RE1's end of the far-end track, and RE2's emitter lead is 0.39
+ohm shorter, so the two mirrors differ by 0.03 % of RE.
+
+Checks (same run as load_filter's): drc no violation, lvs "18 devices and 7 ports match", pex
+133.99 fF (129.03 at 4275e55). netgen "Circuits match uniquely." (`tafgrid compare
+level_shifter`, and one RS2 unit swapped fails). Rule script: five closed rings. Wiring by net pair,
+`signoff extract signoff/mixer.toml load_filter level_shifter` (fF, commit e6741b0, with 4275e55
+in parentheses where it differs):
 
 | pair | value | mirror pair | value |
 |---|---|---|---|
 | IFP-VSS | 10.98 | IFN-VSS | 11.33 |
 | IFP-IFN | 5.79 | | |
-| OUTP-fp | 5.84 | OUTN-fn | 3.80 |
+| OUTP-fp | 3.83 (5.84) | OUTN-fn | 5.94 (3.80) |
+| OUTP-VSS | 2.65 (4.49) | OUTN-VSS | 4.49 (2.65) |
 | VBS-sp | 6.73 | VBS-sn | 5.39 |
-| cf1-VSS | 6.63 | cf2-VSS | 6.94 |
-| fp-VSS | 5.60 | fn-VSS | 5.76 |
+| cf1-VSS | 7.96 (6.63) | cf2-VSS | 6.82 (6.94) |
+| fp-VSS | 7.01 (5.60) | fn-VSS | 6.47 (5.76) |
+| VCC-VSS | 6.55 (5.23) | | |
 
-OUTP-fp and OUTN-fn differ by 2.0 fF: the pair's channel holds BA EA EB BB from the ring up, and
-the OUTP exit and the fp strap leave on the same side, one over the other. Across a follower's
-base and emitter a few fF are bootstrapped away (the follower's gain is near 1), so neither load
-on OUTP and OUTN differs by more than a fraction of a fF.
+Turning the pair over exchanged the base figures: the pair's channel holds BA EA EB BB from the
+ring up, and now the OUTN exit and the fn strap leave on the same side, one over the other.
+Across a follower's base and emitter a few fF are bootstrapped away (the follower's gain is near
+1). To VSS, OUTP and OUTN now see 16.15 and 16.96 fF in load_filter and level_shifter together,
+against 17.01 and 14.41 fF before. The IF node's couplings did not move and neither did pole 2:
+-2.86 % at typ and -2.98 % at most with both tiles extracted (`studies/if_chain/if_chain.py`,
+commit e6741b0), -2.87 and -2.99 % at 4275e55.
 
 ## bias_gen (designs/bias_gen.toml)
 
