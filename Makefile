@@ -34,9 +34,11 @@ compare: layouts
 pytest: layouts
 	$(PYTHON) -m pytest -q
 
-# the layout rule script: rings closed, devices in rings, substrate-grid pitch, one-net cells
+# the layout rule script: rings closed, devices in rings, substrate-grid pitch, one-net cells;
+# then every tile's drawn spans against their budgets (docs/cells.md, "Span budgets")
 rules: layouts
 	$(PYTHON) -m tafgrid rules --out build $(CELLS) $(DESIGNS)
+	$(PYTHON) -m tafgrid spans --out build $(DESIGNS)
 
 signoff: layouts
 	signoff run signoff/mixer.toml

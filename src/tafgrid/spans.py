@@ -3,15 +3,16 @@
     tafgrid spans [--out build] [--sizes designs/sizes.toml] TILE ...
 
 Each span is solved on the tile's drawn metal and vias (tafgrid.leads, the kit's typical sheet
-and via resistances). Four kinds, with the budgets of docs/cells.md ("Span budgets"):
+and via resistances). Four kinds:
 
     lead     a Q1/Q2 base, emitter or collector lead, at most 2 ohm
     return   an AC-ground return of the RF loop, at most 2 ohm
     pair     the two halves of a differential path, at most 0.5 ohm apart
     mirror   a mirror emitter resistor's two leads, at most 1 % of its resistance
 
-A span that can't be measured (a missing GDS, a terminal not found, an open span) fails with
-its name, as a span past its budget does. Exit 0 when every span of every tile holds.
+The budgets and their derivation are in docs/cells.md ("Span budgets"). A span that can't be
+measured (a missing GDS, a terminal not found, an open span) fails with its name, as a span past
+its budget does. Exit 0 when every span of every tile holds.
 """
 import math
 import os
@@ -95,7 +96,8 @@ def _sum(tile, name, parts):
 
 
 def worst(spans):
-    """The span with the least margin (a span not measured first); ties keep the name order."""
+    """The span with the least margin as a share of its budget (a span not measured first);
+    ties go to the first name in alphabetical order."""
     if not spans:
         raise SpanError("no span to judge")
     return min(spans, key=lambda s: (0 if s.error else 1, s.margin / s.budget if s.budget else -math.inf, s.name))
@@ -144,111 +146,155 @@ def _resistor(c, emitters, far_port, what):
     return [(emitters, near), (far, far_port)]
 
 
-# spans of each tile: name -> (kind, [(A, B), ...] or ([(A, B), ...], [(A, B), ...]), value)
+class Found:
+    """Terminal sets of a tile, each found on first use by its finder (a function of this
+    object); a finder that fails raises again at every use, so that only the spans using it fail."""
+
+    def __init__(self, **finders):
+        self._finders, self._done = finders, {}
+
+    def __getattr__(self, name):
+        if name.startswith("_") or name not in self._finders:
+            raise AttributeError(name)
+        if name not in self._done:
+            try:
+                self._done[name] = (self._finders[name](self), None)
+            except leads.LeadError as exc:
+                self._done[name] = (None, str(exc))
+        value, error = self._done[name]
+        if error:
+            raise leads.LeadError(error)
+        return value
+
+
+# spans of each tile: name -> (kind, a function giving [(A, B), ...], or for a pair the two
+# halves ([(A, B), ...], [(A, B), ...]), and a mirror's resistor value)
 
 def gm_stage(c, sizes):
-    rfin, vss = _port(c, "RFIN"), _port(c, "VSS")
-    tops, bottoms = c.cmim("top"), c.cmim("bottom")
-    cc_top = _expect(c.on_net(tops, rfin[0]), 1, "cmim top plates on RFIN")
-    cc_bottom = [t for t in bottoms if (t.box & cc_top[0].box).area() > 0]
-    cd_top = [t for t in tops if t != cc_top[0]]
-    cd_bottom = _expect(c.on_net(bottoms, vss[0]), 1, "cmim bottom plates on VSS")
-    bases, emitters, collectors = c.npn("base"), c.npn("emitter"), c.npn("collector")
-    q1 = _expect(c.on_net(bases, cc_bottom[0]), 2, "Q1 base bars on CC's bottom plate")
-    q2 = _expect(c.on_net(bases, cd_top[0]), 2, "Q2 base bars on CD's top plate")
-    qt_base = _expect(c.on_net(bases, _port(c, "VBT")[0]), 2, "QT base bars on VBT")
-    pads = c.rppd()
-    e1 = _same_devices(emitters, q1)
-    e2 = _same_devices(emitters, q2)
-    re1, re2 = c.on_net(pads, e1[0]), c.on_net(pads, e2[0])
-    c1 = [(_port(c, "C1"), _same_devices(collectors, q1))]
-    c2 = [(_port(c, "C2"), _same_devices(collectors, q2))]
-    qt_c = _same_devices(collectors, qt_base)
-    tail = c.on_net(pads, qt_c[0])
-    tail1, tail2 = _other_pads(pads, re1), _other_pads(pads, re2)
-    if sorted(tail1 + tail2) != sorted(tail):
-        raise leads.LeadError("the tail pads of Re are not the far pads of its e1 and e2 units")
-    rt = _resistor(c, _same_devices(emitters, qt_base), vss, "QT")
+    def caps(f):
+        """(CC's top plate, CD's), told apart by size, so that neither hangs on a port's label."""
+        cc, cd = sizes["gm_stage"]["cc"]["side_um"], sizes["gm_stage"]["cd"]["side_um"]
+        if cc == cd:
+            raise leads.LeadError("CC and CD have one size and can't be told apart")
+        small, large = sorted(_expect(f.tops, 2, "cmim top plates (CC and CD)"), key=lambda t: t.box.area())
+        return ([small], [large]) if cc < cd else ([large], [small])
+
+    def tail(f):
+        pads = f.pads
+        on_tail = c.on_net(pads, f.qt_c[0])
+        halves = _other_pads(pads, f.re1), _other_pads(pads, f.re2)
+        if not on_tail or sorted(halves[0] + halves[1]) != sorted(on_tail):
+            raise leads.LeadError("the rppd pads on QT's collector are not the far pads of Re's e1 and e2 units")
+        return halves
+
+    f = Found(
+        rfin=lambda f: _port(c, "RFIN"), vss=lambda f: _port(c, "VSS"), vbt=lambda f: _port(c, "VBT"),
+        tops=lambda f: c.cmim("top"), bottoms=lambda f: c.cmim("bottom"), pads=lambda f: c.rppd(),
+        bases=lambda f: c.npn("base"), emitters=lambda f: c.npn("emitter"), collectors=lambda f: c.npn("collector"),
+        cc_top=lambda f: f.caps[0], cd_top=lambda f: f.caps[1], caps=caps,
+        cc_bottom=lambda f: _expect([t for t in f.bottoms if (t.box & f.cc_top[0].box).area() > 0], 1,
+                                    "cmim bottom plates under CC's top plate"),
+        cd_bottom=lambda f: _expect([t for t in f.bottoms if (t.box & f.cd_top[0].box).area() > 0], 1,
+                                    "cmim bottom plates under CD's top plate"),
+        q1=lambda f: _expect(c.on_net(f.bases, f.cc_bottom[0]), 2, "Q1 base bars on CC's bottom plate"),
+        q2=lambda f: _expect(c.on_net(f.bases, f.cd_top[0]), 2, "Q2 base bars on CD's top plate"),
+        qt=lambda f: _expect(c.on_net(f.bases, f.vbt[0]), 2, "QT base bars on VBT"),
+        e1=lambda f: _same_devices(f.emitters, f.q1), e2=lambda f: _same_devices(f.emitters, f.q2),
+        re1=lambda f: _expect(c.on_net(f.pads, f.e1[0]), 4, "rppd pads on Q1's emitters"),
+        re2=lambda f: _expect(c.on_net(f.pads, f.e2[0]), 4, "rppd pads on Q2's emitters"),
+        c1=lambda f: [(_port(c, "C1"), _same_devices(f.collectors, f.q1))],
+        c2=lambda f: [(_port(c, "C2"), _same_devices(f.collectors, f.q2))],
+        qt_c=lambda f: _same_devices(f.collectors, f.qt), tail=tail,
+        rt=lambda f: _resistor(c, _same_devices(f.emitters, f.qt), f.vss, "QT"))
     return {
-        "q1_base": ("lead", [(rfin, cc_top), (cc_bottom, q1)]),
-        "q2_base": ("lead", [(cd_top, q2)]),
-        "q1_emitter": ("lead", [(e1, re1)]),
-        "q2_emitter": ("lead", [(e2, re2)]),
-        "q1_collector": ("lead", c1),
-        "q2_collector": ("lead", c2),
-        "cd_return": ("return", [(cd_bottom, vss)]),
-        "emitters": ("pair", ([(e1, re1)], [(e2, re2)])),
-        "collectors": ("pair", (c1, c2)),
-        "tail": ("pair", ([(qt_c, tail1)], [(qt_c, tail2)])),
-        "rt": ("mirror", rt, sizes["gm_stage"]["rt"]["ohm"]),
+        "q1_base": ("lead", lambda: [(f.rfin, f.cc_top), (f.cc_bottom, f.q1)]),
+        "q2_base": ("lead", lambda: [(f.cd_top, f.q2)]),
+        "q1_emitter": ("lead", lambda: [(f.e1, f.re1)]),
+        "q2_emitter": ("lead", lambda: [(f.e2, f.re2)]),
+        "q1_collector": ("lead", lambda: f.c1),
+        "q2_collector": ("lead", lambda: f.c2),
+        "cd_return": ("return", lambda: [(f.cd_bottom, f.vss)]),
+        "emitters": ("pair", lambda: ([(f.e1, f.re1)], [(f.e2, f.re2)])),
+        "collectors": ("pair", lambda: (f.c1, f.c2)),
+        "tail": ("pair", lambda: ([(f.qt_c, f.tail[0])], [(f.qt_c, f.tail[1])])),
+        "rt": ("mirror", lambda: f.rt, lambda: sizes["gm_stage"]["rt"]["ohm"]),
     }
 
 
 def quad_stage(c, sizes):
-    bases, emitters, collectors = c.npn("base"), c.npn("emitter"), c.npn("collector")
-    halves = {}
-    for name, nets, terms in (("emitters", ("C1", "C2"), emitters), ("outputs", ("OUTP", "OUTN"), collectors),
-                              ("lo", ("LOP", "LON"), bases)):
-        sides = []
-        for net in nets:
+    def half(net, kind):
+        def find(f):
             pin = _port(c, net)
-            found = c.on_net(terms, pin[0])
+            found = c.on_net(c.npn(kind), pin[0])
             if len(found) != 4:
-                raise leads.LeadError(f"{len(found)} quad terminals on {net}, expected 4")
-            sides.append([(pin, found)])
-        halves[name] = ("pair", tuple(sides))
-    return halves
+                raise leads.LeadError(f"{len(found)} quad {kind} terminals on {net}, expected 4")
+            return [(pin, found)]
+        return find
+
+    f = Found(c1=half("C1", "emitter"), c2=half("C2", "emitter"), outp=half("OUTP", "collector"),
+              outn=half("OUTN", "collector"), lop=half("LOP", "base"), lon=half("LON", "base"))
+    return {"emitters": ("pair", lambda: (f.c1, f.c2)), "outputs": ("pair", lambda: (f.outp, f.outn)),
+            "lo": ("pair", lambda: (f.lop, f.lon))}
 
 
 def load_filter(c, sizes):
-    pads, vcc = c.rppd(), _port(c, "VCC")
-    sides = []
-    for net in ("OUTP", "OUTN"):
-        pin = _port(c, net)
-        out = _expect(c.on_net(pads, pin[0]), 2, f"rppd pads on {net}")
-        supply = _other_pads(pads, out)
-        if c.on_net(supply, vcc[0]) != supply:
-            raise leads.LeadError(f"the far pads of {net}'s loads are not all on VCC")
-        sides.append([(vcc, supply), (out, pin)])
-    return {"loads": ("pair", tuple(sides))}
+    def load(net):
+        def find(f):
+            pads, vcc, pin = c.rppd(), _port(c, "VCC"), _port(c, net)
+            out = _expect(c.on_net(pads, pin[0]), 2, f"rppd pads on {net}")
+            supply = _other_pads(pads, out)
+            if not supply or c.on_net(supply, vcc[0]) != supply:
+                raise leads.LeadError(f"the far pads of {net}'s loads are not all on VCC")
+            return [(vcc, supply), (out, pin)]
+        return find
+
+    f = Found(outp=load("OUTP"), outn=load("OUTN"))
+    return {"loads": ("pair", lambda: (f.outp, f.outn))}
 
 
 def level_shifter(c, sizes):
-    pads, vcc, vss = c.rppd(), _port(c, "VCC"), _port(c, "VSS")
-    emitters, collectors = c.npn("emitter"), c.npn("collector")
-    follower, drop, sink = [], [], {}
-    for k, net in ((1, "IFP"), (2, "IFN")):
-        pin = _port(c, net)
-        out = _expect(c.on_net(pads, pin[0]), 1, f"rppd pads on {net}")
-        near = _other_pads(pads, out)
-        qf_e = _expect(c.on_net(emitters, near[0]), 1, f"follower emitters on RS{k}")
-        qs_c = _expect(c.on_net(collectors, pin[0]), 1, f"sink collectors on {net}")
-        follower.append([(qf_e, near), (out, pin)])
-        qf_c = _same_devices(collectors, qf_e)
-        top = _expect(c.on_net(pads, qf_c[0]), 1, f"RC pads on follower {k}'s collector")
-        drop.append([(vcc, _other_pads(pads, top)), (top, qf_c)])
-        sink[f"re{k}"] = ("mirror", _resistor(c, _same_devices(emitters, qs_c), vss, f"QS{k}"),
-                          sizes["level_shifter"]["re"]["ohm"])
-    return {"followers": ("pair", tuple(follower)), "drops": ("pair", tuple(drop)), **sink}
+    def side(k, net):
+        def find(f):
+            pads, emitters, collectors = c.rppd(), c.npn("emitter"), c.npn("collector")
+            pin = _port(c, net)
+            out = _expect(c.on_net(pads, pin[0]), 1, f"rppd pads on {net}")
+            near = _other_pads(pads, out)
+            if not near:
+                raise leads.LeadError(f"no far pad of RS{k}")
+            qf_e = _expect(c.on_net(emitters, near[0]), 1, f"follower emitters on RS{k}")
+            qs_c = _expect(c.on_net(collectors, pin[0]), 1, f"sink collectors on {net}")
+            qf_c = _same_devices(collectors, qf_e)
+            top = _expect(c.on_net(pads, qf_c[0]), 1, f"RC pads on follower {k}'s collector")
+            return {"follower": [(qf_e, near), (out, pin)],
+                    "drop": [(_port(c, "VCC"), _other_pads(pads, top)), (top, qf_c)],
+                    "sink": _resistor(c, _same_devices(emitters, qs_c), _port(c, "VSS"), f"QS{k}")}
+        return find
+
+    f = Found(ifp=side(1, "IFP"), ifn=side(2, "IFN"))
+    re = lambda: sizes["level_shifter"]["re"]["ohm"]  # noqa: E731
+    return {"followers": ("pair", lambda: (f.ifp["follower"], f.ifn["follower"])),
+            "drops": ("pair", lambda: (f.ifp["drop"], f.ifn["drop"])),
+            "re1": ("mirror", lambda: f.ifp["sink"], re), "re2": ("mirror", lambda: f.ifn["sink"], re)}
 
 
 def bias_gen(c, sizes):
-    qr_e = _expect(c.npn("emitter"), 1, "npn emitters")
-    return {"rer": ("mirror", _resistor(c, qr_e, _port(c, "VSS"), "QR"), sizes["bias_gen"]["reref"]["ohm"])}
+    f = Found(rer=lambda f: _resistor(c, _expect(c.npn("emitter"), 1, "npn emitters"), _port(c, "VSS"), "QR"))
+    return {"rer": ("mirror", lambda: f.rer, lambda: sizes["bias_gen"]["reref"]["ohm"])}
 
 
 # the piece tiles of the mixer; pair_tile is the compiler's test tile and holds no mixer path
 TILES = {"gm_stage": gm_stage, "quad_stage": quad_stage, "load_filter": load_filter,
          "level_shifter": level_shifter, "bias_gen": bias_gen, "pair_tile": None}
-# every span a tile must yield, so that a definition that loses one fails by name
+# every span a tile must yield, with its kind, so that a definition that loses one fails by name
 NAMES = {
-    "gm_stage": ["q1_base", "q2_base", "q1_emitter", "q2_emitter", "q1_collector", "q2_collector",
-                 "cd_return", "emitters", "collectors", "tail", "rt"],
-    "quad_stage": ["emitters", "outputs", "lo"],
-    "load_filter": ["loads"],
-    "level_shifter": ["followers", "drops", "re1", "re2"],
-    "bias_gen": ["rer"],
-    "pair_tile": [],
+    "gm_stage": {"q1_base": "lead", "q2_base": "lead", "q1_emitter": "lead", "q2_emitter": "lead",
+                 "q1_collector": "lead", "q2_collector": "lead", "cd_return": "return", "emitters": "pair",
+                 "collectors": "pair", "tail": "pair", "rt": "mirror"},
+    "quad_stage": {"emitters": "pair", "outputs": "pair", "lo": "pair"},
+    "load_filter": {"loads": "pair"},
+    "level_shifter": {"followers": "pair", "drops": "pair", "re1": "mirror", "re2": "mirror"},
+    "bias_gen": {"rer": "mirror"},
+    "pair_tile": {},
 }
 
 
@@ -270,8 +316,9 @@ class Table:
         lines += [s.row() for s in self.spans]
         if self.spans:
             w = worst(self.spans)
+            least = "" if w.error else f" {w.margin:+.3f} ohm, {100 * w.margin / w.budget:.0f} % of its budget"
             lines.append(f"{self.tile}: {sum(s.ok for s in self.spans)} of {len(self.spans)} spans within budget; "
-                         f"least margin {w.name}" + ("" if w.error else f" {w.margin:+.3f} ohm"))
+                         f"least margin {w.name}{least}")
         return "\n".join(lines)
 
 
@@ -285,23 +332,25 @@ def measure(tile, gds, sizes, conductors=None):
         return table
     try:
         c = conductors or leads.Conductors(gds, tile)
-        found = TILES[tile](c, sizes)
-    except (leads.LeadError, KeyError, TypeError) as exc:
-        table.spans = [Span(tile, name, "lead", error=str(exc)) for name in NAMES[tile]]
+    except leads.LeadError as exc:
+        table.spans = [Span(tile, name, kind, error=str(exc)) for name, kind in NAMES[tile].items()]
         return table
-    for name in NAMES[tile]:
-        if name not in found:
-            table.spans.append(Span(tile, name, "lead", error="its terminals were not defined"))
+    found = TILES[tile](c, sizes)
+    for name, want in NAMES[tile].items():
+        if name not in found or found[name][0] != want:
+            table.spans.append(Span(tile, name, want, error="its terminals were not defined as a " + want))
             continue
         kind, terms, *value = found[name]
         try:
+            value = [v() for v in value]
             if kind == "pair":
-                parts = [[c.resistance(a, b).ohm for a, b in half] for half in terms]
+                parts = [[c.resistance(a, b).ohm for a, b in half] for half in terms()]
             else:
-                parts = [c.resistance(a, b).ohm for a, b in terms]
+                parts = [c.resistance(a, b).ohm for a, b in terms()]
             table.spans.append(judge(tile, name, kind, parts, *value))
-        except (leads.LeadError, SpanError) as exc:
-            table.spans.append(Span(tile, name, kind, error=str(exc)))
+        except (leads.LeadError, SpanError, KeyError, TypeError) as exc:
+            text = f"sizes have no {exc}" if isinstance(exc, KeyError) else str(exc)
+            table.spans.append(Span(tile, name, kind, error=text))
     extra = sorted(set(found) - set(NAMES[tile]))
     if extra:
         table.spans.append(Span(tile, extra[0], "lead", error="a span not listed in spans.NAMES"))

@@ -1,0 +1,147 @@
+"""tafgrid spans: the budgets, the worst span, and the spans of the built piece tiles."""
+import math
+import os
+import shutil
+import subprocess
+
+import klayout.db as db
+import pytest
+
+from tafgrid import kit, spans
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+PIECES = ("gm_stage", "quad_stage", "load_filter", "level_shifter", "bias_gen")
+
+
+# budgets, just inside and just past
+
+@pytest.mark.parametrize("kind, inside, past", [("lead", 2.0, 2.001), ("return", 1.999, 2.001)])
+def test_lead_and_return_budget(kind, inside, past):
+    assert spans.judge("t", "s", kind, [inside / 2, inside / 2]).ok
+    assert not spans.judge("t", "s", kind, [past / 2, past / 2]).ok
+
+
+@pytest.mark.parametrize("halves", [([1.0], [1.499]), ([1.499], [1.0])])
+def test_pair_budget_in_both_orders(halves):
+    a, b = halves
+    assert spans.judge("t", "s", "pair", (a, b)).ok
+    past = (a, [b[0] + 0.002]) if b[0] > a[0] else ([a[0] + 0.002], b)
+    span = spans.judge("t", "s", "pair", past)
+    assert not span.ok and span.ohm == pytest.approx(0.501)
+
+
+def test_mirror_budget_is_one_percent_of_the_resistor():
+    assert spans.judge("t", "rt", "mirror", [0.6, 0.6495], 125.0).ok
+    assert not spans.judge("t", "rt", "mirror", [0.6, 0.6505], 125.0).ok
+    assert spans.judge("t", "rt", "mirror", [1.25], 125.0).budget == pytest.approx(1.25)
+
+
+@pytest.mark.parametrize("kind, parts, value, message", [
+    ("lead", [], math.nan, "no part"),
+    ("lead", [-0.1], math.nan, "a part of"),
+    ("lead", [math.nan], math.nan, "a part of"),
+    ("pair", ([1.0],), math.nan, "two halves"),
+    ("mirror", [1.0], math.nan, "resistor's value"),
+    ("mirror", [1.0], 0.0, "resistor's value"),
+    ("wire", [1.0], math.nan, "kind"),
+])
+def test_garbled_parts_fail_with_the_span_name(kind, parts, value, message):
+    with pytest.raises(spans.SpanError, match=f"t s: .*{message}"):
+        spans.judge("t", "s", kind, parts, value)
+
+
+def test_worst_is_the_same_in_both_orders():
+    found = [spans.judge("t", "a", "lead", [1.9]), spans.judge("t", "b", "pair", ([1.0], [1.45])),
+             spans.judge("t", "c", "mirror", [1.2], 125.0)]
+    assert spans.worst(found).name == "c"
+    assert spans.worst(found[::-1]).name == "c"
+    broken = found + [spans.Span("t", "d", "lead", error="no label")]
+    assert spans.worst(broken).name == spans.worst(broken[::-1]).name == "d"
+    with pytest.raises(spans.SpanError):
+        spans.worst([])
+
+
+# the built tiles
+
+@pytest.fixture(scope="module")
+def tables(built, sizes):
+    return {t: spans.measure(t, os.path.join(built, "gds", f"{t}.gds"), sizes) for t in PIECES}
+
+
+def test_every_piece_span_is_measured_and_within_budget(tables):
+    for tile, table in tables.items():
+        assert [s.name for s in table.spans] == list(spans.NAMES[tile]), tile
+        assert all(s.ohm > 0.001 or s.kind == "pair" for s in table.spans), table.text()
+        assert table.ok, table.text()
+
+
+def test_pair_tile_has_no_span(built, sizes):
+    table = spans.measure("pair_tile", os.path.join(built, "gds", "pair_tile.gds"), sizes)
+    assert table.ok and not table.spans and "no piece of the mixer" in table.text()
+
+
+def test_a_missing_gds_fails_every_span_by_name(tmp_path, sizes):
+    table = spans.measure("gm_stage", str(tmp_path / "none.gds"), sizes)
+    assert not table.ok
+    for name in spans.NAMES["gm_stage"]:
+        assert f"{name} " in table.text()
+    assert all("no such file" in s.error for s in table.spans)
+
+
+def test_an_unknown_tile_and_garbled_sizes_fail(tmp_path, capsys):
+    with pytest.raises(spans.SpanError, match="nokit_tile"):
+        spans.measure("nokit_tile", "x.gds", {})
+    bad = tmp_path / "sizes.toml"
+    bad.write_text("[gm_stage\n")
+    assert spans.main(["gm_stage"], str(tmp_path), str(bad)) == 1
+    assert "sizes.toml" in capsys.readouterr().err
+
+
+def _edited(built, tmp_path, edit):
+    ly, top = kit.read_gds(os.path.join(built, "gds", "gm_stage.gds"), "gm_stage", RuntimeError)
+    edit(ly, top)
+    path = str(tmp_path / "gm_stage.gds")
+    ly.write(path)
+    return path
+
+
+def test_a_terminal_not_found_fails_its_spans_only(built, tmp_path, sizes):
+    def drop_rfin(ly, top):
+        for metal in ("TopMetal1", "TopMetal2"):
+            shapes = top.shapes(kit.layer(ly, metal + ".text"))
+            for shape in [s for s in shapes.each() if s.is_text() and s.text_string == "RFIN"]:
+                shapes.erase(shape)
+    table = spans.measure("gm_stage", _edited(built, tmp_path, drop_rfin), sizes)
+    failed = {s.name: s.error for s in table.spans if not s.ok}
+    assert set(failed) == {"q1_base"}, table.text()
+    assert "no label RFIN" in failed["q1_base"]
+
+
+def test_an_open_span_fails_by_name(built, tmp_path, sizes):
+    def cut_the_bus(ly, top):
+        shapes = top.shapes(kit.layer(ly, "Metal5"))
+        gap = db.Box(80000, 0, 90000, 12000)
+        for shape in [s for s in shapes.each() if s.bbox().overlaps(gap)]:
+            shapes.insert(db.Region(shape.bbox()) - db.Region(gap))
+            shapes.erase(shape)
+    table = spans.measure("gm_stage", _edited(built, tmp_path, cut_the_bus), sizes)
+    failed = {s.name: s.error for s in table.spans if not s.ok}
+    assert set(failed) == {"cd_return"}, table.text()
+    assert "no conductor joins it" in failed["cd_return"]
+
+
+# planted cases: the old drawing of gm_stage, a patch on a copy of the designs
+
+@pytest.mark.parametrize("patch, span", [("tail_strap_narrow", "tail"), ("cd_return_thin", "cd_return")])
+def test_planted_case_fails_the_span_check(tmp_path, sizes, patch, span, capsys):
+    copy = tmp_path / "copy"
+    shutil.copytree(os.path.join(ROOT, "designs"), copy / "designs")
+    with open(os.path.join(ROOT, "tests", "faults", f"{patch}.patch")) as f:
+        subprocess.run(["patch", "-d", str(copy), "-p1", "--forward", "--quiet"], stdin=f, check=True)
+    from tafgrid import cli
+    out = str(tmp_path / "build")
+    assert cli.main(["build", str(copy / "designs" / "gm_stage.toml"), "--out", out]) == 0
+    capsys.readouterr()
+    assert spans.main(["gm_stage"], out, str(copy / "designs" / "sizes.toml")) == 1
+    rows = [line for line in capsys.readouterr().out.splitlines() if "FAIL" in line and line.startswith("  ")]
+    assert [r.split()[0] for r in rows] == [span], rows
