@@ -18,6 +18,7 @@ SETS = [{}, {"m": 1, "nx": 4}, {"m": 4, "nx": 2}, {"m": 3, "nx": 1}]
     ("nx", 0), ("nx", 11), ("nx", True), ("nx", 4.0), ("nx", "10"),
     ("sub_pitch_um", 0.995), ("sub_pitch_um", 10.005), ("sub_pitch_um", 2.002),
     ("sub_pitch_um", True), ("sub_pitch_um", "2"),
+    ("collector_pin", "right"), ("collector_pin", None),
 ])
 def test_garbled_parameter_stops_with_its_name(name, value):
     with pytest.raises(ValueError, match=f"^{name}="):
@@ -27,9 +28,25 @@ def test_garbled_parameter_stops_with_its_name(name, value):
 @pytest.mark.parametrize("kw", [{"m": 1}, {"m": 4}, {"nx": 1}, {"nx": 10}, {"sub_pitch_um": 1.0},
                                 {"sub_pitch_um": 10.0}])
 def test_each_limit_itself_builds(kw):
-    # the widths stay out of params at their defaults (tests/test_hbt_wide.py)
-    want = {k: v for k, v in dict(hbt_single.DEFAULTS, **kw).items() if k not in ("track_um", "stub_um")}
+    # the widths and the collector pin stay out of params at their defaults (tests/test_hbt_wide.py)
+    want = {k: v for k, v in dict(hbt_single.DEFAULTS, **kw).items()
+            if k not in ("track_um", "stub_um", "collector_pin")}
     assert hbt_single.build(**kw).params == want
+
+
+def test_collector_pin_in_the_middle_of_its_track():
+    """The pin sits on the track's middle, no Metal2 runs past the ring, and the netlist and the
+    other pins stay as at the default."""
+    edge, mid = hbt_single.build(track_um=4.0), hbt_single.build(track_um=4.0, collector_pin="middle")
+    (_, pin), (_, track) = mid.ports["C"], edge.ports["C"]
+    assert (pin.bottom, pin.top) == (track.bottom, track.top)
+    metal2 = db.Region(mid.top.begin_shapes_rec(kit.layer(mid.layout, "Metal2")))
+    on_track = metal2.interacting(db.Region(pin)).bbox()
+    assert abs((on_track.left + on_track.right) - (pin.left + pin.right)) <= 2 * kit.GRID_NM
+    assert on_track.right < mid.ring.right and on_track.left > mid.ring.left
+    assert {p: v for p, v in mid.ports.items() if p != "C"} == {p: v for p, v in edge.ports.items() if p != "C"}
+    assert mid.subckt.spice().splitlines()[1:] == edge.subckt.spice().splitlines()[1:]
+    assert mid.params["collector_pin"] == "middle"
 
 
 # netlist

@@ -628,19 +628,19 @@ array draws them, and `tests/test_sizes.py` holds both to sizes.toml.
 |---|---|---|---|
 | xq | hbt_pair | Q1 (A), Q2 (B): nx 10, m 2, split, track_um 4.0, stub_um 6.0 | 45-140, 60-100 |
 | xcc | cmim_array | CC: one 37.1 um unit, 2070.6 fF | 0-45, 55-95 |
-| xcd | cmim_array, MY | CD: one 51.45 um unit, 3978.9 fF; top plate pin on the right | 0-60, 0-55 |
+| xcd | cmim_array, MY | CD: one 51.45 um unit, 3978.9 fF; top plate pin on the right | 5-65, 0-55 |
 | xre | rppd_array | Re: w 2.0, l 0.5, 4 units a group, groups A (tail to e1) and B (e2 to tail), track_um 4.0 | 75-110, 35-60 |
-| xrb | rppd_array | RB1 (A, VBRF to b1), RB2 (B, VBRF to b2): w 0.5, l 9.43, one unit a group | 60-70, 30-55 |
-| xqt | hbt_single | QT: nx 10, m 2, track_um 4.0, stub_um 6.0 | 65-115, 0-30 |
-| xrt | rppd_array | RT: w 2.0, l 3.61, 4 units, one group, track_um 4.0 | 115-140, 0-20 |
+| xrb | rppd_array | RB1 (A, VBRF to b1), RB2 (B, VBRF to b2): w 0.5, l 9.43, one unit a group | 65-75, 35-60 |
+| xqt | hbt_single | QT: nx 10, m 2, track_um 4.0, stub_um 6.0, collector_pin middle | 65-115, 5-35 |
+| xrt | rppd_array, MX | RT: w 2.0, l 3.61, 4 units, one group, track_um 4.0; far end (A2) at the bottom | 115-140, 0-20 |
 
 | port | side | metal | from |
 |---|---|---|---|
 | RFIN | left | TopMetal1 | CC's top plate |
 | C1, C2 | top | Metal3, 4 um | Q1's and Q2's collector tracks (CA left, CB right) |
-| VBRF | bottom | Metal3 | RB1's and RB2's joined far ends |
+| VBRF | left | Metal3 | RB1's and RB2's joined far ends |
 | VBT | bottom | Metal3 | QT's base |
-| VSS | bottom | Metal4, 4 um | RT's far end (A2); every ring and CD's bottom plate are strapped to it |
+| VSS | bottom | Metal3, 4 um | RT's far end (A2); CD's plate bus and every ring are strapped to it |
 
 The straps that the leads feel: CC's bottom plate to BA on Metal4, 4 um; BB to CD's top plate on
 TopMetal1 and TopMetal2 in parallel, 2 um each (a wider TopMetal1 leg would overhang the pin into
@@ -648,42 +648,64 @@ the MIM, MIM.e and TM1.b); EA to Re's A2 and EB to Re's B1 each on Metal3, Metal
 parallel, 4 um wide, the same shape on both sides. The tile is 140 x 100 um, 14000 um2
 (signoff figure gm_stage.area_um2).
 
-The tail current leaves the tile on a 4 um path: QT's emitter track and RT's tracks are 4 um
-wide, QT's emitter reaches RT on a 4 um Metal3 strap, and the VSS port is RT's own far-end track.
-In the layout of issue 15 the tail current went from RT's far pads through RT's ring, a 0.5 um
-strap and QT's ring to the VSS port, on one via cut a level: 60.5 ohm of leads on RT (then 112
-ohm), a tail mirror error of -34 % that the "c" extraction does not show. Now RT's leads are
-1.68 ohm (`studies/piece_leads/`, 2026-12-23), and the dc bench with Magic's "rc" netlists of
-gm_stage, level_shifter and bias_gen reads the tail current 2.5 % under the schematic's at typ
-(`studies/bias_dc/`).
+The tail. QT's collector pin sits at the middle of its collector track (hbt_single's
+`collector_pin = "middle"`), and two straps leave it, each on Metal3 and Metal4 at 4 um: one up
+and left to Re's A1 track (the e1 units' tail ends), one up and right to Re's B2 track (the e2
+units'). QT's middle lies 2 um left of the midpoint of A1's and B2's pins, and A1's pin 4.5 um
+above B2's, so the left strap is 4 um shorter across and 4.5 um longer up, and the two halves
+end 0.11 ohm apart. The layout of issue 16 drew one 0.5 um Metal3 strap from A1 to B2 and landed
+QT on A1, so the e2 half carried the whole strap: 5.53 ohm apart (design-review U1;
+`tests/faults/tail_strap_narrow.patch` draws it again for the span check's test).
 
-Checks of the layout of issue 16 (2026-12-23, `signoff run signoff/mixer.toml --only
-drc,lvs,pex`): drc no violation, lvs "28 devices and 6 ports match", pex 455.7 fF of wiring
-(the layout of issue 15, commit 086c7e1, had 413.7 fF); netgen "Circuits match uniquely." against the flat
-reference (`tests/test_tiler.py::test_piece_netlist_matches_its_flat_reference`, which also
-fails a reference with one Re unit's ends swapped); rule script 5 closed rings.
+CD's return. CD's bottom plate (Metal5) is Q2's base AC ground, and Q2's base noise current
+flows through everything between the plate and the port that the RF source returns to. An 8 um
+Metal5 bus runs from CD's plate pin along the bottom of the tile, under QT, to RT's A2 track,
+where a stack of 4 x 4 um (81 cuts a level) drops to the VSS exit: 0.85 ohm from plate to port.
+CD moved one column right so that the bus's 8 um landing on the 2 um pin stays inside the tile,
+which moved RB to 65-75 um and turned VBRF's exit to the left edge (going down, it crossed VBT's
+landing on QT). Before, the plate reached VSS only through a 0.5 um Metal4 strap to the pair's
+ring and the rings' single-cut stacks, 81.3 ohm (design-review U2; `tests/faults/cd_return_thin.patch`
+draws a return of that kind, 149 ohm in this floor plan).
 
-### Lead resistance of Q1 and Q2
+The tail current leaves the tile on a short path: QT sits one row up, and RT, turned over (MX),
+abuts it, so QT's emitter track meets RT's A1 track on Metal2 across the slot edge, with a 4 um
+Metal3 strap beside the joint; RT's far end A2 is at the bottom, 2.5 um from the tile's edge,
+and is the VSS port's own track. RT's leads are 1.10 ohm, 0.88 % of RT (1.68 ohm, 1.34 %, in the
+layout of issue 16; 60.5 ohm in that of issue 15, whose tail current returned through the rings).
 
-From the drawn shapes (`studies/gm_leads/gm_leads.py`, tafgrid.leads, 100 nm grid; the same at
-50 and 200 nm within 0.11 %, and e2 by the tesselation check 1.998 ohm), and from Magic's "rc"
-netlist (`signoff extract studies/gm_leads/rc.toml gm_stage --to build/gm_leads_rc`):
+Checks of this layout (2026-12-23, commit 97c0b4a, `signoff run signoff/mixer.toml --only
+drc,lvs,pex`): drc no violation, lvs "28 devices and 6 ports match", pex 459.8 fF of wiring;
+netgen "Circuits match uniquely." against the flat reference
+(`tests/test_tiler.py::test_piece_netlist_matches_its_flat_reference`); rule script 5 closed
+rings; `tafgrid spans gm_stage` 11 of 11 within budget.
 
-| lead | from | to | R (ohm) | in vias (ohm) | each device alone (ohm) | Magic "rc" (ohm) |
-|---|---|---|---|---|---|---|
-| Q1 base | RFIN to CC's top plate, and CC's bottom plate | the two Q1 base bars | 0.0065 + 0.862 = 0.869 | 0.49 | 0.87, 2.31 | 30.25, to RB1's contact |
-| Q2 base | CD's top plate | the two Q2 base bars | 1.812 | 0.67 | 2.26, 1.81 | 31.58, to RB2's contact |
-| Q1 emitter | the two Q1 emitter strips | Re group A's four pads on e1 | 1.584 | 0.58 | 1.69, 3.15 | 3.86 |
-| Q2 emitter | the two Q2 emitter strips | Re group B's four pads on e2 | 1.997 | 0.56 | 2.61, 2.13 | 4.79 |
-| Q1 collector | the C1 port | the two Q1 collector bars | 1.733 | 0.17 | 1.73, 3.16 | not read |
-| Q2 collector | the C2 port | the two Q2 collector bars | 1.477 | 0.16 | 1.93, 1.49 | not read |
+### Spans
 
-Every base and emitter lead is within the plan's 2 ohm; Q2's emitter by 3 mohm. In it, 0.95 ohm is
-Metal2: hbt_pair's EB track from the two middle devices to the right edge, and Re's B1 track. The
-ABBA row puts one Q1 device next to the EA pin, while both Q2 devices sit 27 um and more from
-EB's, so the Q2 leads are the longer ones.
+`tafgrid spans gm_stage` (tafgrid.spans on the drawn shapes, 100 nm grid, kit typical sheet and
+via resistances; 2026-12-23, commit 97c0b4a). Budgets and their reasons are in "Span budgets".
 
-Three layouts were measured on the way (the same script, each on its own build):
+| span | kind | from | to | R (ohm) | budget (ohm) |
+|---|---|---|---|---|---|
+| q1_base | lead | RFIN to CC's top plate, and CC's bottom plate | the two Q1 base bars | 0.0065 + 0.862 = 0.869 | 2 |
+| q2_base | lead | CD's top plate | the two Q2 base bars | 1.788 | 2 |
+| q1_emitter | lead | the two Q1 emitter strips | Re group A's four pads on e1 | 1.584 | 2 |
+| q2_emitter | lead | the two Q2 emitter strips | Re group B's four pads on e2 | 1.997 | 2 |
+| q1_collector | lead | the C1 port | the two Q1 collector bars | 1.733 | 2 |
+| q2_collector | lead | the C2 port | the two Q2 collector bars | 1.476 | 2 |
+| cd_return | return | CD's bottom plate | the VSS port | 0.851 | 2 |
+| emitters | pair | q1_emitter | q2_emitter | 1.584 / 1.997, 0.414 apart | 0.5 |
+| collectors | pair | q1_collector | q2_collector | 1.733 / 1.476, 0.257 apart | 0.5 |
+| tail | pair | QT's collector bars to the e1 units' tail pads | the same to the e2 units' | 0.906 / 1.016, 0.109 apart | 0.5 |
+| rt | mirror | QT's emitters to RT's near pads, RT's far pads to the VSS port | | 0.777 + 0.326 = 1.103 | 1.250 (1 % of 125.04) |
+
+q2_emitter meets its budget by 3 mohm, which is the one thin margin of the tile. In it, 0.95 ohm
+is Metal2: hbt_pair's EB track from the two middle devices to the right edge, and Re's B1 track.
+The ABBA row puts one Q1 device next to the EA pin, while both Q2 devices sit 27 um and more from
+EB's, so the Q2 leads are the longer ones. The same figure at 50 and 200 nm of grid moved by
+0.11 % at most (issue 15's run), under the margin.
+
+Three layouts were measured on the way to the leads of issue 15 (`studies/gm_leads/gm_leads.py`,
+each on its own build):
 
 | layout | Q1 base | Q2 base | Q1 emitter | Q2 emitter | nf_static rise, leads alone |
 |---|---|---|---|---|---|
@@ -692,46 +714,35 @@ Three layouts were measured on the way (the same script, each on its own build):
 | 3: hbt_pair 4.0 / 6.0, Re track 4.0, 4 um straps, emitters on Metal3, Metal4 and Metal5 (200 x 95 um) | 0.87 | 1.18 | 1.58 | 2.00 | |
 | kept: layout 3 folded to 140 x 100 um, CD under CC, Q2's base on TopMetal1 and TopMetal2 | 0.87 | 1.81 | 1.58 | 2.00 | 0.21 to 0.24 dB |
 
-The NF of these leads: `studies/gm_leads/nf_leads.py` puts each lead (collectors too) in as a
-resistor between the net and its side's devices, in the reference and in the tile's "c"
-extraction, and runs benches/noise.sp at the five corners (27 C; 2026-12-23, sizes and layout
-of issue 16, 20 runs in 11.4 s):
-
-| corner | schematic | with the leads | extraction | extraction with the leads |
-|---|---|---|---|---|
-| typ | 5.166 | 5.387 | 5.450 | 5.679 |
-| slow | 5.501 | 5.708 | 5.785 | 5.999 |
-| fast | 4.848 | 5.085 | 5.137 | 5.383 |
-| slowhbt_lowres | 5.240 | 5.463 | 5.556 | 5.788 |
-| fasthbt_highres | 5.134 | 5.352 | 5.391 | 5.616 |
-
-nf_static_db, dB; the row allows 7 dB. The wiring's capacitance now costs more than its
-resistance: b1 has 50 fF of wiring to VSS (the wide tracks, the 4 um strap and CC's bottom plate).
+Magic's "rc" netlist hangs each npn13G2 terminal on one node of its net (`studies/gm_leads/`,
+layout of issue 15): its base figures run from the cap plate to the RB resistor's contact (30.25
+and 31.58 ohm), its emitter figures from one finger into the rppd contacts (3.86 and 4.79 ohm),
+so none of them is the lead that the noise sees.
 
 ### Capacitance
 
-`signoff extract signoff/mixer.toml gm_stage`, parasitics "c", summed by net pair (fF), layout
-of issue 16 (2026-12-23):
+`signoff extract signoff/mixer.toml gm_stage`, parasitics "c", summed by net pair (fF), commit
+97c0b4a (2026-12-23):
 
 | pair | value | mirror pair | value |
 |---|---|---|---|
-| b1-VSS | 50.47 | b2-VSS | 41.64 |
-| e1-VSS | 29.24 | e2-VSS | 24.59 |
-| b1-e1 | 33.87 | b2-e2 | 27.35 |
-| b1-e2 | 10.66 | b2-e1 | 6.30 |
+| b1-VSS | 50.12 | b2-VSS | 41.86 |
+| e1-VSS | 28.84 | e2-VSS | 24.24 |
+| b1-e1 | 33.93 | b2-e2 | 27.37 |
+| b1-e2 | 10.66 | b2-e1 | 6.32 |
 | C1-VSS | 17.36 | C2-VSS | 26.78 |
 | C1-e1 | 3.84 | C2-e2 | 3.39 |
-| b1-b2 | 8.90 | e1-e2 | 23.93 |
-| C1-C2 | 17.44 | tail-VSS | 34.50 |
-| RFIN-b1 | 4.78 | RFIN-VSS | 4.81 |
-| et-VSS | 16.96 | et-VBT | 20.56 |
+| b1-b2 | 8.80 | e1-e2 | 23.93 |
+| C1-C2 | 17.44 | tail-VSS | 33.66 |
+| RFIN-b1 | 4.78 | RFIN-VSS | 4.93 |
+| et-VSS | 14.71 | et-VBT | 20.47 |
 
-All wiring: 455.7 fF; the wider tail sink and RT added most of the 42 fF over issue 15's layout
-(tail-VSS 26.21, b1-VSS 51.19 fF then). b1 carries more than b2 because BA lies next to the ring and its stubs
-cross the other three tracks; b2 is held by CD, so its share lands on a grounded node. e1 and e2
-differ by 4.7 fF to VSS, 0.2 % of Re's admittance at 2.4 GHz. C1 and C2 run side by side over
-the pair (17.4 fF); at 2.4 GHz that is 3.8 kOhm across the quad's emitters, whose own impedance
-is about 13 ohm.
+All wiring: 459.8 fF, 4.1 fF over the layout of issue 16; the pairs above moved by 0.4 fF or
+less, but et-VSS (-2.3 fF, the short QT to RT joint). b1 carries more than b2 because BA lies
+next to the ring and its stubs cross the other three tracks; b2 is held by CD, so its share lands
+on a grounded node. e1 and e2 differ by 4.6 fF to VSS, 0.2 % of Re's admittance at 2.4 GHz. C1
+and C2 run side by side over the pair (17.4 fF); at 2.4 GHz that is 3.8 kOhm across the quad's
+emitters, whose own impedance is about 13 ohm.
 
 ## quad_stage (designs/quad_stage.toml)
 
