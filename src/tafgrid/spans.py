@@ -105,42 +105,42 @@ def worst(spans):
 
 # terminals
 
-def _port(c, name):
+def port(c, name):
     found = c.pins(name, own=True)
     if len(found) != 1:
         raise leads.LeadError(f"{len(found)} top-level pins {name}, expected one")
     return found
 
 
-def _device(terminal):
+def device(terminal):
     return terminal.name.rsplit(" ", 1)[0]
 
 
-def _expect(found, count, what):
+def expect(found, count, what):
     if len(found) != count:
         raise leads.LeadError(f"{len(found)} {what}, expected {count}")
     return found
 
 
-def _other_pads(pads, own):
+def other_pads(pads, own):
     """The pads of the units in `own` that are not in `own`."""
-    names = {_device(t) for t in own}
-    return [t for t in pads if _device(t) in names and t not in own]
+    names = {device(t) for t in own}
+    return [t for t in pads if device(t) in names and t not in own]
 
 
-def _same_devices(terminals, own):
-    names = {_device(t) for t in own}
-    return [t for t in terminals if _device(t) in names]
+def same_devices(terminals, own):
+    names = {device(t) for t in own}
+    return [t for t in terminals if device(t) in names]
 
 
-def _resistor(c, emitters, far_port, what):
+def resistor(c, emitters, far_port, what):
     """(near, far) of an emitter resistor: the transistor's emitters to its pads, its far pads
     to a port."""
     pads = c.rppd()
     near = c.on_net(pads, emitters[0])
     if not near:
         raise leads.LeadError(f"no rppd pad on the net of {what}'s emitters")
-    far = _other_pads(pads, near)
+    far = other_pads(pads, near)
     if c.on_net(far, far_port[0]) != far:
         raise leads.LeadError(f"the far pads of {what} are not all on pin {far_port[0].name}")
     return [(emitters, near), (far, far_port)]
@@ -176,36 +176,36 @@ def gm_stage(c, sizes):
         cc, cd = sizes["gm_stage"]["cc"]["side_um"], sizes["gm_stage"]["cd"]["side_um"]
         if cc == cd:
             raise leads.LeadError("CC and CD have one size and can't be told apart")
-        small, large = sorted(_expect(f.tops, 2, "cmim top plates (CC and CD)"), key=lambda t: t.box.area())
+        small, large = sorted(expect(f.tops, 2, "cmim top plates (CC and CD)"), key=lambda t: t.box.area())
         return ([small], [large]) if cc < cd else ([large], [small])
 
     def tail(f):
         pads = f.pads
         on_tail = c.on_net(pads, f.qt_c[0])
-        halves = _other_pads(pads, f.re1), _other_pads(pads, f.re2)
+        halves = other_pads(pads, f.re1), other_pads(pads, f.re2)
         if not on_tail or sorted(halves[0] + halves[1]) != sorted(on_tail):
             raise leads.LeadError("the rppd pads on QT's collector are not the far pads of Re's e1 and e2 units")
         return halves
 
     f = Found(
-        rfin=lambda f: _port(c, "RFIN"), vss=lambda f: _port(c, "VSS"), vbt=lambda f: _port(c, "VBT"),
+        rfin=lambda f: port(c, "RFIN"), vss=lambda f: port(c, "VSS"), vbt=lambda f: port(c, "VBT"),
         tops=lambda f: c.cmim("top"), bottoms=lambda f: c.cmim("bottom"), pads=lambda f: c.rppd(),
         bases=lambda f: c.npn("base"), emitters=lambda f: c.npn("emitter"), collectors=lambda f: c.npn("collector"),
         cc_top=lambda f: f.caps[0], cd_top=lambda f: f.caps[1], caps=caps,
-        cc_bottom=lambda f: _expect([t for t in f.bottoms if (t.box & f.cc_top[0].box).area() > 0], 1,
+        cc_bottom=lambda f: expect([t for t in f.bottoms if (t.box & f.cc_top[0].box).area() > 0], 1,
                                     "cmim bottom plates under CC's top plate"),
-        cd_bottom=lambda f: _expect([t for t in f.bottoms if (t.box & f.cd_top[0].box).area() > 0], 1,
+        cd_bottom=lambda f: expect([t for t in f.bottoms if (t.box & f.cd_top[0].box).area() > 0], 1,
                                     "cmim bottom plates under CD's top plate"),
-        q1=lambda f: _expect(c.on_net(f.bases, f.cc_bottom[0]), 2, "Q1 base bars on CC's bottom plate"),
-        q2=lambda f: _expect(c.on_net(f.bases, f.cd_top[0]), 2, "Q2 base bars on CD's top plate"),
-        qt=lambda f: _expect(c.on_net(f.bases, f.vbt[0]), 2, "QT base bars on VBT"),
-        e1=lambda f: _same_devices(f.emitters, f.q1), e2=lambda f: _same_devices(f.emitters, f.q2),
-        re1=lambda f: _expect(c.on_net(f.pads, f.e1[0]), 4, "rppd pads on Q1's emitters"),
-        re2=lambda f: _expect(c.on_net(f.pads, f.e2[0]), 4, "rppd pads on Q2's emitters"),
-        c1=lambda f: [(_port(c, "C1"), _same_devices(f.collectors, f.q1))],
-        c2=lambda f: [(_port(c, "C2"), _same_devices(f.collectors, f.q2))],
-        qt_c=lambda f: _same_devices(f.collectors, f.qt), tail=tail,
-        rt=lambda f: _resistor(c, _same_devices(f.emitters, f.qt), f.vss, "QT"))
+        q1=lambda f: expect(c.on_net(f.bases, f.cc_bottom[0]), 2, "Q1 base bars on CC's bottom plate"),
+        q2=lambda f: expect(c.on_net(f.bases, f.cd_top[0]), 2, "Q2 base bars on CD's top plate"),
+        qt=lambda f: expect(c.on_net(f.bases, f.vbt[0]), 2, "QT base bars on VBT"),
+        e1=lambda f: same_devices(f.emitters, f.q1), e2=lambda f: same_devices(f.emitters, f.q2),
+        re1=lambda f: expect(c.on_net(f.pads, f.e1[0]), 4, "rppd pads on Q1's emitters"),
+        re2=lambda f: expect(c.on_net(f.pads, f.e2[0]), 4, "rppd pads on Q2's emitters"),
+        c1=lambda f: [(port(c, "C1"), same_devices(f.collectors, f.q1))],
+        c2=lambda f: [(port(c, "C2"), same_devices(f.collectors, f.q2))],
+        qt_c=lambda f: same_devices(f.collectors, f.qt), tail=tail,
+        rt=lambda f: resistor(c, same_devices(f.emitters, f.qt), f.vss, "QT"))
     return {
         "q1_base": ("lead", lambda: [(f.rfin, f.cc_top), (f.cc_bottom, f.q1)]),
         "q2_base": ("lead", lambda: [(f.cd_top, f.q2)]),
@@ -224,7 +224,7 @@ def gm_stage(c, sizes):
 def quad_stage(c, sizes):
     def half(net, kind):
         def find(f):
-            pin = _port(c, net)
+            pin = port(c, net)
             found = c.on_net(c.npn(kind), pin[0])
             if len(found) != 4:
                 raise leads.LeadError(f"{len(found)} quad {kind} terminals on {net}, expected 4")
@@ -240,9 +240,9 @@ def quad_stage(c, sizes):
 def load_filter(c, sizes):
     def load(net):
         def find(f):
-            pads, vcc, pin = c.rppd(), _port(c, "VCC"), _port(c, net)
-            out = _expect(c.on_net(pads, pin[0]), 2, f"rppd pads on {net}")
-            supply = _other_pads(pads, out)
+            pads, vcc, pin = c.rppd(), port(c, "VCC"), port(c, net)
+            out = expect(c.on_net(pads, pin[0]), 2, f"rppd pads on {net}")
+            supply = other_pads(pads, out)
             if not supply or c.on_net(supply, vcc[0]) != supply:
                 raise leads.LeadError(f"the far pads of {net}'s loads are not all on VCC")
             return [(vcc, supply), (out, pin)]
@@ -256,18 +256,18 @@ def level_shifter(c, sizes):
     def side(k, net):
         def find(f):
             pads, emitters, collectors = c.rppd(), c.npn("emitter"), c.npn("collector")
-            pin = _port(c, net)
-            out = _expect(c.on_net(pads, pin[0]), 1, f"rppd pads on {net}")
-            near = _other_pads(pads, out)
+            pin = port(c, net)
+            out = expect(c.on_net(pads, pin[0]), 1, f"rppd pads on {net}")
+            near = other_pads(pads, out)
             if not near:
                 raise leads.LeadError(f"no far pad of RS{k}")
-            qf_e = _expect(c.on_net(emitters, near[0]), 1, f"follower emitters on RS{k}")
-            qs_c = _expect(c.on_net(collectors, pin[0]), 1, f"sink collectors on {net}")
-            qf_c = _same_devices(collectors, qf_e)
-            top = _expect(c.on_net(pads, qf_c[0]), 1, f"RC pads on follower {k}'s collector")
+            qf_e = expect(c.on_net(emitters, near[0]), 1, f"follower emitters on RS{k}")
+            qs_c = expect(c.on_net(collectors, pin[0]), 1, f"sink collectors on {net}")
+            qf_c = same_devices(collectors, qf_e)
+            top = expect(c.on_net(pads, qf_c[0]), 1, f"RC pads on follower {k}'s collector")
             return {"follower": [(qf_e, near), (out, pin)],
-                    "drop": [(_port(c, "VCC"), _other_pads(pads, top)), (top, qf_c)],
-                    "sink": _resistor(c, _same_devices(emitters, qs_c), _port(c, "VSS"), f"QS{k}")}
+                    "drop": [(port(c, "VCC"), other_pads(pads, top)), (top, qf_c)],
+                    "sink": resistor(c, same_devices(emitters, qs_c), port(c, "VSS"), f"QS{k}")}
         return find
 
     f = Found(ifp=side(1, "IFP"), ifn=side(2, "IFN"))
@@ -278,7 +278,7 @@ def level_shifter(c, sizes):
 
 
 def bias_gen(c, sizes):
-    f = Found(rer=lambda f: _resistor(c, _expect(c.npn("emitter"), 1, "npn emitters"), _port(c, "VSS"), "QR"))
+    f = Found(rer=lambda f: resistor(c, expect(c.npn("emitter"), 1, "npn emitters"), port(c, "VSS"), "QR"))
     return {"rer": ("mirror", lambda: f.rer, lambda: sizes["bias_gen"]["reref"]["ohm"])}
 
 

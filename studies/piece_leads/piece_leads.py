@@ -17,27 +17,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "src"))
 
 from tafgrid import leads  # noqa: E402
-
-
-def port(c, name):
-    """The tile's own port pin (its label in the top cell), one."""
-    return expect(c.pins(name, own=True), 1, f"top-level pins {name}")
-
-
-def device(terminal):
-    return terminal.name.rsplit(" ", 1)[0]
-
-
-def other_pads(pads, own):
-    """The pads of the same units as `own` that are not in `own`."""
-    names = {device(t) for t in own}
-    return [t for t in pads if device(t) in names and t not in own]
-
-
-def expect(found, count, what):
-    if len(found) != count:
-        raise leads.LeadError(f"{len(found)} {what}, expected {count}")
-    return found
+from tafgrid.spans import device, expect, other_pads, port, resistor  # noqa: E402
 
 
 def plates(c, pin):
@@ -62,14 +42,8 @@ def load_filter(c):
 
 def emitter_resistor(c, emitters, name, vss):
     """An emitter resistor: the transistor's emitters to the resistor's pads, its far pads to VSS."""
-    pads = c.rppd()
-    near = c.on_net(pads, emitters[0])
-    if not near:
-        raise leads.LeadError(f"{name}: no rppd pad on the emitters' net")
-    far = other_pads(pads, near)
-    if c.on_net(far, vss[0]) != far:
-        raise leads.LeadError(f"{name}: the far pads are not all on VSS")
-    return {f"{name}_emitter": (emitters, near), f"{name}_vss": (far, vss)}
+    near, far = resistor(c, emitters, vss, name)
+    return {f"{name}_emitter": near, f"{name}_vss": far}
 
 
 def level_shifter(c):

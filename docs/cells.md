@@ -614,6 +614,61 @@ a hand network in `tests/cases/gm_leads/`): from the cap plate to the node of th
 the RB resistor's contact, and on the emitters it starts at one emitter finger and ends inside
 the rppd contacts, which the kit's rppd model already holds (its end resistance).
 
+## Span budgets (src/tafgrid/spans.py)
+
+Magic's "c" extraction gives the wires no resistance and its "rc" extraction gives an npn13G2's
+wires none, so a resistive fault in a tile can pass every extracted run (design-review U1 and
+U2). `tafgrid spans TILE` solves each span of a piece tile on its drawn metal and vias with
+tafgrid.leads, holds it to its budget and prints a table: the figure, the budget and the
+margin. `make rules` runs it on every tile, after the rule script, and fails on any span past
+its budget or not measured. A span's terminals are found from the tile's own port labels and
+the kit devices' pins on their nets (npn13G2 bars and emitter strips, rppd pads, cmim plates);
+every terminal of one set is shorted, as the devices of one side are in parallel.
+
+| kind | budget | spans |
+|---|---|---|
+| lead | 2 ohm | each Q1 and Q2 base, emitter and collector lead (gm_stage) |
+| return | 2 ohm | an AC-ground return of the RF loop: CD's bottom plate to gm_stage's VSS port |
+| pair | halves within 0.5 ohm | gm_stage: emitter leads, collector leads, the tail to each side's Re; quad_stage: C1/C2 to the emitters, OUTP/OUTN to the collectors, LOP/LON to the bases; load_filter: VCC through each load to its output port; level_shifter: each follower's emitter through RS to its IF port, VCC through RC to each follower's collector |
+| mirror | 1 % of the resistor | the two leads of each mirror emitter resistor: RT (gm_stage), RE1 and RE2 (level_shifter), RER (bias_gen) |
+
+Why these figures:
+- Lead, 2 ohm. A resistance r in series with Q1's base or emitter adds its own thermal noise as a
+  source resistance does, so F rises by about r / 50. The review deck of design-review case 2
+  put 5 ohm in each of the four base and emitter leads (20 ohm) and F rose by 0.468, against 0.40
+  from 20 / 50 (NF 5.70 to 6.22 dB at typ). At 2 ohm a lead F rises by about 0.16, 0.2 dB
+  against the schematic's 1.5 dB of margin (nf_static 5.50 dB at slow). A collector lead adds no
+  noise at the input; it is in series with the quad's emitters, about 13 ohm at 2 mA a side, and
+  takes the same 2 ohm.
+- Return, 2 ohm. CD holds Q2's base at AC ground, so whatever lies between CD's plate and the
+  point where the RF source returns is in series with Q2's base like a base lead: F rises by
+  r / 50. Design-review U2 by hand: F = 3.286 + 81.3 / 50 = 4.91 (6.91 dB). At 2 ohm F rises by
+  0.04. In gm_stage the source returns at the VSS port; in mixer_top the span from the RF pad's
+  ground to that port joins it (not built yet, `tafgrid:cell:mixer_top`).
+- Pair, 0.5 ohm apart. An imbalance between the halves of a differential path lets the LO through
+  as a common-mode to differential conversion, and its LO line adds to the circuit's own (T2).
+  U1's 5.9 ohm in Q2's degeneration took loft_db at fast from 42.20 to 30.27 dB, an LO line 3.9
+  times the clean one, so the imbalance's own line was about 2.9 times the clean one. The line
+  grows with the imbalance, so 0.5 ohm gives about 0.25 times the clean line, and loft_db falls
+  by 20 log10(1.25) = 1.9 dB at most, when the two lines add in phase. The run that checks this
+  is in "conv with the pieces" below.
+- Mirror, 1 %. With equal drops on the emitter resistors a mirror's output current goes as
+  (R_ref + r_ref) / (R_out + r_out), so leads of 1 % of either resistor move the current by
+  1 % at most. A 1 % tail current moves the gain by about 0.05 dB and QT's Vce by 5 mV, small
+  against the corners' spread (the reference current -10 % to +14.5 %, "Bias branch and
+  headroom").
+
+Tests (`tests/test_spans.py`): each budget just inside and just past (a lead at 2.000 and 2.001 ohm, a
+return at 1.999 and 2.001, a pair 0.499 and 0.501 apart in both orders, a mirror's leads at 1.2495
+and 1.2505 ohm on 125 ohm); the worst of several spans alike in
+both orders; garbled parts; every span of the five built pieces measured and within budget; a
+missing GDS fails every span by name; a tile port's label removed fails only the spans that use
+it; a cut in CD's bus fails only cd_return ("no conductor joins it"). Two planted cases are
+patches of designs/gm_stage.toml whose first lines say they are deliberate test bugs, applied to
+a copy by the same test file: `tests/faults/tail_strap_narrow.patch` (the tail as drawn at
+687f5e5) must fail tail alone, and `tests/faults/cd_return_thin.patch` (CD's plate reaching VSS
+through a 0.5 um Metal4 strap and the rings' single-cut stacks) must fail cd_return alone.
+
 ## gm_stage (designs/gm_stage.toml)
 
 The RF transconductance piece: the pair Q1/Q2 (hbt_pair, two npn13G2 Nx=10 a side, ABBA), the
