@@ -1159,20 +1159,22 @@ mixer_core (60 x 55 um of slots each at one unit, 3,300 um2) 4,775 um2 of core_a
 benches/noise.sp: H1 from the gm pair's bases (b1 - b2) to OUTP - OUTN, H2 from OUTP - OUTN to
 IFP - IFN, each relative to its value at 10 MHz, the pole at half power. Views: the schematic,
 load_filter extracted, level_shifter extracted, both ("c"); gm_stage stays its schematic so that
-b1 and b2 exist. 2026-12-23, sizes and layouts of issue 16, 20 AC runs in 4.5 s:
+b1 and b2 exist. 2026-12-23, layouts of issue 22 (commit 35a50e2 and after), 20 AC runs in 3.0 s:
 
 | corner | pole 1 (MHz), sch. / both | pole 2 (MHz), sch. / both | move, pole 1, pole 2 (%) | chain loss at 100 MHz (dB) | chain loss at 2.3 GHz (dB) |
 |---|---|---|---|---|---|
 | plan | 250.4 | 250.4 | | 1.28 | 38.64 |
-| typ | 253.6 / 248.8 | 240.1 / 233.2 | -1.89, -2.87 | 1.32 / 1.38 | 37.69 / 38.14 |
-| slow | 210.4 / 206.8 | 215.2 / 209.0 | -1.72, -2.85 | 1.74 / 1.81 | 40.24 / 40.67 |
-| fast | 311.6 / 305.1 | 270.3 / 262.3 | -2.10, -2.96 | 0.96 / 1.01 | 34.92 / 35.39 |
-| slowhbt_lowres | 310.1 / 303.5 | 267.0 / 259.0 | -2.11, -2.99 | 1.00 / 1.05 | 35.02 / 35.50 |
-| fasthbt_highres | 211.3 / 207.6 | 218.0 / 211.9 | -1.72, -2.80 | 1.70 / 1.77 | 40.15 / 40.58 |
+| typ | 253.6 / 248.6 | 240.1 / 233.3 | -1.96, -2.86 | 1.32 / 1.38 | 37.69 / 38.15 |
+| slow | 210.4 / 206.7 | 215.2 / 209.1 | -1.78, -2.84 | 1.74 / 1.82 | 40.24 / 40.68 |
+| fast | 311.6 / 304.8 | 270.3 / 262.3 | -2.18, -2.95 | 0.96 / 1.01 | 34.92 / 35.40 |
+| slowhbt_lowres | 310.1 / 303.3 | 267.0 / 259.1 | -2.19, -2.98 | 1.00 / 1.05 | 35.02 / 35.51 |
+| fasthbt_highres | 211.3 / 207.5 | 218.0 / 211.9 | -1.79, -2.79 | 1.70 / 1.77 | 40.15 / 40.59 |
 
-The wiring moves pole 1 by 1.8 % at most (load_filter alone) and pole 2 by 3.0 % at most
-(level_shifter alone), under the 10 % at which a cap is resized. The corners move both poles far
-more (-17 to +24 % from the plan), as the corner models move the rppd and cap_cmim values.
+The wiring moves pole 1 by 2.2 % at most and pole 2 by 3.0 % at most, under the 10 % at which a
+cap is resized. The corners move both poles far more (-17 to +24 % from the plan), as the corner
+models move the rppd and cap_cmim values. The supply plates of issue 22 on load_filter's loads
+added about 1 fF to each output, which moved pole 1 by 0.1 % more than the layouts of issue 16
+did (-2.11 % then at slowhbt_lowres).
 
 The first run of this study, with the sizes of issue 15, put pole 2 at 203 MHz at typ on the
 schematic, 19 % under the plan, before any wiring: the sizing script set RS for 250 MHz from the
@@ -1188,9 +1190,10 @@ at the IF node. The schematic rows were rerun (docs/mixer.md).
 ### Leads
 
 `studies/piece_leads/piece_leads.py` solves the leads of RL, RS, RE, RC, RER, RREF and RT on the
-drawn shapes (its README has the table). RL's leads are 0.77 % and 1.14 % of RL, RS's 1.33 %
-and 1.28 %, and the mirrors' errors from their leads are -0.57 % (tail) and -0.08 %, -0.11 %
-(follower sinks). `tests/test_piece_leads.py` holds every mirror error within 3 %.
+drawn shapes (its README has the table). With the layouts of issue 22, RL's leads are 0.51 % and
+0.48 % of RL, RS's 1.28 % each, and the mirrors' errors from their leads are -0.12 % (tail) and
+-0.08 %, -0.11 % (follower sinks). `tests/test_piece_leads.py` holds every mirror error within
+3 %, and `tafgrid spans` holds each mirror resistor's leads to 1 % of it ("Span budgets").
 
 ### Bias branch and headroom
 

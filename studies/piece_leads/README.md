@@ -30,19 +30,24 @@ ratio goes as the reference's emitter resistance over the output's, so the mirro
 
 ## Result
 
-On 2026-12-23 with the layouts and sizes of issue 16: 28 leads in 9.4 s.
+On 2026-12-23 with the layouts of issue 22 (commit 35a50e2 and after: gm_stage's RT joint,
+load_filter's and level_shifter's supply plates): 28 leads in 9.7 s.
 
 | resistor | value (ohm) | leads (ohm) | share |
 |---|---|---|---|
-| RL1, RL2 | 315.1 | 2.41, 3.58 | 0.77 %, 1.14 % |
-| RS1, RS2 | 753.0 | 10.04, 9.65 | 1.33 %, 1.28 % |
+| RL1, RL2 | 315.1 | 1.61, 1.52 | 0.51 %, 0.48 % |
+| RS1, RS2 | 753.0 | 9.63, 9.64 | 1.28 %, 1.28 % |
 | RE1, RE2 | 1250.3 | 10.51, 10.88 | 0.84 %, 0.87 % |
-| RC1, RC2 | 1106.0 | 5.96, 6.47 | 0.54 %, 0.59 % |
+| RC1, RC2 | 1106.0 | 4.89, 4.80 | 0.44 %, 0.43 % |
 | RER | 2500.5 | 19.11 | 0.76 % |
 | RREF | 6850.1 | 24.65 | 0.36 % |
-| RT | 125.0 | 1.68 | 1.34 % |
+| RT | 125.0 | 1.10 | 0.88 % |
 
-Mirror errors from the leads: tail -0.57 %, follower sinks -0.08 % and -0.11 %.
+Mirror errors from the leads: tail -0.12 %, follower sinks -0.08 % and -0.11 %. With the layouts
+of issue 16 the same run read RL 2.41 and 3.58 ohm, RS 10.04 and 9.65, RC 5.96 and 6.47, RT 1.68
+ohm (1.34 %) and a tail mirror error of -0.57 %. The budgets that `tafgrid spans` now holds
+(docs/cells.md, "Span budgets") take RT, RE and RER's leads to 1 % of their resistors and the two
+halves of RL, RS and RC's paths to 0.5 ohm of each other.
 
 The first layouts of this issue put far more on some of these. On 0.7 um pins a via stack holds
 about one cut a level, 9 ohm a cut, and a ring's 0.6 um Metal1 pin takes one cut too. With
@@ -56,7 +61,8 @@ error within 3 %.
 
 Magic's "rc" extraction (`signoff extract studies/bias_dc/rc.toml ...`) gives larger figures on the
 emitter leads: 3.69 ohm on QT's emitters to RT (ours 1.03), 14.2 ohm on fp and fn (ours 7.9),
-14.5 and 14.1 ohm on sp and sn (ours 8.2 and 7.8), 31.6 ohm on er (ours 15.3). As docs/cells.md
+14.5 and 14.1 ohm on sp and sn (ours 8.2 and 7.8), 31.6 ohm on er (ours 15.3); these were
+read on the layouts of issue 16 and not again. As docs/cells.md
 says for the gm pair, Magic hangs each npn13G2 terminal on one node and ends inside the rppd
 contacts, which the rppd model already holds, so its spans are longer than ours. On the spans
 Magic resolves, the measure agreed with it within 0.6 % on pair_tile (issue 15), and
