@@ -53,6 +53,16 @@ Every guard ring closed, every kit device on the substrate inside a closed ring,
 substrate-grid pitch met, and each cell with no device one net. It exits 1 and names the ring,
 the device or the contacts on a failure, and on a missing or unreadable GDS.
 
+`make rules` then runs the span check on every tile:
+
+    .venv/bin/tafgrid spans --out build TILE ...
+
+It solves the drawn spans of each piece tile on its metal and vias (tafgrid.leads) and prints a
+table of figure, budget and margin: every Q1/Q2 lead at most 2 ohm, CD's return to VSS at most
+2 ohm, the two halves of each differential path within 0.5 ohm, each mirror resistor's leads
+within 1 % of it (docs/cells.md, "Span budgets"). A span past its budget, or one that can't be
+measured, fails by its name. pair_tile, the compiler's test tile, holds no span.
+
 ## The mixer on the schematic
 
     make sizes        # tafgrid size: designs/sizes.toml (generated), then the size table of docs/mixer.md
@@ -101,9 +111,9 @@ row.
 | guard_ring | closed ptap ring (VSS), or ntap ring in an NWell (VCC), around an empty box | VSS or VCC | 10 x 10 um, ptap, 0.6 um |
 | rf_pad | the kit's bondpad PCell (TopMetal2, Passiv opening, nothing under it), a TopMetal2 exit with stacks to Metal1 on a dpantenna (to VCC, ntap ring) and a dantenna (to VSS, ptap ring), 125 fF of junction | PAD VCC VSS | pad_um=80, dantenna 8.13 um, dpantenna 11.44 um |
 | probe_mux | two sg13_hv transmission gates and an inverter; SEL 0 puts IFP on PROBE, SEL 1 IFN; NMOS in a ptap ring, PMOS in an NWell with an ntap ring | IFP IFN PROBE SEL VCC VSS | gates 2/4 um, inverter 1/2 um, l 0.45 um |
-| hbt_single | one npn13G2 transistor of m parallel devices in one row, no dummies, substrate columns, closed ptap ring | C B E VSS | nx=10, m=2, sub_pitch_um=2.0 |
+| hbt_single | one npn13G2 transistor of m parallel devices in one row, no dummies, substrate columns, closed ptap ring; C's pin at the left edge or (collector_pin = "middle") at its track's middle | C B E VSS | nx=10, m=2, sub_pitch_um=2.0 |
 | pair_tile | compiled from `designs/pair_tile.toml`: hbt_pair, rppd_array as degeneration, cmim_array on BB | CA CB BA BB T VSS | |
-| gm_stage | compiled from `designs/gm_stage.toml`: the gm pair Q1/Q2 on wide tracks, Re, the tail sink QT and RT, RB1/RB2, CC and CD, sizes from `designs/sizes.toml` | RFIN C1 C2 VBRF VBT VSS | |
+| gm_stage | compiled from `designs/gm_stage.toml`: the gm pair Q1/Q2 on wide tracks, Re, the tail sink QT (its collector landing midway on the tail) and RT, RB1/RB2, CC, and CD with a wide return to VSS, sizes from `designs/sizes.toml` | RFIN C1 C2 VBRF VBT VSS | |
 | quad_stage | compiled from `designs/quad_stage.toml`: the switching quad in one row, RLO1/RLO2, the LO divider RTOP/RBOT and CLO | C1 C2 OUTP OUTN LOP LON VCC VSS | |
 | load_filter | compiled from `designs/load_filter.toml`: the loads RL1/RL2 interleaved in one array, CF1 and CF2 turned against each other | OUTP OUTN VCC VSS | |
 | level_shifter | compiled from `designs/level_shifter.toml`: followers QF1/QF2 and sinks QS1/QS2 as matched pairs, RC, RS, RE, CP1 and CP2 | OUTP OUTN IFP IFN VBS VCC VSS | |
@@ -128,11 +138,12 @@ hold no device: signoff's lvs refuses them, and a `tool:` row in `signoff/pendin
 | src/tafgrid/compiler.py | placement description -> tile GDS and netlist |
 | src/tafgrid/rules.py | layout rule script: rings, devices in rings, substrate-grid pitch, one net |
 | designs/ | placement descriptions of tiles |
-| tests/faults/ | planted faults, applied by signoff to a copy |
+| tests/faults/ | planted faults, applied to a copy by signoff or by a test (the span check's two cases) |
 | src/tafgrid/lvs.py | netgen comparison of compiler and reference netlists, read per finding R3 |
 | src/tafgrid/klvs.py | the kit's KLayout LVS deck on a cell: the deck's copy of the reference, the run, its reading per finding R3 |
 | src/tafgrid/centroid.py | common-centroid measure of an npn13G2 array from its GDS |
 | src/tafgrid/leads.py | series resistance of a lead from the drawn metal and vias, with the kit's sheet and via resistances |
+| src/tafgrid/spans.py | the span check: each piece tile's drawn spans against their budgets |
 | schematics/ | reference netlists, one a cell |
 | signoff/ | mixer.toml, the locked limits copy, the pending list |
 | docs/review.md | the project's review table and run table |
