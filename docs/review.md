@@ -50,7 +50,7 @@ The reviewer ran the landed schematic and its benches; each finding is kept for 
 | id | finding | covered by | status |
 |---|---|---|---|
 | T1 | the quad fault moves no LO line | the R1 runs above (`make fault-figures`) | holds on the schematic; listed as `tafgrid:fault:quad_emitter_halved` until its extraction run |
-| T2 | the clean LO line (485 uV at typ, RF off) is the circuit's own, from the unequal base terminations | the LO coupling imbalance budget of the quad stage tile: `studies/lo_coupling/lo_coupling.py` adds its extracted LO-to-output couplings to mixer_top's schematic; `tests/test_lo_coupling.py` | covered for quad_stage: imbalance 0.0033 fF at OUTP and 0.0012 fF at OUTN, loft_db 43.860 dB with and without at typ; about 25 fF would move it 3 dB; the whole extraction gives 43.08 dB (2026-12-23) |
+| T2 | the clean LO line (485 uV at typ, RF off) is the circuit's own, from the unequal base terminations | the LO coupling imbalance budget of the quad stage tile: `studies/lo_coupling/lo_coupling.py` adds its extracted LO-to-output couplings to mixer_top's schematic; `tests/test_lo_coupling.py` | covered for quad_stage: imbalance 0.0033 fF at OUTP and 0.0012 fF at OUTN, loft_db 42.639 dB without and 42.638 dB with them at typ; about 25 fF would move it 3 dB; the whole extraction gives 42.330 dB (quad_stage of issue 22, commit 780edc0, 2026-12-23) |
 | T3 | the tail sink QT is the HBT nearest saturation (Vce 0.488 V at the operating point, 0.432 V at -8 dBm) | QT's Vce read in every extraction run | pieces: `studies/pieces/conv_pieces.py` prints QT's Vce with gm_stage and quad_stage extracted: 0.472 V least at -30 dBm (slowhbt_lowres), 0.476 on the schematic (2026-12-23). Open for mixer_top's extraction and for compress's -8 dBm, listed under `mixer:spec:vce_peak` and `tafgrid:cell:mixer_top` |
 | T4 | Magic's extraction gives an npn13G2's wires no resistance | `src/tafgrid/leads.py` computes a lead from the drawn shapes (`tests/test_leads.py`: a strap by hand within 1 %, one cut removed, an open lead fails; the grid against klayout.pex's tesselation); `studies/gm_leads/gm_leads.py` reads Magic's "rc" figures beside it (`magic_lead`, tested on a hand network) | covered for gm_stage: Magic hangs the bases on the RB contact's node (30.2 and 31.6 ohm there against 0.87 and 1.81 ohm on the drawn path). rf_pad's "rc" crash stays named in `tafgrid:cell:mixer_top` |
 

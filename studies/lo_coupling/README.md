@@ -26,14 +26,16 @@ Run first on 2026-12-23 on quad_stage of commit 086c7e1, then again with the siz
 | C(LOP,OUTN), C(LON,OUTN) | 0.0347, 0.0359 fF |
 | imbalance at OUTP, OUTN | 0.0033, 0.0012 fF |
 | loft_db, reference / with the four couplings | 42.639 / 42.638 dB |
-| loft_db with the whole "c" extraction | 41.873 dB |
+| loft_db with the whole "c" extraction | 42.330 dB |
 | loft_db with LON-OUTP 10, 30, 100 fF more | 41.27, 39.17, 35.00 dB |
 | loft_db with LOP-OUTP 10, 30, 100 fF more | 44.26, 48.61, 47.04 dB |
 
-These are the sizes of issue 16 (2026-12-23, 13 runs in 23.4 s); with those of issue 15 (quad_stage
-of commit 086c7e1, 19.2 s) the first three rows read 43.860 / 43.860, 43.084 and 42.52, 40.45,
-36.34 dB.
+These are the sizes of issue 16 with quad_stage's exits of issue 22 (commit 780edc0, 2026-12-23,
+13 runs in 22.3 s); the quad_stage of issue 16 read the same but for the whole extraction, 41.873
+dB. With the sizes of issue 15 (quad_stage of commit 086c7e1, 19.2 s) the first three rows read
+43.860 / 43.860, 43.084 and 42.52, 40.45, 36.34 dB.
 
 About 25 fF of imbalance from LON to OUTP would move loft_db by 3 dB; the drawn one is four
-orders below that. The whole extraction moves loft_db by 0.8 dB, through LO-to-C1/C2 coupling
-(9.4 fF LOP-C1 against 8.3 fF LON-C2), not through the outputs.
+orders below that. The whole extraction moves loft_db by 0.3 dB (0.8 dB with issue 16's exits),
+through the LO-to-C1/C2 couplings, not through the outputs; docs/cells.md (quad_stage) shows that
+this figure moves with C2-VSS too, so its rise with the new exits is no margin of its own.
