@@ -1,0 +1,332 @@
+"""The benches on mixer_top with the laid-out pieces in place of their reference schematics.
+
+    .venv/bin/python studies/pieces/views.py [--build BUILD] [--out OUT] [--views V,...]
+                                             [--benches conv,noise,compress,dc] [--samples 40]
+    .venv/bin/python studies/pieces/views.py --imbalance [--build BUILD] [--out OUT]
+
+Views (VIEWS below) are folders of the nine mixer netlists, each run by `signoff sim` through a
+study configuration whose [library] schematic points at the folder. The extractions are
+BUILD/extracted/CELL.spice (`signoff extract`), the GDS BUILD/gds/CELL.gds.
+"""
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
+for sub in ("src", "tests", os.path.join("studies", "gm_leads")):
+    sys.path.insert(0, os.path.join(ROOT, sub))
+sys.path.insert(0, HERE)
+
+import nf_leads  # noqa: E402
+import span_view  # noqa: E402
+from benchrun import MIXER_CELLS  # noqa: E402
+from tafgrid import leads, spans  # noqa: E402
+from tafgrid.sizing.spice import CORNERS  # noqa: E402
+
+PIECES = span_view.PIECES
+VIEWS = {
+    "schematic": (),
+    "gm_stage": ("gm_leads",),
+    "quad_stage": ("quad_stage",),
+    "both": ("gm_leads", "quad_stage"),
+    "five": ("gm_leads",) + PIECES[1:],
+    "five_spans": ("spans",),
+}
+BENCHES = ("conv", "noise", "compress", "dc")
+# figure: the worse of two values
+WORSE = {"gain_db": min, "gain_base_db": min, "loft_db": min, "vce_peak_v": max, "qt_vce_op_v": min,
+         "qt_vce_least_v": min, "nf_static_db": max, "nf_core_db": max, "nf_pad_rise_db": max,
+         "p1db_dbm": min, "gain_ref_db": min, "qt_vce_top_v": min, "idd_ma": max}
+# (pair kind, tile, branch) of the budget check: one half of each pair gets the extra ohm
+IMBALANCE = [("degeneration", "gm_stage", "e2_q2"), ("collectors", "gm_stage", "C2_q2"),
+             ("quad emitters", "quad_stage", "C2_q5q6"), ("loads", "load_filter", "OUTN_rl2"),
+             ("followers", "level_shifter", "IFN_rs2")]
+EXTRA_OHM = (0.5, 2.0)
+IMBALANCE_CORNER = "fast"
+_FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+def reference(cell):
+    return os.path.join(ROOT, "schematics", f"{cell}.spice")
+
+
+class Sources:
+    """The extractions and GDS of BUILD, and the branch resistances solved on the GDS once."""
+
+    def __init__(self, build):
+        self.build = build
+        self.sizes = spans.load_sizes(os.path.join(ROOT, "designs", "sizes.toml"))
+        self._solved, self._gm_ohm = {}, None
+
+    def extracted(self, cell):
+        path = os.path.join(self.build, "extracted", f"{cell}.spice")
+        if not os.path.isfile(path):
+            raise StudyError(f"no extraction {path}")
+        return path
+
+    def gds(self, cell):
+        return os.path.join(self.build, "gds", f"{cell}.gds")
+
+    def solved(self, tile):
+        if tile not in self._solved:
+            try:
+                c = leads.Conductors(self.gds(tile), tile)
+            except leads.LeadError as exc:
+                raise span_view.ViewError(f"{tile}: {exc}") from None
+            self._solved[tile] = span_view.solve(tile, c, self.sizes)
+        return self._solved[tile]
+
+    def gm_ohm(self):
+        if self._gm_ohm is None:
+            self._gm_ohm = nf_leads.measured(self.gds("gm_stage"))
+        return self._gm_ohm
+
+
+def make_view(sources, view, folder, extra=None):
+    """Writes the view's nine netlists and its conv and compress decks into folder; returns
+    {piece: (netlist it was made from, its netlist in the view)}."""
+    if os.path.isdir(folder):
+        shutil.rmtree(folder)
+    os.makedirs(folder)
+    made = {}
+    for part in VIEWS[view]:
+        if part == "gm_leads":
+            source = sources.extracted("gm_stage")
+            made["gm_stage"] = (source, nf_leads.gm_with(sources.gm_ohm(), folder, source))
+        elif part == "spans":
+            for tile in PIECES:
+                source = sources.extracted(tile)
+                path, _ = span_view.build(tile, sources.gds(tile), source, sources.sizes, folder,
+                                          (extra or {}).get(tile), sources.solved(tile))
+                made[tile] = (source, path)
+        else:
+            source = sources.extracted(part)
+            shutil.copy(source, os.path.join(folder, f"{part}.spice"))
+            made[part] = (source, os.path.join(folder, f"{part}.spice"))
+    for cell in MIXER_CELLS:
+        if cell not in made:
+            shutil.copy(reference(cell), os.path.join(folder, f"{cell}.spice"))
+    pieces = {}
+    for cell in PIECES:
+        source, path = made.get(cell, (reference(cell), os.path.join(folder, f"{cell}.spice")))
+        pieces[cell] = (span_view.read_netlist(source, cell), span_view.read_netlist(path, cell))
+    conv = deck_in(folder, "conv")
+    hierarchy = [os.path.join(folder, f"{c}.spice") for c in ("mixer_core", "mixer_top")]
+    nodes = span_view.probe_nodes(conv, span_view.vce_lines(conv), pieces, hierarchy)
+    with open(os.path.join(folder, "conv.sp"), "w") as f:
+        f.write(span_view.conv_deck(conv, nodes))
+    compress = deck_in(folder, "compress")
+    with open(os.path.join(folder, "compress.sp"), "w") as f:
+        f.write(span_view.compress_deck(compress, nodes["QT"]))
+    return nodes
+
+
+def deck_in(folder, bench):
+    """The bench deck with its cell includes on the view's netlists."""
+    text = open(os.path.join(ROOT, "benches", f"{bench}.sp")).read()
+    pattern = re.compile(r"^\.include\s+\.\./schematics/(\w+)\.spice\s*$", re.M | re.I)
+    if len(pattern.findall(text)) != len(MIXER_CELLS):
+        raise StudyError(f"benches/{bench}.sp: {len(pattern.findall(text))} cell includes, expected {len(MIXER_CELLS)}")
+    return pattern.sub(lambda m: f".include {folder}/{m.group(1)}.spice", text)
+
+
+def config(view, folder):
+    python = os.path.join(ROOT, ".venv", "bin", "python")
+    post = os.path.join(HERE, "view_post.py")
+    cells = ", ".join(f'"{c}"' for c in MIXER_CELLS if c not in ("mixer_core", "mixer_top"))
+    text = f'''include = "signoff/mixer.limits.toml"
+name = "pieces_{view}"
+
+[library]
+cells = [{cells}]
+layout = ""
+schematic = "{folder}/{{cell}}.spice"
+
+[[cell]]
+name = "mixer_core"
+layout = ""
+[[cell]]
+name = "mixer_top"
+layout = ""
+
+[[bench]]
+name = "dc"
+deck = "benches/dc.sp"
+
+[[bench]]
+name = "conv"
+deck = "{folder}/conv.sp"
+post = "{python} {post} conv {folder}/conv.sp"
+
+[[bench]]
+name = "noise"
+deck = "benches/noise.sp"
+post = "{python} benches/noise_post.py"
+
+[[bench]]
+name = "compress"
+deck = "{folder}/compress.sp"
+post = "{python} {post} compress {folder}/compress.sp"
+'''
+    path = os.path.join(folder, "signoff.toml")
+    with open(path, "w") as f:
+        f.write(text)
+    return path
+
+
+def simulate(config_path, out, benches, samples, jobs, corner=None):
+    """Runs signoff sim; returns (seconds, {bench: {where: {figure: value}}}, {bench: {where: notes}})."""
+    command = ["signoff", "sim", config_path, *benches, "--schematic", "--samples", str(samples),
+               "-j", str(jobs), "--out", out]
+    if corner:
+        command += ["--corner", corner]
+    start = time.monotonic()
+    res = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    seconds = time.monotonic() - start
+    # exit 1 is a missed row; any other failure voids the run
+    if res.returncode not in (0, 1) or "Not a sign-off" not in res.stdout:
+        raise StudyError(f"{' '.join(command)}: exit {res.returncode}\n{(res.stdout + res.stderr)[-3000:]}")
+    figures, notes = {}, {}
+    wheres = [corner] if corner else list(CORNERS)
+    for bench in benches:
+        folder = os.path.join(out, "spec", bench)
+        runs = wheres + ([f"typ_sample_{k}" for k in range(1, samples + 1)] if bench == "conv" and not corner else [])
+        for where in runs:
+            log = os.path.join(folder, where, "run.log" if bench == "dc" else "post.log")
+            if not os.path.isfile(log):
+                raise StudyError(f"{bench} {where}: no {log}")
+            found, other = {}, []
+            for line in open(log).read().splitlines():
+                m = _FIGURE.match(line.strip())
+                if m:
+                    try:
+                        found[m.group(1)] = float(m.group(2))
+                    except ValueError:
+                        raise StudyError(f"{log}: {line.strip()} is not a number") from None
+                elif line.startswith(("vce_peak at", "segment")):
+                    other.append(line.strip())
+            wanted = [k for k in WORSE if k in FIGURES[bench]]
+            lost = [k for k in wanted if k not in found]
+            if lost:
+                raise StudyError(f"{log}: no {', '.join(lost)}")
+            figures.setdefault(bench, {})[where] = {k: found[k] for k in wanted}
+            notes.setdefault(bench, {})[where] = other
+    return seconds, figures, notes
+
+
+FIGURES = {"conv": ("gain_db", "gain_base_db", "loft_db", "vce_peak_v", "qt_vce_op_v", "qt_vce_least_v"),
+           "noise": ("nf_static_db", "nf_core_db", "nf_pad_rise_db"),
+           "compress": ("p1db_dbm", "gain_ref_db", "qt_vce_top_v"),
+           "dc": ("idd_ma",)}
+
+
+def worst(runs, figure):
+    """(value, where) of the worse end of a figure over the runs; ties keep the first."""
+    pick = WORSE[figure]
+    best = None
+    for where, figs in runs.items():
+        if best is None or pick(figs[figure], best[0]) != best[0]:
+            best = (figs[figure], where)
+    return best
+
+
+def report(view, figures, notes):
+    lines = []
+    for bench, runs in figures.items():
+        for where, figs in runs.items():
+            for name, value in figs.items():
+                lines.append(f"{view}.{bench}.{where}.{name} = {value:.6g}")
+            for note in notes[bench][where]:
+                if note.startswith("vce_peak"):
+                    lines.append(f"  {view}.{bench}.{where}: {note}")
+        for name in FIGURES[bench]:
+            corners = {w: f for w, f in runs.items() if "_sample_" not in w}
+            value, where = worst(corners, name)
+            lines.append(f"{view}.{bench}.{name}.worst = {value:.6g} ({where})")
+            samples = {w: f for w, f in runs.items() if "_sample_" in w}
+            if samples:
+                value, where = worst(samples, name)
+                lines.append(f"{view}.{bench}.{name}.worst_sample = {value:.6g} ({where})")
+    return lines
+
+
+def run_views(sources, out, views, benches, samples, jobs):
+    for view in views:
+        folder = os.path.join(out, view)
+        nodes = make_view(sources, view, folder)
+        for name, (c, e) in sorted(nodes.items()):
+            print(f"{view}: vce {name} {c} {e}")
+        path = config(view, folder)
+        seconds, figures, notes = simulate(path, os.path.join(folder, "signoff"), benches, samples, jobs)
+        print("\n".join(report(view, figures, notes)))
+        print(f"{view}: {sum(len(r) for r in figures.values())} runs in {seconds:.1f} s", flush=True)
+
+
+def run_imbalance(sources, out, jobs):
+    cases = [("balanced", None, None, 0.0)] + [(kind, tile, node, ohm) for kind, tile, node in IMBALANCE
+                                                  for ohm in EXTRA_OHM]
+
+    def one(case):
+        kind, tile, node, ohm = case
+        name = "balanced" if tile is None else f"{node}_{ohm:g}"
+        folder = os.path.join(out, "imbalance", name)
+        make_view(sources, "five_spans", folder, {tile: {node: ohm}} if tile else None)
+        path = config(f"five_spans_{name}", folder)
+        seconds, figures, _ = simulate(path, os.path.join(folder, "signoff"), ["conv"], 0, 1, IMBALANCE_CORNER)
+        return name, kind, seconds, figures["conv"][IMBALANCE_CORNER]["loft_db"]
+
+    for tile in PIECES:
+        sources.solved(tile)
+    start = time.monotonic()
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(one, cases))
+    balanced = results[0][3]
+    for name, kind, seconds, loft in results:
+        print(f"imbalance.{name}.loft_db = {loft:.6g}" + ("" if name == "balanced" else
+              f" ({kind}, {loft - balanced:+.3f} dB against balanced)") + f" [{seconds:.1f} s]")
+    print(f"imbalance: {len(results)} conv runs at {IMBALANCE_CORNER} in {time.monotonic() - start:.1f} s")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="views.py")
+    parser.add_argument("--build", default=os.path.join(ROOT, "build"))
+    parser.add_argument("--out", default=None)
+    parser.add_argument("--views", default="schematic,five,five_spans")
+    parser.add_argument("--benches", default=",".join(BENCHES))
+    parser.add_argument("--samples", type=int, default=40)
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--imbalance", action="store_true")
+    args = parser.parse_args(argv[1:])
+    build = os.path.abspath(args.build)
+    out = os.path.abspath(args.out or os.path.join(build, "span_views"))
+    views = args.views.split(",")
+    benches = args.benches.split(",")
+    for name, known in (("view", VIEWS), ("bench", BENCHES)):
+        bad = [x for x in (views if name == "view" else benches) if x not in known]
+        if bad:
+            print(f"views.py: no {name} {bad[0]} ({', '.join(known)})", file=sys.stderr)
+            return 2
+    sources = Sources(build)
+    try:
+        if args.imbalance:
+            run_imbalance(sources, out, args.jobs)
+        else:
+            run_views(sources, out, views, benches, args.samples, args.jobs)
+    except (StudyError, span_view.ViewError, ValueError) as exc:
+        print(f"views.py: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
