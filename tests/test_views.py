@@ -6,6 +6,7 @@ import pytest
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 sys.path.insert(0, os.path.join(ROOT, "studies", "pieces"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import conv_post  # noqa: E402
 import span_view  # noqa: E402
@@ -67,3 +68,35 @@ def test_a_view_without_an_extraction_fails(tmp_path):
     sources = views.Sources(str(tmp_path))
     with pytest.raises(views.StudyError, match="no extraction .*quad_stage.spice"):
         views.make_view(sources, "quad_stage", str(tmp_path / "view"))
+
+
+def test_evened_puts_the_difference_on_the_lighter_half():
+    for e1, e2 in ((1.0, 1.5), (1.5, 1.0)):
+        ohm = {"e1_q1": e1, "e2_q2": e2, "tail_re1": 0.4, "tail_re2": 5.9, "C1_q1": 1.7, "C2_q2": 1.5,
+               "C1_q3q4": 23.0, "C2_q5q6": 24.4, "OUTP_q3q5": 5.7, "OUTN_q4q6": 6.2, "LOP_q3q6": 6.9,
+               "LON_q4q5": 7.7, "VCC_rl1": 1.3, "OUTP_rl1": 1.1, "VCC_rl2": 2.4, "OUTN_rl2": 1.2,
+               "fp_qf1": 7.9, "IFP_rs1": 2.1, "fn_qf2": 7.9, "IFN_rs2": 1.8, "VCC_rc1": 2.0,
+               "cf1_qf1": 3.9, "VCC_rc2": 2.8, "cf2_qf2": 3.7}
+        solved = [span_view.Solved(n, "", v, None, 1) for n, v in ohm.items()]
+        extra = views.evened(lambda tile: solved)
+        lighter = "e1_q1" if e1 < e2 else "e2_q2"
+        assert extra["gm_stage"][lighter] == pytest.approx(0.5)
+        assert extra["gm_stage"]["tail_re1"] == pytest.approx(5.5)
+        assert extra["load_filter"] == {"OUTP_rl1": pytest.approx(1.2)}
+
+
+def test_a_run_without_its_figure_fails(tmp_path):
+    folder = tmp_path / "spec" / "dc" / "typ"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("idd_ma = 5.15e+00\n")
+    figures, _ = views.read_runs(str(tmp_path), ["dc"], ["typ"], 0)
+    assert figures == {"dc": {"typ": {"idd_ma": 5.15}}}
+    (folder / "run.log").write_text("Circuit: run at tt\n")
+    with pytest.raises(views.StudyError, match="run.log: no idd_ma"):
+        views.read_runs(str(tmp_path), ["dc"], ["typ"], 0)
+    (folder / "run.log").write_text("idd_ma = nope\n")
+    with pytest.raises(views.StudyError, match="idd_ma = nope is not a number"):
+        views.read_runs(str(tmp_path), ["dc"], ["typ"], 0)
+    (folder / "run.log").write_text("idd_ma = 5.15e+00\n")
+    with pytest.raises(views.StudyError, match="dc slow: no .*run.log"):
+        views.read_runs(str(tmp_path), ["dc"], ["typ", "slow"], 0)

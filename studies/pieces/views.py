@@ -2,7 +2,7 @@
 
     .venv/bin/python studies/pieces/views.py [--build BUILD] [--out OUT] [--views V,...]
                                              [--benches conv,noise,compress,dc] [--samples 40]
-    .venv/bin/python studies/pieces/views.py --imbalance [--build BUILD] [--out OUT]
+    .venv/bin/python studies/pieces/views.py --imbalance [--even] [--build BUILD] [--out OUT]
 
 Views (VIEWS below) are folders of the nine mixer netlists, each run by `signoff sim` through a
 study configuration whose [library] schematic points at the folder. The extractions are
@@ -46,8 +46,14 @@ WORSE = {"gain_db": min, "gain_base_db": min, "loft_db": min, "vce_peak_v": max,
 # (pair kind, tile, branch) of the budget check: one half of each pair gets the extra ohm
 IMBALANCE = [("degeneration", "gm_stage", "e2_q2"), ("collectors", "gm_stage", "C2_q2"),
              ("quad emitters", "quad_stage", "C2_q5q6"), ("loads", "load_filter", "OUTN_rl2"),
-             ("followers", "level_shifter", "IFN_rs2")]
+             ("followers", "level_shifter", "IFN_rs2"), ("degeneration, e1 side", "gm_stage", "e1_q1")]
 EXTRA_OHM = (0.5, 2.0)
+# the halves of each pair as branches of the span view, for --even
+HALVES = {"gm_stage": [(("e1_q1",), ("e2_q2",)), (("tail_re1",), ("tail_re2",)), (("C1_q1",), ("C2_q2",))],
+          "quad_stage": [(("C1_q3q4",), ("C2_q5q6",)), (("OUTP_q3q5",), ("OUTN_q4q6",)),
+                         (("LOP_q3q6",), ("LON_q4q5",))],
+          "load_filter": [(("VCC_rl1", "OUTP_rl1"), ("VCC_rl2", "OUTN_rl2"))],
+          "level_shifter": [(("fp_qf1", "IFP_rs1"), ("fn_qf2", "IFN_rs2")), (("VCC_rc1", "cf1_qf1"), ("VCC_rc2", "cf2_qf2"))]}
 IMBALANCE_CORNER = "fast"
 _FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -196,11 +202,17 @@ def simulate(config_path, out, benches, samples, jobs, corner=None):
     # exit 1 is a missed row; any other failure voids the run
     if res.returncode not in (0, 1) or "Not a sign-off" not in res.stdout:
         raise StudyError(f"{' '.join(command)}: exit {res.returncode}\n{(res.stdout + res.stderr)[-3000:]}")
-    figures, notes = {}, {}
     wheres = [corner] if corner else list(CORNERS)
+    return (seconds,) + read_runs(out, benches, wheres, 0 if corner else samples)
+
+
+def read_runs(out, benches, wheres, samples):
+    """({bench: {where: {figure: value}}}, {bench: {where: notes}}) from the run folders of a
+    signoff sim; a missing run or figure fails."""
+    figures, notes = {}, {}
     for bench in benches:
         folder = os.path.join(out, "spec", bench)
-        runs = wheres + ([f"typ_sample_{k}" for k in range(1, samples + 1)] if bench == "conv" and not corner else [])
+        runs = wheres + ([f"typ_sample_{k}" for k in range(1, samples + 1)] if bench == "conv" else [])
         for where in runs:
             log = os.path.join(folder, where, "run.log" if bench == "dc" else "post.log")
             if not os.path.isfile(log):
@@ -208,20 +220,21 @@ def simulate(config_path, out, benches, samples, jobs, corner=None):
             found, other = {}, []
             for line in open(log).read().splitlines():
                 m = _FIGURE.match(line.strip())
-                if m:
+                if m and m.group(1) in FIGURES[bench]:
+                    if m.group(1) in found:
+                        raise StudyError(f"{log}: {m.group(1)} printed twice")
                     try:
                         found[m.group(1)] = float(m.group(2))
                     except ValueError:
                         raise StudyError(f"{log}: {line.strip()} is not a number") from None
                 elif line.startswith(("vce_peak at", "segment")):
                     other.append(line.strip())
-            wanted = [k for k in WORSE if k in FIGURES[bench]]
-            lost = [k for k in wanted if k not in found]
+            lost = [k for k in FIGURES[bench] if k not in found]
             if lost:
                 raise StudyError(f"{log}: no {', '.join(lost)}")
-            figures.setdefault(bench, {})[where] = {k: found[k] for k in wanted}
+            figures.setdefault(bench, {})[where] = {k: found[k] for k in FIGURES[bench]}
             notes.setdefault(bench, {})[where] = other
-    return seconds, figures, notes
+    return figures, notes
 
 
 FIGURES = {"conv": ("gain_db", "gain_base_db", "loft_db", "vce_peak_v", "qt_vce_op_v", "qt_vce_least_v"),
@@ -267,20 +280,47 @@ def run_views(sources, out, views, benches, samples, jobs):
         for name, (c, e) in sorted(nodes.items()):
             print(f"{view}: vce {name} {c} {e}")
         path = config(view, folder)
-        seconds, figures, notes = simulate(path, os.path.join(folder, "signoff"), benches, samples, jobs)
-        print("\n".join(report(view, figures, notes)))
-        print(f"{view}: {sum(len(r) for r in figures.values())} runs in {seconds:.1f} s", flush=True)
+        # signoff sim draws samples for every bench named with --samples, so conv runs alone
+        for group, count in (([b for b in benches if b == "conv"], samples), ([b for b in benches if b != "conv"], 0)):
+            if not group:
+                continue
+            out_group = os.path.join(folder, "signoff", "_".join(group))
+            seconds, figures, notes = simulate(path, out_group, group, count, jobs)
+            print("\n".join(report(view, figures, notes)))
+            runs = {b: len(r) for b, r in figures.items()}
+            print(f"{view}: {', '.join(f'{b} {n}' for b, n in runs.items())} runs in {seconds:.1f} s", flush=True)
 
 
-def run_imbalance(sources, out, jobs):
+def evened(solved):
+    """{tile: {node: ohm}} that makes the two halves of every pair equal: the difference goes
+    on the last branch of the lighter half."""
+    extra = {}
+    for tile, pairs in HALVES.items():
+        ohm = {s.node: s.ohm for s in solved(tile)}
+        for halves in pairs:
+            sums = [sum(ohm[n] for n in half) for half in halves]
+            light = 0 if sums[0] < sums[1] else 1
+            extra.setdefault(tile, {})[halves[light][-1]] = abs(sums[1] - sums[0])
+    return extra
+
+
+def run_imbalance(sources, out, jobs, even=False):
     cases = [("balanced", None, None, 0.0)] + [(kind, tile, node, ohm) for kind, tile, node in IMBALANCE
                                                   for ohm in EXTRA_OHM]
+    base = evened(sources.solved) if even else {}
+    for tile, nodes in base.items():
+        for node, ohm in nodes.items():
+            print(f"even.{tile}.{node}_ohm = {ohm:.4f}")
+    series = "imbalance_even" if even else "imbalance"
 
     def one(case):
         kind, tile, node, ohm = case
         name = "balanced" if tile is None else f"{node}_{ohm:g}"
-        folder = os.path.join(out, "imbalance", name)
-        make_view(sources, "five_spans", folder, {tile: {node: ohm}} if tile else None)
+        folder = os.path.join(out, series, name)
+        extra = {t: dict(n) for t, n in base.items()}
+        if tile:
+            extra.setdefault(tile, {})[node] = extra.get(tile, {}).get(node, 0.0) + ohm
+        make_view(sources, "five_spans", folder, extra)
         path = config(f"five_spans_{name}", folder)
         seconds, figures, _ = simulate(path, os.path.join(folder, "signoff"), ["conv"], 0, 1, IMBALANCE_CORNER)
         return name, kind, seconds, figures["conv"][IMBALANCE_CORNER]["loft_db"]
@@ -292,9 +332,9 @@ def run_imbalance(sources, out, jobs):
         results = list(pool.map(one, cases))
     balanced = results[0][3]
     for name, kind, seconds, loft in results:
-        print(f"imbalance.{name}.loft_db = {loft:.6g}" + ("" if name == "balanced" else
+        print(f"{series}.{name}.loft_db = {loft:.6g}" + ("" if name == "balanced" else
               f" ({kind}, {loft - balanced:+.3f} dB against balanced)") + f" [{seconds:.1f} s]")
-    print(f"imbalance: {len(results)} conv runs at {IMBALANCE_CORNER} in {time.monotonic() - start:.1f} s")
+    print(f"{series}: {len(results)} conv runs at {IMBALANCE_CORNER} in {time.monotonic() - start:.1f} s")
 
 
 def main(argv):
@@ -306,6 +346,7 @@ def main(argv):
     parser.add_argument("--samples", type=int, default=40)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--imbalance", action="store_true")
+    parser.add_argument("--even", action="store_true", help="with --imbalance: every pair's halves made equal first")
     args = parser.parse_args(argv[1:])
     build = os.path.abspath(args.build)
     out = os.path.abspath(args.out or os.path.join(build, "span_views"))
@@ -319,7 +360,7 @@ def main(argv):
     sources = Sources(build)
     try:
         if args.imbalance:
-            run_imbalance(sources, out, args.jobs)
+            run_imbalance(sources, out, args.jobs, args.even)
         else:
             run_views(sources, out, views, benches, args.samples, args.jobs)
     except (StudyError, span_view.ViewError, ValueError) as exc:

@@ -1007,9 +1007,11 @@ plans 0.5 V on every mirror's emitter resistor (docs/mixer.md).
 
 ### conv with the pieces
 
-`studies/pieces/conv_pieces.py` runs benches/conv.sp at the five corners with the pieces' "c"
-extractions in place of their references: gm_stage (with its drawn lead resistors), quad_stage,
-both, and all five. 2026-12-23, sizes and layouts of issue 16, 25 runs in 74.4 s:
+`studies/pieces/conv_pieces.py` (since folded into `studies/pieces/views.py`, which runs the
+same views with `--views schematic,gm_stage,quad_stage,both,five --benches conv --samples 0`) ran
+benches/conv.sp at the five corners with the pieces' "c" extractions in place of their
+references: gm_stage (with its drawn lead resistors), quad_stage, both, and all five. 2026-12-23,
+sizes and layouts of issue 16, 25 runs in 74.4 s:
 
 | corner | gain_db sch. / both / five | loft_db sch. / gm / quad / both / five | vce_peak_v sch. / both / five | QT Vce least, sch. / five |
 |---|---|---|---|---|
