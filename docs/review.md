@@ -166,6 +166,8 @@ CI's budget is 60 minutes on 2 cores; a later session's machine may have only 2 
 | `studies/bias_dc/bias_dc.py`, "c" and then "rc" netlists | 20 operating points each: 5 corners x 4 views | 1 | 4.6, 5.0 | 2026-12-23 |
 | `studies/piece_leads/piece_leads.py` | 28 lead solves on four tiles, 100 nm grid | 1 | 10.4 | 2026-12-23 |
 | `studies/pieces/conv_pieces.py`, five views | 25 conv runs: 5 corners x 5 views | 1 | 74.4 | 2026-12-23 |
+| `studies/pieces/views.py --build build`, commit 346e475 | views schematic, five and five_spans through `signoff sim -j 2`: conv (5 + 40 samples), noise, compress, dc (5 each) a view | 2 (`taskset -c 0,1`) | 684 | 2026-12-23 |
+| `studies/pieces/views.py --imbalance`, then with `--even` | 13 conv runs at fast each (five_spans with 0.5 and 2 ohm on one half of six pair kinds) | 2 (`taskset -c 0,1`) | 57, 57 | 2026-12-23 |
 | `studies/gm_leads/nf_leads.py`, sizes of issue 16 | 20 noise runs | 1 | 11.4 | 2026-12-23 |
 | `studies/lo_coupling/lo_coupling.py`, sizes of issue 16 | 13 conv runs at typ | 1 | 23.4 | 2026-12-23 |
 | `bash .ci/run` on a clean clone beside the work tree, empty HOME, commit dfa14e1 (issue 16) | venv and pip install, make test (`make sizes` ran, since the clone's sizes.toml is older than its sources; layouts of nine cells and six tiles, pytest 896 tests in 93 s, rules 15 of 15, signoff whole: drc 21 s, lvs 16 s, pex 16 s, spec 123 s, faults 10 s; SIGNOFF OPEN) | 2 (`taskset -c 0,1`) | 260 | 2026-12-23 |

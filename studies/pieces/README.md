@@ -1,20 +1,196 @@
-# conv with the laid-out pieces
+# The benches with the laid-out pieces
 
-`conv_pieces.py` runs benches/conv.sp at the five corners in five views: the reference
-schematics; gm_stage's "c" extraction with its drawn lead resistors (studies/gm_leads); quad_stage's
-"c" extraction; both; all five pieces (load_filter, level_shifter and bias_gen's "c" extractions
-too). It prints gain_db, loft_db and vce_peak_v with the HBT that sets it, and the
-tail sink QT's Vce at the operating point and its least over the record (design-review T3). This
-is the first part of the parasitic flow's step S1 (architecture section 8), piece by piece.
+We run dc, conv, noise and compress on mixer_top with some or all of the five piece tiles in place
+of their reference schematics. Magic's "c" extraction gives the wires no resistance, and the two
+resistive faults of the fourth review (U1, the tail strap; U2, CD's return) don't show in it.
+The span view puts them back: each piece's "c" extraction gets one plain resistor for each branch
+of its drawn spans (`tafgrid spans`, src/tafgrid/spans.py), solved by tafgrid.leads on the same
+GDS with the kit's typical sheet and via resistances.
+
+| view | gm_stage | quad_stage | load_filter, level_shifter, bias_gen |
+|---|---|---|---|
+| schematic | reference | reference | reference |
+| gm_stage | "c" with the six Q1/Q2 leads (studies/gm_leads/nf_leads.py) | reference | reference |
+| quad_stage | reference | "c" | reference |
+| both | "c" with the six leads | "c" | reference |
+| five | "c" with the six leads | "c" | "c" |
+| five_spans | span view | span view | span view |
+
+mixer_core, mixer_top, rf_pad and probe_mux stay reference schematics in every view.
+
+## The span view
+
+`span_view.py` holds a table for each tile. A row names the node that a branch moves to, the span
+and part of spans.py it stands for, which of the part's two terminal sets moves, the net, and the
+netlist cards that carry the moving set (found by card and connections, for example an npn13g2
+whose base is on b1, or an rppd between tail and e1). Each moved terminal goes onto the node
+`NET_BRANCH` (tail_qt, e2_q2, VSS_cd), and a resistor `Rspan_NET_BRANCH` joins it to the net's own
+node. Examples from gm_stage:
+
+| node | span | moves | ohm (2026-12-23) |
+|---|---|---|---|
+| b1_q1 | q1_base, CC's bottom plate to Q1's bases | Q1's two base terminals | 0.862 |
+| e2_q2 | q2_emitter and the emitters pair's second half | Q2's two emitters | 1.997 |
+| tail_qt, tail_re1, tail_re2 | tail, as a star | QT's collectors, Re's tail pads of e1, of e2 | 5.768, 0.360, 5.886 |
+| VSS_cd | cd_return | CD's bottom plate | 81.261 |
+| VSS_rt | rt, RT's far pads to the VSS pin | RT's four VSS ends | 0.647 |
+
+Parts that several spans share (a pair's half and its lead) become one branch. Where two parts
+share a device set, three sets meet on one net, and we solve the three two-set resistances (the
+third set open) and turn them into the exact star, leg a = (Rab + Rac - Rbc) / 2. The only such
+net today is gm_stage's tail. Where branches share a tile port instead (VSS in gm_stage and
+level_shifter, VCC in load_filter and level_shifter), each branch gets its own resistor from the
+port's node.
+
+The build fails, naming the branch, on a span part that no row covers, a row whose span or part
+does not exist, a card that is not found, a card count unlike the GDS's device count, a terminal
+moved twice, a moved set that is a pin, a kept pin that is not the netlist's port, a negative
+star leg, or a netlist line that is not a kit card, a plain R or C or a comment.
+
+The conv bench's `* vce` lines probe nets such as xdut.xcore.xgm.tail, which in a view may be
+the hub and not QT's collector. Each view gets its own copy of conv.sp whose vce lines read the
+device's own terminals (the device is found by its collector and emitter nets in the netlist the
+view was made from), with those nodes added to wrdata, and a copy of compress.sp with a second
+record of QT's collector and emitter. `view_post.py` is the post script of both copies.
+
+What the view leaves out:
+
+- Each branch is one lumped resistor, and the rest of each net is one node, which also carries all
+  of the net's wiring capacitance from the "c" extraction.
+- The devices of one branch share one node, so the two devices of Q1, Q2 or QT don't split their
+  current through their own leads.
+- Branches from one port share no metal in the view. The metal near the port is counted in each
+  branch, and no branch's current flows through another's resistance.
+- Nets without a span carry no resistance: the bias lines VBRF, VBT and VBS, QT's base, vlo and
+  the LO feeds, RB1 and RB2, the IF caps, QS1's and QS2's collectors, the follower bases, and
+  every wire of mixer_core between the tiles.
+- gain_base_db reads the net b1 (CC's bottom plate), ahead of Q1's 0.86 ohm base lead, because
+  conv_post reads that net by name.
 
 ## Run
 
     make layouts
     signoff extract signoff/mixer.toml gm_stage quad_stage load_filter level_shifter bias_gen
-    .venv/bin/python studies/pieces/conv_pieces.py [build/conv_pieces]
+    .venv/bin/python studies/pieces/views.py [--build build] [--views schematic,five,five_spans]
+    .venv/bin/python studies/pieces/views.py --imbalance [--even]
+    .venv/bin/python studies/pieces/span_view.py [BUILD] [OUT]     # the span view's netlists alone
 
-On 2026-12-23, layouts of commit 086c7e1 (two pieces): 20 conv runs in 38.9 s. Again with the
-sizes and layouts of issue 16: 25 runs in 74.4 s. Tests: `tests/test_conv_pieces.py`. The
-figures are in docs/cells.md ("conv with the pieces"): with all five pieces the gain falls by
-0.76 to 0.86 dB, loft_db ends 41.61 dB or more, vce_peak_v is 1.309 V at most (QF2), and QT
-keeps 0.47 V or more.
+The GDS are read from BUILD/gds and the extractions from BUILD/extracted, so a patched copy or
+the mended layouts run with `--build`. The views, decks and runs go to BUILD/span_views/VIEW.
+Each view runs `signoff sim` with a study configuration (BUILD/span_views/VIEW/signoff.toml)
+that includes signoff/mixer.limits.toml and points [library] schematic at the view's folder:
+
+    signoff sim VIEW/signoff.toml conv --schematic --samples 40 -j 2
+    signoff sim VIEW/signoff.toml noise compress dc --schematic --samples 0 -j 2
+
+The two calls are needed because signoff draws the samples for every bench named with
+`--samples`, not only for conv's loft_mc row. The samples are signoff's own: run k of the 40 uses
+`.option seed=k` with the kit's mismatch libraries (hbt_typ_mismatch and the others), where each
+npn13G2 draws its area factor (sigma 10 %) in netlist order. Because a view's netlist lists the
+devices in another order, sample k of one view is not the same draw device by device as sample
+k of another. At most two ngspice runs are at once, each on one thread (signoff's .spiceinit).
+
+The older conv study (`conv_pieces.py`, five views at the five corners) is
+`views.py --views schematic,gm_stage,quad_stage,both,five --benches conv --samples 0`.
+
+Tests: `tests/test_span_view.py` and `tests/test_views.py`, under 2 s once the layouts are built.
+
+## Figures on today's layouts
+
+Runs of 2026-12-23 at commit 346e475 (layouts and extractions of 4275e55), `taskset -c 0,1`:
+`views.py --build build` in 684 s, `views.py --imbalance` in 57 s, `views.py --imbalance --even`
+in 57 s. Each cell reads schematic / five / five_spans.
+
+conv, RF -30 dBm (the vce columns at each HBT's own terminals):
+
+| corner | gain_db | loft_db | vce_peak_v | QT Vce at the op. point | QT Vce least |
+|---|---|---|---|---|---|
+| typ | 12.15 / 11.33 / 10.52 | 42.64 / 44.09 / 35.53 | 1.205 / 1.282 / 1.281 | 0.500 / 0.497 / 0.468 | 0.488 / 0.484 / 0.449 |
+| slow | 11.70 / 10.92 / 10.11 | 44.04 / 45.90 / 39.64 | 1.235 / 1.309 / 1.306 | 0.489 / 0.486 / 0.461 | 0.477 / 0.474 / 0.441 |
+| fast | 12.46 / 11.60 / 10.77 | 41.08 / 42.20 / 31.53 | 1.176 / 1.252 / 1.254 | 0.507 / 0.503 / 0.470 | 0.495 / 0.490 / 0.452 |
+| slowhbt_lowres | 11.92 / 11.06 / 10.19 | 40.18 / 41.61 / 33.29 | 1.202 / 1.270 / 1.270 | 0.488 / 0.485 / 0.454 | 0.476 / 0.472 / 0.434 |
+| fasthbt_highres | 12.20 / 11.42 / 10.66 | 45.01 / 46.59 / 37.77 | 1.205 / 1.290 / 1.288 | 0.508 / 0.505 / 0.478 | 0.496 / 0.493 / 0.459 |
+| worst | 11.70 / 10.92 / 10.11 (slow) | 40.18 / 41.61 (slowhbt_lowres) / 31.53 (fast) | 1.235 / 1.309 / 1.306 (slow) | 0.488 / 0.485 / 0.454 (slowhbt_lowres) | 0.476 / 0.472 / 0.434 (slowhbt_lowres) |
+
+vce_peak_v is a follower's in every run (QF1 on the schematic, QF1 or QF2 in the others).
+
+loft_mc, the 40 samples at typ:
+
+| view | least loft_db | greatest | mean | least gain_db |
+|---|---|---|---|---|
+| schematic | 37.70 (sample 34) | 44.23 | 42.17 | 11.95 (sample 34) |
+| five | 35.64 (sample 7) | 48.47 | 43.93 | 11.13 (sample 30) |
+| five_spans | 31.04 (sample 7) | 42.25 | 36.60 | 10.33 (sample 30) |
+
+noise, LO static:
+
+| corner | nf_static_db | nf_core_db | nf_pad_rise_db |
+|---|---|---|---|
+| typ | 5.17 / 5.69 / 7.73 | 4.90 / 5.41 / 7.43 | 0.268 / 0.280 / 0.298 |
+| slow | 5.50 / 6.02 / 7.96 | 5.23 / 5.74 / 7.66 | 0.272 / 0.284 / 0.299 |
+| fast | 4.85 / 5.39 / 7.53 | 4.58 / 5.12 / 7.23 | 0.264 / 0.277 / 0.296 |
+| slowhbt_lowres | 5.24 / 5.80 / 7.84 | 4.97 / 5.52 / 7.54 | 0.269 / 0.281 / 0.298 |
+| fasthbt_highres | 5.13 / 5.63 / 7.66 | 4.87 / 5.35 / 7.36 | 0.268 / 0.280 / 0.297 |
+| worst (slow) | 5.50 / 6.02 / 7.96 | 5.23 / 5.74 / 7.66 | 0.272 / 0.284 / 0.299 |
+
+compress, with QT's least Vce over the kept period (the last 10 ns) of the -8 dBm step, read at
+QT's own terminals (design-review T3):
+
+| corner | p1db_dbm | gain_ref_db | QT Vce at -8 dBm |
+|---|---|---|---|
+| typ | -11.06 / -10.54 / -9.74 | 12.15 / 11.33 / 10.52 | 0.432 / 0.424 / 0.371 |
+| slow | -11.47 / -11.12 / -10.33 | 11.70 / 10.91 / 10.10 | 0.423 / 0.415 / 0.365 |
+| fast | -10.76 / -10.00 / -9.23 | 12.47 / 11.60 / 10.77 | 0.437 / 0.428 / 0.371 |
+| slowhbt_lowres | -10.83 / -10.19 / -9.34 | 11.93 / 11.07 / 10.19 | 0.420 / 0.411 / 0.356 |
+| fasthbt_highres | -11.34 / -10.87 / -10.11 | 12.20 / 11.41 / 10.66 | 0.441 / 0.432 / 0.382 |
+| worst | -11.47 / -11.12 / -10.33 (slow) | 11.70 / 10.91 / 10.10 (slow) | 0.420 / 0.411 / 0.356 (slowhbt_lowres) |
+
+dc, idd_ma: 5.151 / 5.151 / 5.122 (typ), 4.563 / 4.563 / 4.540 (slow), 5.802 / 5.802 / 5.765
+(fast), 5.512 / 5.512 / 5.479 (slowhbt_lowres), 4.802 / 4.801 / 4.776 (fasthbt_highres); worst
+5.802 / 5.802 / 5.765 mA (fast).
+
+The schematic and five columns equal the figures of docs/mixer.md and of the fourth review's
+five view (loft 41.61 dB at slowhbt_lowres, P1dB -11.12 dBm at slow). In five_spans, nf_static
+misses its 7 dB at every corner (U2, CD's 81.3 ohm return), loft_corners keeps 1.53 dB and
+loft_mc 1.04 dB over 30 dB (U1's tail, 5.5 ohm heavier on e2's side), and QT's Vce at -8 dBm falls
+to 0.356 V, under the 0.4 V where the model's range starts. The gain falls 1.6 dB from the
+schematic and keeps 2.1 dB over its 8 dB.
+
+Seconds a run at typ, one thread, run standalone (tests/benchrun.py) on the views' netlists:
+
+| bench | schematic | five | five_spans |
+|---|---|---|---|
+| conv | 2.06 | 4.44 | 4.87 |
+| noise | 0.22 | 0.44 | 0.61 |
+| compress | 21.75 | 50.40 | 51.17 |
+| dc | 0.13 | 0.18 | 0.18 |
+
+Under signoff on two cores: conv's 45 runs took 45.6, 99.9 and 149.4 s (schematic, five,
+five_spans), and noise, compress and dc together 50.9, 170.2 and 145.6 s.
+
+## The pair budget
+
+Architecture section 9 holds the two halves of each differential path within 0.5 ohm. The check
+adds 0.5 ohm and then 2 ohm to one half of each pair kind in five_spans, and reads loft_db at the
+fast corner against the same view without the extra. On today's layouts the tail already puts
+5.5 ohm more on e2's side, so a second series first makes every pair's halves equal (`--even`:
+the difference goes on the lighter half, 5.53 ohm on tail_re1, 0.41 on e1_q1, 1.37 on C1_q3q4
+and so on). The evened view stands in for a mended layout and is not one.
+
+| half with the extra | branch | today, +0.5 / +2 ohm | evened, +0.5 / +2 ohm |
+|---|---|---|---|
+| none | | 31.53 | 44.24 |
+| degeneration, e2 side | e2_q2 | 30.83 (-0.70) / 28.99 (-2.53) | 44.27 (+0.03) / 40.05 (-4.20) |
+| C1/C2 collectors | C2_q2 | 31.53 (+0.00) / 31.53 (+0.01) | 44.26 (+0.01) / 44.30 (+0.06) |
+| quad emitters | C2_q5q6 | 31.54 (+0.01) / 31.57 (+0.04) | 44.29 (+0.05) / 44.44 (+0.20) |
+| loads | OUTN_rl2 | 31.54 (+0.01) / 31.56 (+0.03) | 44.25 (+0.01) / 44.27 (+0.03) |
+| followers | IFN_rs2 | 31.53 (+0.00) / 31.54 (+0.01) | 44.25 (+0.00) / 44.25 (+0.01) |
+| degeneration, e1 side | e1_q1 | 32.29 (+0.76) / 35.02 (+3.49) | 43.15 (-1.09) / 38.44 (-5.81) |
+
+loft_db in dB, its move against the row "none" in parentheses; 13 runs a series, 5.5 to 6.8 s a
+run. The extra in the degeneration (e2_q2 is in series with Re2 and tail_re2) is the only kind
+that moves loft: 0.5 ohm costs up to 1.1 dB on the evened view, within the 2 dB of the budget's
+derivation, and 2 ohm costs 4.2 to 5.8 dB. The sign depends on the side, since the imbalance's
+LO line adds to the view's own at some angle, so both sides are run. Today's view gains loft from
+an extra on e1's side, which offsets the tail. Collectors, quad emitters, loads and followers
+move loft by 0.2 dB or less even at 2 ohm.
