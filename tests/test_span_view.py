@@ -157,7 +157,7 @@ def test_the_tables_fit_the_built_tiles_and_their_references(built, sizes):
     stars = {}
     for tile in span_view.PIECES:
         c = leads.Conductors(str(built / "gds" / f"{tile}.gds"), tile)
-        solved = span_view.solve_spans(tile, spans.TILES[tile](c, sizes), Fixed(), span_view.TABLES[tile])
+        solved = span_view.solve_spans(tile, spans.terminals(tile, c, sizes), Fixed(), span_view.TABLES[tile])
         assert sorted(s.node for s in solved) == sorted(span_view.TABLES[tile])
         netlist = span_view.read_netlist(os.path.join(ROOT, "schematics", f"{tile}.spice"), tile)
         text = span_view.apply(netlist, solved)

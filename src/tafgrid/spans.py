@@ -298,6 +298,19 @@ NAMES = {
 }
 
 
+def terminals(tile, conductors, sizes):
+    """{span: (kind, parts[, value])} of a piece tile, found on its shapes: parts are [(A, B), ...]
+    of terminal sets, or for a pair the two halves. A span that can't be found raises
+    leads.LeadError, with its name."""
+    out = {}
+    for name, (kind, terms, *value) in TILES[tile](conductors, sizes).items():
+        try:
+            out[name] = (kind, terms(), *[v() for v in value])
+        except leads.LeadError as exc:
+            raise leads.LeadError(f"{tile} {name}: {exc}") from None
+    return out
+
+
 @dataclass
 class Table:
     tile: str

@@ -284,14 +284,14 @@ def star(r_ab, r_ac, r_bc):
 def solve(tile, conductors, sizes, table=None):
     """[Solved] of one tile on its GDS."""
     try:
-        found = spans.TILES[tile](conductors, sizes)
+        found = spans.terminals(tile, conductors, sizes)
     except (leads.LeadError, KeyError) as exc:
         raise ViewError(f"{tile}: spans not found: {exc}") from None
     return solve_spans(tile, found, conductors, TABLES[tile] if table is None else table)
 
 
 def solve_spans(tile, found, conductors, table):
-    """[Solved] of the spans found on a tile (spans.TILES's form)."""
+    """[Solved] of the spans found on a tile (spans.terminals's form)."""
     out = []
     try:
         for item in plan(tile, found, table):
