@@ -27,13 +27,13 @@ whose base is on b1, or an rppd between tail and e1). Each moved terminal goes o
 `NET_BRANCH` (tail_qt, e2_q2, VSS_cd), and a resistor `Rspan_NET_BRANCH` joins it to the net's own
 node. Examples from gm_stage:
 
-| node | span | moves | ohm (2026-12-23) |
+| node | span | moves | ohm, issue 16 / issue 22 (2026-12-23) |
 |---|---|---|---|
-| b1_q1 | q1_base, CC's bottom plate to Q1's bases | Q1's two base terminals | 0.862 |
-| e2_q2 | q2_emitter and the emitters pair's second half | Q2's two emitters | 1.997 |
-| tail_qt, tail_re1, tail_re2 | tail, as a star | QT's collectors, Re's tail pads of e1, of e2 | 5.768, 0.360, 5.886 |
-| VSS_cd | cd_return | CD's bottom plate | 81.261 |
-| VSS_rt | rt, RT's far pads to the VSS pin | RT's four VSS ends | 0.647 |
+| b1_q1 | q1_base, CC's bottom plate to Q1's bases | Q1's two base terminals | 0.862 / 0.862 |
+| e2_q2 | q2_emitter and the emitters pair's second half | Q2's two emitters | 1.997 / 1.997 |
+| tail_qt, tail_re1, tail_re2 | tail, as a star | QT's collectors, Re's tail pads of e1, of e2 | 5.768, 0.360, 5.886 / 0.360, 0.547, 0.656 |
+| VSS_cd | cd_return | CD's bottom plate | 81.261 / 0.851 |
+| VSS_rt | rt, RT's far pads to the VSS pin | RT's four VSS ends | 0.647 / 0.326 |
 
 Parts that several spans share (a pair's half and its lead) become one branch. Where two parts
 share a device set, three sets meet on one net, and we solve the three two-set resistances (the
@@ -95,9 +95,62 @@ The older conv study (`conv_pieces.py`, five views at the five corners) is
 
 Tests: `tests/test_span_view.py` and `tests/test_views.py`, under 2 s once the layouts are built.
 
-## Figures on today's layouts
+## Figures on the mended layouts (issue 22)
 
-Runs of 2026-12-23 at commit 346e475 (layouts and extractions of 4275e55), `taskset -c 0,1`:
+Runs of 2026-12-23 at commit 68f41a5 (layouts of issue 22: gm_stage's
+tail and CD's return mended, quad_stage's exits trimmed, load_filter's and level_shifter's supply
+plates), `taskset -c 0,1`: `views.py --build build` in 673 s. The old drawing of gm_stage through
+the two planted cases (`tests/faults/tail_strap_narrow.patch` and `cd_return_thin.patch` on a copy
+of the same tree, its own `make layouts` and `signoff extract`): `views.py --build COPY/build
+--views five_spans` in 289 s, on two other cores at the same time.
+
+Each row's worst at the five corners (loft_mc: the 40 samples at typ); the five column is the
+"c" extractions with gm's six leads, five_spans every drawn span; "patched" is five_spans on the
+copy with both planted cases.
+
+| row | limit | schematic | five | five_spans | patched |
+|---|---|---|---|---|---|
+| conv_gain, dB | >= 8 | 11.70 (slow) | 10.91 (slow) | 10.75 (slow) | 9.93 (slow) |
+| nf_static, dB | <= 7 | 5.50 (slow) | 6.02 (slow) | 6.10 (slow) | 8.97 (slow) |
+| nf_pad_rise, dB | <= 0.5 | 0.272 (slow) | 0.284 (slow) | 0.285 (slow) | 0.305 (slow) |
+| p1db_in, dBm | >= -15 | -11.47 (slow) | -11.15 (slow) | -10.97 (slow) | -10.25 (slow) |
+| loft_corners, dB | >= 30 | 40.18 (slowhbt_lowres) | 42.07 (slowhbt_lowres) | 42.43 (slowhbt_lowres) | 31.99 (fast) |
+| loft_mc, dB | >= 30 | 37.70 (sample 34) | 35.86 (sample 7) | 35.81 (sample 7) | 31.89 (sample 7) |
+| supply_current, mA | <= 8 | 5.80 (fast) | 5.80 (fast) | 5.79 (fast) | 5.79 (fast) |
+| vce_peak, V | <= 1.5 | 1.235 (slow) | 1.314 (slow) | 1.313 (slow) | 1.312 (slow) |
+| QT's least Vce at -30 dBm, V | | 0.476 | 0.472 | 0.468 | 0.434 (slowhbt_lowres) |
+| QT's least Vce at -8 dBm, V | | 0.420 | 0.411 | 0.406 | 0.350 (slowhbt_lowres) |
+
+five_spans at each corner (typ / slow / fast / slowhbt_lowres / fasthbt_highres):
+
+| figure | five_spans, mended | patched |
+|---|---|---|
+| gain_db | 11.17 / 10.75 / 11.43 / 10.89 / 11.26 | 10.38 / 9.93 / 10.65 / 10.03 / 10.53 |
+| loft_db | 44.94 / 46.96 / 42.86 / 42.43 / 47.53 | 36.23 / 40.63 / 31.99 / 34.27 / 38.19 |
+| vce_peak_v | 1.287 / 1.313 / 1.256 / 1.274 / 1.295 | 1.288 / 1.312 / 1.261 / 1.276 / 1.296 |
+| QT Vce least, -30 dBm | 0.481 / 0.471 / 0.487 / 0.468 / 0.489 | 0.448 / 0.439 / 0.452 / 0.434 / 0.458 |
+| nf_static_db | 5.78 / 6.10 / 5.48 / 5.89 / 5.71 | 8.77 / 8.97 / 8.59 / 8.87 / 8.70 |
+| nf_core_db | 5.50 / 5.82 / 5.20 / 5.61 / 5.43 | 8.46 / 8.67 / 8.29 / 8.57 / 8.40 |
+| nf_pad_rise_db | 0.281 / 0.285 / 0.278 / 0.282 / 0.281 | 0.304 / 0.305 / 0.302 / 0.304 / 0.303 |
+| p1db_dbm | -10.38 / -10.97 / -9.85 / -9.99 / -10.74 | -9.69 / -10.25 / -9.18 / -9.27 / -10.08 |
+| QT Vce least, -8 dBm | 0.419 / 0.411 / 0.422 / 0.406 / 0.428 | 0.364 / 0.357 / 0.367 / 0.350 / 0.376 |
+| idd_ma | 5.139 / 4.553 / 5.787 / 5.498 / 4.791 | 5.138 / 4.553 / 5.786 / 5.498 / 4.791 |
+
+loft_mc in five_spans: least 35.81 dB (sample 7), greatest 51.27, mean 45.00 (mended); least
+31.89 (sample 7), greatest 39.20, mean 36.71 (patched).
+
+With the mends every binding row holds in five_spans: the drawn spans take 0.16 dB of gain, 0.08
+dB of NF and 0.2 dB of P1dB beyond the five view, and loft_db rises by 0.4 dB at the worst corner.
+The patched copy misses nf_static at every corner (149 ohm on CD's return in this floor plan,
+81.3 ohm in the layout of issue 16) and keeps 1.99 dB of loft at fast and 1.89 dB of loft_mc over
+30 dB, so the tail fault alone is not caught by the rows at this level of mismatch; the span
+check catches both (docs/cells.md, "Span budgets"). QT's Vce at -8 dBm stands 6 mV over the
+0.4 V where the model's range starts (design-review T3), at slowhbt_lowres.
+
+## Figures on the layout of issue 16 (the fourth review's)
+
+Runs of 2026-12-23 at commit 346e475 (layouts and extractions of 4275e55, which are those of
+687f5e5), `taskset -c 0,1`:
 `views.py --build build` in 684 s, `views.py --imbalance` in 57 s, `views.py --imbalance --even`
 in 57 s. Each cell reads schematic / five / five_spans.
 
@@ -172,12 +225,32 @@ five_spans), and noise, compress and dc together 50.9, 170.2 and 145.6 s.
 
 Architecture section 9 holds the two halves of each differential path within 0.5 ohm. The check
 adds 0.5 ohm and then 2 ohm to one half of each pair kind in five_spans, and reads loft_db at the
-fast corner against the same view without the extra. On today's layouts the tail already puts
-5.5 ohm more on e2's side, so a second series first makes every pair's halves equal (`--even`:
-the difference goes on the lighter half, 5.53 ohm on tail_re1, 0.41 on e1_q1, 1.37 on C1_q3q4
-and so on). The evened view stands in for a mended layout and is not one.
+fast corner against the same view without the extra.
 
-| half with the extra | branch | today, +0.5 / +2 ohm | evened, +0.5 / +2 ohm |
+On the mended layouts (commit 68f41a5, `views.py --build build --imbalance`, 13 runs in 62 s):
+
+| half with the extra | branch | +0.5 ohm | +2 ohm |
+|---|---|---|---|
+| none | | 42.86 | |
+| degeneration, e2 side | e2_q2 | 40.92 (-1.94) | 36.40 (-6.46) |
+| C1/C2 collectors | C2_q2 | 42.86 (-0.00) | 42.86 (-0.00) |
+| quad emitters | C2_q5q6 | 42.86 (+0.01) | 42.89 (+0.03) |
+| loads | OUTN_rl2 | 42.86 (+0.01) | 42.88 (+0.03) |
+| followers | IFN_rs2 | 42.86 (+0.00) | 42.87 (+0.01) |
+| degeneration, e1 side | e1_q1 | 44.86 (+2.01) | 44.43 (+1.58) |
+
+0.5 ohm on e2's side costs 1.94 dB, against the 1.9 dB of the budget's derivation
+(docs/cells.md, "Span budgets"), and 2 ohm costs 6.5 dB. The same 0.5 ohm on e1's side gains
+2.0 dB: the mended gm_stage still leaves Q2's emitter lead 0.41 ohm above Q1's (the emitters
+pair), and an extra on e1 balances it, so that imbalance costs about 2 dB of loft today, inside
+the budget. The other four kinds move loft by 0.03 dB or less even at 2 ohm.
+
+The first series ran on the layouts of issue 16, where the tail put 5.5 ohm more on e2's side;
+a second series there first made every pair's halves equal (`--even`: the difference goes on the
+lighter half, 5.53 ohm on tail_re1, 0.41 on e1_q1, 1.37 on C1_q3q4 and so on), standing in for
+a mended layout before one existed:
+
+| half with the extra | branch | issue 16, +0.5 / +2 ohm | evened, +0.5 / +2 ohm |
 |---|---|---|---|
 | none | | 31.53 | 44.24 |
 | degeneration, e2 side | e2_q2 | 30.83 (-0.70) / 28.99 (-2.53) | 44.27 (+0.03) / 40.05 (-4.20) |
@@ -189,8 +262,8 @@ and so on). The evened view stands in for a mended layout and is not one.
 
 loft_db in dB, its move against the row "none" in parentheses; 13 runs a series, 5.5 to 6.8 s a
 run. The extra in the degeneration (e2_q2 is in series with Re2 and tail_re2) is the only kind
-that moves loft: 0.5 ohm costs up to 1.1 dB on the evened view, within the 2 dB of the budget's
-derivation, and 2 ohm costs 4.2 to 5.8 dB. The sign depends on the side, since the imbalance's
-LO line adds to the view's own at some angle, so both sides are run. Today's view gains loft from
-an extra on e1's side, which offsets the tail. Collectors, quad emitters, loads and followers
+that moves loft: 0.5 ohm costs up to 1.1 dB on the evened view, and 2 ohm costs 4.2 to 5.8 dB.
+The sign depends on the side, since the imbalance's LO line adds to the view's own at some
+angle, so both sides are run. That view gains loft from an extra on e1's side, which offsets the
+tail. Collectors, quad emitters, loads and followers
 move loft by 0.2 dB or less even at 2 ohm.
