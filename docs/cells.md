@@ -650,8 +650,10 @@ Why these figures:
   U1's 5.9 ohm in Q2's degeneration took loft_db at fast from 42.20 to 30.27 dB, an LO line 3.9
   times the clean one, so the imbalance's own line was about 2.9 times the clean one. The line
   grows with the imbalance, so 0.5 ohm gives about 0.25 times the clean line, and loft_db falls
-  by 20 log10(1.25) = 1.9 dB at most, when the two lines add in phase. The run that checks this
-  is in "conv with the pieces" below.
+  by about 20 log10(1.25) = 1.9 dB where the two lines add in phase (2 ohm: 20 log10(2.0) =
+  6.0 dB). The run that checks this ("The pieces with their drawn spans" below) read 1.94 dB for
+  0.5 ohm on e2's side and 6.46 dB for 2 ohm, at fast on the mended layouts. A factor of 2 in
+  the estimate would show as 1.0 or 3.5 dB.
 - Mirror, 1 %. With equal drops on the emitter resistors a mirror's output current goes as
   (R_ref + r_ref) / (R_out + r_out), so leads of 1 % of either resistor move the current by
   1 % at most. A 1 % tail current moves the gain by about 0.05 dB and QT's Vce by 5 mV, small
@@ -1253,8 +1255,18 @@ The gain falls by 0.7 to 0.8 dB with gm_stage's extraction, most of it the emitt
 series with Re and b1's wiring; the other three pieces take 0.05 to 0.07 dB more. The rows'
 limits (8 dB, 30 dB, 1.5 V) keep their margins. The HBT at vce_peak is a follower in every
 view. QT, the HBT nearest saturation (design-review T3), keeps 0.47 V or more. None of these
-views has a wire resistance but gm_stage's leads; Magic's "rc" runs stay with mixer_top's
-extraction (`tafgrid:cell:mixer_top`).
+views has a wire resistance but gm_stage's leads.
+
+### The pieces with their drawn spans
+
+`studies/pieces/views.py` adds a view, five_spans: each piece's "c" extraction with one resistor
+for each branch of its drawn spans ("Span budgets"), the tail as its exact star. It runs conv at
+the five corners and the 40 samples, noise, compress (with QT's Vce at -8 dBm) and dc through
+`signoff sim` on a study configuration. The figures of each row, on the mended layouts and on
+the old drawing, are in docs/mixer.md ("Rows with the laid-out pieces"), the per-corner tables
+and the runs in studies/pieces/README.md. The same runner checks the pair budget: 0.5 ohm more
+on e2's side of the degeneration costs 1.94 dB of loft at fast on the mended layouts, and no
+other pair kind moves loft by more than 0.03 dB at 2 ohm.
 
 ## rf_pad
 

@@ -1,9 +1,8 @@
 # Mixer datasheet (start)
 
 The 2.4 GHz double-balanced Gilbert mixer of `signoff/mixer.limits.toml`, on IHP SG13G2 at 3.3 V.
-This page holds the schematic's sizes and figures. No layout of the mixer exists yet, so no row
-is signed off: every figure below is of the reference schematics (`schematics/`), not of an
-extraction.
+This page holds the schematic's sizes and figures, and the rows with the five laid-out pieces in
+the schematic tile. No layout of mixer_core or mixer_top exists yet, so no row is signed off.
 
 ## Topology
 
@@ -170,6 +169,46 @@ Against the sizing's closed forms (designs/sizes.toml [plan]): NF 4.51 dB with t
 0.3 dB, against 5.17 dB at typ; the closed form leaves out base shot noise, the quad and the
 coupling capacitor's 32 ohm reactance at 2.4 GHz, and reads 0.66 dB low. The pad's rise, 0.30 dB
 planned, is 0.27 dB. The design P1dB, -12 dBm, is 0.94 dB under the bench's -11.06 dBm at typ.
+
+## Rows with the laid-out pieces
+
+No layout of mixer_core or mixer_top exists yet, so signoff still judges the rows on the
+schematic. The five pieces are laid out, and `studies/pieces/views.py` runs the row benches on
+mixer_top's schematic with the pieces' own netlists in place of their references. The view
+five_spans takes each piece's "c" extraction and adds, as plain resistors, every drawn span
+that `tafgrid spans` measures (docs/cells.md, "Span budgets"). rf_pad, probe_mux and the wiring
+of mixer_core between the pieces stay schematic, and nets without a span carry no resistance,
+so these figures are not the rows' verdict; they show what the pieces' layouts cost.
+
+Each row's worst over the five corners (loft_mc: over the 40 samples at typ). Runs of
+2026-12-23: "mended" at commit 68f41a5 (layouts of issue 22), "planted" on a copy of that
+commit with `tests/faults/tail_strap_narrow.patch` and `cd_return_thin.patch` applied (the old
+drawing of gm_stage's tail and CD's return in the mended floor plan), "issue 16" at commit
+346e475 on the layouts of 687f5e5, which the fourth review measured. The per-corner tables and
+the commands are in studies/pieces/README.md.
+
+| row | limit | schematic | five_spans, mended | planted | issue 16 |
+|---|---|---|---|---|---|
+| conv_gain, dB | >= 8 | 11.70 (slow) | 10.75 (slow) | 9.93 (slow) | 10.11 (slow) |
+| nf_static, dB | <= 7 | 5.50 (slow) | 6.10 (slow) | 8.97 (slow), missed | 7.96 (slow), missed |
+| nf_pad_rise, dB | <= 0.5 | 0.272 (slow) | 0.285 (slow) | 0.305 (slow) | 0.299 (slow) |
+| p1db_in, dBm | >= -15 | -11.47 (slow) | -10.97 (slow) | -10.25 (slow) | -10.33 (slow) |
+| loft_corners, dB | >= 30 | 40.18 (slowhbt_lowres) | 42.43 (slowhbt_lowres) | 31.99 (fast) | 31.53 (fast) |
+| loft_mc, dB | >= 30 | 37.70 (sample 34) | 35.81 (sample 7) | 31.89 (sample 7) | 31.04 (sample 7) |
+| supply_current, mA | <= 8 | 5.80 (fast) | 5.79 (fast) | 5.79 (fast) | 5.77 (fast) |
+| vce_peak, V | <= 1.5 | 1.235 (slow) | 1.313 (slow) | 1.312 (slow) | 1.306 (slow) |
+| QT's least Vce at -8 dBm, V (T3) | | 0.420 | 0.406 | 0.350 | 0.356 |
+
+On the mended layouts every binding row holds with its drawn spans; the margins are 2.75 dB of
+gain, 0.90 dB of NF, 4.03 dB of P1dB, 12.43 dB of loft at the corners and 5.81 dB over the 40
+samples. Against the schematic the pieces take 0.95 dB of gain and add 0.60 dB of NF, most of
+both in gm_stage (its leads and b1's wiring capacitance). The old drawing misses nf_static at
+every corner, through CD's return (81.3 ohm at issue 16, 149 ohm as planted), and holds loft
+by under 2 dB, through the tail's 5.5 ohm; the span check fails both (`make rules`). The fourth
+review's five view, with only U1's star and U2's 81.3 ohm added to gm's leads, read loft 30.27 dB
+at fast and 29.94 dB worst of 40, and NF 7.70 to 7.93 dB: the same faults, measured with fewer
+spans. QT's Vce at -8 dBm is 6 mV over the 0.4 V where the npn13G2 model's range starts; it is
+no row, and the extraction of mixer_core will read it again.
 
 ## Hand checks
 

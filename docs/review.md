@@ -1,7 +1,7 @@
 # Tafgrid review table
 
 The project's own review table. One row per finding of `../shared/design-review.md` (R1 to R9,
-X1) and per case of the second review of the plan (issue 5, cases 1 to 3): what covers it, and
+X1, T1 to T4, U1 to U4) and per case of the second review of the plan (issue 5, cases 1 to 3): what covers it, and
 its status. A finding stays open until the part it concerns exists and the named test or run
 shows it. Status words: open (part not built), covered (the named test or run exists and
 passes), listed (a row in `signoff/pending` holds it).
@@ -53,6 +53,21 @@ The reviewer ran the landed schematic and its benches; each finding is kept for 
 | T2 | the clean LO line (485 uV at typ, RF off) is the circuit's own, from the unequal base terminations | the LO coupling imbalance budget of the quad stage tile: `studies/lo_coupling/lo_coupling.py` adds its extracted LO-to-output couplings to mixer_top's schematic; `tests/test_lo_coupling.py` | covered for quad_stage: imbalance 0.0033 fF at OUTP and 0.0012 fF at OUTN, loft_db 42.639 dB without and 42.638 dB with them at typ; about 25 fF would move it 3 dB; the whole extraction gives 42.330 dB (quad_stage of issue 22, commit 780edc0, 2026-12-23) |
 | T3 | the tail sink QT is the HBT nearest saturation (Vce 0.488 V at the operating point, 0.432 V at -8 dBm) | QT's Vce read in every extraction run | pieces: `studies/pieces/conv_pieces.py` prints QT's Vce with gm_stage and quad_stage extracted: 0.472 V least at -30 dBm (slowhbt_lowres), 0.476 on the schematic (2026-12-23). Open for mixer_top's extraction and for compress's -8 dBm, listed under `mixer:spec:vce_peak` and `tafgrid:cell:mixer_top` |
 | T4 | Magic's extraction gives an npn13G2's wires no resistance | `src/tafgrid/leads.py` computes a lead from the drawn shapes (`tests/test_leads.py`: a strap by hand within 1 %, one cut removed, an open lead fails; the grid against klayout.pex's tesselation); `studies/gm_leads/gm_leads.py` reads Magic's "rc" figures beside it (`magic_lead`, tested on a hand network) | covered for gm_stage: Magic hangs the bases on the RB contact's node (30.2 and 31.6 ohm there against 0.87 and 1.81 ohm on the drawn path). rf_pad's "rc" crash stays named in `tafgrid:cell:mixer_top` |
+
+## Findings of the fourth review round (design-review U1 to U4)
+
+The reviewer built 687f5e5, extracted the five pieces and ran the benches in the five view.
+
+| id | finding | covered by | status |
+|---|---|---|---|
+| U1 | gm_stage's tail strap drawn asymmetric: Q2's degeneration 5.9 ohm above Q1's, loft 30.27 dB at fast, 29.94 dB worst of 40 | the span check (`tafgrid spans`, in `make rules`): the pair tail, QT's collectors to each side's Re, within 0.5 ohm; the budget checked by a run (docs/cells.md, "Span budgets": 0.5 ohm on e2's side costs 1.94 dB of loft at fast, 2 ohm 6.46 dB); planted case `tests/faults/tail_strap_narrow.patch`, failed by `tests/test_spans.py::test_planted_case_fails_the_span_check` (tail alone, 5.53 ohm apart); mend in designs/gm_stage.toml (QT's collector pin at its track's middle, a 4 um Metal3 and Metal4 strap to each side) | covered: tail 0.906 / 1.016 ohm, 0.109 apart (commit 97c0b4a); five_spans on the mended pieces: loft_corners 42.43 dB, loft_mc 35.81 dB (studies/pieces, commit 68f41a5); as planted: 31.99 and 31.89 dB |
+| U2 | CD's plate (Q2's base AC ground) reaches VSS through 81.3 ohm: static NF 7.70 to 7.93 dB | the span check: the return cd_return, CD's bottom plate to the VSS port, at most 2 ohm; planted case `tests/faults/cd_return_thin.patch` (cd_return alone, 149 ohm); a cut in the bus fails cd_return by name (`test_an_open_span_fails_by_name`); mend: an 8 um Metal5 bus from CD's plate to the VSS exit | covered: 0.851 ohm (commit 97c0b4a); five_spans: nf_static 5.48 to 6.10 dB at the five corners (68f41a5); as planted: 8.59 to 8.97 dB |
+| U3 | rf_pad's diodes are antenna diodes, not ESD diodes | rf_pad with the kit's 2 kV ESD pair and a clamp in mixer_top | open (issue 24); listed under `tafgrid:fault:esd_4x_wider` and `mixer:spec:nf_pad_rise` |
+| U4 | the floor plan of bias_gen under gm_stage can't be drawn | mixer_core with a routing channel | open (mixer_core not laid out); listed as `tafgrid:cell:mixer_core`. gm_stage's VBRF now leaves on its left edge (docs/cells.md), which the channel must reach |
+
+Every other span of the five pieces was brought within its budget in the same change: quad_stage's
+three pairs (1.37, 0.50 and 0.80 ohm apart before, 0.002 to 0.030 after), load_filter's loads
+(1.17 to 0.08), level_shifter's drops (0.52 to 0.09) and RT's leads (1.34 % to 0.88 %).
 
 ## The three circuit faults on the schematic (issue 8; R1, R2, R6, R9)
 
