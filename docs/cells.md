@@ -148,10 +148,10 @@ and the level shifter will use it for their single transistors. Generator
 
 | item | value |
 |---|---|
-| defaults | nx=10, m=2, sub_pitch_um=2.0 (and track_um, stub_um 0.7, below) |
-| parameters | nx 1 to 10, m 1 to 4, sub_pitch_um 1.0 to 10.0 um on the 5 nm grid |
+| defaults | nx=10, m=2, sub_pitch_um=2.0, collector_pin "left" (and track_um, stub_um 0.7, below) |
+| parameters | nx 1 to 10, m 1 to 4, sub_pitch_um 1.0 to 10.0 um on the 5 nm grid, collector_pin "left" or "middle" |
 | channels | below the row B E, bottom to top; above the row C |
-| port edges | C and B left, E right; VSS on the ring's bottom side |
+| port edges | C and B left, E right; VSS on the ring's bottom side. With collector_pin "middle", C's pin is a track-wide square at the middle of its track, which then stops at the array's ends, so that a strap from above feeds both ends of the row alike (gm_stage's QT) |
 | netlist card | `XQ1 C B E VSS npn13G2 Nx=10`, one a device |
 | area | 765.33 um2, 49.6 x 15.43 um (signoff figure hbt_single.area_um2) |
 
