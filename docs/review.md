@@ -187,6 +187,13 @@ CI's budget is 60 minutes on 2 cores; a later session's machine may have only 2 
 | `studies/lo_coupling/lo_coupling.py`, sizes of issue 16 | 13 conv runs at typ | 1 | 23.4 | 2026-12-23 |
 | `bash .ci/run` on a clean clone beside the work tree, empty HOME, commit dfa14e1 (issue 16) | venv and pip install, make test (`make sizes` ran, since the clone's sizes.toml is older than its sources; layouts of nine cells and six tiles, pytest 896 tests in 93 s, rules 15 of 15, signoff whole: drc 21 s, lvs 16 s, pex 16 s, spec 123 s, faults 10 s; SIGNOFF OPEN) | 2 (`taskset -c 0,1`) | 260 | 2026-12-23 |
 
+| `tafgrid spans` on the five pieces and pair_tile, work tree of 35a50e2 | every span of the five pieces, 100 nm grid | 1 | 21.5 | 2026-12-23 |
+| `signoff run signoff/mixer.toml --only drc,lvs,pex`, 15 cells with the mended pieces | drc 6 s, lvs and pex 1 s (signoff's own figures) | 8 | 6.8 | 2026-12-23 |
+| `studies/pieces/views.py --build build`, commit 68f41a5 (mended pieces) | views schematic, five and five_spans through `signoff sim -j 2` | 2 (`taskset -c 0,1`) | 673 | 2026-12-23 |
+| `studies/pieces/views.py --build COPY/build --views five_spans`, the two planted cases on a copy of 68f41a5 | five_spans alone | 2 (`taskset -c 2,3`, beside the run above) | 289 | 2026-12-23 |
+| `studies/pieces/views.py --build build --imbalance`, commit 68f41a5 | 13 conv runs at fast | 2 (`taskset -c 0,1`) | 62 | 2026-12-23 |
+| `bash .ci/run` on a clean clone beside the work tree, empty HOME, commit cd8c692 (issue 22) | venv and pip install, make test (`make sizes` ran, layouts, pytest 934 tests in 205 s, rules 15 of 15 and spans 6 of 6 tiles, signoff whole: drc 16 s, pex 13 s, faults 32 s; SIGNOFF OPEN) | 2 (`taskset -c 0,1`) | 412 | 2026-12-23 |
+
 Seconds a corner on the schematic, one thread: conv 1.4, compress 12.3, noise 0.36, probe 0.28
 (two runs, sel 0 and 1), dc under 0.3.
 
