@@ -18,7 +18,8 @@ import numpy as np
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "src"))
 
-from tafgrid import leads  # noqa: E402
+from tafgrid import leads, spans  # noqa: E402
+from tafgrid.spans import device  # noqa: E402
 
 BUDGET_OHM = 2.0
 # terminal index of each kit card in an extracted netlist
@@ -27,33 +28,12 @@ TERMINALS = {"npn13g2": {"collector": 0, "base": 1, "emitter": 2}, "rppd": {"plu
 _NUMBER = re.compile(r"^[0-9.]+(?:[eE][-+]?[0-9]+)?$")
 
 
-def device(terminal):
-    return terminal.name.rsplit(" ", 1)[0]
-
-
 def find(c):
-    """{lead: (A, B)} of the gm pair, found from the tile's ports and the devices' nets."""
-    rfin = c.pins("RFIN")[0]
-    tops, bottoms = c.cmim("top"), c.cmim("bottom")
-    cc_top = c.on_net(tops, rfin)
-    if len(cc_top) != 1:
-        raise leads.LeadError(f"{len(cc_top)} cmim top plates on RFIN, expected CC's one")
-    cc_bottom = [t for t in bottoms if (t.box & cc_top[0].box).area() > 0]
-    cd_top = [t for t in tops if t != cc_top[0]]
-    bases, emitters = c.npn("base"), c.npn("emitter")
-    q1 = c.on_net(bases, cc_bottom[0])
-    q2 = c.on_net(bases, cd_top[0])
-    if len(q1) != 2 or len(q2) != 2 or len(cd_top) != 1:
-        raise leads.LeadError(f"found {len(q1)} Q1 and {len(q2)} Q2 bases, {len(cd_top)} CD plates")
-    pads = c.rppd()
-    cases = {"rfin_cc": ([rfin], cc_top), "b1": (cc_bottom, q1), "b2": (cd_top, q2)}
-    for name, side in (("e1", q1), ("e2", q2)):
-        own = [t for t in emitters if device(t) in {device(b) for b in side}]
-        cases[name] = (own, c.on_net(pads, own[0]))
-    for name, pin in (("c1", "C1"), ("c2", "C2")):
-        port = c.pins(pin)[0]
-        cases[name] = ([port], c.on_net(c.npn("collector"), port))
-    return cases
+    """{lead: (A, B)} of the gm pair: the terminal sets of the span check's gm_stage spans."""
+    t = spans.terminals("gm_stage", c, spans.load_sizes(os.path.join(ROOT, "designs", "sizes.toml")))
+    rfin_cc, b1 = t["q1_base"][1]
+    return {"rfin_cc": rfin_cc, "b1": b1, "b2": t["q2_base"][1][0], "e1": t["q1_emitter"][1][0],
+            "e2": t["q2_emitter"][1][0], "c1": t["q1_collector"][1][0], "c2": t["q2_collector"][1][0]}
 
 
 def magic_lead(path, net, a, b):

@@ -5,9 +5,10 @@ Design review case 2 says 5 ohm in each Q1/Q2 lead costs about 0.5 dB of NF, and
 gm_stage are measured on its drawn shapes with `tafgrid.leads`, and their effect on the noise
 figure is simulated.
 
-- `gm_leads.py` finds each lead from the tile's ports and the devices' nets (RFIN to CC's top
-  plate, CC's bottom plate to the Q1 base bars, CD's top plate to the Q2 base bars, the emitter
-  strips of each side to its Re pads, C1 and C2 to the collector bars) and prints its resistance,
+- `gm_leads.py` takes each lead's terminals from the span check's gm_stage spans
+  (`tafgrid.spans`: RFIN to CC's top plate, CC's bottom plate to the Q1 base bars, CD's top plate
+  to the Q2 base bars, the emitter strips of each side to its Re pads, C1 and C2 to the collector
+  bars) and prints its resistance,
   the share in vias, each device alone, and Magic's figure for the same lead from an "rc"
   extraction (`magic_lead`). It exits 1 when a Q1/Q2 base or emitter lead passes 2 ohm.
 - `nf_leads.py` puts each measured lead in as a resistor between its net and the devices of its
