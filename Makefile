@@ -7,7 +7,9 @@ SRC := $(wildcard src/tafgrid/*.py src/tafgrid/cells/*.py)
 CELL_GDS := $(CELLS:%=build/gds/%.gds)
 DESIGN_GDS := $(DESIGNS:%=build/gds/%.gds)
 
-.PHONY: all layouts klvs compare pytest rules signoff sizes fault-figures test clean
+PIECES := gm_stage quad_stage load_filter level_shifter bias_gen
+
+.PHONY: all layouts extract klvs compare pytest rules signoff sizes fault-figures test clean
 
 all: layouts signoff
 
@@ -20,6 +22,12 @@ $(CELL_GDS): build/gds/%.gds: $(SRC)
 $(DESIGN_GDS): build/gds/%.gds: designs/%.toml designs/sizes.toml $(SRC)
 	$(PYTHON) -m tafgrid build designs/$*.toml --out build
 
+# the pieces' extractions that signoff simulates (signoff/mixer.toml, `extracted =`): Magic's
+# "c" netlist (build/extracted) with the drawn wires' resistance (build/extracted_r)
+extract: layouts
+	signoff extract signoff/mixer.toml $(PIECES)
+	$(PYTHON) -m tafgrid extract --out build $(PIECES)
+
 # the kit's KLayout LVS deck on every cell against its reference schematic, one run folder a
 # cell in build/klvs/; sub_grid and guard_ring hold no device and fail (signoff/pending)
 klvs: layouts
@@ -31,7 +39,7 @@ COMPARED := $(filter-out sub_grid guard_ring,$(CELLS)) $(DESIGNS)
 compare: layouts
 	@set -e; for c in $(COMPARED); do $(PYTHON) -m tafgrid compare $$c; done
 
-pytest: layouts
+pytest: extract
 	$(PYTHON) -m pytest -q
 
 # the layout rule script: rings closed, devices in rings, substrate-grid pitch, one-net cells;
@@ -40,7 +48,7 @@ rules: layouts
 	$(PYTHON) -m tafgrid rules --out build $(CELLS) $(DESIGNS)
 	$(PYTHON) -m tafgrid spans --out build $(DESIGNS)
 
-signoff: layouts
+signoff: extract
 	signoff run signoff/mixer.toml
 
 # designs/sizes.toml from the operating point (npn13G2, rppd, cap_cmim at the specification's
@@ -63,11 +71,12 @@ fault-figures:
 	  echo "== $$f on $$b"; tests/faults/schematic_run.sh $$f $$b > $$out 2>&1 || true; cat $$out; \
 	  grep -q "^row $$row, \(met\|missed\) on the schematic" $$out || { echo "$$f: no figure of row $$row" >&2; exit 1; }; done
 
-# build from source, pytest (its netgen compare of each cell and design is the one `make compare`
-# runs), the rule script, signoff whole, print the pending list
+# build from source, the pieces' extractions, pytest (its netgen compare of each cell and design
+# is the one `make compare` runs), the rule script, signoff whole, print the pending list
 test:
 	rm -rf build
 	$(MAKE) layouts
+	$(MAKE) extract
 	$(MAKE) pytest rules
 	signoff run signoff/mixer.toml
 	@echo "== signoff/pending (open items; no release while it holds a row)"

@@ -190,3 +190,32 @@ def test_probes_read_the_moved_terminals(tmp_path):
         span_view.probe_nodes(deck, [("QX", "xdut.xcore.xgm.tail", "xdut.xcore.xgm.e1")], pieces, hierarchy)
     with pytest.raises(ViewError, match="probe xdut.xcore.xno.tail: no instance xno"):
         span_view.probe_nodes(deck, [("QX", "xdut.xcore.xno.tail", "xdut.xcore.xgm.e1")], pieces, hierarchy)
+
+
+def test_devices_on_nodes_of_their_own_get_a_pair_each(tmp_path):
+    """QT's two cards on separate collector and emitter nodes (as tafgrid extract writes them):
+    QT and QT.2, both in the conv deck's vce lines and its record."""
+    refs = {c: os.path.join(ROOT, "schematics", f"{c}.spice") for c in span_view.PIECES}
+    original = span_view.read_netlist(refs["gm_stage"], "gm_stage")
+    qt = [k for k, card in original.cards.items() if card.kind == "npn13g2" and card.nodes[0] == "tail"]
+    assert len(qt) == 2
+    lines = list(original.lines)
+    for n, k in enumerate(sorted(qt, key=lambda k: original.cards[k].line), 1):
+        words = lines[original.cards[k].line].split()
+        words[1], words[3] = f"tail__{n}", f"et__{n}"
+        lines[original.cards[k].line] = " ".join(words)
+    view = tmp_path / "gm_stage.spice"
+    view.write_text("\n".join(lines) + "\n")
+    pieces = {c: (span_view.read_netlist(p, c), span_view.read_netlist(p, c)) for c, p in refs.items()}
+    pieces["gm_stage"] = (original, span_view.read_netlist(str(view), "gm_stage"))
+    deck = open(os.path.join(ROOT, "benches", "conv.sp")).read()
+    hierarchy = [os.path.join(ROOT, "schematics", f"{c}.spice") for c in ("mixer_core", "mixer_top")]
+    nodes = span_view.probe_nodes(deck, span_view.vce_lines(deck), pieces, hierarchy)
+    assert nodes["QT"] == ("xdut.xcore.xgm.tail__1", "xdut.xcore.xgm.et__1")
+    assert nodes["QT.2"] == ("xdut.xcore.xgm.tail__2", "xdut.xcore.xgm.et__2")
+    assert "Q1.2" not in nodes
+    copy = tmp_path / "conv.sp"
+    copy.write_text(span_view.conv_deck(deck, nodes))
+    names, pairs = conv_post.deck_columns(str(copy))
+    assert [p[0] for p in pairs].count("QT.2") == 1
+    assert "xdut.xcore.xgm.et__2" in names

@@ -36,6 +36,23 @@ def test_qt_vce_at_the_operating_point_and_least(tmp_path):
         view_post.least_vce(str(tmp_path / "none.txt"), CONV)
 
 
+@pytest.mark.parametrize("first, second, least", [((0.48, 0.45), (0.47, 0.46), (0.47, 0.45)),
+                                                   ((0.47, 0.46), (0.48, 0.45), (0.47, 0.45))])
+def test_qt_vce_is_the_lesser_of_its_two_devices(tmp_path, first, second, least):
+    """QT and QT.2 on nodes of their own: each figure is the lesser over both, in either order."""
+    deck = tmp_path / "conv.sp"
+    text = open(CONV).read().replace("* vce QT xdut.xcore.xgm.tail xdut.xcore.xgm.et",
+                                     "* vce QT xdut.xcore.xgm.tail xdut.xcore.xgm.et\n* vce QT.2 xdut.xcore.xgm.t2 xdut.xcore.xgm.e2t")
+    deck.write_text(text.replace("wrdata conv.txt", "wrdata conv.txt v(xdut.xcore.xgm.t2) v(xdut.xcore.xgm.e2t)", 1))
+    names, pairs = conv_post.deck_columns(str(deck))
+    path = tmp_path / "conv.txt"
+    waves = {"xdut.xcore.xgm.et": [0.5] * 3, "xdut.xcore.xgm.e2t": [0.5] * 3,
+             "xdut.xcore.xgm.tail": [0.5 + first[0], 0.5 + first[1], 0.5 + first[0]],
+             "xdut.xcore.xgm.t2": [0.5 + second[0], 0.5 + second[1], 0.5 + second[0]]}
+    record(path, names, waves, [0.0, 1e-9, 2e-9])
+    assert view_post.least_vce(str(path), str(deck)) == pytest.approx(least)
+
+
 def test_qt_vce_over_the_top_steps_kept_period(tmp_path):
     """The -8 dBm step holds from 142.5 to 155 ns and keeps 145 to 155 ns: 0.40 V at 140 ns is
     before it, 0.45 V at 150 ns the least inside."""
@@ -54,6 +71,17 @@ def test_qt_vce_over_the_top_steps_kept_period(tmp_path):
     os.remove(tmp_path / view_post.QT_RECORD)
     with pytest.raises(measure.MeasureError, match="file missing"):
         view_post.compress_qt(str(tmp_path), str(deck))
+
+
+@pytest.mark.parametrize("first, second", [(0.45, 0.47), (0.47, 0.45)])
+def test_compress_qt_takes_the_lesser_pair(tmp_path, first, second):
+    qt = [("t1", "e1"), ("t2", "e2")]
+    deck = tmp_path / "compress.sp"
+    deck.write_text(span_view.compress_deck(open(os.path.join(ROOT, "benches", "compress.sp")).read(), qt))
+    record(tmp_path / view_post.QT_RECORD, ["t1", "e1", "t2", "e2"],
+           {"t1": [1.0, 0.5 + first, 1.0], "e1": [0.5] * 3, "t2": [1.0, 0.5 + second, 1.0], "e2": [0.5] * 3},
+           [146e-9, 150e-9, 155e-9])
+    assert view_post.compress_qt(str(tmp_path), str(deck)) == pytest.approx(0.45)
 
 
 def test_worst_takes_the_worse_end_in_either_order():

@@ -6,6 +6,8 @@
     tafgrid build designs/NAME.toml [--out build]  a tile from its placement description
     tafgrid rules [--out build] NAME ...         the layout rule script on build/gds/NAME.gds
     tafgrid spans [--out build] TILE ...         drawn spans of the piece tiles against their budgets
+    tafgrid extract [--out build] CELL ...       BUILD/extracted_r/CELL.spice: Magic's "c" netlist
+                                                 with the drawn wires' resistance
     tafgrid klvs [--out build] CELL ...          the kit's KLayout LVS deck against schematics/CELL.spice
     tafgrid size [--out designs/sizes.toml]      the mixer's sizes from its operating point
     tafgrid size-table [--doc docs/mixer.md]     rewrite the size table of the doc from sizes.toml
@@ -54,6 +56,9 @@ def main(argv=None):
     p.add_argument("tiles", nargs="+")
     p.add_argument("--out", default="build")
     p.add_argument("--sizes", default="designs/sizes.toml")
+    p = sub.add_parser("extract")
+    p.add_argument("cells", nargs="+")
+    p.add_argument("--out", default="build")
     p = sub.add_parser("klvs")
     p.add_argument("cells", nargs="+")
     p.add_argument("--out", default="build")
@@ -93,6 +98,9 @@ def main(argv=None):
         if a.cmd == "spans":
             from tafgrid import spans
             return spans.main(a.tiles, a.out, a.sizes)
+        if a.cmd == "extract":
+            from tafgrid import extract
+            return extract.main(a.cells, a.out)
         if a.cmd == "klvs":
             from tafgrid import klvs
             failed = 0

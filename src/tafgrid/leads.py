@@ -386,12 +386,18 @@ class Conductors:
                 for m in METALS:
                     domain[m] += net[m]
         domain = {m: r.merged() for m, r in domain.items()}
-        cuts = {}
-        for i, via in enumerate(VIAS):
-            cuts[via] = self.cut[via].overlapping(domain[METALS[i]]).overlapping(domain[METALS[i + 1]])
         if method == "tess":
-            return _tesselation(self, domain, cuts, a, b, step_nm)
-        return _Grid(self.sheet, domain, cuts, a + b, step_nm).solve(a, b)
+            return _tesselation(self, domain, self.cuts(domain), a, b, step_nm)
+        return self.grid(domain, a + b, step_nm).solve(a, b)
+
+    def cuts(self, domain):
+        """{via: the cuts joining two metals of the domain}."""
+        return {via: self.cut[via].overlapping(domain[METALS[i]]).overlapping(domain[METALS[i + 1]])
+                for i, via in enumerate(VIAS)}
+
+    def grid(self, domain, terminals, step_nm=STEP_NM):
+        """The solver's grid on a domain ({metal: db.Region}), with lines along the terminals."""
+        return _Grid(self.sheet, domain, self.cuts(domain), _terminals(terminals, "grid"), step_nm)
 
 
 def resistance(layout, a, b, top=None, itf=None, step_nm=STEP_NM, method="grid"):
@@ -435,6 +441,7 @@ class _Patch:
         self.node = np.full(inside.shape, -1, dtype=np.int64)
         self.node[inside] = np.arange(first, first + int(inside.sum()))
         self.count = int(inside.sum())
+        self.area = np.outer(np.diff(self.xs), np.diff(self.ys))[inside]     # nm2 a node
 
     def overlap(self, box):
         """(nodes, areas in nm2) of the cells that share area with the box."""
@@ -472,6 +479,7 @@ class _Grid:
         self.groups = []           # group name of each element list
         self.elements = []         # (a, b, g, group index)
         self.cut_nodes = {}        # via -> (first node, count, lower-side element index)
+        node_area = []             # metal area of each node in nm2 (a cut's node has none)
         nodes = 0
         for i, m in enumerate(METALS):
             if domain[m].is_empty():
@@ -496,6 +504,7 @@ class _Grid:
                     ys += [box.bottom, box.top]
                 patch = _Patch(m, poly, xs, ys, step, nodes)
                 nodes += patch.count
+                node_area.append(patch.area)
                 self.patches[m].append(patch)
                 group = self._group(m)
                 for a, b, g in patch.conductances(ohm_square):
@@ -508,6 +517,7 @@ class _Grid:
             polys = list(cuts[via].each())
             first = nodes
             nodes += len(polys)
+            node_area.append(np.zeros(len(polys)))
             sides = []
             for m in (METALS[i], METALS[i + 1]):
                 rows_a, rows_b, rows_g = [], [], []
@@ -529,6 +539,7 @@ class _Grid:
                 sides.append(len(self.elements) - 1)
             self.cut_nodes[via] = (first, len(polys), sides[0])
         self.nodes = nodes
+        self.area = np.concatenate(node_area) if node_area else np.zeros(0)
 
     def _group(self, name):
         if name not in self.groups:
@@ -585,6 +596,60 @@ class _Grid:
         for c, (mark, t) in owner.items():
             shares[t.label()] = shares.get(t.label(), 0.0) + current[c] / into_a
         return Lead(ohm, parts, cuts, shares, n, self.step, "grid")
+
+
+    def laplacian(self):
+        rows = np.concatenate([e[0] for e in self.elements])
+        cols = np.concatenate([e[1] for e in self.elements])
+        g = np.concatenate([e[2] for e in self.elements])
+        return _laplacian(rows, cols, g, self.nodes)
+
+    def reduce(self, groups):
+        """The network between terminal groups, each group's terminals shorted: (conductance
+        matrix k x k, a Laplacian; each group's share of the metal area, summing to 1). The
+        share weighs each free node's area by its voltage when one group is at 1 V and the
+        others at 0 V (the harmonic weights of the Kron reduction). Groups that share a grid
+        node, or a group cut off from the others, fail."""
+        k = len(groups)
+        owner = np.full(self.nodes, -1, dtype=np.int64)
+        for i, terminals in enumerate(groups):
+            for t in terminals:
+                cells = self.cells_of(t)
+                clash = owner[cells][(owner[cells] >= 0) & (owner[cells] != i)]
+                if len(clash):
+                    raise LeadError(f"terminal {t.label()} shares conductor area with group {int(clash[0]) + 1}")
+                owner[cells] = i
+        laplace = self.laplacian()
+        free = np.nonzero(owner < 0)[0]
+        held = np.nonzero(owner >= 0)[0]
+        pick = sparse.csr_matrix((np.ones(len(held)), (held, owner[held])), shape=(self.nodes, k))
+        l_tt = (pick.T @ laplace @ pick).toarray()
+        l_ft = (laplace[free] @ pick).tocsc()
+        area = self.area
+        share = np.asarray(pick.T @ area).ravel()
+        if len(free):
+            solve = sparse_linalg.splu(laplace[free][:, free].tocsc()).solve
+            for i in range(k):
+                x = solve(l_ft[:, i].toarray().ravel())
+                l_tt[:, i] -= l_ft.T @ x
+                share[i] -= area[free] @ x
+        if not np.all(np.isfinite(l_tt)):
+            raise LeadError("the grid's equations have no finite solution")
+        g = -(l_tt + l_tt.T) / 2
+        np.fill_diagonal(g, 0)
+        reach, front = {0}, [0]
+        while front:
+            i = front.pop()
+            for j in np.nonzero(g[i] > 1e-12 * max(g.max(), 1e-300))[0]:
+                if int(j) not in reach:
+                    reach.add(int(j))
+                    front.append(int(j))
+        if len(reach) != k:
+            lost = min(set(range(k)) - reach)
+            raise LeadError(f"terminal group {lost + 1} ({groups[lost][0].label()}) is on no conductor "
+                            f"joined to group 1 ({groups[0][0].label()})")
+        total = area.sum()
+        return -g + np.diag(g.sum(axis=1)), share / total if total > 0 else share
 
 
 def _laplacian(rows, cols, g, n):

@@ -487,17 +487,20 @@ def probe_nodes(deck_text, pairs, views, hierarchy_files):
         if len(found) != 1:
             raise ViewError(f"vce {name}: {len(found)} pieces hold an npn13g2 from {c_path} to {e_path}")
         prefix, original, view, cards = found[0]
-        paths = []
-        for index, path in ((0, c_path), (2, e_path)):
-            if any(k not in view.cards for k in cards):
-                raise ViewError(f"vce {name}: {view.path} lacks a card of {', '.join(cards)}")
-            nodes = {view.cards[k].nodes[index] for k in cards}
-            olds = {original.cards[k].nodes[index].lower() for k in cards}
-            if len(nodes) != 1:
-                raise ViewError(f"vce {name}: {', '.join(cards)} sit on {sorted(nodes)} in {view.path}")
-            node = nodes.pop()
-            paths.append(path if node.lower() in olds else f"{prefix}.{node}".lower())
-        out[name] = tuple(paths)
+        if any(k not in view.cards for k in cards):
+            raise ViewError(f"vce {name}: {view.path} lacks a card of {', '.join(cards)}")
+        # devices on nodes of their own (a resistive extraction) each get a pair: NAME, NAME.2, ...
+        pairs = []
+        for k in cards:
+            pair = []
+            for index, path in ((0, c_path), (2, e_path)):
+                node = view.cards[k].nodes[index]
+                old = original.cards[k].nodes[index]
+                pair.append(path if same(node, old) else f"{prefix}.{node}".lower())
+            if tuple(pair) not in pairs:
+                pairs.append(tuple(pair))
+        for k, pair in enumerate(pairs):
+            out[name if k == 0 else f"{name}.{k + 1}"] = pair
     return out
 
 
@@ -517,12 +520,14 @@ def conv_deck(deck_text, nodes):
         m = re.match(r"^\*\s*vce\s+(\S+)\s+(\S+)\s+(\S+)\s*$", line)
         if not m:
             continue
-        c, e = nodes[m.group(1)]
-        lines[k] = f"* vce {m.group(1)} {c} {e}"
-        for node in (c, e):
-            vector = f"v({node})"
-            if vector not in have and vector not in extra:
-                extra.append(vector)
+        name = m.group(1)
+        more = sorted((n for n in nodes if n.startswith(name + ".")), key=lambda n: int(n.rsplit(".", 1)[1]))
+        lines[k] = "\n".join(f"* vce {n} {nodes[n][0]} {nodes[n][1]}" for n in [name] + more)
+        for n in [name] + more:
+            for node in nodes[n]:
+                vector = f"v({node})"
+                if vector not in have and vector not in extra:
+                    extra.append(vector)
     lines[wr[0]] = " ".join([lines[wr[0]].rstrip()] + extra)
     return "\n".join(lines) + "\n"
 
@@ -531,12 +536,15 @@ QT_RECORD = "compress_vce.txt"
 
 
 def compress_deck(deck_text, qt):
-    """The compress deck with a second record of QT's collector and emitter."""
+    """The compress deck with a second record of QT's collector and emitter (a pair, or a list
+    of pairs where its devices sit on nodes of their own)."""
     lines = deck_text.splitlines()
     wr = [k for k, l in enumerate(lines) if l.strip().startswith("wrdata ")]
     if len(wr) != 1:
         raise ViewError(f"compress deck: {len(wr)} wrdata lines, expected one")
-    lines.insert(wr[0] + 1, f"wrdata {QT_RECORD} v({qt[0]}) v({qt[1]})")
+    pairs = [qt] if isinstance(qt[0], str) else list(qt)
+    vectors = " ".join(f"v({c}) v({e})" for c, e in pairs)
+    lines.insert(wr[0] + 1, f"wrdata {QT_RECORD} {vectors}")
     return "\n".join(lines) + "\n"
 
 

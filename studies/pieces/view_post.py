@@ -3,6 +3,8 @@
     view_post.py conv DECK [RECORD]        conv_post's figures, QT's Vce at the operating point and least
     view_post.py compress DECK [FOLDER]    compress_post's figures, QT's least Vce at the top level
 
+Where QT's two devices sit on nodes of their own (five_r), each figure is the lesser of theirs.
+
 RECORD and FOLDER default to $SIGNOFF_DIR.
 """
 import os
@@ -23,23 +25,23 @@ TOP_DBM = -8.0
 
 
 def least_vce(path, deck, name="QT"):
-    """(operating point, least) v(c) - v(e) of the deck's vce pair `name` over the whole record."""
+    """(operating point, least) v(c) - v(e) of the deck's vce pair `name` over the whole record;
+    with pairs NAME.2, ... (its devices on nodes of their own), the least of them all."""
     names, pairs = conv_post.deck_columns(deck)
-    found = [p for p in pairs if p[0] == name]
-    if len(found) != 1:
+    found = [p for p in pairs if p[0] == name or p[0].startswith(name + ".")]
+    if not found or [p[0] for p in found].count(name) != 1:
         raise measure.MeasureError(f"{deck}: {len(found)} vce lines for {name}")
-    _, c, e = found[0]
     w = measure.read_wrdata(path, names)
-    vce = w[c] - w[e]
-    return float(vce[0]), float(vce.min())
+    vces = [w[c] - w[e] for _, c, e in found]
+    return float(min(v[0] for v in vces)), float(min(v.min() for v in vces))
 
 
 def qt_columns(deck):
     """QT's collector and emitter in the deck's own record of them."""
     text = open(deck).read() if os.path.isfile(deck) else ""
     lines = [l.split() for l in text.splitlines() if l.strip().startswith(f"wrdata {QT_RECORD} ")]
-    if len(lines) != 1 or len(lines[0]) != 4:
-        raise measure.MeasureError(f"{deck}: no 'wrdata {QT_RECORD} v(c) v(e)' line")
+    if len(lines) != 1 or len(lines[0]) < 4 or len(lines[0]) % 2:
+        raise measure.MeasureError(f"{deck}: no 'wrdata {QT_RECORD} v(c) v(e) ...' line")
     names = []
     for v in lines[0][2:]:
         m = re.fullmatch(r"v\(([^()]+)\)", v)
@@ -55,12 +57,12 @@ def compress_qt(folder, deck, level=TOP_DBM):
     if len(found) != 1:
         raise measure.MeasureError(f"{deck}: {len(found)} steps at {level} dBm")
     t1 = found[0][1]
-    c, e = qt_columns(deck)
-    w = measure.read_wrdata(os.path.join(folder, QT_RECORD), [c, e])
+    names = qt_columns(deck)
+    w = measure.read_wrdata(os.path.join(folder, QT_RECORD), names)
     keep = (w["time"] >= t1 - compress_post.WINDOW - 1e-15) & (w["time"] <= t1 + 1e-15)
     if keep.sum() < 2:
         raise measure.MeasureError(f"{folder}: no samples in the kept period of the {level} dBm step")
-    return float((w[c] - w[e])[keep].min())
+    return float(min((w[c] - w[e])[keep].min() for c, e in zip(names[0::2], names[1::2])))
 
 
 def main(argv):

@@ -6,7 +6,8 @@
 
 Views (VIEWS below) are folders of the nine mixer netlists, each run by `signoff sim` through a
 study configuration whose [library] schematic points at the folder. The extractions are
-BUILD/extracted/CELL.spice (`signoff extract`), the GDS BUILD/gds/CELL.gds.
+BUILD/extracted/CELL.spice (`signoff extract`, Magic "c") and, for five_r, BUILD/extracted_r/CELL.spice
+(`tafgrid extract`, the same with the drawn wires' resistance); the GDS BUILD/gds/CELL.gds.
 """
 import argparse
 import os
@@ -37,6 +38,8 @@ VIEWS = {
     "both": ("gm_leads", "quad_stage"),
     "five": ("gm_leads",) + PIECES[1:],
     "five_spans": ("spans",),
+    "five_c": ("extracted",),
+    "five_r": ("extracted_r",),
 }
 BENCHES = ("conv", "noise", "compress", "dc")
 # figure: the worse of two values
@@ -80,6 +83,12 @@ class Sources:
             raise StudyError(f"no extraction {path}")
         return path
 
+    def extracted_r(self, cell):
+        path = os.path.join(self.build, "extracted_r", f"{cell}.spice")
+        if not os.path.isfile(path):
+            raise StudyError(f"no extraction {path} (tafgrid extract)")
+        return path
+
     def gds(self, cell):
         return os.path.join(self.build, "gds", f"{cell}.gds")
 
@@ -109,6 +118,16 @@ def make_view(sources, view, folder, extra=None):
         if part == "gm_leads":
             source = sources.extracted("gm_stage")
             made["gm_stage"] = (source, nf_leads.gm_with(sources.gm_ohm(), folder, source))
+        elif part == "extracted":
+            for tile in PIECES:
+                shutil.copy(sources.extracted(tile), os.path.join(folder, f"{tile}.spice"))
+                made[tile] = (sources.extracted(tile), os.path.join(folder, f"{tile}.spice"))
+        elif part == "extracted_r":
+            for tile in PIECES:
+                # the probes find their devices by the nets of the "c" netlist, whose cards
+                # (names, order) the resistive one keeps
+                shutil.copy(sources.extracted_r(tile), os.path.join(folder, f"{tile}.spice"))
+                made[tile] = (sources.extracted(tile), os.path.join(folder, f"{tile}.spice"))
         elif part == "spans":
             for tile in PIECES:
                 source = sources.extracted(tile)
@@ -133,7 +152,8 @@ def make_view(sources, view, folder, extra=None):
         f.write(span_view.conv_deck(conv, nodes))
     compress = deck_in(folder, "compress")
     with open(os.path.join(folder, "compress.sp"), "w") as f:
-        f.write(span_view.compress_deck(compress, nodes["QT"]))
+        qt = [nodes[n] for n in nodes if n == "QT" or n.startswith("QT.")]
+        f.write(span_view.compress_deck(compress, qt))
     return nodes
 
 

@@ -1,0 +1,357 @@
+"""tafgrid.extract: a T of three straps by hand, the reduced network against the direct solve and
+the tesselation, a span against Magic's "rc", the capacitance kept, the rules that pick, and the
+inputs that must fail."""
+import os
+import shutil
+import subprocess
+
+import klayout.db as db
+import numpy as np
+import pytest
+
+from tafgrid import extract, kit, leads, spans
+from tafgrid.cells.draw import Drawer
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+BUILD = os.path.join(ROOT, "build")
+PIECES = ("gm_stage", "quad_stage", "load_filter", "level_shifter", "bias_gen")
+
+
+def _built(cell):
+    """(Magic's "c" netlist, GDS) of a piece in build/; `make test` writes both before pytest."""
+    magic = os.path.join(BUILD, "extracted", f"{cell}.spice")
+    gds = os.path.join(BUILD, "gds", f"{cell}.gds")
+    for path in (magic, gds):
+        if not os.path.isfile(path):
+            pytest.fail(f"{path} is missing: run `make extract` first")
+    return magic, gds
+
+
+@pytest.fixture(scope="module")
+def gm():
+    magic, gds = _built("gm_stage")
+    return extract.extract("gm_stage", magic, gds)
+
+
+def _node(x, card, pin):
+    """Index in its net's plan of a card's pin node."""
+    i = [c.name for c in x.magic.cards].index(card)
+    net = x.magic.cards[i].nodes[pin]
+    return net, x.plans[net].nodes.index(x.pins[(i, pin)])
+
+
+def _nodes(x, pins):
+    found = [_node(x, card, pin) for card, pin in pins]
+    assert len({net for net, _ in found}) == 1
+    return found[0][0], [k for _, k in found]
+
+
+# the network against a hand calculation and the direct solve
+
+def test_t_of_three_straps_by_hand():
+    """Metal1, 0.110 ohm a square. Left arm 100 x 1 um, right arm 50 x 1 um, on one line with a
+    1 x 1 um junction between them; a 0.5 um stem 40 um up from the junction's top. Terminals:
+    the 1 x 1 um end squares and the stem's top 0.5 um. Squares between the terminals' inner
+    edges: left to right 99 + 1 + 49 = 149; left to stem 99 + 1 (the junction) + 79; right to
+    stem 49 + 1 + 79. The junction's turn is taken as its one square, within 1 %."""
+    ly = db.Layout()
+    ly.dbu = kit.DBU_UM
+    top = ly.create_cell("tee")
+    d = Drawer(ly, top)
+    d.box("Metal1", 0, 0, 151000, 1000)
+    d.box("Metal1", 100250, 1000, 100750, 41000)
+    groups = [[leads.Terminal("Metal1", db.Box(0, 0, 1000, 1000), "left")],
+              [leads.Terminal("Metal1", db.Box(150000, 0, 151000, 1000), "right")],
+              [leads.Terminal("Metal1", db.Box(100250, 40500, 100750, 41000), "stem")]]
+    c = leads.Conductors(ly, top)
+    domain = c.net(groups[0])
+    laplace, shares = c.grid(domain, [g[0] for g in groups]).reduce(groups)
+    ohm = extract.effective(laplace)
+    rs = 0.110
+    assert ohm[0, 1] == pytest.approx(149 * rs, rel=0.01)
+    assert ohm[0, 2] == pytest.approx(179 * rs, rel=0.01)
+    assert ohm[1, 2] == pytest.approx(129 * rs, rel=0.01)
+    assert sum(shares) == pytest.approx(1.0)
+    # the long left arm holds the most metal; the stem's end the least
+    assert shares[0] > shares[1] > shares[2]
+
+
+def test_reduced_network_equals_the_direct_solve(gm):
+    """Tail halves and the CD return, from the written network, against tafgrid.leads between
+    the same terminal sets (the span check's figures)."""
+    magic, gds = _built("gm_stage")
+    c = leads.Conductors(gds, "gm_stage")
+    found = spans.terminals("gm_stage", c, spans.load_sizes(os.path.join(ROOT, "designs", "sizes.toml")))
+    halves = found["tail"][1]
+    net, qt = _nodes(gm, [("X26", 0), ("X27", 0)])
+    for half, units in zip(halves, (("X6", "X8", "X10", "X12"), ("X0", "X4", "X17", "X21"))):
+        (a, b), = half
+        _, pads = _nodes(gm, [(u, 1) for u in units])
+        want = c.resistance(a, b).ohm
+        assert extract.between(gm.plans[net].conductance, qt, pads) == pytest.approx(want, rel=1e-6)
+    (a, b), = found["cd_return"][1]
+    net, (cd,) = _nodes(gm, [("X20", 1)])
+    assert net == "VSS"
+    assert extract.between(gm.plans["VSS"].conductance, [0], [cd]) == pytest.approx(c.resistance(a, b).ohm, rel=1e-6)
+
+
+def test_written_resistors_give_the_solved_network(gm, tmp_path):
+    """The resistors as printed in the file, read back, give each pair's resistance of the plan."""
+    path = tmp_path / "gm_stage.spice"
+    path.write_text(gm.text())
+    lines = [l.split() for l in path.read_text().splitlines() if l.startswith("Rw")]
+    plan = gm.plans["tail"]
+    index = {n: k for k, n in enumerate(plan.nodes)}
+    g = np.zeros((len(index), len(index)))
+    for _, a, b, ohm in lines:
+        if a in index and b in index:
+            g[index[a], index[b]] = g[index[b], index[a]] = 1 / float(ohm)
+    have = extract.effective(np.diag(g.sum(axis=1)) - g)
+    want = extract.effective(plan.conductance)
+    off = ~np.eye(len(g), dtype=bool)
+    assert np.max(np.abs(have[off] / want[off] - 1)) < extract.CHECK
+
+
+def test_load_half_agrees_with_the_tesselation():
+    """klayout.pex's tesselation, a second solver: load_filter's VCC port to the VCC pads of
+    the two load units on OUTP."""
+    magic, gds = _built("load_filter")
+    x = extract.extract("load_filter", magic, gds)
+    units = [(c.name, 0) for c in x.magic.cards if c.model == "rppd" and c.nodes[:2] == ["VCC", "OUTP"]]
+    assert len(units) == 2
+    net, pads = _nodes(x, units)
+    c = leads.Conductors(gds, "load_filter")
+    mine = [t for t in c.rppd() if c.on_net([t], c.pins("VCC", own=True)[0])]
+    outp = c.on_net(c.rppd(), c.pins("OUTP", own=True)[0])
+    near = [t for t in mine if spans.device(t) in {spans.device(o) for o in outp}]
+    assert len(near) == 2
+    tess = c.resistance(c.pins("VCC", own=True), near, method="tess").ohm
+    assert extract.between(x.plans[net].conductance, [0], pads) == pytest.approx(tess, rel=0.03)
+
+
+def test_cd_return_against_magic_rc(tmp_path):
+    """Magic's "rc" (signoff extract with parasitics = "rc") resolves the CD return: the VSS
+    node of the cmim's bottom plate to the VSS port. Within 10 %: a factor of 2 fails."""
+    magic, gds = _built("gm_stage")
+    for sub in ("signoff", "schematics", os.path.join("build", "gds")):
+        os.makedirs(tmp_path / sub)
+    shutil.copy(os.path.join(ROOT, "signoff", "mixer.limits.toml"), tmp_path / "signoff")
+    shutil.copy(os.path.join(ROOT, "schematics", "gm_stage.spice"), tmp_path / "schematics")
+    shutil.copy(gds, tmp_path / "build" / "gds")
+    (tmp_path / "rc.toml").write_text('include = "signoff/mixer.limits.toml"\nname = "rc"\n[library]\n'
+                                      'cells = ["gm_stage"]\nlayout = "build/gds/{cell}.gds"\n'
+                                      'schematic = "schematics/{cell}.spice"\nparasitics = "rc"\n')
+    res = subprocess.run(["signoff", "extract", "rc.toml", "gm_stage"], cwd=tmp_path, capture_output=True, text=True)
+    assert res.returncode == 0, res.stdout + res.stderr
+    rc = (tmp_path / "build" / "extracted" / "gm_stage.spice").read_text().splitlines()
+    cards = {l.split()[0]: l.split() for l in rc if l.startswith("X")}
+    assert cards["X20"][-3:] == ["cap_cmim", "l=51.45u", "w=51.45u"]
+    wires = [l.split()[1:4] for l in rc if l.startswith("R") and "VSS" in l]
+    nodes = sorted({n for a, b, _ in wires for n in (a, b)})
+    index = {n: k for k, n in enumerate(nodes)}
+    g = np.zeros((len(nodes), len(nodes)))
+    for a, b, ohm in wires:
+        g[index[a], index[b]] += 1 / float(ohm)
+        g[index[b], index[a]] += 1 / float(ohm)
+    magic_ohm = extract.between(np.diag(g.sum(axis=1)) - g, [index["VSS"]], [index[cards["X20"][2]]])
+    x = extract.extract("gm_stage", magic, gds)
+    _, (cd,) = _nodes(x, [("X20", 1)])
+    ours = extract.between(x.plans["VSS"].conductance, [0], [cd])
+    assert ours == pytest.approx(magic_ohm, rel=0.10)
+
+
+@pytest.mark.parametrize("cell", PIECES)
+def test_capacitance_and_devices_kept(cell, tmp_path):
+    magic, gds = _built(cell)
+    x = extract.extract(cell, magic, gds)
+    text = x.text()
+    written = [l.split() for l in text.splitlines() if l.startswith("Cw")]
+    assert sum(float(w[3]) for w in written) == pytest.approx(sum(c[3] for c in x.magic.caps), rel=1e-8)
+    # every card as Magic's, its nets replaced by nodes of the same net
+    cards = [l.split() for l in text.splitlines() if l.startswith("X")]
+    assert [c[0] for c in cards] == [c.name for c in x.magic.cards]
+    for words, card in zip(cards, x.magic.cards):
+        assert [w for w in words if "=" in w] == [w for w in card.words if "=" in w]
+        for node, net in zip(words[1:], card.nodes):
+            assert node == net or node.startswith(net + "__")
+    assert f".subckt {cell} {' '.join(x.magic.ports)}" in text
+
+
+# the rules that pick
+
+def _plan(name, shares):
+    return extract.NetPlan(name, [name] + [f"{name}__{k}" for k in range(1, len(shares))], list(shares))
+
+
+@pytest.mark.parametrize("a_shares, other", [((0.3, 0.7), "a__1"), ((0.7, 0.3), "a")])
+def test_a_coupling_capacitor_goes_to_the_largest_share(a_shares, other):
+    magic = extract.Magic("m.spice", "m", [], caps=[("Cw0", "a", "b", 1e-15)])
+    plans = {"a": _plan("a", a_shares), "b": _plan("b", (0.5, 0.2, 0.3))}
+    caps = {(x, y): f for x, y, f in extract._caps(magic, plans)}
+    assert caps == pytest.approx({("b", other): 0.5e-15, ("b__1", other): 0.2e-15, ("b__2", other): 0.3e-15})
+
+
+@pytest.mark.parametrize("shares", [(0.2, 0.8), (0.8, 0.2)])
+def test_a_capacitor_to_the_substrate_net_keeps_that_end_on_its_first_node(shares):
+    """Magic's capacitance to the substrate is on VSS, the net of the substrate pins: its VSS
+    end stays on VSS's first node whatever VSS's shares, the other end splits over its own."""
+    cards = [extract.Card("X0", "npn13g2", ["c", "b", "e", "VSS"], {"nx": 1.0}, [])]
+    magic = extract.Magic("m.spice", "m", [], cards=cards, caps=[("Cw0", "a", "VSS", 1e-15)])
+    plans = {"a": _plan("a", (0.4, 0.6)), "VSS": _plan("VSS", shares + (0.0,))}
+    caps = {(x, y): f for x, y, f in extract._caps(magic, plans)}
+    assert caps == pytest.approx({("a", "VSS"): 0.4e-15, ("a__1", "VSS"): 0.6e-15})
+
+
+def test_substrate_pins_on_two_nets_fail():
+    cards = [extract.Card("X0", "npn13g2", ["c", "b", "e", "VSS"], {"nx": 1.0}, []),
+             extract.Card("X1", "rppd", ["a", "b", "SUB2"], {"w": 1e-6, "l": 1e-6}, [])]
+    with pytest.raises(extract.ExtractError, match=r"substrate and bulk pins on 2 nets \(SUB2, VSS\)"):
+        extract.substrate(extract.Magic("m.spice", "m", [], cards=cards))
+
+
+def test_a_capacitor_between_nets_of_equal_nodes_splits_over_the_first():
+    magic = extract.Magic("m.spice", "m", [], caps=[("Cw0", "a", "b", 1e-15), ("Cw1", "b", "a", 2e-15)])
+    plans = {"a": _plan("a", (0.25, 0.75)), "b": _plan("b", (0.6, 0.4))}
+    caps = dict(((x, y), f) for x, y, f in extract._caps(magic, plans))
+    assert caps == pytest.approx({("a", "b"): 0.25e-15, ("a__1", "b"): 0.75e-15,
+                                  ("b", "a__1"): 1.2e-15, ("b__1", "a__1"): 0.8e-15})
+
+
+@pytest.mark.parametrize("weak, fails", [(2e-9, False), (0.5e-9, True)])
+def test_a_pruned_conductance_that_holds_a_node_on_fails(weak, fails):
+    """Node 3 hangs on node 2 by one conductance `weak` S, node 1 to 2 by 1 S: pruning under
+    1e-9 of the largest cuts it off, which the check of the written network catches."""
+    g = np.array([[0, 1, 0], [1, 0, weak], [0, weak, 0]], dtype=float)
+    plan = extract.NetPlan("n", ["n", "n__1", "n__2"], [0.5, 0.3, 0.2], np.diag(g.sum(axis=1)) - g)
+    if fails:
+        with pytest.raises(extract.ExtractError, match="off the solved one"):
+            extract._resistors(plan, "cell")
+    else:
+        assert len(extract._resistors(plan, "cell")) == 2
+
+
+def test_between_shorts_each_set():
+    # a chain 1 - 2 - 3 of 1 ohm and 3 ohm; 1 and 3 shorted against 2: 1 || 3 = 0.75 ohm
+    g = np.array([[0, 1, 0], [1, 0, 1 / 3], [0, 1 / 3, 0]])
+    laplace = np.diag(g.sum(axis=1)) - g
+    assert extract.between(laplace, [0, 2], [1]) == pytest.approx(0.75)
+    assert extract.between(laplace, [1], [0, 2]) == pytest.approx(0.75)
+    assert extract.between(laplace, [0], [2]) == pytest.approx(4.0)
+    with pytest.raises(extract.ExtractError, match="share none"):
+        extract.between(laplace, [0, 1], [1])
+
+
+@pytest.mark.parametrize("change, size, fails", [(0.004, (2.004, 0.5), False), (0.006, (2.006, 0.5), True)])
+def test_a_size_just_past_the_tolerance_differs(gm, tmp_path, change, size, fails):
+    magic, gds = _built("gm_stage")
+    text = open(magic).read().replace("X0 e2 tail VSS rppd l=0.5u w=2u", f"X0 e2 tail VSS rppd l=0.5u w={size[0]}u", 1)
+    assert text != open(magic).read()
+    path = tmp_path / "gm_stage.spice"
+    path.write_text(text)
+    if fails:
+        with pytest.raises(extract.ExtractError, match="devices differ from Magic's: .*rppd"):
+            extract.extract("gm_stage", str(path), gds)
+    else:
+        extract.extract("gm_stage", str(path), gds)
+
+
+# inputs that must fail
+
+def _copy_magic(tmp_path, edit):
+    magic, gds = _built("gm_stage")
+    text = open(magic).read()
+    new = edit(text)
+    assert new != text
+    path = tmp_path / "gm_stage.spice"
+    path.write_text(new)
+    return str(path), gds
+
+
+def test_missing_inputs_fail(tmp_path):
+    magic, gds = _built("gm_stage")
+    with pytest.raises(extract.ExtractError, match="no_such.spice: not readable"):
+        extract.extract("gm_stage", str(tmp_path / "no_such.spice"), gds)
+    with pytest.raises(extract.ExtractError, match="no_such.gds: no such file"):
+        extract.extract("gm_stage", magic, str(tmp_path / "no_such.gds"))
+
+
+def test_main_fails_on_a_missing_netlist(tmp_path, capsys):
+    os.makedirs(tmp_path / "gds")
+    assert extract.main(["gm_stage"], str(tmp_path)) == 1
+    out = capsys.readouterr().out
+    assert "gm_stage: FAIL" in out and "extract: FAIL: 0 of 1" in out
+    assert not os.path.exists(tmp_path / "extracted_r" / "gm_stage.spice")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda t: t.replace("Cw0 C1 C2", "Cw0 C1 C2 C3", 1), r"gm_stage.spice:\d+: line not read: Cw0"),
+    (lambda t: t.replace("X0 e2 tail VSS rppd", "X0 e2 tail rppd", 1), r"line not read: X0 e2 tail rppd"),
+    (lambda t: t.replace("l=0.5u w=2u", "l=0.5q w=2u", 1), r"'0.5q' is not a number"),
+    (lambda t: t.replace(".ends gm_stage", ""), r"no '.subckt gm_stage' ... '.ends'"),
+    (lambda t: t.replace("X0 e2 tail VSS rppd", "X0 e2 tail VSS resistor", 1), r"line not read"),
+])
+def test_a_garbled_netlist_fails(tmp_path, edit, message):
+    path, gds = _copy_magic(tmp_path, edit)
+    with pytest.raises(extract.ExtractError, match=message):
+        extract.extract("gm_stage", path, gds)
+
+
+def test_a_missing_card_differs(tmp_path):
+    path, gds = _copy_magic(tmp_path, lambda t: t.replace("X26 tail VBT et VSS npn13g2 nx=10\n", "", 1))
+    with pytest.raises(extract.ExtractError, match=r"devices differ from Magic's: 6 npn13g2 of size \(10,\) on the GDS, 5"):
+        extract.extract("gm_stage", path, gds)
+
+
+def test_swapped_pins_differ(tmp_path):
+    """Q1's collector and emitter swapped on one card: same devices, other connections."""
+    path, gds = _copy_magic(tmp_path, lambda t: t.replace("X24 C1 b1 e1 VSS", "X24 e1 b1 C1 VSS", 1))
+    with pytest.raises(extract.ExtractError, match="no one-to-one match of their connections"):
+        extract.extract("gm_stage", path, gds)
+
+
+def _gds_copy(tmp_path, change):
+    magic, gds = _built("gm_stage")
+    ly = db.Layout()
+    ly.read(gds)
+    change(ly, ly.cell("gm_stage"))
+    path = str(tmp_path / "gm_stage.gds")
+    ly.write(path)
+    return magic, path
+
+
+def test_a_terminal_on_no_metal_fails(tmp_path):
+    def pin_in_the_air(ly, top):
+        box = db.Box(-20000, -20000, -19000, -19000)
+        top.shapes(kit.layer(ly, "Metal2.pin")).insert(box)
+        top.shapes(kit.layer(ly, "Metal2.text")).insert(db.Text("VSS", db.Trans(box.center().x, box.center().y)))
+    magic, gds = _gds_copy(tmp_path, pin_in_the_air)
+    with pytest.raises(extract.ExtractError, match=r"pin VSS is on no metal \(Metal2\)"):
+        extract.extract("gm_stage", magic, gds)
+
+
+def test_a_net_that_falls_apart_fails(tmp_path):
+    """Every Via2 cut taken out of a copy: the devices' terminals lie on more pieces of metal
+    than Magic's netlist has nets."""
+    def no_via2(ly, top):
+        li = kit.layer(ly, "Via2")
+        for cell in ly.each_cell():
+            cell.shapes(li).clear()
+    magic, gds = _gds_copy(tmp_path, no_via2)
+    with pytest.raises(extract.ExtractError, match="a net falls apart"):
+        extract.extract("gm_stage", magic, gds)
+
+
+def test_groups_on_metal_not_joined_fail():
+    ly = db.Layout()
+    ly.dbu = kit.DBU_UM
+    top = ly.create_cell("two")
+    d = Drawer(ly, top)
+    d.box("Metal1", 0, 0, 10000, 1000)
+    d.box("Metal1", 0, 5000, 10000, 6000)
+    groups = [[leads.Terminal("Metal1", db.Box(0, 0, 1000, 1000), "a")],
+              [leads.Terminal("Metal1", db.Box(9000, 0, 10000, 1000), "b")],
+              [leads.Terminal("Metal1", db.Box(0, 5000, 1000, 6000), "c")]]
+    c = leads.Conductors(ly, top)
+    domain = {m: c.net(groups[0])[m] + c.net(groups[2])[m] for m in leads.METALS}
+    with pytest.raises(leads.LeadError, match=r"group 3 \(c\) is on no conductor joined to group 1"):
+        c.grid(domain, [g[0] for g in groups]).reduce(groups)
