@@ -23,9 +23,10 @@ $(DESIGN_GDS): build/gds/%.gds: designs/%.toml designs/sizes.toml $(SRC)
 	$(PYTHON) -m tafgrid build designs/$*.toml --out build
 
 # the pieces' extractions that signoff simulates (signoff/mixer.toml, `extracted =`): Magic's
-# "c" netlist (build/extracted) with the drawn wires' resistance (build/extracted_r)
+# "c" netlist (build/extracted, through signoff/magic_c.toml, since mixer.toml names files
+# that this step writes) with the drawn wires' resistance (build/extracted_r)
 extract: layouts
-	signoff extract signoff/mixer.toml $(PIECES)
+	signoff extract signoff/magic_c.toml $(PIECES)
 	$(PYTHON) -m tafgrid extract --out build $(PIECES)
 
 # the kit's KLayout LVS deck on every cell against its reference schematic, one run folder a

@@ -2,7 +2,7 @@
 
     tafgrid extract [--build build] CELL ...
 
-reads BUILD/extracted/CELL.spice (`signoff extract signoff/mixer.toml CELL`, Magic's "c") and
+reads BUILD/extracted/CELL.spice (`signoff extract signoff/magic_c.toml CELL`, Magic's "c") and
 BUILD/gds/CELL.gds, and writes BUILD/extracted_r/CELL.spice: the same devices and capacitors,
 with each net that joins two or more terminals turned into a resistor network between them.
 
@@ -611,7 +611,7 @@ def main(cells, build="build", step_nm=leads.STEP_NM):
             os.remove(path)
         try:
             if not os.path.isfile(magic):
-                raise ExtractError(f"{magic}: no such file (run `signoff extract signoff/mixer.toml {cell}`)")
+                raise ExtractError(f"{magic}: no such file (run `make extract`, or `signoff extract signoff/magic_c.toml {cell}`)")
             x = extract(cell, magic, gds, step_nm=step_nm)
         except (ExtractError, leads.LeadError) as exc:
             print(f"extract: {cell}: FAIL: {exc}", flush=True)

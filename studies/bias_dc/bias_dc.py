@@ -3,7 +3,7 @@
     .venv/bin/python studies/bias_dc/bias_dc.py [--bias-gen PATH] [--level-shifter PATH]
         [--gm-stage PATH] [--views VIEW ...] [--corners CORNER ...] [--work DIR]
 
-PATH defaults to build/extracted/CELL.spice, as `signoff extract signoff/mixer.toml CELL`
+PATH defaults to build/extracted/CELL.spice, as `signoff extract signoff/magic_c.toml CELL`
 writes it. That extraction ("c") adds no wire resistance, so its dc figures are the
 schematic's; give the "rc" netlists (studies/bias_dc/rc.toml) to see the leads. The view
 "mirrors" swaps all three tiles that hold a mirror's ends. Exits 1 when a sink's emitter resistor drops less than 0.45 V (design-review R8).

@@ -3,7 +3,7 @@
     .venv/bin/python studies/if_chain/if_chain.py [--load-filter PATH] [--level-shifter PATH]
         [--views VIEW ...] [--corners CORNER ...] [--work DIR]
 
-PATH defaults to build/extracted/CELL.spice, as `signoff extract signoff/mixer.toml CELL`
+PATH defaults to build/extracted/CELL.spice, as `signoff extract signoff/magic_c.toml CELL`
 writes it. Exits 1 when the wiring moves a pole by more than 10 % at some corner.
 """
 import argparse

@@ -20,7 +20,8 @@ there and stops with a message naming the missing one.
 
     make test
 
-It removes `build/`, builds every cell and design from source (`make layouts`), runs pytest
+It removes `build/`, builds every cell and design from source (`make layouts`), writes the five
+pieces' extractions with wire resistance (`make extract`, below), runs pytest
 (which also compares each compiler netlist with its reference schematic in netgen, as `make
 compare` does, and runs the kit's KLayout LVS deck on every cell, as `make klvs` does), runs
 the layout rule script (`make rules`), runs `signoff run signoff/mixer.toml` whole, and prints
@@ -62,6 +63,19 @@ table of figure, budget and margin: every Q1/Q2 lead at most 2 ohm, CD's return 
 2 ohm, the two halves of each differential path within 0.5 ohm, each mirror resistor's leads
 within 1 % of it (docs/cells.md, "Span budgets"). A span past its budget, or one that can't be
 measured, fails by its name. pair_tile, the compiler's test tile, holds no span.
+
+## The pieces' extraction with wire resistance
+
+    make extract      # signoff extract signoff/magic_c.toml PIECES; tafgrid extract --out build PIECES
+
+Magic's "c" netlist of each piece tile gives its wires no resistance. `tafgrid extract CELL`
+reads that netlist (build/extracted/CELL.spice) and the cell's GDS and writes
+build/extracted_r/CELL.spice: the same devices and capacitance, with each net that joins two or
+more terminals (device contacts, the port's pins) a resistor network between them, solved on the
+drawn metal and vias with the kit's typical sheet and via resistances. signoff/mixer.toml names
+it for gm_stage, quad_stage, load_filter, level_shifter and bias_gen (`extracted =`), so signoff's
+lvs, pex and any run on those cells take the wires' resistance. Method, rules and checks:
+docs/extraction.md.
 
 ## The mixer on the schematic
 

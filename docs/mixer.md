@@ -174,41 +174,59 @@ planned, is 0.27 dB. The design P1dB, -12 dBm, is 0.94 dB under the bench's -11.
 
 No layout of mixer_core or mixer_top exists yet, so signoff still judges the rows on the
 schematic. The five pieces are laid out, and `studies/pieces/views.py` runs the row benches on
-mixer_top's schematic with the pieces' own netlists in place of their references. The view
-five_spans takes each piece's "c" extraction and adds, as plain resistors, every drawn span
-that `tafgrid spans` measures (docs/cells.md, "Span budgets"). rf_pad, probe_mux and the wiring
-of mixer_core between the pieces stay schematic, and nets without a span carry no resistance,
-so these figures are not the rows' verdict; they show what the pieces' layouts cost.
+mixer_top's schematic with the pieces' own netlists in place of their references. rf_pad,
+probe_mux and the wiring of mixer_core between the pieces stay schematic in every view, so these
+figures are not the rows' verdict; they show what the pieces' layouts cost.
+
+| view | each piece's netlist |
+|---|---|
+| five_c | Magic's "c" extraction (`signoff extract`): no wire resistance |
+| five_spans | the "c" extraction with one lumped resistor for each branch of the drawn spans (`tafgrid spans`; issue 22) |
+| five_r | the extraction signoff now simulates for the pieces (`tafgrid extract`, docs/extraction.md): every net a resistor network between its terminals |
 
 Each row's worst over the five corners (loft_mc: over the 40 samples at typ). Runs of
-2026-12-23: "mended" at commit 68f41a5 (layouts of issue 22), "planted" on a copy of that
-commit with `tests/faults/tail_strap_narrow.patch` and `cd_return_thin.patch` applied (the old
-drawing of gm_stage's tail and CD's return in the mended floor plan), "issue 16" at commit
-346e475 on the layouts of 687f5e5, which the fourth review measured. The per-corner tables and
-the commands are in studies/pieces/README.md.
+2026-12-23: five_c and five_r with the code of commit 040e372 (the layouts of issue 22; views.py with
+`--jobs 3` or `--jobs 2` on an 8-core machine, next to each other), five_spans at commit 68f41a5
+(the same layouts). "planted" is a copy of the tree with `tests/faults/tail_strap_narrow.patch`
+and `cd_return_thin.patch` applied (the old drawing of gm_stage's tail and CD's return in the
+mended floor plan), its own `make layouts` and `signoff extract`, run with `--build`. "issue 16"
+is the layout of commit 346e475 (687f5e5's floor plan, which the fourth review measured), built
+in a checkout of that commit and extracted with today's `tafgrid extract`. The per-corner tables
+are in studies/pieces/README.md.
 
-| row | limit | schematic | five_spans, mended | planted | issue 16 |
-|---|---|---|---|---|---|
-| conv_gain, dB | >= 8 | 11.70 (slow) | 10.75 (slow) | 9.93 (slow) | 10.11 (slow) |
-| nf_static, dB | <= 7 | 5.50 (slow) | 6.10 (slow) | 8.97 (slow), missed | 7.96 (slow), missed |
-| nf_pad_rise, dB | <= 0.5 | 0.272 (slow) | 0.285 (slow) | 0.305 (slow) | 0.299 (slow) |
-| p1db_in, dBm | >= -15 | -11.47 (slow) | -10.97 (slow) | -10.25 (slow) | -10.33 (slow) |
-| loft_corners, dB | >= 30 | 40.18 (slowhbt_lowres) | 42.43 (slowhbt_lowres) | 31.99 (fast) | 31.53 (fast) |
-| loft_mc, dB | >= 30 | 37.70 (sample 34) | 35.81 (sample 7) | 31.89 (sample 7) | 31.04 (sample 7) |
-| supply_current, mA | <= 8 | 5.80 (fast) | 5.79 (fast) | 5.79 (fast) | 5.77 (fast) |
-| vce_peak, V | <= 1.5 | 1.235 (slow) | 1.313 (slow) | 1.312 (slow) | 1.306 (slow) |
-| QT's least Vce at -8 dBm, V (T3) | | 0.420 | 0.406 | 0.350 | 0.356 |
+| row | limit | schematic | five_c | five_spans | five_r | planted, five_c | planted, five_r | issue 16, five_r |
+|---|---|---|---|---|---|---|---|---|
+| conv_gain, dB | >= 8 | 11.70 (slow) | 11.26 (slow) | 10.75 (slow) | 10.65 (slow) | 11.26 (slow) | 9.81 (slow) | 9.99 (slow) |
+| nf_static, dB | <= 7 | 5.50 (slow) | 5.81 (slow) | 6.10 (slow) | 6.60 (slow) | 5.81 (slow) | 9.30 (slow), missed | 8.34 (slow), missed |
+| nf_pad_rise, dB | <= 0.5 | 0.272 (slow) | 0.282 (slow) | 0.285 (slow) | 0.290 (slow) | 0.282 (slow) | 0.307 (slow) | 0.302 (slow) |
+| p1db_in, dBm | >= -15 | -11.47 (slow) | -11.55 (slow) | -10.97 (slow) | -10.99 (slow) | -11.55 (slow) | -10.26 (slow) | -10.34 (slow) |
+| loft_corners, dB | >= 30 | 40.18 (slowhbt_lowres) | 42.79 (slowhbt_lowres) | 42.43 (slowhbt_lowres) | 42.53 (slowhbt_lowres) | 42.79 (slowhbt_lowres) | 32.43 (fast) | 31.91 (fast) |
+| loft_mc, dB | >= 30 | 37.70 (sample 34) | 36.47 (sample 7) | 35.81 (sample 7) | 35.92 (sample 7) | 36.47 (sample 7) | 32.17 (sample 7) | 31.24 (sample 7) |
+| supply_current, mA | <= 8 | 5.80 (fast) | 5.80 (fast) | 5.79 (fast) | 5.77 (fast) | 5.80 (fast) | 5.77 (fast) | 5.75 (fast) |
+| vce_peak, V | <= 1.5 | 1.235 (slow) | 1.316 (slow) | 1.313 (slow) | 1.330 (slow) | 1.315 (slow) | 1.330 (slow) | 1.323 (slow) |
+| QT's least Vce at -8 dBm, V (T3) | | 0.420 | 0.419 | 0.406 | 0.411 | 0.419 | 0.354 | 0.360 |
 
-On the mended layouts every binding row holds with its drawn spans; the margins are 2.75 dB of
-gain, 0.90 dB of NF, 4.03 dB of P1dB, 12.43 dB of loft at the corners and 5.81 dB over the 40
-samples. Against the schematic the pieces take 0.95 dB of gain and add 0.60 dB of NF, most of
-both in gm_stage (its leads and b1's wiring capacitance). The old drawing misses nf_static at
-every corner, through CD's return (81.3 ohm at issue 16, 149 ohm as planted), and holds loft
-by under 2 dB, through the tail's 5.5 ohm; the span check fails both (`make rules`). The fourth
-review's five view, with only U1's star and U2's 81.3 ohm added to gm's leads, read loft 30.27 dB
-at fast and 29.94 dB worst of 40, and NF 7.70 to 7.93 dB: the same faults, measured with fewer
-spans. QT's Vce at -8 dBm is 6 mV over the 0.4 V where the npn13G2 model's range starts; it is
-no row, and the extraction of mixer_core will read it again.
+On the mended layouts every binding row holds with the wires' resistance: the margins in five_r
+are 2.65 dB of gain, 0.40 dB of NF, 4.01 dB of P1dB, 12.53 dB of loft at the corners and 5.92 dB
+over the 40 samples. Against five_c the wires take 0.61 dB of gain and add 0.79 dB of NF. Of that
+NF, 0.46 dB is load_filter's (five_r with load_filter's "c" netlist alone in its place: 6.13 dB at
+slow): the noise bench reads the output at 2.4 GHz, where the IF pole's two cmim units hold the
+loads' node, and each unit's top plate reaches the other's bottom plate through one TopVia1 cut
+and a Via3/Via4 stack, 4.26 ohm in series with the capacitor. Putting load_filter's network back
+with its resistors divided by 1,000 gave 6.13 dB. Of the other 0.33 dB, 0.31 dB is gm_stage's
+(five_r's gm_stage with the four other pieces' "c" netlists: 6.12 dB). five_spans carried only
+the spans and read 6.10 dB.
+
+"c" hides both old faults: the planted copy reads in five_c as the mended layout does, to
+0.01 dB. With the wires' resistance the planted copy misses nf_static at every corner (8.78 to
+9.30 dB), as the layout of issue 16 does (7.74 to 8.34 dB; the fourth review read 7.70 to
+7.93 dB). The tail's 5.5 ohm takes loft at fast from 43.15 to 32.43 dB and loft_mc from 35.92 to
+32.17 dB, 2.43 and 2.17 dB over the limit; on the layout of issue 16, 31.91 and 31.24 dB. The
+fourth review read 30.27 dB at fast and 29.94 dB worst of 40 in its five view (gm's leads with
+U1's tail as one star and U2's 81.3 ohm); five_r reads the same layout 1.6 dB higher, and why was
+not run down. So the planted tail is no loft miss in five_r; the NF miss shows, and the span
+check fails both faults (`make rules`). QT's Vce at -8 dBm is 10.5 mV over the 0.4 V where the
+npn13G2 model's range starts; it is no row.
 
 ## Hand checks
 

@@ -60,8 +60,8 @@ The reviewer built 687f5e5, extracted the five pieces and ran the benches in the
 
 | id | finding | covered by | status |
 |---|---|---|---|
-| U1 | gm_stage's tail strap drawn asymmetric: Q2's degeneration 5.9 ohm above Q1's, loft 30.27 dB at fast, 29.94 dB worst of 40 | the span check (`tafgrid spans`, in `make rules`): the pair tail, QT's collectors to each side's Re, within 0.5 ohm; the budget checked by a run (docs/cells.md, "Span budgets": 0.5 ohm on e2's side costs 1.94 dB of loft at fast, 2 ohm 6.46 dB); planted case `tests/faults/tail_strap_narrow.patch`, failed by `tests/test_spans.py::test_planted_case_fails_the_span_check` (tail alone, 5.53 ohm apart); mend in designs/gm_stage.toml (QT's collector pin at its track's middle, a 4 um Metal3 and Metal4 strap to each side) | covered: tail 0.906 / 1.016 ohm, 0.109 apart (commit 97c0b4a); five_spans on the mended pieces: loft_corners 42.43 dB, loft_mc 35.81 dB (studies/pieces, commit 68f41a5); as planted: 31.99 and 31.89 dB |
-| U2 | CD's plate (Q2's base AC ground) reaches VSS through 81.3 ohm: static NF 7.70 to 7.93 dB | the span check: the return cd_return, CD's bottom plate to the VSS port, at most 2 ohm; planted case `tests/faults/cd_return_thin.patch` (cd_return alone, 149 ohm); a cut in the bus fails cd_return by name (`test_an_open_span_fails_by_name`); mend: an 8 um Metal5 bus from CD's plate to the VSS exit | covered: 0.851 ohm (commit 97c0b4a); five_spans: nf_static 5.48 to 6.10 dB at the five corners (68f41a5); as planted: 8.59 to 8.97 dB |
+| U1 | gm_stage's tail strap drawn asymmetric: Q2's degeneration 5.9 ohm above Q1's, loft 30.27 dB at fast, 29.94 dB worst of 40 | the span check (`tafgrid spans`, in `make rules`): the pair tail, QT's collectors to each side's Re, within 0.5 ohm; the budget checked by a run (docs/cells.md, "Span budgets": 0.5 ohm on e2's side costs 1.94 dB of loft at fast, 2 ohm 6.46 dB); planted case `tests/faults/tail_strap_narrow.patch`, failed by `tests/test_spans.py::test_planted_case_fails_the_span_check` (tail alone, 5.53 ohm apart); mend in designs/gm_stage.toml (QT's collector pin at its track's middle, a 4 um Metal3 and Metal4 strap to each side) | covered: tail 0.906 / 1.016 ohm, 0.109 apart (commit 97c0b4a); five_spans on the mended pieces: loft_corners 42.43 dB, loft_mc 35.81 dB (studies/pieces, commit 68f41a5); as planted: 31.99 and 31.89 dB. Since issue 23 signoff simulates each piece on its extraction with wire resistance (`tafgrid extract`, docs/extraction.md; `test_reduced_network_equals_the_direct_solve` reads the tail halves 0.906 / 1.016 ohm from it): five_r mended 42.53 / 35.92 dB, planted 32.43 / 32.17 dB, no loft miss; "c" alone reads the planted copy as the mended one (42.79 / 36.47 dB) |
+| U2 | CD's plate (Q2's base AC ground) reaches VSS through 81.3 ohm: static NF 7.70 to 7.93 dB | the span check: the return cd_return, CD's bottom plate to the VSS port, at most 2 ohm; planted case `tests/faults/cd_return_thin.patch` (cd_return alone, 149 ohm); a cut in the bus fails cd_return by name (`test_an_open_span_fails_by_name`); mend: an 8 um Metal5 bus from CD's plate to the VSS exit | covered: 0.851 ohm (commit 97c0b4a); five_spans: nf_static 5.48 to 6.10 dB at the five corners (68f41a5); as planted: 8.59 to 8.97 dB. With the extraction signoff now simulates (issue 23; CD's return 0.851 ohm in it, 0.883 in Magic's "rc"): five_r 5.77 to 6.60 dB mended, 8.78 to 9.30 dB planted (missed at every corner), 7.74 to 8.34 dB on the layout of issue 16; "c" alone reads 5.81 dB on the planted copy |
 | U3 | rf_pad's diodes are antenna diodes, not ESD diodes | rf_pad with the kit's 2 kV ESD pair and a clamp in mixer_top | open (issue 24); listed under `tafgrid:fault:esd_4x_wider` and `mixer:spec:nf_pad_rise` |
 | U4 | the floor plan of bias_gen under gm_stage can't be drawn | mixer_core with a routing channel | open (mixer_core not laid out); listed as `tafgrid:cell:mixer_core`. gm_stage's VBRF now leaves on its left edge (docs/cells.md), which the channel must reach |
 

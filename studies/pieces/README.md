@@ -15,8 +15,14 @@ GDS with the kit's typical sheet and via resistances.
 | both | "c" with the six leads | "c" | reference |
 | five | "c" with the six leads | "c" | "c" |
 | five_spans | span view | span view | span view |
+| five_c | "c" | "c" | "c" |
+| five_r | `tafgrid extract` | `tafgrid extract` | `tafgrid extract` |
 
-mixer_core, mixer_top, rf_pad and probe_mux stay reference schematics in every view.
+mixer_core, mixer_top, rf_pad and probe_mux stay reference schematics in every view. five_r
+takes build/extracted_r/CELL.spice, the netlist that signoff simulates for the pieces: every net
+of each piece a resistor network between its terminals (docs/extraction.md). There each device
+has nodes of its own, so the conv deck's vce lines read every device: QT becomes QT and QT.2,
+Q1 Q1 and Q1.2, and so on; vce_peak_v takes them all, QT's figures the lesser of its two.
 
 ## The span view
 
@@ -69,9 +75,8 @@ What the view leaves out:
 
 ## Run
 
-    make layouts
-    signoff extract signoff/mixer.toml gm_stage quad_stage load_filter level_shifter bias_gen
-    .venv/bin/python studies/pieces/views.py [--build build] [--views schematic,five,five_spans]
+    make extract      # layouts, Magic's "c" (build/extracted) and tafgrid extract (build/extracted_r)
+    .venv/bin/python studies/pieces/views.py [--build build] [--views schematic,five,five_spans,five_c,five_r]
     .venv/bin/python studies/pieces/views.py --imbalance [--even]
     .venv/bin/python studies/pieces/span_view.py [BUILD] [OUT]     # the span view's netlists alone
 
@@ -94,6 +99,58 @@ The older conv study (`conv_pieces.py`, five views at the five corners) is
 `views.py --views schematic,gm_stage,quad_stage,both,five --benches conv --samples 0`.
 
 Tests: `tests/test_span_view.py` and `tests/test_views.py`, under 2 s once the layouts are built.
+
+## Figures with the wires' resistance (issue 23)
+
+Runs of 2026-12-23 with the code of commit 040e372, layouts of issue 22, on an 8-core machine
+with several runs side by side (each `signoff sim` with `-j 3` or `-j 2`, one thread a run):
+
+    .venv/bin/python studies/pieces/views.py --views five_r --jobs 3                  # conv 120 s, the rest 184 s
+    .venv/bin/python studies/pieces/views.py --views five_c --jobs 2                  # 124 s, 146 s
+    .venv/bin/python studies/pieces/views.py --build COPY/build --views five_r --jobs 3   # planted: 125 s, 185 s
+    .venv/bin/python studies/pieces/views.py --build COPY/build --views five_c --jobs 2   # planted: 105 s, 144 s
+    .venv/bin/python studies/pieces/views.py --build I16/build --views five_r --jobs 3    # issue 16: 130 s, 168 s
+
+COPY is a copy of the tree with `tests/faults/tail_strap_narrow.patch` and `cd_return_thin.patch`
+applied, its own `make layouts`, `signoff extract` and `tafgrid extract --out COPY/build`. I16 is
+a checkout of commit 346e475 (the layout the fourth review measured) with its own venv, `make
+layouts` and `signoff extract`, and today's `tafgrid extract --out I16/build`. The rows' worst
+figures are in docs/mixer.md, "Rows with the laid-out pieces".
+
+Each figure at typ / slow / fast / slowhbt_lowres / fasthbt_highres:
+
+| figure | five_c | five_r | planted, five_r | issue 16, five_r |
+|---|---|---|---|---|
+| gain_db | 11.71 / 11.26 / 12.01 / 11.46 / 11.78 | 11.07 / 10.65 / 11.32 / 10.77 / 11.16 | 10.25 / 9.81 / 10.53 / 9.89 / 10.42 | 10.40 / 9.99 / 10.65 / 10.06 / 10.55 |
+| loft_db | 45.34 / 46.98 / 43.67 / 42.79 / 47.93 | 44.98 / 46.76 / 43.15 / 42.53 / 47.43 | 36.67 / 41.08 / 32.43 / 34.72 / 38.61 | 35.89 / 39.98 / 31.91 / 33.66 / 38.12 |
+| vce_peak_v | 1.289 / 1.316 / 1.258 / 1.276 / 1.297 | 1.304 / 1.330 / 1.272 / 1.291 / 1.311 | 1.304 / 1.330 / 1.276 / 1.292 / 1.312 | 1.296 / 1.323 / 1.268 / 1.285 / 1.303 |
+| QT Vce least, -30 dBm | 0.488 / 0.477 / 0.495 / 0.476 / 0.496 | 0.483 / 0.472 / 0.489 / 0.471 / 0.491 | 0.450 / 0.441 / 0.454 / 0.435 / 0.460 | 0.451 / 0.443 / 0.454 / 0.437 / 0.461 |
+| nf_static_db | 5.46 / 5.81 / 5.15 / 5.57 / 5.40 | 6.16 / 6.60 / 5.77 / 6.19 / 6.20 | 9.01 / 9.30 / 8.78 / 9.07 / 9.00 | 8.02 / 8.34 / 7.74 / 8.07 / 8.02 |
+| nf_core_db | 5.19 / 5.53 / 4.87 / 5.29 / 5.13 | 5.88 / 6.31 / 5.49 / 5.91 / 5.91 | 8.71 / 8.99 / 8.47 / 8.77 / 8.70 | 7.72 / 8.04 / 7.44 / 7.77 / 7.72 |
+| nf_pad_rise_db | 0.278 / 0.282 / 0.274 / 0.279 / 0.277 | 0.285 / 0.290 / 0.281 / 0.285 / 0.286 | 0.305 / 0.307 / 0.303 / 0.306 / 0.305 | 0.300 / 0.302 / 0.298 / 0.300 / 0.300 |
+| p1db_dbm | -10.99 / -11.55 / -10.57 / -10.71 / -11.32 | -10.39 / -10.99 / -9.86 / -10.00 / -10.75 | -9.69 / -10.26 / -9.18 / -9.27 / -10.07 | -9.74 / -10.34 / -9.22 / -9.35 / -10.10 |
+| QT Vce least, -8 dBm | 0.431 / 0.422 / 0.436 / 0.419 / 0.439 | 0.423 / 0.415 / 0.427 / 0.411 / 0.432 | 0.369 / 0.361 / 0.371 / 0.354 / 0.380 | 0.375 / 0.370 / 0.376 / 0.360 / 0.386 |
+| idd_ma | 5.151 / 4.563 / 5.802 / 5.512 / 4.802 | 5.123 / 4.540 / 5.767 / 5.479 / 4.777 | 5.122 / 4.540 / 5.766 / 5.479 / 4.777 | 5.106 / 4.527 / 5.746 / 5.460 / 4.763 |
+
+loft_mc, least / greatest / mean of the 40 samples: five_c 36.47 (sample 7) / 49.24 / 44.13;
+five_r 35.92 (sample 7) / 50.75 / 44.61; planted five_r 32.17 (sample 7) / 39.27 / 37.04;
+issue 16 five_r 31.24 (sample 7) / 42.62 / 37.00. five_c on the planted copy reads as five_c on
+the mended layouts, to 0.01 dB in every figure (NF 5.81, loft 42.79 dB, loft_mc 36.47 dB): "c"
+does not see either fault.
+
+Diagnosis runs (noise at slow, one run each): five_r 6.60 dB; five_r with gm_stage's "c"
+netlist 6.27; with five_spans' gm_stage 6.57; with the four other pieces' "c" netlists 6.12;
+with load_filter's alone "c" 6.13, bias_gen's 6.60, level_shifter's 6.60, quad_stage's 6.57;
+with load_filter's wire resistors divided by 1,000 6.13. load_filter's IF-pole capacitors
+reach the output through 4.26 ohm each (one TopVia1 cut and a Via3/Via4 stack from one unit's
+top plate to the other's bottom plate), and the noise bench reads the output at 2.4 GHz, where
+those capacitors hold the node.
+
+A first five_r run spread Magic's capacitance to VSS over VSS's nodes by metal area, which put
+85 % of it on CD's bottom plate; on the planted copy (149 ohm from that plate to the VSS port)
+gain at fast read 9.78 dB against 10.53 dB once that capacitance, most of it to the substrate,
+stays on the VSS port (docs/extraction.md, "Where the capacitance goes"). The figures above are
+all with the second rule.
 
 ## Figures on the mended layouts (issue 22)
 

@@ -1,0 +1,115 @@
+# The pieces' extraction with wire resistance
+
+Signoff simulates a cell's extraction. Magic's "c" extraction gives the wires no resistance, and
+its "rc" extraction gives an npn13G2's wires none and lumps some nets into one node, so the two
+resistive faults of the fourth review (U1, gm_stage's tail strap; U2, CD's return to VSS) passed
+every extracted run. `tafgrid extract` writes the netlist that signoff simulates for the five
+piece tiles instead: Magic's "c" netlist, devices and capacitors unchanged, with each net that
+joins two or more terminals turned into a resistor network between them, solved on the drawn
+metal and vias. signoff/mixer.toml lists it for each piece (`extracted =
+"build/extracted_r/{cell}.spice"`), and signoff's lvs and pex take it: lvs matches it to the
+schematic, pex requires at least half of Magic's capacitance.
+
+    make extract      # signoff extract signoff/magic_c.toml PIECES; tafgrid extract --out build PIECES
+
+`make test` runs it after `make layouts` and before pytest and signoff.
+
+## What it writes
+
+| input | from |
+|---|---|
+| build/extracted/CELL.spice | `signoff extract`: Magic's "c" netlist, flat, with the schematic's net names |
+| build/gds/CELL.gds | the compiler |
+| the kit's `sg13g2_typ.itf` | sheet resistance of each metal, resistance of each via cut |
+
+| output | contents |
+|---|---|
+| build/extracted_r/CELL.spice | a header naming the inputs, the networked nets with their node counts and each lumped net with its reason; Magic's cards with their pins on the new nodes; the wire resistors `Rw*`; the capacitors `Cw*`; Magic's `Rfloat*` lines as they were |
+
+A net's first node keeps the net's name: the port's node where the net is a port, else the
+node of the first card pin on it. The others are `NET__1`, `NET__2`, ... (Magic's "rc" names
+its pieces the same way).
+
+## How a net becomes a network
+
+1. Terminals. Each kit device's metal contacts: an npn13G2's Metal1 base and collector bars and
+   its Metal2 emitter strip, an rppd's two Metal1 pads, a cmim's TopMetal1 and Metal5 plates; and
+   each port's pin shapes, shorted as one terminal (the level above joins them). A terminal is
+   equipotential: a plate or a pad is one node. The rppd model holds the resistor's heads, so its
+   network starts at the pads.
+2. Devices on the GDS. Each layout device (kind, size read from its EmWind, PolyRes or MIM
+   shapes, and the metal nets of its terminals) is matched to one of Magic's cards by refining
+   both graphs from the port names (devices and nets coloured by their neighbours until the
+   classes stop splitting; a class of interchangeable devices, such as Re's four parallel units,
+   is split by pairing its first members). A device, a size (within 5 nm) or a connection that
+   differs from Magic's fails.
+3. Pins with no metal. A device's substrate or bulk pin stays on its net's first node. So do the
+   pins of a device whose every metal pin is on one net (a dummy): it carries no current.
+4. Grid. The net's drawn metal (Metal1 to TopMetal2) and vias, flattened, on the grid of
+   tafgrid.leads (100 nm largest cell, lines along every edge, cut and terminal; each cut a
+   resistor of the ITF's per-cut value scaled by its area). Terminals that share metal under one
+   grid cell are one node.
+5. Reduction. The grid's Laplacian is reduced to the terminal nodes (Kron reduction: a sparse LU
+   of the free nodes, one solve a terminal). The reduced matrix is the network: the conductance
+   between each pair of terminals is its off-diagonal entry, so the resistance between any two
+   sets of terminals equals the direct solve's between the same sets (`test_reduced_network_
+   equals_the_direct_solve`: gm_stage's tail halves 0.906 and 1.016 ohm, CD's return 0.851 ohm,
+   within 1e-6 of `tafgrid spans`). Conductances under 1e-9 of the net's largest are left out,
+   and the written network (values printed to nine digits) must give every pairwise resistance
+   within 1e-5 of the solved one, or the net fails.
+
+## Where the capacitance goes
+
+Magic's capacitors keep their values. Each is split over its net's nodes in proportion to the
+metal area that each node holds: a grid node's area counts for a terminal by the node's voltage
+when that terminal is at 1 V and the others at 0 V (the harmonic weights of the reduction, which
+add up to 1 at every node). A capacitor between two nets is split over the nodes of the net with
+more nodes (the first-written net where both have as many), and its other end goes on the other
+net's node with the largest share.
+
+The substrate's net is the exception. Magic puts the wiring's capacitance to the substrate on
+the net that the devices' substrate and bulk pins sit on (VSS in every piece), together with the
+capacitance to VSS's own metal. Spread by VSS's metal area, most of it landed on CD's bottom
+plate in gm_stage (85 % of VSS's metal), which is 149 ohm from the VSS port in the planted case:
+gain at fast fell to 9.78 dB, against 10.53 dB with the rule below. So a capacitor to the
+substrate's net keeps that end on the net's first node, the port, where the rings and the
+substrate grid hold the substrate; its other end is split by its own net's shares. The total is
+Magic's (`test_capacitance_and_devices_kept`, each piece, within 1e-8).
+
+## What it leaves out
+
+- The substrate has no resistance: every capacitance to it ends on the VSS port.
+- A plate or pad is one node, so current spreading inside a cmim plate or along an npn13G2's
+  emitter strip is not modelled (as in the span check).
+- Only the typical ITF is read; the metal corners of the kit are not extracted.
+- Only npn13G2, rppd and cap_cmim are known. rf_pad (ESD diodes) and probe_mux (MOS) are not
+  extracted this way; a card of another kind fails as a line not read.
+- Magic's coupling capacitors have no place on the layout, so where a net has several nodes the
+  split by area is a rule, not a field solution.
+
+## Checks (tests/test_extract.py)
+
+| check | against | result |
+|---|---|---|
+| a T of three Metal1 straps (arms of 99, 49 and 79 squares from the junction) | hand: 149, 179 and 129 squares at 0.110 ohm | within 1 % |
+| gm_stage's tail halves and CD's return from the written network | the direct solve of tafgrid.leads between the same terminal sets | within 1e-6 |
+| load_filter's VCC port to the two OUTP loads' pads | klayout.pex's tesselation (a second solver) | within 3 % |
+| gm_stage's CD return | Magic's "rc" (signoff extract with parasitics = "rc"): 0.883 ohm against our 0.851 | within 10 % |
+| the resistors as printed | the solved network | within 1e-5 |
+| capacitance | Magic's total, each piece | within 1e-8 |
+| a capacitor's split, unequal shares in both orders; the substrate's net | the rules above | exact |
+| a conductance pruned just past the limit (0.5e-9 of the largest, its node cut off) | the written-network check | fails; 2e-9 passes |
+| a size 6 nm off Magic's | 4 nm passes | fails "devices differ" |
+| a missing GDS or netlist, a garbled line, an unknown card, a missing .ends, a terminal on no metal, a net cut apart (every Via2 removed), a card removed, two pins swapped | | each fails with its reason |
+
+Magic's "rc" agrees where a span runs on wide metal (CD's return: 0.883 against 0.851 ohm) and
+reads up to three times ours where it runs through via arrays: RT's four VSS pads to the VSS
+port, 0.979 against 0.326 ohm; load_filter's VCC port to the OUTP loads, 2.19 against 0.90 ohm.
+Our figure counts each drawn cut at the ITF's 9 ohm (Via1 to Via4); 160 Via1 and 80 Via2 cuts
+carry RT's current. How Magic counts the cuts in a merged via area was not read; the tesselation
+check, which takes the drawn cuts too, agrees with ours.
+
+## Timing
+
+`tafgrid extract` on one thread (numpy and SciPy held to one thread) takes the seconds of the run
+table in docs/review.md; gm_stage, with VSS's 444,000 grid nodes under CD's plate, takes most.
