@@ -45,6 +45,7 @@ LAYOUT = {"npn13G2": "npn13g2", "rppd": "rppd", "cmim": "cap_cmim"}
 SIZE_TOL = 0.005          # um, layout against Magic's printed sizes
 PRUNE = 1e-9              # conductances under this share of the largest are left out
 CHECK = 1e-5              # pairwise resistance after pruning and printing, relative
+CAP_TOL = 1e-6            # written capacitance against Magic's total, relative
 
 
 class ExtractError(RuntimeError):
@@ -275,7 +276,12 @@ def match(a, b):
             nets = {na[k][0]: nb[k][0] for k in na if len(na[k]) == 1}
             if len(nets) != a.nets:
                 return None
-            return {da[k][0]: db_[k][0] for k in da}, nets
+            devs = {da[k][0]: db_[k][0] for k in da}
+            # every matched pair of devices on matched nets, role for role
+            for d, e in devs.items():
+                if sorted((r, nets[n]) for r, n in a.devices[d][1]) != sorted(b.devices[e][1]):
+                    return None
+            return devs, nets
         fresh += 1
         k = wide[0]
         a.dev_color[da[k][0]] = -fresh
@@ -363,6 +369,9 @@ def extract(cell, magic_path, gds, itf=None, step_nm=leads.STEP_NM):
         except leads.LeadError as exc:
             raise ExtractError(f"{gds}: port {name}: {exc}") from None
         ports[name] = (shapes, sorted({nets.of(t) for t in shapes}))
+        if len(ports[name][1]) > 1:
+            raise ExtractError(f"{cell}: port {name}'s {len(shapes)} pins lie on {len(ports[name][1])} "
+                               "pieces of metal that the tile does not join")
     magic_nets = magic.nets()
     layout_graph, magic_graph = _graphs(magic, magic_nets, devices, pin_net, ports, len(nets.domains))
     found = match(layout_graph, magic_graph)
@@ -407,9 +416,7 @@ def extract(cell, magic_path, gds, itf=None, step_nm=leads.STEP_NM):
         if p.conductance is not None:
             resistors += _resistors(p, cell)
     caps = _caps(magic, plans)
-    total = sum(x[3] for x in magic.caps)
-    if abs(sum(x[2] for x in caps) - total) > 1e-9 * max(total, 1e-30):
-        raise ExtractError(f"{cell}: capacitance {sum(x[2] for x in caps)} F written, Magic's {total} F")
+    check_caps(cell, magic, caps)
     return Extraction(cell, magic, gds, c.sheet.path, step_nm, plans, pins, resistors, caps)
 
 
@@ -591,11 +598,15 @@ def _caps(magic, plans):
             if share > 0:
                 key = (node, other)
                 merged[key] = merged.get(key, 0.0) + farad * share
-    total = sum(merged.values())
-    want = sum(c[3] for c in magic.caps)
-    # the shares add up to 1 within rounding; the parts are scaled to Magic's total
-    scale = want / total if total > 0 else 1.0
-    return [(a, b, f * scale) for (a, b), f in merged.items()]
+    return [(a, b, f) for (a, b), f in merged.items()]
+
+
+def check_caps(cell, magic, caps):
+    """The written capacitance must be Magic's total within CAP_TOL (a net's shares add up to 1)."""
+    total = sum(x[3] for x in magic.caps)
+    written = sum(x[2] for x in caps)
+    if not abs(written - total) <= CAP_TOL * max(total, 1e-30):
+        raise ExtractError(f"{cell}: capacitance {written * 1e15:.6g} fF written, Magic's {total * 1e15:.6g} fF")
 
 
 def main(cells, build="build", step_nm=leads.STEP_NM):

@@ -4,7 +4,7 @@ Signoff simulates a cell's extraction. Magic's "c" extraction gives the wires no
 its "rc" extraction gives an npn13G2's wires none and lumps some nets into one node, so the two
 resistive faults of the fourth review (U1, gm_stage's tail strap; U2, CD's return to VSS) passed
 every extracted run. `tafgrid extract` writes the netlist that signoff simulates for the five
-piece tiles instead: Magic's "c" netlist, devices and capacitors unchanged, with each net that
+piece tiles instead: Magic's "c" netlist, its devices and its total capacitance unchanged, with each net that
 joins two or more terminals turned into a resistor network between them, solved on the drawn
 metal and vias. signoff/mixer.toml lists it for each piece (`extracted =
 "build/extracted_r/{cell}.spice"`), and signoff's lvs and pex take it: lvs matches it to the
@@ -34,8 +34,8 @@ its pieces the same way).
 
 1. Terminals. Each kit device's metal contacts: an npn13G2's Metal1 base and collector bars and
    its Metal2 emitter strip, an rppd's two Metal1 pads, a cmim's TopMetal1 and Metal5 plates; and
-   each port's pin shapes, shorted as one terminal (the level above joins them). A terminal is
-   equipotential: a plate or a pad is one node. The rppd model holds the resistor's heads, so its
+   each port's pin shapes, one terminal (a port whose pins lie on metal that the tile does not
+   join fails). A terminal is equipotential: a plate or a pad is one node. The rppd model holds the resistor's heads, so its
    network starts at the pads.
 2. Devices on the GDS. Each layout device (kind, size read from its EmWind, PolyRes or MIM
    shapes, and the metal nets of its terminals) is matched to one of Magic's cards by refining
@@ -52,9 +52,9 @@ its pieces the same way).
 5. Reduction. The grid's Laplacian is reduced to the terminal nodes (Kron reduction: a sparse LU
    of the free nodes, one solve a terminal). The reduced matrix is the network: the conductance
    between each pair of terminals is its off-diagonal entry, so the resistance between any two
-   sets of terminals equals the direct solve's between the same sets (`test_reduced_network_
-   equals_the_direct_solve`: gm_stage's tail halves 0.906 and 1.016 ohm, CD's return 0.851 ohm,
-   within 1e-6 of `tafgrid spans`). Conductances under 1e-9 of the net's largest are left out,
+   sets of terminals equals the direct solve's between the same sets
+   (`test_reduced_network_equals_the_direct_solve`: gm_stage's tail halves 0.906 and 1.016 ohm,
+   CD's return 0.851 ohm, within 1e-6 of `tafgrid spans`). Conductances under 1e-9 of the net's largest are left out,
    and the written network (values printed to nine digits) must give every pairwise resistance
    within 1e-5 of the solved one, or the net fails.
 
@@ -73,8 +73,9 @@ capacitance to VSS's own metal. Spread by VSS's metal area, most of it landed on
 plate in gm_stage (85 % of VSS's metal), which is 149 ohm from the VSS port in the planted case:
 gain at fast fell to 9.78 dB, against 10.53 dB with the rule below. So a capacitor to the
 substrate's net keeps that end on the net's first node, the port, where the rings and the
-substrate grid hold the substrate; its other end is split by its own net's shares. The total is
-Magic's (`test_capacitance_and_devices_kept`, each piece, within 1e-8).
+substrate grid hold the substrate; its other end is split by its own net's shares. The written
+total must be Magic's within 1e-6, or the cell fails (`test_capacitance_and_devices_kept` reads
+each piece within 1e-8).
 
 ## What it leaves out
 
@@ -92,6 +93,7 @@ Magic's (`test_capacitance_and_devices_kept`, each piece, within 1e-8).
 | check | against | result |
 |---|---|---|
 | a T of three Metal1 straps (arms of 99, 49 and 79 squares from the junction) | hand: 149, 179 and 129 squares at 0.110 ohm | within 1 % |
+| a 20 x 5 um pad and an 80 x 1 um strap, a terminal at each end | hand: the pad end's share of the area 0.754, the other 0.246; 82.8 squares | within 0.01; within 2 % |
 | gm_stage's tail halves and CD's return from the written network | the direct solve of tafgrid.leads between the same terminal sets | within 1e-6 |
 | load_filter's VCC port to the two OUTP loads' pads | klayout.pex's tesselation (a second solver) | within 3 % |
 | gm_stage's CD return | Magic's "rc" (signoff extract with parasitics = "rc"): 0.883 ohm against our 0.851 | within 10 % |
@@ -100,7 +102,7 @@ Magic's (`test_capacitance_and_devices_kept`, each piece, within 1e-8).
 | a capacitor's split, unequal shares in both orders; the substrate's net | the rules above | exact |
 | a conductance pruned just past the limit (0.5e-9 of the largest, its node cut off) | the written-network check | fails; 2e-9 passes |
 | a size 6 nm off Magic's | 4 nm passes | fails "devices differ" |
-| a missing GDS or netlist, a garbled line, an unknown card, a missing .ends, a terminal on no metal, a net cut apart (every Via2 removed), a card removed, two pins swapped | | each fails with its reason |
+| a missing GDS or netlist, a garbled line, an unknown card, a missing .ends, a terminal on no metal, a port on two unjoined pieces of metal, a net cut apart (every Via2 removed), a card removed, two pins swapped | | each fails with its reason; `tafgrid extract` exits 1 and writes no file |
 
 Magic's "rc" agrees where a span runs on wide metal (CD's return: 0.883 against 0.851 ohm) and
 reads up to three times ours where it runs through via arrays: RT's four VSS pads to the VSS
@@ -111,5 +113,9 @@ check, which takes the drawn cuts too, agrees with ours.
 
 ## Timing
 
-`tafgrid extract` on one thread (numpy and SciPy held to one thread) takes the seconds of the run
-table in docs/review.md; gm_stage, with VSS's 444,000 grid nodes under CD's plate, takes most.
+`tafgrid extract` on one thread (numpy and SciPy held to one thread, 2026-12-23, code of commit
+040e372): gm_stage 8.8 s, quad_stage 1.2 s, load_filter 1.0 s, level_shifter 1.5 s, bias_gen
+1.2 s, each with Python's start. gm_stage's VSS net, whose grid holds 444,000 nodes under CD's
+plate and the rings, takes most of its time. A conv run at typ on mixer_top's schematic with the
+five pieces' netlists takes 6.8 to 7.9 s on one thread against 4.0 to 4.2 s with their "c"
+netlists, compress 74.6 s against 44.6 s (docs/review.md, run table).

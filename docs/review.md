@@ -194,12 +194,24 @@ CI's budget is 60 minutes on 2 cores; a later session's machine may have only 2 
 | `studies/pieces/views.py --build build --imbalance`, commit 68f41a5 | 13 conv runs at fast | 2 (`taskset -c 0,1`) | 62 | 2026-12-23 |
 | `bash .ci/run` on a clean clone beside the work tree, empty HOME, commit cd8c692 (issue 22) | venv and pip install, make test (`make sizes` ran, layouts, pytest 934 tests in 205 s, rules 15 of 15 and spans 6 of 6 tiles, signoff whole: drc 16 s, pex 13 s, faults 32 s; SIGNOFF OPEN) | 2 (`taskset -c 0,1`) | 412 | 2026-12-23 |
 
+| `tafgrid extract --out build CELL`, one piece a call, code of 040e372 | one thread (`OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1`, `taskset -c 7`), wall with Python's start: gm_stage 8.8 s (12 nets, 130 resistors; VSS's grid holds 444,000 nodes), quad_stage 1.2, load_filter 1.0, level_shifter 1.5, bias_gen 1.2 | 1 | 13.7 | 2026-12-23 |
+| one conv run at typ, `ngspice -b` of signoff's run folder (its run.sp, cells.spice and .spiceinit), `taskset -c 6` | mixer_top's schematic with five_c's pieces ("c"): 4.17 and 3.98 s; with five_r's (`tafgrid extract`): 6.76 and 7.88 s; other runs on other cores | 1 | | 2026-12-23 |
+| one compress run at typ, the same way | five_c 44.6 s, five_r 74.6 s | 1 | | 2026-12-23 |
+| `studies/pieces/views.py --views five_r --jobs 3`, code of 040e372 | conv (5 + 40 samples), then noise, compress, dc (5 each); beside the planted copy's five_r run (also `--jobs 3`) on an 8-core machine | 3 | 120 + 184 | 2026-12-23 |
+| the same with `--views five_c --jobs 2`; planted five_r and five_c; issue 16's layout, five_r | as above | 3 or 2 | 124 + 146; 125 + 185; 105 + 144; 130 + 168 | 2026-12-23 |
+| `pytest tests/test_extract.py` | 35 tests, one gm_stage extraction a test that needs it and one Magic "rc" run | 8 | 53 | 2026-12-23 |
+
 Seconds a corner on the schematic, one thread: conv 1.4, compress 12.3, noise 0.36, probe 0.28
 (two runs, sel 0 and 1), dc under 0.3.
 
-Projection for CI on 2 cores with the extracted tile. Assumption: the extraction runs 10 times
-slower than the schematic (conv then takes 14 s, inside the plan's 15 s cap; not measured, no
-extraction exists). conv 45 x 14 s = 630 s; compress 5 x 123 s = 615 s (over the plan's 60 s
-cap a run); noise, probe and dc 20 runs x 3 s = 60 s; the three faults' runs on the extraction
-630 + 615 + 18 s. In all about 2,570 CPU-seconds, 21 minutes on 2 cores, plus the 141 s of
-today's gate: within the 60 minutes. compress's cap is re-judged when the extraction is timed.
+Projection for CI on 2 cores with the extracted tile, redone with the pieces' extractions with
+wire resistance (issue 23). Measured: a conv run on mixer_top's schematic with the five pieces'
+netlists of `tafgrid extract` takes 6.8 to 7.9 s on one thread, compress 74.6 s; rf_pad,
+probe_mux and mixer_core's own wiring are still schematic there, so the tile's extraction will
+take longer, by an amount not measured. With 8 s a conv run and 80 s a compress run: conv 45 x
+8 s = 360 s; compress 5 x 80 s = 400 s; noise, probe and dc 20 runs x 3 s = 60 s; the three
+faults' runs 360 + 400 + 15 s. In all about 1,600 CPU-seconds, 13 minutes on 2 cores, plus
+today's gate (the run table's last `.ci/run` row): within the 60 minutes. conv holds the plan's
+15 s cap a run; compress does not hold its 60 s cap (74.6 s with the five pieces alone), and
+the compress bench's segments are to be shortened, or its cap met otherwise, when mixer_top's
+extraction lands.
