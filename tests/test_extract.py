@@ -46,6 +46,18 @@ def _nodes(x, pins):
     return found[0][0], [k for _, k in found]
 
 
+def _metal1(name, boxes, terminals):
+    """(Conductors, groups) of a Metal1 drawing: boxes (nm), terminals {name: box}, one a group."""
+    ly = db.Layout()
+    ly.dbu = kit.DBU_UM
+    top = ly.create_cell(name)
+    d = Drawer(ly, top)
+    for box in boxes:
+        d.box("Metal1", *box)
+    groups = [[leads.Terminal("Metal1", db.Box(*box), label)] for label, box in terminals.items()]
+    return leads.Conductors(ly, top), groups
+
+
 # the network against a hand calculation and the direct solve
 
 def test_t_of_three_straps_by_hand():
@@ -54,16 +66,9 @@ def test_t_of_three_straps_by_hand():
     the 1 x 1 um end squares and the stem's top 0.5 um. Squares between the terminals' inner
     edges: left to right 99 + 1 + 49 = 149; left to stem 99 + 1 (the junction) + 79; right to
     stem 49 + 1 + 79. The junction's turn is taken as its one square, within 1 %."""
-    ly = db.Layout()
-    ly.dbu = kit.DBU_UM
-    top = ly.create_cell("tee")
-    d = Drawer(ly, top)
-    d.box("Metal1", 0, 0, 151000, 1000)
-    d.box("Metal1", 100250, 1000, 100750, 41000)
-    groups = [[leads.Terminal("Metal1", db.Box(0, 0, 1000, 1000), "left")],
-              [leads.Terminal("Metal1", db.Box(150000, 0, 151000, 1000), "right")],
-              [leads.Terminal("Metal1", db.Box(100250, 40500, 100750, 41000), "stem")]]
-    c = leads.Conductors(ly, top)
+    c, groups = _metal1("tee", [(0, 0, 151000, 1000), (100250, 1000, 100750, 41000)],
+                        {"left": (0, 0, 1000, 1000), "right": (150000, 0, 151000, 1000),
+                         "stem": (100250, 40500, 100750, 41000)})
     domain = c.net(groups[0])
     laplace, shares = c.grid(domain, [g[0] for g in groups]).reduce(groups)
     ohm = extract.effective(laplace)
@@ -81,15 +86,8 @@ def test_area_shares_of_a_strap_by_hand():
     1 um end squares. With A at 1 V the pad lies between 1 and 80/84 V, the strap falls from
     80/84 V to 0 linearly: A's share = (100 * (1 + 80/84) / 2 + 80 * 40/84) / 180 = 0.754 of the
     180 um2; B's 0.246. A swapped sense would read 0.246 for A."""
-    ly = db.Layout()
-    ly.dbu = kit.DBU_UM
-    top = ly.create_cell("pad_strap")
-    d = Drawer(ly, top)
-    d.box("Metal1", 0, 0, 20000, 5000)
-    d.box("Metal1", 20000, 2000, 100000, 3000)
-    groups = [[leads.Terminal("Metal1", db.Box(0, 0, 1000, 5000), "A")],
-              [leads.Terminal("Metal1", db.Box(99000, 2000, 100000, 3000), "B")]]
-    c = leads.Conductors(ly, top)
+    c, groups = _metal1("pad_strap", [(0, 0, 20000, 5000), (20000, 2000, 100000, 3000)],
+                        {"A": (0, 0, 1000, 5000), "B": (99000, 2000, 100000, 3000)})
     laplace, shares = c.grid(c.net(groups[0]), [g[0] for g in groups]).reduce(groups)
     assert shares[0] == pytest.approx(0.754, abs=0.01)
     assert shares[1] == pytest.approx(0.246, abs=0.01)
@@ -397,16 +395,8 @@ def test_a_net_that_falls_apart_fails(tmp_path):
 
 
 def test_groups_on_metal_not_joined_fail():
-    ly = db.Layout()
-    ly.dbu = kit.DBU_UM
-    top = ly.create_cell("two")
-    d = Drawer(ly, top)
-    d.box("Metal1", 0, 0, 10000, 1000)
-    d.box("Metal1", 0, 5000, 10000, 6000)
-    groups = [[leads.Terminal("Metal1", db.Box(0, 0, 1000, 1000), "a")],
-              [leads.Terminal("Metal1", db.Box(9000, 0, 10000, 1000), "b")],
-              [leads.Terminal("Metal1", db.Box(0, 5000, 1000, 6000), "c")]]
-    c = leads.Conductors(ly, top)
+    c, groups = _metal1("two", [(0, 0, 10000, 1000), (0, 5000, 10000, 6000)],
+                        {"a": (0, 0, 1000, 1000), "b": (9000, 0, 10000, 1000), "c": (0, 5000, 1000, 6000)})
     domain = {m: c.net(groups[0])[m] + c.net(groups[2])[m] for m in leads.METALS}
     with pytest.raises(leads.LeadError, match=r"group 3 \(c\) is on no conductor joined to group 1"):
         c.grid(domain, [g[0] for g in groups]).reduce(groups)

@@ -166,18 +166,25 @@ def test_the_tables_fit_the_built_tiles_and_their_references(built, sizes):
     assert stars == {"tail_qt": "tail", "tail_re1": "tail", "tail_re2": "tail"}
 
 
-def test_probes_read_the_moved_terminals(tmp_path):
-    refs = {c: os.path.join(ROOT, "schematics", f"{c}.spice") for c in span_view.PIECES}
-    table = span_view.TABLES["gm_stage"]
-    solved = [span_view.Solved(node, table[node].net, 1.0, table[node].devices, 2) for node in ("tail_qt", "et_qt")]
-    original = span_view.read_netlist(refs["gm_stage"], "gm_stage")
-    view = tmp_path / "gm_stage.spice"
-    view.write_text(span_view.apply(original, solved))
-    pieces = {c: (span_view.read_netlist(p, c), span_view.read_netlist(p, c)) for c, p in refs.items()}
+REFS = {c: os.path.join(ROOT, "schematics", f"{c}.spice") for c in span_view.PIECES}
+HIERARCHY = [os.path.join(ROOT, "schematics", f"{c}.spice") for c in ("mixer_core", "mixer_top")]
+
+
+def _probes(original, view_text, view):
+    """(conv deck text, pieces, probe nodes) with gm_stage's view written from view_text."""
+    view.write_text(view_text)
+    pieces = {c: (span_view.read_netlist(p, c), span_view.read_netlist(p, c)) for c, p in REFS.items()}
     pieces["gm_stage"] = (original, span_view.read_netlist(str(view), "gm_stage"))
     deck = open(os.path.join(ROOT, "benches", "conv.sp")).read()
-    hierarchy = [os.path.join(ROOT, "schematics", f"{c}.spice") for c in ("mixer_core", "mixer_top")]
-    nodes = span_view.probe_nodes(deck, span_view.vce_lines(deck), pieces, hierarchy)
+    return deck, pieces, span_view.probe_nodes(deck, span_view.vce_lines(deck), pieces, HIERARCHY)
+
+
+def test_probes_read_the_moved_terminals(tmp_path):
+    table = span_view.TABLES["gm_stage"]
+    solved = [span_view.Solved(node, table[node].net, 1.0, table[node].devices, 2) for node in ("tail_qt", "et_qt")]
+    original = span_view.read_netlist(REFS["gm_stage"], "gm_stage")
+    deck, pieces, nodes = _probes(original, span_view.apply(original, solved), tmp_path / "gm_stage.spice")
+    hierarchy = HIERARCHY
     assert nodes["QT"] == ("xdut.xcore.xgm.tail_qt", "xdut.xcore.xgm.et_qt")
     assert nodes["Q1"] == ("xdut.xcore.c1", "xdut.xcore.xgm.e1")
     assert nodes["QS1"] == ("ifp", "xdut.xcore.xls.sp")
@@ -195,8 +202,7 @@ def test_probes_read_the_moved_terminals(tmp_path):
 def test_devices_on_nodes_of_their_own_get_a_pair_each(tmp_path):
     """QT's two cards on separate collector and emitter nodes (as tafgrid extract writes them):
     QT and QT.2, both in the conv deck's vce lines and its record."""
-    refs = {c: os.path.join(ROOT, "schematics", f"{c}.spice") for c in span_view.PIECES}
-    original = span_view.read_netlist(refs["gm_stage"], "gm_stage")
+    original = span_view.read_netlist(REFS["gm_stage"], "gm_stage")
     qt = [k for k, card in original.cards.items() if card.kind == "npn13g2" and card.nodes[0] == "tail"]
     assert len(qt) == 2
     lines = list(original.lines)
@@ -204,13 +210,7 @@ def test_devices_on_nodes_of_their_own_get_a_pair_each(tmp_path):
         words = lines[original.cards[k].line].split()
         words[1], words[3] = f"tail__{n}", f"et__{n}"
         lines[original.cards[k].line] = " ".join(words)
-    view = tmp_path / "gm_stage.spice"
-    view.write_text("\n".join(lines) + "\n")
-    pieces = {c: (span_view.read_netlist(p, c), span_view.read_netlist(p, c)) for c, p in refs.items()}
-    pieces["gm_stage"] = (original, span_view.read_netlist(str(view), "gm_stage"))
-    deck = open(os.path.join(ROOT, "benches", "conv.sp")).read()
-    hierarchy = [os.path.join(ROOT, "schematics", f"{c}.spice") for c in ("mixer_core", "mixer_top")]
-    nodes = span_view.probe_nodes(deck, span_view.vce_lines(deck), pieces, hierarchy)
+    deck, _, nodes = _probes(original, "\n".join(lines) + "\n", tmp_path / "gm_stage.spice")
     assert nodes["QT"] == ("xdut.xcore.xgm.tail__1", "xdut.xcore.xgm.et__1")
     assert nodes["QT.2"] == ("xdut.xcore.xgm.tail__2", "xdut.xcore.xgm.et__2")
     assert "Q1.2" not in nodes
