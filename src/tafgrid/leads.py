@@ -597,7 +597,6 @@ class _Grid:
             shares[t.label()] = shares.get(t.label(), 0.0) + current[c] / into_a
         return Lead(ohm, parts, cuts, shares, n, self.step, "grid")
 
-
     def laplacian(self):
         rows = np.concatenate([e[0] for e in self.elements])
         cols = np.concatenate([e[1] for e in self.elements])

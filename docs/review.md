@@ -200,6 +200,7 @@ CI's budget is 60 minutes on 2 cores; a later session's machine may have only 2 
 | `studies/pieces/views.py --views five_r --jobs 3`, code of 040e372 | conv (5 + 40 samples), then noise, compress, dc (5 each); beside the planted copy's five_r run (also `--jobs 3`) on an 8-core machine | 3 | 120 + 184 | 2026-12-23 |
 | the same with `--views five_c --jobs 2`; planted five_r and five_c; issue 16's layout, five_r | as above | 3 or 2 | 124 + 146; 125 + 185; 105 + 144; 130 + 168 | 2026-12-23 |
 | `pytest tests/test_extract.py` | 35 tests, one gm_stage extraction a test that needs it and one Magic "rc" run | 8 | 53 | 2026-12-23 |
+| `bash .ci/run` on a clean clone beside the work tree, empty HOME, commit 0eac424 (issue 23) | venv and pip install, make test (`make sizes` ran, layouts, `make extract`, pytest 972 tests in 255 s, rules 15 of 15 and spans 6 of 6 tiles, signoff whole with the five pieces on their `tafgrid extract` netlists: drc 19 s, lvs 20 s, pex 20 s, spec 122 s, faults 34 s; SIGNOFF OPEN); other runs of the session on the other cores | 2 (`taskset -c 0,1`) | 511 | 2026-12-23 |
 
 Seconds a corner on the schematic, one thread: conv 1.4, compress 12.3, noise 0.36, probe 0.28
 (two runs, sel 0 and 1), dc under 0.3.
