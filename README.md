@@ -73,9 +73,9 @@ reads that netlist (build/extracted/CELL.spice) and the cell's GDS and writes
 build/extracted_r/CELL.spice: the same devices and capacitance, with each net that joins two or
 more terminals (device contacts, the port's pins) a resistor network between them, solved on the
 drawn metal and vias with the kit's typical sheet and via resistances. signoff/mixer.toml names
-it for gm_stage, quad_stage, load_filter, level_shifter and bias_gen (`extracted =`), so signoff's
-lvs, pex and any run on those cells take the wires' resistance. Method, rules and checks:
-docs/extraction.md.
+it for gm_stage, quad_stage, load_filter, level_shifter and bias_gen (`extracted =`): signoff's
+pex matches it to the schematic and takes it as the netlist that any run on those cells
+simulates. Method, rules and checks: docs/extraction.md.
 
 ## The mixer on the schematic
 

@@ -7,8 +7,10 @@ every extracted run. `tafgrid extract` writes the netlist that signoff simulates
 piece tiles instead: Magic's "c" netlist, its devices and its total capacitance unchanged, with each net that
 joins two or more terminals turned into a resistor network between them, solved on the drawn
 metal and vias. signoff/mixer.toml lists it for each piece (`extracted =
-"build/extracted_r/{cell}.spice"`), and signoff's lvs and pex take it: lvs matches it to the
-schematic, pex requires at least half of Magic's capacitance.
+"build/extracted_r/{cell}.spice"`). signoff's pex takes it as the netlist that other checks
+simulate: it must match the schematic and hold at least half of Magic's capacitance (a scratch
+copy of gm_stage's netlist with one Q1 card's collector and emitter swapped failed pex, "is not
+an extraction of this cell"). signoff's lvs stays Magic's own extraction against the schematic.
 
     make extract      # signoff extract signoff/magic_c.toml PIECES; tafgrid extract --out build PIECES
 
