@@ -297,7 +297,6 @@ class NetPlan:
     shares: list                     # metal-area share of each node
     conductance: object = None       # k x k Laplacian, None for a lumped net
     reason: str = ""                 # why a net is lumped
-    seconds: float = 0.0
 
 
 @dataclass
@@ -475,7 +474,6 @@ def _differ(cell, magic, magic_nets, devices, pin_net, layout_nets):
 
 def _plan(c, net, own, domain, step_nm, pins, cell):
     """NetPlan of one net from its terminal groups [(key, [Terminal])], the port first."""
-    start = time.perf_counter()
     if len(own) < 2:
         reason = "one terminal" if own else "no terminal with metal (a substrate or dummy pin only)"
         for key, _ in own:
@@ -517,7 +515,7 @@ def _plan(c, net, own, domain, step_nm, pins, cell):
         conductance, shares = grid.reduce(groups)
     except leads.LeadError as exc:
         raise ExtractError(f"{cell}: net {net} falls apart: {exc}") from None
-    return NetPlan(net, nodes, list(shares), conductance, seconds=time.perf_counter() - start)
+    return NetPlan(net, nodes, list(shares), conductance)
 
 
 def effective(laplace):
