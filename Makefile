@@ -22,12 +22,18 @@ $(CELL_GDS): build/gds/%.gds: $(SRC)
 $(DESIGN_GDS): build/gds/%.gds: designs/%.toml designs/sizes.toml $(SRC)
 	$(PYTHON) -m tafgrid build designs/$*.toml --out build
 
-# the pieces' extractions that signoff simulates (signoff/mixer.toml, `extracted =`): Magic's
-# "c" netlist (build/extracted, through signoff/magic_c.toml, since mixer.toml names files
-# that this step writes) with the drawn wires' resistance (build/extracted_r)
+# the extractions that signoff simulates (signoff/mixer.toml, `extracted =`): Magic's "c"
+# netlist (build/extracted, through signoff/magic_c.toml, since mixer.toml names files that
+# this step writes; rf_pad's in build/magic from src/tafgrid/magic_c.tcl, since signoff extract
+# refuses the kit's ESD cells) with the drawn wires' resistance (build/extracted_r)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 extract: layouts
 	signoff extract signoff/magic_c.toml $(PIECES)
 	$(PYTHON) -m tafgrid extract --out build $(PIECES)
+	rm -rf build/magic && mkdir -p build/magic
+	cd build/magic && CELL=rf_pad GDS=../gds/rf_pad.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+		../../src/tafgrid/magic_c.tcl > rf_pad.log 2>&1 || { tail -5 rf_pad.log; exit 1; }
+	$(PYTHON) -m tafgrid extract --out build --magic build/magic rf_pad
 
 # the kit's KLayout LVS deck on every cell against its reference schematic, one run folder a
 # cell in build/klvs/; sub_grid and guard_ring hold no device and fail (signoff/pending)

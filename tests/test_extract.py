@@ -217,7 +217,7 @@ def _plan(name, shares):
 def test_a_coupling_capacitor_goes_to_the_largest_share(a_shares, other):
     magic = extract.Magic("m.spice", "m", [], caps=[("Cw0", "a", "b", 1e-15)])
     plans = {"a": _plan("a", a_shares), "b": _plan("b", (0.5, 0.2, 0.3))}
-    caps = {(x, y): f for x, y, f in extract._caps(magic, plans)}
+    caps = {(x, y): f for x, y, f in extract._caps(magic, plans, extract.substrate(magic))}
     assert caps == pytest.approx({("b", other): 0.5e-15, ("b__1", other): 0.2e-15, ("b__2", other): 0.3e-15})
 
 
@@ -228,7 +228,7 @@ def test_a_capacitor_to_the_substrate_net_keeps_that_end_on_its_first_node(share
     cards = [extract.Card("X0", "npn13g2", ["c", "b", "e", "VSS"], {"nx": 1.0}, [])]
     magic = extract.Magic("m.spice", "m", [], cards=cards, caps=[("Cw0", "a", "VSS", 1e-15)])
     plans = {"a": _plan("a", (0.4, 0.6)), "VSS": _plan("VSS", shares + (0.0,))}
-    caps = {(x, y): f for x, y, f in extract._caps(magic, plans)}
+    caps = {(x, y): f for x, y, f in extract._caps(magic, plans, extract.substrate(magic))}
     assert caps == pytest.approx({("a", "VSS"): 0.4e-15, ("a__1", "VSS"): 0.6e-15})
 
 
@@ -242,7 +242,7 @@ def test_substrate_pins_on_two_nets_fail():
 def test_a_capacitor_between_nets_of_equal_nodes_splits_over_the_first():
     magic = extract.Magic("m.spice", "m", [], caps=[("Cw0", "a", "b", 1e-15), ("Cw1", "b", "a", 2e-15)])
     plans = {"a": _plan("a", (0.25, 0.75)), "b": _plan("b", (0.6, 0.4))}
-    caps = dict(((x, y), f) for x, y, f in extract._caps(magic, plans))
+    caps = dict(((x, y), f) for x, y, f in extract._caps(magic, plans, extract.substrate(magic)))
     assert caps == pytest.approx({("a", "b"): 0.25e-15, ("a__1", "b"): 0.75e-15,
                                   ("b", "a__1"): 1.2e-15, ("b__1", "a__1"): 0.8e-15})
 

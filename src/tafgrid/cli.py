@@ -6,8 +6,10 @@
     tafgrid build designs/NAME.toml [--out build]  a tile from its placement description
     tafgrid rules [--out build] NAME ...         the layout rule script on build/gds/NAME.gds
     tafgrid spans [--out build] TILE ...         drawn spans of the piece tiles against their budgets
-    tafgrid extract [--out build] CELL ...       BUILD/extracted_r/CELL.spice: Magic's "c" netlist
-                                                 with the drawn wires' resistance
+    tafgrid extract [--out build] [--magic DIR] CELL ...
+                                                 BUILD/extracted_r/CELL.spice: Magic's "c" netlist
+                                                 (DIR/CELL.spice, default BUILD/extracted) with the
+                                                 drawn wires' resistance
     tafgrid klvs [--out build] CELL ...          the kit's KLayout LVS deck against schematics/CELL.spice
     tafgrid size [--out designs/sizes.toml]      the mixer's sizes from its operating point
     tafgrid size-table [--doc docs/mixer.md]     rewrite the size table of the doc from sizes.toml
@@ -59,6 +61,7 @@ def main(argv=None):
     p = sub.add_parser("extract")
     p.add_argument("cells", nargs="+")
     p.add_argument("--out", default="build")
+    p.add_argument("--magic", default=None)
     p = sub.add_parser("klvs")
     p.add_argument("cells", nargs="+")
     p.add_argument("--out", default="build")
@@ -100,7 +103,7 @@ def main(argv=None):
             return spans.main(a.tiles, a.out, a.sizes)
         if a.cmd == "extract":
             from tafgrid import extract
-            return extract.main(a.cells, a.out)
+            return extract.main(a.cells, a.out, magic_dir=a.magic)
         if a.cmd == "klvs":
             from tafgrid import klvs
             failed = 0

@@ -43,7 +43,13 @@ RULES = {
     "dpantenna": ("D", 2),
     "sg13_hv_nmos": ("M", 4),
     "sg13_hv_pmos": ("M", 4),
+    "diodevdd_2kv": ("D", 3),
+    "diodevss_2kv": ("D", 3),
+    "diodevdd_4kv": ("D", 3),
+    "diodevss_4kv": ("D", 3),
 }
+# The kit's ESD models take VDD PAD VSS, and the deck's reader takes a D card of them in that
+# order (custom_reader.lvs: diodevdd as B E C, diodevss as C E B, of its Esd3Term).
 # The deck compares the emitter size, read as 0 when the card leaves it out, while the
 # schematics give Nx alone. The kit's npn13G2 PCell draws its default emitter, so that default
 # is written for a card that has none.

@@ -208,6 +208,61 @@ def cmim_plates(layout, kind, top=None):
     return out
 
 
+# the kit's ESD cells: outline width (nm) -> class; every class is 37.05 um long
+ESD_CLASSES = {9720: "2kv", 14320: "4kv"}
+ESD_LENGTH = 37050
+
+
+def _boxes_of(region):
+    """A merged Manhattan region as boxes."""
+    return [p.bbox() for p in region.decompose_trapezoids_to_region().each()]
+
+
+def esd_terminals(layout, top=None):
+    """[(model, name, [(role, [Terminal])])] of every kit ESD cell, roles in the models' order
+    VDD PAD VSS. A role's terminal is the cell's own metal of that net: the two Metal2 combs
+    (PAD, and the rail named by its label) and the outer Metal1 ring (the other rail), whose
+    wiring inside the cell the model holds."""
+    ly, top = _open(layout, top)
+    out, seen = [], {}
+    for cell, trans in _instances(top, "esd"):
+        name = _device_name("esd", trans)
+        if cell.cell_index() not in seen:
+            seen[cell.cell_index()] = _esd_geometry(ly, cell, name)
+        model, roles = seen[cell.cell_index()]
+        out.append((model, name, [(role, [Terminal(metal, b.transformed(trans), f"{name} {role}") for b in boxes])
+                                  for role, metal, boxes in roles]))
+    return out
+
+
+def _esd_geometry(ly, cell, name):
+    outline = db.Region(cell.begin_shapes_rec(kit.layer(ly, "Recog.esd"))).bbox()
+    if outline.empty() or outline.height() != ESD_LENGTH or outline.width() not in ESD_CLASSES:
+        raise LeadError(f"{name}: outline {outline} is no kit ESD diode's")
+    texts = {}
+    for s in cell.shapes(kit.layer(ly, "TEXT")).each():
+        if s.is_text():
+            texts[s.text.string] = db.Point(s.text.x, s.text.y)
+    combs = {}
+    for poly in db.Region(cell.begin_shapes_rec(kit.layer(ly, "Metal2"))).merged().each():
+        on = [t for t, at in texts.items() if t in ("PAD", "VDD", "VSS") and poly.inside(at)]
+        if len(on) != 1:
+            raise LeadError(f"{name}: a Metal2 shape holds the labels {on}, not one of PAD, VDD, VSS")
+        combs[on[0]] = db.Region(poly)
+    rails = [t for t in combs if t != "PAD"]
+    if "PAD" not in combs or len(rails) != 1:
+        raise LeadError(f"{name}: Metal2 combs {sorted(combs)}, not PAD and one rail")
+    ring = [p for p in db.Region(cell.begin_shapes_rec(kit.layer(ly, "Metal1"))).merged().each()
+            if p.bbox() == outline and p.holes() > 0]
+    if len(ring) != 1:
+        raise LeadError(f"{name}: {len(ring)} Metal1 rings along the outline, not one")
+    rail = rails[0]
+    other = "VSS" if rail == "VDD" else "VDD"
+    model = f"diode{rail.lower()}_{ESD_CLASSES[outline.width()]}"
+    metal = {"PAD": ("Metal2", combs["PAD"]), rail: ("Metal2", combs[rail]), other: ("Metal1", db.Region(ring[0]))}
+    return model, [(role, metal[role][0], _boxes_of(metal[role][1])) for role in ("VDD", "PAD", "VSS")]
+
+
 def pins(layout, text, top=None, own=False):
     """The pin shapes under every label `text` (on any metal), in top coordinates; with own, only
     the labels drawn in the top cell itself (a tile's ports, not its subcells' pins), on the top
@@ -308,10 +363,19 @@ class Lead:
 class Conductors:
     """The flattened metal and via shapes of one top cell, with the ITF's resistances."""
 
-    def __init__(self, layout, top=None, itf=None):
+    def __init__(self, layout, top=None, itf=None, stair_nm=None):
         self.layout, self.top = _open(layout, top)
         self.sheet = itf if isinstance(itf, Sheet) else read_itf(itf)
         self.metal = {m: self._region(m) for m in METALS}
+        # with stair_nm, a polygon with slanted edges (a bond pad's octagon) becomes the
+        # staircase inside it, in bands at most stair_nm tall; the area left out is kept
+        self.staired = {}
+        if stair_nm:
+            for m in METALS:
+                if any(not p.is_rectilinear() for p in self.metal[m].each()):
+                    inner = staircase(self.metal[m], stair_nm)
+                    self.staired[m] = (self.metal[m].area() - inner.area()) * 1e-6
+                    self.metal[m] = inner
         self.cut = {v: self._region(v) for v in VIAS}
         # TopVia1 over a MIM is the capacitor's own via, as in the kit's LVS deck
         self.cut["TopVia1"] = self.cut["TopVia1"].not_overlapping(self._region("MIM"))
@@ -403,6 +467,50 @@ class Conductors:
 def resistance(layout, a, b, top=None, itf=None, step_nm=STEP_NM, method="grid"):
     """Lead from terminal set A to set B of a layout (a db.Layout, or a GDS path with top)."""
     return Conductors(layout, top, itf).resistance(a, b, step_nm, method)
+
+
+def staircase(region, band):
+    """The rectilinear region inside a merged region: each trapezoid with a slanted side cut
+    into horizontal bands at most `band` nm tall, each band the rectangle under both its
+    slanted sides, on the manufacturing grid."""
+    out = db.Region()
+    for poly in region.each():
+        if poly.is_rectilinear():
+            out.insert(poly)
+            continue
+        for t in poly.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            box = t.bbox()
+            if t.is_box():
+                out.insert(box)
+                continue
+            pts = list(t.each_point())
+            lo, hi = box.bottom, box.top
+            n = max(1, math.ceil((hi - lo) / band))
+            for k in range(n):
+                y0 = lo + (hi - lo) * k // n
+                y1 = lo + (hi - lo) * (k + 1) // n
+                y0, y1 = -(-y0 // kit.GRID_NM) * kit.GRID_NM, y1 // kit.GRID_NM * kit.GRID_NM
+                if y1 <= y0:
+                    continue
+                xs = [_x_at(pts, y) for y in (y0, y1)]
+                left = max(x[0] for x in xs)
+                right = min(x[1] for x in xs)
+                left, right = -(-left // kit.GRID_NM) * kit.GRID_NM, right // kit.GRID_NM * kit.GRID_NM
+                if right > left:
+                    out.insert(db.Box(int(left), y0, int(right), y1))
+    return out.merged()
+
+
+def _x_at(points, y):
+    """(least, greatest) x of a convex polygon's outline at height y."""
+    xs = []
+    for a, b in zip(points, points[1:] + points[:1]):
+        if a.y == b.y:
+            if a.y == y:
+                xs += [a.x, b.x]
+        elif min(a.y, b.y) <= y <= max(a.y, b.y):
+            xs.append(a.x + (b.x - a.x) * (y - a.y) / (b.y - a.y))
+    return min(xs), max(xs)
 
 
 # grid solution
