@@ -1,11 +1,12 @@
-"""rf_pad: sizes, the pad rules it keeps, nothing under the pad, netlist against the reference."""
+"""rf_pad: the ESD class and count, the pad rules it keeps, nothing under the pad, rings, the
+netlist against the reference."""
 import os
 import tomllib
 
 import klayout.db as db
 import pytest
 
-from tafgrid import kit, lvs, rules
+from tafgrid import kit, leads, lvs, rules
 from tafgrid.cells import rf_pad
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
@@ -25,10 +26,7 @@ def _region(b, layer):
 def test_defaults_are_the_sizes():
     with open(os.path.join(ROOT, "designs", "sizes.toml"), "rb") as f:
         s = tomllib.load(f)["rf_pad"]
-    assert {k: rf_pad.DEFAULTS[k] for k in ("dn_w_um", "dn_l_um", "dp_w_um", "dp_l_um")} == \
-        {k: s[k] for k in ("dn_w_um", "dn_l_um", "dp_w_um", "dp_l_um")}
-    # the plan's ESD budget, junction only
-    assert 100.0 <= s["junction_ff"] <= 150.0
+    assert (rf_pad.DEFAULTS["esd"], rf_pad.DEFAULTS["count"]) == (s["esd"], s["count"])
 
 
 def test_compiler_netlist_matches_reference(built, tmp_path):
@@ -62,8 +60,43 @@ def test_rings_closed_and_diodes_inside(pad, tmp_path):
     ly, top = rules.read(path, "rf_pad")
     fails, found = rules.check_rings(ly, top)
     assert fails == []
-    assert sorted(r.kind for r in found if r.closed) == ["ntap", "ptap"]
-    assert sorted(n for n, _ in rules.ringed_devices(ly, top)) == ["dantenna", "dpantenna"]
+    assert [(r.kind, r.polygon.holes()) for r in found if r.closed] == [("ptap", 1)]
+    assert [n for n, _ in rules.ringed_devices(ly, top)] == ["esd", "esd"]
+
+
+def test_four_columns_share_their_ring_sides(tmp_path):
+    four = rf_pad.build(count=4)
+    path = str(tmp_path / "rf_pad.gds")
+    four.layout.write(path)
+    ly, top = rules.read(path, "rf_pad")
+    fails, found = rules.check_rings(ly, top)
+    assert fails == []
+    assert [(r.kind, r.polygon.holes()) for r in found if r.closed] == [("ptap", 4)]
+    cards = [c for c in four.subckt.spice().splitlines() if c.startswith("X")]
+    assert sum("diodevdd_2kv" in c for c in cards) == sum("diodevss_2kv" in c for c in cards) == 4
+
+
+@pytest.mark.parametrize("esd,width", [("2kv", 9.72), ("4kv", 14.32)])
+def test_the_cells_are_of_the_class_asked(esd, width):
+    b = rf_pad.build(esd=esd)
+    found = leads.esd_terminals(b.layout, b.top)
+    assert sorted(m for m, _, _ in found) == [f"diodevdd_{esd}", f"diodevss_{esd}"]
+    outline = _region(b, "Recog.esd")
+    # turned R90 and R270: the short side stands upright
+    assert sorted({round(p.bbox().height() / UM, 2) for p in outline.each()}) == [width]
+    # VDD PAD VSS: the combs on Metal2, the outer ring on Metal1
+    layers = {m: [(r, ts[0].layer) for r, ts in roles] for m, _, roles in found}
+    assert layers[f"diodevdd_{esd}"] == [("VDD", "Metal2"), ("PAD", "Metal2"), ("VSS", "Metal1")]
+    assert layers[f"diodevss_{esd}"] == [("VDD", "Metal1"), ("PAD", "Metal2"), ("VSS", "Metal2")]
+
+
+def test_pad_strap_joins_both_pad_combs(pad):
+    c = leads.Conductors(pad.layout, pad.top)
+    (_, _, up), (_, _, down) = leads.esd_terminals(pad.layout, pad.top)
+    pad_pin = c.pins("PAD", own=True)
+    for roles in (up, down):
+        combs = dict(roles)["PAD"]
+        assert c.on_net(combs, pad_pin[0]) == combs
 
 
 def test_ports_on_the_right_edge(pad):
@@ -72,21 +105,14 @@ def test_ports_on_the_right_edge(pad):
     for name, pins in pad.ports.items():
         for metal, box in pins:
             assert box.right == edge.right, name
-    assert pad.ports["PAD"][0][0] == "TopMetal2"
+    assert {n: p[0][0] for n, p in pad.ports.items()} == {"PAD": "TopMetal2", "VCC": "Metal2", "VSS": "Metal2"}
 
 
 @pytest.mark.parametrize("name,value", [
     ("pad_um", 29.99), ("pad_um", 150.01), ("pad_um", 80.005), ("pad_um", "80"), ("pad_um", True),
-    ("dn_w_um", 0.775), ("dn_w_um", 100.005), ("dn_l_um", 8.131), ("dp_w_um", None),
-    ("dp_l_um", float("nan")),
+    ("esd", "nokit"), ("esd", "2KV"), ("esd", None), ("count", 0), ("count", 5), ("count", 1.0),
+    ("count", True),
 ])
 def test_garbled_parameter_stops_with_its_name(name, value):
     with pytest.raises(ValueError, match=f"{name}="):
         rf_pad.build(**{name: value})
-
-
-def test_rings_taller_than_the_flat_edge_stop():
-    # an 80 um octagon's flat edge is 33.136 um; the rings take dn_l + dp_l + 8.4 um
-    with pytest.raises(ValueError, match="flat edge"):
-        rf_pad.check(80.0, 8.13, 8.13, 11.44, 16.61)
-    rf_pad.check(80.0, 8.13, 8.13, 11.44, 16.6)

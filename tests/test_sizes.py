@@ -41,7 +41,7 @@ GROUPS = {
                  ("XDRISO", RES, "riso", 2)],
     "mixer_core": [("XCS", CAP, "cs", None)],
 }
-KIT_CARDS = {"npn13G2", "rppd", "cap_cmim", "dantenna", "dpantenna", "sg13_hv_nmos", "sg13_hv_pmos"}
+KIT_CARDS = {"npn13G2", "rppd", "cap_cmim", "diodevdd_2kv", "diodevss_2kv", "sg13_hv_nmos", "sg13_hv_pmos"}
 
 
 def um(v):
@@ -240,9 +240,10 @@ def test_spice_run_fails_on_a_bad_deck(tmp_path):
 
 def test_pad_and_mux_schematics_hold_sizes(sizes):
     pad, mux = sizes["rf_pad"], sizes["probe_mux"]
+    assert {k: c for k, (c, _) in devices("rf_pad").items()} == {
+        "XDN": f"diodevss_{pad['esd']}", "XDP": f"diodevdd_{pad['esd']}"}
+    assert pad["count"] == 1
     want = {
-        ("rf_pad", "XDN"): ("dantenna", pad["dn_w_um"], pad["dn_l_um"]),
-        ("rf_pad", "XDP"): ("dpantenna", pad["dp_w_um"], pad["dp_l_um"]),
         ("probe_mux", "XMNP"): ("sg13_hv_nmos", mux["tg_n_w_um"], mux["l_um"]),
         ("probe_mux", "XMNN"): ("sg13_hv_nmos", mux["tg_n_w_um"], mux["l_um"]),
         ("probe_mux", "XMPP"): ("sg13_hv_pmos", mux["tg_p_w_um"], mux["l_um"]),
@@ -250,7 +251,7 @@ def test_pad_and_mux_schematics_hold_sizes(sizes):
         ("probe_mux", "XMNI"): ("sg13_hv_nmos", mux["inv_n_w_um"], mux["l_um"]),
         ("probe_mux", "XMPI"): ("sg13_hv_pmos", mux["inv_p_w_um"], mux["l_um"]),
     }
-    for cell in ("rf_pad", "probe_mux"):
+    for cell in ("probe_mux",):
         found = devices(cell)
         assert sorted(found) == sorted(k for c, k in want if c == cell)
         for name, (card, params) in found.items():

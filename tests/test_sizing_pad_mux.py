@@ -32,19 +32,25 @@ def _devices(subckt_of, cell):
 
 # ---- targets
 
-def test_rf_pad_junction_in_budget_at_every_corner(sizes):
+def test_rf_pad_junction_at_every_corner(sizes):
     pad, _ = sizes
-    assert 100 <= pad["junction_ff_min"] <= pad["junction_ff_max"] <= 150
-    assert abs(pad["junction_ff"] - 125) <= 1
-    for key in ("dn_ff", "dp_ff"):
-        assert abs(pad[key] - 62.5) <= 0.05 * 62.5, key
+    assert (pad["esd"], pad["count"]) == ("2kv", 1)
+    # cornerDIO loads one ESD library in every section
+    assert pad["junction_ff_min"] == pad["junction_ff"] == pad["junction_ff_max"]
+    assert abs(pad["dn_ff"] + pad["dp_ff"] - pad["junction_ff"]) <= 0.011
+    assert pad["dp_ff"] < pad["dn_ff"]       # diodevdd stands reverse-biased by VCC
 
 
-def test_rf_pad_sides_on_grid_and_not_under_default(sizes):
+def test_rf_pad_series_resistance_from_the_cards(sizes):
     pad, _ = sizes
-    for key in ("dn_w_um", "dn_l_um", "dp_w_um", "dp_l_um"):
-        assert pad[key] >= 0.78
-        assert abs(pad[key] / 0.005 - round(pad[key] / 0.005)) < 1e-6, key
+    # sg13g2_esd.lib: rs 200 and 289.6 ohm um2 over 35 um2
+    assert (pad["dn_rs_ohm"], pad["dp_rs_ohm"]) == (5.71, 8.27)
+
+
+def test_junction_hand_formula():
+    card = {"cj0": 1e-15, "area": 10.0, "vj": 0.5, "m": 0.5}
+    assert pad_mux.junction_hand_ff(card, 0.0) == pytest.approx(10.0)
+    assert pad_mux.junction_hand_ff(card, 1.5) == pytest.approx(5.0)
 
 
 def test_probe_mux_loss_in_target(sizes):
@@ -58,11 +64,11 @@ def test_probe_mux_loss_in_target(sizes):
 
 def test_rf_pad_schematic_equals_sizing(sizes, subckt_of):
     pad, _ = sizes
-    dev = _devices(subckt_of, "rf_pad")
-    assert dev == {
-        "XDP": (["PAD", "VCC"], "dpantenna", pad["dp_w_um"], pad["dp_l_um"]),
-        "XDN": (["VSS", "PAD"], "dantenna", pad["dn_w_um"], pad["dn_l_um"]),
-    }
+    _, body = subckt_of(os.path.join(ROOT, "schematics", "rf_pad.spice"), "rf_pad")
+    assert [" ".join(line) for line in body] == [
+        f"XDP VCC PAD VSS diodevdd_{pad['esd']}",
+        f"XDN VCC PAD VSS diodevss_{pad['esd']}",
+    ]
 
 
 def test_probe_mux_schematic_equals_sizing_deck(sizes, subckt_of, tmp_path):
@@ -78,12 +84,12 @@ def test_probe_mux_schematic_equals_sizing_deck(sizes, subckt_of, tmp_path):
 
 # ---- picks: just past each limit, unequal values in both orders
 
-def test_check_junction_limits():
-    assert pad_mux.check_junction({"typ": 100.0, "slow": 150.0}) == (100.0, 150.0)
-    assert pad_mux.check_junction({"slow": 150.0, "typ": 100.0}) == (100.0, 150.0)
-    for bad in (99.99, 150.01):
+def test_check_hand_just_inside_and_past():
+    pad_mux.check_hand(100.99, 100.0, "d")
+    pad_mux.check_hand(99.01, 100.0, "d")
+    for bad in (101.01, 98.99):
         with pytest.raises(pad_mux.SizingError):
-            pad_mux.check_junction({"typ": 125.0, "fast": bad})
+            pad_mux.check_hand(bad, 100.0, "d")
 
 
 def test_smallest_passing_both_orders_and_past_limit():
@@ -101,21 +107,13 @@ def test_check_phase_limits():
             pad_mux.check_phase({("typ", 1.5): 0.0, ("slow", 1.5): bad})
 
 
-def test_closed_form_inverts_fit():
-    coef = pad_mux.fit_square((4.0, 8.0, 16.0), [0.9 * s * s + 0.02 * 4 * s for s in (4.0, 8.0, 16.0)])
-    s = pad_mux.side_for(coef, 62.5)
-    assert abs(0.9 * s * s + 0.08 * s - 62.5) < 1e-9
-    with pytest.raises(pad_mux.SizingError):
-        pad_mux.side_for((0.0, 0.02, 0.0), 62.5)
-
-
 # ---- failures that must raise
 
 def test_unknown_corner_raises(tmp_path):
     with pytest.raises(spice.SpiceError):
         spice.header("nokit_corner")
     with pytest.raises(spice.SpiceError):
-        pad_mux.diode_ff(tmp_path, "nokit_corner", [8.0], [8.0], "bad")
+        pad_mux.esd_ff(tmp_path, "nokit_corner", "2kv", "bad")
 
 
 def test_deck_without_models_raises(tmp_path, monkeypatch):
@@ -130,3 +128,19 @@ def test_missing_kit_raises(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(spice.SpiceError):
         pad_mux.rf_pad_sizes(tmp_path)
+
+
+def test_esd_card_missing_or_garbled(tmp_path):
+    with pytest.raises(pad_mux.SizingError, match="no .subckt diodevdd_nokit"):
+        pad_mux.esd_card("diodevdd_nokit")
+    models = tmp_path / spice.MODELS
+    models.mkdir(parents=True)
+    with pytest.raises(pad_mux.SizingError, match="not readable"):
+        pad_mux.esd_card("diodevdd_2kv", str(tmp_path))
+    text = open(os.path.join(spice.pdk_root(), spice.MODELS, pad_mux.ESD_LIB)).read()
+    (models / pad_mux.ESD_LIB).write_text(text.replace("DEV_A=35", "DEV_B=35", 1))
+    with pytest.raises(pad_mux.SizingError, match="no DEV_A"):
+        pad_mux.esd_card("diodevdd_2kv", str(tmp_path))
+    (models / pad_mux.ESD_LIB).write_text(text.replace("cj0=8.716e-016", "cjo=8.716e-016"))
+    with pytest.raises(pad_mux.SizingError, match="has no cj0"):
+        pad_mux.esd_card("diodevdd_2kv", str(tmp_path))

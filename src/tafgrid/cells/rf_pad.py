@@ -45,7 +45,7 @@ COUNT_MAX = 4
 PAD_TO_ACTIV = 12000        # Pad.d1R 11.2 um, and 0.8 um to spare
 EXIT_INTO_PAD = 5000        # the exit overlaps the pad's flat edge by this much
 RING_W = 600
-RING_GAP = 1000             # ESD cell's outline (Recog.esd) to its ring's inner Activ edge
+RING_GAP = 1500             # ESD cell's outline to the ring: its Metal2 pins stand up to 1.26 um past it
 CELL_GAP = 2000             # diodevdd's outline to diodevss's outline, across the PAD strap
 VCC_COLUMN = 1350           # Metal2 at a column's left end, over diodevss's Metal1 ring side
 BAR_SPACE = 300             # VCC column above the VSS bar (M2.b 0.21 um)
@@ -184,11 +184,13 @@ def build(pad_um=DEFAULTS["pad_um"], esd=DEFAULTS["esd"], count=DEFAULTS["count"
     edge = halo_boundary(ly, top, {})
     right = edge.right + PIN_W
 
-    # rails: Metal2 to Metal5 from the first column's pin to the right edge
+    # rails, Metal2 to Metal5, from the first column's pin to the right edge
     vcc = db.Box(vdd_pins[0].left, vdd_pins[0].bottom, right, vdd_pins[0].top)
     vss = db.Box(vss_pins[0].left, ring_y0, right, vss_pins[0].top)
+    # the pins' last PIN_W are Metal2 alone
     for b in (vcc, vss):
-        d.stack("Metal2", "Metal5", b.left, b.bottom, b.right, b.top)
+        d.stack("Metal2", "Metal5", b.left, b.bottom, b.right - PIN_W, b.top)
+        d.box("Metal2", b.left, b.bottom, b.right, b.top)
     d.box("Metal2", ring_x0 + inset, vcc.bottom, vcc.left, vcc.top)
     d.cuts("Via1", vss.left, ring_y0, ring.right, ring_y0 + RING_W)
     # each ring side right of a column, Metal2 and Via1 from the VSS bar up to below the VCC

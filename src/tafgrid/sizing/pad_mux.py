@@ -1,10 +1,8 @@
-"""Sizes of rf_pad's two antenna diodes and of probe_mux, from small ngspice runs of the kit's models.
+"""rf_pad's ESD diodes and probe_mux's sizes, from small ngspice runs of the kit's models.
 
-rf_pad: a dpantenna PAD (anode) to VCC (cathode) and a dantenna VSS (anode) to PAD (cathode).
-Each diode's junction capacitance comes from an .ac run: C = Im(Y) / (2 pi f) at 1 MHz.
-Run 1 (typ) measures three reference squares of each kind; C = a s^2 + p 4 s + k is solved
-for the square side s that gives half the 125 fF target. Run 2 measures the chosen squares at
-the five corners and checks the closed form and the 100 to 150 fF budget.
+rf_pad: the kit's diodevdd (PAD to VCC) and diodevss (VSS to PAD) of one class, which have one
+size. Each diode's junction capacitance at the pad comes from an .ac run, C = Im(Y) / (2 pi f)
+at 1 MHz, at the five corners, and is checked against the model card's depletion formula.
 
 probe_mux: two sg13_hv transmission gates and an inverter. One deck per corner holds every
 candidate width at every IF DC level; the smallest candidate whose worst loss from IFP to PROBE
@@ -13,6 +11,8 @@ Every deck's sources are ideal; the cell itself holds kit devices only.
 """
 import cmath
 import math
+import os
+import re
 
 import numpy as np
 
@@ -25,13 +25,10 @@ GRID_UM = 0.005
 # ---- rf_pad ----
 PAD_DC_V = 0.0                # RF source 0 V DC through 50 ohm; the pad couples to the gm stage by cap_cmim
 F_CAP_HZ = 1e6
-JUNCTION_TARGET_FF = 125.0    # typ, both diodes; half each
-JUNCTION_MIN_FF = 100.0       # architecture section 4, design-review finding R9
-JUNCTION_MAX_FF = 150.0
-MIN_SIDE_UM = 0.78            # the kit's default dantenna and dpantenna side
-REF_SIDES_UM = (4.0, 8.0, 16.0)
-FIT_TOLERANCE = 0.01          # closed form against the second run
-
+ESD_CLASS = "2kv"             # architecture section 4; the cell's text gives the reason
+ESD_COUNT = 1
+ESD_LIB = "sg13g2_esd.lib"
+HAND_TOLERANCE = 0.01         # .ac run against the model card's formula
 # ---- probe_mux ----
 F_IF_HZ = 100e6
 IF_DC_V = (1.35, 1.5, 1.65)   # the IF outputs' DC over corners, and typical
@@ -62,82 +59,85 @@ def _admittance(raw, source):
 
 # ---------------------------------------------------------------- rf_pad
 
-def diode_deck(corner, dn_sides_um, dp_sides_um):
-    """One square dantenna per side at 0 V, one square dpantenna per side reverse-biased by VCC."""
-    lines = [f"rf_pad diode capacitance, corner {corner}", spice.header(corner),
-             f"vcc vcc 0 dc {VCC_V}"]
-    for i, s in enumerate(dn_sides_um):
-        lines += [f"vn{i} n{i} 0 dc {PAD_DC_V} ac 1",
-                  f"xdn{i} 0 n{i} dantenna w={_um(s)} l={_um(s)}"]
-    for i, s in enumerate(dp_sides_um):
-        lines += [f"vp{i} p{i} 0 dc {PAD_DC_V} ac 1",
-                  f"xdp{i} p{i} vcc dpantenna w={_um(s)} l={_um(s)}"]
-    lines += [f".ac lin 1 {F_CAP_HZ:g} {F_CAP_HZ:g}", ".end", ""]
-    return "\n".join(lines)
+def esd_card(model, pdk_root=None):
+    """{is, rs, n, cj0, m, vj, ikf, ...} of the diode in subcircuit `model` of the kit's ESD
+    library, with the subcircuit's area DEV_A as "area" (um2; Is, rs, cj0 and ikf scale by it)."""
+    path = os.path.join(spice.pdk_root() if pdk_root is None else pdk_root, spice.MODELS, ESD_LIB)
+    try:
+        text = open(path).read()
+    except OSError as exc:
+        raise SizingError(f"{path}: not readable: {exc}") from None
+    sub = re.search(rf"^\.subckt\s+{model}\s+VDD\s+PAD\s+VSS\s*$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not sub:
+        raise SizingError(f"{path}: no .subckt {model} VDD PAD VSS")
+    area = re.search(r"DEV_A\s*=\s*([\d.eE+-]+)", sub.group(1))
+    diode = re.search(rf"^{model}\s+\S+\s+\S+\s+(\w+)\s", sub.group(1), re.M | re.I)
+    if not area or not diode:
+        raise SizingError(f"{path}: .subckt {model}: no DEV_A or no diode line")
+    card = re.search(rf"^\.MODEL\s+{diode.group(1)}\s+D\s*\((.*?)\)", text, re.M | re.I)
+    if not card:
+        raise SizingError(f"{path}: no .MODEL {diode.group(1)}")
+    scale = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    out = {}
+    for key, value, unit in re.findall(r"(\w+)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?(?=[\s)]|$)",
+                                       card.group(1), re.I):
+        out[key.lower()] = float(value) * scale[unit.lower()]
+    for key in ("is", "rs", "n", "cj0", "m", "vj"):
+        if key not in out:
+            raise SizingError(f"{path}: .MODEL {diode.group(1)} has no {key}")
+    out["area"] = float(area.group(1))
+    return out
 
 
-def diode_ff(workdir, corner, dn_sides_um, dp_sides_um, name):
-    """(dantenna fF list, dpantenna fF list) of the given square sides at one corner."""
-    raw = spice.run(diode_deck(corner, dn_sides_um, dp_sides_um), workdir, name)
+def junction_hand_ff(card, reverse_v):
+    """Depletion capacitance of a level-1 diode reverse-biased by reverse_v: cj0 area / (1 + V/vj)^m."""
+    return card["cj0"] * card["area"] / (1 + reverse_v / card["vj"]) ** card["m"] * 1e15
+
+
+def esd_deck(corner, esd):
+    """Each diode alone on its own pad node at PAD_DC_V; VCC at VCC_V, VSS at ground."""
+    return "\n".join([
+        f"rf_pad ESD diode capacitance, corner {corner}", spice.header(corner),
+        f"vcc vcc 0 dc {VCC_V}",
+        f"vp p 0 dc {PAD_DC_V} ac 1", f"xdp vcc p 0 diodevdd_{esd}",
+        f"vn n 0 dc {PAD_DC_V} ac 1", f"xdn vcc n 0 diodevss_{esd}",
+        f".ac lin 1 {F_CAP_HZ:g} {F_CAP_HZ:g}", ".end", ""])
+
+
+def esd_ff(workdir, corner, esd, name):
+    """(diodevss fF, diodevdd fF) at the pad at one corner."""
+    raw = spice.run(esd_deck(corner, esd), workdir, name)
     w = 2 * math.pi * F_CAP_HZ
-    dn = [float(_admittance(raw, f"vn{i}")[0].imag) / w * 1e15 for i in range(len(dn_sides_um))]
-    dp = [float(_admittance(raw, f"vp{i}")[0].imag) / w * 1e15 for i in range(len(dp_sides_um))]
+    dp = float(_admittance(raw, "vp")[0].imag) / w * 1e15
+    dn = float(_admittance(raw, "vn")[0].imag) / w * 1e15
     return dn, dp
 
 
-def fit_square(sides_um, ffs):
-    """(a fF/um2, p fF/um, k fF) of C = a s^2 + p 4 s + k through three squares."""
-    m = np.array([[s * s, 4 * s, 1.0] for s in sides_um])
-    return tuple(float(c) for c in np.linalg.solve(m, np.array(ffs, dtype=float)))
+def check_hand(got_ff, want_ff, what):
+    if not abs(got_ff - want_ff) <= HAND_TOLERANCE * want_ff:
+        raise SizingError(f"{what}: {got_ff:.3f} fF in the run, {want_ff:.3f} fF by the model card's formula")
 
 
-def side_for(coef, target_ff):
-    """Square side (um, not snapped) whose C from fit_square's coefficients is target_ff."""
-    a, p, k = coef
-    disc = (4 * p) ** 2 - 4 * a * (k - target_ff)
-    if a <= 0 or disc < 0:
-        raise SizingError(f"no square side gives {target_ff} fF from a={a}, p={p}, k={k}")
-    return (-4 * p + math.sqrt(disc)) / (2 * a)
+def rf_pad_table(workdir, esd=ESD_CLASS):
+    """{corner: (diodevss fF, diodevdd fF)}, the typ figures checked against the model cards."""
+    table = {c: esd_ff(workdir, c, esd, f"rf_pad_{c}") for c in spice.CORNERS}
+    dn, dp = table["typ"]
+    check_hand(dn, junction_hand_ff(esd_card(f"diodevss_{esd}"), 0.0 - PAD_DC_V), f"diodevss_{esd}")
+    check_hand(dp, junction_hand_ff(esd_card(f"diodevdd_{esd}"), VCC_V - PAD_DC_V), f"diodevdd_{esd}")
+    return table
 
 
-def check_junction(total_ff_by_corner):
-    """(least, largest) total junction fF; SizingError if a corner lies outside 100 to 150 fF."""
-    bad = {c: v for c, v in total_ff_by_corner.items()
-           if not JUNCTION_MIN_FF <= v <= JUNCTION_MAX_FF}
-    if bad:
-        raise SizingError(f"pad junction outside {JUNCTION_MIN_FF}..{JUNCTION_MAX_FF} fF: {bad}")
-    vals = list(total_ff_by_corner.values())
-    return min(vals), max(vals)
-
-
-def rf_pad_table(workdir):
-    """Chosen sides and {corner: (dn_ff, dp_ff)} from the second run."""
-    dn_ref, dp_ref = diode_ff(workdir, "typ", REF_SIDES_UM, REF_SIDES_UM, "rf_pad_fit")
-    half = JUNCTION_TARGET_FF / 2
-    dn_coef, dp_coef = fit_square(REF_SIDES_UM, dn_ref), fit_square(REF_SIDES_UM, dp_ref)
-    dn_side = max(MIN_SIDE_UM, snap(side_for(dn_coef, half)))
-    dp_side = max(MIN_SIDE_UM, snap(side_for(dp_coef, half)))
-    table = {}
-    for corner in spice.CORNERS:
-        dn, dp = diode_ff(workdir, corner, [dn_side], [dp_side], f"rf_pad_{corner}")
-        table[corner] = (dn[0], dp[0])
-    for kind, coef, side, got in (("dantenna", dn_coef, dn_side, table["typ"][0]),
-                                  ("dpantenna", dp_coef, dp_side, table["typ"][1])):
-        a, p, k = coef
-        want = a * side * side + 4 * p * side + k
-        if abs(got - want) > FIT_TOLERANCE * want:
-            raise SizingError(f"{kind} {side} um: closed form {want:.3f} fF, run {got:.3f} fF")
-    return dn_side, dp_side, table
-
-
-def rf_pad_sizes(workdir):
-    dn_side, dp_side, table = rf_pad_table(workdir)
-    least, largest = check_junction({c: dn + dp for c, (dn, dp) in table.items()})
+def rf_pad_sizes(workdir, esd=ESD_CLASS, count=ESD_COUNT):
+    table = rf_pad_table(workdir, esd)
+    totals = [count * (dn + dp) for dn, dp in table.values()]
     dn_typ, dp_typ = table["typ"]
-    return {"dn_w_um": dn_side, "dn_l_um": dn_side, "dp_w_um": dp_side, "dp_l_um": dp_side,
+    rs = {k: esd_card(f"diode{k}_{esd}") for k in ("vss", "vdd")}
+    return {"esd": esd, "count": count,
             "dn_ff": round(dn_typ, 2), "dp_ff": round(dp_typ, 2),
-            "junction_ff": round(dn_typ + dp_typ, 2),
-            "junction_ff_min": round(least, 2), "junction_ff_max": round(largest, 2)}
+            "dn_rs_ohm": round(rs["vss"]["rs"] / rs["vss"]["area"], 2),
+            "dp_rs_ohm": round(rs["vdd"]["rs"] / rs["vdd"]["area"], 2),
+            "junction_ff": round(count * (dn_typ + dp_typ), 2),
+            "junction_ff_min": round(min(totals), 2), "junction_ff_max": round(max(totals), 2)}
 
 
 # ---------------------------------------------------------------- probe_mux

@@ -57,10 +57,10 @@ def markdown(s):
         dev, size = cell_text(cell, key, s)
         lines.append(f"| {cell} | {inst} | {role} | {dev} | {size} |")
     pad, mux = s["rf_pad"], s["probe_mux"]
-    lines.append(f"| rf_pad | XDN | diode PAD to VSS | dantenna | {pad['dn_w_um']} x {pad['dn_l_um']} um: "
-                 f"{pad['dn_ff']} fF |")
-    lines.append(f"| rf_pad | XDP | diode PAD to VCC | dpantenna | {pad['dp_w_um']} x {pad['dp_l_um']} um: "
-                 f"{pad['dp_ff']} fF |")
+    lines.append(f"| rf_pad | XDN | ESD diode VSS to PAD | diodevss_{pad['esd']} | {pad['count']} of the kit's size: "
+                 f"{pad['dn_ff']} fF, rs {pad['dn_rs_ohm']} ohm |")
+    lines.append(f"| rf_pad | XDP | ESD diode PAD to VCC | diodevdd_{pad['esd']} | {pad['count']} of the kit's size: "
+                 f"{pad['dp_ff']} fF, rs {pad['dp_rs_ohm']} ohm |")
     lines.append(f"| probe_mux | XMNP, XMNN | gate NMOS | sg13_hv_nmos | w {mux['tg_n_w_um']} um, l {mux['l_um']} um |")
     lines.append(f"| probe_mux | XMPP, XMPN | gate PMOS | sg13_hv_pmos | w {mux['tg_p_w_um']} um, l {mux['l_um']} um |")
     lines.append(f"| probe_mux | XMNI, XMPI | inverter | sg13_hv_nmos, sg13_hv_pmos | w {mux['inv_n_w_um']} "

@@ -87,8 +87,8 @@ Generated from `designs/sizes.toml` by `tafgrid size-table` (run by `make sizes`
 | bias_gen | XRISO | VBT to VBS | rppd | w 0.5 um, l 9.43 um: 4999.96 ohm |
 | bias_gen | XCVBRF, XCVBT, XCVBS | bias decoupling, each | cap_cmim | 20.95 x 20.95 um: 661.7 fF |
 | mixer_core | XCS | supply decoupling | cap_cmim | 2 x 51.85 x 51.85 um: 8081.9 fF |
-| rf_pad | XDN | diode PAD to VSS | dantenna | 8.13 x 8.13 um: 62.53 fF |
-| rf_pad | XDP | diode PAD to VCC | dpantenna | 11.44 x 11.44 um: 62.49 fF |
+| rf_pad | XDN | ESD diode VSS to PAD | diodevss_2kv | 1 of the kit's size: 32.97 fF, rs 5.71 ohm |
+| rf_pad | XDP | ESD diode PAD to VCC | diodevdd_2kv | 1 of the kit's size: 16.92 fF, rs 8.27 ohm |
 | probe_mux | XMNP, XMNN | gate NMOS | sg13_hv_nmos | w 2.0 um, l 0.45 um |
 | probe_mux | XMPP, XMPN | gate PMOS | sg13_hv_pmos | w 4.0 um, l 0.45 um |
 | probe_mux | XMNI, XMPI | inverter | sg13_hv_nmos, sg13_hv_pmos | w 1.0 and 2.0 um, l 0.45 um |
