@@ -400,3 +400,102 @@ def test_groups_on_metal_not_joined_fail():
     domain = {m: c.net(groups[0])[m] + c.net(groups[2])[m] for m in leads.METALS}
     with pytest.raises(leads.LeadError, match=r"group 3 \(c\) is on no conductor joined to group 1"):
         c.grid(domain, [g[0] for g in groups]).reduce(groups)
+
+
+# rf_pad: the kit's ESD cells, which Magic does not see
+
+def _pad_built():
+    magic = os.path.join(BUILD, "magic", "rf_pad.spice")
+    gds = os.path.join(BUILD, "gds", "rf_pad.gds")
+    for path in (magic, gds):
+        if not os.path.isfile(path):
+            pytest.fail(f"{path} is missing: run `make extract` first")
+    return magic, gds
+
+
+@pytest.fixture(scope="module")
+def pad():
+    magic, gds = _pad_built()
+    return extract.extract("rf_pad", magic, gds)
+
+
+def test_esd_cells_written_with_their_nets(pad):
+    cards = {model: nodes for model, _, nodes in pad.esd}
+    assert sorted(cards) == ["diodevdd_2kv", "diodevss_2kv"]
+    # VDD PAD VSS, each on its port's net; both PAD combs on the one strap
+    for nodes in cards.values():
+        assert [n.split("__")[0] for n in nodes] == ["VCC", "PAD", "VSS"]
+    assert cards["diodevdd_2kv"][1] == cards["diodevss_2kv"][1]
+    assert pad.sub == "VSS"
+    text = pad.text()
+    for model, nodes in cards.items():
+        assert f"{' '.join(nodes)} {model}" in text
+    assert "TopMetal2: slanted shapes as the staircase inside them" in text
+
+
+def test_esd_rail_lead_agrees_with_the_tesselation(pad):
+    """diodevdd's VDD comb to the VCC port, by the reduced network and by klayout.pex's
+    tesselation, a second solver, with every other terminal floating in both (0.117 against
+    0.120 ohm; about 50 s). On VSS and PAD the tesselation ran out of memory."""
+    magic, gds = _pad_built()
+    model, _, roles = sorted(leads.esd_terminals(gds, "rf_pad"))[0]
+    assert model == "diodevdd_2kv"
+    c = leads.Conductors(gds, "rf_pad")
+    tess = c.resistance(c.pins("VCC", own=True), dict(roles)["VDD"], method="tess").ohm
+    node = dict((m, n) for m, _, n in pad.esd)[model][0]
+    plan = pad.plans["VCC"]
+    assert extract.between(plan.conductance, [0], [plan.nodes.index(node)]) == pytest.approx(tess, rel=0.03)
+
+
+def test_staircase_inside_an_octagon():
+    ly = db.Layout()
+    ly.dbu = kit.DBU_UM
+    octagon = db.Polygon([db.Point(x, y) for x, y in
+                          [(-4000, -10000), (4000, -10000), (10000, -4000), (10000, 4000),
+                           (4000, 10000), (-4000, 10000), (-10000, 4000), (-10000, -4000)]])
+    inner = leads.staircase(db.Region(octagon), 1000)
+    assert all(p.is_rectilinear() for p in inner.each())
+    assert (inner - db.Region(octagon)).is_empty()
+    # six 1 um bands under each 45 degree edge, each band leaving out a 1 x 1 um half square
+    assert (octagon.area() - inner.area()) / 1e6 == pytest.approx(4 * 6 * 0.5)
+
+
+def test_an_esd_terminal_on_a_net_magic_does_not_name_fails(tmp_path):
+    magic, gds = _pad_built()
+    text = open(magic).read().replace(".subckt rf_pad PAD VCC VSS", ".subckt rf_pad PAD VSS")
+    text = "\n".join(line for line in text.splitlines() if "VCC" not in line) + "\n"
+    path = tmp_path / "rf_pad.spice"
+    path.write_text(text)
+    with pytest.raises(extract.ExtractError, match="VDD is on a net that Magic's netlist does not name"):
+        extract.extract("rf_pad", str(path), gds)
+
+
+def test_no_card_and_no_esd_cell_fails(tmp_path):
+    magic, gds = _pad_built()
+
+    def no_esd(ly, top):
+        for inst in list(top.each_inst()):
+            if inst.cell.name.startswith("esd"):
+                inst.delete()
+    ly = db.Layout()
+    ly.read(gds)
+    no_esd(ly, ly.cell("rf_pad"))
+    path = str(tmp_path / "rf_pad.gds")
+    ly.write(path)
+    with pytest.raises(extract.ExtractError, match="no device card in rf_pad, and no ESD cell"):
+        extract.extract("rf_pad", magic, path)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda ly, cell: cell.shapes(kit.layer(ly, "Recog.esd")).clear(), "is no kit ESD diode's"),
+    (lambda ly, cell: cell.shapes(kit.layer(ly, "TEXT")).clear(), "holds the labels"),
+])
+def test_a_garbled_esd_cell_fails(tmp_path, change, message):
+    magic, gds = _pad_built()
+    ly = db.Layout()
+    ly.read(gds)
+    change(ly, next(c for c in ly.each_cell() if c.name.startswith("esd")))
+    path = str(tmp_path / "rf_pad.gds")
+    ly.write(path)
+    with pytest.raises(extract.ExtractError, match=message):
+        extract.extract("rf_pad", magic, path)
