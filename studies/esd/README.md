@@ -24,20 +24,20 @@ Pad voltage in V, ngspice and the hand figure of the forward cases:
 
 | case | schematic | hand | extraction | hand | antenna diodes | hand |
 |---|---|---|---|---|---|---|
-| vcc_plus | 12.0972 | 12.0973 | 12.4287 | 12.4288 | 1674.59 | 1674.59 |
-| vcc_minus | -16.7738 | | -17.3800 | | -1708.80 | |
-| vss_plus | 16.4132 | | 16.8233 | | 4078.80 | |
-| vss_minus | -8.76333 | -8.76333 | -9.08202 | -9.08202 | -4045.09 | -4045.10 |
+| vcc_plus | 12.0972 | 12.0973 | 12.4595 | 12.4596 | 1674.59 | 1674.59 |
+| vcc_minus | -16.7738 | | -17.4131 | | -1708.80 | |
+| vss_plus | 16.4132 | | 16.8321 | | 4078.80 | |
+| vss_minus | -8.76333 | -8.76333 | -9.09255 | -9.09255 | -4045.09 | -4045.10 |
 
 Design-review U3 gave -4045 V across the dantenna at 1.33 A and -8.8 V across diodevss_2kv. This
 run gives -4045.09 V and -8.763 V.
 
-The extraction adds 0.249 ohm on the vcc_plus path (PAD 0.154 ohm, VCC 0.095 ohm) and 0.240 ohm on
-the vss_minus path (PAD 0.154 ohm, VSS 0.086 ohm, its 0.087 ohm strap in parallel with 6.38 ohm
-through diodevdd's ring), so the forward cases read 0.331 V and 0.319 V above the schematic. In the
-reverse cases the wires add 0.41 V (vss_plus) and 0.61 V (vcc_minus).
+The extraction adds 0.272 ohm on the vcc_plus path (PAD 0.155 ohm, VCC 0.117 ohm) and 0.248 ohm on
+the vss_minus path (PAD 0.155 ohm, VSS 0.094 ohm in parallel with 6.59 ohm through diodevdd's
+ring), so the forward cases read 0.362 V and 0.329 V above the schematic. In the reverse cases
+the wires add 0.42 V (vss_plus) and 0.64 V (vcc_minus).
 
-The extraction's PAD port is the TopMetal2 pin at the cell's right edge (x = 92.5 to 94.5 um),
+The extraction's PAD port is the TopMetal2 pin at the cell's right edge (x = 93.5 to 95.5 um),
 not the bond pad. A strike enters at the bond pad and runs from the pad's edge (x = 40 um) along
 the 5 um wide TopMetal2 exit to the first TopVia2 cut (x = 61.9 um). By TopMetal2's 0.011 ohm per
 square in sg13g2_typ.itf that is about 0.05 ohm, against about 0.02 ohm from the pin, so the pad
@@ -107,6 +107,13 @@ kilo-ohms: 4078.80 V and -1708.80 V. These splits were read with `show d : id : 
 of a copy of build/esd/schematic/run.sp and build/esd/antenna/run.sp (not kept; same date and
 commit as below).
 
+The forward drops set the clamp's budget, by hand from the table. In vss_plus the pad stands at
+diodevdd's forward drop (12.10 V, 12.46 V with the wires) plus the clamp's voltage, which is
+already past diodevss's bv of 11.28 V, so a little of the current breaks diodevss down whatever
+the clamp. In vcc_minus diodevdd stands reversed by the clamp's voltage plus diodevss's forward
+drop (8.76 V, 9.09 V with the wires); to keep it under diodevdd's bv of 11.81 V the clamp must
+hold VCC to VSS under about 3.0 V (2.7 V with the wires) at 1.33 A.
+
 ## Run
 
     make layouts extract
@@ -126,11 +133,13 @@ or garbled input).
 
 ## What was run
 
-On 2026-12-23 at commit 8ff0f36 of branch esd-study, ngspice-45, one thread:
-`make layouts extract`, then
+On 2026-12-23, ngspice-45, one thread: `make layouts extract`, then
 `.venv/bin/python studies/esd/esd_path.py build/extracted_r/rf_pad.spice build/esd` (three
-operating points, 1.1 s). Every figure above comes from that run, except the current splits
-(named in their section) and the TopMetal2 estimate.
+operating points, 1.2 s). The schematic and antenna columns come from the run at commit 8ff0f36
+of branch esd-study; the extraction column from the same command at 56fef5e, the layout with
+the ring 1.5 um off the cells (the schematic and antenna figures read the same there). Every
+figure above comes from those runs, except the current splits (named in their section), the
+TopMetal2 estimate and the clamp budget, which are by hand.
 
 Not run:
 - a transient HBM waveform (100 pF charged to 2 kV behind 1500 ohm, 150 ns decay, and the
