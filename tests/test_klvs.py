@@ -305,6 +305,21 @@ def test_x_cards_become_the_deck_prefix_with_the_pcell_emitter(tmp_path):
     assert klvs.differences(_case("continued.spice"), str(out), "pair") == []
 
 
+def test_esd_cards_become_d_cards_in_the_models_order(tmp_path):
+    schematic = tmp_path / "pad.spice"
+    schematic.write_text(".subckt pad PAD VCC VSS\nXDP VCC PAD VSS diodevdd_2kv\n"
+                         "XDN VCC PAD VSS diodevss_4kv\n.ends pad\n")
+    out = tmp_path / "ref.spice"
+    assert klvs.deck_reference(str(schematic), "pad", str(out)) == []
+    body = [l for l in out.read_text().splitlines() if not l.startswith("*")]
+    assert body == [".subckt pad PAD VCC VSS", "DDP VCC PAD VSS diodevdd_2kv",
+                    "DDN VCC PAD VSS diodevss_4kv", ".ends pad"]
+    assert klvs.differences(str(schematic), str(out), "pad") == []
+    schematic.write_text(".subckt pad PAD VCC VSS\nXDP PAD VCC diodevdd_2kv\n.ends pad\n")
+    with pytest.raises(klvs.ConversionError, match="XDP: diodevdd_2kv takes 3 nets, the card has 2"):
+        klvs.deck_reference(str(schematic), "pad", str(out))
+
+
 @pytest.mark.parametrize("case, message", [
     ("device_card.spice", "device_card.spice:3: line not read: R1 A B 1k"),
     ("unknown_model.spice", "X1: model mystery_device has no rule for the deck's reference"),

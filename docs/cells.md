@@ -1271,66 +1271,89 @@ other pair kind moves loft by more than 0.03 dB at 2 ohm.
 ## rf_pad
 
 The RF input's bond pad and its two ESD diodes. Generator `src/tafgrid/cells/rf_pad.py`;
-reference `schematics/rf_pad.spice`; tests `tests/test_rf_pad.py`. A dpantenna takes the pad to
-VCC and a dantenna takes it to VSS, so a charge on the pad finds a junction to a rail in either
-sense.
+reference `schematics/rf_pad.spice`; tests `tests/test_rf_pad.py`. The diodes are the kit's ESD
+cells of the 2 kV class (the `esd` PCell, models in sg13g2_esd.lib). A diodevdd_2kv takes a
+positive strike from PAD to VCC and a diodevss_2kv takes a negative one from VSS to PAD. Each
+subcircuit takes VDD PAD VSS and holds its guard rings' NWell-to-substrate diode (dsub_2kv).
 
 | item | value |
 |---|---|
-| defaults | pad_um=80.0, dn_w_um=8.13, dn_l_um=8.13, dp_w_um=11.44, dp_l_um=11.44 (designs/sizes.toml [rf_pad]) |
+| defaults | pad_um=80.0, esd="2kv", count=1 (designs/sizes.toml [rf_pad]) |
 | pad | the kit's bondpad PCell (SG13_dev), octagon, 80 um across, `stack = nil`: TopMetal2, Passiv opening 2.1 um inside it (Pas.c), dfpad over it |
 | under the pad | nothing: no lower metal, via, Activ or well (`test_nothing_but_top_metal_under_the_pad`) |
-| exit | TopMetal2, 24.4 um tall, from 5 um inside the pad's right flat edge to the cell's right edge; 27.85 um run past the pad (Pad.fR asks 7 um) |
-| stack to Metal1 | on each diode's contact field: Metal1 to TopMetal2 over the PCell's Metal1 grown 0.05 um (M1.c1), with Via1 to Via4, TopVia1 and TopVia2 arrays; no TopVia2 under the opening (Pad.kR) |
-| dpantenna | PCell dpantenna 11.44 x 11.44 um: p+ Activ (anode, PAD) in its NWell (cathode, VCC) |
-| dantenna | PCell dantenna 8.13 x 8.13 um: n+ Activ (cathode, PAD) on the substrate (anode, VSS) |
-| rings | dpantenna in a closed ntap ring (VCC) whose NWell covers the ring and the diode; dantenna in a closed ptap ring (VSS); both 0.6 um wide (`guard_ring.draw`), 1.0 um from the diode's Activ, 2.0 um apart; the dpantenna's ring above |
-| pad to Activ | 12.0 um from the pad's flat edge to the rings (Pad.d1R asks 11.2 um) |
-| ports | all three on the right edge: PAD on TopMetal2 (the exit's last 2 um, 24.4 um tall), VCC and VSS on Metal1 runs 2 um tall from the right side of their rings |
-| area | 8926.8 um2, 108.85 x 82.01 um (signoff figure rf_pad.area_um2) |
+| diodes | one column: diodevdd_2kv turned R90 above diodevss_2kv turned R270, 2 um apart, each 9.72 x 37.05 um with its own two guard rings; `count` columns side by side |
+| PAD | both cells' PAD pins (Metal2) face each other on the pad's axis and one Metal2 strap joins them; a stack from Metal2 to TopMetal2 stands on the strap, under a 5 um TopMetal2 exit that runs from 5 um inside the pad's right flat edge to the cell's right edge |
+| VCC | diodevdd's VDD pin runs in a bar of Metal2 to Metal5 to the right edge; a Metal2 column at the left end of the column takes it down to diodevss's NWell ring through Via1 |
+| VSS | diodevss's VSS pin runs in a bar of Metal2 to Metal5 to the right edge, with Via1 to the ring's bottom side; diodevdd's outer ptap ring reaches the ring's right side by a Metal1 bridge, and that side has Metal2 and Via1 down to the bar |
+| ring | one closed ptap ring (VSS), 0.6 um wide, 1.5 um off the cells' outlines (their Metal2 pins stand 1.26 um past them); neighbouring columns share a side |
+| pad to Activ | 12.0 um from the pad's flat edge to the ring (Pad.d1R asks 11.2 um) |
+| ports | all three on the right edge: PAD on TopMetal2 (the exit's last 2 um, 5 um tall), VCC and VSS on Metal2 (the bars' last 2 um, where they are Metal2 alone) |
+| area | 11195 um2, 136.51 x 82.01 um (signoff figure rf_pad.area_um2) |
 
-Why these diodes. They are sized for ESD, not for noise. The kit's default 0.78 um diodes hold
-about 1 fF together and protect nothing, so the plan asks for 100 to 150 fF of junction in all
-(design-review R9). The sizing script picks the two squares in `tafgrid.sizing.pad_mux` from the
-kit's models; no ESD strike was simulated and the diodes' current rating is not checked here.
+Why these diodes. The plan asks for ESD diodes of the kit's 2 kV HBM class (architecture
+section 4). The antenna diodes drawn before (dantenna 8.13 um, dpantenna 11.44 um, up to commit
+2236afc) are modelled for reverse bias only and carry kilo-ohms of series resistance, so they
+were no ESD diodes (design-review U3). The kit's cells have one size each, so the generator takes
+a class and a count, not a width. The 4 kV pair doubles the junction and halves the series
+resistance, and no row of the specification asks for it.
 
-Junctions, from the kit's models at PAD = 0 V DC (designs/sizes.toml [rf_pad], an ngspice .ac
-run by `tafgrid size`; the same at every corner, since cornerDIO has no corner for these
-diodes). The kit's KLayout deck reads the same area and perimeter from the layout.
+Junctions at PAD = 0 V DC, from an .ac run of the kit's models (designs/sizes.toml [rf_pad],
+`tafgrid size`), checked within 1 % against the level 1 depletion formula cj0 area /
+(1 + V/vj)^m of the model cards (`tafgrid.sizing.pad_mux`). cornerDIO loads one ESD library in
+every section, so the five corners read the same.
 
-| diode | junction area | perimeter | bias | capacitance |
+| diode | junction area | bias | capacitance | series resistance (rs / area) |
 |---|---|---|---|---|
-| dantenna | 66.10 um2 | 32.52 um | 0 V | 62.53 fF |
-| dpantenna | 130.87 um2 | 45.76 um | 3.3 V reverse | 62.49 fF |
+| diodevss_2kv | 35 um2 | 0 V | 32.97 fF | 5.71 ohm |
+| diodevdd_2kv | 35 um2 | 3.3 V reverse | 16.92 fF | 8.27 ohm |
 
 The pad's capacitance comes on top of the junctions (design-review F2), and the two are budgeted
-together. Wiring from `signoff extract signoff/mixer.toml rf_pad` (parasitics "c"), 2026-12-22:
+together. Wiring from Magic's "c" extraction (`make extract`, build/magic/rf_pad.spice,
+2026-12-23):
 
 | item | fF |
 |---|---|
-| junctions, both diodes | 125.02 |
-| PAD to VSS, wiring (pad, exit and stacks to the substrate) | 38.60 |
-| PAD to VCC, wiring | 4.30 |
-| total at PAD | 167.92 |
-| VCC to VSS, wiring (not on PAD) | 2.09 |
-| more at PAD that nf_pad_rise allows, worst corner (slow) | 263 |
+| junctions, both diodes | 49.89 |
+| PAD to VSS, wiring (pad, exit, stack and strap to the substrate) | 41.80 |
+| PAD to VCC, wiring (mostly the PAD combs beside diodevdd's VDD combs) | 15.62 |
+| total at PAD | 107.31 |
+| VCC to VSS, wiring (not on PAD) | 33.78 |
 
-The last row and the noise figures below come from `studies/pad_budget/` (noise bench, five
-corners, 2026-12-22). With the reference schematic of rf_pad, nf_pad_rise_db is 0.264 to 0.272
-dB. With its extraction in the schematic tile it is 0.277 to 0.287 dB (slow the highest); the
-pad's metal adds 0.013 to 0.015 dB. Most of the rise is the diodes' series resistance (the
-kit's model, 3.3 kOhm for the dantenna), not their capacitance: a plain 125 fF capacitor gives
-0.046 dB. With the fault `esd_4x_wider` in the layout and the schematic, the same run on the
-patched extraction gives 1.050 to 1.084 dB.
+The same extraction with the drawn wires' resistance (build/extracted_r/rf_pad.spice) puts
+0.155 ohm between the PAD port and the diodes' strap, 0.117 ohm from the VCC port to diodevdd's
+VDD comb and 0.094 ohm from the VSS port to diodevss's VSS comb. Beside the diodes' own 8.27 and
+5.71 ohm that is small.
 
-Checks at the defaults: `signoff run signoff/mixer.toml` (2026-12-22) drc "no violation", lvs
-"2 devices and 3 ports match", pex 44.98 fF of wiring. netgen, compiler netlist against the
-reference: "Circuits match uniquely." (`tests/test_rf_pad.py::test_compiler_netlist_matches_reference`).
-The kit's KLayout LVS deck: "Congratulations! Netlists match.", 2 device pairs (section below).
-Rule script: two closed rings, both diodes inside one. Magic extracts both diodes with "c"
-parasitics. With "rc" (scratch configuration, `--only pex`, 2026-12-22) signoff reported "the
-resistance extraction of rf_pad failed ... magic exited with -11", a crash, so the cell keeps
-"c" and any tile holding it will too (architecture section 4; `signoff help drawn`).
+PAD_NOISE_PARAGRAPH
+
+The ESD path at the 2 kV HBM peak (1.33 A forced as DC, typ; `studies/esd/`, 2026-12-23):
+
+| case | path | pad voltage, schematic | extraction | hand |
+|---|---|---|---|---|
+| +1.33 A to VCC | diodevdd forward | 12.10 V | 12.46 V | 12.10 V |
+| -1.33 A to VSS | diodevss forward | -8.76 V | -9.09 V | -8.76 V |
+| +1.33 A to VSS | needs mixer_top's clamp: PAD, diodevdd, VCC, clamp, VSS | 16.41 V without it | 16.83 V | |
+| -1.33 A to VCC | needs the clamp: VCC, clamp, VSS, diodevss, PAD | -16.77 V without it | -17.41 V | |
+
+The antenna diodes read 1674.59 V and -4045.09 V in the two forward cases. The hand figure is
+the diode law with the model's high-injection knee plus I times the series resistance, within
+1e-3 of ngspice. The clamp must hold VCC to VSS under about 3 V at 1.33 A, so that diodevdd does
+not break down in a negative strike to VCC (its bv is 11.81 V); the study gives the arithmetic.
+
+Checks at the defaults (scratch configuration with rf_pad's lines of signoff/mixer.toml,
+2026-12-23): drc "no violation", lvs "2 devices and 3 ports match" (signoff runs the kit's
+KLayout deck for the ESD cells, which Magic does not see), pex "91.21 fF and 6 resistors of
+wiring" on the project's netlist. netgen, compiler netlist against the reference: "Circuits
+match uniquely." (`tests/test_rf_pad.py::test_compiler_netlist_matches_reference`). The kit's
+KLayout LVS deck (`tafgrid klvs rf_pad`): "Congratulations! Netlists match.", 2 device pairs.
+Rule script: one closed ptap ring, both cells inside it. The same drc and lvs passed on
+count = 4 and on the 4 kV class, once and four times over (scratch run, 2026-12-23).
+
+Extraction. `signoff extract` refuses a cell with ESD devices (Magic sees no device there),
+so `make extract` runs Magic's "c" extraction itself (`src/tafgrid/magic_c.tcl`, the same
+commands as signoff's) and `tafgrid extract` finds the ESD cells on the GDS and writes them as
+the kit's subcircuits with the wires' resistance (docs/extraction.md). signoff/mixer.toml names
+that netlist as rf_pad's `extracted`.
 
 ## probe_mux
 
@@ -1477,8 +1500,10 @@ left out of the copy and named in a comment line. The deck removes such devices 
 extracted netlist only (`purge_devices` in rfmos_model_mapping.lvs), so it can't compare them.
 netgen and signoff still do. A test holds the copy equal to the schematic in ports, devices,
 nets and parameters, apart from these two changes. Only the models tried with the deck are
-converted (npn13G2, rppd, cap_cmim, dantenna, dpantenna, sg13_hv_nmos, sg13_hv_pmos). Any other
-model, card or line stops the run.
+converted (npn13G2, rppd, cap_cmim, dantenna, dpantenna, sg13_hv_nmos, sg13_hv_pmos, and the
+ESD cells diodevdd and diodevss of both classes). Any other model, card or line stops the run.
+An ESD card keeps the models' order VDD PAD VSS, which is the order the deck's reader takes for
+a D card of these models (custom_reader.lvs).
 
 The deck exits 0 on "Netlists don't match", and its wrapper prints PASS whenever the log holds
 the positive line, so neither counts as a verdict (finding R3). A run passes only when all of
@@ -1515,7 +1540,7 @@ Results (`tafgrid klvs --out build` on the eight primitives, 2026-12-22, 30.9 s 
 | cmim_array | match | 1 (m=4) | | 3.7 |
 | sub_grid | mismatch: both netlists empty | | | 3.9 |
 | guard_ring | mismatch: both netlists empty | | | 3.7 |
-| rf_pad | match | 2 | | 3.6 |
+| rf_pad | match (a later run with the ESD cells, `tafgrid klvs rf_pad`, 2026-12-23) | 2 | | 5.7 |
 | probe_mux | match | 6 | | 3.2 |
 
 On the tiles (`tafgrid klvs gm_stage quad_stage pair_tile`, scratch run) the deck fails. On

@@ -1,4 +1,4 @@
-# The pieces' extraction with wire resistance
+# The extraction with wire resistance
 
 Signoff simulates a cell's extraction. Magic's "c" extraction gives the wires no resistance, and
 its "rc" extraction gives an npn13G2's wires none and lumps some nets into one node, so the two
@@ -12,15 +12,30 @@ simulate: it must match the schematic and hold at least half of Magic's capacita
 copy of gm_stage's netlist with one Q1 card's collector and emitter swapped failed pex, "is not
 an extraction of this cell"). signoff's lvs stays Magic's own extraction against the schematic.
 
-    make extract      # signoff extract signoff/magic_c.toml PIECES; tafgrid extract --out build PIECES
+    make extract      # signoff extract signoff/magic_c.toml PIECES; tafgrid extract --out build PIECES;
+                      # Magic "c" on rf_pad (src/tafgrid/magic_c.tcl); tafgrid extract --magic build/magic rf_pad
 
 `make test` runs it after `make layouts` and before pytest and signoff.
+
+rf_pad is signed off the same way. Magic sees no device in the kit's ESD cells, so `signoff
+extract` refuses the cell, and `make extract` runs Magic's "c" extraction itself with
+src/tafgrid/magic_c.tcl (the commands of signoff's own script: flatten, `extract all`,
+`ext2spice lvs`, no resistance) into build/magic/rf_pad.spice. `tafgrid extract` then finds each
+ESD cell on the GDS (tafgrid.leads.esd_terminals: the class from the outline, 9.72 or 14.32 by
+37.05 um, the kind from the label on the rail's Metal2 comb) and writes it as the kit's
+subcircuit, `XESD1 VCC__1 PAD__1 VSS__1 diodevdd_2kv`. Its terminals are the cell's own metal
+of each net: the PAD comb and the rail's comb on Metal2 and the outer ring on Metal1, whose
+wiring inside the cell the model holds. Each must lie on a net that Magic's netlist names. The
+cells' VSS is the substrate's net for the capacitance rule below. The bond pad's octagon enters
+the grid as the staircase inside it, in 1 um bands (55.6 um2 of 5303 left out; its area share
+goes to capacitance only, since no terminal lies on it).
 
 ## What it writes
 
 | input | from |
 |---|---|
 | build/extracted/CELL.spice | `signoff extract`: Magic's "c" netlist, flat, with the schematic's net names |
+| build/magic/rf_pad.spice | Magic's "c" netlist of rf_pad from src/tafgrid/magic_c.tcl, its nets named by the port labels |
 | build/gds/CELL.gds | the compiler |
 | the kit's `sg13g2_typ.itf` | sheet resistance of each metal, resistance of each via cut |
 
@@ -85,8 +100,10 @@ each piece within 1e-8).
 - A plate or pad is one node, so current spreading inside a cmim plate or along an npn13G2's
   emitter strip is not modelled (as in the span check).
 - Only the typical ITF is read; the metal corners of the kit are not extracted.
-- Only npn13G2, rppd and cap_cmim are known. rf_pad (ESD diodes) and probe_mux (MOS) are not
+- Only npn13G2, rppd, cap_cmim and the kit's ESD cells are known. probe_mux (MOS) is not
   extracted this way; a card of another kind fails as a line not read.
+- An ESD cell's inner wiring (its combs and rings) is one node a terminal: the model's rs is
+  taken to hold it.
 - Magic's coupling capacitors have no place on the layout, so where a net has several nodes the
   split by area is a rule, not a field solution.
 
@@ -105,6 +122,10 @@ each piece within 1e-8).
 | a conductance pruned just past the limit (0.5e-9 of the largest, its node cut off) | the written-network check | fails; 2e-9 passes |
 | a size 6 nm off Magic's | 4 nm passes | fails "devices differ" |
 | a missing GDS or netlist, a garbled line, an unknown card, a missing .ends, a terminal on no metal, a port on two unjoined pieces of metal, a net cut apart (every Via2 removed), a card removed, two pins swapped | | each fails with its reason; `tafgrid extract` exits 1 and writes no file |
+| rf_pad: diodevdd's VDD comb to the VCC port | klayout.pex's tesselation: 0.120 against our 0.117 ohm (on VSS and PAD it ran out of memory) | within 3 % |
+| rf_pad: both ESD cells, their models and nets | the layout: both PAD combs on one strap node, VSS the substrate's net | exact |
+| the staircase inside an octagon with 6 um slanted edges, 1 um bands | hand: 24 half squares of 1 um, 12 um2 left out | exact |
+| an ESD terminal on a net Magic does not name, no card and no ESD cell, an ESD cell with no outline or no labels | | each fails with its reason |
 
 Magic's "rc" agrees where a span runs on wide metal (CD's return: 0.883 against 0.851 ohm) and
 reads up to three times ours where it runs through via arrays: RT's four VSS pads to the VSS
@@ -117,7 +138,8 @@ check, which takes the drawn cuts too, agrees with ours.
 
 `tafgrid extract` on one thread (numpy and SciPy held to one thread, 2026-12-23, code of commit
 040e372): gm_stage 8.8 s, quad_stage 1.2 s, load_filter 1.0 s, level_shifter 1.5 s, bias_gen
-1.2 s, each with Python's start. gm_stage's VSS net, whose grid holds 444,000 nodes under CD's
+1.2 s, each with Python's start. rf_pad 8.6 to 10.6 s (2026-12-23, `make extract`), most of it on
+the bond pad's TopMetal2 grid; Magic's run on it under 1 s. gm_stage's VSS net, whose grid holds 444,000 nodes under CD's
 plate and the rings, takes most of its time. A conv run at typ on mixer_top's schematic with the
 five pieces' netlists takes 6.8 to 7.9 s on one thread against 4.0 to 4.2 s with their "c"
 netlists, compress 74.6 s against 44.6 s (docs/review.md, run table).

@@ -17,11 +17,11 @@ Double Balanced IF Down-conversion Mixer"): a Gilbert cell, emitter followers as
 | level_shifter | followers QF1/QF2 with collector drop, series RS (level shift and second IF pole), sinks QS1/QS2 with 0.5 V emitter resistors, cmim between IFP and IFN | OUTP OUTN IFP IFN VBS VCC VSS |
 | bias_gen | VCC - RREF - VBRF - RSH - VBT - QR (diode) - RER - VSS; VBS from VBT through 5 kOhm; decoupling cmim on each | VBRF VBT VBS VCC VSS |
 | mixer_core | the five pieces, supply decoupling cmim | RFIN LOP LON IFP IFN VCC VSS |
-| rf_pad | dpantenna PAD to VCC, dantenna VSS to PAD, 125 fF of junction in all (ESD; review R9) | PAD VCC VSS |
+| rf_pad | the kit's ESD cells of the 2 kV class: diodevdd_2kv PAD to VCC, diodevss_2kv VSS to PAD, 49.9 fF of junction in all (review U3) | PAD VCC VSS |
 | probe_mux | two sg13_hv transmission gates and an inverter; SEL 0 puts IFP on PROBE, SEL 1 puts IFN | IFP IFN PROBE SEL VCC VSS |
 | mixer_top | mixer_core, rf_pad on RF, probe_mux | RF LOP LON IFP IFN PROBE SEL VCC VSS |
 
-Only kit devices: npn13G2, rppd, cap_cmim, dantenna, dpantenna, sg13_hv_nmos, sg13_hv_pmos. No
+Only kit devices: npn13G2, rppd, cap_cmim, diodevdd_2kv, diodevss_2kv, sg13_hv_nmos, sg13_hv_pmos. No
 source and no ideal element inside any cell (`tests/test_sizes.py::test_only_kit_devices_in_the_mixer_schematics`).
 All bias comes from bias_gen on VCC.
 
@@ -117,34 +117,41 @@ Generated from `designs/sizes.toml` by `tafgrid size-table` (run by `make sizes`
 
 ## Figures on the schematic
 
-Run: `signoff run signoff/mixer.toml --only spec` on 2026-12-23 with the sizes of issue 16
-(every mirror's emitter resistor at 0.5 V; RS sized with the follower's emitter resistance, the
-probe mux and the wiring); it judged each row's schematic item (ROW/schematic) at the five
-corners in 26.6 s on 8 cores. Figures from that run's `build/signoff/mixer/spec/values.csv`.
-The clean-clone gate of the commit that holds these sizes runs the same rows (docs/review.md,
-run table). Margins are to the specification's limit; the aim is issue 7's.
+Run: `signoff run signoff/mixer.toml` on 2026-12-23 with the sizes of issue 16 and rf_pad's
+ESD cells of issue 24 (commit 56fef5e's tree); it judged each row's schematic item
+(ROW/schematic) at the five corners, spec in 27 s on 8 cores. Figures from that run's
+`build/signoff/mixer/spec/values.csv`. The clean-clone gate of the commit that holds these sizes
+runs the same rows (docs/review.md, run table). Margins are to the specification's limit; the
+aim is issue 7's.
 
 | row | limit | aim | typ | slow | fast | slowhbt_lowres | fasthbt_highres | worst | margin |
 |---|---|---|---|---|---|---|---|---|---|
 | conv_gain, dB | >= 8 | >= 11 | 12.15 | 11.70 | 12.46 | 11.92 | 12.20 | 11.70 (slow) | 3.70 dB |
-| nf_static, dB | <= 7 | | 5.17 | 5.50 | 4.85 | 5.24 | 5.13 | 5.50 (slow) | 1.50 dB |
-| nf_pad_rise, dB | <= 0.5 | | 0.268 | 0.272 | 0.264 | 0.269 | 0.268 | 0.272 (slow) | 0.228 dB |
-| p1db_in, dBm | >= -15 | | -11.06 | -11.47 | -10.76 | -10.83 | -11.34 | -11.47 (slow) | 3.53 dB |
-| loft_corners, dB | >= 30 | | 42.64 | 44.04 | 41.08 | 40.18 | 45.01 | 40.18 (slowhbt_lowres) | 10.18 dB |
+| nf_static, dB | <= 7 | | 4.91 | 5.24 | 4.60 | 4.99 | 4.88 | 5.24 (slow) | 1.76 dB |
+| nf_pad_rise, dB | <= 0.5 | | 0.013 | 0.014 | 0.012 | 0.014 | 0.012 | 0.014 (slowhbt_lowres) | 0.486 dB |
+| p1db_in, dBm | >= -15 | | -11.38 | -11.74 | -11.03 | -11.12 | -11.63 | -11.74 (slow) | 3.26 dB |
+| loft_corners, dB | >= 30 | | 42.78 | 44.21 | 41.19 | 40.31 | 45.17 | 40.31 (slowhbt_lowres) | 10.31 dB |
 | supply_current, mA | <= 8 | <= 6 | 5.15 | 4.56 | 5.80 | 5.51 | 4.80 | 5.80 (fast) | 2.20 mA |
-| vce_peak, V | <= 1.5 | <= 1.35 | 1.205 | 1.235 | 1.176 | 1.202 | 1.205 | 1.235 (slow, QF1) | 0.265 V |
-| probe_loss, dB, sel 0 | <= 1 | | 0.146 | 0.200 | 0.110 | 0.198 | 0.111 | 0.200 (slow) | 0.800 dB |
+| vce_peak, V | <= 1.5 | <= 1.35 | 1.207 | 1.237 | 1.177 | 1.203 | 1.207 | 1.237 (slow) | 0.263 V |
+| probe_loss, dB, sel 0 | <= 1 | | 0.146 | 0.199 | 0.110 | 0.198 | 0.111 | 0.199 (slow) | 0.801 dB |
 | probe_loss, dB, sel 1 | <= 1 | | 0.146 | 0.200 | 0.110 | 0.198 | 0.111 | 0.200 (slow) | 0.800 dB |
 
-loft_mc (40 samples, fixed seeds, typical corner): least 37.70 dB (sample 34), greatest 44.23 dB;
-margin 7.70 dB (same run).
+loft_mc (40 samples, fixed seeds, typical corner): least 37.83 dB (sample 34), greatest 44.59 dB;
+margin 7.83 dB (same run).
+
+With the antenna diodes (the run before, at the same sizes) the rows read: nf_static 5.50 dB and
+nf_pad_rise 0.272 dB at slow, p1db_in -11.47 dBm, loft_corners 40.18 dB, loft_mc 37.70 dB,
+vce_peak 1.235 V; conv_gain, supply_current and probe_loss moved by 0.005 in their units or less.
+The ESD pair loads the pad with 49.9 fF behind 6 to 8 ohm, against 125 fF behind kilo-ohms, whose
+noise was most of the old rise; the rise falls by 0.26 dB. With less loss at the pad more of the
+available power reaches Q1's base, which brings compression 0.27 dB earlier.
 
 Against the sizes of issue 15 (the gate at 9700413) the gain rose 0.28 dB at each corner and the
 LO feedthrough fell 1.2 dB: the second IF pole moved up from 203 to 238 MHz at typ
 (studies/if_chain), so it passes a little more of both the IF and the LO. vce_peak rose 13 mV.
 The other rows moved by less than 0.01 in their units.
 
-Other figures of the same run:
+Other figures, of the run before (the antenna diodes; the pad does not enter these):
 - conv.gain_base_db, Q1's base to the loads: 13.15 (typ), 12.87 (slow), 13.31 (fast), 12.88
   (slowhbt_lowres), 13.27 (fasthbt_highres) dB. The largest Vce is QF1's at every corner.
 - noise.nf_core_db, mixer_core from its RF input: 4.90 (typ), 5.23 (slow), 4.58 (fast), 4.97

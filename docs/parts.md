@@ -31,9 +31,10 @@ catch an inversion that both views share.
 
 ## mixer_core and mixer_top extraction (review case 2)
 
-- Every binding row is judged on signoff's extraction of mixer_top, which keeps parasitics "c":
-  Magic's resistance extraction fails on the kit's antenna diodes (architecture section 4; the
-  failure is signoff's own note in 'signoff help drawn'; not yet seen in this project).
+- Every binding row is judged on mixer_top's extraction with the drawn wires' resistance
+  (`tafgrid extract`, docs/extraction.md). Magic's own "rc" extraction of rf_pad crashed with
+  the antenna diodes drawn before (docs/cells.md), and Magic sees no device in the kit's ESD
+  cells that rf_pad holds now, so rf_pad's netlist is the project's own.
 - Wiring and via resistance in the gm pair's leads adds to the noise factor in series with the
   50 ohm source: 5 ohm in each base and emitter lead of Q1/Q2 (20 ohm in the input loop)
   adds about 20/50 = 0.40 to F. `studies/review2/` runs this on a schematic gm stage.
