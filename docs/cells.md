@@ -1324,7 +1324,29 @@ The same extraction with the drawn wires' resistance (build/extracted_r/rf_pad.s
 VDD comb and 0.094 ohm from the VSS port to diodevss's VSS comb. Beside the diodes' own 8.27 and
 5.71 ohm that is small.
 
-PAD_NOISE_PARAGRAPH
+The pad's budget in nf_pad_rise (studies/pad_budget, noise bench at five corners, 2026-12-23;
+each term the step between two runs at slow, the worst corner):
+
+| term | size | rise at slow |
+|---|---|---|
+| junctions (a plain 49.89 fF capacitor in place of the diodes) | 49.89 fF | 0.0133 dB |
+| the diodes' series resistance (the schematic less the capacitor) | 5.71 and 8.27 ohm | 0.0008 dB |
+| wiring with its resistance (the extraction less the schematic) | 57.4 fF, 0.155 ohm to the strap | 0.0256 dB |
+| rf_pad as extracted | 107.3 fF | 0.0397 dB |
+| more capacitance at the pad that the row allows | 403 fF | to 0.5 dB |
+
+With the reference schematic the rise is 0.012 to 0.014 dB, with the extraction in the schematic
+tile 0.035 to 0.040 dB. At 2.4 GHz the ESD pair is nearly a plain capacitor. About half of the
+wiring (27.9 fF) is the ESD cells' own metal, which Magic extracts beside the model's junction;
+whether the kit's model already holds it is not stated, so the figure may count it twice. The
+cost grows with the square of the capacitance. With the antenna diodes the rise was 0.264 to
+0.272 dB on the schematic and 0.277 to 0.287 dB on the "c" extraction, most of it their
+series resistance, and the row allowed 263 fF more.
+
+The fault esd_4x_wider (four of each ESD cell) stays under the row: at most 0.105 dB on the
+schematic and 0.277 dB on the patched layout's extraction. The attempts, the analysis and a
+two-port fit of the pad's shunt are in studies/pad_budget/README.md; the pending row
+`tafgrid:fault:esd_4x_wider` holds the figures.
 
 The ESD path at the 2 kV HBM peak (1.33 A forced as DC, typ; `studies/esd/`, 2026-12-23):
 

@@ -224,6 +224,10 @@ with its resistors divided by 1,000 gave 6.13 dB. Of the other 0.33 dB, 0.31 dB 
 (five_r's gm_stage with the four other pieces' "c" netlists: 6.12 dB). five_spans carried only
 the spans and read 6.10 dB.
 
+The figures above are with rf_pad's antenna diodes. With its ESD cells (issue 24) five_r reads
+10.65 dB of gain, 6.34 dB of NF, 0.029 dB of pad rise, -11.28 dBm P1dB (all at slow), 42.62 dB of
+loft at slowhbt_lowres, 36.06 dB worst of 40 and 1.332 V (studies/pieces/README.md).
+
 "c" hides both old faults: the planted copy reads in five_c as the mended layout does, to
 0.01 dB. With the wires' resistance the planted copy misses nf_static at every corner (8.78 to
 9.30 dB), as the layout of issue 16 does (7.74 to 8.34 dB; the fourth review read 7.70 to

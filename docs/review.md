@@ -10,15 +10,15 @@ passes), listed (a row in `signoff/pending` holds it).
 
 | id | finding | covered by | status |
 |---|---|---|---|
-| R1 | quad fault does not reach the LO line | `tests/faults/quad_emitter_halved.patch` (Q3's second device drawn as a tied dummy in switch_quad.py and written so in the reference: half its emitter length, layout and schematic) run by `make fault-figures` on conv at 5 corners and 40 samples; figures below and beside `tafgrid:fault:quad_emitter_halved` | holds on the schematic: no row catches the fault (loft_corners 41.98 dB worst with it, 40.18 clean; loft_mc 37.74 with it, 37.70 clean; sizes of issue 16, 2026-12-23). The patched quad_stage passed signoff drc and lvs in a scratch run. Not planted; listed. The design is not weakened |
+| R1 | quad fault does not reach the LO line | `tests/faults/quad_emitter_halved.patch` (Q3's second device drawn as a tied dummy in switch_quad.py and written so in the reference: half its emitter length, layout and schematic) run by `make fault-figures` on conv at 5 corners and 40 samples; figures below and beside `tafgrid:fault:quad_emitter_halved` | holds on the schematic: no row catches the fault (loft_corners 42.11 dB worst with it, 40.31 clean; loft_mc 38.19 with it, 37.83 clean; sizes of issue 16 with rf_pad's ESD cells, 2026-12-23). The patched quad_stage passed signoff drc and lvs in a scratch run. Not planted; listed. The design is not weakened |
 | R2 | a fault planted before its row passes can't flip anything | each `[[fault]]` lands with its row's first pass on mixer_top's extraction; `faults` PASS in that run | open: the three circuit faults are patches tried on the schematic only (`make fault-figures`); none is a `[[fault]]` yet; listed under the three `tafgrid:fault:*` rows |
 | R3 | the kit's LVS script and netgen say success on failure | netgen part: `src/tafgrid/lvs.py`, `tests/test_lvs.py` (a match, a mismatch, a missing netlist, a report with neither line, a stale report, a non-SPICE netlist, Nx=10 against Nx=4, Nx missing on one side, netgen missing, a time-out); `tests/test_cells.py::test_compiler_netlist_matches_reference` in `make test` (`make compare` runs the same from the command line); tiles: `lvs.compare_tile`, the tile and its subcells on both sides, `tests/test_tiler.py::test_pair_tile_netlist_matches_its_reference` and `test_compiled_tile_matches_its_netlist_by_netgen` (a swapped strap net is a mismatch). netgen on a cell with no device (sub_grid, guard_ring) ends "Not checked.", read as a mismatch (`tests/test_sub_grid.py`, `tests/test_guard_ring.py`). Kit `run_lvs.py` part: `src/tafgrid/klvs.py`, `tests/test_klvs.py` (a match, a mismatch, a missing netlist, GDS, deck or Python, a log with neither line, a log with both, a stale log or .lvsdb, a crash, a time-out, a log that says match while the .lvsdb does not, a loose port mode); `make klvs` and the deck on every cell of the registry in `make test` | covered on the primitives: the deck matches hbt_pair, switch_quad, rppd_array, cmim_array, rf_pad, probe_mux and hbt_single (docs/cells.md); it can't serve sub_grid and guard_ring (no device), and it fails on the tiles (gm_stage, quad_stage, pair_tile: subcell labels read as ports), listed as `tafgrid:check:klayout_lvs`. netgen compares the five pieces against their flat references (`tests/test_tiler.py`) |
 | R4 | CI overruns 60 minutes at 60 s a transient | run table below, re-timed when a bench or the tile changes | schematic part covered: conv from the operating point, 5 ns + 10 ns at 5 ps, 1.4 s a run; compress one stepped transient a corner, 12.3 s a run (one thread, schematic); the gate at c205300 took 141.3 s under `taskset -c 0,1` (run table, with the projection for the extracted tile). Open for the extracted tile: listed under the rows' layout items |
 | R5 | the flow's pieces were not cells | five piece tiles with placement descriptions and references; `make flow` S1 | five of five: gm_stage, quad_stage, load_filter, level_shifter and bias_gen are listed cells of signoff/mixer.toml (drc, lvs, pex in `make test`; netgen against their flat references in pytest); `studies/pieces/conv_pieces.py` runs conv with gm_stage, quad_stage, both or all five extracted (docs/cells.md, 2026-12-23). Open: mixer_core and `make flow` (`tafgrid:cell:mixer_core`, `tafgrid:study:parasitic_flow`) |
-| R6 | a strap across one degeneration resistor barely fails | `tests/faults/degen_shorted.patch` joins e1, e2 and the tail node; `make fault-figures` runs compress on the patched schematic at 5 corners; the extraction run comes with the layout | schematic: caught at every corner (p1db_in -22.22 to -24.07 dBm with the fault, -10.76 to -11.47 clean; sizes of issue 16); the layout run is listed as `tafgrid:fault:degen_shorted` |
+| R6 | a strap across one degeneration resistor barely fails | `tests/faults/degen_shorted.patch` joins e1, e2 and the tail node; `make fault-figures` runs compress on the patched schematic at 5 corners; the extraction run comes with the layout | schematic: caught at every corner (p1db_in -22.74 to -24.45 dBm with the fault, -11.03 to -11.74 clean; sizes of issue 16 with rf_pad's ESD cells); the layout run is listed as `tafgrid:fault:degen_shorted` |
 | R7 | trnoise does not repeat; a short record is noisy | dsbnoise at typ, 1 us at 5 ps, spread printed | open: listed as `tafgrid:stretch:nf_dsb` |
 | R8 | headroom stack did not add up | `vce_peak` row at every corner; the sizing script's Vce budget, refused past 1.5 V (`tests/test_sizes.py::test_vce_budget_refused_just_past_the_limit`, 1.499 V passes, 1.501 V is refused naming quad and the corner); the budget's operating point against the dc bench within 40 mV (`tests/test_benches.py::test_vce_budget_operating_point_against_simulation`) | schematic covered: vce_peak/schematic 1.235 V worst (slow, QF1), `signoff run --only spec` with the sizes of issue 16 (docs/mixer.md). The follower sinks' 0.45 V on RE: `studies/bias_dc/bias_dc.py` exits 1 below it (tests/test_bias_dc.py); with the sizes of issue 15 it read 0.4291 V at slow, so the sizing script now plans 0.5 V on every mirror's emitter resistor; now 0.4785 V least (slow), schematic and extractions. The layout item stays listed as `mixer:spec:vce_peak` |
-| R9 | pad diodes too small to matter | rf_pad drawn with 125 fF of junction (`src/tafgrid/cells/rf_pad.py`, docs/cells.md); `tests/faults/esd_4x_wider.patch` (both diodes w x 4, layout defaults and schematic); `make fault-figures` runs noise on the patched schematic at 5 corners; `studies/pad_budget/pad_noise.py` runs noise with the patched rf_pad's extraction | schematic: caught at every corner (nf_pad_rise 1.016 to 1.047 dB with the fault, 0.264 to 0.272 clean); with rf_pad's extraction in the schematic tile: 1.050 to 1.084 dB with the fault, 0.277 to 0.287 clean (studies/pad_budget, 2026-12-22); the patched layout passed signoff drc and lvs in a scratch run. Not planted yet: listed as `tafgrid:fault:esd_4x_wider` until mixer_top's extraction (R2) |
+| R9 | pad diodes too small to matter | rf_pad drawn with the kit's ESD cells of the 2 kV class since issue 24 (design-review U3; 49.89 fF of junction, `src/tafgrid/cells/rf_pad.py`, docs/cells.md); before, with 125 fF of antenna diodes; `tests/faults/esd_4x_wider.patch` (four of each ESD cell, layout default and schematic); `make fault-figures` runs noise on the patched schematic at 5 corners; `studies/pad_budget/pad_noise.py` runs noise with the patched rf_pad's extraction; two further attempts (`esd_4x_wider_4kv.patch`; temperature and supply crossings) and a two-port fit in studies/pad_budget | not caught since issue 24: nf_pad_rise 0.094 to 0.105 dB on the schematic with the fault, 0.012 to 0.014 clean; 0.252 to 0.277 dB with the patched layout's extraction; of the attempts only the 4 kV pair four times over, on its extraction (0.657 to 0.713 dB), passes 0.5 dB (studies/pad_budget, 2026-12-23). With the antenna diodes it was caught (1.016 to 1.047 dB), by their kilo-ohms of series resistance. Listed as `tafgrid:fault:esd_4x_wider` with the figures; the design is not weakened |
 | X1 | rejected: "gain is 6 dB short" | `tests/test_benches.py::test_gain_base_against_closed_form`: conv.gain_base_db 13.15 dB against the closed form with the load pole, 13.42 dB, at typ (1 dB window; a halved current, 6 dB, fails: `test_closed_form_catches_a_factor_of_two`) | covered on the schematic |
 
 ## Cases of the second review of the plan (issue 5)
@@ -38,7 +38,7 @@ Each case is taken with the order it concerns.
 | case | concerns | what covers it | status |
 |---|---|---|---|
 | F1 | noise bench: both NF terms from one extraction mode | `benches/noise.sp`: mixer_top and mixer_core in one deck, the same source, static LO and loads (`tests/test_bench_decks.py::test_noise_bench_feeds_both_devices_alike`); on the schematic both terms are reference schematics | schematic: fixed. Extraction: not built yet; the rule (mixer_core listed like mixer_top, the "rc" comparison a bench of its own) is in `docs/parts.md` and the reason of `tafgrid:cell:mixer_core` |
-| F2 | rf_pad: pad metal capacitance beside the junctions | rf_pad drawn with nothing under its TopMetal2 pad (`tests/test_rf_pad.py::test_nothing_but_top_metal_under_the_pad`); the budget of junction and pad together in docs/cells.md (125.0 fF of junction, 42.9 fF of wiring on PAD, 167.9 fF in all); `studies/pad_budget/pad_noise.py` reruns the noise bench with rf_pad's extraction at 5 corners | fixed for rf_pad: nf_pad_rise 0.277 to 0.287 dB with the extraction against 0.264 to 0.272 with the schematic; the pad's metal adds 0.013 to 0.015 dB; the row allows 263 fF more at the pad (slow). Most of the rise is the diodes' model series resistance: a plain 125 fF capacitor gives 0.046 dB. mixer_top's own extraction is not built yet |
+| F2 | rf_pad: pad metal capacitance beside the junctions | rf_pad drawn with nothing under its TopMetal2 pad (`tests/test_rf_pad.py::test_nothing_but_top_metal_under_the_pad`); the budget of junction, wiring and the diodes' resistance in docs/cells.md (issue 24: 49.89 fF of junction, 57.4 fF of wiring on PAD, 107.3 fF in all); `studies/pad_budget/pad_noise.py` reruns the noise bench with rf_pad's extraction with wire resistance at 5 corners | fixed for rf_pad: nf_pad_rise 0.035 to 0.040 dB with the extraction against 0.012 to 0.014 with the schematic; the wiring adds 0.026 dB at slow, about half of it the ESD cells' own metal; the row allows 403 fF more at the pad (slow; studies/pad_budget, 2026-12-23). With the antenna diodes: 0.277 to 0.287 dB, 263 fF more. mixer_top's own extraction is not built yet |
 | F3 | compress bench: a fixed power list, at most 12 segments | `benches/compress.sp`: -40, -30, -20, then -16 to -8 dBm in 1 dB steps, 12 levels of 12.5 ns (2.5 ns settling + one IF period) after 5 ns; `tests/test_bench_decks.py::test_compress_power_list_keeps_f3` | fixed: 12.3 s a corner on the schematic (one thread); 20 ns levels moved p1db_dbm by 0.017 dB (`studies/compress_settle/`) |
 | F4 | gain hand check at the right points | conv prints gain_base_db (Q1's base to the loads); held to (2/pi) R_L / (re + Re) x the load pole within 1 dB; gain_db held to that x the follower, second-pole and coupling factors of sizes.toml within 1 dB (`tests/test_benches.py`) | fixed: 13.15 against 13.42 dB and 11.91 against 12.57 dB at typ |
 | F5 | probe bench: loss from \|H\|, phase within 30 degrees | `tafgrid.measure.probe_loss`, `benches/probe_post.py`; tests: 29.9 degrees passes, 30.1 fails with 99 dB; a one-pole 0.600 dB reads 0.600 dB, not 1.200 (`tests/test_measure.py`, `tests/test_bench_posts.py`) | fixed |
@@ -62,7 +62,7 @@ The reviewer built 687f5e5, extracted the five pieces and ran the benches in the
 |---|---|---|---|
 | U1 | gm_stage's tail strap drawn asymmetric: Q2's degeneration 5.9 ohm above Q1's, loft 30.27 dB at fast, 29.94 dB worst of 40 | the span check (`tafgrid spans`, in `make rules`): the pair tail, QT's collectors to each side's Re, within 0.5 ohm; the budget checked by a run (docs/cells.md, "Span budgets": 0.5 ohm on e2's side costs 1.94 dB of loft at fast, 2 ohm 6.46 dB); planted case `tests/faults/tail_strap_narrow.patch`, failed by `tests/test_spans.py::test_planted_case_fails_the_span_check` (tail alone, 5.53 ohm apart); mend in designs/gm_stage.toml (QT's collector pin at its track's middle, a 4 um Metal3 and Metal4 strap to each side) | covered: tail 0.906 / 1.016 ohm, 0.109 apart (commit 97c0b4a); five_spans on the mended pieces: loft_corners 42.43 dB, loft_mc 35.81 dB (studies/pieces, commit 68f41a5); as planted: 31.99 and 31.89 dB. Since issue 23 signoff simulates each piece on its extraction with wire resistance (`tafgrid extract`, docs/extraction.md; `test_reduced_network_equals_the_direct_solve` reads the tail halves 0.906 / 1.016 ohm from it): five_r mended 42.53 / 35.92 dB, planted 32.43 / 32.17 dB, no loft miss; "c" alone reads the planted copy as the mended one (42.79 / 36.47 dB) |
 | U2 | CD's plate (Q2's base AC ground) reaches VSS through 81.3 ohm: static NF 7.70 to 7.93 dB | the span check: the return cd_return, CD's bottom plate to the VSS port, at most 2 ohm; planted case `tests/faults/cd_return_thin.patch` (cd_return alone, 149 ohm); a cut in the bus fails cd_return by name (`test_an_open_span_fails_by_name`); mend: an 8 um Metal5 bus from CD's plate to the VSS exit | covered: 0.851 ohm (commit 97c0b4a); five_spans: nf_static 5.48 to 6.10 dB at the five corners (68f41a5); as planted: 8.59 to 8.97 dB. With the extraction signoff now simulates (issue 23; CD's return 0.851 ohm in it, 0.883 in Magic's "rc"): five_r 5.77 to 6.60 dB mended, 8.78 to 9.30 dB planted (missed at every corner), 7.74 to 8.34 dB on the layout of issue 16; "c" alone reads 5.81 dB on the planted copy |
-| U3 | rf_pad's diodes are antenna diodes, not ESD diodes | rf_pad with the kit's 2 kV ESD pair and a clamp in mixer_top | open (issue 24); listed under `tafgrid:fault:esd_4x_wider` and `mixer:spec:nf_pad_rise` |
+| U3 | rf_pad's diodes are antenna diodes, not ESD diodes | rf_pad with the kit's diodevdd_2kv and diodevss_2kv (issue 24; `tests/test_rf_pad.py`, signoff drc, lvs by the kit's deck and pex on the project's netlist in `make test`, `tafgrid klvs rf_pad`); its extraction with the ESD cells and wire resistance (`make extract`, `tests/test_extract.py`); the ESD path at 1.33 A against a hand figure (studies/esd, `tests/test_esd_study.py`); the noise rows on the new pad (studies/pad_budget, docs/mixer.md); esd_4x_wider rewritten and run with three attempts | covered for rf_pad: forced 1.33 A gives 12.10 V (to VCC) and -8.76 V (to VSS) with the ESD pair, 1674.59 V and -4045.09 V with the antenna diodes (schematic; hand figures within 1e-3); nf_pad_rise 0.014 dB at the worst corner on the schematic (signoff run, 2026-12-23), 0.040 dB with the extraction. Open: the VCC to VSS clamp of mixer_top (its path and its 3 V budget in studies/esd; `tafgrid:cell:mixer_top`) and the fault esd_4x_wider, not caught (`tafgrid:fault:esd_4x_wider`) |
 | U4 | the floor plan of bias_gen under gm_stage can't be drawn | mixer_core with a routing channel | open (mixer_core not laid out); listed as `tafgrid:cell:mixer_core`. gm_stage's VBRF now leaves on its left edge (docs/cells.md), which the channel must reach |
 
 Every other span of the five pieces was brought within its budget in the same change: quad_stage's
@@ -74,27 +74,30 @@ three pairs (1.37, 0.50 and 0.80 ohm apart before, 0.002 to 0.030 after), load_f
 Each fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug.
 `tests/faults/schematic_run.sh FAULT BENCH` copies the work tree, applies the patch and runs
 `signoff sim signoff/mixer.toml BENCH --schematic`; `make fault-figures` runs the three below.
-Faulted figures: `make fault-figures` in the work tree with the sizes of issue 16, 2026-12-23 (35.4 s);
-it prints each row's worst and range. Clean figures: `signoff run signoff/mixer.toml --only spec`
-the same day (docs/mixer.md).
+Faulted figures: `make fault-figures` in the work tree with the sizes of issue 16 and rf_pad's
+ESD cells (issue 24), 2026-12-23 (33.8 s); it prints each row's worst and range. Clean figures:
+`signoff run signoff/mixer.toml` the same day, same tree (docs/mixer.md).
 Not in `make test`; no `[[fault]]` entry yet (R2: each lands with mixer_top's extraction).
 
 | fault | patch | row | corner | clean | with the fault | caught |
 |---|---|---|---|---|---|---|
-| quad_emitter_halved | Q3's second device a tied dummy in switch_quad.py, XQ3_2 so in schematics/quad_stage.spice | loft_corners, dB (>= 30) | five corners | 42.64 / 44.04 / 41.08 / 40.18 / 45.01 (typ / slow / fast / slowhbt_lowres / fasthbt_highres) | 41.98 (slowhbt_lowres) to 46.07 | no |
-| quad_emitter_halved | the same | loft_mc, dB (>= 30), 40 samples at typ | least of 40 | 37.70 (sample 34) | 37.74 (sample 19) | no |
-| degen_shorted | e1, e2 and the tail node one net in schematics/gm_stage.spice | p1db_in, dBm (>= -15) | five corners | -11.06 / -11.47 / -10.76 / -10.83 / -11.34 | -24.07 (fasthbt_highres) to -22.22 | yes, at every corner |
-| esd_4x_wider | both diodes w x 4 in schematics/rf_pad.spice | nf_pad_rise, dB (<= 0.5) | five corners | 0.268 / 0.272 / 0.264 / 0.269 / 0.268 | 1.016 to 1.047 (slow) | yes, at every corner |
+| quad_emitter_halved | Q3's second device a tied dummy in switch_quad.py, XQ3_2 so in schematics/quad_stage.spice | loft_corners, dB (>= 30) | five corners | 42.78 / 44.21 / 41.19 / 40.31 / 45.17 (typ / slow / fast / slowhbt_lowres / fasthbt_highres) | 42.11 (slowhbt_lowres) to 46.23 | no |
+| quad_emitter_halved | the same | loft_mc, dB (>= 30), 40 samples at typ | least of 40 | 37.83 (sample 34) | 38.19 (sample 19) | no |
+| degen_shorted | e1, e2 and the tail node one net in schematics/gm_stage.spice | p1db_in, dBm (>= -15) | five corners | -11.38 / -11.74 / -11.03 / -11.12 / -11.63 | -24.45 (fasthbt_highres) to -22.74 | yes, at every corner |
+| esd_4x_wider | four of each ESD cell (count 4) in rf_pad.py and schematics/rf_pad.spice (issue 24; before, both antenna diodes w x 4: 1.016 to 1.047 dB, caught) | nf_pad_rise, dB (<= 0.5) | five corners | 0.013 / 0.014 / 0.012 / 0.014 / 0.012 | 0.094 to 0.105 (slow) | no |
 
-- quad_emitter_halved raises the worst loft_db by 1.8 dB (1.1 to 1.8 dB at the corners in the run of
-  2026-12-23 with the sizes of issue 15): a quad offset moves energy to
+- quad_emitter_halved raises the worst loft_db by 1.8 dB (1.1 to 1.8 dB at the corners in the run
+  above): a quad offset moves energy to
   DC and 2 x LO, not to the LO line (R1). No row catches it on the schematic. It stays a listed
   fault row with these figures; when it is planted and still missed, its row moves to
   `mixer:faults:quad_emitter_halved` (a listed miss). The design is not weakened.
-- degen_shorted: the gain at -40 dBm rises from 11.9 to 20.0 dB (typ, sizes of issue 15); the 1 dB point falls between
+- degen_shorted: the gain at -40 dBm rises from 12.1 to 20.2 dB (typ); the 1 dB point falls between
   the -30 and -20 dBm levels and is interpolated across that 10 dB step, which reads low. Either
   way it lies 7 dB or more past -15 dBm.
-- esd_4x_wider: nf_static rises to 5.60 to 6.28 dB (still under 7 dB); nf_pad_rise catches it.
+- esd_4x_wider: with the kit's ESD cells (issue 24) the rise stays under the row in every run:
+  0.277 dB at most on the patched layout's extraction, and of the three recorded attempts only
+  the 4 kV pair four times over, on its extraction, passes 0.5 dB (studies/pad_budget/README.md).
+  It stays listed as `tafgrid:fault:esd_4x_wider` with the figures. The design is not weakened.
 
 ## Checks added with the compiler (issue 3)
 

@@ -152,6 +152,32 @@ gain at fast read 9.78 dB against 10.53 dB once that capacitance, most of it to 
 stays on the VSS port (docs/extraction.md, "Where the capacitance goes"). The figures above are
 all with the second rule.
 
+## five_r with rf_pad's ESD cells (issue 24)
+
+The same view, run again once rf_pad held the kit's 2 kV ESD cells in place of the antenna
+diodes; rf_pad enters as its reference schematic, as before. 2026-12-23, tree of commit 56fef5e:
+
+    .venv/bin/python studies/pieces/views.py --views five_r --out build/views24 --jobs 3   # 308 s in all
+
+| figure | typ / slow / fast / slowhbt_lowres / fasthbt_highres |
+|---|---|
+| gain_db | 11.06 / 10.65 / 11.32 / 10.77 / 11.16 |
+| loft_db | 45.08 / 46.88 / 43.24 / 42.62 / 47.56 |
+| vce_peak_v | 1.305 / 1.332 / 1.274 / 1.292 / 1.313 |
+| QT Vce least, -30 dBm | 0.483 / 0.472 / 0.489 / 0.470 / 0.491 |
+| nf_static_db | 5.90 / 6.34 / 5.52 / 5.93 / 5.94 |
+| nf_core_db | 5.88 / 6.31 / 5.49 / 5.91 / 5.91 |
+| nf_pad_rise_db | 0.027 / 0.029 / 0.026 / 0.028 / 0.027 |
+| p1db_dbm | -10.68 / -11.28 / -10.14 / -10.32 / -11.02 |
+| QT Vce least, -8 dBm | 0.422 / 0.414 / 0.426 / 0.410 / 0.431 |
+| idd_ma | 5.123 / 4.540 / 5.767 / 5.479 / 4.777 |
+
+loft_mc, least / greatest / mean of the 40 samples: 36.06 (sample 7) / 51.17 / 44.95.
+
+Against the antenna diodes NF at slow falls from 6.60 to 6.34 dB and the pad's rise from 0.290 to
+0.029 dB; nf_core_db does not move. P1dB at slow comes 0.29 dB earlier (-10.99 to -11.28 dBm),
+as on the schematic, and gain, loft and Vce move by 0.1 dB or 2 mV at most.
+
 ## Figures on the mended layouts (issue 22)
 
 Runs of 2026-12-23 at commit 68f41a5 (layouts of issue 22: gm_stage's
