@@ -24,7 +24,8 @@ neighbouring rings share their side.
   NWell ring (its VDD) through Via1.
 - VSS: diodevss's VSS pin (Metal2, bottom of the column) runs in a bar, Metal2 to Metal5, to the
   right edge, with Via1 down to the ring's bottom side; diodevdd's outer ptap ring (its VSS)
-  reaches the ring's right side through a Metal1 bridge.
+  reaches the ring's right side through a Metal1 bridge, and that side has Metal2 and Via1 down
+  to the bar.
 
 Ports on the right edge: PAD on TopMetal2 (the exit), VCC and VSS on Metal2 (the bars).
 """

@@ -204,6 +204,16 @@ CI's budget is 60 minutes on 2 cores; a later session's machine may have only 2 
 | the same with `--views five_c --jobs 2`; planted five_r and five_c; issue 16's layout, five_r | as above | 3 or 2 | 124 + 146; 125 + 185; 105 + 144; 130 + 168 | 2026-12-23 |
 | `pytest tests/test_extract.py` | 35 tests, one gm_stage extraction a test that needs it and one Magic "rc" run | 8 | 53 | 2026-12-23 |
 | `bash .ci/run` on a clean clone beside the work tree, empty HOME, commit 0eac424 (issue 23) | venv and pip install, make test (`make sizes` ran, layouts, `make extract`, pytest 972 tests in 255 s, rules 15 of 15 and spans 6 of 6 tiles, signoff whole with the five pieces on their `tafgrid extract` netlists: drc 19 s, lvs 20 s, pex 20 s, spec 122 s, faults 34 s; SIGNOFF OPEN); other runs of the session on the other cores | 2 (`taskset -c 0,1`) | 511 | 2026-12-23 |
+| `make extract`, tree of 29a6167 (issue 24) | signoff extract of the five pieces, tafgrid extract on them, Magic "c" on rf_pad (`src/tafgrid/magic_c.tcl`, under 1 s) and tafgrid extract on it (8.6 to 10.6 s in later runs) | 8 | 29.6 | 2026-12-23 |
+| `signoff run build/scratch/esd.toml --only drc,lvs` (scratch: rf_pad, count 4, the 4 kV class once and four times) | drc 18 s, lvs 7 s (signoff's own figures) | 8 | 25 | 2026-12-23 |
+| `tafgrid klvs --out build rf_pad` | the kit's deck on rf_pad with the ESD cells | 8 | 5.7 | 2026-12-23 |
+| `make sizes`, rf_pad's ESD sizing | the sizing runs and the closed forms | 1 | 4.5 | 2026-12-23 |
+| `signoff run signoff/mixer.toml`, tree of 56fef5e (rf_pad's ESD cells) | drc 10 s, lvs 4 s, pex 4 s, spec 27 s, faults 30 s (signoff's own figures) | 8 | 57.9 | 2026-12-23 |
+| `studies/esd/esd_path.py` | three operating points: schematic, extraction, antenna diodes | 1 | 1.2 | 2026-12-23 |
+| `studies/pad_budget/pad_noise.py`; `pad_shunt.py`; `crossings.py`; `esd_cells.py` | 50 noise runs; 105 noise and 105 admittance runs; 24 and 24 a netlist; Magic on four ESD cells | 1 | 13.7; 27.9; 8.8; 3.3 | 2026-12-23 |
+| `studies/pieces/views.py --views five_r --jobs 3`, tree of 56fef5e | conv (5 + 40 samples), then noise, compress, dc (5 each) | 3 | 134 + 173 | 2026-12-23 |
+| `make fault-figures`, tree of 157c542 | three patched copies: conv (45 runs), compress (5), noise (5) | 8 | 33.8 | 2026-12-23 |
+| `pytest tests/test_extract.py -k "esd or staircase or no_card"` | rf_pad's extraction, the tesselation of its VCC net (about 50 s), the failures | 8 | 67.0 | 2026-12-23 |
 
 Seconds a corner on the schematic, one thread: conv 1.4, compress 12.3, noise 0.36, probe 0.28
 (two runs, sel 0 and 1), dc under 0.3.
