@@ -17,9 +17,9 @@ BUILD = os.path.join(ROOT, "build")
 PIECES = ("gm_stage", "quad_stage", "load_filter", "level_shifter", "bias_gen")
 
 
-def _built(cell):
-    """(Magic's "c" netlist, GDS) of a piece in build/; `make test` writes both before pytest."""
-    magic = os.path.join(BUILD, "extracted", f"{cell}.spice")
+def _built(cell, magic_dir="extracted"):
+    """(Magic's "c" netlist, GDS) of a cell in build/; `make test` writes both before pytest."""
+    magic = os.path.join(BUILD, magic_dir, f"{cell}.spice")
     gds = os.path.join(BUILD, "gds", f"{cell}.gds")
     for path in (magic, gds):
         if not os.path.isfile(path):
@@ -405,12 +405,7 @@ def test_groups_on_metal_not_joined_fail():
 # rf_pad: the kit's ESD cells, which Magic does not see
 
 def _pad_built():
-    magic = os.path.join(BUILD, "magic", "rf_pad.spice")
-    gds = os.path.join(BUILD, "gds", "rf_pad.gds")
-    for path in (magic, gds):
-        if not os.path.isfile(path):
-            pytest.fail(f"{path} is missing: run `make extract` first")
-    return magic, gds
+    return _built("rf_pad", "magic")
 
 
 @pytest.fixture(scope="module")

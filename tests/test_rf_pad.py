@@ -54,24 +54,22 @@ def test_pad_keeps_its_recommended_rules(pad):
     assert (_region(pad, "TopVia2") & _region(pad, "Passiv")).is_empty()
 
 
-def test_rings_closed_and_diodes_inside(pad, tmp_path):
+def _rings(cell, tmp_path):
+    """(ring failures, closed rings as (kind, holes), ringed devices) of a built rf_pad."""
     path = str(tmp_path / "rf_pad.gds")
-    pad.layout.write(path)
+    cell.layout.write(path)
     ly, top = rules.read(path, "rf_pad")
     fails, found = rules.check_rings(ly, top)
-    assert fails == []
-    assert [(r.kind, r.polygon.holes()) for r in found if r.closed] == [("ptap", 1)]
-    assert [n for n, _ in rules.ringed_devices(ly, top)] == ["esd", "esd"]
+    return fails, [(r.kind, r.polygon.holes()) for r in found if r.closed], [n for n, _ in rules.ringed_devices(ly, top)]
+
+
+def test_rings_closed_and_diodes_inside(pad, tmp_path):
+    assert _rings(pad, tmp_path) == ([], [("ptap", 1)], ["esd", "esd"])
 
 
 def test_four_columns_share_their_ring_sides(tmp_path):
     four = rf_pad.build(count=4)
-    path = str(tmp_path / "rf_pad.gds")
-    four.layout.write(path)
-    ly, top = rules.read(path, "rf_pad")
-    fails, found = rules.check_rings(ly, top)
-    assert fails == []
-    assert [(r.kind, r.polygon.holes()) for r in found if r.closed] == [("ptap", 4)]
+    assert _rings(four, tmp_path) == ([], [("ptap", 4)], ["esd"] * 8)
     cards = [c for c in four.subckt.spice().splitlines() if c.startswith("X")]
     assert sum("diodevdd_2kv" in c for c in cards) == sum("diodevss_2kv" in c for c in cards) == 4
 

@@ -196,6 +196,17 @@ def vce_peak(waves, pairs):
     return best
 
 
+def read_printed(path, names):
+    """parse_printed of a file that must hold every one of names."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: file missing")
+    values = parse_printed(open(path).read())
+    missing = [n for n in names if n not in values]
+    if missing:
+        raise MeasureError(f"{path}: {', '.join(missing)} not printed")
+    return values
+
+
 def parse_printed(text):
     """{name: value} from `name = number` lines; other lines ignored."""
     out = {}

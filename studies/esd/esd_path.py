@@ -256,13 +256,7 @@ def worst(gaps):
 # runs
 
 def read_printed(path, names=PRINTED):
-    if not os.path.isfile(path):
-        raise measure.MeasureError(f"{path}: file missing")
-    values = measure.parse_printed(open(path).read())
-    missing = [n for n in names if n not in values]
-    if missing:
-        raise measure.MeasureError(f"{path}: {', '.join(missing)} not printed")
-    return values
+    return measure.read_printed(path, names)
 
 
 def run_view(netlist, folder):
