@@ -12,9 +12,10 @@ emitter strip, an rppd's two Metal1 pads, a cmim's TopMetal1 and Metal5 plates, 
 two Metal2 combs and outer Metal1 ring) and a port's pin shapes, shorted together. Magic sees no
 device in the kit's ESD cells: they are found on the GDS alone (tafgrid.leads.esd_terminals) and
 written as the kit's subcircuits, VDD PAD VSS, each terminal on a net that Magic names.
-A slanted shape (the bond pad's octagon) enters the grid as the staircase inside it. The network is the grid of tafgrid.leads on the net's drawn metal
-and vias (the kit's typical ITF), reduced to its terminals: the conductance between each pair
-is the reduced Laplacian's entry, so every pairwise resistance equals the direct solve's.
+The network is the grid of tafgrid.leads on the net's drawn metal and vias (the kit's typical
+ITF), reduced to its terminals: the conductance between each pair is the reduced Laplacian's
+entry, so every pairwise resistance equals the direct solve's. A slanted shape (the bond pad's
+octagon) enters the grid as the staircase inside it.
 A device's substrate or bulk pin has no metal and stays on the net's first node; so do the pins
 of a device whose every metal pin is on one net (a dummy), which carries no current.
 

@@ -14,13 +14,10 @@ import math
 import os
 import re
 
-import numpy as np
-
 from tafgrid.sizing import spice
 from tafgrid.sizing.core import C_PROBE as PROBE_C_F, SizingError   # one error for every refused size
 
 VCC_V = 3.3
-GRID_UM = 0.005
 
 # ---- rf_pad ----
 PAD_DC_V = 0.0                # RF source 0 V DC through 50 ohm; the pad couples to the gm stage by cap_cmim
@@ -29,6 +26,7 @@ ESD_CLASS = "2kv"             # architecture section 4; the cell's text gives th
 ESD_COUNT = 1
 ESD_LIB = "sg13g2_esd.lib"
 HAND_TOLERANCE = 0.01         # .ac run against the model card's formula
+
 # ---- probe_mux ----
 F_IF_HZ = 100e6
 IF_DC_V = (1.35, 1.5, 1.65)   # the IF outputs' DC over corners, and typical
@@ -41,11 +39,6 @@ P_OVER_N = 2.0                # sg13_hv PMOS carries about half the NMOS current
 INV_N_W_UM = 1.0              # the select is static; the inverter only holds SELB at a rail
 INV_P_W_UM = 2.0
 F_RON_HZ = 1e3
-
-
-def snap(x_um):
-    """x on the 5 nm grid, in um."""
-    return round(round(x_um / GRID_UM) * GRID_UM, 3)
 
 
 def _um(x):
