@@ -442,17 +442,21 @@ def test_esd_rail_lead_agrees_with_the_tesselation(pad):
     assert extract.between(plan.conductance, [0], [plan.nodes.index(node)]) == pytest.approx(tess, rel=0.03)
 
 
-def test_staircase_inside_an_octagon():
+@pytest.mark.parametrize("slant", [6000, 5995])
+def test_staircase_inside_an_octagon(slant):
+    """Slanted edges of 6 um, and of 5.995 um, whose 1 um bands end off the 5 nm grid: the
+    bands must stay joined, one piece of metal."""
     ly = db.Layout()
     ly.dbu = kit.DBU_UM
+    a, b = 4000, 4000 + slant
     octagon = db.Polygon([db.Point(x, y) for x, y in
-                          [(-4000, -10000), (4000, -10000), (10000, -4000), (10000, 4000),
-                           (4000, 10000), (-4000, 10000), (-10000, 4000), (-10000, -4000)]])
+                          [(-a, -b), (a, -b), (b, -a), (b, a), (a, b), (-a, b), (-b, a), (-b, -a)]])
     inner = leads.staircase(db.Region(octagon), 1000)
+    assert inner.count() == 1
     assert all(p.is_rectilinear() for p in inner.each())
     assert (inner - db.Region(octagon)).is_empty()
-    # six 1 um bands under each 45 degree edge, each band leaving out a 1 x 1 um half square
-    assert (octagon.area() - inner.area()) / 1e6 == pytest.approx(4 * 6 * 0.5)
+    # six bands under each 45 degree edge, each leaving out half a square of its height
+    assert (octagon.area() - inner.area()) / 1e6 == pytest.approx(4 * 6 * 0.5 * (slant / 6000) ** 2, rel=0.01)
 
 
 def test_an_esd_terminal_on_a_net_magic_does_not_name_fails(tmp_path):

@@ -486,12 +486,10 @@ def staircase(region, band):
             pts = list(t.each_point())
             lo, hi = box.bottom, box.top
             n = max(1, math.ceil((hi - lo) / band))
-            for k in range(n):
-                y0 = lo + (hi - lo) * k // n
-                y1 = lo + (hi - lo) * (k + 1) // n
-                y0, y1 = -(-y0 // kit.GRID_NM) * kit.GRID_NM, y1 // kit.GRID_NM * kit.GRID_NM
-                if y1 <= y0:
-                    continue
+            # band edges on the grid, shared by neighbouring bands so that they stay joined
+            cuts = sorted({lo, hi} | {round((lo + (hi - lo) * k / n) / kit.GRID_NM) * kit.GRID_NM
+                                      for k in range(1, n)})
+            for y0, y1 in zip(cuts, cuts[1:]):
                 xs = [_x_at(pts, y) for y in (y0, y1)]
                 left = max(x[0] for x in xs)
                 right = min(x[1] for x in xs)

@@ -27,7 +27,8 @@ subcircuit, `XESD1 VCC__1 PAD__1 VSS__1 diodevdd_2kv`. Its terminals are the cel
 of each net: the PAD comb and the rail's comb on Metal2 and the outer ring on Metal1, whose
 wiring inside the cell the model holds. Each must lie on a net that Magic's netlist names. The
 cells' VSS is the substrate's net for the capacitance rule below. The bond pad's octagon enters
-the grid as the staircase inside it, in 1 um bands (55.6 um2 of 5303 left out; its area share
+the grid as the staircase inside it, in 1 um bands whose edges lie on the 5 nm grid and are
+shared, so that the bands stay one piece (45.7 um2 of the pad's 5302 left out; its area share
 goes to capacitance only, since no terminal lies on it).
 
 ## What it writes
@@ -124,7 +125,7 @@ each piece within 1e-8).
 | a missing GDS or netlist, a garbled line, an unknown card, a missing .ends, a terminal on no metal, a port on two unjoined pieces of metal, a net cut apart (every Via2 removed), a card removed, two pins swapped | | each fails with its reason; `tafgrid extract` exits 1 and writes no file |
 | rf_pad: diodevdd's VDD comb to the VCC port | klayout.pex's tesselation: 0.120 against our 0.117 ohm (on VSS and PAD it ran out of memory) | within 3 % |
 | rf_pad: both ESD cells, their models and nets | the layout: both PAD combs on one strap node, VSS the substrate's net | exact |
-| the staircase inside an octagon with 6 um slanted edges, 1 um bands | hand: 24 half squares of 1 um, 12 um2 left out | exact |
+| the staircase inside an octagon with 6 um slanted edges, 1 um bands; and with 5.995 um edges, whose bands end off the grid | hand: 24 half squares of 1 um, 12 um2 left out (11.98 um2); one piece of metal (a first version left 5 nm gaps between bands, and the pad fell into 37 pieces) | within 1 % |
 | an ESD terminal on a net Magic does not name, no card and no ESD cell, an ESD cell with no outline or no labels | | each fails with its reason |
 
 Magic's "rc" agrees where a span runs on wide metal (CD's return: 0.883 against 0.851 ohm) and
