@@ -214,6 +214,7 @@ CI's budget is 60 minutes on 2 cores; a later session's machine may have only 2 
 | `studies/pieces/views.py --views five_r --jobs 3`, tree of 56fef5e | conv (5 + 40 samples), then noise, compress, dc (5 each) | 3 | 134 + 173 | 2026-12-23 |
 | `make fault-figures`, tree of 157c542 | three patched copies: conv (45 runs), compress (5), noise (5) | 8 | 33.8 | 2026-12-23 |
 | `pytest tests/test_extract.py -k "esd or staircase or no_card"` | rf_pad's extraction, the tesselation of its VCC net (about 50 s), the failures | 8 | 67.0 | 2026-12-23 |
+| `bash .ci/run` on a clean clone beside the work tree, empty HOME, commit b4166b6 (issue 24) | venv and pip install, make test (`make sizes` ran; layouts; `make extract` twice, once for pytest's dependency; pytest 1054 tests in 272 s; rules 15 of 15, spans 6 of 6; signoff whole: drc 14 s, lvs 18 s, pex 18 s, spec 109 s, faults 37 s; SIGNOFF OPEN; pending printed) | 2 (`taskset -c 0,1`) | 512.2 | 2026-12-23 |
 
 Seconds a corner on the schematic, one thread: conv 1.4, compress 12.3, noise 0.36, probe 0.28
 (two runs, sel 0 and 1), dc under 0.3.
