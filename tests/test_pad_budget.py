@@ -352,22 +352,25 @@ def test_capacitors_on_pad(tmp_path):
     net = tmp_path / "cell.spice"
     net.write_text(".subckt x PAD VDD\nC0 PAD VDD 9.89927f\nC1 sub PAD 4.5152f\nC2 VDD sub 10.713f\n"
                    "C3 PAD VDD 0.1f\n.ends\n")
-    caps = esd_cells.capacitors(str(net))
+    caps = esd_cells.capacitors(str(net), "x")
     assert esd_cells.on_pad(caps) == pytest.approx({"VDD": 9.99927, "sub": 4.5152})
 
 
-def test_capacitors_garbled_or_none_on_pad_stop(tmp_path):
+@pytest.mark.parametrize("text", [".subckt x PAD VDD\nC0 PAD VDD\n.ends\n",
+                                  ".subckt x PAD VDD\nC0 PAD VDD lots\n.ends\n",
+                                  ".subckt x PAD VDD\nC0 PAD VDD 1f\n"])
+def test_capacitors_garbled_stop(tmp_path, text):
     bad = tmp_path / "bad.spice"
-    bad.write_text("C0 PAD VDD\n")
+    bad.write_text(text)
     with pytest.raises(esd_cells.CellError):
-        esd_cells.capacitors(str(bad))
-    bad.write_text("C0 PAD VDD lots\n")
-    with pytest.raises(esd_cells.CellError):
-        esd_cells.capacitors(str(bad))
+        esd_cells.capacitors(str(bad), "x")
+
+
+def test_capacitors_none_on_pad_or_missing_stop(tmp_path):
     with pytest.raises(esd_cells.CellError, match="no capacitor on PAD"):
         esd_cells.on_pad([("VDD", "sub", 10.0)])
-    with pytest.raises(OSError):
-        esd_cells.capacitors(str(tmp_path / "absent.spice"))
+    with pytest.raises(esd_cells.CellError, match="not readable"):
+        esd_cells.capacitors(str(tmp_path / "absent.spice"), "x")
 
 
 def test_a_failed_magic_run_stops(tmp_path, monkeypatch):

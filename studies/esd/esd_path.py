@@ -23,7 +23,8 @@ for sub in ("src", "tests"):
     sys.path.insert(0, os.path.join(ROOT, sub))
 
 from benchrun import run_deck  # noqa: E402
-from tafgrid import measure  # noqa: E402
+from tafgrid import extract, measure  # noqa: E402
+from tafgrid.sizing import pad_mux  # noqa: E402
 from tafgrid.sizing.spice import MODELS, pdk_root  # noqa: E402
 
 DECK = os.path.join(HERE, "esd_path.sp")
@@ -110,27 +111,10 @@ def model_cards(path):
     return cards
 
 
-def subckt_param(path, cell, name):
-    """A number on a `.param` line inside `.subckt CELL`."""
-    inside = False
-    for line in joined_lines(path):
-        tokens = line.split()
-        if tokens[:1] == [".subckt"]:
-            inside = tokens[1:2] == [cell]
-        elif inside and tokens[:1] == [".param"]:
-            found = re.search(rf"\b{name}\s*=\s*(\S+)", line)
-            if found:
-                return measure.spice_number(found.group(1))
-    raise ValueError(f"{path}: no .param {name} in .subckt {cell}")
-
-
 def kit_branches():
     """{diode model of rf_pad: function of the instance's parameters giving its branches}."""
-    models = os.path.join(pdk_root(), MODELS)
-    esd_lib, dio_lib = os.path.join(models, "sg13g2_esd.lib"), os.path.join(models, "diodes.lib")
-    esd, dio = model_cards(esd_lib), model_cards(dio_lib)
-    vdd_area = subckt_param(esd_lib, "diodevdd_2kv", "DEV_A")
-    vss_area = subckt_param(esd_lib, "diodevss_2kv", "DEV_A")
+    dio = model_cards(os.path.join(pdk_root(), MODELS, "diodes.lib"))
+    esd = {model: pad_mux.esd_card(model) for model in ("diodevdd_2kv", "diodevss_2kv")}
 
     # the antenna subcircuits' own DEV_A = w*l/1p, DEV_P = (l+w)/0.5u and DEV_C = 4
     def antenna(prefix):
@@ -140,8 +124,8 @@ def kit_branches():
                     Branch(dio[f"{prefix}corner"], 4.0)]
         return make
 
-    return {"diodevdd_2kv": lambda params: [Branch(esd["diodevdd_mod"], vdd_area)],
-            "diodevss_2kv": lambda params: [Branch(esd["diodevss_mod"], vss_area)],
+    return {"diodevdd_2kv": lambda params: [Branch(esd["diodevdd_2kv"], esd["diodevdd_2kv"]["area"])],
+            "diodevss_2kv": lambda params: [Branch(esd["diodevss_2kv"], esd["diodevss_2kv"]["area"])],
             "dpantenna": antenna("dp"), "dantenna": antenna("d")}
 
 
@@ -181,20 +165,16 @@ def wire_ohms(resistors, a, b):
                 todo.append(n)
     if a not in reach:
         raise ValueError(f"no wire from {a} to {b}")
-    nodes = sorted(reach - {b})
-    index = {n: k for k, n in enumerate(nodes)}
-    g = np.zeros((len(nodes), len(nodes)))
+    index = {n: k for k, n in enumerate(sorted(reach))}
+    laplace = np.zeros((len(index), len(index)))
     for n1, n2, ohms in resistors:
-        if n1 not in reach:
-            continue
-        for p, q in ((n1, n2), (n2, n1)):
-            if p in index:
-                g[index[p], index[p]] += 1 / ohms
-                if q in index:
-                    g[index[p], index[q]] -= 1 / ohms
-    drive = np.zeros(len(nodes))
-    drive[index[a]] = 1.0
-    return float(np.linalg.solve(g, drive)[index[a]])
+        if n1 in index:
+            i, j = index[n1], index[n2]
+            laplace[i, i] += 1 / ohms
+            laplace[j, j] += 1 / ohms
+            laplace[i, j] -= 1 / ohms
+            laplace[j, i] -= 1 / ohms
+    return extract.between(laplace, [index[a]], [index[b]])
 
 
 def forward_paths(path, branches_of=None):

@@ -15,9 +15,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 
 import pad_shunt  # noqa: E402
-from pad_shunt import ROOT, ShuntError, cells_with, measure_shunt, netlist_path, noise_post, run_deck, worst  # noqa: E402
+from pad_shunt import DECK, ROOT, ShuntError, cells_with, measure_shunt, netlist_path, noise_post, run_deck, worst  # noqa: E402
 
-DECK = os.path.join(ROOT, "benches", "noise.sp")
 CORNERS = ("slow", "fast")
 TEMPS_C = (-40.0, 27.0, 85.0, 125.0)
 VDDS = (3.0, 3.3, 3.6)

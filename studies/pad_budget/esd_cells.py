@@ -13,7 +13,7 @@ import sys
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "src"))
 
-from tafgrid import kit, measure  # noqa: E402
+from tafgrid import extract, kit  # noqa: E402
 
 MODELS = ("diodevdd_2kv", "diodevss_2kv", "diodevdd_4kv", "diodevss_4kv")
 SCRIPT = os.path.join(ROOT, "src", "tafgrid", "magic_c.tcl")
@@ -51,21 +51,12 @@ def magic_c(model, workdir):
     return out
 
 
-def capacitors(path):
-    """[(net, net, fF)] of the C cards of a netlist."""
-    caps = []
-    with open(path) as f:
-        for line in f:
-            tok = line.split()
-            if not tok or not tok[0].upper().startswith("C"):
-                continue
-            if len(tok) != 4:
-                raise CellError(f"{path}: '{line.strip()}' is not 'CNAME N1 N2 VALUE'")
-            try:
-                caps.append((tok[1], tok[2], measure.spice_number(tok[3]) * 1e15))
-            except measure.MeasureError as exc:
-                raise CellError(f"{path}: {exc}") from exc
-    return caps
+def capacitors(path, cell):
+    """[(net, net, fF)] of the C cards of `.subckt CELL` in Magic's netlist."""
+    try:
+        return [(a, b, farad * 1e15) for _, a, b, farad in extract.read_magic(path, cell).caps]
+    except extract.ExtractError as exc:
+        raise CellError(str(exc)) from None
 
 
 def on_pad(caps, pad="PAD"):
@@ -84,7 +75,7 @@ def main(argv):
     work = os.path.abspath(argv[1] if len(argv) > 1 else os.path.join(ROOT, "build", "esd_cells"))
     kit.load_pcells()
     for model in MODELS:
-        pad = on_pad(capacitors(magic_c(model, os.path.join(work, model))))
+        pad = on_pad(capacitors(magic_c(model, os.path.join(work, model)), model))
         parts = " ".join(f"{net} {ff:.2f}" for net, ff in sorted(pad.items()))
         print(f"{model}: PAD to {parts} fF; {sum(pad.values()):.2f} fF in all")
     return 0

@@ -15,23 +15,18 @@ import sys
 
 import numpy as np
 
-ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
-sys.path.insert(0, os.path.join(ROOT, "src"))
-sys.path.insert(0, os.path.join(ROOT, "tests"))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+# pad_noise puts src, tests and benches on the path
+from pad_noise import CORNERS, DECK, ROOT, ROW_MAX_DB, TEMP_C, rise  # noqa: E402
 from benchrun import cells_with, netlist_path, run_deck  # noqa: E402
-import noise_post  # noqa: E402
+import noise_post  # noqa: E402,F401  (crossings takes it from here)
 from tafgrid import measure  # noqa: E402
-from tafgrid.sizing.spice import CORNERS  # noqa: E402
 
-DECK = os.path.join(ROOT, "benches", "noise.sp")
 F_RF = 2.4e9
 F_LOW = 1e6
 OMEGA = 2 * math.pi * F_RF
-ROW_MAX_DB = 0.5
 R_SOURCE = 50.0
-TEMP_C = 27.0
 VDD = 3.3
 
 # ideal shunts from PAD to VSS that pin the model's terms apart: (label, ohm or None, fF or None)
@@ -119,8 +114,7 @@ def measure_shunt(netlist, workdir, corner="typ", temp_c=TEMP_C, vdd=VDD):
 
 def noise_run(netlist, workdir, corner):
     """benches/noise.sp's figures with netlist as rf_pad."""
-    run_deck(DECK, workdir, corner, cells_with({"rf_pad": netlist_path(netlist)}))
-    return noise_post.figures(workdir, TEMP_C)
+    return rise(DECK, workdir, corner, cells_with({"rf_pad": netlist_path(netlist)}))
 
 
 def branch(rs_ohm, c_ff):

@@ -14,6 +14,7 @@ import math
 import os
 import re
 
+from tafgrid import measure
 from tafgrid.sizing import spice
 from tafgrid.sizing.core import C_PROBE as PROBE_C_F, SizingError   # one error for every refused size
 
@@ -70,11 +71,11 @@ def esd_card(model, pdk_root=None):
     card = re.search(rf"^\.MODEL\s+{diode.group(1)}\s+D\s*\((.*?)\)", text, re.M | re.I)
     if not card:
         raise SizingError(f"{path}: no .MODEL {diode.group(1)}")
-    scale = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    out = {}
-    for key, value, unit in re.findall(r"(\w+)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?(?=[\s)]|$)",
-                                       card.group(1), re.I):
-        out[key.lower()] = float(value) * scale[unit.lower()]
+    try:
+        out = {key.lower(): measure.spice_number(value)
+               for key, value in re.findall(r"(\w+)\s*=\s*([^\s)]+)", card.group(1))}
+    except measure.MeasureError as exc:
+        raise SizingError(f"{path}: .MODEL {diode.group(1)}: {exc}") from None
     for key in ("is", "rs", "n", "cj0", "m", "vj"):
         if key not in out:
             raise SizingError(f"{path}: .MODEL {diode.group(1)} has no {key}")
