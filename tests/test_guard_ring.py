@@ -1,9 +1,6 @@
 """guard_ring: parameters, a closed ring of either kind, prBoundary and pin, bytes, the ptap
-shapes that hbt_pair and switch_quad draw through draw(), compiler netlist against
-schematics/guard_ring.spice.
-
-netgen 1.5.321 does not compare a cell with no device (see tests/test_sub_grid.py); the test
-holds netgen to its "Not checked." line and compares the port lists and empty bodies itself.
+shapes that hbt_pair and switch_quad draw through draw(), the kit's tap marking of the standalone
+cell, compiler netlist against schematics/guard_ring.spice.
 """
 import hashlib
 import os
@@ -123,9 +120,32 @@ def test_draw_writes_the_shapes_it_wrote_before(kind, box, w, digest):
 
 def test_compiler_netlist_against_reference_by_netgen(tmp_path, subckt_of):
     _, sp = cli.write_cell("guard_ring", str(tmp_path / "build"))
-    assert subckt_of(sp, "guard_ring") == subckt_of(REF, "guard_ring") == (["VSS"], [])
+    tie = [["XR1", "VSS", "sub", "ptap1", "A=25.44p", "P=84.8u"]]
+    assert subckt_of(sp, "guard_ring") == subckt_of(REF, "guard_ring") == (["VSS"], tie)
     res = lvs.compare(sp, REF, "guard_ring", str(tmp_path / "netgen"))
-    # netgen read both files, then declined: no device, nothing to check. Its pin table is no
-    # check either: a VCC cell against this VSS reference also gets "Cell pin lists are equivalent."
-    assert res.verdict == "mismatch", res
-    assert "has no elements and/or nodes. Not checked." in res.reason, res
+    assert (res.ok, res.verdict) == (True, "match"), res
+
+
+@pytest.mark.parametrize("kind, card, substrate", [
+    ("ptap", "XR1 VSS sub ptap1 A=37.44p P=124.8u", True),
+    ("ntap", "XR1 VCC well ntap1 A=37.44p P=124.8u", False),
+])
+def test_tap_marking_by_hand(kind, card, substrate):
+    """Around 15 x 15 um with 0.6 um sides the ring's Activ is 16.2 um square outside:
+    A = 16.2^2 - 15^2 = 37.44 um2, P = 4 x 16.2 + 4 x 15 = 124.8 um."""
+    b = guard_ring.build(inner_w_um=15.0, inner_h_um=15.0, kind=kind)
+    assert b.subckt.instances[0].card() == card
+    ly, top = b.layout, b.top
+    marked = db.Region(top.begin_shapes_rec(kit.layer(ly, "Substrate")))
+    activ = db.Region(top.begin_shapes_rec(kit.layer(ly, "Activ")))
+    assert (marked ^ activ).is_empty() if substrate else marked.is_empty()
+    texts = [s.text_string for s in top.shapes(kit.layer(ly, "TEXT")).each()]
+    assert texts == [guard_ring.TIES[kind][2]]
+
+
+def test_draw_adds_no_tap_marking():
+    ly = kit.new_layout()
+    top = ly.create_cell("t")
+    guard_ring.draw(Drawer(ly, top), db.Box(0, 0, 11200, 11200), "ptap", 600)
+    assert top.shapes(kit.layer(ly, "Substrate")).is_empty()
+    assert top.shapes(kit.layer(ly, "TEXT")).is_empty()

@@ -1,10 +1,5 @@
 """sub_grid: parameters, contact pitch read back from the GDS, VSS pins on every edge, bytes,
-compiler netlist against schematics/sub_grid.spice.
-
-netgen 1.5.321 does not compare a cell with no device: its report ends "Final result: Verify:
-cell .../sub_grid.spice has no elements and/or nodes.  Not checked.", which tafgrid.lvs reads
-as a mismatch. The test holds netgen to that line (so a netgen that starts to compare such cells
-is noticed) and compares the port lists and the empty bodies itself.
+the kit's ptap1 marking, compiler netlist against schematics/sub_grid.spice.
 """
 import os
 
@@ -99,10 +94,21 @@ def test_same_input_gives_same_bytes():
 
 def test_compiler_netlist_against_reference_by_netgen(tmp_path, subckt_of):
     _, sp = cli.write_cell("sub_grid", str(tmp_path / "build"))
-    assert subckt_of(sp, "sub_grid") == subckt_of(REF, "sub_grid") == (["VSS"], [])
+    tie = [["XR1", "VSS", "sub", "ptap1", "A=92.5444p", "P=38.48u"]]
+    assert subckt_of(sp, "sub_grid") == subckt_of(REF, "sub_grid") == (["VSS"], tie)
+    # netgen takes ptap1 as a black box and compares its A and P
     res = lvs.compare(sp, REF, "sub_grid", str(tmp_path / "netgen"))
-    # netgen read both files and compared the pins, then declined: no device, nothing to check
-    assert res.verdict == "mismatch", res
-    assert "has no elements and/or nodes. Not checked." in res.reason, res
-    report = open(res.report).read()
-    assert "Cell pin lists are equivalent." in report
+    assert (res.ok, res.verdict) == (True, "match"), res
+
+
+def test_tap_marking_by_hand():
+    """8 x 3 at 3.5 um: the cell is 28 x 10.5 um and the plate 0.19 um inside it, 27.62 x
+    10.12 um: A = 279.5144 um2, P = 75.48 um. One Substrate box on the plate, one "sub!" text."""
+    b = sub_grid.build(cols=8, rows=3, pitch_um=3.5)
+    assert b.subckt.instances[0].card() == "XR1 VSS sub ptap1 A=279.5144p P=75.48u"
+    ly, top = b.layout, b.top
+    substrate = db.Region(top.begin_shapes_rec(kit.layer(ly, "Substrate")))
+    activ = db.Region(top.begin_shapes_rec(kit.layer(ly, "Activ")))
+    assert (substrate ^ activ).is_empty() and substrate.count() == 1
+    texts = [s.text_string for s in top.shapes(kit.layer(ly, "TEXT")).each()]
+    assert texts == ["sub!"]

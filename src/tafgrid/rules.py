@@ -206,7 +206,8 @@ def check_pitch(ly, top, pitch_um, axes):
 
 def one_net(ly, top, port):
     """The cell's taps and metals form one net, labelled `port`: the own check that stands in
-    for LVS on a cell with no device. Returns failures as text."""
+    for signoff's LVS on a cell whose one device is the kit's tap (read by signoff as a wire).
+    Returns failures as text."""
     stack = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
              "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))

@@ -5,18 +5,26 @@ kind "ntap": Activ in an NWell that covers the ring and all it surrounds, tied t
 Each side: Activ ring_w wide, Metal1 over it, one row of Cont at 0.52 um pitch.
 The standalone cell surrounds an empty box of inner_w_um x inner_h_um; the port (VSS or VCC)
 is the Metal1 of the bottom side, labelled in the top cell. Other generators call draw().
+
+The standalone cell is also marked as the kit's tap device (mark_tie), so that the kit's KLayout
+LVS deck sees one ptap1 (or ntap1) and has a circuit to compare. draw() adds no marking: a ring
+inside another cell stays a plain tap on that cell's VSS or VCC.
 """
+from decimal import Decimal
+
 import klayout.db as db
 
 from tafgrid import kit, netlist
-from tafgrid.cells.draw import Cell, Drawer, boundary, halo_boundary
+from tafgrid.cells.draw import Cell, Drawer, boundary, halo_boundary, snap
 
 NAME = "guard_ring"
-ONE_NET = True   # no device: tafgrid.rules checks that it is one net
+ONE_NET = True   # tafgrid.rules checks that taps and metals are one net
 DEFAULTS = {"inner_w_um": 10.0, "inner_h_um": 10.0, "kind": "ptap", "ring_w_um": 0.6}
 KINDS = {"ptap": "VSS", "ntap": "VCC"}
 PSD_OVER = 100        # pSD past the ring's Activ (pSD.c1 0.03)
 NWELL_OVER = 310      # NWell past the ntap ring's Activ
+# The kit's tap devices: model, the other terminal's net, the label the deck looks for
+TIES = {"ptap": ("ptap1", "sub", "sub!"), "ntap": ("ntap1", "well", "well")}
 CNT = kit.nm(kit.RULES["Cnt.a"])
 CNT_STEP = CNT + 2 * kit.nm(kit.RULES["Cnt.b"])   # 0.52 um
 CNT_END = 300         # first Cont from a side's end
@@ -66,6 +74,24 @@ def draw(d, ring, kind="ptap", w=600):
               ring.right + NWELL_OVER, ring.top + NWELL_OVER)
 
 
+def mark_tie(d, activ, kind, at):
+    """Mark the tap Activ `activ` (a db.Region) as one kit tap device, as the kit's ptap1 and
+    ntap1 PCells do: for ptap a Substrate box over each Activ shape and a "sub!" text, for ntap
+    a "well" text in the NWell; the text at `at` (a point on the Activ). The kit's deck then
+    extracts the tap from its Activ to the substrate (or the NWell). Returns the card's
+    parameters A and P (area and perimeter of the Activ, SI units with suffixes)."""
+    model, _, text = TIES[kind]
+    if kind == "ptap":
+        for b in activ.each():
+            box = b.bbox()
+            if not b.is_box():
+                raise kit.KitError(f"{model} marking: Activ shape {b} is not a box")
+            d.box("Substrate", box.left, box.bottom, box.right, box.top)
+    d.top.shapes(kit.layer(d.ly, "TEXT")).insert(db.Text(text, db.Trans(at)))
+    merged = activ.merged()
+    return {"A": f"{Decimal(merged.area()) / Decimal(10**6)}p", "P": f"{Decimal(merged.perimeter()) / Decimal(1000)}u"}
+
+
 def check(inner_w_um, inner_h_um, kind, ring_w_um):
     for name, v, lo in (("inner_w_um", inner_w_um, 1.0), ("inner_h_um", inner_h_um, 1.0), ("ring_w_um", ring_w_um, 0.6)):
         if isinstance(v, bool) or not isinstance(v, (int, float)) or not lo <= v <= 1000.0:
@@ -94,11 +120,15 @@ def build(inner_w_um=DEFAULTS["inner_w_um"], inner_h_um=DEFAULTS["inner_h_um"],
     ring = db.Box(0, 0, kit.nm(inner_w_um) + 2 * w, kit.nm(inner_h_um) + 2 * w)
     draw(d, ring, kind, w)
     edge = halo_boundary(ly, top, {})
+    activ = db.Region([s for s in sides(ring, w)])
+    tie = mark_tie(d, activ, kind, db.Point(snap(ring.center().x), snap(ring.bottom + w // 2)))
     port = KINDS[kind]
     pin = db.Box(ring.left, edge.bottom, ring.right, ring.bottom + w)
     d.box("Metal1", pin.left, pin.bottom, pin.right, pin.top)
     d.pin("Metal1", port, pin)
     boundary(d, edge)
     s = netlist.Subckt(NAME, [port], comment=f"{NAME} {kind} ring around {inner_w_um} x {inner_h_um} um")
+    model, other, _ = TIES[kind]
+    s.add(netlist.Instance("R1", model, [port, other], tie))
     return Cell(layout=ly, top=top, subckt=s, ports={port: [("Metal1", pin)]},
                 params={"inner_w_um": inner_w_um, "inner_h_um": inner_h_um, "kind": kind, "ring_w_um": ring_w_um})

@@ -14,17 +14,22 @@ Construction (nm, on the 5 nm grid), for cols x rows contacts at pitch p = pitch
   crossings; every line runs to the boundary at both ends. Each line end is a VSS pin
   (Metal1.pin, MESH_W x MESH_W, touching the edge, labelled VSS on Metal1.text): two sub_grids
   of equal rows (or cols) and pitch join by abutment.
+- The plate is marked as one kit ptap1 (guard_ring.mark_tie: Substrate over the plate, "sub!"
+  on TEXT), so that the kit's KLayout LVS deck has a device to compare: R1 from VSS to the
+  substrate, with the plate's area and perimeter.
 Port: VSS. Own checks (tafgrid.rules): grid pitch (SUB_GRID names the parameter and the axes it
-holds along) and one net (ONE_NET), which stands in for LVS: the cell holds no device.
+holds along) and one net (ONE_NET): the taps and metals are one net, since signoff's LVS reads
+ptap1 as a wire and compares no device here.
 """
 import klayout.db as db
 
 from tafgrid import kit, netlist
+from tafgrid.cells import guard_ring
 from tafgrid.cells.draw import HALO, Cell, Drawer, boundary, snap
 
 NAME = "sub_grid"
 SUB_GRID = ("pitch_um", "xy")    # contacts exactly pitch_um apart along x and along y
-ONE_NET = True   # no device: tafgrid.rules checks that it is one net
+ONE_NET = True   # tafgrid.rules checks that taps and metals are one net
 DEFAULTS = {"cols": 5, "rows": 5, "pitch_um": 2.0}
 PORT = "VSS"
 COUNT_MIN, COUNT_MAX = 1, 100
@@ -74,7 +79,9 @@ def build(cols=DEFAULTS["cols"], rows=DEFAULTS["rows"], pitch_um=DEFAULTS["pitch
     cell = db.Box(0, 0, w, h)
 
     d.box("pSD", PSD_IN, PSD_IN, w - PSD_IN, h - PSD_IN)
-    d.box("Activ", PLATE_IN, PLATE_IN, w - PLATE_IN, h - PLATE_IN)
+    plate = db.Box(PLATE_IN, PLATE_IN, w - PLATE_IN, h - PLATE_IN)
+    d.box("Activ", plate.left, plate.bottom, plate.right, plate.top)
+    tie = guard_ring.mark_tie(d, db.Region(plate), "ptap", db.Point(snap(plate.center().x), snap(plate.center().y)))
     for x, y in centres(cols, rows, p):
         d.box("Cont", x - CNT // 2, y - CNT // 2, x + CNT // 2, y + CNT // 2)
 
@@ -94,6 +101,7 @@ def build(cols=DEFAULTS["cols"], rows=DEFAULTS["rows"], pitch_um=DEFAULTS["pitch
 
     s = netlist.Subckt(NAME, [PORT], comment=(
         f"{NAME} cols={cols} rows={rows} pitch_um={pitch_um}: ptap contacts and Metal1 mesh, "
-        "all one net; no device (ptap1 is a wire in signoff's LVS)"))
+        "one net; the plate is one ptap1 to the substrate (a wire in signoff's LVS)"))
+    s.add(netlist.Instance("R1", "ptap1", [PORT, "sub"], tie))
     return Cell(layout=ly, top=top, subckt=s, ports={PORT: [("Metal1", b) for b in pins]},
                 params={"cols": cols, "rows": rows, "pitch_um": pitch_um})
