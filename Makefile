@@ -35,14 +35,14 @@ extract: layouts
 		../../src/tafgrid/magic_c.tcl > rf_pad.log 2>&1 || { tail -5 rf_pad.log; exit 1; }
 	$(PYTHON) -m tafgrid extract --out build --magic build/magic rf_pad
 
-# the kit's KLayout LVS deck on every cell against its reference schematic, one run folder a
-# cell in build/klvs/; sub_grid and guard_ring hold no device and fail (signoff/pending)
+# the kit's KLayout LVS deck, in deep mode, on every cell and tile against its reference
+# schematic, one run folder a cell in build/klvs/
 klvs: layouts
-	$(PYTHON) -m tafgrid klvs --out build $(CELLS)
+	$(PYTHON) -m tafgrid klvs --out build $(CELLS) $(DESIGNS)
 
-# netgen: compiler netlist against the reference schematic, node for node; not sub_grid and
-# guard_ring, which hold no device ("Not checked." in netgen; `make rules` checks them as one net)
-COMPARED := $(filter-out sub_grid guard_ring,$(CELLS)) $(DESIGNS)
+# netgen: compiler netlist against the reference schematic, node for node (sub_grid's and
+# guard_ring's ptap1 is a black box to netgen, its A and P compared)
+COMPARED := $(CELLS) $(DESIGNS)
 compare: layouts
 	@set -e; for c in $(COMPARED); do $(PYTHON) -m tafgrid compare $$c; done
 

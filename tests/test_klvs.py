@@ -1,8 +1,9 @@
 """tafgrid.klvs: the kit's KLayout LVS deck on every cell, its reading, and the deck's reference.
 
-Inputs in tests/cases/klvs/. log_match.log and log_mismatch.log are the deck's logs of
-hbt_pair and sub_grid, cut to 48 lines (polygon counts and extraction steps dropped); the other
-logs are edits of log_match.log. Cases that run the deck need $PYTHON_EXE and klayout; without
+Inputs in tests/cases/klvs/. log_flat.log and log_mismatch.log are the deck's logs of hbt_pair
+and sub_grid in its flat mode, cut to 48 lines (polygon counts and extraction steps dropped).
+log_match.log is log_flat.log with the mode line edited to deep mode, as this runner asks for it;
+the other logs are edits of log_match.log, and log_mismatch.log has the same mode edit. Cases that run the deck need $PYTHON_EXE and klayout; without
 them the run is verdict "error" and the case fails. A fake deck is a shell script that stands
 in for $PYTHON_EXE.
 """
@@ -13,6 +14,9 @@ import time
 
 import pytest
 
+import klayout.db as db
+
+from conftest import DESIGNS
 from tafgrid import klvs
 from tafgrid.cells import registry
 
@@ -20,6 +24,7 @@ ROOT = os.path.join(os.path.dirname(__file__), "..")
 SCHEMATICS = os.path.join(ROOT, "schematics")
 CASES = os.path.join(os.path.dirname(__file__), "cases", "klvs")
 REFUSAL = (False, "mismatch", "Netlists don't match; lvsdb: layout and reference netlists hold no circuit")
+ALL = registry.CELLS + DESIGNS
 
 
 def _case(name):
@@ -35,17 +40,11 @@ def _fresh_copy(name, tmp_path):
 
 # the deck on every cell
 
-@pytest.mark.parametrize("cell", registry.CELLS)
-def test_kit_deck_on_every_cell(built, tmp_path, cell):
+@pytest.mark.parametrize("cell", ALL)
+def test_kit_deck_on_every_cell_and_tile(built, tmp_path, cell):
     res = klvs.run_cell(cell, str(built), SCHEMATICS, str(tmp_path))
-    if getattr(registry.get(cell), "ONE_NET", False):
-        # Pending row tafgrid:check:klayout_lvs. A cell with no device leaves both netlists
-        # empty, and the deck prints "Netlists don't match". Asserted exactly, so that a deck
-        # that starts to compare such cells is noticed.
-        assert (res.ok, res.verdict, res.reason) == REFUSAL, res
-    else:
-        assert (res.ok, res.verdict) == (True, "match"), res
-        assert res.reason.startswith(klvs.POSITIVE + " (all matched, "), res
+    assert (res.ok, res.verdict) == (True, "match"), res
+    assert res.reason.startswith(klvs.POSITIVE + " (all matched, "), res
 
 
 @pytest.fixture(scope="module")
@@ -73,6 +72,12 @@ def test_match(hbt_run):
     assert (res.ok, res.verdict) == (True, "match"), res
     assert res.reason == f"{klvs.POSITIVE} (all matched, 2 device pairs)"
     assert res.folder == folder and res.seconds > 0
+
+
+def test_run_asks_for_deep_mode(hbt_run):
+    _, folder, _ = hbt_run
+    assert "'--run_mode=deep'" in open(os.path.join(folder, "klvs.cmd")).read().split()
+    assert any(klvs.MODE_LINE in l for l in open(os.path.join(folder, "hbt_pair.log")))
 
 
 def test_mismatch_names_the_unmatched_devices(built, tmp_path):
@@ -272,6 +277,12 @@ def test_log_with_a_warning_fails(tmp_path):
                           "IMPLICIT_NETS was set but no valid entries were found after parsing.")
 
 
+def test_match_in_flat_mode_fails(tmp_path):
+    res = klvs.read_log(*_fresh_copy("log_flat.log", tmp_path))
+    assert (res.ok, res.verdict) == (False, "error")
+    assert res.reason == f"deck log: positive line without \"{klvs.MODE_LINE}\""
+
+
 def test_match_without_strict_ports_fails(tmp_path):
     res = klvs.read_log(*_fresh_copy("log_loose_ports.log", tmp_path))
     assert (res.ok, res.verdict) == (False, "error")
@@ -294,15 +305,55 @@ def test_garbled_lvsdb_fails(tmp_path):
 
 def test_x_cards_become_the_deck_prefix_with_the_pcell_emitter(tmp_path):
     out = tmp_path / "ref.spice"
-    left_out = klvs.deck_reference(_case("continued.spice"), "pair", str(out))
-    assert [c.name for c in left_out] == ["XDUM"]
+    assert klvs.deck_reference(_case("continued.spice"), "pair", str(out)) == ["pair"]
     body = [l for l in out.read_text().splitlines() if not l.startswith("*")]
     assert body == [".subckt pair C B E VSS",
                     "QQ1 C B E VSS npn13G2 Nx=4 we=0.07u le=0.9u",
                     "RR1 E VSS VSS rppd w=1u l=4u",
+                    "QDUM VSS VSS VSS VSS npn13G2 Nx=4 we=0.07u le=0.9u",
                     ".ends pair"]
-    assert "* left out, every terminal on one net: XDUM" in out.read_text()
     assert klvs.differences(_case("continued.spice"), str(out), "pair") == []
+
+
+def test_tap_cards_become_r_cards(tmp_path):
+    out = tmp_path / "ref.spice"
+    klvs.deck_reference(os.path.join(SCHEMATICS, "sub_grid.spice"), "sub_grid", str(out))
+    body = [l for l in out.read_text().splitlines() if not l.startswith("*")]
+    assert body == [".subckt sub_grid VSS", "RR1 VSS sub ptap1 A=92.5444p P=38.48u", ".ends sub_grid"]
+
+
+def test_subcircuit_calls_stay_x_cards_behind_their_schematics(tmp_path):
+    out = tmp_path / "ref.spice"
+    schematic = os.path.join(SCHEMATICS, "pair_tile.spice")
+    assert klvs.deck_reference(schematic, "pair_tile", str(out)) == \
+        ["hbt_pair", "rppd_array", "cmim_array", "pair_tile"]
+    text = out.read_text()
+    assert "Xq CA CB BA BB e1 e2 VSS hbt_pair\n" in text
+    assert "QA1 CA BA EA VSS npn13G2 Nx=10 we=0.07u le=0.9u\n" in text
+    assert klvs.differences(schematic, str(out), "pair_tile") == []
+    out.write_text(text.replace("RB2 B1 B2 VSS", "RB2 B1 A2 VSS"))
+    assert klvs.differences(schematic, str(out), "pair_tile") == \
+        ["rppd_array: XB2: rppd ['B1', 'A2', 'VSS'] against rppd ['B1', 'B2', 'VSS']"]
+    out.write_text(text.replace("Xcd BB VSS cmim_array", "Xcd BB VSS hbt_pair"))
+    assert klvs.differences(schematic, str(out), "pair_tile") == \
+        ["Xcd: hbt_pair ['BB', 'VSS'] against cmim_array ['BB', 'VSS']"]
+
+
+@pytest.mark.parametrize("card, message", [
+    ("Xq CA CB BA BB e1 e2 VSS hbt_pair nx=4", "Xq: a call of subcircuit hbt_pair with parameters is not taken: nx=4"),
+    ("Xq CA CB BA BB e1 e2 hbt_pair", "Xq: hbt_pair takes 7 nets, the card has 6"),
+    ("Xq CA CB BA BB e1 e2 VSS nothing_here", "Xq: model nothing_here has no rule for the deck's reference and no schematic"),
+    ("Xq CA CB BA BB e1 e2 VSS pair_tile", "pair_tile: calls itself through pair_tile -> pair_tile"),
+])
+def test_subcircuit_call_the_converter_cannot_take_stops(tmp_path, card, message):
+    for name in ("hbt_pair", "rppd_array", "cmim_array"):
+        shutil.copy(os.path.join(SCHEMATICS, f"{name}.spice"), tmp_path)
+    text = open(os.path.join(SCHEMATICS, "pair_tile.spice")).read()
+    schematic = tmp_path / "pair_tile.spice"
+    schematic.write_text(text.replace("Xq CA CB BA BB e1 e2 VSS hbt_pair", card))
+    with pytest.raises(klvs.ConversionError) as exc:
+        klvs.deck_reference(str(schematic), "pair_tile", str(tmp_path / "ref.spice"))
+    assert message in str(exc.value)
 
 
 def test_esd_cards_become_d_cards_in_the_models_order(tmp_path):
@@ -310,7 +361,7 @@ def test_esd_cards_become_d_cards_in_the_models_order(tmp_path):
     schematic.write_text(".subckt pad PAD VCC VSS\nXDP VCC PAD VSS diodevdd_2kv\n"
                          "XDN VCC PAD VSS diodevss_4kv\n.ends pad\n")
     out = tmp_path / "ref.spice"
-    assert klvs.deck_reference(str(schematic), "pad", str(out)) == []
+    assert klvs.deck_reference(str(schematic), "pad", str(out)) == ["pad"]
     body = [l for l in out.read_text().splitlines() if not l.startswith("*")]
     assert body == [".subckt pad PAD VCC VSS", "DDP VCC PAD VSS diodevdd_2kv",
                     "DDN VCC PAD VSS diodevss_4kv", ".ends pad"]
@@ -348,16 +399,14 @@ def test_deck_prefixes_are_read_from_the_kit():
     assert {m: prefixes[m] for m in klvs.RULES} == {m: r[0] for m, r in klvs.RULES.items()}
 
 
-@pytest.mark.parametrize("cell", registry.CELLS)
+@pytest.mark.parametrize("cell", ALL)
 def test_deck_reference_equals_the_schematic(tmp_path, cell):
-    """Equal in ports, devices, nets and parameters, but for the named differences: an
-    npn13G2 gains the PCell's emitter, and a device with every terminal on one net is left out."""
+    """Equal in ports, devices, nets and parameters, but for the one named difference: an
+    npn13G2 gains the PCell's emitter."""
     schematic = os.path.join(SCHEMATICS, f"{cell}.spice")
     out = tmp_path / "ref.spice"
-    left_out = klvs.deck_reference(schematic, cell, str(out))
+    assert klvs.deck_reference(schematic, cell, str(out))[-1] == cell
     assert klvs.differences(schematic, str(out), cell) == []
-    _, cards = klvs.read_subckt(schematic, cell)
-    assert [c.name for c in left_out] == [c.name for c in cards if len(set(c.nets)) == 1]
 
 
 def _edited_reference(tmp_path, *edits):
@@ -380,8 +429,7 @@ def _edited_reference(tmp_path, *edits):
     ("QQ4_2", "RQ4_2", "XQ4_2: written as RQ4_2"),
     ("QQ6_2 OUTN LOP EB VSS npn13G2 Nx=4 we=0.07u le=0.9u\n", "", "XQ6_2: missing"),
     (".ends", "QX9 OUTP LOP EA VSS npn13G2 Nx=4\n.ends", "QX9: not in the schematic"),
-    ("XDUM4", "XDUM4 XQ5_1", "XQ5_1: named as left out, but present as QQ5_1"),
-    ("XDUM4", "", "XDUM4: missing"),
+    ("QDUM4 VSS VSS VSS VSS npn13G2 Nx=4 we=0.07u le=0.9u\n", "", "XDUM4: missing"),
     (".subckt switch_quad OUTP OUTN", ".subckt switch_quad OUTN OUTP", "ports"),
 ])
 def test_edited_deck_reference_differs(tmp_path, old, new, found):
@@ -389,7 +437,114 @@ def test_edited_deck_reference_differs(tmp_path, old, new, found):
     assert any(w.startswith(found) for w in wrong), wrong
 
 
-def test_left_out_device_that_is_not_shorted_differs(tmp_path):
-    wrong = _edited_reference(tmp_path, ("XDUM4", "XDUM4 XQ5_1"),
-                              ("QQ5_1 OUTP LON EB VSS npn13G2 Nx=4 we=0.07u le=0.9u\n", ""))
-    assert wrong == ["XQ5_1: left out, but its terminals are on ['EB', 'LON', 'OUTP', 'VSS']"]
+# what deep mode compares
+
+def _texts(ly, cell):
+    """{text: shape} of a cell's own texts."""
+    return {s.text_string: s for li in ly.layer_indexes() for s in cell.shapes(li).each() if s.is_text()}
+
+
+def _edited_gds(built, tmp_path, name, edit):
+    ly = db.Layout()
+    ly.read(os.path.join(str(built), "gds", f"{name}.gds"))
+    edit(ly)
+    path = str(tmp_path / f"{name}.gds")
+    ly.write(path)
+    return path
+
+
+def _edited_schematic(tmp_path, name, old, new):
+    text = open(os.path.join(SCHEMATICS, f"{name}.spice")).read()
+    assert old in text
+    path = tmp_path / f"{name}.spice"
+    path.write_text(text.replace(old, new))
+    return str(path)
+
+
+def test_dummy_missing_from_the_reference_fails(built, tmp_path):
+    schematic = _edited_schematic(tmp_path, "switch_quad", "XDUM4 VSS VSS VSS VSS npn13G2 Nx=4\n", "")
+    res = klvs.run("switch_quad", os.path.join(str(built), "gds", "switch_quad.gds"), schematic,
+                   str(tmp_path / "run"))
+    assert (res.ok, res.verdict) == (False, "mismatch"), res
+
+
+def test_tap_area_is_compared(built, tmp_path):
+    schematic = _edited_schematic(tmp_path, "sub_grid", "A=92.5444p", "A=91.6p")
+    res = klvs.run("sub_grid", os.path.join(str(built), "gds", "sub_grid.gds"), schematic,
+                   str(tmp_path / "run"))
+    assert (res.ok, res.verdict) == (False, "mismatch"), res
+
+
+def test_sub_grid_without_its_tap_marking_is_refused(built, tmp_path):
+    def unmark(ly):
+        ly.clear_layer(ly.find_layer(40, 0))
+    layout = _edited_gds(built, tmp_path, "sub_grid", unmark)
+    res = klvs.run("sub_grid", layout, os.path.join(SCHEMATICS, "sub_grid.spice"), str(tmp_path / "run"))
+    assert (res.ok, res.verdict, res.reason) == REFUSAL, res
+
+
+def test_quad_stage_with_lop_and_lon_swapped_fails(built, tmp_path):
+    text = open(os.path.join(SCHEMATICS, "quad_stage.spice")).read()
+    body = text[text.index(".subckt"):]
+    swapped = body.replace("LOP", "@").replace("LON", "LOP").replace("@", "LON")
+    header = ".subckt quad_stage C1 C2 OUTP OUTN LOP LON VCC VSS"
+    swapped = header + swapped[swapped.index("\n"):]
+    schematic = tmp_path / "quad_stage.spice"
+    schematic.write_text(swapped)
+    res = klvs.run("quad_stage", os.path.join(str(built), "gds", "quad_stage.gds"), str(schematic),
+                   str(tmp_path / "run"))
+    assert (res.ok, res.verdict) == (False, "mismatch"), res
+
+
+def test_tile_port_label_moved_onto_another_net_fails(built, tmp_path):
+    def move(ly):
+        texts = _texts(ly, ly.top_cell())
+        texts["VBRF"].text_trans = db.Trans(texts["VBT"].text_trans.disp)
+    layout = _edited_gds(built, tmp_path, "gm_stage", move)
+    res = klvs.run("gm_stage", layout, os.path.join(SCHEMATICS, "gm_stage.spice"), str(tmp_path / "run"))
+    assert (res.ok, res.verdict) == (False, "mismatch"), res
+
+
+def _pair_and_top(ly):
+    top = ly.top_cell()
+    inst = next(i for i in top.each_inst() if i.cell.name.startswith("hbt_pair"))
+    return top, inst
+
+
+def test_subcell_label_moved_into_the_tile_onto_another_net_fails(built, tmp_path):
+    """hbt_pair's CA text taken out of its cell and put in gm_stage's top cell on VBRF."""
+    def move(ly):
+        top, inst = _pair_and_top(ly)
+        ca = _texts(ly, inst.cell)["CA"]
+        vbrf = _texts(ly, top)["VBRF"]
+        top.shapes(vbrf.layer).insert(db.Text("CA", vbrf.text_trans))
+        ca.delete()
+    layout = _edited_gds(built, tmp_path, "gm_stage", move)
+    res = klvs.run("gm_stage", layout, os.path.join(SCHEMATICS, "gm_stage.spice"), str(tmp_path / "run"))
+    assert (res.ok, res.verdict) == (False, "mismatch"), res
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss tafgrid:miss:klvs_subcell_label: in deep mode a "
+                   "subcell's own labels name only the subcell's nets, which the deck flattens away")
+def test_subcell_label_moved_onto_another_net_fails(built, tmp_path):
+    """hbt_pair's CA text moved, inside its own cell, onto the point of gm_stage's VBRF label."""
+    def move(ly):
+        top, inst = _pair_and_top(ly)
+        ca = _texts(ly, inst.cell)["CA"]
+        vbrf = _texts(ly, top)["VBRF"]
+        inst.cell.shapes(vbrf.layer).insert(db.Text("CA", db.Trans(inst.trans.inverted() * vbrf.text_trans.disp)))
+        ca.delete()
+    layout = _edited_gds(built, tmp_path, "gm_stage", move)
+    res = klvs.run("gm_stage", layout, os.path.join(SCHEMATICS, "gm_stage.spice"), str(tmp_path / "run"))
+    assert (res.ok, res.verdict) == (False, "mismatch"), res
+
+
+def test_ntap_ring_matches_as_one_ntap1(tmp_path):
+    from tafgrid import kit
+    from tafgrid.cells import guard_ring
+    layout = tmp_path / "gds" / "guard_ring.gds"
+    layout.parent.mkdir()
+    kit.write_gds(guard_ring.build(kind="ntap").layout, str(layout))
+    res = klvs.run("guard_ring", str(layout), _case("guard_ring_ntap.spice"), str(tmp_path / "run"))
+    assert (res.ok, res.verdict) == (True, "match"), res
+    assert res.reason == f"{klvs.POSITIVE} (all matched, 1 device pair)"

@@ -7,7 +7,8 @@ the positive line, so neither is a verdict (design review R3). A run passes only
 
   1. the deck exited 0, within the time-out;
   2. its log, .lvsdb and extracted netlist were written by this run (mtime at or after the start);
-  3. the log holds the positive line, not the negative one, and was compared in strict port mode;
+  3. the log holds the positive line, not the negative one, and was compared in deep mode and in
+     strict port mode;
   4. neither the log nor the stdout holds another ERROR, WARNING or Traceback line;
   5. the log names this run's layout and reference as its inputs;
   6. the .lvsdb cross-reference has each circuit, device, net and pin matched, with a device.
@@ -15,7 +16,13 @@ the positive line, so neither is a verdict (design review R3). A run passes only
 The deck's reader knows device cards only (M C R Q L D): an X card of a kit device is read as a
 call of an undefined subcircuit and vanishes from the comparison. The reference schematics use
 X cards, as netgen and signoff want them, so `deck_reference` writes the deck's copy with the
-deck's own prefix letter for each device (PREFIX_MAP in its globals.lvs).
+deck's own prefix letter for each device (PREFIX_MAP in its globals.lvs). A call of one of our
+own subcircuits (pair_tile's hbt_pair) stays an X card, and its schematic is written ahead of it.
+
+The deck runs in deep mode (`--run_mode=deep`, MODE). In its default flat mode every label of
+every subcell names the net it sits on, so a tile's ports read "A1,B1,VBRF" against "VBRF", and
+the two halves of a differential tile can't be told apart by name ("ambiguous group of nets").
+In deep mode a cell's nets take the names of that cell's own labels only.
 """
 import os
 import re
@@ -33,6 +40,8 @@ GLOBALS = os.path.join(DECK_DIR, "rule_decks", "globals.lvs")
 POSITIVE = "Congratulations! Netlists match."
 NEGATIVE = "Netlists don't match"
 STRICT_PORTS = "Starting SG13G2 LVS Comparison in strict port mode."
+MODE = "deep"
+MODE_LINE = "deep  mode is enabled."      # the deck's own spelling, two spaces
 
 # Models the converter has been tried on with the deck: prefix letter and terminal count.
 RULES = {
@@ -47,6 +56,8 @@ RULES = {
     "diodevss_2kv": ("D", 3),
     "diodevdd_4kv": ("D", 3),
     "diodevss_4kv": ("D", 3),
+    "ptap1": ("R", 2),
+    "ntap1": ("R", 2),
 }
 # The kit's ESD models take VDD PAD VSS, and the deck's reader takes a D card of them in that
 # order (custom_reader.lvs: diodevdd as B E C, diodevss as C E B, of its Esd3Term).
@@ -180,107 +191,143 @@ def emitter_defaults(model):
     return {k: str(defaults[k]) for k in EMITTER[model]}
 
 
-def shorted(card):
-    return len(set(card.nets)) == 1
+def gather(schematic, cell):
+    """[(name, ports, cards)] of `cell` and of every subcircuit it calls, callees first. A card
+    whose model has no rule calls a subcircuit, read from MODEL.spice beside `schematic`."""
+    folder = os.path.dirname(os.path.abspath(schematic))
+    done, order = {}, []
+
+    def visit(path, name, chain):
+        if name in chain:
+            raise ConversionError(f"{name}: calls itself through {' -> '.join(chain + [name])}")
+        if name in done:
+            return done[name]
+        ports, cards = read_subckt(path, name)
+        for card in cards:
+            if card.model in RULES:
+                continue
+            callee = os.path.join(folder, f"{card.model}.spice")
+            if not os.path.isfile(callee):
+                raise ConversionError(f"{card.name}: model {card.model} has no rule for the deck's "
+                                      f"reference and no schematic {callee}")
+            if card.params:
+                raise ConversionError(f"{card.name}: a call of subcircuit {card.model} with parameters "
+                                      f"is not taken: {' '.join(f'{k}={v}' for k, v in card.params)}")
+            callee_ports = visit(callee, card.model, chain + [name])
+            if len(card.nets) != len(callee_ports):
+                raise ConversionError(f"{card.name}: {card.model} takes {len(callee_ports)} nets, "
+                                      f"the card has {len(card.nets)}")
+        done[name] = ports
+        order.append((name, ports, cards))
+        return ports
+
+    visit(schematic, cell, [])
+    return order
 
 
 def convert(cards, prefixes):
-    """(deck cards, left-out cards). A deck card is a Card named with its prefix letter.
+    """The deck's cards: each kit device named with the deck's prefix letter for its model (an
+    npn13G2 with the PCell's emitter where the card gives none); a subcircuit call as written.
 
-    A device with every terminal on one net is left out: the deck removes such devices from
-    the extracted netlist only (purge_devices in rfmos_model_mapping.lvs), so it can't compare
-    them, and the schematic's copy would stand unmatched. netgen and signoff still compare them."""
-    out, left_out = [], []
+    Every device is kept, also one with every terminal on one net (a dummy). In deep mode the deck
+    purges such devices before the alignment flattens the kit's PCell cells into our cells, and
+    inside its PCell a dummy's terminals are apart, so the deck keeps and compares it."""
+    out = []
     for card in cards:
         rule = RULES.get(card.model)
         if rule is None:
-            raise ConversionError(f"{card.name}: model {card.model} has no rule for the deck's reference")
+            out.append(card)
+            continue
         letter, count = rule
         if prefixes.get(card.model) != letter:
             raise ConversionError(f"{card.name}: the deck's PREFIX_MAP gives {card.model} "
                                  f"{prefixes.get(card.model)!r}, not {letter!r}")
         if len(card.nets) != count:
             raise ConversionError(f"{card.name}: {card.model} takes {count} nets, the card has {len(card.nets)}")
-        if shorted(card):
-            left_out.append(card)
-            continue
         params = list(card.params)
         if card.model in EMITTER:
             given = {k.lower() for k, _ in params}
             params += [(k, v) for k, v in emitter_defaults(card.model).items() if k.lower() not in given]
         out.append(Card(letter + card.name[1:], list(card.nets), card.model, params, card.line))
-    return out, left_out
+    return out
 
 
 def deck_reference(schematic, cell, out, pdk_root=None):
-    """Write the deck's reference for `cell` to `out`; returns the left-out cards."""
-    ports, cards = read_subckt(schematic, cell)
-    deck_cards, left_out = convert(cards, deck_prefixes(pdk_root))
+    """Write the deck's reference for `cell` to `out`, the subcircuits it calls first; returns
+    the names of the subcircuits written, `cell` last."""
+    circuits = gather(schematic, cell)
+    prefixes = deck_prefixes(pdk_root)
     lines = [f"* {cell}: reference for the kit's KLayout LVS deck, converted from {schematic}"]
-    if left_out:
-        lines.append("* left out, every terminal on one net: " + " ".join(c.name for c in left_out))
-    lines.append(f".subckt {cell} {' '.join(ports)}")
-    for c in deck_cards:
-        lines.append(" ".join([c.name] + c.nets + [c.model] + [f"{k}={v}" for k, v in c.params]))
-    lines.append(f".ends {cell}")
+    for name, ports, cards in circuits:
+        lines.append(f".subckt {name} {' '.join(ports)}")
+        for c in convert(cards, prefixes):
+            lines.append(" ".join([c.name] + c.nets + [c.model] + [f"{k}={v}" for k, v in c.params]))
+        lines.append(f".ends {name}")
     with open(out, "w") as f:
         f.write("\n".join(lines) + "\n")
-    return left_out
+    return [name for name, _, _ in circuits]
 
 
-def read_deck_reference(path, cell):
-    """(ports, cards, left-out names) of a reference written by deck_reference."""
+def read_deck_reference(path):
+    """[(name, ports, cards)] of a reference written by deck_reference."""
     try:
         text = open(path, encoding="utf-8").read()
     except OSError as exc:
         raise ConversionError(f"{path}: not readable: {exc}") from None
-    ports, cards, left_out, inside = None, [], [], False
+    circuits, current = [], None
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
-        if line.startswith("* left out, every terminal on one net: "):
-            left_out = line.split(": ", 1)[1].split()
-        elif not words or line.startswith("*"):
+        if not words or line.startswith("*"):
             continue
-        elif words[0] == ".subckt" and words[1:2] == [cell] and ports is None:
-            ports, inside = words[2:], True
-        elif words == [".ends", cell] and inside:
-            inside = False
-        elif inside and words[0][0] in "QRCDM":
-            cards.append(_card(path, number, words))
+        if words[0] == ".subckt" and len(words) >= 2 and current is None:
+            current = (words[1], words[2:], [])
+        elif current is not None and words == [".ends", current[0]]:
+            circuits.append(current)
+            current = None
+        elif current is not None and words[0][0] in "QRCDMX":
+            current[2].append(_card(path, number, words))
         else:
             raise ConversionError(f"{path}:{number}: line not read: {line}")
-    if ports is None or inside:
-        raise ConversionError(f"{path}: no whole .subckt {cell}")
-    return ports, cards, left_out
+    if current is not None or not circuits:
+        raise ConversionError(f"{path}: no whole .subckt")
+    return circuits
 
 
 def differences(schematic, deck_ref, cell):
-    """Every way the deck's reference differs from the schematic beyond the two allowed ones
-    (an emitter size added to an npn13G2 card that gives none; a device with every terminal
-    on one net left out and named). An empty list: equal in devices and nets."""
-    ports, cards = read_subckt(schematic, cell)
-    deck_ports, deck_cards, left_out = read_deck_reference(deck_ref, cell)
+    """Every way the deck's reference differs from the schematic and the subcircuits it calls,
+    beyond the one allowed change (an emitter size added to an npn13G2 card that gives none).
+    An empty list: equal in circuits, devices and nets."""
+    wanted = gather(schematic, cell)
+    written = read_deck_reference(deck_ref)
     found = []
-    if deck_ports != ports:
-        found.append(f"ports {deck_ports} against {ports}")
-    by_name = {}
-    for c in deck_cards:
-        if c.name[1:] in by_name:
-            found.append(f"{c.name}: named twice")
-        by_name[c.name[1:]] = c
+    if [n for n, _, _ in written] != [n for n, _, _ in wanted]:
+        found.append(f"subcircuits {[n for n, _, _ in written]} against {[n for n, _, _ in wanted]}")
+    deck = {name: (ports, cards) for name, ports, cards in written}
+    for name, ports, cards in wanted:
+        if name not in deck:
+            continue
+        deck_ports, deck_cards = deck[name]
+        where = "" if name == cell else f"{name}: "
+        if deck_ports != ports:
+            found.append(f"{where}ports {deck_ports} against {ports}")
+        found += [where + f for f in _card_differences(cards, deck_cards)]
+    return found
+
+
+def _card_differences(cards, deck_cards):
+    found, by_name = [], {}
+    for d in deck_cards:
+        if d.name[1:] in by_name:
+            found.append(f"{d.name}: named twice")
+        by_name[d.name[1:]] = d
     for c in cards:
         d = by_name.pop(c.name[1:], None)
-        if c.name in left_out:
-            if d is not None:
-                found.append(f"{c.name}: named as left out, but present as {d.name}")
-            if not shorted(c):
-                found.append(f"{c.name}: left out, but its terminals are on {sorted(set(c.nets))}")
-            continue
         if d is None:
             found.append(f"{c.name}: missing")
             continue
         rule = RULES.get(c.model)
-        if rule is None or d.name[0] != rule[0]:
+        letter = rule[0] if rule else "X"
+        if d.name[0] != letter:
             found.append(f"{c.name}: written as {d.name}")
         if (d.model, d.nets) != (c.model, c.nets):
             found.append(f"{c.name}: {d.model} {d.nets} against {c.model} {c.nets}")
@@ -291,8 +338,6 @@ def differences(schematic, deck_ref, cell):
                         or {k.lower() for k, _ in c.params} & set(added)):
             found.append(f"{c.name}: added parameters {added}")
     found += [f"{d.name}: not in the schematic" for d in by_name.values()]
-    found += [f"{n}: named as left out, not in the schematic" for n in left_out
-              if n not in {c.name for c in cards}]
     return found
 
 
@@ -317,8 +362,8 @@ def _faults(lines):
 
 
 def read_log(path, started_at):
-    """The verdict of the deck's log alone: "match" only on the positive line, in strict port
-    mode, with no negative line and no other ERROR or WARNING line, in a fresh file."""
+    """The verdict of the deck's log alone: "match" only on the positive line, in deep mode and
+    strict port mode, with no negative line and no other ERROR or WARNING line, in a fresh file."""
     stale = _fresh(path, started_at, "deck log")
     if stale:
         return _error(stale)
@@ -339,6 +384,8 @@ def read_log(path, started_at):
         return Result(False, "mismatch", NEGATIVE)
     if not any(STRICT_PORTS in l for l in lines):
         return _error(f"deck log: positive line without \"{STRICT_PORTS}\"")
+    if not any(MODE_LINE in l for l in lines):
+        return _error(f"deck log: positive line without \"{MODE_LINE}\"")
     return Result(True, "match", POSITIVE)
 
 
@@ -488,7 +535,7 @@ def _run(cell, layout, schematic, folder, python, pdk_root, timeout_s):
         return _error(f"reference differs from {schematic}: {wrong[0]}", folder)
 
     argv = [python, deck, f"--layout={os.path.abspath(layout)}", f"--netlist={reference}",
-            f"--run_dir={folder}", f"--topcell={cell}"]
+            f"--run_dir={folder}", f"--topcell={cell}", f"--run_mode={MODE}"]
     # The start time is the mtime of a file written now, on the same clock as the deck's files.
     cmd_file = os.path.join(folder, "klvs.cmd")
     with open(cmd_file, "w") as f:
