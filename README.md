@@ -23,19 +23,20 @@ there and stops with a message naming the missing one.
 It removes `build/`, builds every cell and design from source (`make layouts`), writes the five
 pieces' extractions with wire resistance (`make extract`, below), runs pytest
 (which also compares each compiler netlist with its reference schematic in netgen, as `make
-compare` does, and runs the kit's KLayout LVS deck on every cell, as `make klvs` does), runs
+compare` does, and runs the kit's KLayout LVS deck on every cell and tile, as `make klvs` does), runs
 the layout rule script (`make rules`), runs `signoff run signoff/mixer.toml` whole, and prints
 `signoff/pending`. `.ci/run` installs the above and calls it.
 
 ## The kit's KLayout LVS deck
 
-    make klvs         # tafgrid klvs --out build CELL ...
+    make klvs         # tafgrid klvs --out build CELL ... TILE ...
 
-runs `$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py` on each cell
-against a copy of its reference schematic written for the deck, and passes a cell only on the
-deck's "Congratulations! Netlists match." in a log of this run (`src/tafgrid/klvs.py`;
-docs/cells.md). sub_grid and guard_ring hold no device, the deck can't compare them, and
-`make klvs` exits 1 while the row `tafgrid:check:klayout_lvs` of `signoff/pending` stands.
+runs `$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --run_mode=deep` on
+each cell and tile against a copy of its reference schematic written for the deck, and passes a
+cell only on the deck's "Congratulations! Netlists match." in a log of this run
+(`src/tafgrid/klvs.py`; docs/cells.md). Deep mode keeps a subcell's labels off the tile's nets.
+All nine cells and six tiles match; sub_grid and guard_ring are described as the kit's
+substrate tie ptap1, which the deck compares.
 
 ## Compiling a tile
 
@@ -124,8 +125,8 @@ row.
 | switch_quad | Q3 to Q6 cross-coupled, m rows alternating D Q3 Q4 Q5 Q6 D and D Q6 Q5 Q4 Q3 D (or all in one row, D Q3 Q4 Q5 Q6 Q6 Q5 Q4 Q3 D, with single_row), dummies tied to VSS, substrate columns with a ptap contact at most sub_pitch_um apart, closed ptap ring | OUTP OUTN LOP LON EA EB VSS | nx=4, m=2, sub_pitch_um=2.0 |
 | rppd_array | unit rppd (b=0) in one row, a dummy at each end on VSS, groups A (and B, interleaved ABBA) in series or parallel, closed ptap ring | A1 A2 (B1 B2) VSS | w_um=1.0, l_um=4.0, units=2, groups=2, parallel |
 | cmim_array | nx x ny cap_cmim, one Metal5 bottom plate, one TopMetal1 top plate | TOP BOT | 2 x 2, 6.99 x 6.99 um |
-| sub_grid | ptap plate, Cont at pitch_um in x and y, Metal1 mesh to all four edges | VSS | 5 x 5, pitch_um=2.0 |
-| guard_ring | closed ptap ring (VSS), or ntap ring in an NWell (VCC), around an empty box | VSS or VCC | 10 x 10 um, ptap, 0.6 um |
+| sub_grid | ptap plate, Cont at pitch_um in x and y, Metal1 mesh to all four edges; the plate marked as the kit's ptap1 | VSS | 5 x 5, pitch_um=2.0 |
+| guard_ring | closed ptap ring (VSS), or ntap ring in an NWell (VCC), around an empty box; the standalone ring marked as the kit's ptap1 (ntap1) | VSS or VCC | 10 x 10 um, ptap, 0.6 um |
 | rf_pad | the kit's bondpad PCell (TopMetal2, Passiv opening, nothing under it), a TopMetal2 exit over a stack to the PAD combs of the kit's ESD cells: diodevdd (PAD to VCC) and diodevss (VSS to PAD), in a closed ptap ring; 49.9 fF of junction | PAD VCC VSS | pad_um=80, esd="2kv", count=1 |
 | probe_mux | two sg13_hv transmission gates and an inverter; SEL 0 puts IFP on PROBE, SEL 1 IFN; NMOS in a ptap ring, PMOS in an NWell with an ntap ring | IFP IFN PROBE SEL VCC VSS | gates 2/4 um, inverter 1/2 um, l 0.45 um |
 | hbt_single | one npn13G2 transistor of m parallel devices in one row, no dummies, substrate columns, closed ptap ring; C's pin at the left edge or (collector_pin = "middle") at its track's middle | C B E VSS | nx=10, m=2, sub_pitch_um=2.0 |
@@ -140,8 +141,8 @@ hbt_pair, switch_quad and hbt_single take track_um and stub_um, rppd_array track
 Metal2 tracks and stubs (0.7 um by default; docs/cells.md). `make layouts` writes
 `build/gds/CELL.gds` and `build/spice/CELL.spice`. The reference
 schematics `schematics/CELL.spice` are written apart from the compiler. sub_grid and guard_ring
-hold no device: signoff's lvs refuses them, and a `tool:` row in `signoff/pending` says so
-(`docs/cells.md`).
+hold only the kit's tap device, which signoff's lvs reads as a wire: it refuses them, and a
+`tool:` row in `signoff/pending` says so (`docs/cells.md`).
 
 ## Files
 
@@ -157,7 +158,7 @@ hold no device: signoff's lvs refuses them, and a `tool:` row in `signoff/pendin
 | designs/ | placement descriptions of tiles |
 | tests/faults/ | planted faults, applied to a copy by signoff or by a test (the span check's two cases) |
 | src/tafgrid/lvs.py | netgen comparison of compiler and reference netlists, read per finding R3 |
-| src/tafgrid/klvs.py | the kit's KLayout LVS deck on a cell: the deck's copy of the reference, the run, its reading per finding R3 |
+| src/tafgrid/klvs.py | the kit's KLayout LVS deck on a cell or tile, in deep mode: the deck's copy of the reference, the run, its reading per finding R3 |
 | src/tafgrid/centroid.py | common-centroid measure of an npn13G2 array from its GDS |
 | src/tafgrid/leads.py | series resistance of a lead from the drawn metal and vias, with the kit's sheet and via resistances |
 | src/tafgrid/spans.py | the span check: each piece tile's drawn spans against their budgets |

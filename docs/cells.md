@@ -417,11 +417,13 @@ the edges with their sizes and metals, clear pin columns, halo.
 | p+ plate | one Activ rectangle 0.19 um inside the boundary, pSD 0.16 um inside it (the halo of draw.HALO): two abutted cells have pSD 0.32 um apart (pSD.b 0.31) and Activ 0.38 um apart (Act.b 0.21) |
 | mesh | Metal1 0.30 um wide along every row and column of contacts, joined at the crossings, each line run to the boundary at both ends |
 | port | VSS: a Metal1.pin 0.30 x 0.30 um at each end of each line, on the edge, labelled VSS (Metal1.text): 2 (cols + rows) pins, on all four edges |
-| own checks | `tafgrid.rules`: grid pitch (SUB_GRID) and one net (`ONE_NET = True`), standing in for LVS |
-| schematic | `schematics/sub_grid.spice`: `.subckt sub_grid VSS` / `.ends`, no device |
+| tap marking | a Substrate box (40/0) over the plate and a `sub!` text on TEXT (63/0), as the kit's ptap1 PCell draws them: the kit's KLayout LVS deck extracts the plate as one ptap1 (section "The kit's KLayout LVS deck") |
+| own checks | `tafgrid.rules`: grid pitch (SUB_GRID) and one net (`ONE_NET = True`), standing in for signoff's LVS |
+| schematic | `schematics/sub_grid.spice`: `XR1 VSS sub ptap1 A=92.5444p P=38.48u` (the plate, 9.62 um square at the defaults) |
 
 Figures (signoff 1.6c, `--only drc,lvs,pex` in a scratch configuration outside the project, one
-run a set; kit DRC with `run_drc.py --no_density`):
+run a set; kit DRC with `run_drc.py --no_density`). These sets were run before the tap marking;
+with it, signoff's drc, lvs (the same refusal) and pex were run on the defaults only (2026-12-23):
 
 | set | area (um2, signoff) | drc | wiring (fF, signoff pex) | tafgrid.rules pitch | kit run_drc.py |
 |---|---|---|---|---|---|
@@ -457,8 +459,9 @@ rows x pitch should be whole multiples of grid_um (the defaults give 10 um).
 | prBoundary | `draw.halo_boundary`: every shape keeps its halo inside, so the ring's Activ box grows by 0.26 um (ptap: pSD 0.1 + 0.16) or 1.21 um (ntap: NWell 0.31 + 0.9) a side |
 | port | the bottom side's Metal1, run down to the prBoundary edge (0.26 or 1.21 um past the Activ): Metal1.pin and label VSS or VCC |
 | draw() | writes the same shapes for both kinds as before the standalone cell was finished (`tests/test_guard_ring.py` pins their sha256). hbt_pair and switch_quad, built once with guard_ring.py as it was before and once as it is now, the rest of the code the same: the XOR of every layer (17 each) was empty |
+| tap marking | standalone cell only: ptap, a Substrate box over each side's Activ and a `sub!` text; ntap, a `well` text in the NWell. The kit's deck extracts the ring as one ptap1 (or ntap1); draw() adds no marking |
 | own checks | `tafgrid.rules`: ring closed, one net (`ONE_NET`) |
-| schematic | `schematics/guard_ring.spice` (defaults, ptap): `.subckt guard_ring VSS` / `.ends`, no device |
+| schematic | `schematics/guard_ring.spice` (defaults, ptap): `XR1 VSS sub ptap1 A=25.44p P=84.8u` |
 
 Why no nBuLay: the kit's ntap1 PCell draws nBuLay over its NWell, and its NBL.a (1 um least
 nBuLay width) is why an ntap1 must be 1 um wide. The ring passes the kit's main and maximal
@@ -468,7 +471,8 @@ the ring failed `guard_ring/NW.e` at four places. Built with 0.30 um it passed: 
 covers P+ Activ in an NWell, not an n+ tie. The 0.31 um drawn is kept.
 
 Figures (signoff 1.6c, `--only drc,lvs,pex` as above; the ntap run against a VCC copy of the
-schematic):
+schematic; run before the tap marking, which was then run through signoff at the ptap defaults
+only):
 
 | set | area (um2, signoff) | drc | wiring (fF, signoff pex) |
 |---|---|---|---|
@@ -484,24 +488,21 @@ TM1.c, TM2.c, AFil.g, GFil.g), which apply to a whole chip. signoff runs density
 with `density = true`. The ptap ring and the default sub_grid also had 0 errors with
 `--no_density`.
 
-## LVS of the cells without a device
+## LVS of the cells without a circuit device
 
-signoff's lvs refuses both cells, at every set run:
+Both cells hold no circuit element beyond the tie itself, which the kit describes as ptap1 (or
+ntap1). signoff's lvs reads ptap1 as a wire and refuses both cells, at every set run:
 
     fail sub_grid: the schematic holds no device
     fail guard_ring: the schematic holds no device
 
-netgen (`tafgrid.lvs.compare`) does not compare them either. It read both netlists and printed
-"Cell pin lists are equivalent.", then ended its report with
-
-    Final result: Verify:  cell /work/main/schematics/sub_grid.spice has no elements and/or nodes.  Not checked.
-
-(and the same for guard_ring.spice). tafgrid.lvs reads this line as verdict "mismatch". netgen's
-pin table is no check here: the ntap netlist (port VCC) against the VSS reference also got
-"Cell pin lists are equivalent.". The tests therefore check the port lists and the empty bodies
-themselves, and require netgen's "Not checked." line, so a netgen that starts comparing such
-cells is noticed. Inside a tile the problem goes away: a test cell holding an npn13G2 and an
-instance of sub_grid matched uniquely, with netgen flattening the empty subcircuit.
+These are the two `tool:` rows of `signoff/pending`, and `tafgrid.rules` checks instead that the
+taps and metals are one net. netgen (`tafgrid.lvs.compare`) takes the ptap1 card as a black box
+of two pins, compares its A and P, and matches the compiler's netlist of each cell against its
+reference ("Circuits match uniquely."; a reference with A 2.8 % off fails with a property error,
+scratch run). Before the tap marking both bodies were empty and netgen ended its report "has no
+elements and/or nodes. Not checked.". The kit's KLayout deck compares the tie itself (section
+below).
 
 ## The compiler (src/tafgrid/placement.py, tiler.py, compiler.py)
 
@@ -1503,12 +1504,13 @@ IF level sits 61 mV higher (sizes.toml [plan] if_dc_v 1.557 V); with the sizes o
 ## The kit's KLayout LVS deck
 
 `make klvs` (`tafgrid klvs --out build CELL ...`) runs the kit's own deck,
-`$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py`, on each cell's GDS
-against its reference schematic. The deck compares in its strict port mode, and we pass it no
-other option. Every run gets a fresh folder, build/klvs/CELL/, with the deck's reference, the
-command line (klvs.cmd), the deck's output (klvs.out), its log, the .lvsdb and the extracted
-netlist. A run takes 3 to 5 s. `tests/test_klvs.py` runs the deck on every cell of the registry,
-so `make test` covers it.
+`$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py`, on each cell's and
+tile's GDS against its reference schematic. We pass it one option, `--run_mode=deep`, for the
+reason given below, and the deck compares in its strict port mode. Every run gets a fresh
+folder, build/klvs/CELL/, with the deck's reference, the command line (klvs.cmd), the deck's
+output (klvs.out), its log, the .lvsdb and the extracted netlist. A run takes 3 to 5 s.
+`tests/test_klvs.py` runs the deck on every cell of the registry and on every tile, so
+`make test` covers it.
 
 The deck reads device cards only (M, C, R, Q, L, D). An X card of a kit device is read as a call
 of an undefined subcircuit and drops out of the comparison. The schematics keep their X cards,
@@ -1517,15 +1519,16 @@ CELL.reference.spice. In that copy each X card takes the deck's prefix letter fo
 from the PREFIX_MAP of the deck's globals.lvs. For example, `XA1 CA BA EA VSS npn13G2 Nx=10`
 becomes `QA1 CA BA EA VSS npn13G2 Nx=10 we=0.07u le=0.9u`. An npn13G2 card without an emitter
 size gets the default of the kit's PCell (0.07 x 0.9 um), which is what our generators draw. A
-device with every terminal on one net, such as the dummies of switch_quad and rppd_array, is
-left out of the copy and named in a comment line. The deck removes such devices from the
-extracted netlist only (`purge_devices` in rfmos_model_mapping.lvs), so it can't compare them.
-netgen and signoff still do. A test holds the copy equal to the schematic in ports, devices,
-nets and parameters, apart from these two changes. Only the models tried with the deck are
-converted (npn13G2, rppd, cap_cmim, dantenna, dpantenna, sg13_hv_nmos, sg13_hv_pmos, and the
-ESD cells diodevdd and diodevss of both classes). Any other model, card or line stops the run.
-An ESD card keeps the models' order VDD PAD VSS, which is the order the deck's reader takes for
-a D card of these models (custom_reader.lvs).
+call of one of our own subcircuits stays an X card, and the called schematic
+(schematics/MODEL.spice) is converted and written ahead of it; pair_tile calls hbt_pair,
+rppd_array and cmim_array this way, and the deck then compares the four circuits one by one. A
+call with parameters is refused, since the called schematic is drawn at its defaults. A test
+holds the copy equal to the schematic in circuits, ports, devices, nets and parameters, apart
+from the emitter. Only the models tried with the deck are converted (npn13G2, rppd, cap_cmim,
+dantenna, dpantenna, sg13_hv_nmos, sg13_hv_pmos, ptap1, ntap1, and the ESD cells diodevdd and
+diodevss of both classes). Any other model, card or line stops the run. An ESD card keeps the
+models' order VDD PAD VSS, which is the order the deck's reader takes for a D card of these
+models (custom_reader.lvs).
 
 The deck exits 0 on "Netlists don't match", and its wrapper prints PASS whenever the log holds
 the positive line, so neither counts as a verdict (finding R3). A run passes only when all of
@@ -1534,7 +1537,7 @@ the following hold:
 - the deck exits 0 within 120 s;
 - its log, .lvsdb and extracted netlist are newer than klvs.cmd;
 - the log holds "Congratulations! Netlists match." and not "Netlists don't match";
-- the comparison ran in strict port mode;
+- the comparison ran in deep mode and in strict port mode;
 - no other ERROR, WARNING or Traceback line appears in the log or the output;
 - the log names this run's own layout and reference;
 - the .lvsdb has every circuit, device, net and pin matched, at least one device, and no error
@@ -1543,39 +1546,92 @@ the following hold:
 A port mismatch appears only as a message in the .lvsdb. Every other outcome fails with a
 one-line reason.
 
-Why hbt_pair first failed: with the schematic as written, the deck's reference netlist came out
-empty. Its reader turned the four X cards into calls of an empty subcircuit `NPN13G2(NX=10)`,
-which the alignment step flattened away. With Q cards the devices still did not match, because
-the reference gave we = le = 0 against the layout's 0.07 and 0.9 um. With Q cards and the
-PCell's emitter, the cell matched. Port order was no cause, and the deck extracts no ptap1 from
-our rings, because it extracts ptap1 only under the kit PCell's Substrate marker with a `sub!`
-label. rf_pad and probe_mux failed the same way with their X cards before the copy was written.
+### Why the deck failed, and what was changed
 
-Results (`tafgrid klvs --out build` on the eight primitives, 2026-12-22, 30.9 s in all):
+The deck at its defaults failed on sub_grid, guard_ring and every tile. Each cause was read in
+the deck's code and in the .lvsdb of a run (`tafgrid klvs` on the fifteen cells at ccdb4fe):
 
-| cell | verdict | device pairs | left out of the deck's copy | s |
-|---|---|---|---|---|
-| hbt_pair | match | 2 (m=2 each) | | 4.6 |
-| hbt_single | match (a later run, `tafgrid klvs hbt_single`) | 1 (m=2) | | 4.4 |
-| switch_quad | match | 4 | XDUM1 to XDUM4 | 4.1 |
-| rppd_array | match | 2 | XDUM1, XDUM2 | 3.6 |
-| cmim_array | match | 1 (m=4) | | 3.7 |
-| sub_grid | mismatch: both netlists empty | | | 3.9 |
-| guard_ring | mismatch: both netlists empty | | | 3.7 |
-| rf_pad | match (a later run with the ESD cells, `tafgrid klvs rf_pad`, 2026-12-23) | 2 | | 5.7 |
-| probe_mux | match | 6 | | 3.2 |
+| cell | what the deck said | cause |
+|---|---|---|
+| gm_stage, bias_gen | "Port mismatch 'A1,B1,VBRF' vs. 'VBRF'", "'A1,A2,B,C,TOP,VBT' vs. 'VBT'" | flat mode (the default of `--run_mode`) flattens the layout before it extracts nets, so every label of every subcell names the net it sits on; a tile's port net then carries the subcells' pin names beside its own, and strict port mode (`flag_missing_ports`) refuses it |
+| quad_stage, load_filter, level_shifter | "Matching nets A2,LOP vs. LON from an ambiguous group of nets", then a mismatch | these tiles are mirror-symmetric, so LOP and LON (OUTP and OUTN, IFP and IFN) are alike in topology. The comparer settles such a group by name, and the flat names ("A2,LOP") match no reference name, so it pairs them by chance and pairs them crossed |
+| level_shifter | port mismatches beside the above | the same subcell labels as gm_stage |
+| pair_tile | no run: the converter took no subcircuit call | its schematic calls hbt_pair, rppd_array and cmim_array |
+| sub_grid, guard_ring | "Netlists don't match", no circuit on either side of the .lvsdb | a cell with no device has nothing to compare. The deck's RF MOS mapping (rfmos_model_mapping.lvs) ends with `purge_devices` and `purge` on the layout's netlist, and `simplify` purges both netlists again; `purge` removes a circuit with no device and only floating nets, so neither side keeps a circuit. With `--no_simplify` the extracted netlist was still empty (scratch run) |
 
-On the tiles (`tafgrid klvs gm_stage quad_stage pair_tile`, scratch run) the deck fails. On
-gm_stage it takes the subcells' pin labels as names of the tile's ports ("Port mismatch
-'A1,B1,VBRF' vs. 'VBRF'"), on quad_stage it pairs LOP with LON "from an ambiguous group of nets",
-and pair_tile's reference calls subcircuits that the converter does not take. netgen and signoff
-match all three; the row `tafgrid:check:klayout_lvs` names this.
+What was changed, on our side only:
 
-sub_grid and guard_ring hold no device. The deck extracts nothing from their taps, and it prints
-"Netlists don't match" with no circuit on either side of the .lvsdb. The pending row
-`tafgrid:check:klayout_lvs` names both, and the test asserts this exact refusal, so a change in
-the deck's behaviour will show. `make klvs` exits 1 while they fail.
+- **Deep mode for every cell and tile.** In deep mode the deck extracts each cell of the
+  hierarchy on its own, and a net takes the names of the labels of its own cell. Our tiles
+  label their ports in the top cell (the compiler does), so the tile's nets carry exactly those
+  names, the port check passes on its merits, and the comparer can settle LOP against LON by
+  name. The alignment step then flattens every layout cell that has no circuit of the same name
+  in the reference (the kit's PCells, and our subcells under a parameter-suffixed name), so the
+  comparison is still device for device on the flat tile. A reference with LOP and LON swapped
+  in quad_stage's body now fails (test), as do a tile's port label moved onto another net and
+  a subcell's label put in the tile's top cell on another net (tests).
+- **Dummies are compared.** In flat mode the deck purged every device with all terminals on one
+  net (`purge_devices`, before the alignment), so the reference left our dummies out and a
+  missing dummy went unseen. In deep mode the purge sees each PCell's device with its terminals
+  apart (the dummy's ties are drawn in our cell, above the PCell), so the dummies reach the
+  comparison. The deck's copy now holds every device of the schematic, and a reference with one
+  of switch_quad's dummies removed fails (test).
+- **sub_grid and guard_ring are described as the kit's tap device.** The kit describes a
+  substrate tie as ptap1 (TIE to the substrate) and a well tie as ntap1 (TIE to the NWell). Its
+  ptap1 PCell draws a Substrate box (layer 40/0) over the tap's Activ with a `sub!` text on TEXT
+  (63/0), and the deck extracts a ptap1 wherever the Substrate marker over p+ Activ meets such a
+  text (general_derivations.lvs, tap_extraction.lvs); for ntap1 it looks for an NWell holding a
+  `well` text. The standalone sub_grid and guard_ring now draw that marking
+  (`guard_ring.mark_tie`), and their schematics hold one card, for example
+  `XR1 VSS sub ptap1 A=92.5444p P=38.48u` for sub_grid at its defaults (the plate 9.62 um
+  square). The deck compares the tie's area and perimeter (`CustomTap`, with no tolerance
+  stated); a reference 1 % short in area fails (test). The marking is a marker layer and a
+  text: no mask changes, and signoff's drc passes both cells. A ring drawn inside another cell
+  through `guard_ring.draw()` gets no marking and stays a plain tap on that cell's VSS or VCC.
+  signoff's lvs still reads ptap1 as a wire and refuses both cells (the two `tool:` rows of
+  `signoff/pending`); netgen now takes ptap1 as a black box, compares its A and P, and matches
+  the compiler's netlist of both cells against their references.
+
+No other deck option is used: no `--ignore_top_ports_mismatch`, `--purge`, `--purge_nets`,
+`--no_simplify` or `--implicit_nets`.
+
+One weakness stays. In deep mode a label inside a subcell names only the subcell's own net, and
+the alignment flattens that net away, so a pin label moved inside one of a tile's subcells is
+not seen by the tile's run (`tests/test_klvs.py::test_subcell_label_moved_onto_another_net_fails`,
+hbt_pair's CA label moved onto the point of gm_stage's VBRF label, still matches). The
+connectivity such a label sits on is unchanged, so the tile's circuit is compared in full; what
+goes unchecked is the label text itself. Each primitive's own run checks its labels, but at its
+defaults only, not at the tile's parameters. It is the listed miss
+`tafgrid:miss:klvs_subcell_label`.
+
+Results (`make klvs` on the nine cells and six tiles, deep mode, 2026-12-23, one run at a time
+under `taskset -c 0,1`: 55.2 s in all, the seconds below as `tafgrid klvs` prints them):
+
+| cell | verdict | device pairs | s |
+|---|---|---|---|
+| hbt_pair | match | 2 (m=2 each) | 3.8 |
+| switch_quad | match | 5 (the dummies as one m=4) | 3.9 |
+| rppd_array | match | 3 (the dummies as one) | 4.2 |
+| cmim_array | match | 1 (m=4) | 3.3 |
+| sub_grid | match | 1 (ptap1) | 3.2 |
+| guard_ring | match | 1 (ptap1); the ntap kind matches one ntap1 (test) | 3.4 |
+| rf_pad | match | 2 | 3.6 |
+| probe_mux | match | 6 | 3.4 |
+| hbt_single | match | 1 (m=2) | 3.2 |
+| pair_tile | match | 6, in four circuits | 3.4 |
+| gm_stage | match | 13 | 3.9 |
+| quad_stage | match | 13 | 3.6 |
+| load_filter | match | 5 | 3.5 |
+| level_shifter | match | 15 | 4.0 |
+| bias_gen | match | 12 | 4.3 |
+
+Why hbt_pair first failed: with the schematic as written, the deck's reference
+netlist came out empty. Its reader turned the four X cards into calls of an empty subcircuit
+`NPN13G2(NX=10)`, which the alignment step flattened away. With Q cards the devices still did
+not match, because the reference gave we = le = 0 against the layout's 0.07 and 0.9 um. With Q
+cards and the PCell's emitter, the cell matched. rf_pad and probe_mux failed the same way with
+their X cards before the copy was written.
 
 Limits of the deck: it compares diode area and perimeter within 1 %. A dpantenna with
-l = 11.5 um in the reference matched a drawn 11.44 um (scratch run). It also can't see a shorted
-dummy, so it can't see one that is missing from a layout either.
+l = 11.5 um in the reference matched a drawn 11.44 um (scratch run, flat mode).
+

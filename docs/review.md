@@ -12,7 +12,7 @@ passes), listed (a row in `signoff/pending` holds it).
 |---|---|---|---|
 | R1 | quad fault does not reach the LO line | `tests/faults/quad_emitter_halved.patch` (Q3's second device drawn as a tied dummy in switch_quad.py and written so in the reference: half its emitter length, layout and schematic) run by `make fault-figures` on conv at 5 corners and 40 samples; figures below and beside `tafgrid:fault:quad_emitter_halved` | holds on the schematic: no row catches the fault (loft_corners 42.11 dB worst with it, 40.31 clean; loft_mc 38.19 with it, 37.83 clean; sizes of issue 16 with rf_pad's ESD cells, 2026-12-23). The patched quad_stage passed signoff drc and lvs in a scratch run. Not planted; listed. The design is not weakened |
 | R2 | a fault planted before its row passes can't flip anything | each `[[fault]]` lands with its row's first pass on mixer_top's extraction; `faults` PASS in that run | open: the three circuit faults are patches tried on the schematic only (`make fault-figures`); none is a `[[fault]]` yet; listed under the three `tafgrid:fault:*` rows |
-| R3 | the kit's LVS script and netgen say success on failure | netgen part: `src/tafgrid/lvs.py`, `tests/test_lvs.py` (a match, a mismatch, a missing netlist, a report with neither line, a stale report, a non-SPICE netlist, Nx=10 against Nx=4, Nx missing on one side, netgen missing, a time-out); `tests/test_cells.py::test_compiler_netlist_matches_reference` in `make test` (`make compare` runs the same from the command line); tiles: `lvs.compare_tile`, the tile and its subcells on both sides, `tests/test_tiler.py::test_pair_tile_netlist_matches_its_reference` and `test_compiled_tile_matches_its_netlist_by_netgen` (a swapped strap net is a mismatch). netgen on a cell with no device (sub_grid, guard_ring) ends "Not checked.", read as a mismatch (`tests/test_sub_grid.py`, `tests/test_guard_ring.py`). Kit `run_lvs.py` part: `src/tafgrid/klvs.py`, `tests/test_klvs.py` (a match, a mismatch, a missing netlist, GDS, deck or Python, a log with neither line, a log with both, a stale log or .lvsdb, a crash, a time-out, a log that says match while the .lvsdb does not, a loose port mode); `make klvs` and the deck on every cell of the registry in `make test` | covered on the primitives: the deck matches hbt_pair, switch_quad, rppd_array, cmim_array, rf_pad, probe_mux and hbt_single (docs/cells.md); it can't serve sub_grid and guard_ring (no device), and it fails on the tiles (gm_stage, quad_stage, pair_tile: subcell labels read as ports), listed as `tafgrid:check:klayout_lvs`. netgen compares the five pieces against their flat references (`tests/test_tiler.py`) |
+| R3 | the kit's LVS script and netgen say success on failure | netgen part: `src/tafgrid/lvs.py`, `tests/test_lvs.py` (a match, a mismatch, a missing netlist, a report with neither line, a stale report, a non-SPICE netlist, Nx=10 against Nx=4, Nx missing on one side, netgen missing, a time-out); `tests/test_cells.py::test_compiler_netlist_matches_reference` in `make test` (`make compare` runs the same from the command line); tiles: `lvs.compare_tile`, the tile and its subcells on both sides, `tests/test_tiler.py::test_pair_tile_netlist_matches_its_reference` and `test_compiled_tile_matches_its_netlist_by_netgen` (a swapped strap net is a mismatch). sub_grid and guard_ring hold the kit's ptap1, which netgen takes as a black box with its A and P (`tests/test_sub_grid.py`, `tests/test_guard_ring.py`). Kit `run_lvs.py` part: `src/tafgrid/klvs.py`, `tests/test_klvs.py` (a match, a mismatch, a missing netlist, GDS, deck or Python, a log with neither line, a log with both, a stale log or .lvsdb, a crash, a time-out, a log that says match while the .lvsdb does not, a loose port mode, a flat-mode log; in deep mode a missing dummy, a tap area 1 % short, LOP and LON swapped in quad_stage, a tile's port label moved and a subcell's label put on another net in the tile's top cell, each a mismatch; sub_grid without its tap marking refused); `make klvs` and the deck on every cell and tile in `make test` | covered on every cell and tile: the deck, in deep mode, matches the nine cells and six tiles (docs/cells.md, "The kit's KLayout LVS deck", with each earlier failure's cause). A pin label moved inside a tile's subcell is not seen: listed as `tafgrid:miss:klvs_subcell_label`. netgen compares the five pieces against their flat references (`tests/test_tiler.py`) |
 | R4 | CI overruns 60 minutes at 60 s a transient | run table below, re-timed when a bench or the tile changes | schematic part covered: conv from the operating point, 5 ns + 10 ns at 5 ps, 1.4 s a run; compress one stepped transient a corner, 12.3 s a run (one thread, schematic); the gate at c205300 took 141.3 s under `taskset -c 0,1` (run table, with the projection for the extracted tile). Open for the extracted tile: listed under the rows' layout items |
 | R5 | the flow's pieces were not cells | five piece tiles with placement descriptions and references; `make flow` S1 | five of five: gm_stage, quad_stage, load_filter, level_shifter and bias_gen are listed cells of signoff/mixer.toml (drc, lvs, pex in `make test`; netgen against their flat references in pytest); `studies/pieces/conv_pieces.py` runs conv with gm_stage, quad_stage, both or all five extracted (docs/cells.md, 2026-12-23). Open: mixer_core and `make flow` (`tafgrid:cell:mixer_core`, `tafgrid:study:parasitic_flow`) |
 | R6 | a strap across one degeneration resistor barely fails | `tests/faults/degen_shorted.patch` joins e1, e2 and the tail node; `make fault-figures` runs compress on the patched schematic at 5 corners; the extraction run comes with the layout | schematic: caught at every corner (p1db_in -22.74 to -24.45 dBm with the fault, -11.03 to -11.74 clean; sizes of issue 16 with rf_pad's ESD cells); the layout run is listed as `tafgrid:fault:degen_shorted` |
@@ -112,7 +112,7 @@ Not findings of a review; each is a gate of the part it guards, listed here with
 | probe_mux: SEL 0 puts IFP on PROBE in the drawn gates | `tests/test_probe_mux.py` (a klayout.db MOS extraction of the GDS; swapped IF labels, a gate on neither SEL nor SELB and a half inverter each caught) | covered |
 | rings closed; devices in a closed ring | `tests/test_rules.py` (a side removed, each side and kind; two sides removed; a device beside a ring); `make rules` in `make test`; fault `ring_segment_removed`: signoff `faults` PASS, "the command exited with 2 and printed 'ring open'" | covered |
 | substrate-grid pitch | `tests/test_rules.py`: 2.000 um passes and 2.005 um fails against 2.0 um, an end contact 1.005 um from its p+ end fails, the same answer in both orders of the contacts; `make rules` on hbt_pair, switch_quad, sub_grid and pair_tile | covered |
-| LVS of sub_grid and guard_ring | signoff refuses a schematic with no device; `tafgrid.rules.one_net` stands in (`tests/test_rules.py`: two pieces fail, another label fails) | listed: `mixer:lvs:sub_grid`, `mixer:lvs:guard_ring` ('tool:' rows) |
+| LVS of sub_grid and guard_ring | signoff refuses a schematic whose one device is the kit's ptap1, which it reads as a wire; `tafgrid.rules.one_net` stands in (`tests/test_rules.py`: two pieces fail, another label fails); the kit's KLayout deck and netgen match both cells with the ptap1 (`tests/test_klvs.py`, `tests/test_sub_grid.py`, `tests/test_guard_ring.py`) | listed: `mixer:lvs:sub_grid`, `mixer:lvs:guard_ring` ('tool:' rows) |
 | every cell keeps its halo | `tests/test_tiler.py::test_every_cell_keeps_its_halo`, and a shape placed inside the halo is found | covered |
 | a pin at an edge facing a neighbour's shape nearer than the metal's space | not checked by the tiler where it joins no pins; the tile's drc in signoff finds it | open (docs/cells.md, known limit) |
 | exits reach their edge and carry the port's label | `tests/test_tiler.py::test_exit_runs_to_its_edge_and_is_labelled_there` (each side), `test_an_exit_too_near_another_net_stops`; field checks in `tests/test_placement.py` | covered |
@@ -215,6 +215,8 @@ CI's budget is 60 minutes on 2 cores; a later session's machine may have only 2 
 | `make fault-figures`, tree of 157c542 | three patched copies: conv (45 runs), compress (5), noise (5) | 8 | 33.8 | 2026-12-23 |
 | `pytest tests/test_extract.py -k "esd or staircase or no_card"` | rf_pad's extraction, the tesselation of its VCC net (about 50 s), the failures | 8 | 67.0 | 2026-12-23 |
 | `bash .ci/run` on a clean clone beside the work tree, empty HOME, commit b4166b6 (issue 24) | venv and pip install, make test (`make sizes` ran; layouts; `make extract` twice, once for pytest's dependency; pytest 1054 tests in 272 s; rules 15 of 15, spans 6 of 6; signoff whole: drc 14 s, lvs 18 s, pex 18 s, spec 109 s, faults 37 s; SIGNOFF OPEN; pending printed) | 2 (`taskset -c 0,1`) | 512.2 | 2026-12-23 |
+| `make klvs` (the kit's KLayout LVS deck in deep mode, issue 25) | 15 deck runs one at a time: nine cells, then pair_tile 3.4, gm_stage 3.9, quad_stage 3.6, load_filter 3.5, level_shifter 4.0, bias_gen 4.3 s (the tiles 22.7 s); every run a match | 2 (`taskset -c 0,1`) | 55.2 | 2026-12-23 |
+| `make klvs`, the same, with the layouts up to date | 15 deck runs, 3.6 to 4.8 s each | 8 | 73.6 | 2026-12-23 |
 
 Seconds a corner on the schematic, one thread: conv 1.4, compress 12.3, noise 0.36, probe 0.28
 (two runs, sel 0 and 1), dc under 0.3.
