@@ -394,6 +394,13 @@ def test_deck_prefix_that_disagrees_stops():
         klvs.convert(cards, prefixes)
 
 
+def test_convert_takes_only_the_subcircuits_it_is_given():
+    card = klvs.Card("Xq", ["A", "B"], "hbt_pair")
+    assert klvs.convert([card], {}, ["hbt_pair"]) == [card]
+    with pytest.raises(klvs.ConversionError, match="Xq: model hbt_pair has no rule for the deck's reference"):
+        klvs.convert([card], {})
+
+
 def test_deck_prefixes_are_read_from_the_kit():
     prefixes = klvs.deck_prefixes()
     assert {m: prefixes[m] for m in klvs.RULES} == {m: r[0] for m, r in klvs.RULES.items()}

@@ -225,9 +225,10 @@ def gather(schematic, cell):
     return order
 
 
-def convert(cards, prefixes):
+def convert(cards, prefixes, subcircuits=()):
     """The deck's cards: each kit device named with the deck's prefix letter for its model (an
-    npn13G2 with the PCell's emitter where the card gives none); a subcircuit call as written.
+    npn13G2 with the PCell's emitter where the card gives none); a call of one of `subcircuits`
+    as written.
 
     Every device is kept, also one with every terminal on one net (a dummy). In deep mode the deck
     purges such devices before the alignment flattens the kit's PCell cells into our cells, and
@@ -235,9 +236,11 @@ def convert(cards, prefixes):
     out = []
     for card in cards:
         rule = RULES.get(card.model)
-        if rule is None:
+        if rule is None and card.model in subcircuits:
             out.append(card)
             continue
+        if rule is None:
+            raise ConversionError(f"{card.name}: model {card.model} has no rule for the deck's reference")
         letter, count = rule
         if prefixes.get(card.model) != letter:
             raise ConversionError(f"{card.name}: the deck's PREFIX_MAP gives {card.model} "
@@ -257,15 +260,16 @@ def deck_reference(schematic, cell, out, pdk_root=None):
     the names of the subcircuits written, `cell` last."""
     circuits = gather(schematic, cell)
     prefixes = deck_prefixes(pdk_root)
+    names = [name for name, _, _ in circuits]
     lines = [f"* {cell}: reference for the kit's KLayout LVS deck, converted from {schematic}"]
     for name, ports, cards in circuits:
         lines.append(f".subckt {name} {' '.join(ports)}")
-        for c in convert(cards, prefixes):
+        for c in convert(cards, prefixes, names):
             lines.append(" ".join([c.name] + c.nets + [c.model] + [f"{k}={v}" for k, v in c.params]))
         lines.append(f".ends {name}")
     with open(out, "w") as f:
         f.write("\n".join(lines) + "\n")
-    return [name for name, _, _ in circuits]
+    return names
 
 
 def read_deck_reference(path):
