@@ -2,9 +2,10 @@
 
 Inputs in tests/cases/klvs/. log_flat.log and log_mismatch.log are the deck's logs of hbt_pair
 and sub_grid in its flat mode, cut to 48 lines (polygon counts and extraction steps dropped).
-log_match.log is log_flat.log with the mode line edited to deep mode, as this runner asks for it;
-the other logs are edits of log_match.log, and log_mismatch.log has the same mode edit. Cases that run the deck need $PYTHON_EXE and klayout; without
-them the run is verdict "error" and the case fails. A fake deck is a shell script that stands
+log_match.log is log_flat.log with the mode line edited to deep mode, as this runner asks for
+it; the other logs are edits of log_match.log, and log_mismatch.log has the same mode edit.
+Cases that run the deck need $PYTHON_EXE and klayout; without them the run is verdict "error"
+and the case fails. A fake deck is a shell script that stands
 in for $PYTHON_EXE.
 """
 import os
@@ -17,8 +18,8 @@ import pytest
 import klayout.db as db
 
 from conftest import DESIGNS
-from tafgrid import klvs
-from tafgrid.cells import registry
+from tafgrid import kit, klvs
+from tafgrid.cells import guard_ring, registry
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 SCHEMATICS = os.path.join(ROOT, "schematics")
@@ -533,13 +534,20 @@ def test_subcell_label_moved_into_the_tile_onto_another_net_fails(built, tmp_pat
 
 @pytest.mark.xfail(strict=True, reason="listed miss tafgrid:miss:klvs_subcell_label: in deep mode a "
                    "subcell's own labels name only the subcell's nets, which the deck flattens away")
-def test_subcell_label_moved_onto_another_net_fails(built, tmp_path):
-    """hbt_pair's CA text moved, inside its own cell, onto the point of gm_stage's VBRF label."""
+@pytest.mark.parametrize("onto", ["CB", "VBRF"])
+def test_subcell_label_moved_onto_another_net_fails(built, tmp_path, onto):
+    """hbt_pair's CA text moved, inside its own cell, onto its CB label's point (same layer), or
+    onto the point of gm_stage's VBRF label (VBRF's text layer)."""
     def move(ly):
         top, inst = _pair_and_top(ly)
-        ca = _texts(ly, inst.cell)["CA"]
-        vbrf = _texts(ly, top)["VBRF"]
-        inst.cell.shapes(vbrf.layer).insert(db.Text("CA", db.Trans(inst.trans.inverted() * vbrf.text_trans.disp)))
+        texts = _texts(ly, inst.cell)
+        ca = texts["CA"]
+        if onto == "CB":
+            inst.cell.shapes(ca.layer).insert(db.Text("CA", texts["CB"].text_trans))
+        else:
+            vbrf = _texts(ly, top)["VBRF"]
+            point = inst.trans.inverted() * vbrf.text_trans.disp
+            inst.cell.shapes(vbrf.layer).insert(db.Text("CA", db.Trans(point)))
         ca.delete()
     layout = _edited_gds(built, tmp_path, "gm_stage", move)
     res = klvs.run("gm_stage", layout, os.path.join(SCHEMATICS, "gm_stage.spice"), str(tmp_path / "run"))
@@ -547,8 +555,6 @@ def test_subcell_label_moved_onto_another_net_fails(built, tmp_path):
 
 
 def test_ntap_ring_matches_as_one_ntap1(tmp_path):
-    from tafgrid import kit
-    from tafgrid.cells import guard_ring
     layout = tmp_path / "gds" / "guard_ring.gds"
     layout.parent.mkdir()
     kit.write_gds(guard_ring.build(kind="ntap").layout, str(layout))

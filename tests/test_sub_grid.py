@@ -101,6 +101,15 @@ def test_compiler_netlist_against_reference_by_netgen(tmp_path, subckt_of):
     assert (res.ok, res.verdict) == (True, "match"), res
 
 
+def test_reference_with_another_tap_area_fails_in_netgen(tmp_path):
+    _, sp = cli.write_cell("sub_grid", str(tmp_path / "build"))
+    wrong = tmp_path / "sub_grid.spice"
+    wrong.write_text(open(REF).read().replace("A=92.5444p", "A=90p"))
+    res = lvs.compare(sp, str(wrong), "sub_grid", str(tmp_path / "netgen"))
+    assert (res.ok, res.verdict) == (False, "mismatch"), res
+    assert "A circuit1: 9.25444e-11 circuit2: 9e-11" in res.reason, res
+
+
 def test_tap_marking_by_hand():
     """8 x 3 at 3.5 um: the cell is 28 x 10.5 um and the plate 0.19 um inside it, 27.62 x
     10.12 um: A = 279.5144 um2, P = 75.48 um. One Substrate box on the plate, one "sub!" text."""

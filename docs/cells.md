@@ -1598,7 +1598,7 @@ No other deck option is used: no `--ignore_top_ports_mismatch`, `--purge`, `--pu
 One weakness stays. In deep mode a label inside a subcell names only the subcell's own net, and
 the alignment flattens that net away, so a pin label moved inside one of a tile's subcells is
 not seen by the tile's run (`tests/test_klvs.py::test_subcell_label_moved_onto_another_net_fails`,
-hbt_pair's CA label moved onto the point of gm_stage's VBRF label, still matches). The
+hbt_pair's CA label moved onto its CB label's point, or onto the point of gm_stage's VBRF label, still matches). The
 connectivity such a label sits on is unchanged, so the tile's circuit is compared in full; what
 goes unchecked is the label text itself. Each primitive's own run checks its labels, but at its
 defaults only, not at the tile's parameters. It is the listed miss
