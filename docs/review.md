@@ -217,7 +217,7 @@ CI's budget is 60 minutes on 2 cores; a later session's machine may have only 2 
 | `bash .ci/run` on a clean clone beside the work tree, empty HOME, commit b4166b6 (issue 24) | venv and pip install, make test (`make sizes` ran; layouts; `make extract` twice, once for pytest's dependency; pytest 1054 tests in 272 s; rules 15 of 15, spans 6 of 6; signoff whole: drc 14 s, lvs 18 s, pex 18 s, spec 109 s, faults 37 s; SIGNOFF OPEN; pending printed) | 2 (`taskset -c 0,1`) | 512.2 | 2026-12-23 |
 | `bash .ci/run` on a clean clone beside the work tree, empty HOME, commit 7e87572 (issue 25) | venv and pip install, make test (`make sizes` ran; layouts; `make extract` twice; pytest 1088 passed and 1 xfailed, the listed miss, in 316 s, with the kit's deck in deep mode on the nine cells and six tiles; rules 15 of 15, spans 6 of 6; signoff whole: drc 17 s, lvs 16 s, pex 16 s, spec 102 s, faults 28 s; SIGNOFF OPEN; pending printed) | 2 (`taskset -c 0,1`) | 555.5 | 2026-12-23 |
 | `make klvs` (the kit's KLayout LVS deck in deep mode, issue 25) | 15 deck runs one at a time: nine cells, then pair_tile 3.4, gm_stage 3.9, quad_stage 3.6, load_filter 3.5, level_shifter 4.0, bias_gen 4.3 s (the tiles 22.7 s); every run a match | 2 (`taskset -c 0,1`) | 55.2 | 2026-12-23 |
-| `make klvs`, the same, with the layouts up to date | 15 deck runs, 3.6 to 4.8 s each | 8 | 73.6 | 2026-12-23 |
+| `make klvs`, the same, run just before the 2-core row above on the same tree | 15 deck runs, 3.6 to 4.8 s each (why it took longer than on 2 cores was not looked into) | 8 | 73.6 | 2026-12-23 |
 
 Seconds a corner on the schematic, one thread: conv 1.4, compress 12.3, noise 0.36, probe 0.28
 (two runs, sel 0 and 1), dc under 0.3.
