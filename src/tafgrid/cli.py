@@ -5,7 +5,9 @@
                                                  (a design: with its subcells on both sides)
     tafgrid build designs/NAME.toml [--out build]  a tile from its placement description
     tafgrid rules [--out build] NAME ...         the layout rule script on build/gds/NAME.gds
-    tafgrid spans [--out build] TILE ...         drawn spans of the piece tiles against their budgets
+    tafgrid spans [--out build] [--wires typ high] TILE ...
+                                                 drawn spans of the piece tiles against their budgets,
+                                                 at each interconnect corner asked for (default both)
     tafgrid extract [--out build] [--magic DIR] CELL ...
                                                  BUILD/extracted_r/CELL.spice: Magic's "c" netlist
                                                  (DIR/CELL.spice, default BUILD/extracted) with the
@@ -58,6 +60,7 @@ def main(argv=None):
     p.add_argument("tiles", nargs="+")
     p.add_argument("--out", default="build")
     p.add_argument("--sizes", default="designs/sizes.toml")
+    p.add_argument("--wires", nargs="+", choices=["typ", "high"], default=["typ", "high"])
     p = sub.add_parser("extract")
     p.add_argument("cells", nargs="+")
     p.add_argument("--out", default="build")
@@ -100,7 +103,7 @@ def main(argv=None):
             return rules.main(a.names, a.out, a.designs)
         if a.cmd == "spans":
             from tafgrid import spans
-            return spans.main(a.tiles, a.out, a.sizes)
+            return spans.main(a.tiles, a.out, a.sizes, tuple(a.wires))
         if a.cmd == "extract":
             from tafgrid import extract
             return extract.main(a.cells, a.out, magic_dir=a.magic)

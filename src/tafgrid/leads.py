@@ -127,6 +127,133 @@ def read_itf(path=None):
     return sheet
 
 
+# the kit's Magic extraction rules: the interconnect corners
+
+MAGIC = os.path.join("libs.tech", "magic")
+MAGIC_TECH = "ihp-sg13g2.tech"               # aliases and LEF names of Magic's types
+MAGIC_EXTRACT = "ihp-sg13g2-extract.tech"    # resist and contact values of each style variant
+# interconnect corner -> Magic's style variant ("" the nominal one); typ reads the ITF
+WIRES = {"typ": "", "high": "hrhc"}
+
+_SECTION = re.compile(r"^(\w+)\s*$")
+_VARIANTS = re.compile(r"^variants\s+(\*|\([\w]*\)(?:\s*,\s*\([\w]*\))*)\s*$")
+_RESIST = re.compile(r"^resist\s+\(?([\w*,]+)\)?(?:/(\w+))?\s+(\d+(?:\.\d+)?|None)(?:\s+[\d.]+)?$")
+_CONTACT = re.compile(r"^contact\s+([\w*,]+)\s+(\d+(?:\.\d+)?)$")
+
+
+def magic_path(name, pdk_root=None):
+    return os.path.join(kit.kit_root(pdk_root), MAGIC, name)
+
+
+def _sections(path):
+    """{section: [(line number, stripped line)]} of a Magic tech file; comments left out."""
+    try:
+        with open(path) as f:
+            lines = f.read().splitlines()
+    except OSError as exc:
+        raise LeadError(f"{path}: not readable: {exc}") from exc
+    out, name = {}, None
+    for number, raw in enumerate(lines, 1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        if name is None:
+            m = _SECTION.match(line)
+            if m and m.group(1) != "end":
+                name = m.group(1)
+                out.setdefault(name, [])
+            continue
+        if line == "end":
+            name = None
+            continue
+        out[name].append((number, line))
+    return out
+
+
+def magic_layers(path=None):
+    """{Magic alias or type: kit layer} of the metals and vias: the LEF section's `routing mN
+    LAYER` and `cut viaN LAYER`, and each `allmN` alias through its first member."""
+    path = path or magic_path(MAGIC_TECH)
+    sections = _sections(path)
+    for name in ("lef", "aliases"):
+        if name not in sections:
+            raise LeadError(f"{path}: no {name} section")
+    out = {}
+    for number, line in sections["lef"]:
+        words = line.split()
+        if words[0] in ("routing", "cut") and len(words) == 3 and words[2] in METALS + VIAS:
+            out[words[1]] = words[2]
+    for number, line in sections["aliases"]:
+        words = line.split()
+        if len(words) == 2:
+            first = words[1].split(",")[0].lstrip("*")
+            if first in out and out[first] in METALS:
+                out[words[0]] = out[first]
+    missing = [x for x in METALS + VIAS if x not in out.values()]
+    if missing:
+        raise LeadError(f"{path}: no Magic type for {', '.join(missing)}")
+    return out
+
+
+def read_magic_corner(variant, path=None, tech=None, itf=None):
+    """A Sheet of the metals' and vias' resistances of one style variant of the kit's Magic
+    extraction rules (milliohms a square and a cut in the file). Cut areas, FROM and TO come
+    from the ITF: a cut's size is drawn, not a corner."""
+    path = path or magic_path(MAGIC_EXTRACT)
+    names = magic_layers(tech)
+    sections = _sections(path)
+    if "extract" not in sections:
+        raise LeadError(f"{path}: no extract section")
+    base = itf if isinstance(itf, Sheet) else read_itf(itf)
+    rpsq, rpv, chosen, seen = {}, {}, False, False
+    for number, line in sections["extract"]:
+        where = f"{path}:{number}"
+        if line.startswith("variants"):
+            m = _VARIANTS.match(line)
+            if not m:
+                raise LeadError(f"{where}: unparsed line: {line}")
+            chosen = m.group(1) == "*" or variant in re.findall(r"\((\w*)\)", m.group(1))
+            seen = seen or (chosen and m.group(1) != "*")
+            continue
+        if not chosen or not line.startswith(("resist", "contact")):
+            continue
+        m = _RESIST.match(line) if line.startswith("resist") else _CONTACT.match(line)
+        if not m:
+            raise LeadError(f"{where}: unparsed line: {line}")
+        types = m.group(1).split(",")
+        layer = names.get(types[0]) if len(types) == 1 else None
+        if layer is None:
+            continue
+        if m.groups()[-1] == "None":
+            raise LeadError(f"{where}: {layer} has no resistance")
+        table = rpsq if layer in METALS else rpv
+        ohm = float(m.groups()[-1]) / 1000
+        if layer in table and table[layer] != ohm:
+            raise LeadError(f"{where}: {layer} given twice with different values")
+        table[layer] = ohm
+    if not seen:
+        raise LeadError(f"{path}: no variants block ({variant}) in the extract section")
+    missing = [x for x in METALS if x not in rpsq] + [x for x in VIAS if x not in rpv]
+    if missing:
+        raise LeadError(f"{path}: variant ({variant}) gives no resistance for {', '.join(missing)}")
+    sheet = Sheet(f"{path} ({variant})", dict(rpsq))
+    for via in VIAS:
+        if via not in base.vias:
+            raise LeadError(f"{base.path}: no VIA {via}")
+        sheet.vias[via] = dict(base.vias[via], RPV=rpv[via])
+    return sheet
+
+
+def read_sheet(wires):
+    """The Sheet of an interconnect corner: typ from the kit's ITF, high from its Magic
+    extraction rules' high-end variant."""
+    if wires not in WIRES:
+        raise LeadError(f"interconnect corner {wires!r}: must be one of {', '.join(WIRES)}")
+    if wires == "typ":
+        return read_itf()
+    return read_magic_corner(WIRES[wires])
+
+
 # terminals of kit devices
 
 def _open(layout, top):

@@ -2,13 +2,16 @@
 
     tafgrid spans [--out build] [--sizes designs/sizes.toml] TILE ...
 
-Each span is solved on the tile's drawn metal and vias (tafgrid.leads, the kit's typical sheet
-and via resistances). Four kinds:
+Each span is solved on the tile's drawn metal and vias (tafgrid.leads) at both interconnect
+corners: typ (the kit's ITF) and high (the high-end variant of the kit's Magic extraction
+rules). Five kinds:
 
     lead     a Q1/Q2 base, emitter or collector lead, at most 2 ohm
     return   an AC-ground return of the RF loop, at most 2 ohm
     pair     the two halves of a differential path, at most 0.5 ohm apart
     mirror   a mirror emitter resistor's two leads, at most 1 % of its resistance
+    series   a capacitor on a signal or AC-ground node, plate to plate through the ports or
+             device terminals it serves, at most 2 ohm
 
 The budgets and their derivation are in docs/cells.md ("Span budgets"). A span that can't be
 measured (a missing GDS, a terminal not found, an open span) fails with its name, as a span past
@@ -26,7 +29,9 @@ LEAD_OHM = 2.0
 RETURN_OHM = 2.0
 PAIR_OHM = 0.5
 MIRROR_SHARE = 0.01
-KINDS = ("lead", "return", "pair", "mirror")
+SERIES_OHM = 2.0
+KINDS = ("lead", "return", "pair", "mirror", "series")
+CORNERS = ("typ", "high")
 
 
 class SpanError(RuntimeError):
@@ -48,7 +53,7 @@ class Span:
     @property
     def budget(self):
         return {"lead": LEAD_OHM, "return": RETURN_OHM, "pair": PAIR_OHM,
-                "mirror": MIRROR_SHARE * self.value}[self.kind]
+                "mirror": MIRROR_SHARE * self.value, "series": SERIES_OHM}[self.kind]
 
     @property
     def margin(self):
@@ -146,6 +151,23 @@ def resistor(c, emitters, far_port, what):
     return [(emitters, near), (far, far_port)]
 
 
+def capacitor(c, top_side, bottom_side, what):
+    """The series path of the one cmim whose top plate lies on the net of top_side and whose
+    bottom plate lies on the net of bottom_side: [(top_side, top plate), (bottom plate, bottom_side)]."""
+    tops = c.on_net(c.cmim("top"), top_side[0])
+    pairs = [(t, b) for t in tops for b in c.cmim("bottom") if (t.box & b.box).area() > 0]
+    pairs = [(t, b) for t, b in pairs if c.on_net([b], bottom_side[0])]
+    expect(pairs, 1, f"cmim {what}")
+    top, bottom = pairs[0]
+    return [(top_side, [top]), ([bottom], bottom_side)]
+
+
+def capacitors(c, served):
+    """{span: finder} of a tile's capacitors served by ports: {name: (top port, bottom port)}."""
+    return {name: (lambda f, a=a, b=b, name=name: capacitor(c, port(c, a), port(c, b), f"{name.upper()} ({a} to {b})"))
+            for name, (a, b) in served.items()}
+
+
 class Found:
     """Terminal sets of a tile, each found on first use by its finder (a function of this
     object); a finder that fails raises again at every use, so that only the spans using it fail."""
@@ -218,6 +240,8 @@ def gm_stage(c, sizes):
         "collectors": ("pair", lambda: (f.c1, f.c2)),
         "tail": ("pair", lambda: ([(f.qt_c, f.tail[0])], [(f.qt_c, f.tail[1])])),
         "rt": ("mirror", lambda: f.rt, lambda: sizes["gm_stage"]["rt"]["ohm"]),
+        "cc": ("series", lambda: [(f.rfin, f.cc_top), (f.cc_bottom, f.q1)]),
+        "cd": ("series", lambda: [(f.q2, f.cd_top), (f.cd_bottom, f.vss)]),
     }
 
 
@@ -231,10 +255,20 @@ def quad_stage(c, sizes):
             return [(pin, found)]
         return find
 
+    def clo(f):
+        """CLO from the LO bias node vlo (every rppd pad on its top plate's net) to VSS."""
+        top = expect(c.cmim("top"), 1, "cmim top plates (CLO)")
+        bottom = expect([b for b in c.cmim("bottom") if (b.box & top[0].box).area() > 0], 1,
+                        "cmim bottom plates under CLO")
+        served = c.on_net(c.rppd(), top[0])
+        if not served:
+            raise leads.LeadError("no rppd pad on CLO's top plate")
+        return [(served, top), (bottom, port(c, "VSS"))]
+
     f = Found(c1=half("C1", "emitter"), c2=half("C2", "emitter"), outp=half("OUTP", "collector"),
-              outn=half("OUTN", "collector"), lop=half("LOP", "base"), lon=half("LON", "base"))
+              outn=half("OUTN", "collector"), lop=half("LOP", "base"), lon=half("LON", "base"), clo=clo)
     return {"emitters": ("pair", lambda: (f.c1, f.c2)), "outputs": ("pair", lambda: (f.outp, f.outn)),
-            "lo": ("pair", lambda: (f.lop, f.lon))}
+            "lo": ("pair", lambda: (f.lop, f.lon)), "clo": ("series", lambda: f.clo)}
 
 
 def load_filter(c, sizes):
@@ -248,8 +282,9 @@ def load_filter(c, sizes):
             return [(vcc, supply), (out, pin)]
         return find
 
-    f = Found(outp=load("OUTP"), outn=load("OUTN"))
-    return {"loads": ("pair", lambda: (f.outp, f.outn))}
+    f = Found(outp=load("OUTP"), outn=load("OUTN"), **capacitors(c, {"cf1": ("OUTP", "OUTN"), "cf2": ("OUTN", "OUTP")}))
+    return {"loads": ("pair", lambda: (f.outp, f.outn)), "cf1": ("series", lambda: f.cf1),
+            "cf2": ("series", lambda: f.cf2)}
 
 
 def level_shifter(c, sizes):
@@ -270,16 +305,19 @@ def level_shifter(c, sizes):
                     "sink": resistor(c, same_devices(emitters, qs_c), port(c, "VSS"), f"QS{k}")}
         return find
 
-    f = Found(ifp=side(1, "IFP"), ifn=side(2, "IFN"))
+    f = Found(ifp=side(1, "IFP"), ifn=side(2, "IFN"), **capacitors(c, {"cp1": ("IFP", "IFN"), "cp2": ("IFN", "IFP")}))
     re = lambda: sizes["level_shifter"]["re"]["ohm"]  # noqa: E731
     return {"followers": ("pair", lambda: (f.ifp["follower"], f.ifn["follower"])),
             "drops": ("pair", lambda: (f.ifp["drop"], f.ifn["drop"])),
-            "re1": ("mirror", lambda: f.ifp["sink"], re), "re2": ("mirror", lambda: f.ifn["sink"], re)}
+            "re1": ("mirror", lambda: f.ifp["sink"], re), "re2": ("mirror", lambda: f.ifn["sink"], re),
+            "cp1": ("series", lambda: f.cp1), "cp2": ("series", lambda: f.cp2)}
 
 
 def bias_gen(c, sizes):
-    f = Found(rer=lambda f: resistor(c, expect(c.npn("emitter"), 1, "npn emitters"), port(c, "VSS"), "QR"))
-    return {"rer": ("mirror", lambda: f.rer, lambda: sizes["bias_gen"]["reref"]["ohm"])}
+    f = Found(rer=lambda f: resistor(c, expect(c.npn("emitter"), 1, "npn emitters"), port(c, "VSS"), "QR"),
+              **capacitors(c, {"cvbrf": ("VBRF", "VSS"), "cvbt": ("VBT", "VSS"), "cvbs": ("VBS", "VSS")}))
+    return {"rer": ("mirror", lambda: f.rer, lambda: sizes["bias_gen"]["reref"]["ohm"]),
+            "cvbrf": ("series", lambda: f.cvbrf), "cvbt": ("series", lambda: f.cvbt), "cvbs": ("series", lambda: f.cvbs)}
 
 
 # the piece tiles of the mixer; pair_tile is the compiler's test tile and holds no mixer path
@@ -289,11 +327,12 @@ TILES = {"gm_stage": gm_stage, "quad_stage": quad_stage, "load_filter": load_fil
 NAMES = {
     "gm_stage": {"q1_base": "lead", "q2_base": "lead", "q1_emitter": "lead", "q2_emitter": "lead",
                  "q1_collector": "lead", "q2_collector": "lead", "cd_return": "return", "emitters": "pair",
-                 "collectors": "pair", "tail": "pair", "rt": "mirror"},
-    "quad_stage": {"emitters": "pair", "outputs": "pair", "lo": "pair"},
-    "load_filter": {"loads": "pair"},
-    "level_shifter": {"followers": "pair", "drops": "pair", "re1": "mirror", "re2": "mirror"},
-    "bias_gen": {"rer": "mirror"},
+                 "collectors": "pair", "tail": "pair", "rt": "mirror", "cc": "series", "cd": "series"},
+    "quad_stage": {"emitters": "pair", "outputs": "pair", "lo": "pair", "clo": "series"},
+    "load_filter": {"loads": "pair", "cf1": "series", "cf2": "series"},
+    "level_shifter": {"followers": "pair", "drops": "pair", "re1": "mirror", "re2": "mirror", "cp1": "series",
+                      "cp2": "series"},
+    "bias_gen": {"rer": "mirror", "cvbrf": "series", "cvbt": "series", "cvbs": "series"},
     "pair_tile": {},
 }
 
@@ -317,34 +356,36 @@ class Table:
     gds: str
     spans: list = field(default_factory=list)
     note: str = ""
+    wires: str = "typ"
 
     @property
     def ok(self):
         return all(s.ok for s in self.spans)
 
     def text(self):
-        lines = [f"{self.tile} spans ({self.gds})"]
+        lines = [f"{self.tile} spans at {self.wires} interconnect ({self.gds})"]
         if self.note:
             lines.append(f"  {self.note}")
         lines += [s.row() for s in self.spans]
         if self.spans:
             w = worst(self.spans)
             least = "" if w.error else f" {w.margin:+.3f} ohm, {100 * w.margin / w.budget:.0f} % of its budget"
-            lines.append(f"{self.tile}: {sum(s.ok for s in self.spans)} of {len(self.spans)} spans within budget; "
+            lines.append(f"{self.tile} at {self.wires}: {sum(s.ok for s in self.spans)} of {len(self.spans)} spans within budget; "
                          f"least margin {w.name}{least}")
         return "\n".join(lines)
 
 
-def measure(tile, gds, sizes, conductors=None):
-    """The Table of one tile. `conductors` may hand in a leads.Conductors already read."""
+def measure(tile, gds, sizes, conductors=None, wires="typ"):
+    """The Table of one tile at an interconnect corner. `conductors` may hand in a
+    leads.Conductors already read."""
     if tile not in TILES:
         raise SpanError(f"{tile}: not a tile with spans ({', '.join(TILES)})")
-    table = Table(tile, gds)
+    table = Table(tile, gds, wires=wires)
     if TILES[tile] is None:
         table.note = "no span: the compiler's test tile, no piece of the mixer"
         return table
     try:
-        c = conductors or leads.Conductors(gds, tile)
+        c = conductors or leads.Conductors(gds, tile, leads.read_sheet(wires))
     except leads.LeadError as exc:
         table.spans = [Span(tile, name, kind, error=str(exc)) for name, kind in NAMES[tile].items()]
         return table
@@ -378,22 +419,36 @@ def load_sizes(path):
         raise SpanError(f"{path}: {exc}") from exc
 
 
-def main(tiles, out="build", sizes_path=os.path.join("designs", "sizes.toml")):
+def main(tiles, out="build", sizes_path=os.path.join("designs", "sizes.toml"), corners=CORNERS):
     try:
         sizes = load_sizes(sizes_path)
-    except SpanError as exc:
+        sheets = {w: leads.read_sheet(w) for w in corners}
+    except (SpanError, leads.LeadError) as exc:
         print(f"spans: {exc}", file=sys.stderr)
+        return 1
+    if not corners:
+        print("spans: no interconnect corner asked for", file=sys.stderr)
         return 1
     bad = 0
     for tile in tiles:
         gds = os.path.join(out, "gds", f"{tile}.gds")
-        try:
-            table = measure(tile, gds, sizes)
-        except SpanError as exc:
-            print(f"{tile}: FAIL: {exc}")
-            bad += 1
-            continue
-        print(table.text(), flush=True)
-        bad += not table.ok
-    print(f"spans: {'PASS' if not bad else 'FAIL'}: {len(tiles) - bad} of {len(tiles)} tiles within budget")
+        for wires in corners:
+            try:
+                c = None if TILES.get(tile) is None else leads.Conductors(gds, tile, sheets[wires])
+            except leads.LeadError as exc:
+                c = None
+                table = Table(tile, gds, wires=wires)
+                table.spans = [Span(tile, name, kind, error=str(exc)) for name, kind in NAMES.get(tile, {}).items()]
+            else:
+                try:
+                    table = measure(tile, gds, sizes, c, wires)
+                except SpanError as exc:
+                    print(f"{tile}: FAIL: {exc}")
+                    bad += 1
+                    continue
+            print(table.text(), flush=True)
+            bad += not table.ok
+    total = len(tiles) * len(corners)
+    print(f"spans: {'PASS' if not bad else 'FAIL'}: {total - bad} of {total} tables within budget "
+          f"({len(tiles)} tiles at {' and '.join(corners)} interconnect)")
     return 0 if not bad else 1
