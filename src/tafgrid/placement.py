@@ -23,6 +23,8 @@ Form (architecture section 3):
     to = "xres.A1"
     width_um = 0.5              # optional
     first = "h"                 # optional: "h" (horizontal leg first) or "v"
+    land = "square"             # optional: "square" (a square of the pin) or "pin" (the whole
+                                # pin box, for as many cuts as it holds)
 
     [[exit]]                    # a tile port brought out to the tile's edge
     net = "RFIN"                # a port of the tile, one exit a port
@@ -30,6 +32,7 @@ Form (architecture section 3):
     from = "xcc.TOP"
     side = "L"                  # L, R, B or T: the edge of the tile's slots it runs to
     width_um = 2.0              # optional
+    land = "square"             # optional, as a strap
 
 A port with an exit is labelled where the exit meets the edge; one without is labelled on the
 first pin that carries its net.
@@ -50,8 +53,9 @@ STRAP_LAYERS = ("Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 _NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 TILE_KEYS = {"name", "grid_um", "ports", "sizes"}
 PLACE_KEYS = {"inst", "cell", "at", "orient", "params", "nets"}
-STRAP_KEYS = {"net", "layer", "from", "to", "width_um", "first"}
-EXIT_KEYS = {"net", "layer", "from", "side", "width_um"}
+STRAP_KEYS = {"net", "layer", "from", "to", "width_um", "first", "land"}
+EXIT_KEYS = {"net", "layer", "from", "side", "width_um", "land"}
+LANDS = ("square", "pin")
 SIDES = ("L", "R", "B", "T")
 
 
@@ -80,6 +84,7 @@ class Strap:
     width_um: float
     first: str
     line: int
+    land: str = "square"
 
 
 @dataclass
@@ -91,6 +96,7 @@ class Exit:
     side: str
     width_um: float
     line: int
+    land: str = "square"
 
 
 @dataclass
@@ -318,7 +324,14 @@ def _strap(desc, lines, k, s):
         if desc.place(inst) is None:
             raise err(f"instance {inst} is not placed")
     return Strap(index=k + 1, net=net, layer=layer, frm=frm, to=to,
-                 width_um=width, first=first, line=line)
+                 width_um=width, first=first, line=line, land=_land(s, err))
+
+
+def _land(entry, err):
+    land = entry.get("land", "square")
+    if land not in LANDS:
+        raise err(f"land={land!r}: must be 'square' or 'pin'")
+    return land
 
 
 def _exit(desc, lines, k, e):
@@ -338,4 +351,5 @@ def _exit(desc, lines, k, e):
     if side not in SIDES:
         raise err(f"side={side!r}: must be one of {', '.join(SIDES)}")
     width = _width(e.get("width_um"), err)
-    return Exit(index=k + 1, net=net, layer=layer, frm=frm, side=side, width_um=width, line=line)
+    return Exit(index=k + 1, net=net, layer=layer, frm=frm, side=side, width_um=width, line=line,
+                land=_land(e, err))

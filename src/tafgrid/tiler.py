@@ -10,7 +10,8 @@ padding of its slot, to the shared edge.
 
 Straps: from the first pin of one port to the first pin of another, on one metal of Metal3 to
 TopMetal2: a via stack from the pin's metal to the strap's on a square of the pin, as wide as the
-pin's narrower side (or the strap, where wider) and as near the other end as the pin allows,
+pin's narrower side (or the strap, where wider) and as near the other end as the pin allows
+(with land = "pin", on the whole pin box),
 then two legs,
 horizontal and vertical ("h") or vertical and horizontal ("v"), between the pins' centres.
 A strap must keep the wide-line spacing of its metals (M*.e, TM*.b) from every strap of
@@ -187,9 +188,10 @@ def _landing(pin, toward, side):
     return db.Box(x0, y0, x0 + sx, y0 + sy)
 
 
-def _land(wire, pin, toward, layer, w, owner, taken=()):
+def _land(wire, pin, toward, layer, w, owner, taken=(), whole=False):
     """A via stack from the pin's metal up (or down) to `layer` on a square of the pin, as near
-    `toward` as the pin allows; returns the square's centre on the grid. Where an earlier
+    `toward` as the pin allows (with `whole`, on the whole pin box); returns the square's centre
+    on the grid. Where an earlier
     landing of the same size (`taken`, (metal, box)) on the pin overlaps that square or lies
     nearer to it than the metals' spacing, the stack takes the earlier square: a pin too short
     for two squares still carries two straps, and no notch is left between two stacks."""
@@ -200,7 +202,7 @@ def _land(wire, pin, toward, layer, w, owner, taken=()):
                + [draw.MIN_WIDTH[draw.METALS[k]] for k in range(lo, hi + 1)]
                + [draw.VIAS[k][1] + 2 * max(draw.VIAS[k][3:]) for k in range(lo, hi)])
     side += side % (2 * kit.GRID_NM)
-    land = _landing(box, toward, side)
+    land = box if whole else _landing(box, toward, side)
     space = max(SPACE[draw.METALS[k]] for k in range(lo, hi + 1))
     for m, t in taken:
         gap = max(t.left - land.right, land.left - t.right, t.bottom - land.top, land.bottom - t.top)
@@ -231,8 +233,9 @@ def strap_wire(strap, pa, pb, taken=()):
     w = _width(strap.width_um, layer)
     owner = f"strap #{strap.index}"
     wire = Wire(net=strap.net, owner=owner, layer=layer, line=strap.line)
-    p = _land(wire, pa, pb[1].center(), layer, w, owner, taken)
-    q = _land(wire, pb, pa[1].center(), layer, w, owner, taken)
+    whole = strap.land == "pin"
+    p = _land(wire, pa, pb[1].center(), layer, w, owner, taken, whole)
+    q = _land(wire, pb, pa[1].center(), layer, w, owner, taken, whole)
     h = w // 2
     corner = db.Point(q.x, p.y) if strap.first == "h" else db.Point(p.x, q.y)
     for a, b in ((p, corner), (corner, q)):
@@ -262,7 +265,7 @@ def exit_wire(exit, pin, edge, taken=()):
     c = pin[1].center()
     toward = {"L": db.Point(edge.left, c.y), "R": db.Point(edge.right, c.y),
               "B": db.Point(c.x, edge.bottom), "T": db.Point(c.x, edge.top)}[exit.side]
-    p = _land(wire, pin, toward, layer, w, owner, taken)
+    p = _land(wire, pin, toward, layer, w, owner, taken, exit.land == "pin")
     h = w // 2
     if exit.side == "L":
         leg, port = db.Box(edge.left, p.y - h, p.x + h, p.y + h), db.Box(edge.left, p.y - h, edge.left + w, p.y + h)
