@@ -22,18 +22,24 @@ $(CELL_GDS): build/gds/%.gds: $(SRC)
 $(DESIGN_GDS): build/gds/%.gds: designs/%.toml designs/sizes.toml $(SRC)
 	$(PYTHON) -m tafgrid build designs/$*.toml --out build
 
-# the extractions that signoff simulates (signoff/mixer.toml, `extracted =`): Magic's "c"
-# netlist (build/extracted, through signoff/magic_c.toml, since mixer.toml names files that
-# this step writes; rf_pad's in build/magic from src/tafgrid/magic_c.tcl, since signoff extract
-# refuses the kit's ESD cells) with the drawn wires' resistance (build/extracted_r)
+# the extractions that signoff simulates (signoff/mixer.toml, `extracted =`), at both interconnect
+# corners: Magic's "c" netlist (build/extracted, through signoff/magic_c.toml, since mixer.toml
+# names files that this step writes; rf_pad's in build/magic from src/tafgrid/magic_c.tcl, since
+# signoff extract refuses the kit's ESD cells) with the drawn wires' resistance, typ from the
+# kit's ITF (build/extracted_r/typ); then the high-end corner (build/extracted_r/high): the wires
+# at the high-end values of the kit's Magic rules, the capacitance from Magic at the hrhc style
+# on flat copies labelled with the nets' names (build/magic_high)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 extract: layouts
 	signoff extract signoff/magic_c.toml $(PIECES)
-	$(PYTHON) -m tafgrid extract --out build $(PIECES)
-	rm -rf build/magic && mkdir -p build/magic
+	rm -rf build/magic build/magic_high build/extracted_r && mkdir -p build/magic
 	cd build/magic && CELL=rf_pad GDS=../gds/rf_pad.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
 		../../src/tafgrid/magic_c.tcl > rf_pad.log 2>&1 || { tail -5 rf_pad.log; exit 1; }
-	$(PYTHON) -m tafgrid extract --out build --magic build/magic rf_pad
+	grep -q "^magic_c: wrote rf_pad.spice" build/magic/rf_pad.log
+	$(PYTHON) -m tafgrid extract --out build --wires typ --label build/magic_high $(PIECES)
+	$(PYTHON) -m tafgrid extract --out build --wires typ --label build/magic_high --magic build/magic rf_pad
+	$(PYTHON) -m tafgrid extract --out build --wires high --caps build/magic_high $(PIECES)
+	$(PYTHON) -m tafgrid extract --out build --wires high --caps build/magic_high --magic build/magic rf_pad
 
 # the kit's KLayout LVS deck, in deep mode, on every cell and tile against its reference
 # schematic, one run folder a cell in build/klvs/
@@ -50,13 +56,16 @@ pytest: extract
 	$(PYTHON) -m pytest -q
 
 # the layout rule script: rings closed, devices in rings, substrate-grid pitch, one-net cells;
-# then every tile's drawn spans against their budgets (docs/cells.md, "Span budgets")
+# then every tile's drawn spans against their budgets at both interconnect corners (docs/cells.md,
+# "Span budgets")
 rules: layouts
 	$(PYTHON) -m tafgrid rules --out build $(CELLS) $(DESIGNS)
 	$(PYTHON) -m tafgrid spans --out build $(DESIGNS)
 
+# signoff whole at both interconnect corners
 signoff: extract
 	signoff run signoff/mixer.toml
+	signoff run signoff/mixer.toml -D wires=high
 
 # designs/sizes.toml from the operating point (npn13G2, rppd, cap_cmim at the specification's
 # corners, then closed forms). Generated and committed; tests/test_sizes.py regenerates it and
@@ -79,13 +88,15 @@ fault-figures:
 	  grep -q "^row $$row, \(met\|missed\) on the schematic" $$out || { echo "$$f: no figure of row $$row" >&2; exit 1; }; done
 
 # build from source, the pieces' extractions, pytest (its netgen compare of each cell and design
-# is the one `make compare` runs), the rule script, signoff whole, print the pending list
+# is the one `make compare` runs), the rule script, signoff whole at both interconnect corners,
+# print the pending list
 test:
 	rm -rf build
 	$(MAKE) layouts
 	$(MAKE) extract
 	$(MAKE) pytest rules
 	signoff run signoff/mixer.toml
+	signoff run signoff/mixer.toml -D wires=high
 	@echo "== signoff/pending (open items; no release while it holds a row)"
 	@cat signoff/pending
 

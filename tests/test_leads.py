@@ -74,6 +74,79 @@ def test_a_layer_missing_from_the_itf_fails_where_it_is_used(case, message):
     assert lead.ohm == pytest.approx(0.1 * 9990 / 1000, rel=1e-3)
 
 
+# the kit's Magic extraction rules: the high-end corner
+
+def _rules(tmp_path, edit=None):
+    """A copy of the kit's Magic extraction rules, edited by `edit` (text -> text)."""
+    text = open(leads.magic_path(leads.MAGIC_EXTRACT)).read()
+    path = tmp_path / "rules.tech"
+    path.write_text(edit(text) if edit else text)
+    return str(path)
+
+
+def _in_high_block(text, old, new):
+    start = text.index("variants (hrhc),(hrlc)")
+    return text[:start] + text[start:].replace(old, new, 1)
+
+
+def test_high_end_values_are_read_from_the_kit_rules():
+    # two lines of the file, read by eye: "resist (allm7)/metal7 15" (milliohm a square) and
+    # "contact via5 4000" (milliohm a cut) in the block "variants (hrhc),(hrlc)"
+    text = open(leads.magic_path(leads.MAGIC_EXTRACT)).read()
+    block = text[text.index("variants (hrhc),(hrlc)"):text.index("variants (lrhc),(lrlc)")]
+    assert " resist (allm7)/metal7            15\n" in block and " contact via5           4000\n" in block
+    sheet = leads.read_sheet("high")
+    assert sheet.ohm_square("TopMetal2") == 0.015 and sheet.cut("TopVia1")[0] == 4.0
+    assert [sheet.ohm_square(m) for m in leads.METALS] == [0.135, 0.103, 0.103, 0.103, 0.103, 0.021, 0.015]
+    assert [sheet.cut(v)[0] for v in leads.VIAS] == [20, 20, 20, 20, 4.0, 2.2]
+    # cut areas are drawn sizes, from the ITF
+    assert [sheet.cut(v)[1] for v in leads.VIAS] == [leads.read_itf().cut(v)[1] for v in leads.VIAS]
+
+
+def test_nominal_variant_equals_the_itf():
+    sheet, itf = leads.read_magic_corner(""), leads.read_itf()
+    assert [sheet.ohm_square(m) for m in leads.METALS] == [itf.ohm_square(m) for m in leads.METALS]
+    assert [sheet.cut(v) for v in leads.VIAS] == [itf.cut(v) for v in leads.VIAS]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda t: t.replace("variants (hrhc),(hrlc)", "variants (hrlc)"), r"no variants block \(hrhc\)"),
+    (lambda t: t.replace(" resist (allm2)/metal2           103", " resist (allm2)/metal2           1O3"),
+     r"rules.tech:\d+: unparsed line: resist \(allm2\)/metal2 +1O3"),
+    (lambda t: t.replace(" contact via3          20000", " contact via3"), r"rules.tech:\d+: unparsed line: contact via3$"),
+    (lambda t: _in_high_block(t, " resist (allm3)/metal3           103\n", ""),
+     r"variant \(hrhc\) gives no resistance for Metal3"),
+    (lambda t: t.replace(" resist (allm5)/metal5   \t 103", " resist (allm5)/metal5   \t 103\n resist (allm5)/metal5 104"),
+     r"Metal5 given twice with different values"),
+    (lambda t: t.replace("extract\n style", "extraction\n style"), r"no extract section"),
+])
+def test_garbled_magic_rules_fail(tmp_path, edit, message):
+    path = _rules(tmp_path, edit)
+    with pytest.raises(leads.LeadError, match=message):
+        leads.read_magic_corner("hrhc", path)
+
+
+def test_magic_layer_names_missing_or_unreadable_fail(tmp_path):
+    text = open(leads.magic_path(leads.MAGIC_TECH)).read()
+    path = tmp_path / "names.tech"
+    path.write_text(text.replace("cut via5\tTopVia1", "cut via5\tTopViaX"))
+    with pytest.raises(leads.LeadError, match="no Magic type for TopVia1"):
+        leads.read_magic_corner("hrhc", tech=str(path))
+    with pytest.raises(leads.LeadError, match="not readable"):
+        leads.read_magic_corner("hrhc", str(tmp_path / "none.tech"))
+    with pytest.raises(leads.LeadError, match="interconnect corner 'nokit'"):
+        leads.read_sheet("nokit")
+
+
+def test_strap_at_high_end_values_by_hand():
+    # the strap of test_strap_between_two_via_stacks_by_hand at the high-end values:
+    # 0.103 x 20 / 1 + 20 / 4 + 20 / 4 = 2.06 + 10 = 12.06 ohm (6.26 at typ)
+    ly, top, a, b = _strap()
+    lead = leads.resistance(ly, a, b, top, itf=leads.read_sheet("high"))
+    assert lead.ohm == pytest.approx(12.06, rel=0.01)
+    assert lead.parts["Via2"] == pytest.approx(10.0, rel=1e-3)
+
+
 # hand calculations
 
 def test_strap_between_two_via_stacks_by_hand():

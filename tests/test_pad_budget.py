@@ -111,7 +111,7 @@ def test_limit_line():
 
 
 def test_default_extraction_is_the_one_with_wire_resistance(tmp_path, monkeypatch, capsys):
-    assert pad_noise.EXTRACTED.endswith(os.path.join("build", "extracted_r", "rf_pad.spice"))
+    assert pad_noise.EXTRACTED.endswith(os.path.join("build", "extracted_r", "typ", "rf_pad.spice"))
     monkeypatch.setattr(pad_noise, "EXTRACTED", str(tmp_path / "absent.spice"))
     assert pad_noise.main(["pad_noise.py"]) == 1
     assert "absent.spice" in capsys.readouterr().err

@@ -89,6 +89,9 @@ EXIT = '[[exit]]\nnet = "VSS"\nlayer = "Metal3"\nfrom = "xr.VSS"\nside = "L"\n'
     (TILE + RING + EXIT + "colour = 1\n", "exit #1: unknown key(s) colour"),
     (TILE + RING + EXIT + "width_um = 0.505\n", "exit #1: width_um=0.505: must be a whole number of 10 nm"),
     (TILE + RING + EXIT.replace('"xr.VSS"', '"xr.X"'), "exit #1: xr (guard_ring) has no port X"),
+    (TILE + RING + EXIT + 'land = "box"\n', "exit #1: land='box': must be 'square' or 'pin'"),
+    (TILE + RING + '[[strap]]\nnet = "VSS"\nlayer = "Metal3"\nfrom = "xr.VSS"\nto = "xr.X"\nland = 1\n',
+     "land=1: must be 'square' or 'pin'"),
 ])
 def test_each_field_is_checked(tmp_path, text, says):
     path = _write(tmp_path, text)

@@ -15,7 +15,8 @@ PIECES = ("gm_stage", "quad_stage", "load_filter", "level_shifter", "bias_gen")
 
 # budgets, just inside and just past
 
-@pytest.mark.parametrize("kind, inside, past", [("lead", 2.0, 2.001), ("return", 1.999, 2.001)])
+@pytest.mark.parametrize("kind, inside, past", [("lead", 2.0, 2.001), ("return", 1.999, 2.001),
+                                                ("series", 1.999, 2.001)])
 def test_lead_and_return_budget(kind, inside, past):
     assert spans.judge("t", "s", kind, [inside / 2, inside / 2]).ok
     assert not spans.judge("t", "s", kind, [past / 2, past / 2]).ok
@@ -65,14 +66,37 @@ def test_worst_is_the_same_in_both_orders():
 
 @pytest.fixture(scope="module")
 def tables(built, sizes):
-    return {t: spans.measure(t, os.path.join(built, "gds", f"{t}.gds"), sizes) for t in PIECES}
+    return {(t, w): spans.measure(t, os.path.join(built, "gds", f"{t}.gds"), sizes, wires=w)
+            for t in PIECES for w in spans.CORNERS}
 
 
-def test_every_piece_span_is_measured_and_within_budget(tables):
-    for tile, table in tables.items():
+@pytest.mark.parametrize("wires", spans.CORNERS)
+def test_every_piece_span_is_measured_and_within_budget(tables, wires):
+    for (tile, corner), table in tables.items():
+        if corner != wires:
+            continue
         assert [s.name for s in table.spans] == list(spans.NAMES[tile]), tile
         assert all(s.ohm > 0.001 or s.kind == "pair" for s in table.spans), table.text()
         assert table.ok, table.text()
+
+
+def test_high_end_interconnect_raises_every_span(tables):
+    """Every sheet and cut is higher at the high-end values, so no lead, return, mirror or
+    series span may fall (a swapped corner would show here)."""
+    for tile in PIECES:
+        typ, high = tables[(tile, "typ")], tables[(tile, "high")]
+        for a, b in zip(typ.spans, high.spans):
+            if a.kind != "pair":
+                assert b.ohm > a.ohm, (tile, a.name, a.ohm, b.ohm)
+
+
+def test_main_prints_both_corners(built, sizes, capsys):
+    assert spans.main(["quad_stage"], str(built), os.path.join(ROOT, "designs", "sizes.toml")) in (0, 1)
+    out = capsys.readouterr().out
+    assert "quad_stage spans at typ interconnect" in out and "quad_stage spans at high interconnect" in out
+    assert "2 tables" in out.splitlines()[-1] and "(1 tiles at typ and high interconnect)" in out
+    assert spans.main(["quad_stage"], str(built), os.path.join(ROOT, "designs", "sizes.toml"), ()) == 1
+    assert "no interconnect corner" in capsys.readouterr().err
 
 
 def test_pair_tile_has_no_span(built, sizes):
@@ -113,8 +137,8 @@ def test_a_terminal_not_found_fails_its_spans_only(built, tmp_path, sizes):
                 shapes.erase(shape)
     table = spans.measure("gm_stage", _edited(built, tmp_path, drop_rfin), sizes)
     failed = {s.name: s.error for s in table.spans if not s.ok}
-    assert set(failed) == {"q1_base"}, table.text()
-    assert "no label RFIN" in failed["q1_base"]
+    assert set(failed) == {"q1_base", "cc"}, table.text()
+    assert "no label RFIN" in failed["q1_base"] and "no label RFIN" in failed["cc"]
 
 
 def test_an_open_span_fails_by_name(built, tmp_path, sizes):
@@ -126,8 +150,8 @@ def test_an_open_span_fails_by_name(built, tmp_path, sizes):
             shapes.erase(shape)
     table = spans.measure("gm_stage", _edited(built, tmp_path, cut_the_bus), sizes)
     failed = {s.name: s.error for s in table.spans if not s.ok}
-    assert set(failed) == {"cd_return"}, table.text()
-    assert "no conductor joins it" in failed["cd_return"]
+    assert set(failed) == {"cd_return", "cd"}, table.text()
+    assert "no conductor joins it" in failed["cd_return"] and "no conductor joins it" in failed["cd"]
 
 
 # planted cases: the old drawing of gm_stage, a patch on a copy of the designs

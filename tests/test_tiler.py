@@ -4,8 +4,9 @@ import os
 import klayout.db as db
 import pytest
 
-from tafgrid import compiler, lvs, netlist, placement, tiler
+from tafgrid import compiler, kit, lvs, netlist, placement, tiler
 from tafgrid.cells import guard_ring, hbt_pair
+from tafgrid.cells.draw import Drawer
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "placement")
 SCHEMATICS = os.path.join(os.path.dirname(__file__), "..", "schematics")
@@ -131,6 +132,26 @@ def test_earlier_square_of_another_size_is_not_taken():
     second = tiler.strap_wire(_strap("v"), pin, down, taken=first.lands)
     assert second.lands[0] != first.lands[0]
     assert tiler.landings([first, second]) is not None
+
+
+def test_land_on_the_whole_pin_takes_every_cut_it_holds():
+    """A cap's TOP pin, TopMetal1 2 x 13 um, strapped on Metal3: a square landing holds one
+    TopVia1 cut (0.42 um, 0.42 apart, 0.42 inside TopMetal1: 2 - 2 x 0.42 = 1.16 um a side),
+    the whole pin 14 in a column (whole part of (13 - 0.84 + 0.42) / 0.84 = 14.98)."""
+    pin = ("TopMetal1", db.Box(0, 0, 2000, 13000))
+    far = ("Metal3", db.Box(20000, 5000, 22000, 7000))
+    counts = {}
+    for land in ("square", "pin"):
+        strap = placement.Strap(index=1, net="n", layer="Metal3", frm=("a", "TOP"), to=("b", "P"),
+                                width_um=2.0, first="h", line=3, land=land)
+        wire = tiler.strap_wire(strap, pin, far)
+        ly = db.Layout()
+        ly.dbu = kit.DBU_UM
+        top = ly.create_cell("t")
+        tiler.draw_wire(Drawer(ly, top), wire)
+        counts[land] = top.shapes(kit.layer(ly, "TopVia1")).size()
+        assert wire.lands[0] == (("TopMetal1", pin[1]) if land == "pin" else wire.lands[0])
+    assert counts == {"square": 1, "pin": 14}
 
 
 def test_a_wire_past_the_tile_edge_is_found():

@@ -8,10 +8,12 @@
     tafgrid spans [--out build] [--wires typ high] TILE ...
                                                  drawn spans of the piece tiles against their budgets,
                                                  at each interconnect corner asked for (default both)
-    tafgrid extract [--out build] [--magic DIR] CELL ...
-                                                 BUILD/extracted_r/CELL.spice: Magic's "c" netlist
+    tafgrid extract [--out build] [--magic DIR] [--wires typ|high] [--caps DIR] [--label DIR] CELL ...
+                                                 BUILD/extracted_r/WIRES/CELL.spice: Magic's "c" netlist
                                                  (DIR/CELL.spice, default BUILD/extracted) with the
-                                                 drawn wires' resistance
+                                                 drawn wires' resistance at the interconnect corner;
+                                                 high takes Magic's capacitance at the hrhc style from
+                                                 --caps; --label writes the labelled GDS copies for it
     tafgrid klvs [--out build] CELL ...          the kit's KLayout LVS deck against schematics/CELL.spice
     tafgrid size [--out designs/sizes.toml]      the mixer's sizes from its operating point
     tafgrid size-table [--doc docs/mixer.md]     rewrite the size table of the doc from sizes.toml
@@ -65,6 +67,9 @@ def main(argv=None):
     p.add_argument("cells", nargs="+")
     p.add_argument("--out", default="build")
     p.add_argument("--magic", default=None)
+    p.add_argument("--wires", choices=["typ", "high"], default="typ")
+    p.add_argument("--caps", default=None)
+    p.add_argument("--label", default=None)
     p = sub.add_parser("klvs")
     p.add_argument("cells", nargs="+")
     p.add_argument("--out", default="build")
@@ -106,7 +111,7 @@ def main(argv=None):
             return spans.main(a.tiles, a.out, a.sizes, tuple(a.wires))
         if a.cmd == "extract":
             from tafgrid import extract
-            return extract.main(a.cells, a.out, magic_dir=a.magic)
+            return extract.main(a.cells, a.out, magic_dir=a.magic, wires=a.wires, caps_dir=a.caps, label_dir=a.label)
         if a.cmd == "klvs":
             from tafgrid import klvs
             failed = 0

@@ -205,7 +205,7 @@ def read_magic_corner(variant, path=None, tech=None, itf=None):
     if "extract" not in sections:
         raise LeadError(f"{path}: no extract section")
     base = itf if isinstance(itf, Sheet) else read_itf(itf)
-    rpsq, rpv, chosen, seen = {}, {}, False, False
+    rpsq, rpv, chosen, own, seen = {}, {}, False, False, False
     for number, line in sections["extract"]:
         where = f"{path}:{number}"
         if line.startswith("variants"):
@@ -213,10 +213,11 @@ def read_magic_corner(variant, path=None, tech=None, itf=None):
             if not m:
                 raise LeadError(f"{where}: unparsed line: {line}")
             chosen = m.group(1) == "*" or variant in re.findall(r"\((\w*)\)", m.group(1))
-            seen = seen or (chosen and m.group(1) != "*")
+            own = chosen and m.group(1) != "*"
             continue
         if not chosen or not line.startswith(("resist", "contact")):
             continue
+        seen = seen or own
         m = _RESIST.match(line) if line.startswith("resist") else _CONTACT.match(line)
         if not m:
             raise LeadError(f"{where}: unparsed line: {line}")
@@ -232,7 +233,7 @@ def read_magic_corner(variant, path=None, tech=None, itf=None):
             raise LeadError(f"{where}: {layer} given twice with different values")
         table[layer] = ohm
     if not seen:
-        raise LeadError(f"{path}: no variants block ({variant}) in the extract section")
+        raise LeadError(f"{path}: no variants block ({variant}) with resistances in the extract section")
     missing = [x for x in METALS if x not in rpsq] + [x for x in VIAS if x not in rpv]
     if missing:
         raise LeadError(f"{path}: variant ({variant}) gives no resistance for {', '.join(missing)}")

@@ -2,7 +2,7 @@
 
     .venv/bin/python studies/esd/esd_path.py [EXTRACTED] [WORKDIR]
 
-EXTRACTED is rf_pad's extraction with wire resistance (default build/extracted_r/rf_pad.spice,
+EXTRACTED is rf_pad's extraction with wire resistance (default build/extracted_r/typ/rf_pad.spice,
 as `make layouts extract` writes it), WORKDIR defaults to build/esd. esd_path.sp runs at typ
 three times, with rf_pad's reference schematic, its extraction and the antenna diodes of commit
 2236afc (rf_pad_antenna.spice). Prints the pad voltage of each of the four cases, and for the two
@@ -251,7 +251,7 @@ def run_view(netlist, folder):
 
 
 def main(argv):
-    extracted = os.path.abspath(argv[1] if len(argv) > 1 else os.path.join(ROOT, "build", "extracted_r", "rf_pad.spice"))
+    extracted = os.path.abspath(argv[1] if len(argv) > 1 else os.path.join(ROOT, "build", "extracted_r", "typ", "rf_pad.spice"))
     work = os.path.abspath(argv[2] if len(argv) > 2 else os.path.join(ROOT, "build", "esd"))
     if not os.path.isfile(extracted):
         print(f"{os.path.basename(argv[0])}: no extracted netlist {extracted} (make layouts extract)", file=sys.stderr)

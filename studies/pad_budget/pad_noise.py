@@ -3,7 +3,7 @@
     .venv/bin/python studies/pad_budget/pad_noise.py [EXTRACTED] [WORKDIR]
 
 EXTRACTED is rf_pad's extraction with wire resistance from `make extract`, the one signoff
-signs off (default build/extracted_r/rf_pad.spice). benches/noise.sp runs at the five corners
+signs off (default build/extracted_r/typ/rf_pad.spice). benches/noise.sp runs at the five corners
 three ways: the reference schematic of rf_pad, its extraction, and the extraction with an added
 capacitor from the pad to ground (CX_FF). The last writes a copy of the deck with one line after the xdut card.
 A fourth way puts a plain capacitor of the schematic's junction (designs/sizes.toml [rf_pad]
@@ -29,7 +29,7 @@ TEMP_C = 27.0
 ROW_MAX_DB = 0.5
 CX_FF = (0, 50, 100, 200, 300, 400, 500, 600)
 SIZES = os.path.join(ROOT, "designs", "sizes.toml")
-EXTRACTED = os.path.join(ROOT, "build", "extracted_r", "rf_pad.spice")
+EXTRACTED = os.path.join(ROOT, "build", "extracted_r", "typ", "rf_pad.spice")
 
 
 def junction_ff(path=SIZES):

@@ -3,11 +3,13 @@
     .venv/bin/python studies/pieces/views.py [--build BUILD] [--out OUT] [--views V,...]
                                              [--benches conv,noise,compress,dc] [--samples 40]
     .venv/bin/python studies/pieces/views.py --imbalance [--even] [--build BUILD] [--out OUT]
+    .venv/bin/python studies/pieces/views.py --series 0,1,2,4 [--corner slow] [--build BUILD] [--out OUT]
 
 Views (VIEWS below) are folders of the nine mixer netlists, each run by `signoff sim` through a
 study configuration whose [library] schematic points at the folder. The extractions are
-BUILD/extracted/CELL.spice (`signoff extract`, Magic "c") and, for five_r, BUILD/extracted_r/CELL.spice
-(`tafgrid extract`, the same with the drawn wires' resistance); the GDS BUILD/gds/CELL.gds.
+BUILD/extracted/CELL.spice (`signoff extract`, Magic "c") and, for five_r and five_r_high,
+BUILD/extracted_r/typ/CELL.spice and BUILD/extracted_r/high/CELL.spice (`tafgrid extract`, the same
+with the drawn wires' resistance at typ and at high-end interconnect); the GDS BUILD/gds/CELL.gds.
 """
 import argparse
 import os
@@ -40,6 +42,7 @@ VIEWS = {
     "five_spans": ("spans",),
     "five_c": ("extracted",),
     "five_r": ("extracted_r",),
+    "five_r_high": ("extracted_r_high",),
 }
 BENCHES = ("conv", "noise", "compress", "dc")
 # figure: the worse of two values
@@ -83,8 +86,8 @@ class Sources:
             raise StudyError(f"no extraction {path}")
         return path
 
-    def extracted_r(self, cell):
-        path = os.path.join(self.build, "extracted_r", f"{cell}.spice")
+    def extracted_r(self, cell, wires="typ"):
+        path = os.path.join(self.build, "extracted_r", wires, f"{cell}.spice")
         if not os.path.isfile(path):
             raise StudyError(f"no extraction {path} (tafgrid extract)")
         return path
@@ -122,11 +125,12 @@ def make_view(sources, view, folder, extra=None):
             for tile in PIECES:
                 shutil.copy(sources.extracted(tile), os.path.join(folder, f"{tile}.spice"))
                 made[tile] = (sources.extracted(tile), os.path.join(folder, f"{tile}.spice"))
-        elif part == "extracted_r":
+        elif part in ("extracted_r", "extracted_r_high"):
+            wires = "high" if part == "extracted_r_high" else "typ"
             for tile in PIECES:
                 # the probes find their devices by the nets of the "c" netlist, whose cards
                 # (names, order) the resistive one keeps
-                shutil.copy(sources.extracted_r(tile), os.path.join(folder, f"{tile}.spice"))
+                shutil.copy(sources.extracted_r(tile, wires), os.path.join(folder, f"{tile}.spice"))
                 made[tile] = (sources.extracted(tile), os.path.join(folder, f"{tile}.spice"))
         elif part == "spans":
             for tile in PIECES:
@@ -357,6 +361,48 @@ def run_imbalance(sources, out, jobs, even=False):
     print(f"{series}: {len(results)} conv runs at {IMBALANCE_CORNER} in {time.monotonic() - start:.1f} s")
 
 
+def with_series(path, cell, top_net, ohm):
+    """Rewrites the piece's netlist with `ohm` added in series with each plate of the cap_cmim
+    whose top plate is on top_net (CF1: OUTP in load_filter); returns the card's line."""
+    netlist = span_view.read_netlist(path, cell)
+    lines = list(netlist.lines)
+    found = [k for k, line in enumerate(lines[:netlist.ends]) if line[:1] in "xX" and len(line.split()) > 3
+             and line.split()[3] == "cap_cmim" and line.split()[1].split("__")[0] == top_net]
+    if len(found) != 1:
+        raise StudyError(f"{path}: {len(found)} cap_cmim cards with the top plate on {top_net}, expected one")
+    k = found[0]
+    words = lines[k].split()
+    top, bottom = words[1], words[2]
+    words[1], words[2] = f"{top}_series", f"{bottom}_series"
+    lines[k] = " ".join(words)
+    lines[netlist.ends:netlist.ends] = [f"Rseries_top {top} {top}_series {ohm:g}",
+                                      f"Rseries_bottom {bottom} {bottom}_series {ohm:g}"]
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return lines[k]
+
+
+def run_series(sources, out, jobs, ohms, corner, wires="typ"):
+    """nf_static at one corner with CF1's two links raised by each of ohms, on five_r."""
+    view = "five_r_high" if wires == "high" else "five_r"
+
+    def one(ohm):
+        folder = os.path.join(out, "series", f"{view}_{ohm:g}")
+        make_view(sources, view, folder)
+        card = with_series(os.path.join(folder, "load_filter.spice"), "load_filter", "OUTP", ohm)
+        path = config(f"series_{ohm:g}", folder)
+        seconds, figures, _ = simulate(path, os.path.join(folder, "signoff"), ["noise"], 0, 1, corner)
+        return ohm, card, seconds, figures["noise"][corner]["nf_static_db"]
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(one, ohms))
+    for ohm, card, seconds, nf in results:
+        print(f"series.{view}.{corner}.cf1_plus_{ohm:g}_ohm.nf_static_db = {nf:.6g} [{seconds:.1f} s] ({card})")
+    if len(results) > 1:
+        (o0, _, _, n0), (o1, _, _, n1) = results[0], results[-1]
+        print(f"series.{view}.{corner}.db_per_ohm_a_link = {(n1 - n0) / (o1 - o0):.4f}")
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="views.py")
     parser.add_argument("--build", default=os.path.join(ROOT, "build"))
@@ -367,6 +413,9 @@ def main(argv):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--imbalance", action="store_true")
     parser.add_argument("--even", action="store_true", help="with --imbalance: every pair's halves made equal first")
+    parser.add_argument("--series", default=None, help="ohm added to each of CF1's two links, e.g. 0,1,2,4")
+    parser.add_argument("--corner", default="slow")
+    parser.add_argument("--wires", default="typ", choices=("typ", "high"))
     args = parser.parse_args(argv[1:])
     build = os.path.abspath(args.build)
     out = os.path.abspath(args.out or os.path.join(build, "span_views"))
@@ -379,7 +428,9 @@ def main(argv):
             return 2
     sources = Sources(build)
     try:
-        if args.imbalance:
+        if args.series:
+            run_series(sources, out, args.jobs, [float(x) for x in args.series.split(",")], args.corner, args.wires)
+        elif args.imbalance:
             run_imbalance(sources, out, args.jobs, args.even)
         else:
             run_views(sources, out, views, benches, args.samples, args.jobs)

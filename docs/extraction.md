@@ -7,20 +7,57 @@ every extracted run. `tafgrid extract` writes the netlist that signoff simulates
 piece tiles instead: Magic's "c" netlist, its devices and its total capacitance unchanged, with each net that
 joins two or more terminals turned into a resistor network between them, solved on the drawn
 metal and vias. signoff/mixer.toml lists it for each piece (`extracted =
-"build/extracted_r/{cell}.spice"`). signoff's pex takes it as the netlist that other checks
+"build/extracted_r/$wires/{cell}.spice"`). signoff's pex takes it as the netlist that other checks
 simulate: it must match the schematic and hold at least half of Magic's capacitance (a scratch
 copy of gm_stage's netlist with one Q1 card's collector and emitter swapped failed pex, "is not
 an extraction of this cell"). signoff's lvs stays Magic's own extraction against the schematic.
 
-    make extract      # signoff extract signoff/magic_c.toml PIECES; tafgrid extract --out build PIECES;
-                      # Magic "c" on rf_pad (src/tafgrid/magic_c.tcl); tafgrid extract --magic build/magic rf_pad
+The extraction is written at two interconnect corners, and signoff runs whole at both (`signoff
+run signoff/mixer.toml`, and the same with `-D wires=high`):
+
+| corner | wires | capacitance | output |
+|---|---|---|---|
+| typ | the kit's only ITF, `sg13g2_typ.itf` (Metal1 0.110, Metal2 to Metal5 0.088, TopMetal1 0.018, TopMetal2 0.011 ohm a square; Via1 to Via4 9, TopVia1 2.2, TopVia2 1.1 ohm a cut) | Magic at the nominal style (`signoff extract`) | build/extracted_r/typ/CELL.spice |
+| high | the high-end variant of the kit's Magic extraction rules, `ihp-sg13g2-extract.tech`, block "variants (hrhc),(hrlc)" (Metal1 0.135, Metal2 to Metal5 0.103, TopMetal1 0.021, TopMetal2 0.015 ohm a square; Via1 to Via4 20, TopVia1 4.0, TopVia2 2.2 ohm a cut) | Magic at the style `ngspice(hrhc)` on a labelled copy of the GDS | build/extracted_r/high/CELL.spice |
+
+The high-end values are read from the kit's file, not typed into the project
+(`tafgrid.leads.read_magic_corner`). The file gives them in milliohm a square (`resist
+(allm2)/metal2 103`) and a cut (`contact via1 20000`). Magic's type names are turned into the
+kit's layers through the LEF section of `ihp-sg13g2.tech` (`routing m6 TopMetal1`, `cut via5
+TopVia1`) and its aliases (`allm6 *m6,rm6`). A cut's area, which scales a via shape larger than
+one cut, is a drawn size and comes from the ITF at both corners. The file's nominal block gives
+exactly the ITF's figures (a test holds them equal), so the two corners differ only where the
+kit says they do.
+
+Magic's capacitance at the high-end style needs our own Magic run, since `signoff extract` runs
+the nominal style only. So the typ pass also writes a flat copy of each GDS whose only labels
+are the top cell's ports and one label a net, its name in signoff's netlist, placed on the
+net's largest metal away from every via cut (build/magic_high/CELL.gds). Magic
+(src/tafgrid/magic_c.tcl with STYLE=ngspice(hrhc)) then names every net as signoff's netlist
+does, and the high pass takes the devices from signoff's netlist and the capacitors from this
+run. The run fails where Magic does not print that it took the style (it warns on an unknown
+style and goes on at the nominal one), and the high pass fails where a labelled net comes back
+with no capacitor, the ports differ or the device count differs. Magic's own names for floating
+metal (rppd bodies, dummies' islands) stay as they are; those capacitors hang on nodes of their
+own, as at typ. At the nominal style the labelled copy gives signoff's capacitance net pair by
+net pair within 0.5 % on gm_stage (`test_labelled_copy_at_the_nominal_style_gives_signoff_capacitance`),
+and at hrhc 9 % more in every piece (gm_stage 501.8 against 459.8 fF, load_filter 59.6 against
+55.1 fF; `make extract`, 2026-12-23).
+
+    make extract      # signoff extract signoff/magic_c.toml PIECES; Magic "c" on rf_pad (src/tafgrid/magic_c.tcl);
+                      # tafgrid extract --wires typ --label build/magic_high PIECES, and rf_pad;
+                      # tafgrid extract --wires high --caps build/magic_high PIECES, and rf_pad
 
 `make test` runs it after `make layouts` and before pytest and signoff.
 
 rf_pad is signed off the same way. Magic sees no device in the kit's ESD cells, so `signoff
 extract` refuses the cell, and `make extract` runs Magic's "c" extraction itself with
 src/tafgrid/magic_c.tcl (the commands of signoff's own script: flatten, `extract all`,
-`ext2spice lvs`, no resistance) into build/magic/rf_pad.spice. `tafgrid extract` then finds each
+`ext2spice lvs`, no resistance) into build/magic/rf_pad.spice. Until this change the script's
+flatten did nothing: Magic reads the GDS read-only, and a read-only cell takes no new name, so
+the cell was extracted with its hierarchy. The script now flattens into a new cell and gives it
+the drawn cell's name; on gm_stage it then reads 459.78 fF against signoff's 459.78 fF, and
+rf_pad's capacitance moved from 91.2 to 92.9 fF. `tafgrid extract` then finds each
 ESD cell on the GDS (tafgrid.leads.esd_terminals: the class from the outline, 9.72 or 14.32 by
 37.05 um, the kind from the label on the rail's Metal2 comb) and writes it as the kit's
 subcircuit, `XESD1 VCC__1 PAD__1 VSS__1 diodevdd_2kv`. Its terminals are the cell's own metal
@@ -37,12 +74,15 @@ goes to capacitance only, since no terminal lies on it).
 |---|---|
 | build/extracted/CELL.spice | `signoff extract`: Magic's "c" netlist, flat, with the schematic's net names |
 | build/magic/rf_pad.spice | Magic's "c" netlist of rf_pad from src/tafgrid/magic_c.tcl, its nets named by the port labels |
+| build/magic_high/CELL.spice | Magic's "c" netlist at the hrhc style of the labelled copy build/magic_high/CELL.gds (high corner only) |
 | build/gds/CELL.gds | the compiler |
-| the kit's `sg13g2_typ.itf` | sheet resistance of each metal, resistance of each via cut |
+| the kit's `sg13g2_typ.itf` | sheet resistance of each metal, resistance of each via cut (typ); each cut's area (both) |
+| the kit's `ihp-sg13g2-extract.tech` and `ihp-sg13g2.tech` | sheet and cut resistances of the high-end variant and the names of Magic's types (high) |
 
 | output | contents |
 |---|---|
-| build/extracted_r/CELL.spice | a header naming the inputs, the networked nets with their node counts and each lumped net with its reason; Magic's cards with their pins on the new nodes; the wire resistors `Rw*`; the capacitors `Cw*`; Magic's `Rfloat*` lines as they were |
+| build/extracted_r/WIRES/CELL.spice | a header naming the corner and the inputs, the networked nets with their node counts and each lumped net with its reason; Magic's cards with their pins on the new nodes; the wire resistors `Rw*`; the capacitors `Cw*`; Magic's `Rfloat*` lines as they were |
+| build/magic_high/CELL.gds | the flat labelled copy (typ pass, with --label) |
 
 A net's first node keeps the net's name: the port's node where the net is a port, else the
 node of the first card pin on it. The others are `NET__1`, `NET__2`, ... (Magic's "rc" names
@@ -65,7 +105,7 @@ its pieces the same way).
    pins of a device whose every metal pin is on one net (a dummy): it carries no current.
 4. Grid. The net's drawn metal (Metal1 to TopMetal2) and vias, flattened, on the grid of
    tafgrid.leads (100 nm largest cell, lines along every edge, cut and terminal; each cut a
-   resistor of the ITF's per-cut value scaled by its area). Terminals that share metal under one
+   resistor of the corner's per-cut value scaled by its area). Terminals that share metal under one
    grid cell are one node.
 5. Reduction. The grid's Laplacian is reduced to the terminal nodes (Kron reduction: a sparse LU
    of the free nodes, one solve a terminal). The reduced matrix is the network: the conductance
@@ -100,7 +140,9 @@ each piece within 1e-8).
 - The substrate has no resistance: every capacitance to it ends on the VSS port.
 - A plate or pad is one node, so current spreading inside a cmim plate or along an npn13G2's
   emitter strip is not modelled (as in the span check).
-- Only the typical ITF is read; the metal corners of the kit are not extracted.
+- Two interconnect corners are extracted, typ and high. The kit's low-end variants (lrhc, lrlc)
+  and the high-resistance, low-capacitance one (hrlc) are not: low wire resistance only lowers
+  the spans, and hrlc's capacitance is not run.
 - Only npn13G2, rppd, cap_cmim and the kit's ESD cells are known. probe_mux (MOS) is not
   extracted this way; a card of another kind fails as a line not read.
 - An ESD cell's inner wiring (its combs and rings) is one node a terminal: the model's rs is
@@ -127,6 +169,16 @@ each piece within 1e-8).
 | rf_pad: both ESD cells, their models and nets | the layout: both PAD combs on one strap node, VSS the substrate's net | exact |
 | the staircase inside an octagon with 6 um slanted edges, 1 um bands; and with 5.995 um edges, whose bands end off the grid | hand: 24 half squares of 1 um, 12 um2 left out (11.98 um2); one piece of metal (a first version left 5 nm gaps between bands, and the pad fell into 37 pieces) | within 1 % |
 | an ESD terminal on a net Magic does not name, no card and no ESD cell, an ESD cell with no outline or no labels | | each fails with its reason |
+| the T of three straps at the high-end values (0.135 ohm a square) | hand: 149, 179 and 129 squares | within 1 % |
+| gm_stage's tail halves at high, from the written network | the direct solve of tafgrid.leads at the high-end values; each above its typ figure | within 1e-6 |
+| Magic on the labelled copy at the nominal style, gm_stage | signoff extract's netlist, each pair of named nets | within 0.5 %; total within 0.1 % |
+| Magic at hrhc on the same copy | the nominal run | 3 to 20 % more in all (9 % read) |
+| a labelled net with no capacitor at hrhc, other ports, a device card fewer | | each fails with its reason |
+| Magic not on PATH, a style Magic does not know (`ngspice(nokit)`), a cell not in the GDS | | each fails |
+| the high corner without --caps, or without the labelled copy | | `tafgrid extract` exits 1 |
+| the high-end values read from the kit's file (test_leads.py) | two lines of the file read by eye, `resist (allm7)/metal7 15` and `contact via5 4000`; the nominal block against the ITF | exact |
+| the kit's rules with no hrhc block, a garbled resist or contact line, a metal missing or given twice, no extract section, a LEF name missing (test_leads.py) | | each fails with its reason |
+| a strap of 20 squares of Metal3 between two 4-cut Via2 stacks at the high-end values (test_leads.py) | hand: 0.103 x 20 + 20 / 4 x 2 = 12.06 ohm | within 1 % |
 
 Magic's "rc" agrees where a span runs on wide metal (CD's return: 0.883 against 0.851 ohm) and
 reads up to three times ours where it runs through via arrays: RT's four VSS pads to the VSS
