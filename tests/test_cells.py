@@ -1,8 +1,9 @@
 import os
 
+import klayout.db as db
 import pytest
 
-from tafgrid import centroid, kit, lvs
+from tafgrid import centroid, kit, leads, lvs
 from tafgrid.cells import hbt_pair, hbt_rows, switch_quad
 from tafgrid.cells.hbt_rows import Dev
 
@@ -135,3 +136,26 @@ def test_drawn_spacings_keep_the_kit_rules():
     assert hbt_rows.STUB_SPACE_MIN >= nm(kit.RULES["M1.e"])
     assert hbt_rows.STUB_W >= hbt_rows.VIA + 2 * hbt_rows.VIA_ENC
     assert hbt_rows.RING_W >= hbt_rows.CNT + 2 * nm(kit.RULES["Cnt.c"])
+
+
+def test_garbled_emitter_pin_stops():
+    with pytest.raises(ValueError, match="^emitter_pin="):
+        hbt_pair.build(emitter_pin="top")
+
+
+def test_emitter_pin_on_the_device():
+    """A Metal3 pad on Via2 over each emitter strip, first among its port's pins; the track's
+    pin at the edge stays, and the default draws no Metal3."""
+    kw = {"nx": 2, "m": 1, "track_um": 2.0, "stub_um": 2.0}
+    edge, pads = hbt_pair.build(**kw), hbt_pair.build(emitter_pin="device", **kw)
+    region = lambda b, layer: db.Region(b.top.shapes(kit.layer(b.layout, layer)))  # noqa: E731
+    assert region(edge, "Metal3").is_empty() and "emitter_pin" not in edge.params
+    assert pads.params["emitter_pin"] == "device"
+    strips = {t.name.rsplit(" ", 1)[0]: t.box for t in leads.npn_terminals(pads.layout, "emitter", pads.top)}
+    assert len(strips) == 2
+    for port in ("EA", "EB"):
+        (metal, pad), track = pads.ports[port]
+        assert metal == "Metal3" and pad in strips.values()
+        assert track == edge.ports[port]
+        assert region(pads, "Via2").interacting(db.Region(pad)).count() >= 20
+    assert region(pads, "Metal3.pin").count() == 2

@@ -9,7 +9,8 @@ from tafgrid.cells import cmim_array, draw
 
 REF = os.path.join(os.path.dirname(__file__), "..", "schematics", "cmim_array.spice")
 SETS = [{}, {"nx": 1, "ny": 1}, {"nx": 4, "ny": 1},
-        {"nx": 3, "ny": 3, "w_um": 10.0, "l_um": 10.0}, {"nx": 1, "ny": 1, "w_um": 3.2, "l_um": 3.2}]
+        {"nx": 3, "ny": 3, "w_um": 10.0, "l_um": 10.0}, {"nx": 1, "ny": 1, "w_um": 3.2, "l_um": 3.2},
+        {"nx": 1, "ny": 1, "w_um": 5.0, "l_um": 5.0, "top_pin_um": 3.8}]
 
 
 def _region(b, layer):
@@ -140,3 +141,30 @@ def test_shapes_keep_the_halo(params):
         inner = db.Region(edge.enlarged(-h, -h))
         shapes = _region(b, layer) - pins.get(layer, db.Region())
         assert not shapes.is_empty() and (shapes - inner).is_empty(), layer
+
+
+# a wider TOP pin (top_pin_um)
+
+@pytest.mark.parametrize("value", [1.99, 10.01, 3.805, "3.8", True, None])
+def test_garbled_top_pin_stops_with_its_name(value):
+    with pytest.raises(ValueError, match="^top_pin_um="):
+        cmim_array.build(top_pin_um=value)
+
+
+def test_wide_top_pin_holds_more_topvia1_columns():
+    narrow = cmim_array.build(nx=1, ny=1, w_um=5.0, l_um=5.0)
+    wide = cmim_array.build(nx=1, ny=1, w_um=5.0, l_um=5.0, top_pin_um=3.8)
+    (_, top), = wide.ports["TOP"]
+    (_, bot), = wide.ports["BOT"]
+    assert (top.left, top.width(), bot.width()) == (0, 3800, 2000)
+    assert _boundary(wide).width() - _boundary(narrow).width() == 1800
+    assert wide.params["top_pin_um"] == 3.8 and "top_pin_um" not in narrow.params
+    assert "top_pin_um=3.8" in wide.subckt.spice() and "top_pin_um" not in narrow.subckt.spice()
+
+    # TopVia1 cuts a landing over the whole TOP pin holds: 1 x 4 at 2.0 um, 4 x 4 at 3.8 um
+    _, size, space, below, above = draw.VIAS[4]
+    enc = max(below, above)
+    (_, pin), = narrow.ports["TOP"]
+    counts = [len(draw._cuts(p.left, p.right, size, space, enc)) * len(draw._cuts(p.bottom, p.top, size, space, enc))
+              for p in (pin, top)]
+    assert counts == [4, 16]

@@ -28,6 +28,10 @@ Ports, one pin each, PIN_W (2.0 um) wide, touching the cell's edge:
   TM1_SPACE (1.64 um, TM1.b) and every MIM at least MIM_TM1_SPACE (0.6 um, MIM.e) to its left.
 - Both pins span the same rows: from 0.6 um (MIM.e) above the lowest MIM edge to 0.6 um below
   the highest; at ny = 1 and l_um = 3.2 that is 2.0 um.
+- top_pin_um widens the TOP pin (and the cell) to the right, so that a landing over the whole pin
+  holds more than one column of TopVia1 cuts: one column on 2.0 um, four on 3.8 um (TV1.a 0.42,
+  TV1.b 0.42, 0.42 um of TopMetal1 around each cut). A 5 um unit's 3.8 um tall pin holds 4 cuts
+  at the default and 16 at 3.8 um. The BOT pin keeps PIN_W.
 So a strap on Metal3 or on TopMetal2 lands on either pin by a via stack over the pin box:
 TOP from Metal3 through Metal4 and Metal5 (Via3 Via4 TopVia1), or from TopMetal2 (TopVia2);
 BOT from Metal3 (Via3 Via4), or from TopMetal2 through TopMetal1 (TopVia1 TopVia2).
@@ -39,7 +43,8 @@ TopVia2 cut in a 2 x 2 um landing are 3.3 ohm; the whole pin box holds cuts for 
 at the defaults.
 
 Parameters: nx, ny whole numbers 1 to N_MAX; w_um, l_um from SIDE_MIN_UM to SIDE_MAX_UM on
-the 5 nm grid. Below 2.4 um the PCell draws one Vmim row and a 1.26 um TopMetal1 plate
+the 5 nm grid; top_pin_um from 2.0 to TOP_PIN_MAX_UM on the 10 nm grid, so the pin's centre
+stays on the 5 nm grid. Below 2.4 um the PCell draws one Vmim row and a 1.26 um TopMetal1 plate
 (TM1.a 1.64 um); below 3.2 um a one-row pin would be under 2 um tall. At 70 um a unit is
 7.36 pF, under the PCell's Cmax of 8 pF and MIM.g's 5625 um2. The array's MIM area stays
 under MIM.gR (174800 um2 a chip).
@@ -53,7 +58,7 @@ from tafgrid import kit, netlist
 from tafgrid.cells.draw import HALO, Cell, Drawer, boundary, um_text
 
 NAME = "cmim_array"
-DEFAULTS = {"nx": 2, "ny": 2, "w_um": 6.99, "l_um": 6.99}
+DEFAULTS = {"nx": 2, "ny": 2, "w_um": 6.99, "l_um": 6.99, "top_pin_um": 2.0}
 PORTS = ["TOP", "BOT"]
 DEVICE = "cap_cmim"
 PCELL = "cmim"
@@ -75,6 +80,7 @@ TM1_SPACE = 1640           # TM1.b
 PIN_M5_SPACE = 600         # M5.f (wide-line space; M5.e 0.24 for a short run)
 PIN_W = 2000               # TM2.a 2.0 um: a TopMetal2 landing fits; TopVia2 0.9 + 2 x 0.5 (TV2.a, TV2.c)
 PIN_H_MIN = 2000
+TOP_PIN_MAX_UM = 10.0
 
 
 def _check_count(v, name):
@@ -93,6 +99,21 @@ def _check_side(v, name):
         kit.nm(v)
     except kit.KitError:
         raise ValueError(f"{name}={v!r}: off the {kit.GRID_NM} nm grid") from None
+
+
+def check_top_pin(top_pin_um):
+    """The TOP pin's width in nm."""
+    if isinstance(top_pin_um, bool) or not isinstance(top_pin_um, (int, float)):
+        raise ValueError(f"top_pin_um={top_pin_um!r}: must be a number of um from {PIN_W / 1000} to {TOP_PIN_MAX_UM}")
+    if not PIN_W / 1000 <= top_pin_um <= TOP_PIN_MAX_UM:
+        raise ValueError(f"top_pin_um={top_pin_um!r}: must be from {PIN_W / 1000} to {TOP_PIN_MAX_UM} um")
+    try:
+        w = kit.nm(top_pin_um)
+    except kit.KitError:
+        raise ValueError(f"top_pin_um={top_pin_um!r}: off the {kit.GRID_NM} nm grid") from None
+    if w % (2 * kit.GRID_NM):
+        raise ValueError(f"top_pin_um={top_pin_um!r}: must be a multiple of {2 * kit.GRID_NM / 1000} um")
+    return w
 
 
 def unit_cap_ff(w_um, l_um):
@@ -114,8 +135,9 @@ def check(nx, ny, w_um, l_um):
                          f"MIM.gR {MIM_AREA_MAX_UM2:.0f} um2 a chip")
 
 
-def subckt(nx, ny, w_nm, l_nm):
-    s = netlist.Subckt(NAME, PORTS, comment=f"{NAME} nx={nx} ny={ny} w={um_text(w_nm)} l={um_text(l_nm)}")
+def subckt(nx, ny, w_nm, l_nm, top_pin_nm=PIN_W):
+    wide = f" top_pin_um={um_text(top_pin_nm)}" if top_pin_nm != PIN_W else ""
+    s = netlist.Subckt(NAME, PORTS, comment=f"{NAME} nx={nx} ny={ny} w={um_text(w_nm)} l={um_text(l_nm)}{wide}")
     for k in range(nx * ny):
         s.add(netlist.Instance(f"C{k + 1}", DEVICE, ["TOP", "BOT"], {"w": um_text(w_nm), "l": um_text(l_nm)}))
     return s
@@ -142,8 +164,10 @@ def _up(v):
     return -(-v // kit.GRID_NM) * kit.GRID_NM
 
 
-def build(nx=DEFAULTS["nx"], ny=DEFAULTS["ny"], w_um=DEFAULTS["w_um"], l_um=DEFAULTS["l_um"]):
+def build(nx=DEFAULTS["nx"], ny=DEFAULTS["ny"], w_um=DEFAULTS["w_um"], l_um=DEFAULTS["l_um"],
+          top_pin_um=DEFAULTS["top_pin_um"]):
     check(nx, ny, w_um, l_um)
+    top_w = check_top_pin(top_pin_um)
     w, l = kit.nm(w_um), kit.nm(l_um)
     ly = kit.new_layout()
     top = ly.create_cell(NAME)
@@ -158,7 +182,7 @@ def build(nx=DEFAULTS["nx"], ny=DEFAULTS["ny"], w_um=DEFAULTS["w_um"], l_um=DEFA
     px, py = w + MIM_SPACE, l + MIM_SPACE
     # lower-left MIM corner of unit (0, 0): left of it the TOP pin, its M5 space and the plate's
     # MIM.c; below it the plate's MIM.c and the halo of Metal5, TopMetal1 (sheet) and MIM
-    x0 = PIN_W + PIN_M5_SPACE + MIM_M5_ENC
+    x0 = top_w + PIN_M5_SPACE + MIM_M5_ENC
     y0 = _margin(tm1.bottom - mim.bottom)
     for j in range(ny):
         for i in range(nx):
@@ -180,11 +204,13 @@ def build(nx=DEFAULTS["nx"], ny=DEFAULTS["ny"], w_um=DEFAULTS["w_um"], l_um=DEFA
     d.box("TopMetal1", sheet.left, sheet.bottom, sheet.right, sheet.top)
     d.box("TopMetal1", 0, pin_y0, sheet.right, pin_y1)           # strip from the TOP pin
 
-    top_pin = db.Box(0, pin_y0, PIN_W, pin_y1)
+    top_pin = db.Box(0, pin_y0, top_w, pin_y1)
     bot_pin = db.Box(xb, pin_y0, right, pin_y1)
     d.pin("TopMetal1", "TOP", top_pin)
     d.pin("Metal5", "BOT", bot_pin)
     boundary(d, db.Box(0, 0, right, mim_all.top + _margin(mim.top - tm1.top)))
-    return Cell(layout=ly, top=top, subckt=subckt(nx, ny, w, l),
-                ports={"TOP": [("TopMetal1", top_pin)], "BOT": [("Metal5", bot_pin)]},
-                params={"nx": nx, "ny": ny, "w_um": w_um, "l_um": l_um})
+    params = {"nx": nx, "ny": ny, "w_um": w_um, "l_um": l_um}
+    if top_w != PIN_W:
+        params["top_pin_um"] = top_pin_um
+    return Cell(layout=ly, top=top, subckt=subckt(nx, ny, w, l, top_w),
+                ports={"TOP": [("TopMetal1", top_pin)], "BOT": [("Metal5", bot_pin)]}, params=params)

@@ -4,7 +4,8 @@ Order in the row: ABBA blocks for even m (common centroid in x); odd m ends with
 Emitters split (ports EA, EB) or shared (port E). A closed ptap ring surrounds the row.
 Ports: CA CB BA BB EA EB VSS (split) or CA CB BA BB E VSS (shared).
 track_um and stub_um widen the Metal2 tracks (and their pins) and the Metal1 stubs for low lead
-resistance.
+resistance. emitter_pin "device" puts a Metal3 pad over each emitter (hbt_rows' emitter pads)
+as the first pin of EA, EB or E, ahead of the track's pin at the edge.
 """
 from tafgrid import kit, netlist
 from tafgrid.cells import hbt_rows
@@ -12,7 +13,9 @@ from tafgrid.cells.hbt_rows import Dev
 
 NAME = "hbt_pair"
 SUB_GRID = ("sub_pitch_um", "y")   # substrate columns: contacts at most sub_pitch_um apart along y
-DEFAULTS = {"nx": 10, "m": 2, "emitters": "split", "sub_pitch_um": 2.0, "track_um": 0.7, "stub_um": 0.7}
+DEFAULTS = {"nx": 10, "m": 2, "emitters": "split", "sub_pitch_um": 2.0, "track_um": 0.7, "stub_um": 0.7,
+            "emitter_pin": "edge"}
+EMITTER_PINS = ("edge", "device")
 M_MAX = 4
 
 
@@ -26,7 +29,9 @@ def ports(emitters):
     return ["CA", "CB", "BA", "BB"] + (["EA", "EB"] if emitters == "split" else ["E"]) + ["VSS"]
 
 
-def check(nx, m, emitters, sub_pitch_um, track_um=0.7, stub_um=0.7):
+def check(nx, m, emitters, sub_pitch_um, track_um=0.7, stub_um=0.7, emitter_pin="edge"):
+    if emitter_pin not in EMITTER_PINS:
+        raise ValueError(f"emitter_pin={emitter_pin!r}: must be one of {', '.join(EMITTER_PINS)}")
     hbt_rows.check_nx(nx, "nx")
     hbt_rows.check_count(m, "m", 1, M_MAX)
     if emitters not in ("split", "shared"):
@@ -44,8 +49,9 @@ def subckt(nx, m, emitters, devices, widths=None):
 
 
 def build(nx=DEFAULTS["nx"], m=DEFAULTS["m"], emitters=DEFAULTS["emitters"],
-          sub_pitch_um=DEFAULTS["sub_pitch_um"], track_um=DEFAULTS["track_um"], stub_um=DEFAULTS["stub_um"]):
-    track, stub = check(nx, m, emitters, sub_pitch_um, track_um, stub_um)
+          sub_pitch_um=DEFAULTS["sub_pitch_um"], track_um=DEFAULTS["track_um"], stub_um=DEFAULTS["stub_um"],
+          emitter_pin=DEFAULTS["emitter_pin"]):
+    track, stub = check(nx, m, emitters, sub_pitch_um, track_um, stub_um, emitter_pin)
     count = {"A": 0, "B": 0}
     row = []
     for side in order(m):
@@ -57,8 +63,11 @@ def build(nx=DEFAULTS["nx"], m=DEFAULTS["m"], emitters=DEFAULTS["emitters"],
     # second-neighbour tracks); BA, the RF input, lies next to the ring
     channels = [["BA"] + emit + ["BB"], ["CA", "CB"]]
     side = {"CA": "L", "BA": "L", "EA": "L", "E": "L", "CB": "R", "BB": "R", "EB": "R"}
-    built = hbt_rows.build(NAME, [row], channels, nx, kit.nm(sub_pitch_um), side, track=track, stub=stub)
+    built = hbt_rows.build(NAME, [row], channels, nx, kit.nm(sub_pitch_um), side, track=track, stub=stub,
+                           emitter_pads=emitter_pin == "device")
     widths = hbt_rows.width_params(track_um, stub_um)
     built.subckt = subckt(nx, m, emitters, built.devices, widths)
     built.params = {"nx": nx, "m": m, "emitters": emitters, "sub_pitch_um": sub_pitch_um, **widths}
+    if emitter_pin != DEFAULTS["emitter_pin"]:
+        built.params["emitter_pin"] = emitter_pin
     return built

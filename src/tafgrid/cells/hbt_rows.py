@@ -17,6 +17,10 @@ Construction (all lengths in nm on the 5 nm grid):
 - Ports: each named track runs on Metal2 over the ring to the cell's left or right edge and is
   labelled there on a track x track square (Metal2.pin and Metal2.text); VSS is labelled on
   the ring's Metal1.
+- Emitter pads (emitter_pads): a Metal3 pad over each device's emitter strip on a Via2 array,
+  labelled as its emitter's port and put first among that port's pins, so that a strap on
+  Metal3 lands on the emitters without the escape's Via1 and the track. Metal3 is then no
+  longer free over the row.
 """
 from dataclasses import dataclass, field
 
@@ -127,7 +131,7 @@ class Built:
     layout: db.Layout
     top: db.Cell
     devices: list
-    ports: dict = field(default_factory=dict)     # net -> (layer name, db.Box)
+    ports: dict = field(default_factory=dict)     # net -> (layer name, db.Box), or a list of them
     sub_contacts: list = field(default_factory=list)  # centres of substrate-column contacts
     ring: db.Box = None                           # outer box of the outer ring's Activ
 
@@ -147,7 +151,8 @@ def pcell_geom(ly, cell):
 _snap = draw.snap
 
 
-def build(name, rows, channels, nx, sub_pitch, port_side, joins=(), track=TRACK_W, stub=STUB_W):
+def build(name, rows, channels, nx, sub_pitch, port_side, joins=(), track=TRACK_W, stub=STUB_W,
+          emitter_pads=False):
     """Draw the cell.
 
     rows:      list (bottom to top) of lists of Dev, left to right; odd rows are mirrored (MX).
@@ -159,6 +164,7 @@ def build(name, rows, channels, nx, sub_pitch, port_side, joins=(), track=TRACK_
     joins:     nets whose tracks in several channels are joined by a side vertical.
     track:     Metal2 track width (nm); the port pins are track x track squares.
     stub:      widest Metal1 stub (nm).
+    emitter_pads: a Metal3 pad on Via2 over each emitter strip, its port's first pin.
     """
     ly = kit.new_layout()
     top = ly.create_cell(name)
@@ -216,6 +222,7 @@ def build(name, rows, channels, nx, sub_pitch, port_side, joins=(), track=TRACK_
 
     # place devices
     devices = []
+    pads = {}
     for ri, row in enumerate(rows):
         mirror = ri % 2 == 1
         for ci, dev in enumerate(row):
@@ -244,6 +251,10 @@ def build(name, rows, channels, nx, sub_pitch, port_side, joins=(), track=TRACK_
             _bar_stubs(d, cbar, track_at(dev.c, ch_c), [cs[i] for i in ends])
             _emitter_escape(d, ebox, bbar, frame, mirror, track_at(dev.e, ch_b), bs[mid])
             _bar_stubs(d, bbar, track_at(dev.b, ch_b), [bs[i] for i in ends])
+            if emitter_pads:
+                d.box("Metal3", ebox.left, ebox.bottom, ebox.right, ebox.top)
+                d.cuts("Via2", ebox.left, ebox.bottom, ebox.right, ebox.top)
+                pads.setdefault(dev.e, []).append(ebox)
 
     # substrate columns over every shared p+ bar, ring bottom to ring top
     sub = []
@@ -305,6 +316,10 @@ def build(name, rows, channels, nx, sub_pitch, port_side, joins=(), track=TRACK_
         d.box("Metal2.pin", pb.left, pb.bottom, pb.right, pb.top)
         d.label("Metal2", net, pb.center().x, pb.center().y)
         ports[net] = ("Metal2", pb)
+    for net, boxes in pads.items():
+        for box in boxes:
+            d.pin("Metal3", net, box)
+        ports[net] = [("Metal3", box) for box in boxes] + [ports[net]]
     vb = db.Box(0, 0, ring.right, RING_W)
     d.box("Metal1.pin", vb.left, vb.bottom, vb.right, vb.top)
     d.label("Metal1", "VSS", vb.center().x, vb.center().y)
