@@ -44,6 +44,7 @@ for pins that it does not join; the tile's DRC in signoff finds it.
 | channel below the row | BA EA EB BB, bottom to top |
 | channel above the row | CA CB |
 | port edges | CA BA EA (or E) left; CB BB EB right; VSS on the ring |
+| emitter_pin | "edge" (default): the emitter ports' pins are their tracks' squares at the edge. "device": a Metal3 pad on a Via2 array over each emitter strip (28 cuts at nx=2), labelled EA, EB or E, is the port's first pin, so a Metal3 strap lands on the emitters without the escape's Via1 cuts and the track; Metal3 is no longer free over the row (level_shifter's sinks; `tests/test_cells.py`) |
 | area | 1798.3 um2 (signoff figure hbt_pair.area_um2, `make test` on 2026-12-22 at commit 544b583; 1768.1 um2 before the halo) |
 
 Couplings (fF):
@@ -323,7 +324,7 @@ RF coupling capacitor at Q1's base and decoupling of Q2's base. Generator
 | item | value |
 |---|---|
 | defaults | nx=2, ny=2, w_um=6.99, l_um=6.99 |
-| parameters | nx, ny: whole numbers 1 to 10; w_um, l_um: 3.2 to 70.0 um on the 5 nm grid; nx x ny x w x l at most 174800 um2 (MIM.gR) |
+| parameters | nx, ny: whole numbers 1 to 10; w_um, l_um: 3.2 to 70.0 um on the 5 nm grid; nx x ny x w x l at most 174800 um2 (MIM.gR); top_pin_um: 2.0 (default) to 10.0 um on the 10 nm grid |
 | why 3.2 um least | below 2.4 um the PCell draws one Vmim row and a 1.26 um TopMetal1 plate (TM1.a 1.64 um); below 3.2 um a one-row pin is under 2 um tall |
 | why 70 um most | a unit of 70 x 70 um is 7361 fF, under the PCell's Cmax 8 pF; 4900 um2, under MIM.g 5625 um2 |
 | unit | kit PCell cmim (SG13_dev), one variant, MIM w x l (w along x); Metal5 0.6 um past the MIM (MIM.c); TopMetal1 plate on Vmim cuts |
@@ -331,7 +332,7 @@ RF coupling capacitor at Q1's base and decoupling of Q2's base. Generator
 | bottom plate (BOT) | one Metal5 rectangle under all units, 0.6 um past the outer MIM edges |
 | top plate (TOP) | one TopMetal1 rectangle over the bounding box of the units' TopMetal1 plates, across the 0.6 um gaps; its outer edges are the outer units' own plate edges (MIM.e passes as for the PCell) |
 | why TopMetal1 | the join's resistance is a few mohm on either top metal (Magic rc below: 8 and 10 mohm); TopMetal2 (0.011 against 0.018 ohm/sq, sg13g2_typ.itf; skin depth about 1.9 um at 2.4 GHz) would add a TopVia2 level at 1.1 ohm a cut and take the tiler's strap layer |
-| TOP pin | TopMetal1, 2.0 um wide, at the left edge; spans 0.6 um above the lowest MIM edge to 0.6 um below the highest (13.38 um at the defaults); no metal of the cell below it; Metal5 plate 0.6 um to its right (M5.f) |
+| TOP pin | TopMetal1, 2.0 um wide (top_pin_um), at the left edge; spans 0.6 um above the lowest MIM edge to 0.6 um below the highest (13.38 um at the defaults); no metal of the cell below it; Metal5 plate 0.6 um to its right (M5.f) |
 | BOT pin | Metal5, 2.0 um wide, at the right edge, same rows; nothing of the cell above it; TopMetal1 sheet at least 1.64 um (TM1.b) and every MIM at least 0.6 um (MIM.e) to its left |
 | free layers | nothing on Metal1 to Metal4 or on TopMetal2; no substrate port (cap_cmim has two terminals) |
 | halo | prBoundary 0.72 um above and below the outer MIM edges at the defaults (0.12 um past Metal5, 0.82 um past TopMetal1, draw.HALO); only the pins reach the left and right edges |
@@ -379,6 +380,13 @@ pins (commit 544b583); the first four rows are of the first landing and were not
 | TopMetal2 onto TOP, over the whole pin | | TopVia2 6 | 0.18 |
 | Metal3 onto BOT, over the whole pin | | Via3 128, Via4 128 | 0.14 |
 | TopMetal2 onto BOT, over the whole pin | | TopVia1 15, TopVia2 6 | 0.33 |
+
+Wider TOP pin. A landing over the whole TOP pin holds one column of TopVia1 cuts on a 2.0 um pin
+(0.42 um cuts, 0.42 um apart, 0.42 um of TopMetal1 around each), so a small cap hangs on few
+cuts: a 5 um unit's 3.8 um tall pin holds 4, 0.55 ohm at typ and 1.0 ohm at the high corner.
+top_pin_um widens the TOP pin, and the cell, to the right; at 3.8 um the pin holds 4 x 4 = 16
+cuts (0.25 ohm at the high corner). The BOT pin stays 2.0 um wide and the default draws the same
+GDS as before. level_shifter uses 3.8 um on CP1 and CP2 (`tests/test_cmim_array.py`).
 
 Parameter sets: each layout through signoff's drc and lvs against the generator's own netlist
 of that set (scratch configurations, `signoff run VAR.toml --only drc,lvs`, one run a set, 5.2
@@ -964,17 +972,34 @@ CF2's on OUTN, so each output carries one top and one bottom plate. The tile is 
 
 | port | side | metal | from |
 |---|---|---|---|
-| OUTP | left | Metal3, 2 um | RL1's output track |
-| OUTN | right | Metal3, 2 um | RL2's output track |
+| OUTP | left | Metal5, 2 um | CF1's TOP pin (its top plate) |
+| OUTN | right | Metal5, 2 um | CF1's BOT pin (its bottom plate) |
 | VCC | top | Metal3, 3 um | RL2's supply track, and RL1's through the VCC plate |
 | VSS | top | Metal4 | the array's ring |
 
-OUTP runs down the left side from RL1's track to CF2's bottom plate and on to CF1's top plate;
-OUTN does the same on the right. The two are mirror images but for 3.2 um: the array is 21.6 um
-wide in a 25 um slot, so RL2's pins stand 3.2 um left of the cap pins and OUTN's straps jog
-where OUTP's run straight. In the first layout OUTP and OUTN left the tile from CF1's pins, so
-the load current crossed both caps' TopVia1 stacks: 13.6 ohm from RL1 to its port. They leave
-from the array's own tracks.
+OUTP runs down the left side from RL1's track to CF2's bottom plate and on to CF1's top plate,
+where it leaves the tile; OUTN does the same on the right. A 2 um Metal3 strap runs from RL's
+track onto CF2's pin, and from there a Metal5 and a Metal4 strap side by side run down to CF1's
+pin. Every landing covers its whole pin (`land = "pin"`): 168 Via3 and 168 Via4 cuts on each of
+CF2's pins, and a column of 19 TopVia1 cuts on each TOP pin. The exits leave on Metal5 straight
+from CF1's pins, so both ports sit 8.9 to 10.9 um above the tile's bottom, level with CF1. The
+two sides are mirror images but for 3.2 um: the array is 21.6 um wide in a 25 um slot, so RL2's
+pins stand 3.2 um left of the cap pins and OUTN's Metal3 strap jogs where OUTP's runs straight.
+
+Why the ports sit at CF1. Each capacitor's series span runs from one port to its top plate and
+from its bottom plate to the other port, at most 2 ohm at both interconnect corners. CF1 holds
+the load node at 2.4 GHz, where the mixer's noise figure is read. At 96017bb the outputs left
+from RL's tracks (OUTP 43 to 45 um above the tile's bottom, OUTN 46.5 to 48.5 um) and reached
+CF1 through a chain of 2 um landings on CF2's pins. On the way to CF1's top plate the current
+crossed three stacks of 20 Via3 and 20 Via4 cuts and one TopVia1 cut, and from CF1's bottom
+plate it climbed onto CF2's top pin through one TopVia1 cut and came back down through another,
+since the two straps there landed on separate squares. That was 13.3 ohm at typ and 25.6 ohm at
+the high corner. With the ports at CF1's own pins no via lies between port and plate but CF1's
+TopVia1 column, and cf1 is 0.17 and 0.28 ohm. The first layout of this tile also let the
+outputs leave from CF1's pins, but over one TopVia1 cut a landing, so the load current crossed
+both caps' stacks (13.6 ohm from RL1 to its port). Now the load current runs on Metal5 and
+Metal4 to the port; the TopVia1 column beside it carries a share worth 0.015 ohm of RL1's half
+at the high corner.
 
 The supply tracks end at opposite edges of the array (RL1's A1 on the left, RL2's B2 on the
 right), so no pin lies midway for the VCC exit. VCC first left from RL1's pin and a 2 um Metal3
@@ -983,38 +1008,63 @@ pair stood 1.17 ohm apart. Now every track of the array is 3 um wide (it still f
 row), VCC leaves from RL2's pin, and two 3 um straps from RL1's pin, one running across first
 and one climbing first, cover the supply channel as one Metal3 plate. A 3 um pin on the tile's
 edge takes no wider strap, hence two. RL1's supply now carries the plate, 0.14 ohm more than
-RL2's, while RL2's output carries the OUTN exit's 3.4 um leg, 0.05 ohm more than RL1's. The wider
-tracks and their larger via arrays take every part down, by 0.37 ohm or more.
+RL2's, while RL2's output strap jogs, 0.22 ohm more than RL1's at typ. The wider tracks and their
+larger via arrays took every part down, by 0.37 ohm or more.
 
-Drawn spans (`tafgrid spans load_filter level_shifter`, 2026-12-23, commit e6741b0, and the
-earlier figures of commit 4275e55). Each half is the VCC port to its load's supply pads plus its
-output pads to its output port. The budget is 0.5 ohm between the halves.
+Drawn spans at both interconnect corners (`tafgrid spans load_filter level_shifter`, commit
+c29d5ac, 2026-12-23), with the figures of 96017bb, the layout before it. Each loads half is the
+VCC port to its load's supply pads plus its output pads to its output port, held within 0.5 ohm
+of the other. A series span is the OUTP port to the cap's top plate plus its bottom plate to the
+OUTN port (CF2 the other way round), at most 2 ohm.
 
-| pair | RL1 half (ohm) | RL2 half (ohm) | difference (ohm) | margin (ohm) |
-|---|---|---|---|---|
-| loads | 0.905 + 0.703 = 1.607 | 0.769 + 0.755 = 1.524 | 0.083 | 0.417 |
-| loads at 4275e55 | 1.337 + 1.076 = 2.413 | 2.396 + 1.185 = 3.581 | 1.168 | -0.668 |
+| span | corner | RL1 half or top link (ohm) | RL2 half or bottom link (ohm) | figure (ohm) | margin (ohm) |
+|---|---|---|---|---|---|
+| loads | typ | 0.905 + 1.500 = 2.405 | 0.769 + 1.717 = 2.486 | 0.081 apart | 0.419 |
+| loads | high | 1.465 + 2.283 = 3.748 | 1.305 + 2.519 = 3.824 | 0.076 apart | 0.424 |
+| cf1 | typ | 0.149 | 0.019 | 0.168 | 1.832 |
+| cf1 | high | 0.253 | 0.022 | 0.275 | 1.725 |
+| cf2 | typ | 0.412 | 0.306 | 0.718 | 1.282 |
+| cf2 | high | 0.585 | 0.389 | 0.974 | 1.026 |
+| loads at 96017bb | typ / high | 1.607 / 2.695 | 1.524 / 2.588 | 0.083 / 0.107 apart | 0.417 / 0.393 |
+| cf1 at 96017bb | typ / high | 5.541 / 10.751 | 7.792 / 14.810 | 13.332 / 25.561 | -11.332 / -23.561 |
+| cf2 at 96017bb | typ / high | 3.516 / 6.487 | 1.168 / 2.314 | 4.684 / 8.801 | -2.684 / -6.801 |
 
-Checks (2026-12-23, commit e6741b0): signoff drc no violation, lvs "8 devices and 4 ports
-match", pex 55.12 fF of wiring (`signoff run` of a scratch configuration holding load_filter and
-level_shifter, `--only drc,lvs,pex`, 9.1 s for both tiles). netgen "Circuits match uniquely."
-against the flat reference (`tafgrid compare load_filter`, and `tests/test_tiler.py` fails a
-reference with one RL2 unit's ends swapped). Rule script: one closed ring.
+At the high corner CF1's top link is 0.213 ohm of TopVia1 and 0.033 ohm of Metal5; the rest of
+the span is Metal5. CF2 lies one cap farther from the ports, so each of its links carries the
+Metal5 and Metal4 run between the two caps. The Metal4 strap beside the Metal5 one took cf2
+from 1.317 to 0.974 ohm at the high corner; a third strap on Metal3 took it to 0.892 ohm in a
+trial and was left out. The load halves grew by about 0.8 ohm at typ, since the load current
+now runs down to ports at CF1. That is 0.25 % of RL's 315 ohm, and the halves stay alike.
 
-Wiring by net pair, `signoff extract signoff/mixer.toml load_filter level_shifter` (fF, same
-commit, with 4275e55 in parentheses):
+Planted case. `tests/faults/cf1_series_thin.patch` is a deliberate test bug: applied to a copy
+of designs/, it puts back load_filter as drawn at 96017bb. Built and spanned, it fails cf1
+(13.332 ohm at typ, 25.561 ohm at high) and cf2 (4.684 and 8.801 ohm) at both corners, and
+passes loads. No test applies it yet.
+
+Checks (commit c29d5ac, 2026-12-23), each on the tile as built:
+
+| check | command | result |
+|---|---|---|
+| drc, lvs | `signoff run` of a scratch configuration holding load_filter and level_shifter, `--only drc,lvs` | drc 2 of 2 passed, lvs 2 of 2 passed |
+| netgen | `tafgrid compare load_filter` | "Circuits match uniquely." (`tests/test_tiler.py` fails a reference with one RL2 unit's ends swapped) |
+| kit's deck | `tafgrid klvs --out build load_filter` | "Congratulations! Netlists match." (5 device pairs) |
+| extraction | `signoff extract signoff/magic_c.toml`, then `tafgrid extract --out build load_filter` | 3 nets networked, 30 resistors, VSS lumped |
+| rules | `tafgrid rules --out build load_filter` | one closed ring |
+
+Wiring by net pair, Magic "c" (`make extract`, fF, same commit, with e6741b0's figures in
+parentheses):
 
 | pair | value | pair | value |
 |---|---|---|---|
-| OUTP-VSS | 13.50 (12.52) | OUTN-VSS | 12.47 (11.76) |
-| OUTP-OUTN | 10.91 (10.51) | VCC-VSS | 9.60 (7.94) |
+| OUTP-VSS | 15.88 (13.50) | OUTN-VSS | 14.64 (12.47) |
+| OUTP-OUTN | 13.85 (10.91) | VCC-VSS | 9.60 (9.60) |
 
-The wider tracks add about 1 fF to each output. OUTP carries 1.03 fF more to VSS than OUTN,
-0.05 % of the 2.02 pF that each output sees, and the level shifter's followers now load OUTN
-more than OUTP (its section). With this extraction `studies/if_chain/if_chain.py` (same commit,
-20 AC runs in 3.1 s) moves pole 1 by -1.69 % at typ and -1.89 % at most with load_filter alone,
--2.19 % at most with both tiles, against -1.61, -1.80 and -2.11 % at 4275e55. The table under
-"IF poles" is of the earlier run.
+The tile's wiring is 62.62 fF against 55.12 fF at e6741b0. The Metal5 and Metal4 straps down
+each side add about 2.4 fF to each output and 2.9 fF across them, in parallel with CF1 and CF2's
+1011 fF. With this extraction `studies/if_chain/if_chain.py`
+(same commit) moves pole 1 by -2.07 % at typ and -2.31 % at most with load_filter alone, -2.62 %
+at most with both tiles, against -1.69, -1.89 and -2.19 % at e6741b0. The table under "IF poles"
+is of an earlier run.
 
 ## level_shifter (designs/level_shifter.toml)
 
@@ -1028,9 +1078,9 @@ with its caps, the sinks, RE at the bottom.
 | inst | cell | parameters | slots (um, x and y) |
 |---|---|---|---|
 | xre | rppd_array | RE1 (A, VSS to sp), RE2 (B, sn to VSS): w 1.0, l 4.58, track_um 2.0 | 5-20, 0-25 |
-| xqs | hbt_pair | QS1 (A), QS2 (B): nx 2, m 1, track_um 2.0, stub_um 2.0; bases on VBS | 0-20, 25-55 |
-| xcp1 | cmim_array | CP1: top IFP, bottom IFN, 5 um | 5-20, 55-65 |
-| xcp2 | cmim_array, R180 | CP2: top IFN, bottom IFP | 5-20, 65-75 |
+| xqs | hbt_pair | QS1 (A), QS2 (B): nx 2, m 1, track_um 2.0, stub_um 2.0, emitter_pin device; bases on VBS | 0-20, 25-55 |
+| xcp1 | cmim_array | CP1: top IFP, bottom IFN, 5 um, top_pin_um 3.8 | 5-20, 55-65 |
+| xcp2 | cmim_array, R180 | CP2: top IFN, bottom IFP, 5 um, top_pin_um 3.8 | 5-20, 65-75 |
 | xrs | rppd_array, MX | RS1 (A, fp to IFP), RS2 (B, IFN to fn): w 1.0, l 2.65, track_um 2.0 | 5-20, 75-95 |
 | xqf | hbt_pair, MY | QF1 (B, on the left), QF2 (A, on the right): nx 2, m 1, track_um 2.0, stub_um 2.0 | 0-20, 95-125 |
 | xrc | rppd_array, MX | RC1 (A, VCC to cf1), RC2 (B, cf2 to VCC): w 1.0, l 4.02, track_um 3.0 | 5-20, 125-150 |
@@ -1038,15 +1088,17 @@ with its caps, the sinks, RE at the bottom.
 | port | side | metal | from |
 |---|---|---|---|
 | OUTP, OUTN | left, right | Metal3 | the followers' base tracks (BB, BA) |
-| IFP, IFN | left, right | Metal3, 2 um | RS1's and RS2's output tracks |
+| IFP, IFN | left, right | Metal5, 3.8 um | CP1's TOP pin (IFP) and BOT pin (IFN) |
 | VBS | bottom | Metal5 | the sinks' base track (BA; BB strapped to it on Metal5) |
 | VCC | top | Metal3, 3 um | RC2's supply track, and RC1's through the VCC plate |
-| VSS | bottom | Metal4, 2 um | RE's far-end track; every ring is strapped to it |
+| VSS | bottom | Metal3, 2 um | RE's far-end track; every ring is strapped to it |
 
 Each side's wires are the other's mirror image: the collector, emitter and IF straps are 2 um
-wide, the emitters on Metal4 with a Metal5 strap over each, and the IF nodes on Metal3. The
-reference writes XRC2, XRS2 and XRE1 in the order the arrays draw them, and holds the six rppd
-dummies (XDRC, XDRS, XDRE).
+wide, the followers' emitters on Metal4 with a Metal5 strap over each, and the sinks' emitters
+on Metal3. The IF nodes run from RS on Metal3 onto CP2's pins, then on Metal5 and Metal4 side by
+side down to CP1's pins, where IFP and IFN leave the tile on Metal5. Every IF landing covers its
+whole pin. The reference writes XRC2, XRS2 and XRE1 in the order the arrays draw them, and holds
+the six rppd dummies (XDRC, XDRS, XDRE).
 
 The collector drops first stood 0.518 ohm apart, for the reason load_filter's loads did: VCC
 left from RC1's pin and a 2 um strap ran across to RC2's. RC now has 3 um tracks and the same
@@ -1060,48 +1112,79 @@ so the longer emitter stub sits on the right under the shorter straps. That alon
 pair to 0.111 ohm, but QF2's emitter lead grew from 7.886 to 8.026 ohm. A Metal5 strap over each
 Metal4 emitter strap takes both emitter leads below their first values.
 
-Drawn spans (`tafgrid spans load_filter level_shifter`, 2026-12-23, commit e6741b0, and the
-earlier figures of commit 4275e55). A follower half is its emitter to RS's near pad plus RS's
-far pad to the IF port; a drop half is the VCC port to RC's far pad plus RC's near pad to the
-follower's collector. Pairs are held within 0.5 ohm, a mirror's two leads within 1 % of RE
-(12.503 ohm).
+The second pole and the sinks' emitter leads. CP1 and CP2 are 5 um caps, whose 3.8 um tall TOP
+pins held one TopVia1 cut a landing at 96017bb, 2.2 ohm at typ and 4.0 ohm at the high corner,
+and their links ran from the IF ports at RS through chains of 2 um landings as in load_filter
+(cp1 6.052 / 10.404 ohm, cp2 5.180 / 9.382). The caps now carry 3.8 um TOP pins (cmim_array
+top_pin_um), which hold 16 TopVia1 cuts over the whole pin, 0.25 ohm at the high corner, and
+the IF ports sit at CP1's pins. The exits are 3.8 um wide, the pins' height; the left one ends
+at the TOP pin's right edge, so it keeps CP1's bottom plate 0.6 um away.
 
-| span | half 1 or RE1 (ohm) | half 2 or RE2 (ohm) | difference (ohm) | margin (ohm) |
-|---|---|---|---|---|
-| followers | 7.510 + 2.118 = 9.628 | 7.878 + 1.761 = 9.639 | 0.011 | 0.489 |
-| drops | 1.326 + 3.561 = 4.887 | 1.578 + 3.223 = 4.801 | 0.085 | 0.415 |
-| re1, re2 (mirror) | 8.231 + 2.282 = 10.513 (0.84 %) | 7.845 + 3.034 = 10.878 (0.87 %) | | 1.989, 1.624 |
-| followers at 4275e55 | 7.920 + 2.118 = 10.038 | 7.886 + 1.761 = 9.647 | 0.391 | 0.109 |
-| drops at 4275e55 | 2.033 + 3.923 = 5.956 | 2.778 + 3.696 = 6.474 | 0.518 | -0.018 |
+RE's leads passed at typ but reached 20.43 and 20.84 ohm at the high corner, against 12.503
+(1 % of RE). Of RE1's, 15.86 ohm lay between QS1's emitter and RE's near pad, and 7.0 ohm of
+that was Via1 inside the pair: the emitter's escape (2 x 2 cuts, as wide as one stub slot at
+nx=2) and the stub over the EA track. The sinks now carry a Metal3 pad over each emitter strip
+(hbt_pair emitter_pin "device", 28 Via2 cuts), and sp and sn run on 2 um Metal3 straight from the
+pads to RE's tracks, so the escape and the EA/EB tracks carry no current. VSS now leaves on
+Metal3, one Via3 stack fewer on the far lead. What is left at the high corner is mostly RE's own
+pads (10 Via1 cuts a pad, 2.0 ohm on each of the near and far leads) and the Via2 cuts (1.7 ohm
+on the near lead, 1.0 on the far).
 
-RE and its straps did not move. RE2's far pad reaches the VSS port 0.75 ohm farther than RE1's,
-because the VSS exit leaves from RE1's end of the far-end track, and RE2's emitter lead is 0.39
-ohm shorter, so the two mirrors differ by 0.03 % of RE.
+Drawn spans at both interconnect corners (`tafgrid spans load_filter level_shifter`, commit
+c29d5ac, 2026-12-23), with the figures of 96017bb. A follower half is its emitter to RS's near
+pad plus RS's far pad to the IF port; a drop half is the VCC port to RC's far pad plus RC's near
+pad to the follower's collector. Pairs are held within 0.5 ohm, a mirror's two leads within 1 %
+of RE (12.503 ohm), a series span (port to top plate plus bottom plate to the other port) to
+2 ohm.
 
-Checks (same run as load_filter's): drc no violation, lvs "18 devices and 7 ports match", pex
-133.99 fF (129.03 at 4275e55). netgen "Circuits match uniquely." (`tafgrid compare
-level_shifter`, and one RS2 unit swapped fails). Rule script: five closed rings. Wiring by net pair,
-`signoff extract signoff/mixer.toml load_filter level_shifter` (fF, commit e6741b0, with 4275e55
-in parentheses where it differs):
+| span | corner | half 1, RE1 or top link (ohm) | half 2, RE2 or bottom link (ohm) | figure (ohm) | margin (ohm) |
+|---|---|---|---|---|---|
+| followers | typ | 7.510 + 2.930 = 10.440 | 7.878 + 2.565 = 10.443 | 0.003 apart | 0.497 |
+| followers | high | 15.056 + 5.234 = 20.289 | 15.491 + 4.655 = 20.146 | 0.143 apart | 0.357 |
+| drops | typ | 1.326 + 3.561 = 4.887 | 1.578 + 3.223 = 4.801 | 0.085 apart | 0.415 |
+| drops | high | 2.468 + 6.071 = 8.539 | 2.785 + 5.646 = 8.431 | 0.108 apart | 0.392 |
+| re1, re2 | typ | 3.270 + 1.826 = 5.096 (0.41 %) | 3.135 + 2.571 = 5.706 (0.46 %) | | 7.406, 6.796 |
+| re1, re2 | high | 5.613 + 3.569 = 9.182 (0.73 %) | 5.439 + 4.458 = 9.897 (0.79 %) | | 3.321, 2.606 |
+| cp1 | typ | 0.207 | 0.016 | 0.222 | 1.778 |
+| cp1 | high | 0.332 | 0.018 | 0.350 | 1.650 |
+| cp2 | typ | 0.377 | 0.321 | 0.697 | 1.303 |
+| cp2 | high | 0.558 | 0.405 | 0.963 | 1.037 |
+| followers at 96017bb | typ / high | 9.628 / 18.981 | 9.639 / 18.983 | 0.011 / 0.002 apart | 0.489 / 0.498 |
+| re1, re2 at 96017bb | typ / high | 10.513 / 20.430 | 10.878 / 20.844 | | 1.989 / -7.927, 1.624 / -8.341 |
+| cp1 at 96017bb | typ / high | 4.100 / 7.171 | 1.952 / 3.232 | 6.052 / 10.404 | -4.052 / -8.404 |
+| cp2 at 96017bb | typ / high | 3.699 / 6.702 | 1.481 / 2.680 | 5.180 / 9.382 | -3.180 / -7.382 |
+
+The drops did not move. The follower halves grew by about 0.8 ohm at typ, since the IF ports
+moved from RS down to CP1, 20 um lower. With 2 um exits the left side's 5 um leg (every array
+stands 5 um from the tile's left edge and 3.4 um from its right) put 0.26 ohm more on IFP's half
+at the high corner; the 3.8 um exits take that to 0.143. The first IF layout with the ports at
+CP1 and 2 um TOP pins gave cp2 2.033 ohm at the high corner, and with a 3.8 um IFN exit 1.916,
+hence the wider pins. RE2's far pad reaches the VSS port 0.89 ohm farther than RE1's at the high
+corner, because the VSS exit leaves from RE1's end of the far-end track.
+
+Checks (commit c29d5ac, 2026-12-23, the runs of load_filter's table): signoff drc and lvs
+passed, netgen "Circuits match uniquely." (`tafgrid compare level_shifter`), the kit's deck
+"Congratulations! Netlists match." (15 device pairs), the extraction with wire resistance 13
+nets networked in 34 resistors, the rule script five closed rings (both hbt_pair variants at
+1.55 um substrate pitch). Wiring by net pair, Magic "c" (`make extract`, fF, same commit, with
+e6741b0's figures in parentheses where they differ):
 
 | pair | value | mirror pair | value |
 |---|---|---|---|
-| IFP-VSS | 10.98 | IFN-VSS | 11.33 |
-| IFP-IFN | 5.79 | | |
-| OUTP-fp | 3.83 (5.84) | OUTN-fn | 5.94 (3.80) |
-| OUTP-VSS | 2.65 (4.49) | OUTN-VSS | 4.49 (2.65) |
-| VBS-sp | 6.73 | VBS-sn | 5.39 |
-| cf1-VSS | 7.96 (6.63) | cf2-VSS | 6.82 (6.94) |
-| fp-VSS | 7.01 (5.60) | fn-VSS | 6.47 (5.76) |
-| VCC-VSS | 6.55 (5.23) | | |
+| IFP-VSS | 11.96 (10.98) | IFN-VSS | 11.79 (11.33) |
+| IFP-IFN | 5.95 (5.79) | | |
+| OUTP-fp | 3.83 | OUTN-fn | 5.94 |
+| OUTP-VSS | 2.65 | OUTN-VSS | 4.49 |
+| VBS-sp | 7.23 (6.73) | VBS-sn | 5.72 (5.39) |
+| cf1-VSS | 7.96 | cf2-VSS | 6.82 |
+| fp-VSS | 7.01 | fn-VSS | 6.47 |
+| VCC-VSS | 6.55 | | |
 
-Turning the pair over exchanged the base figures: the pair's channel holds BA EA EB BB from the
-ring up, and now the OUTN exit and the fn strap leave on the same side, one over the other.
-Across a follower's base and emitter a few fF are bootstrapped away (the follower's gain is near
-1). To VSS, OUTP and OUTN now see 16.15 and 16.96 fF in load_filter and level_shifter together,
-against 17.01 and 14.41 fF before. The IF node's couplings did not move and neither did pole 2:
--2.86 % at typ and -2.98 % at most with both tiles extracted (`studies/if_chain/if_chain.py`,
-commit e6741b0), -2.87 and -2.99 % at 4275e55.
+The tile's wiring is 137.36 fF against 133.99 fF at e6741b0. VBS-sp and VBS-sn grew by 0.50
+and 0.33 fF: the emitter straps now come down from the pads over the row and cross both VBS
+tracks (BA and BB) on Metal3, where the Metal4 straps crossed BA alone. VBS is held by CVBS in
+bias_gen. Pole 2 moves by -2.99 % at typ and -3.11 % at most with both tiles extracted
+(`studies/if_chain/if_chain.py`, same commit), against -2.86 and -2.98 % at e6741b0.
 
 ## bias_gen (designs/bias_gen.toml)
 
