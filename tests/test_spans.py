@@ -169,3 +169,20 @@ def test_planted_case_fails_the_span_check(tmp_path, sizes, patch, span, capsys)
     assert spans.main(["gm_stage"], out, str(copy / "designs" / "sizes.toml")) == 1
     rows = [line for line in capsys.readouterr().out.splitlines() if "FAIL" in line and line.startswith("  ")]
     assert [r.split()[0] for r in rows] == [span], rows
+
+
+def test_planted_cf1_path_fails_the_series_span(tmp_path, sizes, capsys):
+    """load_filter as drawn before the series spans (one TopVia1 cut on each plate): CF1's path
+    fails by name at both corners, and CF2's with it, since the old drawing had both."""
+    copy = tmp_path / "copy"
+    shutil.copytree(os.path.join(ROOT, "designs"), copy / "designs")
+    with open(os.path.join(ROOT, "tests", "faults", "cf1_series_thin.patch")) as f:
+        subprocess.run(["patch", "-d", str(copy), "-p1", "--forward", "--quiet"], stdin=f, check=True)
+    from tafgrid import cli
+    out = str(tmp_path / "build")
+    assert cli.main(["build", str(copy / "designs" / "load_filter.toml"), "--out", out]) == 0
+    capsys.readouterr()
+    assert spans.main(["load_filter"], out, str(copy / "designs" / "sizes.toml")) == 1
+    rows = [line for line in capsys.readouterr().out.splitlines() if "FAIL" in line and line.startswith("  ")]
+    assert [r.split()[0] for r in rows] == ["cf1", "cf2", "cf1", "cf2"], rows
+    assert all(r.split()[1] == "series" for r in rows)

@@ -24,8 +24,9 @@ It removes `build/`, builds every cell and design from source (`make layouts`), 
 pieces' extractions with wire resistance (`make extract`, below), runs pytest
 (which also compares each compiler netlist with its reference schematic in netgen, as `make
 compare` does, and runs the kit's KLayout LVS deck on every cell and tile, as `make klvs` does), runs
-the layout rule script (`make rules`), runs `signoff run signoff/mixer.toml` whole, and prints
-`signoff/pending`. `.ci/run` installs the above and calls it.
+the layout rule script (`make rules`), runs `signoff run signoff/mixer.toml` whole at both
+interconnect corners (the second time with `-D wires=high`), and prints `signoff/pending`. CI
+fails when either run fails. `.ci/run` installs the above and calls it.
 
 ## The kit's KLayout LVS deck
 
@@ -60,22 +61,29 @@ the device or the contacts on a failure, and on a missing or unreadable GDS.
     .venv/bin/tafgrid spans --out build TILE ...
 
 It solves the drawn spans of each piece tile on its metal and vias (tafgrid.leads) and prints a
-table of figure, budget and margin: every Q1/Q2 lead at most 2 ohm, CD's return to VSS at most
-2 ohm, the two halves of each differential path within 0.5 ohm, each mirror resistor's leads
-within 1 % of it (docs/cells.md, "Span budgets"). A span past its budget, or one that can't be
-measured, fails by its name. pair_tile, the compiler's test tile, holds no span.
+table of figure, budget and margin at each interconnect corner, typ (the kit's ITF) and high (the
+high-end values of the kit's Magic extraction rules): every Q1/Q2 lead at most 2 ohm, CD's
+return to VSS at most 2 ohm, the two halves of each differential path within 0.5 ohm, each
+mirror resistor's leads within 1 % of it, and every capacitor on a signal or AC-ground node at
+most 2 ohm in series, plate to plate through what it serves (docs/cells.md, "Span budgets"). A
+span past its budget at either corner, or one that can't be measured, fails by its name.
+pair_tile, the compiler's test tile, holds no span.
 
 ## The extraction with wire resistance
 
-    make extract      # signoff extract signoff/magic_c.toml PIECES; tafgrid extract --out build PIECES;
-                      # Magic "c" on rf_pad (src/tafgrid/magic_c.tcl), then tafgrid extract on it
+    make extract      # signoff extract signoff/magic_c.toml PIECES; Magic "c" on rf_pad (src/tafgrid/magic_c.tcl);
+                      # tafgrid extract --wires typ, then --wires high, on the pieces and rf_pad
 
 Magic's "c" netlist of each piece tile gives its wires no resistance. `tafgrid extract CELL`
 reads that netlist (build/extracted/CELL.spice) and the cell's GDS and writes
-build/extracted_r/CELL.spice: the same devices and capacitance, with each net that joins two or
+build/extracted_r/typ/CELL.spice: the same devices and capacitance, with each net that joins two or
 more terminals (device contacts, the port's pins) a resistor network between them, solved on the
-drawn metal and vias with the kit's typical sheet and via resistances. signoff/mixer.toml names
-it for gm_stage, quad_stage, load_filter, level_shifter, bias_gen and rf_pad (`extracted =`):
+drawn metal and vias with the kit's typical sheet and via resistances. build/extracted_r/high/CELL.spice
+is the same at the high-end interconnect corner: the high-end sheet and via resistances of the
+kit's Magic extraction rules, and Magic's capacitance at their hrhc style, from our own Magic run
+on a flat copy of the GDS labelled with the net names. signoff/mixer.toml names
+it for gm_stage, quad_stage, load_filter, level_shifter, bias_gen and rf_pad (`extracted =
+"build/extracted_r/$wires/{cell}.spice"`, wires from [vars], typ unless `-D wires=high`):
 signoff's pex matches it to the schematic and takes it as the netlist that any run on those
 cells simulates. Magic sees no device in rf_pad's ESD cells and `signoff extract` refuses it, so
 `make extract` runs Magic on it directly and `tafgrid extract` writes the ESD cells from the GDS.
