@@ -553,6 +553,14 @@ def test_high_corner_netlist(labelled_gm, tmp_path):
     assert "at high interconnect" in text and "style variant hrhc" in text and "(hrhc)" in text
     total = lambda caps: sum(c[2] for c in caps)  # noqa: E731
     assert 1.03 < total(high.caps) / total(typ.caps) < 1.2
+    # every node on capacitors only (floating metal, Magic's own names at hrhc) has its Rfloat to
+    # ground, and no Rfloat names a node that nothing else holds
+    lines = [line.split() for line in text.splitlines() if line and not line.startswith("*")]
+    held = {w for words in lines if words[0][0] in "XR" and not words[0].startswith("Rfloat")
+            for w in words[1:] if "=" not in w} | set(high.magic.ports)
+    on_caps = {w for words in lines if words[0].startswith("Cw") for w in words[1:3]}
+    floating = {words[1] for words in lines if words[0].startswith("Rfloat")}
+    assert floating and floating == on_caps - held
     c = leads.Conductors(gds, "gm_stage", leads.read_sheet("high"))
     found = spans.terminals("gm_stage", c, spans.load_sizes(os.path.join(ROOT, "designs", "sizes.toml")))
     net, qt = _nodes(high, [("X26", 0), ("X27", 0)])

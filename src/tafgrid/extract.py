@@ -473,6 +473,7 @@ def extract(cell, magic_path, gds, itf=None, step_nm=leads.STEP_NM, wires="typ",
     source = magic
     if caps_path:
         source = labelled_caps(caps_path, magic, domains)
+        magic = Magic(magic.path, magic.cell, magic.ports, magic.cards, magic.caps, source.kept)
     caps = _caps(source, plans, sub)
     check_caps(cell, source, caps)
     return Extraction(cell, magic, gds, c.sheet.path, step_nm, plans, pins, resistors, caps, cards, sub, c.staired,
@@ -581,7 +582,16 @@ def labelled_caps(path, magic, domains):
     census = lambda m: sorted((card.model for card in m.cards))  # noqa: E731
     if census(other) != census(magic):
         raise ExtractError(f"{path}: its devices differ from {magic.path}'s")
-    return Magic(path, magic.cell, magic.ports, magic.cards, other.caps, magic.kept)
+    # Floating metal gets the 1e15 ohm to ground that signoff extract gives it (its Rfloat lines),
+    # so that no node floats: ngspice's operating point took minutes a run without them.
+    named = set(magic.nets())
+    floating = []
+    for _, a, b, _ in other.caps:
+        for net in (a, b):
+            if net not in named and net != "0" and net not in floating:
+                floating.append(net)
+    kept = [f"Rfloat{k} {net} 0 1e15" for k, net in enumerate(floating)]
+    return Magic(path, magic.cell, magic.ports, magic.cards, other.caps, kept)
 
 
 def _graphs(magic, magic_nets, devices, pin_net, ports, layout_nets):

@@ -239,6 +239,18 @@ not run down. So the planted tail is no loft miss in five_r; the NF miss shows, 
 check fails both faults (`make rules`). QT's Vce at -8 dBm is 10.5 mV over the 0.4 V where the
 npn13G2 model's range starts; it is no row.
 
+### What nf_static counts
+
+nf_static is read with the quad held switched by a DC LO, at 2.4 GHz, at the load resistors. At
+that frequency the IF-pole capacitors hold the load node: CF1 and CF2 are about 0.5 pF each, 130
+ohm at 2.4 GHz, against 3.15 kOhm at 100 MHz where the IF lies. So every ohm in a capacitor's
+series path, from its plates to the ports it serves, sits across the load node as noise the
+static figure counts, about 0.029 dB an ohm for each of CF1's two links (the run in docs/cells.md,
+"Span budgets"), and the span check holds each such path to 2 ohm. In use the quad switches, and
+the figure a user meets is the double-sideband noise figure with the LO running, nf_dsb, a
+stretch row of the specification whose bench (dsbnoise) is not built yet (`tafgrid:stretch:nf_dsb`).
+nf_static is the row the specification signs off, so the pieces are held to it.
+
 ## Hand checks
 
 | check | closed form or second run | bench | test |
