@@ -629,8 +629,12 @@ Magic's "c" extraction gives the wires no resistance and its "rc" extraction giv
 wires none, so a resistive fault in a tile can pass every extracted run (design-review U1 and
 U2). `tafgrid spans TILE` solves each span of a piece tile on its drawn metal and vias with
 tafgrid.leads, holds it to its budget and prints a table: the figure, the budget and the
-margin. `make rules` runs it on every tile, after the rule script, and fails on any span past
-its budget or not measured. A span's terminals are found from the tile's own port labels and
+margin. It does so at both interconnect corners: typ, the kit's ITF, and high, the high-end
+values of the kit's Magic extraction rules (Metal1 0.135, Metal2 to Metal5 0.103, TopMetal1
+0.021, TopMetal2 0.015 ohm a square; Via1 to Via4 20, TopVia1 4.0, TopVia2 2.2 ohm a cut;
+docs/extraction.md). Every budget holds at both (design-review V1: at the high-end values 8 of
+the 20 spans of commit ccdb4fe failed). `make rules` runs it on every tile, after the rule
+script, and fails on any span past its budget at either corner or not measured. A span's terminals are found from the tile's own port labels and
 the kit devices' pins on their nets (npn13G2 bars and emitter strips, rppd pads, cmim plates);
 every terminal of one set is shorted, as the devices of one side are in parallel.
 
@@ -640,6 +644,7 @@ every terminal of one set is shorted, as the devices of one side are in parallel
 | return | 2 ohm | an AC-ground return of the RF loop: CD's bottom plate to gm_stage's VSS port |
 | pair | halves within 0.5 ohm | gm_stage: emitter leads, collector leads, the tail to each side's Re; quad_stage: C1/C2 to the emitters, OUTP/OUTN to the collectors, LOP/LON to the bases; load_filter: VCC through each load to its output port; level_shifter: each follower's emitter through RS to its IF port, VCC through RC to each follower's collector |
 | mirror | 1 % of the resistor | the two leads of each mirror emitter resistor: RT (gm_stage), RE1 and RE2 (level_shifter), RER (bias_gen) |
+| series | 2 ohm | every capacitor on a signal or AC-ground node, plate to plate through the ports or device terminals it serves: CC (RFIN to Q1's bases), CD (Q2's bases to VSS), CLO (the rppd pads on vlo to VSS), CF1 and CF2 (OUTP to OUTN), CP1 and CP2 (IFP to IFN), CVBRF, CVBT and CVBS (each bias port to VSS) |
 
 Why these figures:
 - Lead, 2 ohm. A resistance r in series with Q1's base or emitter adds its own thermal noise as a
@@ -668,13 +673,36 @@ Why these figures:
   1 % at most. A 1 % tail current moves the gain by about 0.05 dB and QT's Vce by 5 mV, small
   against the corners' spread (the reference current -10 % to +14.5 %, "Bias branch and
   headroom").
+- Series, 2 ohm. nf_static is read at 2.4 GHz with the quad held, where the IF-pole capacitors
+  hold the load node (CF1 and CF2 are about 0.5 pF each, 131 ohm at 2.4 GHz), so a resistance
+  in a capacitor's path sits across the load node and its noise reaches the output. The fifth
+  review found CF1 13.3 ohm from OUTP to OUTN as drawn (design-review V2), and no budget held it.
+  The run: `studies/pieces/views.py --series 0,1,2,4 --corner slow` (and with `--wires high`)
+  puts the extra ohm in series with each of CF1's two plates in five_r's load_filter and runs
+  noise at slow. On the tree of commit 430ed37 (load_filter and level_shifter mended, the other
+  three pieces as drawn before) nf_static read 5.889, 5.926, 5.961 and 6.029 dB at typical
+  wires and 6.092, 6.129, 6.165 and 6.235 dB at high-end wires: 0.037 dB for the first ohm a
+  link, 0.034 dB an ohm from 2 to 4 (the fifth review read 0.028 dB an ohm from 4.26 ohm a
+  link up). At 2 ohm plate to plate CF1 costs about 0.07 dB, and CF1 and CF2 together about
+  0.15 dB, against the 1.11 dB under the limit that five_r read in the same run. CC's and CD's paths lie in the
+  RF loop like a base lead, so F rises by r / 50 (0.04 at 2 ohm, as for a lead and the return);
+  their series spans hold the sum of the lead and the return to the same 2 ohm. CP1 and CP2 sit
+  after the followers' gain, CLO on the LO bias node and the bias decoupling behind the base
+  resistors, where an ohm costs less; they take the same 2 ohm, as architecture section 9 sets
+  for every capacitor of the class. A factor of 2 in the sensitivity would read 0.07 or
+  0.02 dB for the first ohm.
 
 Tests (`tests/test_spans.py`): each budget just inside and just past (a lead at 2.000 and 2.001 ohm, a
-return at 1.999 and 2.001, a pair 0.499 and 0.501 apart in both orders, a mirror's leads at 1.2495
-and 1.2505 ohm on 125 ohm); the worst of several spans alike in
-both orders; garbled parts; every span of the five built pieces measured and within budget; a
+return and a series span at 1.999 and 2.001, a pair 0.499 and 0.501 apart in both orders, a
+mirror's leads at 1.2495 and 1.2505 ohm on 125 ohm); the worst of several spans alike in
+both orders; garbled parts; every span of the five built pieces measured and within budget at
+both corners; every lead, return, mirror and series span higher at high than at typ (a swapped
+corner would read lower); both corners' tables printed, and no corner asked for fails; a
 missing GDS fails every span by name; a tile port's label removed fails only the spans that use
-it; a cut in CD's bus fails only cd_return ("no conductor joins it"). Two planted cases are
+it (q1_base and cc); a cut in CD's bus fails only cd_return and cd ("no conductor joins it").
+`tests/faults/cf1_series_thin.patch` draws load_filter as at ccdb4fe and 96017bb (one TopVia1
+cut on each plate's path) and must fail cf1 and cf2 at both corners
+(`test_planted_cf1_path_fails_the_series_span`). Two planted cases are
 patches of designs/gm_stage.toml whose first lines say they are deliberate test bugs, applied to
 a copy by the same test file: `tests/faults/tail_strap_narrow.patch` (the tail as drawn at
 687f5e5) must fail tail alone, and `tests/faults/cd_return_thin.patch` (CD's plate reaching VSS

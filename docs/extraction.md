@@ -39,7 +39,9 @@ run. The run fails where Magic does not print that it took the style (it warns o
 style and goes on at the nominal one), and the high pass fails where a labelled net comes back
 with no capacitor, the ports differ or the device count differs. Magic's own names for floating
 metal (rppd bodies, dummies' islands) stay as they are; those capacitors hang on nodes of their
-own, as at typ. At the nominal style the labelled copy gives signoff's capacitance net pair by
+own, as at typ, each with the 1e15 ohm to ground that signoff extract gives its floating nets
+(its `Rfloat` lines). Without them ngspice's operating point failed gmin and source stepping on
+a floating node and fell back to a transient, minutes a noise run against 7 s. At the nominal style the labelled copy gives signoff's capacitance net pair by
 net pair within 0.5 % on gm_stage (`test_labelled_copy_at_the_nominal_style_gives_signoff_capacitance`),
 and at hrhc 9 % more in every piece (gm_stage 501.8 against 459.8 fF, load_filter 59.6 against
 55.1 fF; `make extract`, 2026-12-23).
