@@ -674,22 +674,22 @@ Why these figures:
   against the corners' spread (the reference current -10 % to +14.5 %, "Bias branch and
   headroom").
 - Series, 2 ohm. nf_static is read at 2.4 GHz with the quad held, where the IF-pole capacitors
-  hold the load node (CF1 and CF2 are about 0.5 pF each, 131 ohm at 2.4 GHz), so a resistance
-  in a capacitor's path sits across the load node and its noise reaches the output. The fifth
-  review found CF1 13.3 ohm from OUTP to OUTN as drawn (design-review V2), and no budget held it.
-  The run: `studies/pieces/views.py --series 0,1,2,4 --corner slow` (and with `--wires high`)
-  puts the extra ohm in series with each of CF1's two plates in five_r's load_filter and runs
-  noise at slow. On the tree of commit 430ed37 (load_filter and level_shifter mended, the other
-  three pieces as drawn before) nf_static read 5.889, 5.926, 5.961 and 6.029 dB at typical
+  hold the load node (CF1 and CF2 are about 0.5 pF each, 131 ohm at 2.4 GHz), so a resistance in
+  a capacitor's path sits across the load node and its noise reaches the output. The fifth
+  review found CF1 13.3 ohm from OUTP to OUTN as drawn (design-review V2), and no budget held
+  it. The run: `studies/pieces/views.py --series 0,1,2,4 --corner slow` (and with `--wires
+  high`) puts the extra ohm in series with each of CF1's two plates in five_r's load_filter and
+  runs noise at slow. On the tree of commit 430ed37 (load_filter and level_shifter mended, the
+  other three pieces as drawn before) nf_static read 5.889, 5.926, 5.961 and 6.029 dB at typical
   wires and 6.092, 6.129, 6.165 and 6.235 dB at high-end wires: 0.037 dB for the first ohm a
-  link, 0.034 dB an ohm from 2 to 4 (the fifth review read 0.028 dB an ohm from 4.26 ohm a
-  link up). At 2 ohm plate to plate CF1 costs about 0.07 dB, and CF1 and CF2 together about
-  0.15 dB, against the 1.11 dB under the limit that five_r read in the same run. CC's and CD's paths lie in the
-  RF loop like a base lead, so F rises by r / 50 (0.04 at 2 ohm, as for a lead and the return);
-  their series spans hold the sum of the lead and the return to the same 2 ohm. CP1 and CP2 sit
-  after the followers' gain, CLO on the LO bias node and the bias decoupling behind the base
-  resistors, where an ohm costs less; they take the same 2 ohm, as architecture section 9 sets
-  for every capacitor of the class. A factor of 2 in the sensitivity would read 0.07 or
+  link, 0.034 dB an ohm from 2 to 4 (the fifth review read 0.028 dB an ohm from 4.26 ohm a link
+  up). At 2 ohm plate to plate CF1 costs about 0.07 dB, and CF1 and CF2 together about 0.15 dB,
+  against the 1.11 dB under the limit that five_r read in the same run. CC's and CD's paths lie
+  in the RF loop like a base lead, so F rises by r / 50 (0.04 at 2 ohm, as for a lead and the
+  return); their series spans hold the sum of the lead and the return to the same 2 ohm. CP1 and
+  CP2 sit after the followers' gain, CLO on the LO bias node and the bias decoupling behind the
+  base resistors, where an ohm costs less; they take the same 2 ohm, as architecture section 9
+  sets for every capacitor of the class. A factor of 2 in the sensitivity would read 0.07 or
   0.02 dB for the first ohm.
 
 Tests (`tests/test_spans.py`): each budget just inside and just past (a lead at 2.000 and 2.001 ohm, a
