@@ -687,10 +687,9 @@ Why these figures:
   against the 1.11 dB under the limit that five_r read in the same run. CC's and CD's paths lie
   in the RF loop like a base lead, so F rises by r / 50 (0.04 at 2 ohm, as for a lead and the
   return); their series spans hold the sum of the lead and the return to the same 2 ohm. CP1 and
-  CP2 sit after the followers' gain, CLO on the LO bias node and the bias decoupling behind the
-  base resistors, where an ohm costs less; they take the same 2 ohm, as architecture section 9
-  sets for every capacitor of the class. A factor of 2 in the sensitivity would read 0.07 or
-  0.02 dB for the first ohm.
+  CP2, CLO and the bias decoupling were not run with added ohms; they take the same 2 ohm, as
+  architecture section 9 sets for every capacitor of the class. A factor of 2 in the sensitivity
+  would read 0.07 or 0.02 dB for the first ohm.
 
 Tests (`tests/test_spans.py`): each budget just inside and just past (a lead at 2.000 and 2.001 ohm, a
 return and a series span at 1.999 and 2.001, a pair 0.499 and 0.501 apart in both orders, a
