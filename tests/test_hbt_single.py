@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from tafgrid import centroid, kit, lvs, netlist
-from tafgrid.cells import draw, hbt_single
+from tafgrid.cells import draw, hbt_rows, hbt_single
 
 REF = os.path.join(os.path.dirname(__file__), "..", "schematics", "hbt_single.spice")
 SETS = [{}, {"m": 1, "nx": 4}, {"m": 4, "nx": 2}, {"m": 3, "nx": 1}]
@@ -19,6 +19,7 @@ SETS = [{}, {"m": 1, "nx": 4}, {"m": 4, "nx": 2}, {"m": 3, "nx": 1}]
     ("sub_pitch_um", 0.995), ("sub_pitch_um", 10.005), ("sub_pitch_um", 2.002),
     ("sub_pitch_um", True), ("sub_pitch_um", "2"),
     ("collector_pin", "right"), ("collector_pin", None),
+    ("emitter_escape", "metal1"), ("emitter_escape", None),
 ])
 def test_garbled_parameter_stops_with_its_name(name, value):
     with pytest.raises(ValueError, match=f"^{name}="):
@@ -28,9 +29,10 @@ def test_garbled_parameter_stops_with_its_name(name, value):
 @pytest.mark.parametrize("kw", [{"m": 1}, {"m": 4}, {"nx": 1}, {"nx": 10}, {"sub_pitch_um": 1.0},
                                 {"sub_pitch_um": 10.0}])
 def test_each_limit_itself_builds(kw):
-    # the widths and the collector pin stay out of params at their defaults (tests/test_hbt_wide.py)
+    # the widths, the collector pin and the emitter escape stay out of params at their defaults
+    # (tests/test_hbt_wide.py)
     want = {k: v for k, v in dict(hbt_single.DEFAULTS, **kw).items()
-            if k not in ("track_um", "stub_um", "collector_pin")}
+            if k not in ("track_um", "stub_um", "collector_pin", "emitter_escape")}
     assert hbt_single.build(**kw).params == want
 
 
@@ -47,6 +49,30 @@ def test_collector_pin_in_the_middle_of_its_track():
     assert {p: v for p, v in mid.ports.items() if p != "C"} == {p: v for p, v in edge.ports.items() if p != "C"}
     assert mid.subckt.spice().splitlines()[1:] == edge.subckt.spice().splitlines()[1:]
     assert mid.params["collector_pin"] == "middle"
+
+
+@pytest.mark.parametrize("kw", [{"nx": 1, "m": 1, "track_um": 2.0}, {}])
+def test_emitter_on_metal2_onto_its_track(kw):
+    """Each emitter strip is one Metal2 piece with E's track, no Via1 touches the strip or the
+    escape, and the netlist and the ports stay as with the Via1 escape."""
+    via, run = hbt_single.build(**kw), hbt_single.build(emitter_escape="metal2", **kw)
+    metal2 = _region(run, "Metal2").merged()
+    assert metal2.count() == 3
+    _, e_pin = run.ports["E"]
+    e_net = metal2.interacting(db.Region(e_pin))
+    for dev in run.devices:
+        assert not e_net.interacting(db.Region(db.Box(dev.x - 10, dev.y - 10, dev.x + 10, dev.y + 10))).is_empty()
+    assert _region(run, "Via1").count() < _region(via, "Via1").count()
+    assert run.ports == via.ports
+    assert run.subckt.spice().splitlines()[1:] == via.subckt.spice().splitlines()[1:]
+    assert run.params["emitter_escape"] == "metal2" and "emitter_escape" not in via.params
+
+
+def test_emitter_on_metal2_needs_the_track_next_to_the_row():
+    rows = [[hbt_rows.Dev(name="Q1", c="C", b="B", e="E")]]
+    with pytest.raises(ValueError, match="emitter_metal2"):
+        hbt_rows.build("t", rows, [["E", "B"], ["C"]], 1, 2000, {"C": "L", "B": "L", "E": "R"},
+                       emitter_metal2=True)
 
 
 # netlist

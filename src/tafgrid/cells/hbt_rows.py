@@ -9,7 +9,9 @@ Construction (all lengths in nm on the 5 nm grid):
 - Stubs are Metal1 verticals from a device bar to its track, joined to it by a Via1 array
   over their whole overlap; a stub is as wide as its slot along the bar, at most `stub`.
   An emitter leaves its Metal2 strip on Metal2 over its own base or collector bar and drops
-  to Metal1 through a Via1 array before its channel, so Metal2 never crosses Metal2.
+  to Metal1 through a Via1 array before its channel, so Metal2 never crosses Metal2. With
+  `emitter_metal2`, where the emitter's track is the one next to the row, the strip runs on
+  Metal2, as wide as the strip, straight onto the track instead (no Via1 on the way).
 - Substrate columns: Metal1 over each shared p+ bar, with one Cont every `sub_pitch`, run
   from the outer ptap ring's bottom side to its top side.
 - Side verticals (Metal1) join copies of a net's track in two channels.
@@ -147,7 +149,8 @@ def pcell_geom(ly, cell):
 _snap = draw.snap
 
 
-def build(name, rows, channels, nx, sub_pitch, port_side, joins=(), track=TRACK_W, stub=STUB_W):
+def build(name, rows, channels, nx, sub_pitch, port_side, joins=(), track=TRACK_W, stub=STUB_W,
+          emitter_metal2=False):
     """Draw the cell.
 
     rows:      list (bottom to top) of lists of Dev, left to right; odd rows are mirrored (MX).
@@ -159,6 +162,8 @@ def build(name, rows, channels, nx, sub_pitch, port_side, joins=(), track=TRACK_
     joins:     nets whose tracks in several channels are joined by a side vertical.
     track:     Metal2 track width (nm); the port pins are track x track squares.
     stub:      widest Metal1 stub (nm).
+    emitter_metal2: each emitter runs on Metal2 straight onto its track, which must be the
+               track of its channel next to the row.
     """
     ly = kit.new_layout()
     top = ly.create_cell(name)
@@ -242,7 +247,10 @@ def build(name, rows, channels, nx, sub_pitch, port_side, joins=(), track=TRACK_
             ends, mid = ((0, k - 1), k // 2) if ri % 2 == 0 else ((1, k - 2), k // 2 - 1)
             cs, bs = _slots(cbar, k, stub), _slots(bbar, k, stub)
             _bar_stubs(d, cbar, track_at(dev.c, ch_c), [cs[i] for i in ends])
-            _emitter_escape(d, ebox, bbar, frame, mirror, track_at(dev.e, ch_b), bs[mid])
+            if emitter_metal2:
+                _emitter_run(d, ebox, mirror, track_at(dev.e, ch_b), [track_at(n, ch_b) for n in channels[ch_b]])
+            else:
+                _emitter_escape(d, ebox, bbar, frame, mirror, track_at(dev.e, ch_b), bs[mid])
             _bar_stubs(d, bbar, track_at(dev.b, ch_b), [bs[i] for i in ends])
 
     # substrate columns over every shared p+ bar, ring bottom to ring top
@@ -360,6 +368,19 @@ def _emitter_escape(d, ebox, bbar, frame, mirror, trk, slot):
         d.via1_array(x0, vy0, x1, vy1)
         d.box("Metal1", x0, vy0, x1, tb)
     d.via1_array(x0, ta, x1, tb)
+
+
+def _emitter_run(d, ebox, mirror, trk, channel):
+    """Metal2 from the emitter strip, as wide as it, straight onto its track. No other track may
+    lie between, since Metal2 never crosses Metal2."""
+    ta, tb = trk
+    nearest = max(channel) if not mirror else min(channel)
+    if trk != nearest:
+        raise ValueError("emitter_metal2: the emitter's track is not the one next to the row")
+    if not mirror:
+        d.box("Metal2", ebox.left, ta, ebox.right, ebox.bottom + 10)
+    else:
+        d.box("Metal2", ebox.left, ebox.top - 10, ebox.right, tb)
 
 
 def _tie_dummy(d, cbar, bbar, ebox, fx0, left_end, frame_w):

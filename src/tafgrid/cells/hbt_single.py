@@ -5,7 +5,8 @@ from tafgrid.cells.hbt_rows import Dev
 
 NAME = "hbt_single"
 SUB_GRID = ("sub_pitch_um", "y")   # substrate columns: contacts at most sub_pitch_um apart along y
-DEFAULTS = {"nx": 10, "m": 2, "sub_pitch_um": 2.0, "track_um": 0.7, "stub_um": 0.7, "collector_pin": "left"}
+DEFAULTS = {"nx": 10, "m": 2, "sub_pitch_um": 2.0, "track_um": 0.7, "stub_um": 0.7, "collector_pin": "left",
+            "emitter_escape": "via1"}
 PORTS = ["C", "B", "E", "VSS"]
 M_MAX = 4
 
@@ -14,11 +15,16 @@ CHANNELS = [["B", "E"], ["C"]]
 SIDE = {"C": "L", "B": "L", "E": "R"}
 # "middle": C's pin at the middle of its track, so that a strap from above feeds both ends alike
 COLLECTOR_PINS = {"left": "L", "middle": "M"}
+# "metal2": the emitter runs on Metal2 onto E's track, which lies next to the row, and skips the
+# escape's Via1 down and the track's Via1 up (one or two cuts at small nx)
+EMITTER_ESCAPES = ("via1", "metal2")
 
 
-def check(nx, m, sub_pitch_um, track_um=0.7, stub_um=0.7, collector_pin="left"):
+def check(nx, m, sub_pitch_um, track_um=0.7, stub_um=0.7, collector_pin="left", emitter_escape="via1"):
     if collector_pin not in COLLECTOR_PINS:
         raise ValueError(f"collector_pin={collector_pin!r}: must be one of {', '.join(COLLECTOR_PINS)}")
+    if emitter_escape not in EMITTER_ESCAPES:
+        raise ValueError(f"emitter_escape={emitter_escape!r}: must be one of {', '.join(EMITTER_ESCAPES)}")
     hbt_rows.check_nx(nx, "nx")
     hbt_rows.check_count(m, "m", 1, M_MAX)
     hbt_rows.check_sub_pitch(sub_pitch_um)
@@ -34,14 +40,18 @@ def subckt(nx, m, devices, widths=None):
 
 
 def build(nx=DEFAULTS["nx"], m=DEFAULTS["m"], sub_pitch_um=DEFAULTS["sub_pitch_um"],
-          track_um=DEFAULTS["track_um"], stub_um=DEFAULTS["stub_um"], collector_pin=DEFAULTS["collector_pin"]):
-    track, stub = check(nx, m, sub_pitch_um, track_um, stub_um, collector_pin)
+          track_um=DEFAULTS["track_um"], stub_um=DEFAULTS["stub_um"], collector_pin=DEFAULTS["collector_pin"],
+          emitter_escape=DEFAULTS["emitter_escape"]):
+    track, stub = check(nx, m, sub_pitch_um, track_um, stub_um, collector_pin, emitter_escape)
     row = [Dev(name=f"Q{k}", c="C", b="B", e="E") for k in range(1, m + 1)]
     side = dict(SIDE, C=COLLECTOR_PINS[collector_pin])
-    built = hbt_rows.build(NAME, [row], CHANNELS, nx, kit.nm(sub_pitch_um), side, track=track, stub=stub)
+    built = hbt_rows.build(NAME, [row], CHANNELS, nx, kit.nm(sub_pitch_um), side, track=track, stub=stub,
+                           emitter_metal2=emitter_escape == "metal2")
     widths = hbt_rows.width_params(track_um, stub_um)
     built.subckt = subckt(nx, m, built.devices, widths)
     built.params = {"nx": nx, "m": m, "sub_pitch_um": sub_pitch_um, **widths}
     if collector_pin != DEFAULTS["collector_pin"]:
         built.params["collector_pin"] = collector_pin
+    if emitter_escape != DEFAULTS["emitter_escape"]:
+        built.params["emitter_escape"] = emitter_escape
     return built
