@@ -53,8 +53,8 @@ def test_collector_pin_in_the_middle_of_its_track():
 
 @pytest.mark.parametrize("kw", [{"nx": 1, "m": 1, "track_um": 2.0}, {}])
 def test_emitter_on_metal2_onto_its_track(kw):
-    """Each emitter strip is one Metal2 piece with E's track, no Via1 touches the strip or the
-    escape, and the netlist and the ports stay as with the Via1 escape."""
+    """Each emitter strip is one Metal2 piece with E's track, fewer Via1 cuts are drawn, and the
+    netlist, the ports and the boundary stay as with the Via1 escape."""
     via, run = hbt_single.build(**kw), hbt_single.build(emitter_escape="metal2", **kw)
     metal2 = _region(run, "Metal2").merged()
     assert metal2.count() == 3
@@ -64,6 +64,7 @@ def test_emitter_on_metal2_onto_its_track(kw):
         assert not e_net.interacting(db.Region(db.Box(dev.x - 10, dev.y - 10, dev.x + 10, dev.y + 10))).is_empty()
     assert _region(run, "Via1").count() < _region(via, "Via1").count()
     assert run.ports == via.ports
+    assert _region(run, "prBoundary.boundary").bbox() == _region(via, "prBoundary.boundary").bbox()
     assert run.subckt.spice().splitlines()[1:] == via.subckt.spice().splitlines()[1:]
     assert run.params["emitter_escape"] == "metal2" and "emitter_escape" not in via.params
 

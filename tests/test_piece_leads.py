@@ -76,7 +76,7 @@ def test_a_tile_without_its_vss_port_fails(built, tmp_path):
     ly = db.Layout()
     ly.read(path)
     top = ly.cell("bias_gen")
-    for metal in ("Metal4", "Metal5"):
+    for metal in ("Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"):
         li = ly.find_layer(*kit.layer_numbers(metal + ".text"))
         if li is None:
             continue

@@ -28,7 +28,7 @@ for pins that it does not join; the tile's DRC in signoff finds it.
 | device pitch in a row | frame width - 0.5 um: neighbours share the PCell's 0.5 um p+ Activ frame bar (Nx=4: 11.35 um; Nx=10: 22.45 um) |
 | routing channel | Metal2 tracks track_um wide (0.7 um by default) at track_um + 0.5 um pitch, 0.6 um margins; one net a track |
 | stubs | Metal1, as wide as the slot on the bar up to stub_um (0.7 um by default), from a bar to its track; a Via1 array over the whole overlap (0.19 um cuts, 0.22 um space, 0.05 um enclosure) |
-| emitter escape | Metal2 over the device's own base bar, Via1 to Metal1 before the channel: no Metal2 crossing |
+| emitter escape | Metal2 over the device's own base bar, Via1 to Metal1 before the channel: no Metal2 crossing. With `emitter_metal2` (hbt_single's emitter_escape "metal2") the strip runs on Metal2, as wide as the strip, straight onto its track, which must be the channel's track next to the row |
 | substrate columns | Metal1 over every shared p+ bar, one Cont every sub_pitch_um or less within each row, run to the ring |
 | outer ring | ptap, drawn by `guard_ring.draw`: Activ 0.6 um, pSD 0.1 um past it, Cont at 0.52 um pitch, Metal1 over it; closed |
 | ports | Metal2 track runs 0.5 um past the ring to the left or right edge, a track_um square pin there: Metal2.pin and Metal2.text; VSS on the ring's bottom side (Metal1.pin, Metal1.text) |
@@ -148,12 +148,18 @@ and the level shifter will use it for their single transistors. Generator
 
 | item | value |
 |---|---|
-| defaults | nx=10, m=2, sub_pitch_um=2.0, collector_pin "left" (and track_um, stub_um 0.7, below) |
-| parameters | nx 1 to 10, m 1 to 4, sub_pitch_um 1.0 to 10.0 um on the 5 nm grid, collector_pin "left" or "middle" |
+| defaults | nx=10, m=2, sub_pitch_um=2.0, collector_pin "left", emitter_escape "via1" (and track_um, stub_um 0.7, below) |
+| parameters | nx 1 to 10, m 1 to 4, sub_pitch_um 1.0 to 10.0 um on the 5 nm grid, collector_pin "left" or "middle", emitter_escape "via1" or "metal2" |
 | channels | below the row B E, bottom to top; above the row C |
 | port edges | C and B left, E right; VSS on the ring's bottom side. With collector_pin "middle", C's pin is a track-wide square at the middle of its track, which then stops at the array's ends, so that a strap from above feeds both ends of the row alike (gm_stage's QT) |
 | netlist card | `XQ1 C B E VSS npn13G2 Nx=10`, one a device |
 | area | 765.33 um2, 49.6 x 15.43 um (signoff figure hbt_single.area_um2) |
+
+E's track lies next to the row, so the emitter can reach it on Metal2 alone. With emitter_escape
+"metal2" the strip runs straight down onto the track, as wide as the strip, and the escape's Via1
+down and the track's Via1 up are gone. At Nx=1 the escape's pad holds one Via1 cut (20 ohm at the
+high interconnect corner), which is why bias_gen's QR uses it. The netlist, the ports and the
+cell's size are the same with either value (`tests/test_hbt_single.py`).
 
 Couplings at the defaults (fF), `signoff extract` on a scratch configuration, parasitics "c",
 wiring only: B-E 7.66, C-VSS 7.30, B-VSS 6.41, E-VSS 5.14, C-E 3.48, C-B 0.337. B-E is the
@@ -813,7 +819,7 @@ draws them.
 | inst | cell | parameters | slots (um, x and y) |
 |---|---|---|---|
 | xquad | switch_quad | nx 1, m 2, single_row | 10-75, 55-75 |
-| xrlo | rppd_array | RLO1 (A, vlo to LOP), RLO2 (B, LON to vlo): w 0.5, l 0.52, 4 units a group | 30-50, 35-50 |
+| xrlo | rppd_array | RLO1 (A, vlo to LOP), RLO2 (B, LON to vlo): w 0.5, l 0.52, 4 units a group, track_um 4.0 | 30-50, 30-55 |
 | xrtop | rppd_array | RTOP: w 0.5, l 8.85, one unit | 0-10, 5-25 |
 | xrbot | rppd_array | RBOT: w 0.5, l 33.29, one unit | 75-85, 0-45 |
 | xclo | cmim_array | CLO: one 26 um unit, 1018.2 fF | 25-60, 0-30 |
@@ -824,7 +830,7 @@ draws them.
 | OUTP, OUTN | top | Metal3, 0.5 and 2.0 um | the quad's collector tracks |
 | C1, C2 | bottom | Metal4, 2.0 and 3.0 um | the quad's EA and EB tracks |
 | VCC | top | Metal5, 0.5 um | RTOP's far end |
-| VSS | bottom | Metal4, 0.5 um | CLO's bottom plate; every ring, RBOT's far end and CLO strapped to it |
+| VSS | bottom | Metal4, 2.0 um | CLO's bottom plate, landed on the whole pin; RBOT's far end strapped to it, every ring to RBOT's far end |
 
 The LO feeds run from RLO's A2 and B1 straight up and then out to the quad's LOP and LON pins, the
 same shape on both sides. LON's pin lies one track (1.2 um) above LOP's, and RLO's B1 one track
@@ -898,6 +904,57 @@ The check shorts a half's four terminals. Each device alone sees a longer lead, 
 devices of one transistor see unequal ones: 7.58 ohm from LOP to Q3's first base bar against 12.68
 ohm to its second, and 23.3 to 28.4 ohm from C1 to the four emitters one by one. This follows from
 the one-sided pins, lies inside switch_quad and is not judged by the check.
+
+### Spans at both interconnect corners
+
+CLO decouples vlo, so its series span runs from every rppd pad on vlo (RLO's eight, RTOP's and
+RBOT's, shorted) to CLO's top plate, and from its bottom plate to the VSS port. At commit 96017bb
+it read 6.897 ohm at typ and 12.199 at high. RLO's vlo pads met their 0.7 um tracks in two Via1
+cuts each, RLO's 0.7 um pins took 2 x 2 Via2 cuts, and a 0.5 um Metal4 strap ran 18 um from RLO's
+A1 to CLO's TOP pin. The two straps on the TOP pin and the VSS exit on the BOT pin each landed on
+a square, one TopVia1 cut a strap and 20 Via4 cuts for the exit.
+
+The mend:
+
+- RLO's tracks are 4 um (track_um 4.0), so each vlo pad meets its track in about ten Via1 cuts and
+  each pin is a 4 um square. RLO grows from 11.7 to 24.9 um tall and moves down one row, onto CLO
+  (rows 6 to 10). The LO feeds' tracks widen with it.
+- Each of RLO's vlo pins (A1 on the left, B2 on the right) reaches CLO's TOP pin on its own 4 um
+  strap, A1 on Metal3 and B2 on Metal4, both landed on the whole pin. The A1-to-B2 strap is gone.
+- The VSS exit lands on the whole BOT pin and is 2 um wide.
+- A whole-pin landing fills Metal3 to Metal5 over CLO's TOP column, and every strap on a pin
+  landed whole must itself land whole. So the rings no longer reach CLO's pins. RTOP's ring and
+  the quad's ring are tied on Metal5 to RLO's ring, and RLO's ring on Metal5 to RBOT's far end,
+  which reaches CLO's BOT pin on Metal5 as before.
+
+Nothing on the pairs' paths moved, and the three pairs read as at 96017bb to the last digit.
+Spans, `.venv/bin/python -m tafgrid spans --out build quad_stage` (2026-12-23, commit b8ff978,
+100 nm grid), ohm:
+
+| span | kind | budget | typ at 96017bb | typ now | high at 96017bb | high now | high margin now |
+|---|---|---|---|---|---|---|---|
+| emitters | pair | 0.5 apart | 13.149 / 13.151 (0.002) | same | 23.811 / 23.706 (0.105) | same | 0.395 |
+| outputs | pair | 0.5 apart | 5.743 / 5.761 (0.019) | same | 9.913 / 9.859 (0.054) | same | 0.446 |
+| lo | pair | 0.5 apart | 6.341 / 6.371 (0.030) | same | 10.619 / 10.570 (0.049) | same | 0.451 |
+| clo | series | 2 | 6.897 | 0.944 | 12.199 | 1.505 | 0.495 |
+
+CLO's span reads 1.507 and 1.503 ohm at high on a 200 nm and a 50 nm grid. Its two links at high,
+by layer (ohm): from the pads to the top plate 1.195 (Metal1 0.118, Via1 0.252 on 84 cuts, Metal2
+0.054, Via2 0.125, Metal3 0.202, Via3 0.072, Metal4 0.138, Via4 0.089, TopVia1 0.140 on 29 cuts),
+and from the bottom plate to VSS 0.310 (Metal4 0.141, Via4 0.158, Metal5 0.010). At typ the two
+links are 0.752 and 0.192.
+
+Checks of the mend on commit b8ff978, 2026-12-23: `signoff run -j 2 signoff/scratch.toml --only
+drc,lvs,pex` (bias_gen and quad_stage) no violation, "27 devices and 8 ports match", 164.7 fF of
+wiring (143.5 fF at 780edc0); `tafgrid compare quad_stage` "Circuits match uniquely."; `tafgrid
+klvs --out build quad_stage` "Congratulations! Netlists match.", 13 device pairs, 3.6 s;
+`signoff extract signoff/magic_c.toml quad_stage` and `tafgrid extract --out build quad_stage` 9
+nets networked, 171 resistors, 0 lumped; `tafgrid rules --out build quad_stage` 4 closed rings.
+The LO-to-output couplings did not move (LOP-OUTP 0.0356, LON-OUTP 0.0386, LOP-OUTN 0.0347,
+LON-OUTN 0.0359 fF). The 4 um LO feed tracks add to the LO ports' load: LOP-VSS 13.02 and LON-VSS
+11.26 fF (10.22 and 9.31 before), LOP-LON 9.13 fF (7.75). vlo-VSS is 37.9 fF against CLO's
+1018 fF. The LO coupling study and the pieces' bench runs were not rerun for this layout, and the
+section below is the run of 780edc0.
 
 ### Checks and capacitance
 
@@ -1112,26 +1169,30 @@ the four lengths differ. The tile is one row, 145 x 25 um, 3625 um2, ordered as 
 
 | inst | cell | parameters | slots (um, x and y) |
 |---|---|---|---|
-| xcbrf | cmim_array, MY | CVBRF: top VBRF (right pin), bottom VSS | 0-30, 0-25 |
+| xcbrf | cmim_array, MY | CVBRF: top VBRF (right pin), bottom VSS (left pin) | 0-30, 0-25 |
 | xrref | rppd_array | RREF: w 0.5, l 13.02 | 30-40, 0-25 |
 | xrsh | rppd_array | RSH: w 0.5, l 4.81 | 40-50, 0-15 |
 | xcbt | cmim_array | CVBT | 50-80, 0-25 |
-| xqr | hbt_single | QR: nx 1, m 1, track_um 2.0, stub_um 2.0 | 80-95, 5-25 |
+| xqr | hbt_single | QR: nx 1, m 1, track_um 2.0, stub_um 2.0, emitter_escape "metal2" | 80-95, 5-25 |
 | xrer | rppd_array | RER: w 0.5, l 4.58, track_um 2.0 | 95-105, 5-25 |
 | xriso | rppd_array | RISO: w 0.5, l 9.43 | 105-115, 0-20 |
 | xcbs | cmim_array | CVBS | 115-145, 0-25 |
 
-| port | side | metal | from |
-|---|---|---|---|
-| VBRF | top | Metal3 | CVBRF's top plate |
-| VBT | top | Metal3 | RSH's VBT end |
-| VBS | top | Metal3 | RISO's VBS end |
-| VCC | top | Metal5 | RREF's VCC end |
-| VSS | bottom | Metal4, 2 um | RER's far-end track; every ring and bottom plate strapped to it |
+| port | side | metal | centre x (um) | from |
+|---|---|---|---|---|
+| VBRF | top | Metal3, 4 um | 26.40 | CVBRF's top plate |
+| VBT | top | Metal3, 4 um | 51.00 | CVBT's top plate |
+| VBS | top | Metal3, 4 um | 116.00 | CVBS's top plate |
+| VCC | top | Metal5, 0.5 um | 30.35 | RREF's VCC end |
+| VSS | bottom | TopMetal2, 2 um | 76.40 | CVBT's bottom plate; the other two plates, RER's far end and every ring strapped to it |
 
-QR's emitter reaches RER on a 2 um Metal3 strap, and the reference current leaves through RER's
-own far-end track, so RER's leads are 19.1 ohm, 0.76 % of its 2500 ohm. RT's in gm_stage are
-1.34 %, and the two shares set the tail mirror's error, -0.57 % (studies/piece_leads).
+Each bias port leaves from its cap's TOP pin, so the span from the port to the plate is 3.9 um of
+4 um Metal3 and one via stack. The three bottom plates meet on TopMetal2 at CVBT's BOT pin,
+and VSS leaves there straight down. Every strap or exit on a plate's pin lands on the whole pin
+(`land = "pin"`), so the 2 x 19.75 um column holds 23 TopVia1 cuts (a square landing holds one),
+15 TopVia2 cuts and 192 cuts of each of Via3 and Via4. The reference current
+leaves RER's far-end track for CVBT's BOT pin on a 2 um Metal4 strap. The rings are tied on
+Metal4, each strap landed on the whole 0.6 um ring side.
 
 Where QR sits. The tail current of QT mirrors QR's, and a kelvin between the two moves it by
 about 0.4 % (Vbe's 2 mV/K against the 0.5 V on the emitter resistors). QT burns about 2 mW
@@ -1143,9 +1204,92 @@ tiles allow as drawn (QT sits in gm_stage's bottom row, QR one grid row up in bi
 emitter 9.3 um under the top edge). Both are drawn by hbt_rows and placed R0. Keeping the quad
 and the level shifter away from this corner is left to mixer_core's floor plan.
 
-Checks (same run): drc no violation, lvs "16 devices and 5 ports match", pex 64.0 fF; netgen
-"Circuits match uniquely." (RSH's ends swapped fails); rule script five closed rings. Wiring
-(fF): VBT-VSS 21.60, VBRF-VSS 10.39, VBS-VSS 8.85, each under 3.3 % of its 662 fF cap.
+### Spans at both interconnect corners
+
+At commit 96017bb, with the series spans and the high corner new in `tafgrid spans`, every cap
+failed by a factor of 30 to 200 and RER's leads failed at high. Three things dominated:
+
+- The bottom plates reached the VSS port (then on RER's far-end track, x 96.0) through the rings.
+  Each Metal4 strap landed on a ring's 0.6 um Metal1 side with one cut a level, so each ring hop
+  cost two single-cut stacks of Via1, Via2 and Via3 (54 ohm at typ, 120 at high), and CVBRF's
+  return ran through six such cuts on each of the three levels.
+- A top plate was reached by one TopVia1 cut (a 2 um square landing on the 2 um TOP column), and
+  VBT and VBS left from the resistors' 0.7 um pins on 0.5 um Metal3, 10 um from the plate and 10
+  to 14 um from the top edge.
+- QR's emitter left its Metal2 strip through hbt_rows' escape, which at Nx=1 holds a single Via1
+  cut, and came back up to E's track through five more: 24 of the 32 ohm emitter lead at high.
+
+The mend, all wiring:
+
+| item | at 96017bb | now |
+|---|---|---|
+| bottom plates to VSS | Metal4 straps through the rings' single-cut stacks | TopMetal2 from CVBRF's (2 um) and CVBS's (4 um) BOT pins to CVBT's, whole-pin landings |
+| VSS port | bottom, x 96.0, Metal4 2 um, on RER's far-end track | bottom, x 76.4, TopMetal2 2 um, on CVBT's BOT pin |
+| RER's far end | the VSS exit | 2 um Metal4 strap to CVBT's BOT pin |
+| VBRF port | top, x 26.4, Metal3 0.5 um, square landing | top, x 26.4, Metal3 4 um, whole-pin landing |
+| VBT port | top, x 40.35, Metal3 0.5 um, from RSH's pin | top, x 51.0, Metal3 4 um, from CVBT's TOP pin |
+| VBS port | top, x 105.35, Metal3 0.5 um, from RISO's pin | top, x 116.0, Metal3 4 um, from CVBS's TOP pin |
+| QR's emitter | Via1 escape (one cut), Metal1, Via1 array up to E's track | Metal2 straight onto E's track (emitter_escape "metal2") |
+
+Every port stays on its edge, and VBRF and VCC stay where they were. VBT and VBS moved 10.65 um
+right along the top edge, and VSS 19.6 um left along the bottom edge and up to TopMetal2. mixer_core
+is not drawn yet, so nothing else had to follow.
+
+Spans, `.venv/bin/python -m tafgrid spans --out build bias_gen` (2026-12-23, commit b8ff978,
+100 nm grid, both corners), ohm:
+
+| span | kind | budget | typ at 96017bb | typ now | high at 96017bb | high now | high margin now |
+|---|---|---|---|---|---|---|---|
+| rer | mirror | 25.005 (1 % of 2500.53) | 19.105 | 8.065 | 39.477 | 15.352 | 9.654 |
+| cvbrf | series | 2 | 183.899 | 0.950 | 389.616 | 1.505 | 0.495 |
+| cvbt | series | 2 | 64.845 | 0.543 | 135.613 | 0.957 | 1.043 |
+| cvbs | series | 2 | 123.882 | 0.731 | 261.550 | 1.211 | 0.789 |
+
+On a 200 nm and a 50 nm grid each span reads within 0.03 ohm of these figures (rer 15.380 and
+15.331, cvbrf 1.507 and 1.504 at high). Each span's two links at high, by layer, from
+`leads.Conductors(gds, "bias_gen", leads.read_sheet("high")).resistance(a, b).text()`, ohm:
+
+| layer | rer: emitter to pads | rer: far pads to VSS | cvbrf: VBRF to top plate | cvbrf: bottom plate to VSS | cvbt: bottom plate to VSS | cvbs: bottom plate to VSS |
+|---|---|---|---|---|---|---|
+| Metal1 | 0.437 | 0.437 | | | | |
+| Via1 | 4.002 | 4.002 | | | | |
+| Metal2 | 0.567 | 0.141 | | | | |
+| Via2 | 2.000 | 1.000 | | | | |
+| Metal3 | 0.386 | | 0.122 | | | |
+| Via3 | | 1.001 | 0.120 | | | |
+| Metal4 | | 0.903 | 0.006 | 0.049 | 0.017 | 0.029 |
+| Via4 | | 0.107 | 0.106 | | | |
+| TopVia1 | | 0.141 | 0.174 | 0.155 | 0.157 | 0.158 |
+| TopVia2 | | 0.179 | | 0.198 | 0.200 | 0.201 |
+| TopMetal2 | | 0.042 | | 0.558 | 0.040 | 0.280 |
+| total | 7.393 | 7.959 | 0.534 | 0.971 | 0.423 | 0.677 |
+
+Each cap's link from its port to its top plate is alike (0.534 ohm at high, 0.308 at typ). What
+is left of RER's leads lies in RER's own cell: each pad's Metal1 stub meets its 2 um track in one
+column of five Via1 cuts (4.0 ohm at high), and each 2 um pin takes 20 Via2 cuts (1.0 ohm). CVBRF
+has the least margin, because its BOT pin lies on the tile's left edge. A TopMetal2 strap wider
+than 2 um there would reach past the edge, and the 2 um strap's 75 um to CVBT's pin take 0.558 ohm
+at high.
+
+RER's leads are now 0.32 % of RER at typ. `studies/piece_leads/piece_leads.py build` (same
+commit, with gm_stage, load_filter and level_shifter as at 96017bb, 10.4 s) puts the tail
+mirror's error at -0.56 % (RT's leads 0.88 %) and the follower sinks' at -0.51 and -0.54 %
+(RE1, RE2 0.84 and 0.87 %). The mirror error goes with the difference of the shares, so it will
+move again as gm_stage's and level_shifter's leads are mended.
+
+Checks on the same commit, 2026-12-23:
+
+| check | command | result |
+|---|---|---|
+| drc, lvs, pex | `signoff run -j 2 signoff/scratch.toml --only drc,lvs,pex` (scratch configuration: signoff/mixer.limits.toml, bias_gen and quad_stage) | drc no violation; lvs "16 devices and 5 ports match"; pex 90.8 fF of wiring (64.0 fF before) |
+| netgen | `.venv/bin/python -m tafgrid compare bias_gen` | "Circuits match uniquely." |
+| kit KLayout LVS deck | `.venv/bin/python -m tafgrid klvs --out build bias_gen` | "Congratulations! Netlists match.", 12 device pairs, 3.9 s |
+| extraction with wire resistance | `signoff extract signoff/magic_c.toml bias_gen && .venv/bin/python -m tafgrid extract --out build bias_gen` | 6 nets networked, 36 resistors, 0 lumped |
+| rule script | `.venv/bin/python -m tafgrid rules --out build bias_gen` | 5 closed rings; QR's substrate contacts 1.550 um apart at most |
+
+Wiring to VSS (fF, pex "c"): VBT-VSS 31.45, VBRF-VSS 19.01, VBS-VSS 18.11 (21.60, 10.39 and 8.85
+before), each under 4.8 % of its 662 fF cap. Most of the rise is the TopMetal2 bus over the top
+plates, which adds to the decoupling. The bench runs with the pieces were not rerun.
 
 ## The five pieces in the benches
 
