@@ -1574,7 +1574,7 @@ together. Wiring from Magic's "c" extraction (`make extract`, build/magic/rf_pad
 | total at PAD | 107.31 |
 | VCC to VSS, wiring (not on PAD) | 33.78 |
 
-The same extraction with the drawn wires' resistance (build/extracted_r/rf_pad.spice) puts
+The same extraction with the drawn wires' resistance (build/extracted_r/rf_pad.spice then, build/extracted_r/typ/rf_pad.spice now) puts
 0.155 ohm between the PAD port and the diodes' strap, 0.117 ohm from the VCC port to diodevdd's
 VDD comb and 0.094 ohm from the VSS port to diodevss's VSS comb. Beside the diodes' own 8.27 and
 5.71 ohm that is small.

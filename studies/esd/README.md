@@ -119,7 +119,7 @@ hold VCC to VSS under about 3.0 V (2.7 V with the wires) at 1.33 A.
     make layouts extract
     .venv/bin/python studies/esd/esd_path.py [EXTRACTED] [WORKDIR]
 
-EXTRACTED defaults to build/extracted_r/rf_pad.spice and WORKDIR to build/esd. The script writes
+EXTRACTED defaults to build/extracted_r/typ/rf_pad.spice (build/extracted_r/rf_pad.spice before the two interconnect corners) and WORKDIR to build/esd. The script writes
 one run folder a netlist (schematic, extracted, antenna), each with run.sp (the deck with the typ
 model lines and the netlist above it, as tests/benchrun.py writes it) and esd_path.txt, and
 prints `name = number` lines: the pad voltage of each case, and for the forward cases the wire

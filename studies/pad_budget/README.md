@@ -3,7 +3,7 @@
 rf_pad holds the kit's 2 kV ESD pair, diodevdd_2kv from PAD to VCC and diodevss_2kv from VSS to
 PAD. At the pad's 0 V DC their junctions add up to 49.89 fF (designs/sizes.toml [rf_pad]: 32.97 fF
 in diodevss, 16.92 fF in diodevdd, which VCC holds in reverse), with 5.7 and 8.3 ohm of series
-resistance. The extraction that signoff signs off (build/extracted_r/rf_pad.spice, Magic's "c"
+resistance. The extraction that signoff signs off (build/extracted_r/rf_pad.spice at the time, now build/extracted_r/typ/ and high/; Magic's "c"
 capacitance with the wires' resistance) adds 57.4 fF of wiring on PAD, 41.8 fF of it to VSS and
 15.6 fF to VCC. This folder measures how much of nf_pad_rise (at most 0.5 dB) the pad takes, how
 much more capacitance the row allows, and whether esd_4x_wider can fail the row.
