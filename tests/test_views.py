@@ -1,4 +1,5 @@
-"""studies/pieces: QT's Vce from a view's conv and compress records, and the worst of a figure."""
+"""studies/pieces: QT's Vce from a view's conv and compress records, the worst of a figure, and
+resistors put in series with one half of a pair."""
 import os
 import sys
 
@@ -9,10 +10,10 @@ sys.path.insert(0, os.path.join(ROOT, "studies", "pieces"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import conv_post  # noqa: E402
-import span_view  # noqa: E402
+import probes  # noqa: E402
 import view_post  # noqa: E402
 import views  # noqa: E402
-from tafgrid import measure  # noqa: E402
+from tafgrid import measure, spans  # noqa: E402
 
 CONV = os.path.join(ROOT, "benches", "conv.sp")
 
@@ -58,7 +59,7 @@ def test_qt_vce_over_the_top_steps_kept_period(tmp_path):
     before it, 0.45 V at 150 ns the least inside."""
     qt = ("xdut.xcore.xgm.tail_qt", "xdut.xcore.xgm.et_qt")
     deck = tmp_path / "compress.sp"
-    deck.write_text(span_view.compress_deck(open(os.path.join(ROOT, "benches", "compress.sp")).read(), qt))
+    deck.write_text(probes.compress_deck(open(os.path.join(ROOT, "benches", "compress.sp")).read(), qt))
     record(tmp_path / view_post.QT_RECORD, qt, {qt[0]: [0.9, 1.0, 0.95, 0.97], qt[1]: [0.5] * 4},
            [140e-9, 146e-9, 150e-9, 155e-9])
     assert view_post.compress_qt(str(tmp_path), str(deck)) == pytest.approx(0.45)
@@ -77,7 +78,7 @@ def test_qt_vce_over_the_top_steps_kept_period(tmp_path):
 def test_compress_qt_takes_the_lesser_pair(tmp_path, first, second):
     qt = [("t1", "e1"), ("t2", "e2")]
     deck = tmp_path / "compress.sp"
-    deck.write_text(span_view.compress_deck(open(os.path.join(ROOT, "benches", "compress.sp")).read(), qt))
+    deck.write_text(probes.compress_deck(open(os.path.join(ROOT, "benches", "compress.sp")).read(), qt))
     record(tmp_path / view_post.QT_RECORD, ["t1", "e1", "t2", "e2"],
            {"t1": [1.0, 0.5 + first, 1.0], "e1": [0.5] * 3, "t2": [1.0, 0.5 + second, 1.0], "e2": [0.5] * 3},
            [146e-9, 150e-9, 155e-9])
@@ -98,19 +99,96 @@ def test_a_view_without_an_extraction_fails(tmp_path):
         views.make_view(sources, "quad_stage", str(tmp_path / "view"))
 
 
+# gm_stage in small, its nets split as tafgrid extract writes them
+HAND = """.subckt hand C2 VSS
+X22 C2__1 b2__2 e2__4 VSS npn13g2 nx=10
+X23 C2__2 b2__3 e2__5 VSS npn13g2 nx=10
+X24 C1__1 b1__2 e1__4 VSS npn13g2 nx=10
+X4 e2__1 tail__1 VSS rppd l=0.5u w=2u b=0
+R0 e2__4 e2__1 0.25
+.ends hand
+"""
+
+
+def hand(tmp_path, text=HAND):
+    path = tmp_path / "hand.spice"
+    path.write_text(text)
+    return str(path)
+
+
+def test_a_half_takes_its_extra_on_each_pin(tmp_path):
+    """Q2's two emitters each take 1 ohm, 0.5 ohm for the half; Re's tail end of e2 takes 2."""
+    path = hand(tmp_path)
+    tail = views.pins("rppd", "end", 1, end="tail", other="e2")
+    added = views.in_series(path, "hand", [("degeneration", views.Q2_EMITTERS, 0.5), ("tail", tail, 2.0)])
+    assert added == ["Rseries_X22_3 e2__4 e2__4_X22 1", "Rseries_X23_3 e2__5 e2__5_X23 1",
+                     "Rseries_X4_2 tail__1 tail__1_X4 2"]
+    lines = open(path).read().splitlines()
+    assert "X22 C2__1 b2__2 e2__4_X22 VSS npn13g2 nx=10" in lines
+    assert "X24 C1__1 b1__2 e1__4 VSS npn13g2 nx=10" in lines
+    assert "X4 e2__1 tail__1_X4 VSS rppd l=0.5u w=2u b=0" in lines
+    assert lines[-2:] == ["Rseries_X4_2 tail__1 tail__1_X4 2", ".ends hand"]
+
+
+def test_extras_on_the_same_pins_add_up(tmp_path):
+    path = hand(tmp_path)
+    edits = [("even", views.Q2_EMITTERS, 0.25), ("degeneration", views.Q2_EMITTERS, 0.5)]
+    added = views.in_series(path, "hand", edits)
+    assert added[0] == "Rseries_X22_3 e2__4 e2__4_X22 1.5"
+    assert views.in_series(hand(tmp_path), "hand", [("balanced", views.Q2_EMITTERS, 0.0)]) == []
+
+
+def test_a_case_without_its_cards_fails_by_name(tmp_path):
+    with pytest.raises(views.StudyError, match="e1 side: 1 npn13g2 emitter pins with base on b1 .* expected 2"):
+        views.in_series(hand(tmp_path), "hand", [("degeneration, e1 side", views.Q1_EMITTERS, 0.5)])
+    with pytest.raises(views.StudyError, match="loads: 0 rppd end pins with end on OUTN, other on VCC"):
+        views.in_series(hand(tmp_path), "hand", [("loads", views.IMBALANCE[3][2], 0.5)])
+    with pytest.raises(views.StudyError, match="degeneration: -0.5 ohm"):
+        views.in_series(hand(tmp_path), "hand", [("degeneration", views.Q2_EMITTERS, -0.5)])
+    with pytest.raises(views.StudyError, match="no npn13g2 pin drain"):
+        views.pins("npn13g2", "drain", 1, base="b2")
+
+
+def test_a_garbled_netlist_fails(tmp_path):
+    path = hand(tmp_path, HAND.replace("X23 C2__2 b2__3 e2__5 VSS npn13g2", "X23 C2__2 b2__3 npn13g2"))
+    with pytest.raises(probes.NetlistError, match=r"hand.spice:3: line not read: X23"):
+        views.in_series(path, "hand", [("degeneration", views.Q2_EMITTERS, 0.5)])
+
+
+def test_every_half_fits_the_reference_schematics():
+    pairs = {(tile, name) for tile, kinds in spans.NAMES.items() for name, kind in kinds.items() if kind == "pair"}
+    assert set(views.HALVES) == pairs
+    chosen = [(tile, h) for (tile, _), halves in views.HALVES.items() for h in halves]
+    chosen += [(tile, h) for _, tile, h in views.IMBALANCE] + [("load_filter", h) for h in views.CF1_PLATES]
+    for tile, h in chosen:
+        netlist = probes.read_netlist(os.path.join(ROOT, "schematics", f"{tile}.spice"), tile)
+        assert len(views.select(netlist, h)) == h.count, (tile, h.describe())
+
+
+class Tables:
+    def __init__(self, sides):
+        self.sides = sides
+
+    def __call__(self, tile):
+        table = spans.Table(tile, "")
+        table.spans = [spans.judge(tile, name, "pair", [[a], [b]])
+                       for (t, name), (a, b) in self.sides.items() if t == tile]
+        return table
+
+
 def test_evened_puts_the_difference_on_the_lighter_half():
     for e1, e2 in ((1.0, 1.5), (1.5, 1.0)):
-        ohm = {"e1_q1": e1, "e2_q2": e2, "tail_re1": 0.4, "tail_re2": 5.9, "C1_q1": 1.7, "C2_q2": 1.5,
-               "C1_q3q4": 23.0, "C2_q5q6": 24.4, "OUTP_q3q5": 5.7, "OUTN_q4q6": 6.2, "LOP_q3q6": 6.9,
-               "LON_q4q5": 7.7, "VCC_rl1": 1.3, "OUTP_rl1": 1.1, "VCC_rl2": 2.4, "OUTN_rl2": 1.2,
-               "fp_qf1": 7.9, "IFP_rs1": 2.1, "fn_qf2": 7.9, "IFN_rs2": 1.8, "VCC_rc1": 2.0,
-               "cf1_qf1": 3.9, "VCC_rc2": 2.8, "cf2_qf2": 3.7}
-        solved = [span_view.Solved(n, "", v, None, 1) for n, v in ohm.items()]
-        extra = views.evened(lambda tile: solved)
-        lighter = "e1_q1" if e1 < e2 else "e2_q2"
-        assert extra["gm_stage"][lighter] == pytest.approx(0.5)
-        assert extra["gm_stage"]["tail_re1"] == pytest.approx(5.5)
-        assert extra["load_filter"] == {"OUTP_rl1": pytest.approx(1.2)}
+        sides = {key: (1.0, 1.0) for key in views.HALVES}
+        sides[("gm_stage", "emitters")] = (e1, e2)
+        sides[("gm_stage", "tail")] = (0.4, 5.9)
+        extra = views.evened(Tables(sides))
+        gm = {case: (chosen, ohm) for case, chosen, ohm in extra["gm_stage"]}
+        lighter = views.Q1_EMITTERS if e1 < e2 else views.Q2_EMITTERS
+        assert gm["even gm_stage emitters"] == (lighter, pytest.approx(0.5))
+        assert gm["even gm_stage tail"] == (views.HALVES[("gm_stage", "tail")][0], pytest.approx(5.5))
+    del sides[("level_shifter", "drops")]
+    with pytest.raises(views.StudyError, match="level_shifter drops: no pair figure"):
+        views.evened(Tables(sides))
 
 
 def test_a_run_without_its_figure_fails(tmp_path):

@@ -12,6 +12,7 @@ BUILD/extracted_r/typ/CELL.spice and BUILD/extracted_r/high/CELL.spice (`tafgrid
 with the drawn wires' resistance at typ and at high-end interconnect); the GDS BUILD/gds/CELL.gds.
 """
 import argparse
+import math
 import os
 import re
 import shutil
@@ -19,6 +20,7 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
@@ -27,19 +29,19 @@ for sub in ("src", "tests", os.path.join("studies", "gm_leads")):
 sys.path.insert(0, HERE)
 
 import nf_leads  # noqa: E402
-import span_view  # noqa: E402
+import probes  # noqa: E402
 from benchrun import MIXER_CELLS  # noqa: E402
-from tafgrid import leads, spans  # noqa: E402
+from probes import TERMINALS, same  # noqa: E402
+from tafgrid import spans  # noqa: E402
 from tafgrid.sizing.spice import CORNERS  # noqa: E402
 
-PIECES = span_view.PIECES
+PIECES = ("gm_stage", "quad_stage", "load_filter", "level_shifter", "bias_gen")
 VIEWS = {
     "schematic": (),
     "gm_stage": ("gm_leads",),
     "quad_stage": ("quad_stage",),
     "both": ("gm_leads", "quad_stage"),
     "five": ("gm_leads",) + PIECES[1:],
-    "five_spans": ("spans",),
     "five_c": ("extracted",),
     "five_r": ("extracted_r",),
     "five_r_high": ("extracted_r_high",),
@@ -49,17 +51,6 @@ BENCHES = ("conv", "noise", "compress", "dc")
 WORSE = {"gain_db": min, "gain_base_db": min, "loft_db": min, "vce_peak_v": max, "qt_vce_op_v": min,
          "qt_vce_least_v": min, "nf_static_db": max, "nf_core_db": max, "nf_pad_rise_db": max,
          "p1db_dbm": min, "gain_ref_db": min, "qt_vce_top_v": min, "idd_ma": max}
-# (pair kind, tile, branch) of the budget check: one half of each pair gets the extra ohm
-IMBALANCE = [("degeneration", "gm_stage", "e2_q2"), ("collectors", "gm_stage", "C2_q2"),
-             ("quad emitters", "quad_stage", "C2_q5q6"), ("loads", "load_filter", "OUTN_rl2"),
-             ("followers", "level_shifter", "IFN_rs2"), ("degeneration, e1 side", "gm_stage", "e1_q1")]
-EXTRA_OHM = (0.5, 2.0)
-# the halves of each pair as branches of the span view, for --even
-HALVES = {"gm_stage": [(("e1_q1",), ("e2_q2",)), (("tail_re1",), ("tail_re2",)), (("C1_q1",), ("C2_q2",))],
-          "quad_stage": [(("C1_q3q4",), ("C2_q5q6",)), (("OUTP_q3q5",), ("OUTN_q4q6",)),
-                         (("LOP_q3q6",), ("LON_q4q5",))],
-          "load_filter": [(("VCC_rl1", "OUTP_rl1"), ("VCC_rl2", "OUTN_rl2"))],
-          "level_shifter": [(("fp_qf1", "IFP_rs1"), ("fn_qf2", "IFN_rs2")), (("VCC_rc1", "cf1_qf1"), ("VCC_rc2", "cf2_qf2"))]}
 IMBALANCE_CORNER = "fast"
 _FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -68,17 +59,134 @@ class StudyError(RuntimeError):
     pass
 
 
+# pins of one half of a path
+
+@dataclass(frozen=True)
+class Pins:
+    """The pin `pin` of the `count` cards of one kind whose other named pins sit on the given
+    nets. Nets are the schematic's: a node such as e2__3 of a resistive extraction is on e2. An
+    rppd's ends are told apart by their nets, `end` the pin taken and `other` the far one."""
+    kind: str
+    pin: str
+    count: int
+    nets: tuple
+
+    def describe(self):
+        return f"{self.kind} {self.pin} pins with " + ", ".join(f"{role} on {net}" for role, net in self.nets)
+
+
+def pins(kind, pin, count, **nets):
+    roles = ("end", "other") if kind == "rppd" else TERMINALS.get(kind, ())
+    if pin not in roles or not nets or any(role not in roles for role in nets) \
+            or (kind == "rppd" and set(nets) != {"end", "other"}):
+        raise StudyError(f"no {kind} pin {pin} selected by {', '.join(nets)}")
+    return Pins(kind, pin, count, tuple(sorted(nets.items())))
+
+
+def net_of(node):
+    return node.split("__")[0]
+
+
+def select(netlist, chosen):
+    """[(card, pin index)] of the cards that `chosen` picks."""
+    nets = dict(chosen.nets)
+    out = []
+    for card in netlist.cards.values():
+        if card.kind != chosen.kind:
+            continue
+        if chosen.kind == "rppd":
+            a, b = (net_of(n) for n in card.nodes[:2])
+            if same(a, nets["end"]) and same(b, nets["other"]):
+                out.append((card, 0))
+            elif same(b, nets["end"]) and same(a, nets["other"]):
+                out.append((card, 1))
+            continue
+        roles = dict(zip(TERMINALS[chosen.kind], card.nodes))
+        if all(same(net_of(roles[role]), net) for role, net in nets.items()):
+            out.append((card, TERMINALS[chosen.kind].index(chosen.pin)))
+    return out
+
+
+def in_series(path, cell, edits):
+    """Rewrites a piece's netlist with a resistor in series with each pin that the edits pick,
+    edits being [(case, Pins, ohm)]; returns the resistors' lines. The pin moves onto a node of
+    its own and the resistor joins it to the pin's old node. Edits of the same pins add up."""
+    netlist = probes.read_netlist(path, cell)
+    merged = {}
+    for case, chosen, ohm in edits:
+        cases, total = merged.get(chosen, ([], 0.0))
+        merged[chosen] = (cases + [case], total + ohm)
+    lines, added, moved = list(netlist.lines), [], set()
+    for chosen, (cases, ohm) in merged.items():
+        case = " and ".join(cases)
+        picked = select(netlist, chosen)
+        if len(picked) != chosen.count:
+            raise StudyError(f"{case}: {len(picked)} {chosen.describe()} in {path}, expected {chosen.count}")
+        if not (math.isfinite(ohm) and ohm >= 0):
+            raise StudyError(f"{case}: {ohm} ohm")
+        if ohm == 0:
+            continue
+        for card, index in picked:
+            if (card.name, index) in moved:
+                raise StudyError(f"{case}: {card.name}'s {chosen.pin} is picked by two edits")
+            moved.add((card.name, index))
+            words = lines[card.line].split()
+            places = [k for k, w in enumerate(words) if "=" not in w][1:-1]
+            old = words[places[index]]
+            words[places[index]] = f"{old}_{card.name}"
+            lines[card.line] = " ".join(words)
+            # the pins of a half are in parallel, so each takes count times the extra
+            added.append(f"Rseries_{card.name}_{index + 1} {old} {old}_{card.name} {ohm * chosen.count:.6g}")
+    lines[netlist.ends:netlist.ends] = added
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return added
+
+
+Q1_EMITTERS = pins("npn13g2", "emitter", 2, base="b1")
+Q2_EMITTERS = pins("npn13g2", "emitter", 2, base="b2")
+# the halves of every pair span (spans.NAMES), for the even view
+HALVES = {
+    ("gm_stage", "emitters"): (Q1_EMITTERS, Q2_EMITTERS),
+    ("gm_stage", "collectors"): (pins("npn13g2", "collector", 2, base="b1"),
+                                 pins("npn13g2", "collector", 2, base="b2")),
+    ("gm_stage", "tail"): (pins("rppd", "end", 4, end="tail", other="e1"),
+                           pins("rppd", "end", 4, end="tail", other="e2")),
+    ("quad_stage", "emitters"): (pins("npn13g2", "emitter", 4, emitter="C1"),
+                                 pins("npn13g2", "emitter", 4, emitter="C2")),
+    ("quad_stage", "outputs"): (pins("npn13g2", "collector", 4, collector="OUTP"),
+                                pins("npn13g2", "collector", 4, collector="OUTN")),
+    ("quad_stage", "lo"): (pins("npn13g2", "base", 4, base="LOP"),
+                           pins("npn13g2", "base", 4, base="LON")),
+    ("load_filter", "loads"): (pins("rppd", "end", 2, end="OUTP", other="VCC"),
+                               pins("rppd", "end", 2, end="OUTN", other="VCC")),
+    ("level_shifter", "followers"): (pins("rppd", "end", 1, end="IFP", other="fp"),
+                                     pins("rppd", "end", 1, end="IFN", other="fn")),
+    ("level_shifter", "drops"): (pins("npn13g2", "collector", 1, collector="cf1"),
+                                 pins("npn13g2", "collector", 1, collector="cf2")),
+}
+# (case, tile, pins) of the pair budget's check: one half of each pair kind takes the extra
+IMBALANCE = [("degeneration", "gm_stage", Q2_EMITTERS),
+             ("collectors", "gm_stage", HALVES[("gm_stage", "collectors")][1]),
+             ("quad emitters", "quad_stage", HALVES[("quad_stage", "emitters")][1]),
+             ("loads", "load_filter", HALVES[("load_filter", "loads")][1]),
+             ("followers", "level_shifter", HALVES[("level_shifter", "followers")][1]),
+             ("degeneration, e1 side", "gm_stage", Q1_EMITTERS)]
+EXTRA_OHM = (0.5, 2.0)
+CF1_PLATES = (pins("cap_cmim", "top", 1, top="OUTP"), pins("cap_cmim", "bottom", 1, top="OUTP"))
+
+
 def reference(cell):
     return os.path.join(ROOT, "schematics", f"{cell}.spice")
 
 
 class Sources:
-    """The extractions and GDS of BUILD, and the branch resistances solved on the GDS once."""
+    """The extractions and GDS of BUILD, and the spans measured on the GDS once."""
 
     def __init__(self, build):
         self.build = build
         self.sizes = spans.load_sizes(os.path.join(ROOT, "designs", "sizes.toml"))
-        self._solved, self._gm_ohm = {}, None
+        self._tables, self._gm_ohm = {}, None
 
     def extracted(self, cell):
         path = os.path.join(self.build, "extracted", f"{cell}.spice")
@@ -95,14 +203,11 @@ class Sources:
     def gds(self, cell):
         return os.path.join(self.build, "gds", f"{cell}.gds")
 
-    def solved(self, tile):
-        if tile not in self._solved:
-            try:
-                c = leads.Conductors(self.gds(tile), tile)
-            except leads.LeadError as exc:
-                raise span_view.ViewError(f"{tile}: {exc}") from None
-            self._solved[tile] = span_view.solve(tile, c, self.sizes)
-        return self._solved[tile]
+    def spans(self, tile):
+        """spans.measure's Table of the tile at typ interconnect."""
+        if tile not in self._tables:
+            self._tables[tile] = spans.measure(tile, self.gds(tile), self.sizes, wires="typ")
+        return self._tables[tile]
 
     def gm_ohm(self):
         if self._gm_ohm is None:
@@ -111,8 +216,9 @@ class Sources:
 
 
 def make_view(sources, view, folder, extra=None):
-    """Writes the view's nine netlists and its conv and compress decks into folder; returns
-    {piece: (netlist it was made from, its netlist in the view)}."""
+    """Writes the view's nine netlists and its conv and compress decks into folder, with extra
+    ({piece: [(case, Pins, ohm)]}) put in series; returns ({vce name: (collector, emitter)},
+    {piece: [resistor lines put in]})."""
     if os.path.isdir(folder):
         shutil.rmtree(folder)
     os.makedirs(folder)
@@ -132,12 +238,6 @@ def make_view(sources, view, folder, extra=None):
                 # (names, order) the resistive one keeps
                 shutil.copy(sources.extracted_r(tile, wires), os.path.join(folder, f"{tile}.spice"))
                 made[tile] = (sources.extracted(tile), os.path.join(folder, f"{tile}.spice"))
-        elif part == "spans":
-            for tile in PIECES:
-                source = sources.extracted(tile)
-                path, _ = span_view.build(tile, sources.gds(tile), source, sources.sizes, folder,
-                                          (extra or {}).get(tile), sources.solved(tile))
-                made[tile] = (source, path)
         else:
             source = sources.extracted(part)
             shutil.copy(source, os.path.join(folder, f"{part}.spice"))
@@ -145,20 +245,26 @@ def make_view(sources, view, folder, extra=None):
     for cell in MIXER_CELLS:
         if cell not in made:
             shutil.copy(reference(cell), os.path.join(folder, f"{cell}.spice"))
+    unknown = sorted(set(extra or {}) - set(PIECES))
+    if unknown:
+        raise StudyError(f"{unknown[0]} is not a piece")
+    inserted = {tile: in_series(os.path.join(folder, f"{tile}.spice"), tile, edits)
+                for tile, edits in (extra or {}).items()}
+
     pieces = {}
     for cell in PIECES:
         source, path = made.get(cell, (reference(cell), os.path.join(folder, f"{cell}.spice")))
-        pieces[cell] = (span_view.read_netlist(source, cell), span_view.read_netlist(path, cell))
+        pieces[cell] = (probes.read_netlist(source, cell), probes.read_netlist(path, cell))
     conv = deck_in(folder, "conv")
     hierarchy = [os.path.join(folder, f"{c}.spice") for c in ("mixer_core", "mixer_top")]
-    nodes = span_view.probe_nodes(conv, span_view.vce_lines(conv), pieces, hierarchy)
+    nodes = probes.probe_nodes(conv, probes.vce_lines(conv), pieces, hierarchy)
     with open(os.path.join(folder, "conv.sp"), "w") as f:
-        f.write(span_view.conv_deck(conv, nodes))
+        f.write(probes.conv_deck(conv, nodes))
     compress = deck_in(folder, "compress")
     with open(os.path.join(folder, "compress.sp"), "w") as f:
         qt = [nodes[n] for n in nodes if n == "QT" or n.startswith("QT.")]
-        f.write(span_view.compress_deck(compress, qt))
-    return nodes
+        f.write(probes.compress_deck(compress, qt))
+    return nodes, inserted
 
 
 def deck_in(folder, bench):
@@ -300,7 +406,7 @@ def report(view, figures, notes):
 def run_views(sources, out, views, benches, samples, jobs):
     for view in views:
         folder = os.path.join(out, view)
-        nodes = make_view(sources, view, folder)
+        nodes, _ = make_view(sources, view, folder)
         for name, (c, e) in sorted(nodes.items()):
             print(f"{view}: vce {name} {c} {e}")
         path = config(view, folder)
@@ -315,71 +421,51 @@ def run_views(sources, out, views, benches, samples, jobs):
             print(f"{view}: {', '.join(f'{b} {n}' for b, n in runs.items())} runs in {seconds:.1f} s", flush=True)
 
 
-def evened(solved):
-    """{tile: {node: ohm}} that makes the two halves of every pair equal: the difference goes
-    on the last branch of the lighter half."""
+def evened(table):
+    """{tile: [(case, Pins, ohm)]} that makes the two halves of every pair equal: the difference
+    goes on the lighter half. table(tile) is spans.measure's Table of the tile."""
     extra = {}
-    for tile, pairs in HALVES.items():
-        ohm = {s.node: s.ohm for s in solved(tile)}
-        for halves in pairs:
-            sums = [sum(ohm[n] for n in half) for half in halves]
-            light = 0 if sums[0] < sums[1] else 1
-            extra.setdefault(tile, {})[halves[light][-1]] = abs(sums[1] - sums[0])
+    for (tile, name), halves in HALVES.items():
+        found = [s for s in table(tile).spans if s.name == name]
+        if len(found) != 1 or found[0].kind != "pair" or found[0].error:
+            raise StudyError(f"{tile} {name}: no pair figure ({found[0].error if found else 'not measured'})")
+        sides = found[0].sides
+        light = 0 if sides[0] < sides[1] else 1
+        extra.setdefault(tile, []).append((f"even {tile} {name}", halves[light], abs(sides[1] - sides[0])))
     return extra
 
 
 def run_imbalance(sources, out, jobs, even=False):
-    cases = [("balanced", None, None, 0.0)] + [(kind, tile, node, ohm) for kind, tile, node in IMBALANCE
+    cases = [("balanced", None, None, 0.0)] + [(case, tile, chosen, ohm) for case, tile, chosen in IMBALANCE
                                                   for ohm in EXTRA_OHM]
-    base = evened(sources.solved) if even else {}
-    for tile, nodes in base.items():
-        for node, ohm in nodes.items():
-            print(f"even.{tile}.{node}_ohm = {ohm:.4f}")
+    base = evened(sources.spans) if even else {}
+    for tile, edits in base.items():
+        for case, chosen, ohm in edits:
+            print(f"{case}: {ohm:.4f} ohm on {chosen.describe()}")
     series = "imbalance_even" if even else "imbalance"
 
-    def one(case):
-        kind, tile, node, ohm = case
-        name = "balanced" if tile is None else f"{node}_{ohm:g}"
+    def one(item):
+        case, tile, chosen, ohm = item
+        name = "balanced" if tile is None else f"{case.replace(',', '').replace(' ', '_')}_{ohm:g}"
         folder = os.path.join(out, series, name)
-        extra = {t: dict(n) for t, n in base.items()}
+        extra = {t: list(edits) for t, edits in base.items()}
         if tile:
-            extra.setdefault(tile, {})[node] = extra.get(tile, {}).get(node, 0.0) + ohm
-        make_view(sources, "five_spans", folder, extra)
-        path = config(f"five_spans_{name}", folder)
+            extra.setdefault(tile, []).append((case, chosen, ohm))
+        _, inserted = make_view(sources, "five_r", folder, extra)
+        path = config(f"five_r_{name}", folder)
         seconds, figures, _ = simulate(path, os.path.join(folder, "signoff"), ["conv"], 0, 1, IMBALANCE_CORNER)
-        return name, kind, seconds, figures["conv"][IMBALANCE_CORNER]["loft_db"]
+        return name, case, seconds, figures["conv"][IMBALANCE_CORNER]["loft_db"], inserted.get(tile, [])
 
-    for tile in PIECES:
-        sources.solved(tile)
     start = time.monotonic()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(one, cases))
     balanced = results[0][3]
-    for name, kind, seconds, loft in results:
+    for name, case, seconds, loft, inserted in results:
         print(f"{series}.{name}.loft_db = {loft:.6g}" + ("" if name == "balanced" else
-              f" ({kind}, {loft - balanced:+.3f} dB against balanced)") + f" [{seconds:.1f} s]")
+              f" ({case}, {loft - balanced:+.3f} dB against balanced)") + f" [{seconds:.1f} s]")
+        for line in inserted:
+            print(f"  {line}")
     print(f"{series}: {len(results)} conv runs at {IMBALANCE_CORNER} in {time.monotonic() - start:.1f} s")
-
-
-def with_series(path, cell, top_net, ohm):
-    """Rewrites the piece's netlist with `ohm` added in series with each plate of the cap_cmim
-    whose top plate is on top_net (CF1: OUTP in load_filter); returns the card's line."""
-    netlist = span_view.read_netlist(path, cell)
-    lines = list(netlist.lines)
-    found = [k for k, line in enumerate(lines[:netlist.ends]) if line[:1] in "xX" and len(line.split()) > 3
-             and line.split()[3] == "cap_cmim" and line.split()[1].split("__")[0] == top_net]
-    if len(found) != 1:
-        raise StudyError(f"{path}: {len(found)} cap_cmim cards with the top plate on {top_net}, expected one")
-    k = found[0]
-    words = lines[k].split()
-    top, bottom = words[1], words[2]
-    words[1], words[2] = f"{top}_series", f"{bottom}_series"
-    lines[k] = " ".join(words)
-    lines[netlist.ends:netlist.ends] = [f"Rseries_top {top} {top}_series {ohm:g}",
-                                      f"Rseries_bottom {bottom} {bottom}_series {ohm:g}"]
-    with open(path, "w") as f:
-        f.write("\n".join(lines) + "\n")
-    return lines[k]
 
 
 def run_series(sources, out, jobs, ohms, corner, wires="typ"):
@@ -388,16 +474,17 @@ def run_series(sources, out, jobs, ohms, corner, wires="typ"):
 
     def one(ohm):
         folder = os.path.join(out, "series", f"{view}_{ohm:g}")
-        make_view(sources, view, folder)
-        card = with_series(os.path.join(folder, "load_filter.spice"), "load_filter", "OUTP", ohm)
+        extra = {"load_filter": [("CF1", plate, ohm) for plate in CF1_PLATES]}
+        _, inserted = make_view(sources, view, folder, extra)
         path = config(f"series_{ohm:g}", folder)
         seconds, figures, _ = simulate(path, os.path.join(folder, "signoff"), ["noise"], 0, 1, corner)
-        return ohm, card, seconds, figures["noise"][corner]["nf_static_db"]
+        return ohm, inserted["load_filter"], seconds, figures["noise"][corner]["nf_static_db"]
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(one, ohms))
-    for ohm, card, seconds, nf in results:
-        print(f"series.{view}.{corner}.cf1_plus_{ohm:g}_ohm.nf_static_db = {nf:.6g} [{seconds:.1f} s] ({card})")
+    for ohm, inserted, seconds, nf in results:
+        print(f"series.{view}.{corner}.cf1_plus_{ohm:g}_ohm.nf_static_db = {nf:.6g} [{seconds:.1f} s]"
+              + "".join(f" ({line})" for line in inserted))
     if len(results) > 1:
         (o0, _, _, n0), (o1, _, _, n1) = results[0], results[-1]
         print(f"series.{view}.{corner}.db_per_ohm_a_link = {(n1 - n0) / (o1 - o0):.4f}")
@@ -407,7 +494,7 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="views.py")
     parser.add_argument("--build", default=os.path.join(ROOT, "build"))
     parser.add_argument("--out", default=None)
-    parser.add_argument("--views", default="schematic,five,five_spans")
+    parser.add_argument("--views", default="schematic,five,five_r")
     parser.add_argument("--benches", default=",".join(BENCHES))
     parser.add_argument("--samples", type=int, default=40)
     parser.add_argument("--jobs", type=int, default=2)
@@ -418,7 +505,7 @@ def main(argv):
     parser.add_argument("--wires", default="typ", choices=("typ", "high"))
     args = parser.parse_args(argv[1:])
     build = os.path.abspath(args.build)
-    out = os.path.abspath(args.out or os.path.join(build, "span_views"))
+    out = os.path.abspath(args.out or os.path.join(build, "views"))
     views = args.views.split(",")
     benches = args.benches.split(",")
     for name, known in (("view", VIEWS), ("bench", BENCHES)):
@@ -434,7 +521,7 @@ def main(argv):
             run_imbalance(sources, out, args.jobs, args.even)
         else:
             run_views(sources, out, views, benches, args.samples, args.jobs)
-    except (StudyError, span_view.ViewError, ValueError) as exc:
+    except (StudyError, probes.NetlistError, spans.SpanError, ValueError) as exc:
         print(f"views.py: {exc}", file=sys.stderr)
         return 1
     return 0
