@@ -652,9 +652,10 @@ Why these figures:
   times the clean one, so the imbalance's own line was about 2.9 times the clean one. The line
   grows with the imbalance, so 0.5 ohm gives about 0.25 times the clean line, and loft_db falls
   by about 20 log10(1.25) = 1.9 dB where the two lines add in phase (2 ohm: 20 log10(2.0) =
-  6.0 dB). The run that checks this ("The pieces with their drawn spans" below) read 1.94 dB for
-  0.5 ohm on e2's side and 6.46 dB for 2 ohm, at fast on the mended layouts. A factor of 2 in
-  the estimate would show as 1.0 or 3.5 dB.
+  6.0 dB). The run that checks this (studies/pieces/README.md, "The pair budget") reads 1.85 dB
+  for 0.5 ohm on e2's side and 6.34 dB for 2 ohm, at fast in five_r on the mended layouts
+  (commit c66fc98); the retired span view read 1.94 and 6.46 dB at commit 68f41a5. A factor of 2
+  in the estimate would show as 1.0 or 3.5 dB.
 - Mirror, 1 %. With equal drops on the emitter resistors a mirror's output current goes as
   (R_ref + r_ref) / (R_out + r_out), so leads of 1 % of either resistor move the current by
   1 % at most. A 1 % tail current moves the gain by about 0.05 dB and QT's Vce by 5 mV, small
@@ -1260,14 +1261,21 @@ views has a wire resistance but gm_stage's leads.
 
 ### The pieces with their drawn spans
 
-`studies/pieces/views.py` adds a view, five_spans: each piece's "c" extraction with one resistor
-for each branch of its drawn spans ("Span budgets"), the tail as its exact star. It runs conv at
-the five corners and the 40 samples, noise, compress (with QT's Vce at -8 dBm) and dc through
-`signoff sim` on a study configuration. The figures of each row, on the mended layouts and on
-the old drawing, are in docs/mixer.md ("Rows with the laid-out pieces"), the per-corner tables
-and the runs in studies/pieces/README.md. The same runner checks the pair budget: 0.5 ohm more
-on e2's side of the degeneration costs 1.94 dB of loft at fast on the mended layouts, and no
-other pair kind moves loft by more than 0.03 dB at 2 ohm.
+`studies/pieces/views.py` had a view, five_spans: each piece's "c" extraction with one resistor
+for each branch of its drawn spans ("Span budgets"), the tail as its exact star. At commit
+68f41a5 it ran conv at the five corners and the 40 samples, noise, compress (with QT's Vce at
+-8 dBm) and dc through `signoff sim`, on the mended layouts and on the old drawing (docs/mixer.md,
+"Rows with the laid-out pieces"), and it checked the pair budget: 0.5 ohm more on e2's side of
+the degeneration cost 1.94 dB of loft at fast, and no other pair kind moved loft by more than
+0.03 dB at 2 ohm. The view has since been retired, because five_r (every net of each piece a
+resistor network, the extraction that signoff simulates) does its job with fewer simplifications
+(studies/pieces/README.md, "The span view, retired").
+
+The pair budget is now checked on five_r (commit c66fc98): 0.5 ohm on e2's side costs 1.85 dB
+of loft at fast and 2 ohm costs 6.34 dB. There the extra goes in series with each device pin of
+the half, so the quad emitters' extra degenerates Q5 and Q6 alone and costs 0.83 dB at 2 ohm,
+where five_spans' lead common to the four emitters cost nothing. Collectors, loads and followers
+move loft by 0.02 dB or less at 2 ohm.
 
 ## rf_pad
 

@@ -188,7 +188,7 @@ figures are not the rows' verdict; they show what the pieces' layouts cost.
 | view | each piece's netlist |
 |---|---|
 | five_c | Magic's "c" extraction (`signoff extract`): no wire resistance |
-| five_spans | the "c" extraction with one lumped resistor for each branch of the drawn spans (`tafgrid spans`; issue 22) |
+| five_spans | the "c" extraction with one lumped resistor for each branch of the drawn spans (`tafgrid spans`; issue 22), run at commit 68f41a5 and retired since (studies/pieces/README.md) |
 | five_r | the extraction signoff now simulates for the pieces (`tafgrid extract`, docs/extraction.md): every net a resistor network between its terminals |
 
 Each row's worst over the five corners (loft_mc: over the 40 samples at typ). Runs of

@@ -3,9 +3,8 @@
 We run dc, conv, noise and compress on mixer_top with some or all of the five piece tiles in place
 of their reference schematics. Magic's "c" extraction gives the wires no resistance, and the two
 resistive faults of the fourth review (U1, the tail strap; U2, CD's return) don't show in it.
-The span view puts them back: each piece's "c" extraction gets one plain resistor for each branch
-of its drawn spans (`tafgrid spans`, src/tafgrid/spans.py), solved by tafgrid.leads on the same
-GDS with the kit's typical sheet and via resistances.
+five_r puts the wires back: each piece is the netlist that `tafgrid extract` writes and signoff
+simulates, every net a resistor network between its devices' terminals (docs/extraction.md).
 
 | view | gm_stage | quad_stage | load_filter, level_shifter, bias_gen |
 |---|---|---|---|
@@ -14,75 +13,53 @@ GDS with the kit's typical sheet and via resistances.
 | quad_stage | reference | "c" | reference |
 | both | "c" with the six leads | "c" | reference |
 | five | "c" with the six leads | "c" | "c" |
-| five_spans | span view | span view | span view |
 | five_c | "c" | "c" | "c" |
-| five_r | `tafgrid extract` | `tafgrid extract` | `tafgrid extract` |
+| five_r | `tafgrid extract`, typ | `tafgrid extract`, typ | `tafgrid extract`, typ |
+| five_r_high | `tafgrid extract`, high | `tafgrid extract`, high | `tafgrid extract`, high |
 
-mixer_core, mixer_top, rf_pad and probe_mux stay reference schematics in every view. five_r
-takes build/extracted_r/CELL.spice, the netlist that signoff simulates for the pieces: every net
-of each piece a resistor network between its terminals (docs/extraction.md). There each device
-has nodes of its own, so the conv deck's vce lines read every device: QT becomes QT and QT.2,
-Q1 Q1 and Q1.2, and so on; vce_peak_v takes them all, QT's figures the lesser of its two.
+"c" is build/extracted/CELL.spice (`signoff extract`). five_r takes build/extracted_r/typ/CELL.spice,
+the wires at the kit's typical sheet and via resistances, and five_r_high takes
+build/extracted_r/high/CELL.spice, the wires at the high-end values of the kit's Magic rules with
+Magic's capacitance at the hrhc style. mixer_core, mixer_top, rf_pad and probe_mux stay reference
+schematics in every view. In five_r each device has nodes of its own, so the conv deck's vce
+lines read every device: QT becomes QT and QT.2, Q1 Q1 and Q1.2, and so on; vce_peak_v takes
+them all, QT's figures the lesser of its two.
 
-## The span view
-
-`span_view.py` holds a table for each tile. A row names the node that a branch moves to, the span
-and part of spans.py it stands for, which of the part's two terminal sets moves, the net, and the
-netlist cards that carry the moving set (found by card and connections, for example an npn13g2
-whose base is on b1, or an rppd between tail and e1). Each moved terminal goes onto the node
-`NET_BRANCH` (tail_qt, e2_q2, VSS_cd), and a resistor `Rspan_NET_BRANCH` joins it to the net's own
-node. Examples from gm_stage:
-
-| node | span | moves | ohm, issue 16 / issue 22 (2026-12-23) |
-|---|---|---|---|
-| b1_q1 | q1_base, CC's bottom plate to Q1's bases | Q1's two base terminals | 0.862 / 0.862 |
-| e2_q2 | q2_emitter and the emitters pair's second half | Q2's two emitters | 1.997 / 1.997 |
-| tail_qt, tail_re1, tail_re2 | tail, as a star | QT's collectors, Re's tail pads of e1, of e2 | 5.768, 0.360, 5.886 / 0.360, 0.547, 0.656 |
-| VSS_cd | cd_return | CD's bottom plate | 81.261 / 0.851 |
-| VSS_rt | rt, RT's far pads to the VSS pin | RT's four VSS ends | 0.647 / 0.326 |
-
-Parts that several spans share (a pair's half and its lead) become one branch. Where two parts
-share a device set, three sets meet on one net, and we solve the three two-set resistances (the
-third set open) and turn them into the exact star, leg a = (Rab + Rac - Rbc) / 2. The only such
-net today is gm_stage's tail. Where branches share a tile port instead (VSS in gm_stage and
-level_shifter, VCC in load_filter and level_shifter), each branch gets its own resistor from the
-port's node.
-
-The build fails, naming the branch, on a span part that no row covers, a row whose span or part
-does not exist, a card that is not found, a card count unlike the GDS's device count, a terminal
-moved twice, a moved set that is a pin, a kept pin that is not the netlist's port, a negative
-star leg, or a netlist line that is not a kit card, a plain R or C or a comment.
+## Probes
 
 The conv bench's `* vce` lines probe nets such as xdut.xcore.xgm.tail, which in a view may be
-the hub and not QT's collector. Each view gets its own copy of conv.sp whose vce lines read the
-device's own terminals (the device is found by its collector and emitter nets in the netlist the
-view was made from), with those nodes added to wrdata, and a copy of compress.sp with a second
-record of QT's collector and emitter. `view_post.py` is the post script of both copies.
+one node of the net's network and not QT's collector. Each view gets its own copy of conv.sp
+whose vce lines read the device's own terminals, with those nodes added to wrdata, and a copy of
+compress.sp with a second record of QT's collector and emitter. The device is found by its
+collector and emitter nets in the "c" netlist, whose card names the resistive netlists keep.
+`probes.py` reads the netlists and writes the copies, and `view_post.py` is the post script of
+both. The reader takes a kit card (npn13g2, rppd, cap_cmim), a plain R or C and a comment, and
+fails on any other line with its file and line number.
 
-What the view leaves out:
+## The span view, retired
 
-- Each branch is one lumped resistor, and the rest of each net is one node, which also carries all
-  of the net's wiring capacitance from the "c" extraction.
-- The devices of one branch share one node, so the two devices of Q1, Q2 or QT don't split their
-  current through their own leads.
-- Branches from one port share no metal in the view. The metal near the port is counted in each
-  branch, and no branch's current flows through another's resistance.
-- Nets without a span carry no resistance: the bias lines VBRF, VBT and VBS, QT's base, vlo and
-  the LO feeds, RB1 and RB2, the IF caps, QS1's and QS2's collectors, the follower bases, and
-  every wire of mixer_core between the tiles.
-- gain_base_db reads the net b1 (CC's bottom plate), ahead of Q1's 0.86 ohm base lead, because
-  conv_post reads that net by name.
+The view five_spans (`span_view.py`, last at commit 3f5d0d0) stood in for the wires' resistance
+before `tafgrid extract` existed: each piece's "c" extraction with one lumped resistor for each
+branch of its drawn spans, solved by tafgrid.leads on the GDS, from a table of branches for each
+tile. five_r does the same job without the view's simplifications. The devices of one half have
+leads of their own, branches from one port share the metal near it, and the nets without a span
+(the bias lines, the LO feeds, the IF caps, QS1's and QS2's collectors) carry their resistance
+too. The branch tables also had to follow every change of `tafgrid spans`, and they stopped
+building when the series spans came in (commit 1f49770: "quad_stage clo part 0: 0 branches in
+the table"). So we removed the view and its tests. The five_spans figures further down are
+history and name the commit they ran at.
 
 ## Run
 
-    make extract      # layouts, Magic's "c" (build/extracted) and tafgrid extract (build/extracted_r)
-    .venv/bin/python studies/pieces/views.py [--build build] [--views schematic,five,five_spans,five_c,five_r]
-    .venv/bin/python studies/pieces/views.py --imbalance [--even]
-    .venv/bin/python studies/pieces/span_view.py [BUILD] [OUT]     # the span view's netlists alone
+    make extract PYTHON=.venv/bin/python   # layouts, Magic's "c" (build/extracted), tafgrid extract (build/extracted_r)
+    .venv/bin/python studies/pieces/views.py [--build build] [--views schematic,five,five_c,five_r,five_r_high] [--jobs 2]
+    .venv/bin/python studies/pieces/views.py --imbalance [--even] [--jobs 2]
+    .venv/bin/python studies/pieces/views.py --series 0,1,2,4 [--corner slow] [--wires typ|high]
 
-The GDS are read from BUILD/gds and the extractions from BUILD/extracted, so a patched copy or
-the mended layouts run with `--build`. The views, decks and runs go to BUILD/span_views/VIEW.
-Each view runs `signoff sim` with a study configuration (BUILD/span_views/VIEW/signoff.toml)
+The default views are schematic, five and five_r. The GDS are read from BUILD/gds and the
+extractions from BUILD/extracted and BUILD/extracted_r, so a patched copy or the mended layouts
+run with `--build`. The views, decks and runs go to BUILD/views/VIEW (`--out` for another
+folder). Each view runs `signoff sim` with a study configuration (BUILD/views/VIEW/signoff.toml)
 that includes signoff/mixer.limits.toml and points [library] schematic at the view's folder:
 
     signoff sim VIEW/signoff.toml conv --schematic --samples 40 -j 2
@@ -93,12 +70,95 @@ The two calls are needed because signoff draws the samples for every bench named
 `.option seed=k` with the kit's mismatch libraries (hbt_typ_mismatch and the others), where each
 npn13G2 draws its area factor (sigma 10 %) in netlist order. Because a view's netlist lists the
 devices in another order, sample k of one view is not the same draw device by device as sample
-k of another. At most two ngspice runs are at once, each on one thread (signoff's .spiceinit).
+k of another. At most `--jobs` ngspice runs are at once, each on one thread (signoff's .spiceinit).
+
+`--series` runs noise at one corner on five_r (five_r_high with `--wires high`) with each of
+CF1's two plates (load_filter's capacitor whose top plate is on OUTP) given the extra ohm in
+series, through the same insertion as the pair budget's check below.
 
 The older conv study (`conv_pieces.py`, five views at the five corners) is
 `views.py --views schematic,gm_stage,quad_stage,both,five --benches conv --samples 0`.
 
-Tests: `tests/test_span_view.py` and `tests/test_views.py`, under 2 s once the layouts are built.
+Tests: `tests/test_probes.py` and `tests/test_views.py`, under 1 s.
+
+## The pair budget
+
+Architecture section 9 holds the two halves of each differential path within 0.5 ohm. The check
+adds 0.5 ohm and then 2 ohm to one half of one pair kind at a time in five_r, and reads loft_db at
+the fast corner against the same view without the extra.
+
+A half is a set of device pins, found in the piece's five_r netlist by the card's model and the
+nets of its other pins. The net of a node is its name before "__", so e2__3 is on e2.
+
+| case | piece | pins that take the extra | cards |
+|---|---|---|---|
+| degeneration | gm_stage | Q2's emitters (npn13g2 with its base on b2) | 2 |
+| collectors | gm_stage | Q2's collectors | 2 |
+| quad emitters | quad_stage | the emitters on C2 (Q5 and Q6) | 4 |
+| loads | load_filter | RL2's OUTN end (rppd between VCC and OUTN) | 2 |
+| followers | level_shifter | RS2's IFN end (rppd between fn and IFN) | 1 |
+| degeneration, e1 side | gm_stage | Q1's emitters (base on b1) | 2 |
+
+Each pin moves onto a node of its own and a resistor joins it to the old node, for example
+`Rseries_X22_3 e2__4 e2__4_X22 1`. The pins of a half are in parallel, so each takes the card
+count times the extra (1 ohm on each of Q2's two emitters for 0.5 ohm), which adds the extra to
+the half where its devices share the current evenly. A case whose cards are not found, or not in
+the count of the table, fails with the case's name.
+
+Run of 2026-12-23 at commit c66fc98, on the layouts and extractions of `make extract` in the same
+tree, on an 8-core machine shared with other work:
+
+    .venv/bin/python studies/pieces/views.py --imbalance --jobs 2     # 13 conv runs in 55 s, 7.6 to 11.6 s a run
+
+loft_db at fast in dB, its move against the row "none" in parentheses; the last column is
+five_spans on the mended layouts (commit 68f41a5, below):
+
+| half with the extra | five_r, +0.5 ohm | five_r, +2 ohm | five_spans, +0.5 / +2 ohm |
+|---|---|---|---|
+| none | 43.24 | | 42.86 |
+| degeneration, e2 side | 41.39 (-1.85) | 36.89 (-6.34) | 40.92 (-1.94) / 36.40 (-6.46) |
+| collectors | 43.24 (+0.00) | 43.24 (+0.00) | 42.86 (-0.00) / 42.86 (-0.00) |
+| quad emitters | 43.03 (-0.21) | 42.41 (-0.83) | 42.86 (+0.01) / 42.89 (+0.03) |
+| loads | 43.24 (+0.01) | 43.26 (+0.02) | 42.86 (+0.01) / 42.88 (+0.03) |
+| followers | 43.24 (+0.00) | 43.24 (+0.00) | 42.86 (+0.00) / 42.87 (+0.01) |
+| degeneration, e1 side | 45.02 (+1.79) | 43.98 (+0.75) | 44.86 (+2.01) / 44.43 (+1.58) |
+
+five_r reads 0.5 ohm on e2's side as 1.85 dB of loft, 0.09 dB less than five_spans' 1.94 dB, and
+2 ohm as 6.34 dB, 0.12 dB less than 6.46 dB. Both stay close to the budget's estimate of 1.9 and
+6.0 dB (docs/cells.md, "Span budgets"). Without an extra five_r reads 43.24 dB, as the whole
+five_r run of issue 24 did at fast, 0.38 dB above five_spans. On e1's side 0.5 ohm gains 1.79 dB
+(five_spans 2.01) and 2 ohm 0.75 dB (1.58). Q2's emitter lead is 0.41 ohm above Q1's, so an extra
+on e1 first balances it and past that unbalances the other way, and at 2 ohm, 1.59 ohm past
+balance, the two views part by 0.83 dB.
+
+The quad emitters are where the views differ in kind. five_spans put its resistor between C2 and
+one node shared by the four quad emitters, in series with Q2's collector and common to Q5 and Q6,
+so it could not unbalance the switching. Here each of the four emitters takes four times the
+extra (8 ohm for 2 ohm), which degenerates Q5 and Q6 and not Q3 and Q4, and costs 0.21 and
+0.83 dB. A diagnostic run at the same commit with the extra as one resistor at quad_stage's C2
+port instead read 43.24 and 43.25 dB (+0.00 and +0.02 dB), as five_spans did. The drawn
+emitters pair of quad_stage is 0.002 ohm apart, so neither placement comes near. Collectors,
+loads and followers move loft by 0.02 dB or less even at 2 ohm.
+
+`--even` first makes every pair's halves equal, from `tafgrid spans`' pair figures at typ
+interconnect (spans.measure on BUILD/gds). The difference goes on the lighter half's pins, as an
+extra of its own: 0.41 ohm on Q1's emitters, 0.26 on Q2's collectors, 0.11 on Re's tail ends of
+e1, 0.09 on QF2's collector, 0.08 on RL2's OUTN end, and 0.03 or less on each of the others. Run
+at the same commit, `views.py --imbalance --even --jobs 2`, 86 s (the spans measured, then 13 conv
+runs in 62 s):
+
+| half with the extra | evened, +0.5 ohm | evened, +2 ohm |
+|---|---|---|
+| none | 45.09 | |
+| degeneration, e2 side | 43.35 (-1.75) | 38.28 (-6.82) |
+| collectors | 45.10 (+0.00) | 45.10 (+0.00) |
+| quad emitters | 44.80 (-0.30) | 43.96 (-1.14) |
+| loads | 45.10 (+0.01) | 45.12 (+0.02) |
+| followers | 45.10 (+0.00) | 45.10 (+0.01) |
+| degeneration, e1 side | 46.06 (+0.97) | 42.01 (-3.08) |
+
+Evening the halves raises loft at fast by 1.86 dB. 0.5 ohm on e1's side still gains 0.97 dB, so
+the evened view keeps an LO line of its own that the nine pair figures do not account for.
 
 ## Figures with the wires' resistance (issue 23)
 
@@ -304,11 +364,10 @@ Seconds a run at typ, one thread, run standalone (tests/benchrun.py) on the view
 Under signoff on two cores: conv's 45 runs took 45.6, 99.9 and 149.4 s (schematic, five,
 five_spans), and noise, compress and dc together 50.9, 170.2 and 145.6 s.
 
-## The pair budget
+## The pair budget in five_spans
 
-Architecture section 9 holds the two halves of each differential path within 0.5 ohm. The check
-adds 0.5 ohm and then 2 ohm to one half of each pair kind in five_spans, and reads loft_db at the
-fast corner against the same view without the extra.
+The same check ran first on five_spans, with the extra added to the lumped resistor of one
+branch (e2_q2 the branch of Q2's emitters, C2_q5q6 that of the quad emitters on C2, and so on).
 
 On the mended layouts (commit 68f41a5, `views.py --build build --imbalance`, 13 runs in 62 s):
 
