@@ -387,7 +387,7 @@ On the mended layouts (commit 68f41a5, `views.py --build build --imbalance`, 13 
 pair), and an extra on e1 balances it, so that imbalance costs about 2 dB of loft today, inside
 the budget. The other four kinds move loft by 0.03 dB or less even at 2 ohm.
 
-The first series ran on the layouts of issue 16, where the tail put 5.5 ohm more on e2's side;
+The first series ran on the layouts of issue 16 (commit 346e475), where the tail put 5.5 ohm more on e2's side;
 a second series there first made every pair's halves equal (`--even`: the difference goes on the
 lighter half, 5.53 ohm on tail_re1, 0.41 on e1_q1, 1.37 on C1_q3q4 and so on), standing in for
 a mended layout before one existed:
