@@ -514,6 +514,12 @@ def labelled_gm(tmp_path_factory):
     x = extract.extract("gm_stage", magic, gds)
     written = extract.labelled(x, gds, str(folder / "gm_stage.gds"))
     assert set(written) == set(x.domains) - set(x.magic.ports)
+    # no label over a via cut or a pin shape: Magic makes a label over a pin shape a port
+    ly, top = kit.read_gds(str(folder / "gm_stage.gds"), "gm_stage", RuntimeError)
+    for layer in leads.VIAS + [m + ".pin" for m in leads.METALS]:
+        shapes = db.Region(top.shapes(kit.layer(ly, layer)))
+        for net, (_, point) in written.items():
+            assert shapes.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).is_empty(), (net, layer)
     return folder, x
 
 

@@ -485,11 +485,12 @@ def extract(cell, magic_path, gds, itf=None, step_nm=leads.STEP_NM, wires="typ",
 TEXT_LAYERS = [m + ".text" for m in leads.METALS] + [m + ".pin" for m in leads.METALS] + ["TEXT"]
 
 
-def label_point(domain, cuts):
+def label_point(domain, avoid):
     """(metal, point) for a net's label: the centre of the largest box of its largest metal,
-    away from every via cut (Magic attaches a label to the type under it)."""
+    away from every via cut (Magic attaches a label to the type under it) and every pin shape
+    (Magic makes a label over a pin shape a port)."""
     metal = max(domain, key=lambda m: domain[m].area())
-    free = domain[metal] - cuts.sized(100)
+    free = domain[metal] - avoid.sized(100)
     if free.is_empty():
         free = domain[metal]
     boxes = leads._boxes_of(free)
@@ -521,15 +522,15 @@ def labelled(x, gds, out):
     top.flatten(-1, True)
     for index, text in kept:
         top.shapes(index).insert(text)
-    cuts = db.Region()
-    for via in leads.VIAS:
-        cuts += db.Region(top.shapes(kit.layer(ly, via)))
+    avoid = db.Region()
+    for layer in leads.VIAS + [m + ".pin" for m in leads.METALS]:
+        avoid += db.Region(top.shapes(kit.layer(ly, layer)))
     written = {}
     for net, domain in x.domains.items():
         metal = {m: r for m, r in domain.items() if not r.is_empty()}
         if net in ports or not metal:
             continue
-        layer, point = label_point(metal, cuts)
+        layer, point = label_point(metal, avoid)
         top.shapes(kit.layer(ly, layer + ".text")).insert(db.Text(net, db.Trans(point)))
         written[net] = (layer, point)
     ly.write(out)
