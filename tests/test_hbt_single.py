@@ -28,9 +28,9 @@ def test_garbled_parameter_stops_with_its_name(name, value):
 @pytest.mark.parametrize("kw", [{"m": 1}, {"m": 4}, {"nx": 1}, {"nx": 10}, {"sub_pitch_um": 1.0},
                                 {"sub_pitch_um": 10.0}])
 def test_each_limit_itself_builds(kw):
-    # the widths and the collector pin stay out of params at their defaults (tests/test_hbt_wide.py)
+    # the widths and the pins stay out of params at their defaults (tests/test_hbt_wide.py)
     want = {k: v for k, v in dict(hbt_single.DEFAULTS, **kw).items()
-            if k not in ("track_um", "stub_um", "collector_pin")}
+            if k not in ("track_um", "stub_um", "collector_pin", "pin_um")}
     assert hbt_single.build(**kw).params == want
 
 

@@ -255,3 +255,44 @@ def test_wide_rppd_netlist_matches_the_hand_reference(tmp_path):
     wrong = RPPD_REFERENCE.replace("XB4 B1 B2 VSS rppd w=2u", "XB4 B1 B2 VSS rppd w=1u")
     res = _compare(b, wrong, "rppd_array", tmp_path, "mismatch")
     assert (res.ok, res.verdict) == (False, "mismatch"), res
+
+
+# long port pins (pin_um)
+
+def _metal2(b):
+    return db.Region(b.top.begin_shapes_rec(kit.layer(b.layout, "Metal2"))).merged()
+
+
+@pytest.mark.parametrize("mod, kw", [(hbt_pair, {"track_um": 4.0, "stub_um": 6.0}),
+                                     (hbt_single, {"track_um": 4.0, "stub_um": 6.0, "collector_pin": "middle"}),
+                                     (rppd_array, {"w_um": 2.0, "l_um": 0.5, "units": 4, "track_um": 4.0})])
+def test_pin_um_lengthens_each_pin_along_its_track(mod, kw):
+    """Each track pin grows from its edge inwards (or about its middle) to pin_um; the metal, the
+    netlist and every other pin stay as drawn with track squares."""
+    square, long = mod.build(**kw), mod.build(pin_um=12.0, **kw)
+    assert long.params["pin_um"] == 12.0 and "pin_um" not in square.params
+    assert long.subckt.spice().splitlines()[1:] == square.subckt.spice().splitlines()[1:]
+    assert (_metal2(long) ^ _metal2(square)).is_empty()
+    bound = tiler.boundary(long)
+    for port, pins in long.ports.items():
+        [(metal, box)] = pins if isinstance(pins, list) else [pins]
+        [(_, was)] = square.ports[port] if isinstance(square.ports[port], list) else [square.ports[port]]
+        if port == "VSS":
+            assert box == was
+            continue
+        assert (box.width(), box.height()) == (12000, 4000) and (box.bottom, box.top) == (was.bottom, was.top)
+        if was.left == bound.left:
+            assert box.left == was.left, port
+        elif was.right == bound.right:
+            assert box.right == was.right, port
+        else:
+            assert box.center().x == was.center().x, port
+        assert (db.Region(box) - _metal2(long)).is_empty(), port
+
+
+@pytest.mark.parametrize("mod, kw, value", [(hbt_pair, {"track_um": 4.0}, 3.99), (hbt_pair, {}, 500.0),
+                                            (hbt_pair, {}, 2.005), (hbt_single, {}, True),
+                                            (rppd_array, {"track_um": 4.0}, 40.0)])
+def test_garbled_pin_um_stops_with_its_name(mod, kw, value):
+    with pytest.raises(ValueError, match="pin_um"):
+        mod.build(pin_um=value, **kw)

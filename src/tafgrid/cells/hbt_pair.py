@@ -4,7 +4,7 @@ Order in the row: ABBA blocks for even m (common centroid in x); odd m ends with
 Emitters split (ports EA, EB) or shared (port E). A closed ptap ring surrounds the row.
 Ports: CA CB BA BB EA EB VSS (split) or CA CB BA BB E VSS (shared).
 track_um and stub_um widen the Metal2 tracks (and their pins) and the Metal1 stubs for low lead
-resistance.
+resistance; pin_um runs each port pin that far along its track, for a strap's via stack.
 """
 from tafgrid import kit, netlist
 from tafgrid.cells import hbt_rows
@@ -12,7 +12,8 @@ from tafgrid.cells.hbt_rows import Dev
 
 NAME = "hbt_pair"
 SUB_GRID = ("sub_pitch_um", "y")   # substrate columns: contacts at most sub_pitch_um apart along y
-DEFAULTS = {"nx": 10, "m": 2, "emitters": "split", "sub_pitch_um": 2.0, "track_um": 0.7, "stub_um": 0.7}
+DEFAULTS = {"nx": 10, "m": 2, "emitters": "split", "sub_pitch_um": 2.0, "track_um": 0.7, "stub_um": 0.7,
+            "pin_um": 0.0}
 M_MAX = 4
 
 
@@ -44,8 +45,10 @@ def subckt(nx, m, emitters, devices, widths=None):
 
 
 def build(nx=DEFAULTS["nx"], m=DEFAULTS["m"], emitters=DEFAULTS["emitters"],
-          sub_pitch_um=DEFAULTS["sub_pitch_um"], track_um=DEFAULTS["track_um"], stub_um=DEFAULTS["stub_um"]):
+          sub_pitch_um=DEFAULTS["sub_pitch_um"], track_um=DEFAULTS["track_um"], stub_um=DEFAULTS["stub_um"],
+          pin_um=DEFAULTS["pin_um"]):
     track, stub = check(nx, m, emitters, sub_pitch_um, track_um, stub_um)
+    pin = hbt_rows.check_pin(pin_um, track)
     count = {"A": 0, "B": 0}
     row = []
     for side in order(m):
@@ -57,8 +60,10 @@ def build(nx=DEFAULTS["nx"], m=DEFAULTS["m"], emitters=DEFAULTS["emitters"],
     # second-neighbour tracks); BA, the RF input, lies next to the ring
     channels = [["BA"] + emit + ["BB"], ["CA", "CB"]]
     side = {"CA": "L", "BA": "L", "EA": "L", "E": "L", "CB": "R", "BB": "R", "EB": "R"}
-    built = hbt_rows.build(NAME, [row], channels, nx, kit.nm(sub_pitch_um), side, track=track, stub=stub)
+    built = hbt_rows.build(NAME, [row], channels, nx, kit.nm(sub_pitch_um), side, track=track, stub=stub, pin=pin)
     widths = hbt_rows.width_params(track_um, stub_um)
     built.subckt = subckt(nx, m, emitters, built.devices, widths)
     built.params = {"nx": nx, "m": m, "emitters": emitters, "sub_pitch_um": sub_pitch_um, **widths}
+    if pin is not None:
+        built.params["pin_um"] = pin_um
     return built

@@ -15,8 +15,8 @@ Construction (all lengths in nm on the 5 nm grid):
 - Side verticals (Metal1) join copies of a net's track in two channels.
 - The outer ptap ring (Activ, pSD, Cont, Metal1) is closed and surrounds everything.
 - Ports: each named track runs on Metal2 over the ring to the cell's left or right edge and is
-  labelled there on a track x track square (Metal2.pin and Metal2.text); VSS is labelled on
-  the ring's Metal1.
+  labelled there on a track x track square (Metal2.pin and Metal2.text), or on a longer pin
+  running inwards along the track; VSS is labelled on the ring's Metal1.
 """
 from dataclasses import dataclass, field
 
@@ -36,6 +36,7 @@ TRACK_MAX = 4000       # under M2.f's 10 um, so M2.e's 0.24 um is the space to k
 CH_MARGIN = 600        # channel edge to first track edge
 STUB_W = 700           # widest Metal1 stub, default
 STUB_MAX = 8000        # under M1.f's 10 um
+PIN_MAX = 200000       # a port pin's length along its track; the array's length limits it first
 WIDTH_STEP = 10        # widths on 10 nm, so a centred label or cut stays on the 5 nm grid
 STUB_SPACE = 500       # Metal1 stub to stub / bar (M1.e 0.22)
 STUB_SPACE_MIN = 250   # base stub beside the emitter escape (M1.e 0.22)
@@ -70,6 +71,17 @@ def check_widths(track_um, stub_um):
     """(track, stub) in nm from the cells' track_um and stub_um."""
     return (check_width("track_um", track_um, TRACK_W, TRACK_MAX),
             check_width("stub_um", stub_um, STUB_W, STUB_MAX))
+
+
+def check_pin(pin_um, track):
+    """A port pin's length along its track in um, 0 for a track x track square (None), else
+    from the track's width up to PIN_MAX on the 10 nm grid; returns nm or None."""
+    if not isinstance(pin_um, bool) and pin_um == 0:
+        return None
+    pin = check_width("pin_um", pin_um, WIDTH_STEP, PIN_MAX)
+    if pin < track:
+        raise ValueError(f"pin_um={pin_um}: must be 0 or at least the track's {track / 1000} um")
+    return pin
 
 
 def width_params(track_um, stub_um=None):
@@ -147,7 +159,7 @@ def pcell_geom(ly, cell):
 _snap = draw.snap
 
 
-def build(name, rows, channels, nx, sub_pitch, port_side, joins=(), track=TRACK_W, stub=STUB_W):
+def build(name, rows, channels, nx, sub_pitch, port_side, joins=(), track=TRACK_W, stub=STUB_W, pin=None):
     """Draw the cell.
 
     rows:      list (bottom to top) of lists of Dev, left to right; odd rows are mirrored (MX).
@@ -159,6 +171,8 @@ def build(name, rows, channels, nx, sub_pitch, port_side, joins=(), track=TRACK_
     joins:     nets whose tracks in several channels are joined by a side vertical.
     track:     Metal2 track width (nm); the port pins are track x track squares.
     stub:      widest Metal1 stub (nm).
+    pin:       length of each port pin along its track (nm), from the edge inwards or about
+               the middle; None for a track x track square.
     """
     ly = kit.new_layout()
     top = ly.create_cell(name)
@@ -291,17 +305,20 @@ def build(name, rows, channels, nx, sub_pitch, port_side, joins=(), track=TRACK_
     guard_ring.draw(d, ring, "ptap", RING_W)
 
     # ports
+    pin = track if pin is None else pin
+    if pin > x_arr1 - x_arr0:
+        raise ValueError(f"{name}: a pin of {pin} nm is longer than the {x_arr1 - x_arr0} nm array")
     ports = {}
     for net in tracks:
         first = min(c for c, _, _ in tracks[net])
         a, b = track_at(net, first)
         if port_side[net] == "L":
-            pb = db.Box(-EDGE, a, -EDGE + track, b)
+            pb = db.Box(-EDGE, a, -EDGE + pin, b)
         elif port_side[net] == "M":
-            mx = _snap((x_arr0 + x_arr1 - track) // 2)
-            pb = db.Box(mx, a, mx + track, b)
+            mx = _snap((x_arr0 + x_arr1 - pin) // 2)
+            pb = db.Box(mx, a, mx + pin, b)
         else:
-            pb = db.Box(ring.right + EDGE - track, a, ring.right + EDGE, b)
+            pb = db.Box(ring.right + EDGE - pin, a, ring.right + EDGE, b)
         d.box("Metal2.pin", pb.left, pb.bottom, pb.right, pb.top)
         d.label("Metal2", net, pb.center().x, pb.center().y)
         ports[net] = ("Metal2", pb)

@@ -5,7 +5,8 @@ from tafgrid.cells.hbt_rows import Dev
 
 NAME = "hbt_single"
 SUB_GRID = ("sub_pitch_um", "y")   # substrate columns: contacts at most sub_pitch_um apart along y
-DEFAULTS = {"nx": 10, "m": 2, "sub_pitch_um": 2.0, "track_um": 0.7, "stub_um": 0.7, "collector_pin": "left"}
+DEFAULTS = {"nx": 10, "m": 2, "sub_pitch_um": 2.0, "track_um": 0.7, "stub_um": 0.7, "collector_pin": "left",
+            "pin_um": 0.0}
 PORTS = ["C", "B", "E", "VSS"]
 M_MAX = 4
 
@@ -34,14 +35,18 @@ def subckt(nx, m, devices, widths=None):
 
 
 def build(nx=DEFAULTS["nx"], m=DEFAULTS["m"], sub_pitch_um=DEFAULTS["sub_pitch_um"],
-          track_um=DEFAULTS["track_um"], stub_um=DEFAULTS["stub_um"], collector_pin=DEFAULTS["collector_pin"]):
+          track_um=DEFAULTS["track_um"], stub_um=DEFAULTS["stub_um"], collector_pin=DEFAULTS["collector_pin"],
+          pin_um=DEFAULTS["pin_um"]):
     track, stub = check(nx, m, sub_pitch_um, track_um, stub_um, collector_pin)
+    pin = hbt_rows.check_pin(pin_um, track)
     row = [Dev(name=f"Q{k}", c="C", b="B", e="E") for k in range(1, m + 1)]
     side = dict(SIDE, C=COLLECTOR_PINS[collector_pin])
-    built = hbt_rows.build(NAME, [row], CHANNELS, nx, kit.nm(sub_pitch_um), side, track=track, stub=stub)
+    built = hbt_rows.build(NAME, [row], CHANNELS, nx, kit.nm(sub_pitch_um), side, track=track, stub=stub, pin=pin)
     widths = hbt_rows.width_params(track_um, stub_um)
     built.subckt = subckt(nx, m, built.devices, widths)
     built.params = {"nx": nx, "m": m, "sub_pitch_um": sub_pitch_um, **widths}
     if collector_pin != DEFAULTS["collector_pin"]:
         built.params["collector_pin"] = collector_pin
+    if pin is not None:
+        built.params["pin_um"] = pin_um
     return built

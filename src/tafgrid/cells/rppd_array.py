@@ -27,8 +27,9 @@ Construction (nm, 5 nm grid):
 - A closed ptap ring (guard_ring.draw, Activ 0.6 um) surrounds everything, 1 um away.
 - prBoundary: the port runs, and every other shape its halo inside (draw.halo_boundary).
 - Ports: A1 A2 (B1 B2) leave as their Metal2 tracks run 0.5 um past the ring, group A on the
-  left edge, group B on the right (Metal2.pin, Metal2.text; track_um square); VSS is the Metal1 of
-  the ring's bottom side, 0.6 um tall (Metal1.pin, Metal1.text), reached by a strap.
+  left edge, group B on the right (Metal2.pin, Metal2.text; a track_um square, or pin_um along the
+  track from the edge); VSS is the Metal1 of the ring's bottom side, 0.6 um tall (Metal1.pin,
+  Metal1.text), reached by a strap.
 Netlist: XR<name> <n1> <n2> VSS rppd w=<w>u l=<l>u, n1 the unit's node nearer X1 (the kit's
 resistors_mod.lib: .subckt rppd 1 2 bn); dummies XRD1, XRD2 on VSS VSS VSS.
 """
@@ -39,7 +40,7 @@ from tafgrid.cells import guard_ring, hbt_rows
 from tafgrid.cells.draw import Cell, Drawer, boundary, halo_boundary, length_nm, um_text
 
 NAME = "rppd_array"
-DEFAULTS = {"w_um": 1.0, "l_um": 4.0, "units": 2, "groups": 2, "join": "parallel", "track_um": 0.7}
+DEFAULTS = {"w_um": 1.0, "l_um": 4.0, "units": 2, "groups": 2, "join": "parallel", "track_um": 0.7, "pin_um": 0.0}
 W_MIN, W_MAX = 0.5, 10.0      # um; 0.5 is the PCell's Wmin (Rppd.a)
 L_MIN, L_MAX = 0.5, 50.0      # um; 0.5 is the PCell's Lmin
 UNITS_MAX = 8                 # units a group
@@ -147,8 +148,10 @@ def _ch_height(n, track):
 
 
 def build(w_um=DEFAULTS["w_um"], l_um=DEFAULTS["l_um"], units=DEFAULTS["units"],
-          groups=DEFAULTS["groups"], join=DEFAULTS["join"], track_um=DEFAULTS["track_um"]):
+          groups=DEFAULTS["groups"], join=DEFAULTS["join"], track_um=DEFAULTS["track_um"], pin_um=DEFAULTS["pin_um"]):
     track = check(w_um, l_um, units, groups, join, track_um)
+    pin = hbt_rows.check_pin(pin_um, track)
+    pin = track if pin is None else pin
     w, l = kit.nm(w_um), kit.nm(l_um)
     ly = kit.new_layout()
     top = ly.create_cell(NAME)
@@ -199,6 +202,8 @@ def build(w_um=DEFAULTS["w_um"], l_um=DEFAULTS["l_um"], units=DEFAULTS["units"],
 
     # tracks: ends span every active unit and run out past the ring; links join their units
     first, last = xs[1] + PAD_IN, xs[-2] + w - PAD_IN
+    if pin > min(last + EDGE, ring_r + EDGE - first):
+        raise ValueError(f"pin_um={pin_um}: longer than its track, {min(last + EDGE, ring_r + EDGE - first) / 1000} um")
     ports_out = {}
     for net, (a, b) in tracks.items():
         tx0, tx1 = span[net]
@@ -207,10 +212,10 @@ def build(w_um=DEFAULTS["w_um"], l_um=DEFAULTS["l_um"], units=DEFAULTS["units"],
             continue
         if net[0] == "A":
             d.box("Metal2", -EDGE, a, last, b)
-            pb = db.Box(-EDGE, a, -EDGE + track, b)
+            pb = db.Box(-EDGE, a, -EDGE + pin, b)
         else:
             d.box("Metal2", first, a, ring_r + EDGE, b)
-            pb = db.Box(ring_r + EDGE - track, a, ring_r + EDGE, b)
+            pb = db.Box(ring_r + EDGE - pin, a, ring_r + EDGE, b)
         d.pin("Metal2", net, pb)
         ports_out[net] = [("Metal2", pb)]
 
@@ -224,4 +229,4 @@ def build(w_um=DEFAULTS["w_um"], l_um=DEFAULTS["l_um"], units=DEFAULTS["units"],
     return Cell(layout=ly, top=top, subckt=subckt(w_um, l_um, units, groups, join, track_um),
                 ports=ports_sorted,
                 params={"w_um": w_um, "l_um": l_um, "units": units, "groups": groups, "join": join,
-                        **hbt_rows.width_params(track_um)})
+                        **hbt_rows.width_params(track_um), **({"pin_um": pin_um} if pin_um else {})})
