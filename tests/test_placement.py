@@ -89,6 +89,11 @@ EXIT = '[[exit]]\nnet = "VSS"\nlayer = "Metal3"\nfrom = "xr.VSS"\nside = "L"\n'
     (TILE + RING + EXIT + "colour = 1\n", "exit #1: unknown key(s) colour"),
     (TILE + RING + EXIT + "width_um = 0.505\n", "exit #1: width_um=0.505: must be a whole number of 10 nm"),
     (TILE + RING + EXIT.replace('"xr.VSS"', '"xr.X"'), "exit #1: xr (guard_ring) has no port X"),
+    (TILE + RING + '[[strap]]\nnet = "VSS"\nlayer = "Metal3"\nfrom = "xr.VSS"\nto = "xr.X"\nland = ["pin"]\n',
+     "strap #1: land=['pin']: must be 'square', 'pin' or a pair of them, [from, to]"),
+    (TILE + RING + '[[strap]]\nnet = "VSS"\nlayer = "Metal3"\nfrom = "xr.VSS"\nto = "xr.X"\nland = ["pin", "box"]\n',
+     "land=['pin', 'box']: must be 'square', 'pin' or a pair"),
+    (TILE + RING + EXIT + 'land = ["pin", "square"]\n', "exit #1: land=['pin', 'square']: must be 'square' or 'pin'"),
 ])
 def test_each_field_is_checked(tmp_path, text, says):
     path = _write(tmp_path, text)
@@ -96,6 +101,13 @@ def test_each_field_is_checked(tmp_path, text, says):
         compiler.compile_tile(path)
     assert str(exc.value).startswith(path + ":"), str(exc.value)
     assert says in str(exc.value)
+
+
+def test_land_names_each_end_of_a_strap(tmp_path):
+    strap = '[[strap]]\nnet = "VSS"\nlayer = "Metal3"\nfrom = "xr.VSS"\nto = "xs.VSS"\n'
+    two = RING + RING.replace('"xr"', '"xs"').replace("[0, 0]", "[4, 0]")
+    desc = placement.load(_write(tmp_path, TILE + two + strap + 'land = ["pin", "square"]\n' + strap))
+    assert [s.land for s in desc.straps] == [("pin", "square"), "square"]
 
 
 def test_sizes_are_read_from_the_sizes_file():

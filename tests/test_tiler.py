@@ -133,6 +133,20 @@ def test_earlier_square_of_another_size_is_not_taken():
     assert tiler.landings([first, second]) is not None
 
 
+def test_land_pair_puts_each_end_on_its_own_kind_of_landing():
+    """A long pin and a short one: ("pin", "square") stacks on the whole of the first and on a
+    square of the second; "pin" takes both whole."""
+    long_pin, cap_pin = ("Metal2", db.Box(0, 0, 20000, 4000)), ("Metal5", db.Box(40000, 0, 42000, 30000))
+    ends = placement.Strap(index=1, net="n", layer="Metal3", frm=("a", "P"), to=("b", "Q"),
+                           width_um=4.0, first="h", line=3, land=("pin", "square"))
+    wire = tiler.strap_wire(ends, long_pin, cap_pin)
+    assert [box for _, box in wire.lands] == [long_pin[1], db.Box(40000, 0, 42000, 4000)]
+    both = tiler.strap_wire(placement.Strap(**dict(vars(ends), land="pin")), long_pin, cap_pin)
+    assert [box for _, box in both.lands] == [long_pin[1], cap_pin[1]]
+    square = tiler.strap_wire(placement.Strap(**dict(vars(ends), land="square")), long_pin, cap_pin)
+    assert square.lands[0][1] == db.Box(16000, 0, 20000, 4000)
+
+
 def test_a_wire_past_the_tile_edge_is_found():
     """A 2 um strap leaving a 0.7 um pin that touches the tile's edge reaches 0.65 um past it."""
     edge = db.Box(0, 0, 20000, 20000)

@@ -24,7 +24,8 @@ Form (architecture section 3):
     width_um = 0.5              # optional
     first = "h"                 # optional: "h" (horizontal leg first) or "v"
     land = "square"             # optional: "square" (a square of the pin) or "pin" (the whole
-                                # pin box, for as many cuts as it holds)
+                                # pin box, for as many cuts as it holds); or one a end,
+                                # [from, to], such as ["pin", "square"]
 
     [[exit]]                    # a tile port brought out to the tile's edge
     net = "RFIN"                # a port of the tile, one exit a port
@@ -84,7 +85,7 @@ class Strap:
     width_um: float
     first: str
     line: int
-    land: str = "square"
+    land: object = "square"     # one for both ends, or (from, to)
 
 
 @dataclass
@@ -324,13 +325,17 @@ def _strap(desc, lines, k, s):
         if desc.place(inst) is None:
             raise err(f"instance {inst} is not placed")
     return Strap(index=k + 1, net=net, layer=layer, frm=frm, to=to,
-                 width_um=width, first=first, line=line, land=_land(s, err))
+                 width_um=width, first=first, line=line, land=_land(s, err, ends=True))
 
 
-def _land(entry, err):
+def _land(entry, err, ends=False):
     land = entry.get("land", "square")
+    if ends and isinstance(land, list):
+        if len(land) != 2 or any(end not in LANDS for end in land):
+            raise err(f"land={land!r}: must be 'square', 'pin' or a pair of them, [from, to]")
+        return tuple(land)
     if land not in LANDS:
-        raise err(f"land={land!r}: must be 'square' or 'pin'")
+        raise err(f"land={land!r}: must be 'square' or 'pin'" + (", or a pair of them, [from, to]" if ends else ""))
     return land
 
 

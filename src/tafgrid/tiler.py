@@ -11,7 +11,7 @@ padding of its slot, to the shared edge.
 Straps: from the first pin of one port to the first pin of another, on one metal of Metal3 to
 TopMetal2: a via stack from the pin's metal to the strap's on a square of the pin, as wide as the
 pin's narrower side (or the strap, where wider) and as near the other end as the pin allows
-(with land = "pin", on the whole pin box),
+(with land = "pin", on the whole pin box; land may also name each end, [from, to]),
 then two legs,
 horizontal and vertical ("h") or vertical and horizontal ("v"), between the pins' centres.
 A strap must keep the wide-line spacing of its metals (M*.e, TM*.b) from every strap of
@@ -233,9 +233,9 @@ def strap_wire(strap, pa, pb, taken=()):
     w = _width(strap.width_um, layer)
     owner = f"strap #{strap.index}"
     wire = Wire(net=strap.net, owner=owner, layer=layer, line=strap.line)
-    whole = strap.land == "pin"
-    p = _land(wire, pa, pb[1].center(), layer, w, owner, taken, whole)
-    q = _land(wire, pb, pa[1].center(), layer, w, owner, taken, whole)
+    ends = (strap.land, strap.land) if isinstance(strap.land, str) else strap.land
+    p = _land(wire, pa, pb[1].center(), layer, w, owner, taken, ends[0] == "pin")
+    q = _land(wire, pb, pa[1].center(), layer, w, owner, taken, ends[1] == "pin")
     h = w // 2
     corner = db.Point(q.x, p.y) if strap.first == "h" else db.Point(p.x, q.y)
     for a, b in ((p, corner), (corner, q)):
