@@ -113,27 +113,29 @@ def test_a_terminal_not_found_fails_its_spans_only(built, tmp_path, sizes):
                 shapes.erase(shape)
     table = spans.measure("gm_stage", _edited(built, tmp_path, drop_rfin), sizes)
     failed = {s.name: s.error for s in table.spans if not s.ok}
-    assert set(failed) == {"q1_base"}, table.text()
-    assert "no label RFIN" in failed["q1_base"]
+    assert set(failed) == {"q1_base", "cc"}, table.text()
+    assert "no label RFIN" in failed["q1_base"] and "no label RFIN" in failed["cc"]
 
 
 def test_an_open_span_fails_by_name(built, tmp_path, sizes):
     def cut_the_bus(ly, top):
         shapes = top.shapes(kit.layer(ly, "Metal5"))
-        gap = db.Box(80000, 0, 90000, 12000)
+        gap = db.Box(63500, 0, 69500, 12000)     # between CD's plate and RT's far end
         for shape in [s for s in shapes.each() if s.bbox().overlaps(gap)]:
             shapes.insert(db.Region(shape.bbox()) - db.Region(gap))
             shapes.erase(shape)
     table = spans.measure("gm_stage", _edited(built, tmp_path, cut_the_bus), sizes)
     failed = {s.name: s.error for s in table.spans if not s.ok}
-    assert set(failed) == {"cd_return"}, table.text()
-    assert "no conductor joins it" in failed["cd_return"]
+    assert set(failed) == {"cd_return", "cd"}, table.text()
+    assert "no conductor joins it" in failed["cd_return"] and "no conductor joins it" in failed["cd"]
 
 
 # planted cases: the old drawing of gm_stage, a patch on a copy of the designs
 
-@pytest.mark.parametrize("patch, span", [("tail_strap_narrow", "tail"), ("cd_return_thin", "cd_return")])
-def test_planted_case_fails_the_span_check(tmp_path, sizes, patch, span, capsys):
+# the spans each case fails, at typ and then at high; CD's thin return is in its series span too
+@pytest.mark.parametrize("patch, failed", [("tail_strap_narrow", ["tail"] * 2),
+                                           ("cd_return_thin", ["cd_return", "cd"] * 2)])
+def test_planted_case_fails_the_span_check(tmp_path, sizes, patch, failed, capsys):
     copy = tmp_path / "copy"
     shutil.copytree(os.path.join(ROOT, "designs"), copy / "designs")
     with open(os.path.join(ROOT, "tests", "faults", f"{patch}.patch")) as f:
@@ -144,4 +146,4 @@ def test_planted_case_fails_the_span_check(tmp_path, sizes, patch, span, capsys)
     capsys.readouterr()
     assert spans.main(["gm_stage"], out, str(copy / "designs" / "sizes.toml")) == 1
     rows = [line for line in capsys.readouterr().out.splitlines() if "FAIL" in line and line.startswith("  ")]
-    assert [r.split()[0] for r in rows] == [span], rows
+    assert [r.split()[0] for r in rows] == failed, rows
