@@ -202,12 +202,16 @@ the netlist comment or the parameters. A tile that sets one gets a variant such 
 |---|---|---|---|
 | track_um | hbt_pair, switch_quad, hbt_single, rppd_array | 0.7 | 0.7 to 4.0 um, 10 nm steps |
 | stub_um | hbt_pair, switch_quad, hbt_single | 0.7 | 0.7 to 8.0 um, 10 nm steps |
+| pin_um | hbt_pair, hbt_single, rppd_array | 0 (a track_um square) | track_um up to the track's length, 10 nm steps |
 
 Tracks are drawn at track_um + 0.5 um pitch. Below 10 um of width M2.f does not apply, so the
 0.5 um space keeps M2.e. A stub is as wide as its slot, up to stub_um; the slots are 6.03 um at
 nx=10 in one row. The emitter's escape pad is as wide as its stub and at most 1.37 um tall, so
 that it stays 0.6 um from the channel's nearest track. Port pins are track_um squares, so the
-compiler's straps land more cuts on them.
+compiler's straps land more cuts on them. With pin_um a pin runs that far along its track from
+the cell's edge (or about the middle, for hbt_single's middle collector pin); the metal and the
+netlist stay as they were, and a strap or exit with `land = "pin"` then lands a via stack along
+the whole pin (gm_stage). `tests/test_hbt_wide.py` checks the pin boxes and the limits.
 
 | set | stub over track | Via1 | emitter pad | Via1 | cell total |
 |---|---|---|---|---|---|
@@ -515,7 +519,7 @@ build/spice/NAME.spice (the tile's subcircuit), and build/spice/SUB.spice for ea
 | errors | each names the file, the line and the entry: unknown cell, slot off the grid, overlap, orientation, a port with no net, a port the cell lacks, a net not joined ("net c1: xgm.CA is not joined to xquad.EA"), two joined ports with different nets, a strap on a port of another net, a strap too near another net; tests in `tests/test_placement.py`, inputs in `tests/cases/placement/` |
 | slots | a cell takes ceil(width / grid) x ceil(height / grid) slots; its prBoundary, turned by R0, MX, MY or R180, sits at the lower-left of its first slot |
 | abutment | two pins on one metal, each at its own cell's prBoundary on the edge two slots share, whose spans overlap, are joined; the tiler carries each pin's metal across its slot's padding to the shared edge |
-| straps | Metal3 to TopMetal2; a via stack on a square of each pin as wide as the pin's narrower side (or the strap, where wider), then two legs, "h" or "v" first; default width 0.5 um (Metal3 to Metal5), 1.64 um (TopMetal1), 2.0 um (TopMetal2) |
+| straps | Metal3 to TopMetal2; a via stack on a square of each pin as wide as the pin's narrower side (or the strap, where wider), then two legs, "h" or "v" first, from the landings' centres; default width 0.5 um (Metal3 to Metal5), 1.64 um (TopMetal1), 2.0 um (TopMetal2). `land = "pin"` puts the stack on the whole pin box, and `land = ["pin", "square"]` names each end, from and to (`tests/test_tiler.py::test_land_pair_puts_each_end_on_its_own_kind_of_landing`) |
 | spacing | every strap and pin extension keeps the wide-line space of its metals (M*.e 0.24 um, TM1 1.64, TM2 2.0 um) from other nets' straps and from cell shapes that do not touch its own pins; else the compiler stops |
 | netlist | from the declared nets, never read back from the geometry; a subcell at its generator's defaults keeps the generator's name, another set is named after its parameters (hbt_pair_m1_nx4) |
 | subcells | copied into the tile's layout; two variants of one kit PCell get KLayout's names npn13G2 and npn13G2$1 (seen in `tests/cases/placement/ok_two.toml`; that tile passed signoff drc and lvs in a scratch run) |
@@ -666,11 +670,13 @@ return at 1.999 and 2.001, a pair 0.499 and 0.501 apart in both orders, a mirror
 and 1.2505 ohm on 125 ohm); the worst of several spans alike in
 both orders; garbled parts; every span of the five built pieces measured and within budget; a
 missing GDS fails every span by name; a tile port's label removed fails only the spans that use
-it; a cut in CD's bus fails only cd_return ("no conductor joins it"). Two planted cases are
+it (RFIN: q1_base and cc); a cut in CD's bus fails only cd_return and cd ("no conductor joins
+it"). Two planted cases are
 patches of designs/gm_stage.toml whose first lines say they are deliberate test bugs, applied to
 a copy by the same test file: `tests/faults/tail_strap_narrow.patch` (the tail as drawn at
-687f5e5) must fail tail alone, and `tests/faults/cd_return_thin.patch` (CD's plate reaching VSS
-through a 0.5 um Metal4 strap and the rings' single-cut stacks) must fail cd_return alone.
+687f5e5) must fail tail alone at both corners, and `tests/faults/cd_return_thin.patch` (CD's
+plate reaching VSS through a 0.5 um Metal4 strap and the rings' single-cut stacks) must fail
+cd_return and CD's series span cd, which holds the same path, at both corners.
 
 ## gm_stage (designs/gm_stage.toml)
 
@@ -684,93 +690,111 @@ array draws them, and `tests/test_sizes.py` holds both to sizes.toml.
 
 | inst | cell | parameters | slots (um, x and y) |
 |---|---|---|---|
-| xq | hbt_pair | Q1 (A), Q2 (B): nx 10, m 2, split, track_um 4.0, stub_um 6.0 | 45-140, 60-100 |
+| xq | hbt_pair | Q1 (A), Q2 (B): nx 10, m 2, split, track_um 4.0, stub_um 6.0, pin_um 50.0 | 45-140, 60-100 |
 | xcc | cmim_array | CC: one 37.1 um unit, 2070.6 fF | 0-45, 55-95 |
 | xcd | cmim_array, MY | CD: one 51.45 um unit, 3978.9 fF; top plate pin on the right | 5-65, 0-55 |
-| xre | rppd_array | Re: w 2.0, l 0.5, 4 units a group, groups A (tail to e1) and B (e2 to tail), track_um 4.0 | 75-110, 35-60 |
+| xre | rppd_array | Re: w 2.0, l 0.5, 4 units a group, groups A (tail to e1) and B (e2 to tail), track_um 4.0, pin_um 20.0 | 75-110, 35-60 |
 | xrb | rppd_array | RB1 (A, VBRF to b1), RB2 (B, VBRF to b2): w 0.5, l 9.43, one unit a group | 65-75, 35-60 |
-| xqt | hbt_single | QT: nx 10, m 2, track_um 4.0, stub_um 6.0, collector_pin middle | 65-115, 5-35 |
-| xrt | rppd_array, MX | RT: w 2.0, l 3.61, 4 units, one group, track_um 4.0; far end (A2) at the bottom | 115-140, 0-20 |
+| xrt | rppd_array, R180 | RT: w 2.0, l 3.61, 4 units, one group, track_um 4.0, pin_um 16.0; both ends on the right, far end (A2) at the bottom | 65-90, 0-20 |
+| xqt | hbt_single, MY | QT: nx 10, m 2, track_um 4.0, stub_um 6.0, collector_pin middle, pin_um 40.0; emitter on the left | 90-140, 5-35 |
 
 | port | side | metal | from |
 |---|---|---|---|
 | RFIN | left | TopMetal1 | CC's top plate |
-| C1, C2 | top | Metal3, 4 um | Q1's and Q2's collector tracks (CA left, CB right) |
+| C1, C2 | top | Metal3, 4 um, at x = 70 and 114.5 um | Q1's and Q2's collector tracks, each on its whole 50 um pin |
 | VBRF | left | Metal3 | RB1's and RB2's joined far ends |
-| VBT | bottom | Metal3 | QT's base |
-| VSS | bottom | Metal3, 4 um | RT's far end (A2); CD's plate bus and every ring are strapped to it |
+| VBT | bottom | Metal3, at x = 119.6 um | QT's base |
+| VSS | bottom | Metal3, 8 um, at x = 74.4 to 82.4 um | RT's far end (A2), on its whole pin; CD's plate bus and every ring are strapped to it |
 
-The straps that the leads feel: CC's bottom plate to BA on Metal4, 4 um; BB to CD's top plate on
-TopMetal1 and TopMetal2 in parallel, 2 um each (a wider TopMetal1 leg would overhang the pin into
-the MIM, MIM.e and TM1.b); EA to Re's A2 and EB to Re's B1 each on Metal3, Metal4 and Metal5 in
-parallel, 4 um wide, the same shape on both sides. The tile is 140 x 100 um, 14000 um2
-(signoff figure gm_stage.area_um2).
+The tile is 140 x 100 um, 14000 um2 (signoff figure gm_stage.area_um2).
 
-The tail. QT's collector pin sits at the middle of its collector track (hbt_single's
-`collector_pin = "middle"`), and two straps leave it, each on Metal3 and Metal4 at 4 um: one up
-and left to Re's A1 track (the e1 units' tail ends), one up and right to Re's B2 track (the e2
-units'). QT's middle lies 2 um left of the midpoint of A1's and B2's pins, and A1's pin 4.5 um
-above B2's, so the left strap is 4 um shorter across and 4.5 um longer up, and the two halves
-end 0.11 ohm apart. The layout of issue 16 drew one 0.5 um Metal3 strap from A1 to B2 and landed
-QT on A1, so the e2 half carried the whole strap: 5.53 ohm apart (design-review U1;
-`tests/faults/tail_strap_narrow.patch` draws it again for the span check's test).
+### How the leads are drawn
 
-CD's return. CD's bottom plate (Metal5) is Q2's base AC ground, and Q2's base noise current
-flows through everything between the plate and the port that the RF source returns to. An 8 um
-Metal5 bus runs from CD's plate pin along the bottom of the tile, under QT, to RT's A2 track,
-where a stack of 4 x 4 um (81 cuts a level) drops to the VSS exit: 0.85 ohm from plate to port.
-CD moved one column right so that the bus's 8 um landing on the 2 um pin stays inside the tile,
-which moved RB to 65-75 um and turned VBRF's exit to the left edge (going down, it crossed VBT's
-landing on QT). Before, the plate reached VSS only through a 0.5 um Metal4 strap to the pair's
-ring and the rings' single-cut stacks, 81.3 ohm (design-review U2; `tests/faults/cd_return_thin.patch`
-draws a return of that kind, 149 ohm in this floor plan).
+At the high interconnect corner a Via1 to Via4 cut is 20 ohm, so a strap that lands 80 cuts
+on a 4 um square pin costs 0.25 ohm at each via level. In the layout of commit 97c0b4a such
+squares and the cells' Metal2 tracks out to their edge pins made 44 to 64 % of each Q1/Q2 base
+and emitter lead at high. The mend keeps every device and net. It changes the wiring in
+the four ways below and moves two cells.
 
-The tail current leaves the tile on a short path: QT sits one row up, and RT, turned over (MX),
-abuts it, so QT's emitter track meets RT's A1 track on Metal2 across the slot edge, with a 4 um
-Metal3 strap beside the joint; RT's far end A2 is at the bottom, 2.5 um from the tile's edge,
-and is the VSS port's own track. RT's leads are 1.10 ohm, 0.88 % of RT (1.68 ohm, 1.34 %, in the
-layout of issue 16; 60.5 ohm in that of issue 15, whose tail current returned through the rings).
+Long pins. The cells now take `pin_um` (see "Wide tracks and stubs"), and the port pins of the
+pair, QT, Re and RT run 50, 40, 20 and 16 um along their tracks from the cell's edge. A strap or
+exit with `land = "pin"` puts its via stack on the whole pin, right over the devices' own stubs,
+so the Metal2 track carries almost nothing and a via level costs a few tens of mohm. The
+emitter straps (Metal3, Metal4 and Metal5, 4 um) run from EA's pin (45 to 95 um) to Re's A2
+(75 to 95 um) and from EB's pin (89.5 to 139.5 um) to Re's B1 (88.6 to 108.6 um), whole pins at
+both ends. The pins stop short of the other side's crossing: e2 drops past the end of EA's
+stack, and e1 lands on A2 left of where e2 comes down to B1.
 
-Checks of this layout (2026-12-23, commit 97c0b4a, `signoff run signoff/mixer.toml --only
-drc,lvs,pex`): drc no violation, lvs "28 devices and 6 ports match", pex 459.8 fF of wiring;
-netgen "Circuits match uniquely." against the flat reference
-(`tests/test_tiler.py::test_piece_netlist_matches_its_flat_reference`); rule script 5 closed
-rings; `tafgrid spans gm_stage` 11 of 11 within budget.
+One end whole, one end square. A strap's `land` can now name each end, `[from, to]`. Q2's base
+takes the whole BB pin up to TopMetal1 and TopMetal2 (10 um each) but lands on a 2 x 10 um
+square at the top of CD's top plate pin, because RB2's Metal5 strap lands on the same pin
+lower down and a whole-pin stack would overlap it. CC's bottom plate feeds Q1's base from its
+whole pin (Via4 348 cuts instead of 40) to a square of BA. BA keeps a square because e1's
+straps cross its track on Metal3 to Metal5 on their way to Re. The tail straps land on a
+square of QT's collector and on the whole A1 or B2 pin of Re.
+
+A compact VSS corner. RT now sits left of QT, turned R180, with QT mirrored (MY) so that QT's
+emitter still abuts RT's near end (A1). RT's far end (A2) is the VSS port's own pin and starts
+10.2 um past the edge of CD's bottom plate, so the 8 um Metal5 bus from the plate is short
+(it was 55 um before). QT's emitter and RT's A1
+are also joined on Metal3 and Metal4 (6 um) over both whole pins. The ring straps that cross
+those joins (QT's and RT's rings to RT's A2) moved to Metal5. The VSS and VBT ports moved along
+the bottom edge with their cells, VSS from x = 117 to 78.4 um and VBT from 67 to 119.6 um
+(centres), so the mixer's assembly must take them from there.
+
+Collectors. The C1 and C2 exits are 4 um wide on the whole CA and CB pins. Before, they were
+0.5 um Metal3, which was 1.67 ohm of Q1's collector lead at high.
 
 ### Spans
 
-`tafgrid spans gm_stage` (tafgrid.spans on the drawn shapes, 100 nm grid, kit typical sheet and
-via resistances; 2026-12-23, commit 97c0b4a). Budgets and their reasons are in "Span budgets".
+`tafgrid spans --out build gm_stage` on commit d3f9e90, 2026-12-23 (tafgrid.spans on the drawn
+shapes, 100 nm grid, both interconnect corners). Budgets and their reasons are in "Span
+budgets". The before column is the same command on the layout of commit 96017bb.
 
-| span | kind | from | to | R (ohm) | budget (ohm) |
-|---|---|---|---|---|---|
-| q1_base | lead | RFIN to CC's top plate, and CC's bottom plate | the two Q1 base bars | 0.0065 + 0.862 = 0.869 | 2 |
-| q2_base | lead | CD's top plate | the two Q2 base bars | 1.788 | 2 |
-| q1_emitter | lead | the two Q1 emitter strips | Re group A's four pads on e1 | 1.584 | 2 |
-| q2_emitter | lead | the two Q2 emitter strips | Re group B's four pads on e2 | 1.997 | 2 |
-| q1_collector | lead | the C1 port | the two Q1 collector bars | 1.733 | 2 |
-| q2_collector | lead | the C2 port | the two Q2 collector bars | 1.476 | 2 |
-| cd_return | return | CD's bottom plate | the VSS port | 0.851 | 2 |
-| emitters | pair | q1_emitter | q2_emitter | 1.584 / 1.997, 0.414 apart | 0.5 |
-| collectors | pair | q1_collector | q2_collector | 1.733 / 1.476, 0.257 apart | 0.5 |
-| tail | pair | QT's collector bars to the e1 units' tail pads | the same to the e2 units' | 0.906 / 1.016, 0.109 apart | 0.5 |
-| rt | mirror | QT's emitters to RT's near pads, RT's far pads to the VSS port | | 0.777 + 0.326 = 1.103 | 1.250 (1 % of 125.04) |
+| span | kind | from | to | typ (ohm) | high (ohm) | before, typ / high | budget (ohm) |
+|---|---|---|---|---|---|---|---|
+| q1_base | lead | RFIN to CC's top plate, and CC's bottom plate | the two Q1 base bars | 0.007 + 0.683 = 0.690 | 0.008 + 1.129 = 1.136 | 0.869 / 1.539 | 2 |
+| q2_base | lead | CD's top plate | the two Q2 base bars | 0.220 | 0.342 | 1.788 / 2.676 | 2 |
+| q1_emitter | lead | the two Q1 emitter strips | Re group A's four pads on e1 | 0.748 | 1.164 | 1.584 / 2.448 | 2 |
+| q2_emitter | lead | the two Q2 emitter strips | Re group B's four pads on e2 | 0.602 | 0.993 | 1.997 / 2.905 | 2 |
+| q1_collector | lead | the C1 port | the two Q1 collector bars | 0.253 | 0.346 | 1.733 / 2.200 | 2 |
+| q2_collector | lead | the C2 port | the two Q2 collector bars | 0.195 | 0.278 | 1.476 / 1.892 | 2 |
+| cd_return | return | CD's bottom plate | the VSS port | 0.219 | 0.318 | 0.851 / 1.233 | 2 |
+| emitters | pair | q1_emitter | q2_emitter | 0.146 apart | 0.171 apart | 0.414 / 0.456 | 0.5 |
+| collectors | pair | q1_collector | q2_collector | 0.058 apart | 0.068 apart | 0.257 / 0.308 | 0.5 |
+| tail | pair | QT's collector bars to the e1 units' tail pads | the same to the e2 units' | 0.592 / 0.582, 0.010 apart | 0.974 / 0.956, 0.018 apart | 0.109 / 0.120 | 0.5 |
+| rt | mirror | QT's emitters to RT's near pads, RT's far pads to the VSS port | | 0.467 + 0.121 = 0.589 | 0.793 + 0.235 = 1.028 | 1.103 / 1.733 | 1.250 (1 % of 125.04) |
+| cc | series | RFIN to CC's top plate, CC's bottom plate to Q1's bases | | 0.690 | 1.136 | 0.869 / 1.539 | 2 |
+| cd | series | Q2's bases to CD's top plate, CD's bottom plate to the VSS port | | 0.220 + 0.219 = 0.439 | 0.342 + 0.318 = 0.661 | 2.639 / 3.909 | 2 |
 
-q2_emitter meets its budget by 3 mohm, which is the one thin margin of the tile. In it, 0.95 ohm
-is Metal2: hbt_pair's EB track from the two middle devices to the right edge, and Re's B1 track.
-The ABBA row puts one Q1 device next to the EA pin, while both Q2 devices sit 27 um and more from
-EB's, so the Q2 leads are the longer ones. The same figure at 50 and 200 nm of grid moved by
-0.11 % at most (issue 15's run), under the margin.
+The least margin is RT's mirror at high, 0.223 ohm. Of its 1.028 ohm, 0.58 ohm is Via1 and
+0.10 ohm Metal1 inside QT and RT (the emitter escapes, the stub arrays and RT's pad arrays),
+which the tile's wiring cannot reach. The next is q1_base at high, 1.136 ohm, of which Via2 and
+Via3 on BA's 4 um square are 0.25 ohm each; BA cannot take its whole pin while e1 crosses it.
+The Q1 leads stay above the Q2 leads because the ABBA row puts one Q1 device 28 um past the end
+of EA's pin.
+
+Checks of this layout (2026-12-23, build of commit d3f9e90): signoff drc and lvs on a scratch
+configuration (`signoff run ... --only drc,lvs`) PASS; netgen (`tafgrid compare gm_stage`)
+"Circuits match uniquely."; the kit's KLayout deck (`tafgrid klvs gm_stage`) "Congratulations!
+Netlists match." (13 device pairs, 4.2 s); `tafgrid rules gm_stage` 5 closed rings; `signoff
+extract signoff/magic_c.toml gm_stage` and `tafgrid extract gm_stage` (12 nets networked, 130
+resistors). Signoff's pex, the benches and `make test` were not run on this layout.
+
+The planted cases were drawn again on this description. `tests/faults/tail_strap_narrow.patch`
+also gives Re back its square pins, as at 687f5e5, and fails tail alone (5.522 ohm apart at typ,
+6.459 at high). `tests/faults/cd_return_thin.patch` fails cd_return (82.4 ohm at typ, 163.4 at
+high) and, with it, CD's series span cd.
 
 Three layouts were measured on the way to the leads of issue 15 (`studies/gm_leads/gm_leads.py`,
-each on its own build):
+each on its own build, typical sheet and via resistances):
 
 | layout | Q1 base | Q2 base | Q1 emitter | Q2 emitter | nf_static rise, leads alone |
 |---|---|---|---|---|---|
 | 1: cells at 0.7 um tracks, straps 0.5 to 0.7 um | 7.88 | 12.41 | 16.94 | 19.69 | 1.66 to 1.86 dB |
 | 2: hbt_pair 3.0 / 4.0, Re track 3.0, 3 um straps, emitters on Metal3 and Metal4, Q2's base on TopMetal1 | 1.34 | 1.89 | 2.47 | 3.08 | 0.29 to 0.33 dB |
 | 3: hbt_pair 4.0 / 6.0, Re track 4.0, 4 um straps, emitters on Metal3, Metal4 and Metal5 (200 x 95 um) | 0.87 | 1.18 | 1.58 | 2.00 | |
-| kept: layout 3 folded to 140 x 100 um, CD under CC, Q2's base on TopMetal1 and TopMetal2 | 0.87 | 1.81 | 1.58 | 2.00 | 0.21 to 0.24 dB |
+| 97c0b4a: layout 3 folded to 140 x 100 um, CD under CC, Q2's base on TopMetal1 and TopMetal2 | 0.87 | 1.81 | 1.58 | 2.00 | 0.21 to 0.24 dB |
 
 Magic's "rc" netlist hangs each npn13G2 terminal on one node of its net (`studies/gm_leads/`,
 layout of issue 15): its base figures run from the cap plate to the RB resistor's contact (30.25
@@ -779,28 +803,31 @@ so none of them is the lead that the noise sees.
 
 ### Capacitance
 
-`signoff extract signoff/mixer.toml gm_stage`, parasitics "c", summed by net pair (fF), commit
-97c0b4a (2026-12-23):
+`signoff extract signoff/magic_c.toml gm_stage` (parasitics "c") on the build of commit
+d3f9e90, summed by net pair from `build/extracted/gm_stage.spice` (fF), with the figures of
+commit 97c0b4a (`signoff extract signoff/mixer.toml gm_stage`, also "c") beside them:
 
-| pair | value | mirror pair | value |
-|---|---|---|---|
-| b1-VSS | 50.12 | b2-VSS | 41.86 |
-| e1-VSS | 28.84 | e2-VSS | 24.24 |
-| b1-e1 | 33.93 | b2-e2 | 27.37 |
-| b1-e2 | 10.66 | b2-e1 | 6.32 |
-| C1-VSS | 17.36 | C2-VSS | 26.78 |
-| C1-e1 | 3.84 | C2-e2 | 3.39 |
-| b1-b2 | 8.80 | e1-e2 | 23.93 |
-| C1-C2 | 17.44 | tail-VSS | 33.66 |
-| RFIN-b1 | 4.78 | RFIN-VSS | 4.93 |
-| et-VSS | 14.71 | et-VBT | 20.47 |
+| pair | value | 97c0b4a | mirror pair | value | 97c0b4a |
+|---|---|---|---|---|---|
+| b1-VSS | 51.84 | 50.12 | b2-VSS | 47.46 | 41.86 |
+| e1-VSS | 31.49 | 28.84 | e2-VSS | 24.08 | 24.24 |
+| b1-e1 | 35.85 | 33.93 | b2-e2 | 47.05 | 27.37 |
+| b1-e2 | 10.64 | 10.66 | b2-e1 | 8.63 | 6.32 |
+| C1-VSS | 19.04 | 17.36 | C2-VSS | 28.85 | 26.78 |
+| C1-e1 | 3.89 | 3.84 | C2-e2 | 3.39 | 3.39 |
+| b1-b2 | 10.34 | 8.80 | e1-e2 | 31.58 | 23.93 |
+| C1-C2 | 21.68 | 17.44 | tail-VSS | 33.36 | 33.66 |
+| RFIN-b1 | 4.82 | 4.78 | RFIN-VSS | 4.90 | 4.93 |
+| et-VSS | 20.71 | 14.71 | et-VBT | 24.90 | 20.47 |
 
-All wiring: 459.8 fF, 4.1 fF over the layout of issue 16; the pairs above moved by 0.4 fF or
-less, but et-VSS (-2.3 fF, the short QT to RT joint). b1 carries more than b2 because BA lies
-next to the ring and its stubs cross the other three tracks; b2 is held by CD, so its share lands
-on a grounded node. e1 and e2 differ by 4.6 fF to VSS, 0.2 % of Re's admittance at 2.4 GHz. C1
-and C2 run side by side over the pair (17.4 fF); at 2.4 GHz that is 3.8 kOhm across the quad's
-emitters, whose own impedance is about 13 ohm.
+All wiring: 524.9 fF, 65 fF more than at 97c0b4a. The long stacks cost it. BB's stack up to
+TopMetal1 runs 50 um beside EB's stack on Metal3 to Metal5, 0.5 um away, and b2-e2 grew by
+19.7 fF. Because b2 is held at AC ground by CD, e2 now sees 71.1 fF to AC ground (e2-VSS and
+b2-e2) against e1's 31.5 fF. At 2.4 GHz that 40 fF is 1.66 kOhm beside Re's 24.87 ohm, 1.5 % of
+its admittance, and about 0.9 degrees of phase between the two degenerations. We judged that
+small against the 1.7 ohm taken off Q2's base and emitter leads at high. It is the first thing
+to undo if the LO feedthrough runs show a common-mode to differential conversion on the emitters
+(shortening the pair's `pin_um` takes BB's stack back from EB).
 
 ## quad_stage (designs/quad_stage.toml)
 
