@@ -5,7 +5,8 @@ Emitters split (ports EA, EB) or shared (port E). A closed ptap ring surrounds t
 Ports: CA CB BA BB EA EB VSS (split) or CA CB BA BB E VSS (shared).
 track_um and stub_um widen the Metal2 tracks (and their pins) and the Metal1 stubs for low lead
 resistance. emitter_pin "device" puts a Metal3 pad over each emitter (hbt_rows' emitter pads)
-as the first pin of EA, EB or E, ahead of the track's pin at the edge.
+as the first pin of EA, EB or E, ahead of the track's pin at the edge; pin_um runs each port pin
+that far along its track, for a strap's via stack.
 """
 from tafgrid import kit, netlist
 from tafgrid.cells import hbt_rows
@@ -14,7 +15,7 @@ from tafgrid.cells.hbt_rows import Dev
 NAME = "hbt_pair"
 SUB_GRID = ("sub_pitch_um", "y")   # substrate columns: contacts at most sub_pitch_um apart along y
 DEFAULTS = {"nx": 10, "m": 2, "emitters": "split", "sub_pitch_um": 2.0, "track_um": 0.7, "stub_um": 0.7,
-            "emitter_pin": "edge"}
+            "emitter_pin": "edge", "pin_um": 0.0}
 EMITTER_PINS = ("edge", "device")
 M_MAX = 4
 
@@ -50,8 +51,9 @@ def subckt(nx, m, emitters, devices, widths=None):
 
 def build(nx=DEFAULTS["nx"], m=DEFAULTS["m"], emitters=DEFAULTS["emitters"],
           sub_pitch_um=DEFAULTS["sub_pitch_um"], track_um=DEFAULTS["track_um"], stub_um=DEFAULTS["stub_um"],
-          emitter_pin=DEFAULTS["emitter_pin"]):
+          emitter_pin=DEFAULTS["emitter_pin"], pin_um=DEFAULTS["pin_um"]):
     track, stub = check(nx, m, emitters, sub_pitch_um, track_um, stub_um, emitter_pin)
+    pin = hbt_rows.check_pin(pin_um, track)
     count = {"A": 0, "B": 0}
     row = []
     for side in order(m):
@@ -64,10 +66,12 @@ def build(nx=DEFAULTS["nx"], m=DEFAULTS["m"], emitters=DEFAULTS["emitters"],
     channels = [["BA"] + emit + ["BB"], ["CA", "CB"]]
     side = {"CA": "L", "BA": "L", "EA": "L", "E": "L", "CB": "R", "BB": "R", "EB": "R"}
     built = hbt_rows.build(NAME, [row], channels, nx, kit.nm(sub_pitch_um), side, track=track, stub=stub,
-                           emitter_pads=emitter_pin == "device")
+                           emitter_pads=emitter_pin == "device", pin=pin)
     widths = hbt_rows.width_params(track_um, stub_um)
     built.subckt = subckt(nx, m, emitters, built.devices, widths)
     built.params = {"nx": nx, "m": m, "emitters": emitters, "sub_pitch_um": sub_pitch_um, **widths}
     if emitter_pin != DEFAULTS["emitter_pin"]:
         built.params["emitter_pin"] = emitter_pin
+    if pin is not None:
+        built.params["pin_um"] = pin_um
     return built

@@ -6,7 +6,7 @@ from tafgrid.cells.hbt_rows import Dev
 NAME = "hbt_single"
 SUB_GRID = ("sub_pitch_um", "y")   # substrate columns: contacts at most sub_pitch_um apart along y
 DEFAULTS = {"nx": 10, "m": 2, "sub_pitch_um": 2.0, "track_um": 0.7, "stub_um": 0.7, "collector_pin": "left",
-            "emitter_escape": "via1"}
+            "emitter_escape": "via1", "pin_um": 0.0}
 PORTS = ["C", "B", "E", "VSS"]
 M_MAX = 4
 
@@ -41,12 +41,13 @@ def subckt(nx, m, devices, widths=None):
 
 def build(nx=DEFAULTS["nx"], m=DEFAULTS["m"], sub_pitch_um=DEFAULTS["sub_pitch_um"],
           track_um=DEFAULTS["track_um"], stub_um=DEFAULTS["stub_um"], collector_pin=DEFAULTS["collector_pin"],
-          emitter_escape=DEFAULTS["emitter_escape"]):
+          emitter_escape=DEFAULTS["emitter_escape"], pin_um=DEFAULTS["pin_um"]):
     track, stub = check(nx, m, sub_pitch_um, track_um, stub_um, collector_pin, emitter_escape)
+    pin = hbt_rows.check_pin(pin_um, track)
     row = [Dev(name=f"Q{k}", c="C", b="B", e="E") for k in range(1, m + 1)]
     side = dict(SIDE, C=COLLECTOR_PINS[collector_pin])
     built = hbt_rows.build(NAME, [row], CHANNELS, nx, kit.nm(sub_pitch_um), side, track=track, stub=stub,
-                           emitter_metal2=emitter_escape == "metal2")
+                           emitter_metal2=emitter_escape == "metal2", pin=pin)
     widths = hbt_rows.width_params(track_um, stub_um)
     built.subckt = subckt(nx, m, built.devices, widths)
     built.params = {"nx": nx, "m": m, "sub_pitch_um": sub_pitch_um, **widths}
@@ -54,4 +55,6 @@ def build(nx=DEFAULTS["nx"], m=DEFAULTS["m"], sub_pitch_um=DEFAULTS["sub_pitch_u
         built.params["collector_pin"] = collector_pin
     if emitter_escape != DEFAULTS["emitter_escape"]:
         built.params["emitter_escape"] = emitter_escape
+    if pin is not None:
+        built.params["pin_um"] = pin_um
     return built
