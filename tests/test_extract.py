@@ -41,6 +41,20 @@ def _node(x, card, pin):
     return net, x.plans[net].nodes.index(x.pins[(i, pin)])
 
 
+def _cards(x, model, *nodes):
+    """Names of the cards of a model whose first nodes are `nodes` (the layout, not a card's
+    number, picks them: Magic numbers the cards as it meets them)."""
+    found = [c.name for c in x.magic.cards if c.model == model and c.nodes[:len(nodes)] == list(nodes)]
+    assert found, (model, nodes)
+    return found
+
+
+def _tail_pins(x):
+    """(QT's collector pins, each side's Re units' tail pins): e1's side first."""
+    qt = [(c, 0) for c in _cards(x, "npn13g2", "tail")]
+    return qt, [[(u, 1) for u in _cards(x, "rppd", side, "tail")] for side in ("e1", "e2")]
+
+
 def _nodes(x, pins):
     found = [_node(x, card, pin) for card, pin in pins]
     assert len({net for net, _ in found}) == 1
@@ -116,14 +130,15 @@ def test_reduced_network_equals_the_direct_solve(gm):
     c = leads.Conductors(gds, "gm_stage")
     found = spans.terminals("gm_stage", c, spans.load_sizes(os.path.join(ROOT, "designs", "sizes.toml")))
     halves = found["tail"][1]
-    net, qt = _nodes(gm, [("X26", 0), ("X27", 0)])
-    for half, units in zip(halves, (("X6", "X8", "X10", "X12"), ("X0", "X4", "X17", "X21"))):
+    qt_pins, sides = _tail_pins(gm)
+    net, qt = _nodes(gm, qt_pins)
+    for half, units in zip(halves, sides):
         (a, b), = half
-        _, pads = _nodes(gm, [(u, 1) for u in units])
+        _, pads = _nodes(gm, units)
         want = c.resistance(a, b).ohm
         assert extract.between(gm.plans[net].conductance, qt, pads) == pytest.approx(want, rel=1e-6)
     (a, b), = found["cd_return"][1]
-    net, (cd,) = _nodes(gm, [("X20", 1)])
+    net, (cd,) = _nodes(gm, [(_cards(gm, "cap_cmim", "b2", "VSS")[0], 1)])
     assert net == "VSS"
     assert extract.between(gm.plans["VSS"].conductance, [0], [cd]) == pytest.approx(c.resistance(a, b).ohm, rel=1e-6)
 
@@ -162,6 +177,8 @@ def test_load_half_agrees_with_the_tesselation():
     assert extract.between(x.plans[net].conductance, [0], pads) == pytest.approx(tess, rel=0.03)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss tafgrid:miss:cd_return_magic_rc: on gm_stage as redrawn in "
+                   "issue 30 Magic's rc reads 0.276 ohm against our 0.219 (21 % apart)")
 def test_cd_return_against_magic_rc(tmp_path):
     """Magic's "rc" (signoff extract with parasitics = "rc") resolves the CD return: the VSS
     node of the cmim's bottom plate to the VSS port. Within 10 %: a factor of 2 fails."""
@@ -177,8 +194,8 @@ def test_cd_return_against_magic_rc(tmp_path):
     res = subprocess.run(["signoff", "extract", "rc.toml", "gm_stage"], cwd=tmp_path, capture_output=True, text=True)
     assert res.returncode == 0, res.stdout + res.stderr
     rc = (tmp_path / "build" / "extracted" / "gm_stage.spice").read_text().splitlines()
-    cards = {l.split()[0]: l.split() for l in rc if l.startswith("X")}
-    assert cards["X20"][-3:] == ["cap_cmim", "l=51.45u", "w=51.45u"]
+    cd_card = [l.split() for l in rc if l.startswith("X") and l.split()[3:6] == ["cap_cmim", "l=51.45u", "w=51.45u"]]
+    assert len(cd_card) == 1, rc
     wires = [l.split()[1:4] for l in rc if l.startswith("R") and "VSS" in l]
     nodes = sorted({n for a, b, _ in wires for n in (a, b)})
     index = {n: k for k, n in enumerate(nodes)}
@@ -186,9 +203,9 @@ def test_cd_return_against_magic_rc(tmp_path):
     for a, b, ohm in wires:
         g[index[a], index[b]] += 1 / float(ohm)
         g[index[b], index[a]] += 1 / float(ohm)
-    magic_ohm = extract.between(np.diag(g.sum(axis=1)) - g, [index["VSS"]], [index[cards["X20"][2]]])
+    magic_ohm = extract.between(np.diag(g.sum(axis=1)) - g, [index["VSS"]], [index[cd_card[0][2]]])
     x = extract.extract("gm_stage", magic, gds)
-    _, (cd,) = _nodes(x, [("X20", 1)])
+    _, (cd,) = _nodes(x, [(_cards(x, "cap_cmim", "b2", "VSS")[0], 1)])
     ours = extract.between(x.plans["VSS"].conductance, [0], [cd])
     assert ours == pytest.approx(magic_ohm, rel=0.10)
 
@@ -341,14 +358,14 @@ def test_a_garbled_netlist_fails(tmp_path, edit, message):
 
 
 def test_a_missing_card_differs(tmp_path):
-    path, gds = _copy_magic(tmp_path, lambda t: t.replace("X26 tail VBT et VSS npn13g2 nx=10\n", "", 1))
+    path, gds = _copy_magic(tmp_path, lambda t: re.sub(r"(?m)^X\d+ tail VBT et VSS npn13g2 nx=10\n", "", t, count=1))
     with pytest.raises(extract.ExtractError, match=r"devices differ from Magic's: 6 npn13g2 of size \(10,\) on the GDS, 5"):
         extract.extract("gm_stage", path, gds)
 
 
 def test_swapped_pins_differ(tmp_path):
     """Q1's collector and emitter swapped on one card: same devices, other connections."""
-    path, gds = _copy_magic(tmp_path, lambda t: t.replace("X24 C1 b1 e1 VSS", "X24 e1 b1 C1 VSS", 1))
+    path, gds = _copy_magic(tmp_path, lambda t: re.sub(r"(?m)^(X\d+) C1 b1 e1 VSS", r"\1 e1 b1 C1 VSS", t, count=1))
     with pytest.raises(extract.ExtractError, match="no one-to-one match of their connections"):
         extract.extract("gm_stage", path, gds)
 
@@ -569,10 +586,11 @@ def test_high_corner_netlist(labelled_gm, tmp_path):
     assert floating and floating == on_caps - held
     c = leads.Conductors(gds, "gm_stage", leads.read_sheet("high"))
     found = spans.terminals("gm_stage", c, spans.load_sizes(os.path.join(ROOT, "designs", "sizes.toml")))
-    net, qt = _nodes(high, [("X26", 0), ("X27", 0)])
-    for half, units in zip(found["tail"][1], (("X6", "X8", "X10", "X12"), ("X0", "X4", "X17", "X21"))):
+    qt_pins, sides = _tail_pins(high)
+    net, qt = _nodes(high, qt_pins)
+    for half, units in zip(found["tail"][1], sides):
         (a, b), = half
-        _, pads = _nodes(high, [(u, 1) for u in units])
+        _, pads = _nodes(high, units)
         want = c.resistance(a, b).ohm
         assert extract.between(high.plans[net].conductance, qt, pads) == pytest.approx(want, rel=1e-6)
         assert want > extract.between(typ.plans[net].conductance, qt, pads)

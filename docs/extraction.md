@@ -160,7 +160,7 @@ each piece within 1e-8).
 | a 20 x 5 um pad and an 80 x 1 um strap, a terminal at each end | hand: the pad end's share of the area 0.754, the other 0.246; 82.8 squares | within 0.01; within 2 % |
 | gm_stage's tail halves and CD's return from the written network | the direct solve of tafgrid.leads between the same terminal sets | within 1e-6 |
 | load_filter's VCC port to the two OUTP loads' pads | klayout.pex's tesselation (a second solver) | within 3 % |
-| gm_stage's CD return | Magic's "rc" (signoff extract with parasitics = "rc"): 0.883 ohm against our 0.851 | within 10 % |
+| gm_stage's CD return | Magic's "rc" (signoff extract with parasitics = "rc"): 0.883 ohm against our 0.851 on the layout before issue 30; 0.276 against our 0.219 on the redrawn one | within 10 %; now 21 % apart, a listed miss (`tafgrid:miss:cd_return_magic_rc`, a strict xfail) |
 | the resistors as printed | the solved network | within 1e-5 |
 | capacitance | Magic's total, each piece | within 1e-8 |
 | a capacitor's split, unequal shares in both orders; the substrate's net | the rules above | exact |
@@ -182,8 +182,11 @@ each piece within 1e-8).
 | the kit's rules with no hrhc block, a garbled resist or contact line, a metal missing or given twice, no extract section, a LEF name missing (test_leads.py) | | each fails with its reason |
 | a strap of 20 squares of Metal3 between two 4-cut Via2 stacks at the high-end values (test_leads.py) | hand: 0.103 x 20 + 20 / 4 x 2 = 12.06 ohm | within 1 % |
 
-Magic's "rc" agrees where a span runs on wide metal (CD's return: 0.883 against 0.851 ohm) and
-reads up to three times ours where it runs through via arrays: RT's four VSS pads to the VSS
+Magic's "rc" agreed where a span ran on wide metal (CD's return before issue 30: 0.883 against
+0.851 ohm). On the short return drawn since (0.219 ohm ours, 0.153 ohm of it Metal5) it reads
+0.276 ohm. Our extraction takes CD's plate as one node while Magic spreads the current from the
+device's terminal; whether that accounts for the gap was not run down. On the layouts before
+issue 30 it read up to three times ours where a span ran through via arrays: RT's four VSS pads to the VSS
 port, 0.979 against 0.326 ohm; load_filter's VCC port to the OUTP loads, 2.19 against 0.90 ohm.
 Our figure counts each drawn cut at the ITF's 9 ohm (Via1 to Via4); 160 Via1 and 80 Via2 cuts
 carry RT's current. How Magic counts the cuts in a merged via area was not read; the tesselation

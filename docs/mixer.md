@@ -189,7 +189,50 @@ figures are not the rows' verdict; they show what the pieces' layouts cost.
 |---|---|
 | five_c | Magic's "c" extraction (`signoff extract`): no wire resistance |
 | five_spans | the "c" extraction with one lumped resistor for each branch of the drawn spans (`tafgrid spans`; issue 22), run at commit 68f41a5 and retired since (studies/pieces/README.md) |
-| five_r | the extraction signoff now simulates for the pieces (`tafgrid extract`, docs/extraction.md): every net a resistor network between its terminals |
+| five_r | the extraction signoff now simulates for the pieces (`tafgrid extract`, docs/extraction.md): every net a resistor network between its terminals, at typical interconnect |
+| five_r_high | the same at the kit's high-end interconnect (issue 30): the Magic rules' high-end sheet and via resistances, Magic's capacitance at the hrhc style |
+
+### The pieces at both interconnect corners (issue 30)
+
+The fifth review found the pieces' wiring had taken most of nf_static's margin: five_r read
+6.34 dB at slow, and 6.86 dB with the pieces extracted at the high-end values, because every
+capacitor's series path was outside every budget (CF1 13.3 ohm) and the leads were drawn to
+2 ohm at typical values only (design-review V1, V2). All five pieces were redrawn so that every
+span, the new series spans included, holds at both corners (docs/cells.md, "Span budgets" and
+each piece's section), and signoff now runs whole at both. Run: `studies/pieces/views.py
+--views five_r --jobs 3` and `--views five_r_high --jobs 3`, side by side on an 8-core machine,
+on 2026-12-23, with the layouts of commit 87888cd (built in a scratch tree whose five GDS are
+byte for byte the commit's; the same extraction code). Each row's worst over the five corners
+(loft_mc over the 40 samples at typ); the schematic column is the signoff run above, and
+"before" is five_r at ccdb4fe with rf_pad's ESD cells (the figures the pending list held).
+
+| row | limit | schematic | five_r before | five_r | five_r_high |
+|---|---|---|---|---|---|
+| conv_gain, dB | >= 8 | 11.70 (slow) | 10.65 (slow) | 10.94 (slow) | 10.66 (slow) |
+| nf_static, dB | <= 7 | 5.24 (slow) | 6.34 (slow) | 5.74 (slow) | 5.87 (slow) |
+| nf_pad_rise, dB | <= 0.5 | 0.014 (slowhbt_lowres) | 0.029 (slow) | 0.028 (slow) | 0.030 (slow) |
+| p1db_in, dBm | >= -15 | -11.74 (slow) | -11.28 (slow) | -11.61 (slow) | -11.50 (slow) |
+| loft_corners, dB | >= 30 | 40.31 (slowhbt_lowres) | 42.62 (slowhbt_lowres) | 44.33 (slowhbt_lowres) | 45.69 (slowhbt_lowres) |
+| loft_mc, dB | >= 30 | 37.83 (sample 34) | 36.06 (sample 7) | 38.41 (sample 21) | 38.71 (sample 21) |
+| supply_current, mA | <= 8 | 5.80 (fast) | | 5.77 (fast) | 5.74 (fast) |
+| vce_peak, V | <= 1.5 | 1.237 (slow) | 1.332 (slow) | 1.327 (slow) | 1.328 (slow) |
+| QT's least Vce at -8 dBm, V (T3) | | | | 0.415 (slowhbt_lowres) | 0.414 (slowhbt_lowres) |
+
+The same noise runs hold the 85 C cases of nf_static_hot (VCC 3.0, 3.3 and 3.6 V at each
+corner): five_r reads 6.62 dB at worst (slow, 3.0 V), five_r_high 6.77 dB (slow, 3.0 V), against
+7.31 dB on five_r at ccdb4fe and 6.07 dB on the schematic. Times: five_r's conv 45 runs in
+130.7 s, its noise, compress and dc in 179.1 s; five_r_high's 135.8 s and 179.9 s.
+
+The project's aim for this change was nf_static at most 6.2 dB at slow with typical wires and at
+most 6.5 dB with high-end wires, so that at least 0.5 dB stays for mixer_core's wires, the pad
+route and the probe mux. It reads 5.74 and 5.87 dB: 1.26 and 1.13 dB under the limit. Of the
+0.60 dB that came back at typ, 0.45 dB came with load_filter's and level_shifter's mends
+(5.89 dB at slow with those two mended alone, the series run in docs/cells.md) and 0.15 dB
+with gm_stage's, quad_stage's and bias_gen's, which were not run apart. High-end wires cost 0.13 dB of nf_static, 0.28 dB of gain and 0.11 dB of
+P1dB at slow; loft rose 1.4 dB at slowhbt_lowres. rf_pad, probe_mux and mixer_core's wiring
+are still schematic here.
+
+### Earlier runs
 
 Each row's worst over the five corners (loft_mc: over the 40 samples at typ). Runs of
 2026-12-23: five_c and five_r with the code of commit 040e372 (the layouts of issue 22; views.py with

@@ -69,6 +69,17 @@ Every other span of the five pieces was brought within its budget in the same ch
 three pairs (1.37, 0.50 and 0.80 ohm apart before, 0.002 to 0.030 after), load_filter's loads
 (1.17 to 0.08), level_shifter's drops (0.52 to 0.09) and RT's leads (1.34 % to 0.88 %).
 
+## Findings of the fifth review round (design-review V1 to V3)
+
+The reviewer built ccdb4fe, solved the spans and extracted the five pieces at the kit's
+high-end interconnect values, and ran five_r and edited copies of its netlists.
+
+| id | finding | covered by | status |
+|---|---|---|---|
+| V1 | the span budgets and the noise margin hold only at typical interconnect: 8 of 20 spans fail at the kit's high-end values, five_r's nf_static 6.86 dB at slow | the high-end values read from the kit's Magic extraction rules, never typed in (`tafgrid.leads.read_magic_corner`; `tests/test_leads.py`: two lines of the file read by eye, the nominal block equal to the ITF, a missing block, garbled lines and a missing LEF name that fail, a strap at the high-end values by hand, 12.06 ohm); `tafgrid spans` at both corners in `make rules` (`test_every_piece_span_is_measured_and_within_budget[typ]` and `[high]`, `test_high_end_interconnect_raises_every_span`); `tafgrid extract --wires high` with Magic's hrhc capacitance on a labelled flat copy (`tests/test_extract.py`: the nominal-style run against signoff's capacitance net pair by net pair, the high netlist against the direct solve at the high-end values, the failures); signoff whole at both corners in `make test` (`signoff run signoff/mixer.toml` and `-D wires=high`, `extracted =` paths from [vars]); the pieces redrawn | covered: every span of the five pieces within budget at both corners (`make rules`, 10 of 10 tables; least margins at high: gm_stage's rt 0.223 ohm, quad_stage's clo and bias_gen's cvbrf 0.495 ohm); five_r_high reads nf_static 5.87 dB at slow against 5.74 dB in five_r (layouts of 87888cd; docs/mixer.md). signoff drc, lvs and pex in both runs |
+| V2 | no budget covers a capacitor's series path, and nf_static reads it: CF1 13.3 ohm from OUTP to OUTN | the series span of every capacitor on a signal or AC-ground node, 2 ohm plate to plate at both corners (`tafgrid.spans`; budget tests at 1.999 and 2.001 ohm); its derivation by a run, CF1's links raised in five_r at slow (`studies/pieces/views.py --series`, docs/cells.md "Span budgets": 0.037 dB the first ohm a link); planted case `tests/faults/cf1_series_thin.patch` (load_filter as at ccdb4fe), failed by name by `test_planted_cf1_path_fails_the_series_span`; CF1 and CF2 redrawn with the plates' straps landing on their whole pins (19 TopVia1 cuts on CF1's top plate) and OUTP/OUTN leaving on Metal5 from CF1's pins | covered: cf1 0.168 / 0.275 ohm, cf2 0.718 / 0.974 ohm (typ / high); every other capacitor of the pieces within 2 ohm at both. docs/mixer.md says that nf_static counts this path and that nf_dsb is the switched figure |
+| V3 | a positive strike from PAD to VSS breaks diodevss down even with an ideal clamp | mixer_top's RC-triggered clamp and the transient HBM bench on the four pin pairs (architecture section 4) | open for mixer_top: listed under `tafgrid:cell:mixer_top` |
+
 ## The three circuit faults on the schematic (issue 8; R1, R2, R6, R9)
 
 Each fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug.
