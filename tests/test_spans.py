@@ -154,37 +154,33 @@ def test_an_open_span_fails_by_name(built, tmp_path, sizes):
     assert "no conductor joins it" in failed["cd_return"] and "no conductor joins it" in failed["cd"]
 
 
-# planted cases: the old drawing of gm_stage, a patch on a copy of the designs
+# planted cases: an old drawing, a patch on a copy of the designs
 
-# the spans each case fails, at typ and then at high; CD's thin return is in its series span too
-@pytest.mark.parametrize("patch, failed", [("tail_strap_narrow", ["tail"] * 2),
-                                           ("cd_return_thin", ["cd_return", "cd"] * 2)])
-def test_planted_case_fails_the_span_check(tmp_path, sizes, patch, failed, capsys):
+def _planted_rows(tmp_path, capsys, patch, tile):
+    """The FAIL rows of `tafgrid spans` on a tile built from a patched copy of designs/."""
     copy = tmp_path / "copy"
     shutil.copytree(os.path.join(ROOT, "designs"), copy / "designs")
     with open(os.path.join(ROOT, "tests", "faults", f"{patch}.patch")) as f:
         subprocess.run(["patch", "-d", str(copy), "-p1", "--forward", "--quiet"], stdin=f, check=True)
     from tafgrid import cli
     out = str(tmp_path / "build")
-    assert cli.main(["build", str(copy / "designs" / "gm_stage.toml"), "--out", out]) == 0
+    assert cli.main(["build", str(copy / "designs" / f"{tile}.toml"), "--out", out]) == 0
     capsys.readouterr()
-    assert spans.main(["gm_stage"], out, str(copy / "designs" / "sizes.toml")) == 1
-    rows = [line for line in capsys.readouterr().out.splitlines() if "FAIL" in line and line.startswith("  ")]
+    assert spans.main([tile], out, str(copy / "designs" / "sizes.toml")) == 1
+    return [line for line in capsys.readouterr().out.splitlines() if "FAIL" in line and line.startswith("  ")]
+
+
+# the spans each case fails, at typ and then at high; CD's thin return is in its series span too
+@pytest.mark.parametrize("patch, failed", [("tail_strap_narrow", ["tail"] * 2),
+                                           ("cd_return_thin", ["cd_return", "cd"] * 2)])
+def test_planted_case_fails_the_span_check(tmp_path, patch, failed, capsys):
+    rows = _planted_rows(tmp_path, capsys, patch, "gm_stage")
     assert [r.split()[0] for r in rows] == failed, rows
 
 
-def test_planted_cf1_path_fails_the_series_span(tmp_path, sizes, capsys):
+def test_planted_cf1_path_fails_the_series_span(tmp_path, capsys):
     """load_filter as drawn before the series spans (one TopVia1 cut on each plate): CF1's path
     fails by name at both corners, and CF2's with it, since the old drawing had both."""
-    copy = tmp_path / "copy"
-    shutil.copytree(os.path.join(ROOT, "designs"), copy / "designs")
-    with open(os.path.join(ROOT, "tests", "faults", "cf1_series_thin.patch")) as f:
-        subprocess.run(["patch", "-d", str(copy), "-p1", "--forward", "--quiet"], stdin=f, check=True)
-    from tafgrid import cli
-    out = str(tmp_path / "build")
-    assert cli.main(["build", str(copy / "designs" / "load_filter.toml"), "--out", out]) == 0
-    capsys.readouterr()
-    assert spans.main(["load_filter"], out, str(copy / "designs" / "sizes.toml")) == 1
-    rows = [line for line in capsys.readouterr().out.splitlines() if "FAIL" in line and line.startswith("  ")]
+    rows = _planted_rows(tmp_path, capsys, "cf1_series_thin", "load_filter")
     assert [r.split()[0] for r in rows] == ["cf1", "cf2", "cf1", "cf2"], rows
     assert all(r.split()[1] == "series" for r in rows)
