@@ -230,17 +230,29 @@ CI's budget is 60 minutes on 2 cores; a later session's machine may have only 2 
 | `make klvs` (the kit's KLayout LVS deck in deep mode, issue 25) | 15 deck runs one at a time: nine cells, then pair_tile 3.4, gm_stage 3.9, quad_stage 3.6, load_filter 3.5, level_shifter 4.0, bias_gen 4.3 s (the tiles 22.7 s); every run a match | 2 (`taskset -c 0,1`) | 55.2 | 2026-12-23 |
 | `make klvs`, the same, run just before the 2-core row above on the same tree | 15 deck runs, 3.6 to 4.8 s each (why it took longer than on 2 cores was not looked into) | 8 | 73.6 | 2026-12-23 |
 
+| `make test` in the work tree, tree of 87888cd (issue 30, the mended pieces) | layouts, `make extract` at both corners (gm_stage 52.8 s at typ and 40.4 s at high, rf_pad 15.6 and 14.8 s, the others 1.2 to 3.5 s), pytest 1140 passed, 5 failed (tests tied to gm_stage's old card numbers, mended in 9af485f) and 2 xfailed in 1023 s | 8 | | 2026-12-23 |
+| `make rules`, tree of 9af485f | the rule script and `tafgrid spans` on the five pieces and pair_tile at both corners, 12 of 12 tables | 8 | 152 | 2026-12-23 |
+| `signoff run signoff/mixer.toml`, tree of 9af485f | drc 20 s, lvs 21 s, pex 21 s, spec 111 s, faults 129 s (signoff's own figures); SIGNOFF OPEN | 2 (`taskset -c 0,1`) | 240.9 | 2026-12-23 |
+| `signoff run signoff/mixer.toml -D wires=high`, the same tree, after the run above | drc 15 s, lvs 19 s, pex 19 s, spec 114 s, faults 125 s; SIGNOFF OPEN | 2 (`taskset -c 0,1`) | 239.6 | 2026-12-23 |
+| `studies/pieces/views.py --views five_r --jobs 3` and `--views five_r_high --jobs 3`, side by side, layouts of 87888cd | each: conv (5 + 40 samples), then noise (with the 85 C cases), compress, dc | 3 each | 130.7 + 179.1; 135.8 + 179.9 | 2026-12-23 |
+| `studies/pieces/views.py --series 0,1,2,4 --corner slow`, and with `--wires high`, tree of 430ed37 | 4 noise runs at slow (and their 85 C cases) each | 2 | 6.1 to 7.0 and 6.7 to 8.4 s a run | 2026-12-23 |
+| `studies/pieces/views.py --imbalance`, on five_r (commit c66fc98) | 13 conv runs at fast | 2 | 55 | 2026-12-23 |
+| `tafgrid extract gm_stage` with the grid's LU ordered COLAMD, then MMD_AT_PLUS_A (commit 300c60a), layouts of 87888cd | one extraction each, equal to 5e-11 | 8 (not pinned; SuperLU runs on one thread) | 30.6, 17.9 | 2026-12-23 |
+
 Seconds a corner on the schematic, one thread: conv 1.4, compress 12.3, noise 0.36, probe 0.28
 (two runs, sel 0 and 1), dc under 0.3.
 
-Projection for CI on 2 cores with the extracted tile, redone with the pieces' extractions with
-wire resistance (issue 23). Measured: a conv run on mixer_top's schematic with the five pieces'
-netlists of `tafgrid extract` takes 6.8 to 7.9 s on one thread, compress 74.6 s; rf_pad,
+Projection for CI on 2 cores with the extracted tile, redone for two signoff runs (issue 30).
+Measured: each whole signoff run takes 240 s on 2 cores today, 111 to 114 s of it the spec runs
+on the schematic, and `make test` now runs two. A conv run on mixer_top's schematic with the
+five pieces' netlists of `tafgrid extract` takes 6.8 to 7.9 s on one thread, compress 74.6 s
+(issue 23's figures; five_r_high's runs took as long within 5 %, the views rows above); rf_pad,
 probe_mux and mixer_core's own wiring are still schematic there, so the tile's extraction will
-take longer, by an amount not measured. With 8 s a conv run and 80 s a compress run: conv 45 x
-8 s = 360 s; compress 5 x 80 s = 400 s; noise, probe and dc 20 runs x 3 s = 60 s; the three
-faults' runs 360 + 400 + 15 s. In all about 1,600 CPU-seconds, 13 minutes on 2 cores, plus
-today's gate (the run table's last `.ci/run` row): within the 60 minutes. conv holds the plan's
-15 s cap a run; compress does not hold its 60 s cap (74.6 s with the five pieces alone), and
-the compress bench's segments are to be shortened, or its cap met otherwise, when mixer_top's
-extraction lands.
+take longer, by an amount not measured. With 8 s a conv run and 80 s a compress run, one
+signoff run's spec on the extracted tile is conv 45 x 8 s = 360 s, compress 5 x 80 s = 400 s,
+noise, probe and dc 20 runs x 3 s = 60 s, and the three faults' runs 360 + 400 + 15 s: about
+1,600 CPU-seconds, and 3,200 for the two corners, 27 minutes on 2 cores, plus today's gate (the
+run table's last `.ci/run` row): within the 60 minutes only if the gate stays under 33 minutes.
+conv holds the plan's 15 s cap a run; compress does not hold its 60 s cap (74.6 s with the five
+pieces alone), and the compress bench's segments are to be shortened, or its cap met
+otherwise, when mixer_top's extraction lands.
