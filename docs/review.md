@@ -238,6 +238,7 @@ CI's budget is 60 minutes on 2 cores; a later session's machine may have only 2 
 | `studies/pieces/views.py --series 0,1,2,4 --corner slow`, and with `--wires high`, tree of 430ed37 | 4 noise runs at slow (and their 85 C cases) each | 2 | 6.1 to 7.0 and 6.7 to 8.4 s a run | 2026-12-23 |
 | `studies/pieces/views.py --imbalance`, on five_r (commit c66fc98) | 13 conv runs at fast | 2 | 55 | 2026-12-23 |
 | `tafgrid extract gm_stage` with the grid's LU ordered COLAMD, then MMD_AT_PLUS_A (commit 300c60a), layouts of 87888cd | one extraction each, equal to 5e-11 | 8 (not pinned; SuperLU runs on one thread) | 30.6, 17.9 | 2026-12-23 |
+| `bash .ci/run` on a clean clone beside the work tree, empty HOME, commit d1c9715 (issue 30) | venv and pip install, make test (`make sizes` ran; layouts; `make extract` at both corners, twice, gm_stage 17 to 21 s each; pytest 1144 passed and 3 xfailed, the listed misses, in 744 s; rules 15 of 15 and spans 12 of 12 tables at both corners; signoff whole at typ: drc 16 s, lvs 19 s, pex 19 s, spec 103 s, faults 108 s; then with `-D wires=high`: drc 18 s, lvs 19 s, pex 19 s, spec 105 s, faults 127 s; both SIGNOFF OPEN; pending printed); other runs of the session on the other cores | 2 (`taskset -c 0,1`) | 1492 | 2026-12-23 |
 
 Seconds a corner on the schematic, one thread: conv 1.4, compress 12.3, noise 0.36, probe 0.28
 (two runs, sel 0 and 1), dc under 0.3.
