@@ -87,13 +87,12 @@ fault-figures:
 	  echo "== $$f on $$b"; tests/faults/schematic_run.sh $$f $$b > $$out 2>&1 || true; cat $$out; \
 	  grep -q "^row $$row, \(met\|missed\) on the schematic" $$out || { echo "$$f: no figure of row $$row" >&2; exit 1; }; done
 
-# build from source, the pieces' extractions, pytest (its netgen compare of each cell and design
+# build from source, the pieces' extractions (once, as pytest's prerequisite), pytest (its netgen compare of each cell and design
 # is the one `make compare` runs), the rule script, signoff whole at both interconnect corners,
 # print the pending list
 test:
 	rm -rf build
 	$(MAKE) layouts
-	$(MAKE) extract
 	$(MAKE) pytest rules
 	signoff run signoff/mixer.toml
 	signoff run signoff/mixer.toml -D wires=high

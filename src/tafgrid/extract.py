@@ -39,6 +39,7 @@ import shutil
 import subprocess
 import sys
 import time
+import dataclasses
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -473,7 +474,7 @@ def extract(cell, magic_path, gds, itf=None, step_nm=leads.STEP_NM, wires="typ",
     source = magic
     if caps_path:
         source = labelled_caps(caps_path, magic, domains)
-        magic = Magic(magic.path, magic.cell, magic.ports, magic.cards, magic.caps, source.kept)
+        magic = dataclasses.replace(magic, kept=source.kept)
     caps = _caps(source, plans, sub)
     check_caps(cell, source, caps)
     return Extraction(cell, magic, gds, c.sheet.path, step_nm, plans, pins, resistors, caps, cards, sub, c.staired,
