@@ -45,8 +45,8 @@ cprobe probe 0 0.2p
 * vce Q6 xdut.xcore.outn xdut.xcore.c2
 * vce QF1 xdut.xcore.xls.cf1 xdut.xcore.xls.fp
 * vce QF2 xdut.xcore.xls.cf2 xdut.xcore.xls.fn
-* vce QS1 ifp xdut.xcore.xls.sp
-* vce QS2 ifn xdut.xcore.xls.sn
+* vce QS1 xdut.xcore.xls.ck1 xdut.xcore.xls.sp
+* vce QS2 xdut.xcore.xls.ck2 xdut.xcore.xls.sn
 * vce QR xdut.xcore.vbt xdut.xcore.xbias.er
 
 .control
@@ -54,6 +54,6 @@ set num_threads=1
 set numdgt=15
 tran 5p 15n 0 5p
 linearize
-wrdata conv.txt v(rf) v(ifp) v(ifn) v(xdut.xcore.xgm.b1) v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.xcore.c1) v(xdut.xcore.xgm.e1) v(xdut.xcore.c2) v(xdut.xcore.xgm.e2) v(xdut.xcore.xgm.tail) v(xdut.xcore.xgm.et) v(xdut.xcore.xls.cf1) v(xdut.xcore.xls.fp) v(xdut.xcore.xls.cf2) v(xdut.xcore.xls.fn) v(xdut.xcore.xls.sp) v(xdut.xcore.xls.sn) v(xdut.xcore.vbt) v(xdut.xcore.xbias.er)
+wrdata conv.txt v(rf) v(ifp) v(ifn) v(xdut.xcore.xgm.b1) v(xdut.xcore.outp) v(xdut.xcore.outn) v(xdut.xcore.c1) v(xdut.xcore.xgm.e1) v(xdut.xcore.c2) v(xdut.xcore.xgm.e2) v(xdut.xcore.xgm.tail) v(xdut.xcore.xgm.et) v(xdut.xcore.xls.cf1) v(xdut.xcore.xls.fp) v(xdut.xcore.xls.cf2) v(xdut.xcore.xls.fn) v(xdut.xcore.xls.ck1) v(xdut.xcore.xls.sp) v(xdut.xcore.xls.ck2) v(xdut.xcore.xls.sn) v(xdut.xcore.vbt) v(xdut.xcore.xbias.er)
 .endc
 .end

@@ -9,6 +9,6 @@ Xquad c1 c2 outp outn LOP LON VCC VSS quad_stage
 Xload outp outn VCC VSS load_filter
 Xls outp outn IFP IFN vbs VCC VSS level_shifter
 Xbias vbrf vbt vbs VCC VSS bias_gen
-XCS_1 VCC VSS cap_cmim w=51.85u l=51.85u
-XCS_2 VCC VSS cap_cmim w=51.85u l=51.85u
+XCS_1 VCC VSS cap_cmim w=51.8u l=51.8u
+XCS_2 VCC VSS cap_cmim w=51.8u l=51.8u
 .ends mixer_core

@@ -158,7 +158,7 @@ VCE_NODES = {   # budget row: (collector, emitter) in the dc bench's node names
     "gm": ("xdut.xcore.c1", "xdut.xcore.xgm.e1"),
     "quad": ("xdut.xcore.outp", "xdut.xcore.c1"),
     "follower": ("xdut.xcore.xls.cf1", "xdut.xcore.xls.fp"),
-    "sink": ("ifp", "xdut.xcore.xls.sp"),
+    "sink": ("xdut.xcore.xls.ck1", "xdut.xcore.xls.sp"),
 }
 
 

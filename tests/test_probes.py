@@ -69,12 +69,12 @@ def test_probes_read_the_moved_terminals(tmp_path):
     deck, pieces, nodes = _probes(text, tmp_path / "gm_stage.spice")
     assert nodes["QT"] == ("xdut.xcore.xgm.tail_qt", "xdut.xcore.xgm.et_qt")
     assert nodes["Q1"] == ("xdut.xcore.c1", "xdut.xcore.xgm.e1")
-    assert nodes["QS1"] == ("ifp", "xdut.xcore.xls.sp")
+    assert nodes["QS1"] == ("xdut.xcore.xls.ck1", "xdut.xcore.xls.sp")
     copy = tmp_path / "conv.sp"
     copy.write_text(probes.conv_deck(deck, nodes))
     names, pairs = conv_post.deck_columns(str(copy))
     assert ("QT", "xdut.xcore.xgm.tail_qt", "xdut.xcore.xgm.et_qt") in pairs
-    assert "xdut.xcore.xgm.tail" in names and len(names) == 22
+    assert "xdut.xcore.xgm.tail" in names and len(names) == 24
     with pytest.raises(NetlistError, match="vce QX: 0 pieces hold an npn13g2"):
         probes.probe_nodes(deck, [("QX", "xdut.xcore.xgm.tail", "xdut.xcore.xgm.e1")], pieces, HIERARCHY)
     with pytest.raises(NetlistError, match="probe xdut.xcore.xno.tail: no instance xno"):

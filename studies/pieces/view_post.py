@@ -2,6 +2,7 @@
 
     view_post.py conv DECK [RECORD]        conv_post's figures, QT's Vce at the operating point and least
     view_post.py compress DECK [FOLDER]    compress_post's figures, QT's least Vce at the top level
+    view_post.py vce_large DECK [RECORD]   vce_large_post's figure
 
 Where QT's two devices sit on nodes of their own (five_r), each figure is the lesser of theirs.
 
@@ -18,6 +19,7 @@ for sub in ("src", "benches"):
 
 import compress_post  # noqa: E402
 import conv_post  # noqa: E402
+import vce_large_post  # noqa: E402
 from tafgrid import measure  # noqa: E402
 
 QT_RECORD = "compress_vce.txt"
@@ -66,7 +68,7 @@ def compress_qt(folder, deck, level=TOP_DBM):
 
 
 def main(argv):
-    if len(argv) < 3 or argv[1] not in ("conv", "compress"):
+    if len(argv) < 3 or argv[1] not in ("conv", "compress", "vce_large"):
         print(__doc__, file=sys.stderr)
         return 2
     bench, deck = argv[1], argv[2]
@@ -82,7 +84,11 @@ def main(argv):
         figs, gains = compress_post.figures(os.path.join(where, "compress.txt"), deck)
         figs["qt_vce_top_v"] = compress_qt(where, deck)
         return figs, [f"segment {p:g} dBm: gain {g:.4f} dB" for p, g in gains]
-    return measure.run_post(f"view_post {bench}", conv if bench == "conv" else compress)
+    def vce_large():
+        path = where if where.endswith(".txt") else os.path.join(where, "vce_large.txt")
+        figs, which = vce_large_post.figures(path, deck)
+        return figs, [f"vce_peak at {which}"]
+    return measure.run_post(f"view_post {bench}", {"conv": conv, "compress": compress, "vce_large": vce_large}[bench])
 
 
 if __name__ == "__main__":

@@ -46,7 +46,7 @@ VIEWS = {
     "five_r": ("extracted_r",),
     "five_r_high": ("extracted_r_high",),
 }
-BENCHES = ("conv", "noise", "compress", "dc")
+BENCHES = ("conv", "noise", "compress", "dc", "vce_large")
 # figure: the worse of two values
 WORSE = {"gain_db": min, "gain_base_db": min, "loft_db": min, "vce_peak_v": max, "qt_vce_op_v": min,
          "qt_vce_least_v": min, "nf_static_db": max, "nf_core_db": max, "nf_pad_rise_db": max,
@@ -260,6 +260,10 @@ def make_view(sources, view, folder, extra=None):
     nodes = probes.probe_nodes(conv, probes.vce_lines(conv), pieces, hierarchy)
     with open(os.path.join(folder, "conv.sp"), "w") as f:
         f.write(probes.conv_deck(conv, nodes))
+    vce_large = deck_in(folder, "vce_large")
+    with open(os.path.join(folder, "vce_large.sp"), "w") as f:
+        f.write(probes.conv_deck(vce_large, probes.probe_nodes(vce_large, probes.vce_lines(vce_large), pieces,
+                                                               hierarchy)))
     compress = deck_in(folder, "compress")
     with open(os.path.join(folder, "compress.sp"), "w") as f:
         qt = [nodes[n] for n in nodes if n == "QT" or n.startswith("QT.")]
@@ -313,6 +317,11 @@ post = "{python} benches/noise_post.py"
 name = "compress"
 deck = "{folder}/compress.sp"
 post = "{python} {post} compress {folder}/compress.sp"
+
+[[bench]]
+name = "vce_large"
+deck = "{folder}/vce_large.sp"
+post = "{python} {post} vce_large {folder}/vce_large.sp"
 '''
     path = os.path.join(folder, "signoff.toml")
     with open(path, "w") as f:
@@ -333,16 +342,41 @@ def simulate(config_path, out, benches, samples, jobs, corner=None):
     if res.returncode not in (0, 1) or "Not a sign-off" not in res.stdout:
         raise StudyError(f"{' '.join(command)}: exit {res.returncode}\n{(res.stdout + res.stderr)[-3000:]}")
     wheres = [corner] if corner else list(CORNERS)
-    return (seconds,) + read_runs(out, benches, wheres, 0 if corner else samples)
+    return (seconds,) + read_runs(out, benches, wheres, 0 if corner else samples, crossings(corner))
 
 
-def read_runs(out, benches, wheres, samples):
+def crossings(corner=None, limits=os.path.join(ROOT, "signoff", "mixer.limits.toml")):
+    """{bench: [run folder names]} of the rows with `at` in the limits file (signoff sim's names,
+    CORNER_temp_T_vdd_V), at `corner` only where one is given."""
+    import itertools
+    import tomllib
+    with open(limits, "rb") as f:
+        rows = tomllib.load(f).get("spec", [])
+    out = {}
+    for row in rows:
+        if "at" not in row:
+            continue
+        bench = row["figure"].split(".")[0]
+        keys = list(row["at"])
+        values = [v if isinstance(v, list) else [v] for v in row["at"].values()]
+        for c in row.get("corners", list(CORNERS)):
+            if corner and c != corner:
+                continue
+            for combo in itertools.product(*values):
+                name = c + "".join(f"_{k}_{v}" for k, v in zip(keys, combo))
+                if name not in out.setdefault(bench, []):
+                    out[bench].append(name)
+    return out
+
+
+def read_runs(out, benches, wheres, samples, extra=None):
     """({bench: {where: {figure: value}}}, {bench: {where: notes}}) from the run folders of a
-    signoff sim; a missing run or figure fails."""
+    signoff sim; extra: {bench: [more run folders]} (crossings); a missing run or figure fails."""
     figures, notes = {}, {}
     for bench in benches:
         folder = os.path.join(out, "spec", bench)
-        runs = wheres + ([f"typ_sample_{k}" for k in range(1, samples + 1)] if bench == "conv" else [])
+        runs = wheres + ([f"typ_sample_{k}" for k in range(1, samples + 1)] if bench == "conv" else []) \
+            + (extra or {}).get(bench, [])
         for where in runs:
             log = os.path.join(folder, where, "run.log" if bench == "dc" else "post.log")
             if not os.path.isfile(log):
@@ -370,7 +404,8 @@ def read_runs(out, benches, wheres, samples):
 FIGURES = {"conv": ("gain_db", "gain_base_db", "loft_db", "vce_peak_v", "qt_vce_op_v", "qt_vce_least_v"),
            "noise": ("nf_static_db", "nf_core_db", "nf_pad_rise_db"),
            "compress": ("p1db_dbm", "gain_ref_db", "qt_vce_top_v"),
-           "dc": ("idd_ma",)}
+           "dc": ("idd_ma",),
+           "vce_large": ("vce_peak_v",)}
 
 
 def worst(runs, figure):
@@ -393,9 +428,13 @@ def report(view, figures, notes):
                 if note.startswith("vce_peak"):
                     lines.append(f"  {view}.{bench}.{where}: {note}")
         for name in FIGURES[bench]:
-            corners = {w: f for w, f in runs.items() if "_sample_" not in w}
+            corners = {w: f for w, f in runs.items() if w in CORNERS}
             value, where = worst(corners, name)
             lines.append(f"{view}.{bench}.{name}.worst = {value:.6g} ({where})")
+            crossed = {w: f for w, f in runs.items() if w not in CORNERS and "_sample_" not in w}
+            if crossed:
+                value, where = worst(crossed, name)
+                lines.append(f"{view}.{bench}.{name}.worst_crossing = {value:.6g} ({where})")
             samples = {w: f for w, f in runs.items() if "_sample_" in w}
             if samples:
                 value, where = worst(samples, name)

@@ -17,7 +17,8 @@ HEADER = """\
 # A resistor is `units` rppd of w_um x l_um in parallel (bar 0); a capacitor is `units` square
 # cap_cmim of side_um. The reference schematics in schematics/ hold these sizes
 # (tests/test_sizes.py). [plan]: planned currents, voltages and closed-form figures.
-# [vce.CORNER]: each HBT's Vce budget, [operating point, nominal peak]; a peak past 1.5 V is refused.
+# [vce.CORNER]: each HBT's Vce budget, [operating point, peak at RF -30 dBm, peak at RF -15 dBm],
+# at 27 C and the corner's VCC; a peak past 1.5 V is refused.
 """
 
 
@@ -66,7 +67,7 @@ def size(limits, workdir):
     tables["kit"] = {"rppd_rsh_ohm": rp.rsh, "rppd_rend_ohm_um": rp.rend,
                      "cmim_ff_um2": cm.ca * 1e15, "cmim_edge_ff_um": cm.cp * 1e15}
     tables.update(sizes)
-    tables["vce"] = {c: {k: [v[0], v[1]] for k, v in rows.items()} for c, rows in budget.items()}
+    tables["vce"] = {c: {k: list(v) for k, v in rows.items()} for c, rows in budget.items()}
     return to_toml(tables)
 
 

@@ -9,6 +9,8 @@ import math
 RS = 50.0                      # RF source (specification header)
 F_RF, F_LO, F_IF = 2.4e9, 2.3e9, 0.1e9
 RF_NOMINAL_DBM = -30.0
+# The Vce budget's large signal: the level that p1db_in asks the mixer to carry (its limit,
+# read from the specification), the vce_peak_large row's RF input.
 LO_DBM, LO_R = 0.0, 100.0      # LO available power and differential source resistance
 C_IF_LOAD = 0.5e-12            # each IF side (specification header)
 C_PROBE = 0.2e-12              # PROBE's load (specification header), seen by IFP through the mux with SEL = 0
@@ -28,7 +30,23 @@ VCE_REFUSE = 1.5               # the specification's vce_peak limit: a budget pa
 # 0.45 V it read 0.429 V at slow (studies/bias_dc), hence 0.5 V.
 V_RE = 0.5
 TAIL_VCE = 0.5                 # tail sink Vce at the operating point
-FOLLOWER_VCE = 1.0             # emitter follower Vce at the operating point
+# Emitter follower Vce at the operating point. At RF -15 dBm its Vce carries the IF twice (the
+# emitter's swing and the collector's, RC carrying the IF node's charging current) on top of
+# it; with 1.0 V QF1 read 1.455 V at slow, -40 C, 3.6 V on five_r with the loads' common-mode
+# caps (issue 38 trials), with 0.9 V 1.375 V, and 0.52 V least.
+FOLLOWER_VCE = 0.9
+# Sink Vce at the operating point, set by a collector drop RK between the IF node and each sink.
+# The sink's Vce follows VCC (0.27 V from 3.0 to 3.6 V at slow, 85 C, on five_r); without RK it
+# read 1.31 V there at the operating point and 1.509 V at RF -15 dBm (issue 38 trials).
+SINK_VCE = 0.9
+# Common mode at twice the LO at the loads: the quad's emitter nodes charge at 2 f_LO through
+# the loads, and CF between OUTP and OUTN holds only the differential mode. Part of the first
+# pole's capacitance goes from each load to VCC instead, at most this many dB of common mode
+# left at 2 f_LO against the resistive load alone.
+CM_2LO_DB = 20.0
+# Common mode at 2 f_LO at each load with resistive loads alone, RF -15 dBm: 0.133 V on five_r at
+# slow, -40 C, 3.6 V, 0.079 V on the schematic (issue 38); the budget takes 0.14 V.
+V_CM_2LO_RL = 0.14
 LO_BASE_AMP = 0.6              # differential LO amplitude at the quad bases: 0.6 V = 23 VT, full switching
 LO_DIV_I = 0.15e-3             # LO bias divider current
 GM_M = 2                       # devices a side in hbt_pair (ABBA interleave)
@@ -133,6 +151,7 @@ def size_core(npn, rp, cm, spec, mux):
     p1db_dbm = spec["p1db_min_dbm"] + P1DB_MARGIN_DB
     v_p1 = dbm_to_emf(p1db_dbm, RS)
     v_rf = dbm_to_emf(RF_NOMINAL_DBM, RS)
+    v_rf_large = dbm_to_emf(spec["p1db_min_dbm"], RS)
 
     # the IF node: the specification's load, the mux, two anti-parallel cmim of the smallest unit, wiring
     fp = POLE_OVER_IF * F_IF
@@ -211,8 +230,17 @@ def size_core(npn, rp, cm, spec, mux):
         raise SizingError("load: no R_L up to 1000 ohm gives the gain aim")
     r_l = resistor("load_filter.rl", r_load, i_half, rp)
     r_load = r_l["ohm"]
-    c_pole1 = 1 / (2 * math.pi * r_load * fp)        # to ground a side; drawn as a differential pair
-    c_f = capacitor("load_filter.cf", c_pole1 / 4, cm)  # two anti-parallel units of C/4: 2 x C/4 x 2 = C a side
+    c_pole1 = 1 / (2 * math.pi * r_load * fp)        # to ground a side, differential mode
+    # common-mode part from each load to VCC, the rest as two anti-parallel units between the
+    # loads: 2 units x C_d x 2 + C_cm = C a side
+    w_2lo = 2 * math.pi * 2 * F_LO
+    c_cm_val = math.sqrt(10 ** (CM_2LO_DB / 10) - 1) / (w_2lo * r_load)
+    if c_cm_val >= c_pole1:
+        raise SizingError(f"load: the common-mode part {c_cm_val * 1e12:.3f} pF is past the first pole's "
+                          f"{c_pole1 * 1e12:.3f} pF a side")
+    c_m = capacitor("load_filter.cm", c_cm_val, cm)
+    c_f = capacitor("load_filter.cf", (c_pole1 - c_m["ff"] * 1e-15) / 4, cm)
+    cm_left = abs(1 / (1 + 1j * w_2lo * r_load * c_m["ff"] * 1e-15))
 
     # second pole: series rppd into the IF node, the node's own two anti-parallel cmim of the smallest unit
     r_s = resistor("level_shifter.rs", r_s_val, i_f, rp)
@@ -234,6 +262,7 @@ def size_core(npn, rp, cm, spec, mux):
     lift = LO_BASE_AMP / 2 - (vbe_q1 - vbe_q2)
     gain_typ = math.prod(gain_parts(r_load, typ)) * k_cc * k_pole1
     v_if_nom = gain_parts(r_load, typ)[0] * k_pole1 * k_cc * v_rf / 2     # at the loads, a side
+    v_if_large = v_if_nom * v_rf_large / v_rf
     head = out - v_e1
     vce_gm = (head - lift + v_if_nom) / 2
     c1 = v_e1 + vce_gm
@@ -261,12 +290,13 @@ def size_core(npn, rp, cm, spec, mux):
     v_fp = out - typ.vbe_at(i_f / foll_nx)
     r_c = resistor("level_shifter.rc", (vcc - v_fp - FOLLOWER_VCE) / i_f, i_f, rp)
     v_if_dc = v_fp - i_f * r_s["ohm"]
+    r_k = resistor("level_shifter.rk", (v_if_dc - V_RE - SINK_VCE) / i_f, i_f, rp)
 
     # decoupling
     c_d = capacitor("gm_stage.cd", 1 / (2 * math.pi * F_RF * RS * X_CD_OVER_RS), cm)
     c_bias = capacitor("bias_gen.cdec", 1 / (2 * math.pi * F_RF * X_BIAS_DEC), cm)
     c_lo = capacitor("quad_stage.clo", 1 / (2 * math.pi * 2 * F_LO * r_b["ohm"] * X_LO_DEC_OVER_RB), cm)
-    c_filter = 2 * 2 * c_f["ff"] * 1e-15
+    c_filter = 2 * 2 * c_f["ff"] * 1e-15 + c_m["ff"] * 1e-15
     c_s = capacitor("mixer_core.cs", C_SUPPLY_OVER_FILTER * c_filter, cm)
 
     sizes = {
@@ -274,9 +304,9 @@ def size_core(npn, rp, cm, spec, mux):
                      "re": r_e, "rt": r_t, "rb": r_bb, "cc": c_c, "cd": c_d},
         "quad_stage": {"q_nx": quad_nx, "q_m": QUAD_M, "rtop": r_top, "rbot": r_bot, "rlo": r_b,
                        "clo": c_lo},
-        "load_filter": {"rl": r_l, "cf": c_f},
+        "load_filter": {"rl": r_l, "cf": c_f, "cm": c_m},
         "level_shifter": {"qf_nx": foll_nx, "qs_nx": sink_nx, "rc": r_c, "rs": r_s, "re": r_se,
-                          "cp": c_p},
+                          "rk": r_k, "cp": c_p},
         "bias_gen": {"qr_nx": 1, "rref": r_ref, "rsh": r_sh, "reref": r_eref, "riso": r_iso,
                      "cdec": c_bias},
         "mixer_core": {"cs": c_s},
@@ -297,18 +327,30 @@ def size_core(npn, rp, cm, spec, mux):
         "nf_db": 10 * math.log10(f_nf) + PAD_RISE_DB, "p1db_design_dbm": p1db_dbm,
         "vbrf_v": vbrf, "vbt_v": vbt, "vlo_v": vlo, "out_v": out, "c1_v": c1, "tail_v": v_tail,
         "if_dc_v": v_if_dc, "lift_v": lift,
+        "cm_2lo_left_db": 20 * math.log10(cm_left),
     }
     nets = {"i_half": i_half, "i_f": i_f, "i_ref": i_ref, "i_tail": i_tail, "re_deg": re_deg,
             "r_load": r_load, "r_s": r_s["ohm"], "vlo": vlo, "v_sh": v_sh, "gm_nx": gm_nx,
             "quad_nx": quad_nx, "foll_nx": foll_nx, "sink_nx": sink_nx, "v_if_nom": v_if_nom,
-            "r_bias": r_bias, "vcc": vcc, "r_c": r_c["ohm"]}
+            "r_bias": r_bias, "vcc": vcc, "r_c": r_c["ohm"], "r_k": r_k["ohm"],
+            "v_if_large": v_if_large, "c_node": c_node, "v_cm_2lo": V_CM_2LO_RL * cm_left}
     budget = vce_budget(npn, nets)
     return sizes, plan, budget, nets
 
 
 def vce_budget(npn, p):
-    """Vce of each HBT at each corner, operating point and nominal peak (section 5's stack).
-    The divider sets vlo; each corner's Vbe moves the nodes under it."""
+    """Vce of each HBT at each corner: operating point, peak at the nominal RF -30 dBm and peak
+    at the large RF (p1db_in's limit, -15 dBm), section 5's stack at 27 C and the corner's VCC.
+    The divider sets vlo; each corner's Vbe moves the nodes under it. The peaks add each
+    signal's amplitude: the IF a side at the loads, and at the large RF the common mode at
+    2 f_LO left at the loads. The follower's collector swings against its emitter, RC carrying
+    the current that the emitter's swing drives through RS into the IF node (1 + RC / (RS + Z)),
+    Z the IF node's capacitance at f_IF and a short at 2 f_LO."""
+    z_if = 1 / (2j * math.pi * F_IF * p["c_node"])
+    k_foll_if = abs(1 + p["r_c"] / (p["r_s"] + z_if))
+    k_foll_2lo = 1 + p["r_c"] / p["r_s"]
+    k_sink_if = abs(z_if / (p["r_s"] + z_if))
+    v_l, v_cm = p["v_if_large"], p["v_cm_2lo"]
     out = {}
     for corner, n in npn.items():
         i_half, i_f = p["i_half"], p["i_f"]
@@ -326,17 +368,20 @@ def vce_budget(npn, p):
         lift = LO_BASE_AMP / 2 - (vbe_q1 - vbe_q2)
         fp = out_dc - vbe_f
         if_dc = fp - i_f * p["r_s"]
+        foll = p["vcc"] - i_f * p["r_c"] - fp
+        sink = if_dc - i_f * p["r_k"] - V_RE
         rows = {
-            "tail": (v_tail - V_RE, v_tail - V_RE),
-            "gm": (c1 - v_e1, c1 + lift - v_e1 + p["v_if_nom"]),
-            "quad": (out_dc - c1, out_dc + p["v_if_nom"] - c1),
-            "follower": (p["vcc"] - i_f * p["r_c"] - fp, p["vcc"] - i_f * p["r_c"] - fp + p["v_if_nom"]),
-            "sink": (if_dc - V_RE, if_dc + p["v_if_nom"] - V_RE),
-            "reference": (vbe_ref, vbe_ref),
+            "tail": (v_tail - V_RE, v_tail - V_RE, v_tail - V_RE),
+            "gm": (c1 - v_e1, c1 + lift - v_e1 + p["v_if_nom"], c1 + lift - v_e1 + v_l),
+            "quad": (out_dc - c1, out_dc + p["v_if_nom"] - c1, out_dc + v_l + v_cm - c1),
+            "follower": (foll, foll + k_foll_if * p["v_if_nom"], foll + k_foll_if * v_l + k_foll_2lo * v_cm),
+            "sink": (sink, sink + k_sink_if * p["v_if_nom"], sink + k_sink_if * v_l),
+            "reference": (vbe_ref, vbe_ref, vbe_ref),
         }
-        out[corner] = {k: (round(a, 4), round(b, 4)) for k, (a, b) in rows.items()}
-        for name, (_, peak) in rows.items():
-            if peak > VCE_REFUSE:
-                raise SizingError(f"Vce budget of {name} is {peak:.3f} V at corner {corner}, "
-                                  f"past {VCE_REFUSE} V")
+        out[corner] = {k: tuple(round(x, 4) for x in v) for k, v in rows.items()}
+        for name, values in rows.items():
+            for what, peak in zip(("nominal", "large"), values[1:]):
+                if peak > VCE_REFUSE:
+                    raise SizingError(f"Vce budget of {name} is {peak:.3f} V at corner {corner} "
+                                      f"({what} RF), past {VCE_REFUSE} V")
     return out
