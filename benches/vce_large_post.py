@@ -1,7 +1,7 @@
 """vce_large post script: vce_peak_v from the vce_large bench's vce_large.txt.
 
 Reads $SIGNOFF_DIR/vce_large.txt (or the file given as the first argument) and the `* vce` lines
-and `wrdata` line of benches/vce_large.sp (or the deck given as the second argument).
+and `wrdata` line of benches/vce_large.sp.
   vce_peak_v    largest V(c) - V(e) of every HBT pair named in the deck, at the operating point
                 (t = 0) and over the kept period, 10 ns to 20 ns (one IF period after 10 ns settling)
 """
@@ -33,10 +33,9 @@ def figures(path, deck=DECK):
 
 def main(argv):
     path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "vce_large.txt")
-    deck = argv[2] if len(argv) > 2 else DECK
 
     def compute():
-        figs, which = figures(path, deck)
+        figs, which = figures(path)
         return figs, [f"vce_peak at {which}"]
     return measure.run_post("vce_large_post", compute)
 

@@ -1,5 +1,6 @@
-"""Hand checks of benches/noise_post.py, compress_post.py and probe_post.py on test decks of ideal
-parts (tests/cases/benches: noise_attenuator.sp, compress_tanh.sp, probe_ideal.sp). Each deck runs
+"""Hand checks of benches/noise_post.py, compress_post.py, probe_post.py and vce_large_post.py on
+test decks of ideal parts (tests/cases/benches: noise_attenuator.sp, compress_tanh.sp,
+probe_ideal.sp, vce_window.sp). Each deck runs
 with plain `ngspice -b` in tmp_path, no kit model; its figures are checked against closed forms.
 The post scripts also run as commands on missing and garbled files."""
 import math
@@ -21,6 +22,7 @@ sys.path.insert(0, BENCHES)
 import compress_post  # noqa: E402
 import noise_post  # noqa: E402
 import probe_post  # noqa: E402
+import vce_large_post  # noqa: E402
 
 K_T0_R = 4 * measure.K_BOLTZMANN * 290.0 * 50.0     # 4kT0R of the 50 ohm source, V^2/Hz
 
@@ -144,9 +146,37 @@ def test_probe_ideal_one_pole(tmp_path):
     assert figs["loss_db"] < 1.0             # passes 1 dB; the in-phase part, 1.2 dB, would fail
 
 
+# ---- vce_large_post: the largest Vce at the operating point and over the kept period (vce_window.sp)
+
+def vce_window(folder, **params):
+    deck = run_case(folder, "vce_window.sp", **params)
+    return vce_large_post.figures(str(folder / "vce_large.txt"), deck)
+
+
+@pytest.mark.parametrize("aa, ab, peak, which", [(0.02, 0.25, 1.25, "B"), (0.35, 0.25, 1.55, "A")])
+def test_vce_large_takes_the_greater_pair_in_either_order(tmp_path, aa, ab, peak, which):
+    """B's 2 V pulse lies in the settling time and C's 1.45 V only at t = 0, under both peaks."""
+    figs, got = vce_window(tmp_path / "a", aa=aa, ab=ab, cop=1.0)
+    assert abs(figs["vce_peak_v"] - peak) < 1e-3 and got == which
+
+
+def test_vce_large_takes_the_operating_point(tmp_path):
+    figs, got = vce_window(tmp_path / "a", cop=1.45)
+    assert abs(figs["vce_peak_v"] - 1.45) < 1e-6 and got == "C"
+
+
+def test_vce_large_fails_on_a_short_record(tmp_path):
+    deck = run_case(tmp_path / "a", "vce_window.sp")
+    text = (tmp_path / "a" / "vce_large.txt").read_text().splitlines()
+    (tmp_path / "a" / "vce_large.txt").write_text("\n".join(text[: len(text) // 2]) + "\n")
+    with pytest.raises(measure.MeasureError, match="before 20 ns"):
+        vce_large_post.figures(str(tmp_path / "a" / "vce_large.txt"), deck)
+
+
 # ---- the post scripts as commands
 
 GARBLED = {"noise_post.py": ("noise_top.txt", "2.4e9 1.7x-9 2.4e9 4.4e-10\n"),
+           "vce_large_post.py": ("vce_large.txt", "0 1 " * 22 + "\n" + "5e-12 x " + "5e-12 3 " * 21 + "\n"),
            "compress_post.py": ("compress.txt", "0 1 0 2 0 3 0 4\n5e-12 x 5e-12 2 5e-12 3 5e-12 4\n"),
            "probe_post.py": ("probe.txt", "1e8 1 0 1e8 1 0 1e8 -1 zero\n")}
 

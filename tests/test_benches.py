@@ -141,6 +141,7 @@ def missing_pairs(deck):
 
 def test_every_hbt_has_a_vce_pair():
     assert missing_pairs(os.path.join(ROOT, "benches", "conv.sp")) == []
+    assert missing_pairs(os.path.join(ROOT, "benches", "vce_large.sp")) == []
     pairs = hbt_pairs(["rf", "lop", "lon", "ifp", "ifn", "probe", "0", "vcc", "0"])
     assert len(pairs) == 21
     assert [p[0] for p in pairs if p[1] == p[2]] == ["xdut.xcore.xquad.xdq_1", "xdut.xcore.xquad.xdq_2"]
@@ -176,3 +177,34 @@ def test_vce_budget_operating_point_against_simulation(tmp_path, sizes):
         got[row] = float(m.group(1))
     for row, value in got.items():
         assert abs(value - sizes["vce"]["typ"][row][0]) <= 0.04, (row, value)
+
+
+@pytest.fixture(scope="module")
+def vce_large_typ(tmp_path_factory):
+    """Largest Vce over the vce_large bench's kept period, a budget row's device each (typ)."""
+    wd = str(tmp_path_factory.mktemp("vce_large_typ"))
+    deck = os.path.join(ROOT, "benches", "vce_large.sp")
+    run_deck(deck, wd)
+    names, _ = conv_post.deck_columns(deck)
+    w = measure.read_wrdata(os.path.join(wd, "vce_large.txt"), names)
+    keep = w["time"] >= 10e-9 - 1e-15
+    return {row: float((w[c] - w[e])[keep].max()) for row, (c, e) in VCE_NODES.items()}
+
+
+@pytest.mark.parametrize("row", ["quad", "follower", "sink"])
+def test_vce_budget_large_peak_against_vce_large(vce_large_typ, sizes, row):
+    """sizes.toml's peak at RF -15 dBm (typ) adds each signal's amplitude, so it may lie above
+    the bench's peak, by at most 60 mV; the signal part is 0.25 to 0.39 V, so a halved or
+    doubled signal term falls outside."""
+    budget = sizes["vce"]["typ"][row]
+    assert 0 <= budget[2] - vce_large_typ[row] <= 0.06, (row, budget, vce_large_typ[row])
+    signal = budget[2] - budget[0]
+    assert signal >= 0.2
+    for wrong in (budget[0] + signal / 2, budget[0] + 2 * signal):
+        assert not 0 <= wrong - vce_large_typ[row] <= 0.06
+
+
+def test_vce_budget_large_peak_bounds_the_gm_pair(vce_large_typ, sizes):
+    """The gm pair's row adds the IF at the loads to its collector's 2 f_LO lift, which its
+    collector does not carry, so it is only a bound here (1.227 V against 1.062 V read)."""
+    assert sizes["vce"]["typ"]["gm"][2] >= vce_large_typ["gm"]

@@ -25,14 +25,17 @@ GROUPS = {
        ("XDQ", NPN, "q_nx", 2), ("XDRLO", RES, "rlo", 2), ("XDRTOP", RES, "rtop", 2),
        ("XDRBOT", RES, "rbot", 2)],
     "load_filter": [("XRL1", RES, "rl", None), ("XRL2", RES, "rl", None),
-                    ("XCF1", CAP, "cf", None), ("XCF2", CAP, "cf", None), ("XDRL", RES, "rl", 2)],
+                    ("XCF1", CAP, "cf", None), ("XCF2", CAP, "cf", None),
+                    ("XCM1", CAP, "cm", None), ("XCM2", CAP, "cm", None), ("XDRL", RES, "rl", 2)],
     "level_shifter": [("XQF1", NPN, "qf_nx", None), ("XQF2", NPN, "qf_nx", None),
                       ("XQS1", NPN, "qs_nx", None), ("XQS2", NPN, "qs_nx", None),
                       ("XRC1", RES, "rc", None), ("XRC2", RES, "rc", None),
                       ("XRS1", RES, "rs", None), ("XRS2", RES, "rs", None),
                       ("XRE1", RES, "re", None), ("XRE2", RES, "re", None),
+                      ("XRK1", RES, "rk", None), ("XRK2", RES, "rk", None),
                       ("XCP1", CAP, "cp", None), ("XCP2", CAP, "cp", None),
-                      ("XDRC", RES, "rc", 2), ("XDRS", RES, "rs", 2), ("XDRE", RES, "re", 2)],
+                      ("XDRC", RES, "rc", 2), ("XDRS", RES, "rs", 2), ("XDRE", RES, "re", 2),
+                      ("XDRK", RES, "rk", 2)],
     "bias_gen": [("XQR", NPN, "qr_nx", None), ("XRREF", RES, "rref", None),
                  ("XRSH", RES, "rsh", None), ("XRER", RES, "reref", None),
                  ("XRISO", RES, "riso", None), ("XCVBRF", CAP, "cdec", None),
@@ -188,31 +191,32 @@ def test_make_sizes_regenerates_the_file(tmp_path):
 
 
 def quad_peak_vlo(npn, nets, peak, corner):
-    """The LO bias at which the quad's nominal Vce peak is `peak` at `corner`."""
+    """The LO bias at which the quad's Vce peak at the large RF is `peak` at `corner`."""
     from tafgrid.sizing import core
     n = npn[corner]
     out = nets["vcc"] - nets["i_half"] * nets["r_load"]
     vbe_q2 = n.vbe_at(nets["i_half"] / 2 / core.QUAD_M / nets["quad_nx"])
-    return out + nets["v_if_nom"] - peak + vbe_q2
+    return out + nets["v_if_large"] + nets["v_cm_2lo"] - peak + vbe_q2
 
 
 @pytest.mark.parametrize("peak, refused", [(1.499, False), (1.501, True)])
 def test_vce_budget_refused_just_past_the_limit(core_run, peak, refused):
     from tafgrid.sizing import core
     npn, (_, _, budget, nets) = core_run
-    worst = max(budget, key=lambda c: budget[c]["quad"][1])
+    worst = max(budget, key=lambda c: budget[c]["quad"][2])
     p = dict(nets, vlo=quad_peak_vlo(npn, nets, peak, worst))
     if refused:
-        with pytest.raises(core.SizingError, match=f"Vce budget of quad is 1.501 V at corner {worst},"):
+        with pytest.raises(core.SizingError, match=f"Vce budget of quad is 1.501 V at corner {worst} \\(large RF\\),"):
             core.vce_budget(npn, p)
     else:
         core.vce_budget(npn, p)
 
 
 def test_vce_budget_within_the_aim(core_run):
-    """Every HBT's planned peak is 1.35 V or less at every corner (issue 7's aim)."""
+    """Every HBT's planned peak, at RF -30 and -15 dBm, is 1.35 V or less at every corner (issue
+    7's aim)."""
     _, (_, _, budget, _) = core_run
-    worst = max(peak for rows in budget.values() for _, peak in rows.values())
+    worst = max(max(values[1:]) for rows in budget.values() for values in rows.values())
     assert worst <= 1.35
 
 

@@ -73,12 +73,14 @@ Generated from `designs/sizes.toml` by `tafgrid size-table` (run by `make sizes`
 | quad_stage | XRLO1, XRLO2 | LO bias feed to each base | rppd | 4 x w 0.5 um, l 0.52 um: 102.06 ohm |
 | quad_stage | XCLO | LO bias node decoupling | cap_cmim | 26.0 x 26.0 um: 1018.2 fF |
 | load_filter | XRL1, XRL2 | load R_L, a side | rppd | 2 x w 2.0 um, l 4.62 um: 315.14 ohm |
-| load_filter | XCF1, XCF2 | first IF pole, OUTP to OUTN | cap_cmim | 18.3 x 18.3 um: 505.3 fF |
+| load_filter | XCF1, XCF2 | first IF pole, OUTP to OUTN | cap_cmim | 12.35 x 12.35 um: 230.8 fF |
+| load_filter | XCM1, XCM2 | first IF pole and 2 f_LO common mode, each load to VCC | cap_cmim | 26.95 x 26.95 um: 1093.8 fF |
 | level_shifter | XQF1, XQF2 | emitter followers | npn13G2 | Nx=2 |
 | level_shifter | XQS1, XQS2 | follower sinks | npn13G2 | Nx=2 |
-| level_shifter | XRC1, XRC2 | follower collector drop | rppd | w 1.0 um, l 4.02 um: 1105.97 ohm |
+| level_shifter | XRC1, XRC2 | follower collector drop | rppd | w 1.0 um, l 4.99 um: 1355.91 ohm |
 | level_shifter | XRS1, XRS2 | level shift and second IF pole | rppd | w 1.0 um, l 2.65 um: 752.95 ohm |
 | level_shifter | XRE1, XRE2 | sink emitter resistor | rppd | w 1.0 um, l 4.58 um: 1250.26 ohm |
+| level_shifter | XRK1, XRK2 | sink collector drop | rppd | w 1.0 um, l 1.25 um: 392.21 ohm |
 | level_shifter | XCP1, XCP2 | second IF pole, IFP to IFN | cap_cmim | 5.0 x 5.0 um: 38.3 fF |
 | bias_gen | XQR | reference diode | npn13G2 | Nx=1 |
 | bias_gen | XRREF | reference resistor | rppd | w 0.5 um, l 13.02 um: 6850.05 ohm |
@@ -86,7 +88,7 @@ Generated from `designs/sizes.toml` by `tafgrid size-table` (run by `make sizes`
 | bias_gen | XRER | reference emitter resistor | rppd | w 0.5 um, l 4.58 um: 2500.53 ohm |
 | bias_gen | XRISO | VBT to VBS | rppd | w 0.5 um, l 9.43 um: 4999.96 ohm |
 | bias_gen | XCVBRF, XCVBT, XCVBS | bias decoupling, each | cap_cmim | 20.95 x 20.95 um: 661.7 fF |
-| mixer_core | XCS | supply decoupling | cap_cmim | 2 x 51.85 x 51.85 um: 8081.9 fF |
+| mixer_core | XCS | supply decoupling | cap_cmim | 2 x 51.8 x 51.8 um: 8066.3 fF |
 | rf_pad | XDN | ESD diode VSS to PAD | diodevss_2kv | 1 of the kit's size: 32.97 fF, rs 5.71 ohm |
 | rf_pad | XDP | ESD diode PAD to VCC | diodevdd_2kv | 1 of the kit's size: 16.92 fF, rs 8.27 ohm |
 | probe_mux | XMNP, XMNN | gate NMOS | sg13_hv_nmos | w 2.0 um, l 0.45 um |
