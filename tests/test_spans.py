@@ -121,10 +121,10 @@ def test_an_unknown_tile_and_garbled_sizes_fail(tmp_path, capsys):
     assert "sizes.toml" in capsys.readouterr().err
 
 
-def _edited(built, tmp_path, edit):
-    ly, top = kit.read_gds(os.path.join(built, "gds", "gm_stage.gds"), "gm_stage", RuntimeError)
+def _edited(built, tmp_path, edit, tile="gm_stage"):
+    ly, top = kit.read_gds(os.path.join(built, "gds", f"{tile}.gds"), tile, RuntimeError)
     edit(ly, top)
-    path = str(tmp_path / "gm_stage.gds")
+    path = str(tmp_path / f"{tile}.gds")
     ly.write(path)
     return path
 
@@ -153,6 +153,41 @@ def test_an_open_span_fails_by_name(built, tmp_path, sizes):
     assert set(failed) == {"cd_return", "cd"}, table.text()
     assert "no conductor joins it" in failed["cd_return"] and "no conductor joins it" in failed["cd"]
 
+
+
+def _cut(ly, top, metal, gap):
+    shapes = top.shapes(kit.layer(ly, metal))
+    for shape in [s for s in shapes.each() if s.bbox().overlaps(gap)]:
+        shapes.insert(db.Region(shape.bbox()) - db.Region(gap))
+        shapes.erase(shape)
+
+
+def test_level_shifter_sinks_are_found_through_rk(tables):
+    """Each sink_drops half runs from the IF port to RK's pad and from RK's far pad to the sink's
+    collector, so both of its parts are real wire and no collector lies on the IF port."""
+    for wires in spans.CORNERS:
+        found = {s.name: s for s in tables[("level_shifter", wires)].spans}
+        assert all(side > 1.0 for side in found["sink_drops"].sides), found["sink_drops"].row()
+
+
+def test_a_sink_cut_off_its_rk_fails_only_the_sink_spans(built, tmp_path, sizes):
+    def cut_ck1(ly, top):
+        _cut(ly, top, "Metal3", db.Box(0, 52500, 2000, 54000))   # ck1 between QS1's collector and RK1
+    table = spans.measure("level_shifter", _edited(built, tmp_path, cut_ck1, "level_shifter"), sizes)
+    failed = {s.name: s.error for s in table.spans if not s.ok}
+    assert set(failed) == {"sink_drops", "re1"}, table.text()
+    assert "0 sink collectors on RK1's far pad" in failed["sink_drops"]
+    assert "0 sink collectors on RK1's far pad" in failed["re1"]
+
+
+def test_a_follower_cut_off_its_rs_fails_only_the_follower_spans(built, tmp_path, sizes):
+    def cut_fn(ly, top):
+        for metal in ("Metal4", "Metal5"):
+            _cut(ly, top, metal, db.Box(16500, 114000, 20000, 115000))   # fn between RS2 and QF2
+    table = spans.measure("level_shifter", _edited(built, tmp_path, cut_fn, "level_shifter"), sizes)
+    failed = {s.name: s.error for s in table.spans if not s.ok}
+    assert set(failed) == {"followers", "drops"}, table.text()
+    assert "0 follower emitters on RS2" in failed["followers"]
 
 # planted cases: an old drawing, a patch on a copy of the designs
 

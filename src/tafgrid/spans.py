@@ -288,28 +288,55 @@ def load_filter(c, sizes):
 
 
 def level_shifter(c, sizes):
-    def side(k, net):
+    def ends(k, net):
+        """(RS's pad on the IF pin, RK's), told apart by what their far pads reach: a follower's
+        emitter beyond RS, a sink's collector beyond RK. Either one tells the two apart, so an open
+        far end fails only its own side's spans."""
         def find(f):
-            pads, emitters, collectors = c.rppd(), c.npn("emitter"), c.npn("collector")
-            pin = port(c, net)
-            out = expect(c.on_net(pads, pin[0]), 1, f"rppd pads on {net}")
-            near = other_pads(pads, out)
-            if not near:
-                raise leads.LeadError(f"no far pad of RS{k}")
-            qf_e = expect(c.on_net(emitters, near[0]), 1, f"follower emitters on RS{k}")
-            qs_c = expect(c.on_net(collectors, pin[0]), 1, f"sink collectors on {net}")
-            qf_c = same_devices(collectors, qf_e)
-            top = expect(c.on_net(pads, qf_c[0]), 1, f"RC pads on follower {k}'s collector")
-            return {"follower": [(qf_e, near), (out, pin)],
-                    "drop": [(port(c, "VCC"), other_pads(pads, top)), (top, qf_c)],
-                    "sink": resistor(c, same_devices(emitters, qs_c), port(c, "VSS"), f"QS{k}")}
+            pads = c.rppd()
+            on_pin = expect(c.on_net(pads, port(c, net)[0]), 2, f"rppd pads on {net} (RS{k} and RK{k})")
+            beyond = {kind: [t for t in on_pin if c.on_net(c.npn(kind), other_pads(pads, [t])[0])]
+                      for kind in ("emitter", "collector")}
+            rs, rk = beyond["emitter"], beyond["collector"]
+            if len(rs) > 1 or len(rk) > 1 or any(t in rk for t in rs) or not (rs or rk):
+                raise leads.LeadError(f"RS{k} and RK{k} can't be told apart on {net}: far pads on "
+                                      f"{len(rs)} follower emitters and {len(rk)} sink collectors")
+            rs = rs or [t for t in on_pin if t not in rk]
+            return rs, [t for t in on_pin if t not in rs]
         return find
 
-    f = Found(ifp=side(1, "IFP"), ifn=side(2, "IFN"), **capacitors(c, {"cp1": ("IFP", "IFN"), "cp2": ("IFN", "IFP")}))
+    def follower(k, net):
+        def find(f):
+            pads, collectors = c.rppd(), c.npn("collector")
+            out = getattr(f, f"{net.lower()}_ends")[0]
+            near = other_pads(pads, out)
+            qf_e = expect(c.on_net(c.npn("emitter"), near[0]), 1, f"follower emitters on RS{k}")
+            qf_c = same_devices(collectors, qf_e)
+            top = expect(c.on_net(pads, qf_c[0]), 1, f"RC pads on follower {k}'s collector")
+            return {"follower": [(qf_e, near), (out, port(c, net))],
+                    "drop": [(port(c, "VCC"), other_pads(pads, top)), (top, qf_c)]}
+        return find
+
+    def sink(k, net):
+        """The sink's collector, found through RK from the IF pin, and RE's leads."""
+        def find(f):
+            own = getattr(f, f"{net.lower()}_ends")[1]
+            far = other_pads(c.rppd(), own)
+            if not far:
+                raise leads.LeadError(f"no far pad of RK{k}")
+            qs_c = expect(c.on_net(c.npn("collector"), far[0]), 1, f"sink collectors on RK{k}'s far pad")
+            return {"drop": [(port(c, net), own), (far, qs_c)],
+                    "sink": resistor(c, same_devices(c.npn("emitter"), qs_c), port(c, "VSS"), f"QS{k}")}
+        return find
+
+    f = Found(ifp_ends=ends(1, "IFP"), ifn_ends=ends(2, "IFN"), ifp=follower(1, "IFP"), ifn=follower(2, "IFN"),
+              ifp_sink=sink(1, "IFP"), ifn_sink=sink(2, "IFN"),
+              **capacitors(c, {"cp1": ("IFP", "IFN"), "cp2": ("IFN", "IFP")}))
     re = lambda: sizes["level_shifter"]["re"]["ohm"]  # noqa: E731
     return {"followers": ("pair", lambda: (f.ifp["follower"], f.ifn["follower"])),
             "drops": ("pair", lambda: (f.ifp["drop"], f.ifn["drop"])),
-            "re1": ("mirror", lambda: f.ifp["sink"], re), "re2": ("mirror", lambda: f.ifn["sink"], re),
+            "sink_drops": ("pair", lambda: (f.ifp_sink["drop"], f.ifn_sink["drop"])),
+            "re1": ("mirror", lambda: f.ifp_sink["sink"], re), "re2": ("mirror", lambda: f.ifn_sink["sink"], re),
             "cp1": ("series", lambda: f.cp1), "cp2": ("series", lambda: f.cp2)}
 
 
@@ -330,8 +357,8 @@ NAMES = {
                  "collectors": "pair", "tail": "pair", "rt": "mirror", "cc": "series", "cd": "series"},
     "quad_stage": {"emitters": "pair", "outputs": "pair", "lo": "pair", "clo": "series"},
     "load_filter": {"loads": "pair", "cf1": "series", "cf2": "series"},
-    "level_shifter": {"followers": "pair", "drops": "pair", "re1": "mirror", "re2": "mirror", "cp1": "series",
-                      "cp2": "series"},
+    "level_shifter": {"followers": "pair", "drops": "pair", "sink_drops": "pair", "re1": "mirror", "re2": "mirror",
+                      "cp1": "series", "cp2": "series"},
     "bias_gen": {"rer": "mirror", "cvbrf": "series", "cvbt": "series", "cvbs": "series"},
     "pair_tile": {},
 }

@@ -164,6 +164,8 @@ HALVES = {
                                      pins("rppd", "end", 1, end="IFN", other="fn")),
     ("level_shifter", "drops"): (pins("npn13g2", "collector", 1, collector="cf1"),
                                  pins("npn13g2", "collector", 1, collector="cf2")),
+    ("level_shifter", "sink_drops"): (pins("npn13g2", "collector", 1, collector="ck1"),
+                                      pins("npn13g2", "collector", 1, collector="ck2")),
 }
 # (case, tile, pins) of the pair budget's check: one half of each pair kind takes the extra
 IMBALANCE = [("degeneration", "gm_stage", Q2_EMITTERS),
