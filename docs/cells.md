@@ -1180,36 +1180,52 @@ is of an earlier run.
 ## level_shifter (designs/level_shifter.toml)
 
 The emitter followers QF1/QF2 with their collector drops RC1/RC2, the level-shift resistors
-RS1/RS2, the sinks QS1/QS2 with RE1/RE2, and the second-pole caps CP1/CP2. QF1/QF2 are one
-hbt_pair (Nx=2, one device a side) and so are QS1/QS2; each resistor pair is one rppd_array of
-two groups, so each pair shares a ring and its dummies. The tile is one column, 20 x 150 um,
-3000 um2, with the signal going down: OUTP and OUTN in at the followers' bases, RS, the IF node
-with its caps, the sinks, RE at the bottom.
+RS1/RS2, the sinks QS1/QS2 with RE1/RE2 and their collector drops RK1/RK2, and the second-pole
+caps CP1/CP2. QF1/QF2 are one hbt_pair (Nx=2, one device a side) and so are QS1/QS2. Each
+resistor pair is one rppd_array of two groups, so each pair shares a ring and its dummies. The
+tile is one column, 20 x 175 um (3500 um2), with the signal going down: OUTP and OUTN in at the
+followers' bases, RS, the IF node with its caps, RK, the sinks, and RE at the bottom. It was
+20 x 150 um before RK was added and RC grew from 4.02 to 4.99 um. RK's row takes 20 um, and RC's
+longer units need six rows instead of five (25.3 um against 24.4 um of cell height).
 
 | inst | cell | parameters | slots (um, x and y) |
 |---|---|---|---|
 | xre | rppd_array | RE1 (A, VSS to sp), RE2 (B, sn to VSS): w 1.0, l 4.58, track_um 2.0 | 5-20, 0-25 |
-| xqs | hbt_pair | QS1 (A), QS2 (B): nx 2, m 1, track_um 2.0, stub_um 2.0, emitter_pin device; bases on VBS | 0-20, 25-55 |
-| xcp1 | cmim_array | CP1: top IFP, bottom IFN, 5 um, top_pin_um 3.8 | 5-20, 55-65 |
-| xcp2 | cmim_array, R180 | CP2: top IFN, bottom IFP, 5 um, top_pin_um 3.8 | 5-20, 65-75 |
-| xrs | rppd_array, MX | RS1 (A, fp to IFP), RS2 (B, IFN to fn): w 1.0, l 2.65, track_um 2.0 | 5-20, 75-95 |
-| xqf | hbt_pair, MY | QF1 (B, on the left), QF2 (A, on the right): nx 2, m 1, track_um 2.0, stub_um 2.0 | 0-20, 95-125 |
-| xrc | rppd_array, MX | RC1 (A, VCC to cf1), RC2 (B, cf2 to VCC): w 1.0, l 4.02, track_um 3.0 | 5-20, 125-150 |
+| xqs | hbt_pair | QS1 (A), QS2 (B): nx 2, m 1, track_um 2.0, stub_um 2.0, emitter_pin device; bases on VBS, collectors on ck1, ck2 | 0-20, 25-55 |
+| xrk | rppd_array, MX | RK1 (A, IFP to ck1), RK2 (B, ck2 to IFN): w 1.0, l 1.25, track_um 2.0 | 5-20, 55-75 |
+| xcp1 | cmim_array | CP1: top IFP, bottom IFN, 5 um, top_pin_um 3.8 | 5-20, 75-85 |
+| xcp2 | cmim_array, R180 | CP2: top IFN, bottom IFP, 5 um, top_pin_um 3.8 | 5-20, 85-95 |
+| xrs | rppd_array, MX | RS1 (A, fp to IFP), RS2 (B, IFN to fn): w 1.0, l 2.65, track_um 2.0 | 5-20, 95-115 |
+| xqf | hbt_pair, MY | QF1 (B, on the left), QF2 (A, on the right): nx 2, m 1, track_um 2.0, stub_um 2.0 | 0-20, 115-145 |
+| xrc | rppd_array, MX | RC1 (A, VCC to cf1), RC2 (B, cf2 to VCC): w 1.0, l 4.99, track_um 3.0 | 5-20, 145-175 |
 
-| port | side | metal | from |
-|---|---|---|---|
-| OUTP, OUTN | left, right | Metal3 | the followers' base tracks (BB, BA) |
-| IFP, IFN | left, right | Metal5, 3.8 um | CP1's TOP pin (IFP) and BOT pin (IFN) |
-| VBS | bottom | Metal5 | the sinks' base track (BA; BB strapped to it on Metal5) |
-| VCC | top | Metal3, 3 um | RC2's supply track, and RC1's through the VCC plate |
-| VSS | bottom | Metal3, 2 um | RE's far-end track; every ring is strapped to it |
+| port | side | position (um) | metal | from |
+|---|---|---|---|---|
+| OUTP | left | y 125.96 | Metal3 | the followers' BB track |
+| OUTN | right | y 118.46 | Metal3 | the followers' BA track |
+| IFP | left | y 78.34 | Metal5, 3.8 um | CP1's TOP pin |
+| IFN | right | y 78.34 | Metal5, 3.8 um | CP1's BOT pin |
+| VBS | bottom | x 1.0 | Metal5 | the sinks' base track (BA; BB strapped to it on Metal5) |
+| VCC | top | x 15.1 | Metal3, 3 um | RC2's supply track, and RC1's through the VCC plate |
+| VSS | bottom | x 6.0 | Metal3, 2 um | RE's far-end track; every ring is strapped to it |
+
+Every port kept its side. OUTP, OUTN, IFP and IFN moved 20 um up the edges with the rows above
+RK, and VCC stayed at x 15.1 on the new top edge.
 
 Each side's wires are the other's mirror image: the collector, emitter and IF straps are 2 um
 wide, the followers' emitters on Metal4 with a Metal5 strap over each, and the sinks' emitters
 on Metal3. The IF nodes run from RS on Metal3 onto CP2's pins, then on Metal5 and Metal4 side by
-side down to CP1's pins, where IFP and IFN leave the tile on Metal5. Every IF landing covers its
-whole pin. The reference writes XRC2, XRS2 and XRE1 in the order the arrays draw them, and holds
-the six rppd dummies (XDRC, XDRS, XDRE).
+side down to CP1's pins, where IFP and IFN leave the tile on Metal5. From CP1's pins a Metal3
+strap runs down to RK's upper channel (IFP to A1, IFN to B2), and from RK's lower channel
+(A2 on ck1, B1 on ck2) a Metal3 strap runs down each edge of the tile onto the sinks' collector
+tracks (CA, CB). Every IF and ck landing covers its whole pin. The reference writes XRC2, XRS2,
+XRK2 and XRE1 in the order the arrays draw them, and holds the eight rppd dummies (XDRC, XDRK,
+XDRS, XDRE).
+
+RK is turned over (MX) like RS and RC, so its IF ends face the caps above and its ck ends face
+the sinks below, and no two straps cross. In each channel of an rppd_array the X2 track lies
+next to the ring and has the longer stubs. With IFP on A1 and IFN on B2, each RK half has one
+end on an X2 track (IFN at the top, ck1 at the bottom), so the halves carry one long stub each.
 
 The collector drops first stood 0.518 ohm apart, for the reason load_filter's loads did: VCC
 left from RC1's pin and a 2 um strap ran across to RC2's. RC now has 3 um tracks and the same
@@ -1241,19 +1257,29 @@ Metal3, one Via3 stack fewer on the far lead. What is left at the high corner is
 pads (10 Via1 cuts a pad, 2.0 ohm on each of the near and far leads) and the Via2 cuts (1.7 ohm
 on the near lead, 1.0 on the far).
 
-Drawn spans at both interconnect corners (`tafgrid spans load_filter level_shifter`, commit
-c29d5ac, 2026-12-23), with the figures of 96017bb. A follower half is its emitter to RS's near
-pad plus RS's far pad to the IF port; a drop half is the VCC port to RC's far pad plus RC's near
-pad to the follower's collector. Pairs are held within 0.5 ohm, a mirror's two leads within 1 %
-of RE (12.503 ohm), a series span (port to top plate plus bottom plate to the other port) to
-2 ohm.
+### Spans
+
+`tafgrid spans` finds each sink through RK. Of the two rppd pads on an IF port, RS's far pad
+reaches a follower's emitter and RK's far pad a sink's collector, and the sink's emitters then
+lead to RE. Either far end tells the two pads apart, so a cut on one side's ck strap fails only
+sink_drops and that side's RE span (`tests/test_spans.py`).
+
+A follower half is its emitter to RS's near pad plus RS's far pad to the IF port. A drop half is
+the VCC port to RC's far pad plus RC's near pad to the follower's collector. A sink drop half is
+the IF port to RK's pad on it plus RK's far pad to the sink's collector. Pairs are held within
+0.5 ohm, a mirror's two leads within 1 % of RE (12.503 ohm), and a series span (port to top
+plate plus bottom plate to the other port) to 2 ohm. The figures below are from
+`tafgrid spans --out build level_shifter` at commit 7e415f8 (2026-12-24), with those of 96017bb
+for comparison.
 
 | span | corner | half 1, RE1 or top link (ohm) | half 2, RE2 or bottom link (ohm) | figure (ohm) | margin (ohm) |
 |---|---|---|---|---|---|
 | followers | typ | 7.510 + 2.930 = 10.440 | 7.878 + 2.565 = 10.443 | 0.003 apart | 0.497 |
 | followers | high | 15.056 + 5.234 = 20.289 | 15.491 + 4.655 = 20.146 | 0.143 apart | 0.357 |
-| drops | typ | 1.326 + 3.561 = 4.887 | 1.578 + 3.223 = 4.801 | 0.085 apart | 0.415 |
-| drops | high | 2.468 + 6.071 = 8.539 | 2.785 + 5.646 = 8.431 | 0.108 apart | 0.392 |
+| drops | typ | 1.446 + 3.561 = 5.007 | 1.696 + 3.223 = 4.920 | 0.087 apart | 0.413 |
+| drops | high | 2.609 + 6.071 = 8.680 | 2.924 + 5.646 = 8.570 | 0.110 apart | 0.390 |
+| sink_drops | typ | 2.423 + 3.923 = 6.346 | 2.815 + 3.696 = 6.511 | 0.164 apart | 0.336 |
+| sink_drops | high | 4.501 + 6.996 = 11.497 | 5.149 + 6.721 = 11.871 | 0.373 apart | 0.127 |
 | re1, re2 | typ | 3.270 + 1.826 = 5.096 (0.41 %) | 3.135 + 2.571 = 5.706 (0.46 %) | | 7.406, 6.796 |
 | re1, re2 | high | 5.613 + 3.569 = 9.182 (0.73 %) | 5.439 + 4.458 = 9.897 (0.79 %) | | 3.321, 2.606 |
 | cp1 | typ | 0.207 | 0.016 | 0.222 | 1.778 |
@@ -1265,37 +1291,58 @@ of RE (12.503 ohm), a series span (port to top plate plus bottom plate to the ot
 | cp1 at 96017bb | typ / high | 4.100 / 7.171 | 1.952 / 3.232 | 6.052 / 10.404 | -4.052 / -8.404 |
 | cp2 at 96017bb | typ / high | 3.699 / 6.702 | 1.481 / 2.680 | 5.180 / 9.382 | -3.180 / -7.382 |
 
-The drops did not move. The follower halves grew by about 0.8 ohm at typ, since the IF ports
-moved from RS down to CP1, 20 um lower. With 2 um exits the left side's 5 um leg (every array
-stands 5 um from the tile's left edge and 3.4 um from its right) put 0.26 ohm more on IFP's half
-at the high corner; the 3.8 um exits take that to 0.143. The first IF layout with the ports at
-CP1 and 2 um TOP pins gave cp2 2.033 ohm at the high corner, and with a 3.8 um IFN exit 1.916,
-hence the wider pins. RE2's far pad reaches the VSS port 0.89 ohm farther than RE1's at the high
-corner, because the VSS exit leaves from RE1's end of the far-end track.
+Every span holds at both corners. The least margin as a share of its budget is re2's at the
+high corner (2.606 ohm, 21 %), and the least pair margin is sink_drops at the high corner
+(0.127 ohm). IFN's half of sink_drops is the heavier at the IF end, because B2 is RK's X2 track
+on top, and IFP's half is the heavier at the collector end, where A2 is the X2 track below. The
+two do not cancel, since the IF end of each half also holds the strap from CP1's pin and its
+via stacks. The followers, RE and the caps did not move with the redraw, since the rows from RS
+to CP1 and from the sinks down kept their spacing. The drops' VCC halves grew by about 0.12 ohm
+at typ in the redrawn RC row.
 
-Checks (commit c29d5ac, 2026-12-23, the runs of load_filter's table): signoff drc and lvs
-passed, netgen "Circuits match uniquely." (`tafgrid compare level_shifter`), the kit's deck
-"Congratulations! Netlists match." (15 device pairs), the extraction with wire resistance 13
-nets networked in 34 resistors, the rule script five closed rings (both hbt_pair variants at
-1.55 um substrate pitch). Wiring by net pair, Magic "c" (`make extract`, fF, same commit, with
-e6741b0's figures in parentheses where they differ):
+The history of the other spans, with the figures of 96017bb above, is as follows. The follower
+halves grew by about 0.8 ohm at typ when the IF ports moved from RS down to CP1, 20 um lower.
+With 2 um exits the left side's 5 um leg (every array stands 5 um from the tile's left edge and
+3.4 um from its right) put 0.26 ohm more on IFP's half at the high corner; the 3.8 um exits take
+that to 0.143. The first IF layout with the ports at CP1 and 2 um TOP pins gave cp2 2.033 ohm at
+the high corner, and with a 3.8 um IFN exit 1.916, hence the wider pins. RE2's far pad reaches
+the VSS port 0.89 ohm farther than RE1's at the high corner, because the VSS exit leaves from
+RE1's end of the far-end track.
+
+### Checks and wiring
+
+The runs at commit 7e415f8 (2026-12-24) were these. Signoff's drc and lvs passed in a scratch
+configuration with level_shifter alone (`signoff run signoff/scratch.toml --only drc,lvs`: "no
+violation", "22 devices and 7 ports match"). netgen gave "Circuits match uniquely."
+(`tafgrid compare level_shifter`), and the kit's deck "Congratulations! Netlists match." with 18
+device pairs (`tafgrid klvs`). The rule script found six closed rings. `make extract` networked
+15 nets in 36 resistors, and build/extracted_r/typ/level_shifter.spice holds RK1 from IFP to ck1
+and RK2 from ck2 to IFN (Magic names them X2 and X11), with QS1 and QS2 on ck1 and ck2. The
+extraction ran without load_filter (`PIECES` set to the other four), because load_filter's
+layout does not yet hold the common-mode caps of its reference and signoff's extraction stops on
+it.
+
+Wiring by net pair, Magic "c" from the same extraction, in fF, with c29d5ac's figures in
+parentheses where they differ:
 
 | pair | value | mirror pair | value |
 |---|---|---|---|
-| IFP-VSS | 11.96 (10.98) | IFN-VSS | 11.79 (11.33) |
-| IFP-IFN | 5.95 (5.79) | | |
-| OUTP-fp | 3.83 | OUTN-fn | 5.94 |
+| IFP-VSS | 9.93 (11.96) | IFN-VSS | 9.62 (11.79) |
+| IFP-IFN | 3.94 (5.95) | | |
+| ck1-VSS | 6.57 | ck2-VSS | 6.88 |
+| OUTP-fp | 3.83 | OUTN-fn | 5.95 (5.94) |
 | OUTP-VSS | 2.65 | OUTN-VSS | 4.49 |
-| VBS-sp | 7.23 (6.73) | VBS-sn | 5.72 (5.39) |
+| VBS-sp | 7.23 | VBS-sn | 5.72 |
 | cf1-VSS | 7.96 | cf2-VSS | 6.82 |
-| fp-VSS | 7.01 | fn-VSS | 6.47 |
-| VCC-VSS | 6.55 | | |
+| fp-VSS | 7.01 | fn-VSS | 6.48 (6.47) |
+| VCC-VSS | 6.98 (6.55) | | |
 
-The tile's wiring is 137.36 fF against 133.99 fF at e6741b0. VBS-sp and VBS-sn grew by 0.50
-and 0.33 fF: the emitter straps now come down from the pads over the row and cross both VBS
-tracks (BA and BB) on Metal3, where the Metal4 straps crossed BA alone. VBS is held by CVBS in
-bias_gen. Pole 2 moves by -2.99 % at typ and -3.11 % at most with both tiles extracted
-(`studies/if_chain/if_chain.py`, same commit), against -2.86 and -2.98 % at e6741b0.
+The tile's wiring is 149.77 fF against 137.36 fF at c29d5ac. The IF nodes lost about 2 fF each
+to VSS and 2 fF between them, because the sinks' collector tracks now sit on ck1 and ck2 behind
+RK. ck1 and ck2 carry 13.45 fF to VSS between them. The IF-chain study
+(`studies/if_chain/if_chain.py`) was not run again, since it needs load_filter's extraction, so
+pole 2's shift with the extracted tiles is still the -2.99 % (typ) and -3.11 % (worst) of
+c29d5ac.
 
 ## bias_gen (designs/bias_gen.toml)
 
