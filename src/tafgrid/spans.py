@@ -287,24 +287,23 @@ def load_filter(c, sizes):
             "cf2": ("series", lambda: f.cf2)}
 
 
-def level_shifter(c, sizes):
-    def ends(k, net):
-        """(RS's pad on the IF pin, RK's), told apart by what their far pads reach: a follower's
-        emitter beyond RS, a sink's collector beyond RK. Either one tells the two apart, so an open
-        far end fails only its own side's spans."""
-        def find(f):
-            pads = c.rppd()
-            on_pin = expect(c.on_net(pads, port(c, net)[0]), 2, f"rppd pads on {net} (RS{k} and RK{k})")
-            beyond = {kind: [t for t in on_pin if c.on_net(c.npn(kind), other_pads(pads, [t])[0])]
-                      for kind in ("emitter", "collector")}
-            rs, rk = beyond["emitter"], beyond["collector"]
-            if len(rs) > 1 or len(rk) > 1 or any(t in rk for t in rs) or not (rs or rk):
-                raise leads.LeadError(f"RS{k} and RK{k} can't be told apart on {net}: far pads on "
-                                      f"{len(rs)} follower emitters and {len(rk)} sink collectors")
-            rs = rs or [t for t in on_pin if t not in rk]
-            return rs, [t for t in on_pin if t not in rs]
-        return find
+def rs_and_rk(c, k, net):
+    """level_shifter's (RS pad, RK pad) on IF port `net`, told apart by what their far pads
+    reach: a follower's emitter beyond RS, a sink's collector beyond RK. Either one tells the two
+    apart, so an open far end fails only its own side's spans."""
+    pads = c.rppd()
+    on_pin = expect(c.on_net(pads, port(c, net)[0]), 2, f"rppd pads on {net} (RS{k} and RK{k})")
+    beyond = {kind: [t for t in on_pin if c.on_net(c.npn(kind), other_pads(pads, [t])[0])]
+              for kind in ("emitter", "collector")}
+    rs, rk = beyond["emitter"], beyond["collector"]
+    if len(rs) > 1 or len(rk) > 1 or any(t in rk for t in rs) or not (rs or rk):
+        raise leads.LeadError(f"RS{k} and RK{k} can't be told apart on {net}: far pads on "
+                              f"{len(rs)} follower emitters and {len(rk)} sink collectors")
+    rs = rs or [t for t in on_pin if t not in rk]
+    return rs, [t for t in on_pin if t not in rs]
 
+
+def level_shifter(c, sizes):
     def follower(k, net):
         def find(f):
             pads, collectors = c.rppd(), c.npn("collector")
@@ -329,8 +328,8 @@ def level_shifter(c, sizes):
                     "sink": resistor(c, same_devices(c.npn("emitter"), qs_c), port(c, "VSS"), f"QS{k}")}
         return find
 
-    f = Found(ifp_ends=ends(1, "IFP"), ifn_ends=ends(2, "IFN"), ifp=follower(1, "IFP"), ifn=follower(2, "IFN"),
-              ifp_sink=sink(1, "IFP"), ifn_sink=sink(2, "IFN"),
+    f = Found(ifp_ends=lambda f: rs_and_rk(c, 1, "IFP"), ifn_ends=lambda f: rs_and_rk(c, 2, "IFN"),
+              ifp=follower(1, "IFP"), ifn=follower(2, "IFN"), ifp_sink=sink(1, "IFP"), ifn_sink=sink(2, "IFN"),
               **capacitors(c, {"cp1": ("IFP", "IFN"), "cp2": ("IFN", "IFP")}))
     re = lambda: sizes["level_shifter"]["re"]["ohm"]  # noqa: E731
     return {"followers": ("pair", lambda: (f.ifp["follower"], f.ifn["follower"])),

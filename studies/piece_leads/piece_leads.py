@@ -17,7 +17,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "src"))
 
 from tafgrid import leads  # noqa: E402
-from tafgrid.spans import device, expect, other_pads, port, resistor  # noqa: E402
+from tafgrid.spans import device, expect, other_pads, port, resistor, rs_and_rk  # noqa: E402
 
 
 def plates(c, pin):
@@ -47,21 +47,21 @@ def emitter_resistor(c, emitters, name, vss):
 
 
 def level_shifter(c):
-    """RS: follower emitter to its pad, its far pad to the IF port, to the sink's collector and to
-    the node's plates. RE: sink emitter to its pad, far pad to VSS. RC: VCC to its pad, far pad
-    to the follower's collector."""
+    """RS: follower emitter to its pad, its far pad to the IF port, to RK's pad (the sink's feed)
+    and to the node's plates. RE: sink emitter to its pad, far pad to VSS. RC: VCC to its pad, far
+    pad to the follower's collector."""
     pads, vcc, vss = c.rppd(), port(c, "VCC"), port(c, "VSS")
     emitters, collectors = c.npn("emitter"), c.npn("collector")
     cases = {}
     for k, net in ((1, "IFP"), (2, "IFN")):
         pin = port(c, net)
-        out = expect(c.on_net(pads, pin[0]), 1, f"rppd pads on {net}")
+        out, feed = rs_and_rk(c, k, net)
         near = other_pads(pads, out)
         follower = expect(c.on_net(emitters, near[0]), 1, f"follower emitters on RS{k}")
-        sink = expect(c.on_net(collectors, pin[0]), 1, f"sink collectors on {net}")
+        sink = expect(c.on_net(collectors, other_pads(pads, feed)[0]), 1, f"sink collectors on RK{k}")
         cases[f"rs{k}_emitter"] = (follower, near)
         cases[f"rs{k}_out"] = (out, pin)
-        cases[f"rs{k}_sink"] = (out, sink)
+        cases[f"rs{k}_sink"] = (out, feed)
         cases[f"rs{k}_caps"] = (out, plates(c, pin[0]))
         sink_emitter = [t for t in emitters if device(t) == device(sink[0])]
         cases.update(emitter_resistor(c, sink_emitter, f"re{k}", vss))
