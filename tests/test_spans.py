@@ -121,10 +121,10 @@ def test_an_unknown_tile_and_garbled_sizes_fail(tmp_path, capsys):
     assert "sizes.toml" in capsys.readouterr().err
 
 
-def _edited(built, tmp_path, edit):
-    ly, top = kit.read_gds(os.path.join(built, "gds", "gm_stage.gds"), "gm_stage", RuntimeError)
+def _edited(built, tmp_path, edit, tile="gm_stage"):
+    ly, top = kit.read_gds(os.path.join(built, "gds", f"{tile}.gds"), tile, RuntimeError)
     edit(ly, top)
-    path = str(tmp_path / "gm_stage.gds")
+    path = str(tmp_path / f"{tile}.gds")
     ly.write(path)
     return path
 
@@ -139,6 +139,21 @@ def test_a_terminal_not_found_fails_its_spans_only(built, tmp_path, sizes):
     failed = {s.name: s.error for s in table.spans if not s.ok}
     assert set(failed) == {"q1_base", "cc"}, table.text()
     assert "no label RFIN" in failed["q1_base"] and "no label RFIN" in failed["cc"]
+
+
+def test_common_mode_caps_hang_on_the_vcc_port(built, tmp_path, sizes):
+    """CM1 and CM2 run from their output ports to VCC: without VCC's label they fail with the
+    loads, and the pole caps, which never reach VCC, still pass."""
+    def drop_vcc(ly, top):
+        shapes = top.shapes(kit.layer(ly, "Metal5.text"))
+        for shape in [s for s in shapes.each() if s.is_text() and s.text_string == "VCC"]:
+            shapes.erase(shape)
+    table = spans.measure("load_filter", os.path.join(built, "gds", "load_filter.gds"), sizes)
+    assert {s.name: s.kind for s in table.spans if s.name.startswith("cm")} == {"cm1": "series", "cm2": "series"}
+    table = spans.measure("load_filter", _edited(built, tmp_path, drop_vcc, "load_filter"), sizes)
+    failed = {s.name: s.error for s in table.spans if not s.ok}
+    assert set(failed) == {"loads", "cm1", "cm2"}, table.text()
+    assert all("VCC" in e for e in failed.values())
 
 
 def test_an_open_span_fails_by_name(built, tmp_path, sizes):
@@ -179,8 +194,9 @@ def test_planted_case_fails_the_span_check(tmp_path, patch, failed, capsys):
 
 
 def test_planted_cf1_path_fails_the_series_span(tmp_path, capsys):
-    """load_filter as drawn before the series spans (one TopVia1 cut on each plate): CF1's path
-    fails by name at both corners, and CF2's with it, since the old drawing had both."""
+    """load_filter's pole caps on thin links (single TopVia1 and TopVia2 cuts): CF1's path fails
+    by name at both corners, and CF2's with it, since the patch thins both; the loads and the
+    common-mode caps pass."""
     rows = _planted_rows(tmp_path, capsys, "cf1_series_thin", "load_filter")
     assert [r.split()[0] for r in rows] == ["cf1", "cf2", "cf1", "cf2"], rows
     assert all(r.split()[1] == "series" for r in rows)

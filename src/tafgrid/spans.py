@@ -282,9 +282,11 @@ def load_filter(c, sizes):
             return [(vcc, supply), (out, pin)]
         return find
 
-    f = Found(outp=load("OUTP"), outn=load("OUTN"), **capacitors(c, {"cf1": ("OUTP", "OUTN"), "cf2": ("OUTN", "OUTP")}))
+    f = Found(outp=load("OUTP"), outn=load("OUTN"),
+              **capacitors(c, {"cf1": ("OUTP", "OUTN"), "cf2": ("OUTN", "OUTP"), "cm1": ("OUTP", "VCC"),
+                               "cm2": ("OUTN", "VCC")}))
     return {"loads": ("pair", lambda: (f.outp, f.outn)), "cf1": ("series", lambda: f.cf1),
-            "cf2": ("series", lambda: f.cf2)}
+            "cf2": ("series", lambda: f.cf2), "cm1": ("series", lambda: f.cm1), "cm2": ("series", lambda: f.cm2)}
 
 
 def level_shifter(c, sizes):
@@ -329,7 +331,7 @@ NAMES = {
                  "q1_collector": "lead", "q2_collector": "lead", "cd_return": "return", "emitters": "pair",
                  "collectors": "pair", "tail": "pair", "rt": "mirror", "cc": "series", "cd": "series"},
     "quad_stage": {"emitters": "pair", "outputs": "pair", "lo": "pair", "clo": "series"},
-    "load_filter": {"loads": "pair", "cf1": "series", "cf2": "series"},
+    "load_filter": {"loads": "pair", "cf1": "series", "cf2": "series", "cm1": "series", "cm2": "series"},
     "level_shifter": {"followers": "pair", "drops": "pair", "re1": "mirror", "re2": "mirror", "cp1": "series",
                       "cp2": "series"},
     "bias_gen": {"rer": "mirror", "cvbrf": "series", "cvbt": "series", "cvbs": "series"},
