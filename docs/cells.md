@@ -1068,114 +1068,108 @@ of 4275e55.
 
 ## load_filter (designs/load_filter.toml)
 
-The loads RL1 (VCC to OUTP) and RL2 (OUTN to VCC) and the first IF pole. RL1 and RL2 are the two
-groups of one rppd_array, two 2 x 4.62 um units each, interleaved ABBA between dummies, so they
-share one centroid. CF1 and CF2 (18.3 um cap_cmim each, 505 fF) sit between OUTP and OUTN with
-their plates turned against each other, as the schematic has them: CF1's top plate is on OUTP,
-CF2's on OUTN, so each output carries one top and one bottom plate. The tile is a column, 25 x
-65 um, 1625 um2.
+The loads RL1 (VCC to OUTP) and RL2 (OUTN to VCC), the first IF pole and the common-mode caps.
+RL1 and RL2 are the two groups of one rppd_array, two 2 x 4.62 um units each, interleaved ABBA
+between dummies, so they share one centroid. The pole is split by mode. CF1 and CF2 (12.35 um
+cap_cmim each, 230.8 fF) sit between OUTP and OUTN with their plates turned against each other,
+as the schematic has them, so each output carries one top and one bottom plate. CM1 (OUTP to
+VCC) and CM2 (OUTN to VCC), 26.95 um each (1093.8 fF), hold the common mode at twice the LO.
+Their top plates are on the outputs and their bottom plates on VCC, so the bottom plates'
+substrate share lands on the supply. The tile is 70 x 60 um, 4200 um2 (it was 25 x 65 um,
+1625 um2, before the common-mode caps); the two CMs alone take 70 x 30 um of it.
 
 | inst | cell | parameters | slots (um, x and y) |
 |---|---|---|---|
-| xcf1 | cmim_array | CF1: top OUTP (left pin), bottom OUTN (right pin) | 5-30, 0-20 |
-| xcf2 | cmim_array, R180 | CF2: top OUTN (right pin), bottom OUTP (left pin) | 5-30, 20-40 |
-| xrl | rppd_array, MX | RL1 (A), RL2 (B): w 2.0, l 4.62, 2 units a group, track_um 3.0 | 5-30, 40-65 |
+| xcm1 | cmim_array | CM1: top OUTP (left pin, 3.1 um), bottom VCC (right pin) | 0-35, 30-60 |
+| xcm2 | cmim_array, MY | CM2: top OUTN (right pin, 3.1 um), bottom VCC (left pin) | 35-70, 30-60 |
+| xrl | rppd_array, MX | RL1 (A), RL2 (B): w 2.0, l 4.62, 2 units a group, track_um 3.0 | 25-50, 5-30 |
+| xcf2 | cmim_array, R180 | CF2: top OUTN (right pin, 5.9 um), bottom OUTP (left pin) | 0-25, 15-30 |
+| xcf1 | cmim_array | CF1: top OUTP (left pin, 5.9 um), bottom OUTN (right pin) | 0-25, 0-15 |
 
-| port | side | metal | from |
-|---|---|---|---|
-| OUTP | left | Metal5, 2 um | CF1's TOP pin (its top plate) |
-| OUTN | right | Metal5, 2 um | CF1's BOT pin (its bottom plate) |
-| VCC | top | Metal3, 3 um | RL2's supply track, and RL1's through the VCC plate |
-| VSS | top | Metal4 | the array's ring |
+| port | side | metal | place (um) | from |
+|---|---|---|---|---|
+| OUTP | left | TopMetal2, 3.1 um | 42.6 to 45.7 above the bottom | CM1's top plate pin |
+| OUTN | right | TopMetal2, 3.1 um | 42.6 to 45.7 above the bottom | CM2's top plate pin |
+| VCC | top | Metal5, 2 um | 32.6 to 34.6 from the left | CM1's bottom plate pin |
+| VSS | top | Metal4, 0.5 um | 35.55 to 36.05 from the left | the rppd array's ring |
 
-OUTP runs down the left side from RL1's track to CF2's bottom plate and on to CF1's top plate,
-where it leaves the tile; OUTN does the same on the right. A 2 um Metal3 strap runs from RL's
-track onto CF2's pin, and from there a Metal5 and a Metal4 strap side by side run down to CF1's
-pin. Every landing covers its whole pin (`land = "pin"`): 168 Via3 and 168 Via4 cuts on each of
-CF2's pins, and a column of 19 TopVia1 cuts on each TOP pin. The exits leave on Metal5 straight
-from CF1's pins, so both ports sit 8.9 to 10.9 um above the tile's bottom, level with CF1. The
-two sides are mirror images but for 3.2 um: the array is 21.6 um wide in a 25 um slot, so RL2's
-pins stand 3.2 um left of the cap pins and OUTN's Metal3 strap jogs where OUTP's runs straight.
+The two CMs fill the top row. CM2 is mirrored, so the bottom-plate pins meet in the middle of the
+tile and the tiler joins them by abutment. VCC leaves upward from that pair, and RL sits right
+below it, turned over so that its supply tracks face the caps. Two 2 um Metal5 straps run from
+RL's supply pins to the caps' bottom-plate pins, and the Metal3 plate over the supply channel
+joins RL1's and RL2's supply as before. VCC is kept off Metal4 there, so VSS can leave upward
+from RL's ring on Metal4 under CM2's bottom-plate pin.
 
-Why the ports sit at CF1. Each capacitor's series span runs from one port to its top plate and
-from its bottom plate to the other port, at most 2 ohm at both interconnect corners. CF1 holds
-the load node at 2.4 GHz, where the mixer's noise figure is read. At 96017bb the outputs left
-from RL's tracks (OUTP 43 to 45 um above the tile's bottom, OUTN 46.5 to 48.5 um) and reached
-CF1 through a chain of 2 um landings on CF2's pins. On the way to CF1's top plate the current
-crossed three stacks of 20 Via3 and 20 Via4 cuts and one TopVia1 cut, and from CF1's bottom
-plate it climbed onto CF2's top pin through one TopVia1 cut and came back down through another,
-since the two straps there landed on separate squares. That was 13.3 ohm at typ and 25.6 ohm at
-the high corner. With the ports at CF1's own pins no via lies between port and plate but CF1's
-TopVia1 column, and cf1 is 0.17 and 0.28 ohm. The first layout of this tile also let the
-outputs leave from CF1's pins, but over one TopVia1 cut a landing, so the load current crossed
-both caps' stacks (13.6 ohm from RL1 to its port). Now the load current runs on Metal5 and
-Metal4 to the port; the TopVia1 column beside it carries a share worth 0.015 ohm of RL1's half
-at the high corner.
+The top plates of the CMs are on the tile's edges, and the output ports leave from them. Each load
+reaches its port through a 3 um Metal3 strap from its output track to the whole of the CM's top
+pin. The pole caps stand in a column at the lower left, as in the old tile: a Metal5 and a Metal4
+strap side by side join CF2's bottom plate to CF1's top plate (OUTP) and CF2's top plate to CF1's
+bottom plate (OUTN). A 3.1 um TopMetal2 strap then runs from CF1's top pin up to CM1's top pin
+(OUTP), and one from CF2's top pin across the CMs to CM2's top pin (OUTN). TopMetal2 is 0.015
+ohm a square at the high corner, so these 40 to 70 um runs cost little and the cuts at their ends
+matter more.
+The pole caps' top pins are therefore 5.9 um wide (`top_pin_um`), which gives three columns of
+TopVia2 and six of TopVia1 (15 and 72 cuts) where a 2 um pin holds one of each, and every landing
+covers its whole pin. The CMs' top pins are widened to 3.1 um only. At 3.3 um the cell would come
+within the tiler's 0.24 um spacing of its neighbour's abutted VCC pin, which the tiler does not
+know to be the same net.
 
-The supply tracks end at opposite edges of the array (RL1's A1 on the left, RL2's B2 on the
-right), so no pin lies midway for the VCC exit. VCC first left from RL1's pin and a 2 um Metal3
-strap ran 20 um across to RL2's, which put 1.06 ohm more on RL2's supply than on RL1's, and the
-pair stood 1.17 ohm apart. Now every track of the array is 3 um wide (it still fits its 25 um
-row), VCC leaves from RL2's pin, and two 3 um straps from RL1's pin, one running across first
-and one climbing first, cover the supply channel as one Metal3 plate. A 3 um pin on the tile's
-edge takes no wider strap, hence two. RL1's supply now carries the plate, 0.14 ohm more than
-RL2's, while RL2's output strap jogs, 0.22 ohm more than RL1's at typ. The wider tracks and their
-larger via arrays took every part down, by 0.37 ohm or more.
+Each span runs between the tile's own ports. A loads half is the VCC port to its load's supply
+pads plus its output pads to its output port, held within 0.5 ohm of the other half. A series
+span is the first port to the cap's top plate plus its bottom plate to the second port: OUTP to
+OUTN for CF1, OUTN to OUTP for CF2, OUTP to VCC for CM1 and OUTN to VCC for CM2, at most 2 ohm
+each. Figures from `tafgrid spans --out build load_filter` at commit eec2335, with each part
+solved on the same GDS:
 
-Drawn spans at both interconnect corners (`tafgrid spans load_filter level_shifter`, commit
-c29d5ac, 2026-12-23), with the figures of 96017bb, the layout before it. Each loads half is the
-VCC port to its load's supply pads plus its output pads to its output port, held within 0.5 ohm
-of the other. A series span is the OUTP port to the cap's top plate plus its bottom plate to the
-OUTN port (CF2 the other way round), at most 2 ohm.
-
-| span | corner | RL1 half or top link (ohm) | RL2 half or bottom link (ohm) | figure (ohm) | margin (ohm) |
+| span | corner | first half or top link (ohm) | second half or bottom link (ohm) | figure (ohm) | margin (ohm) |
 |---|---|---|---|---|---|
-| loads | typ | 0.905 + 1.500 = 2.405 | 0.769 + 1.717 = 2.486 | 0.081 apart | 0.419 |
-| loads | high | 1.465 + 2.283 = 3.748 | 1.305 + 2.519 = 3.824 | 0.076 apart | 0.424 |
-| cf1 | typ | 0.149 | 0.019 | 0.168 | 1.832 |
-| cf1 | high | 0.253 | 0.022 | 0.275 | 1.725 |
-| cf2 | typ | 0.412 | 0.306 | 0.718 | 1.282 |
-| cf2 | high | 0.585 | 0.389 | 0.974 | 1.026 |
-| loads at 96017bb | typ / high | 1.607 / 2.695 | 1.524 / 2.588 | 0.083 / 0.107 apart | 0.417 / 0.393 |
-| cf1 at 96017bb | typ / high | 5.541 / 10.751 | 7.792 / 14.810 | 13.332 / 25.561 | -11.332 / -23.561 |
-| cf2 at 96017bb | typ / high | 3.516 / 6.487 | 1.168 / 2.314 | 4.684 / 8.801 | -2.684 / -6.801 |
+| loads | typ | 1.393 + 2.335 = 3.728 | 1.541 + 2.131 = 3.672 | 0.055 apart | 0.445 |
+| loads | high | 2.262 + 3.305 = 5.567 | 2.438 + 3.058 = 5.496 | 0.071 apart | 0.429 |
+| cf1 | typ | 0.183 | 0.470 | 0.653 | 1.347 |
+| cf1 | high | 0.296 | 0.686 | 0.981 | 1.019 |
+| cf2 | typ | 0.310 | 0.413 | 0.723 | 1.277 |
+| cf2 | high | 0.469 | 0.601 | 1.070 | 0.930 |
+| cm1 | typ | 0.091 | 0.100 | 0.191 | 1.809 |
+| cm1 | high | 0.178 | 0.117 | 0.295 | 1.705 |
+| cm2 | typ | 0.092 | 0.124 | 0.216 | 1.784 |
+| cm2 | high | 0.179 | 0.145 | 0.324 | 1.676 |
 
-At the high corner CF1's top link is 0.213 ohm of TopVia1 and 0.033 ohm of Metal5; the rest of
-the span is Metal5. CF2 lies one cap farther from the ports, so each of its links carries the
-Metal5 and Metal4 run between the two caps. The Metal4 strap beside the Metal5 one took cf2
-from 1.317 to 0.974 ohm at the high corner; a third strap on Metal3 took it to 0.892 ohm in a
-trial and was left out. The load halves grew by about 0.8 ohm at typ, since the load current
-now runs down to ports at CF1. That is 0.25 % of RL's 315 ohm, and the halves stay alike.
+The least margin is cf2's at both corners, 64 % of its budget at typ and 47 % at high. Each pole
+cap's far link is the larger one, since it runs through the other pole cap's pins and the
+TopMetal2 strap to the far port. For comparison, the old column drawn with the new 12.35 um caps
+read cf2 1.188 and 1.578 ohm, because a 2 um pin of that cap holds one column of 12 TopVia1
+cuts. The loads
+halves are larger than in the old column (3.7 against 2.7 and 3.0 ohm at typ), because the ports
+now sit at the CMs, but that is about 1 % of RL's 315 ohm and the halves stay within 0.07 ohm.
 
 Planted case. `tests/faults/cf1_series_thin.patch` is a deliberate test bug: applied to a copy
-of designs/, it puts back load_filter as drawn at 96017bb. Built and spanned, it fails cf1
-(13.332 ohm at typ, 25.561 ohm at high) and cf2 (4.684 and 8.801 ohm) at both corners, and
-passes loads. No test applies it yet.
+of designs/, it puts the pole caps back on 2 um top pins, lands the TopMetal2 straps on 2 um
+squares (one TopVia2 cut each) and joins the caps' plates by one 2 um Metal4 strap on squares
+(one TopVia1 cut on each top plate). Built and spanned, it fails cf1 (6.143 ohm at typ, 11.486 ohm
+at high) and cf2 (6.106 and 11.443 ohm) at both corners, and passes loads, cm1 and cm2.
+`test_planted_cf1_path_fails_the_series_span` applies it.
 
-Checks (commit c29d5ac, 2026-12-23), each on the tile as built:
+Checks at commit eec2335, each on the tile as built:
 
 | check | command | result |
 |---|---|---|
-| drc, lvs | `signoff run` of a scratch configuration holding load_filter and level_shifter, `--only drc,lvs` | drc 2 of 2 passed, lvs 2 of 2 passed |
-| netgen | `tafgrid compare load_filter` | "Circuits match uniquely." (`tests/test_tiler.py` fails a reference with one RL2 unit's ends swapped) |
-| kit's deck | `tafgrid klvs --out build load_filter` | "Congratulations! Netlists match." (5 device pairs) |
-| extraction | `signoff extract signoff/magic_c.toml`, then `tafgrid extract --out build load_filter` | 3 nets networked, 30 resistors, VSS lumped |
+| drc, lvs | `signoff run` of a scratch configuration holding load_filter alone, `--only drc,lvs` | drc "no violation"; lvs "10 devices and 4 ports match" |
+| netgen | `tafgrid compare load_filter` | "Circuits match uniquely." |
+| kit's deck | `tafgrid klvs --out build load_filter` | "Congratulations! Netlists match." (7 device pairs) |
+| extraction | `signoff extract signoff/magic_c.toml`, then `tafgrid extract --out build load_filter` at typ and high | 3 nets networked, 51 resistors, VSS lumped; the four cap_cmim (CF1, CF2 at 12.35 um, CM1, CM2 at 26.95 um) in build/extracted_r/typ/load_filter.spice |
 | rules | `tafgrid rules --out build load_filter` | one closed ring |
 
-Wiring by net pair, Magic "c" (`make extract`, fF, same commit, with e6741b0's figures in
-parentheses):
+Wiring by net pair, Magic "c" (build/extracted/load_filter.spice, same commit, fF):
 
 | pair | value | pair | value |
 |---|---|---|---|
-| OUTP-VSS | 15.88 (13.50) | OUTN-VSS | 14.64 (12.47) |
-| OUTP-OUTN | 13.85 (10.91) | VCC-VSS | 9.60 (9.60) |
+| OUTP-VSS | 26.04 | OUTN-VSS | 25.71 |
+| OUTP-VCC | 7.04 | OUTN-VCC | 7.74 |
+| OUTP-OUTN | 15.79 | VCC-VSS | 28.88 |
 
-The tile's wiring is 62.62 fF against 55.12 fF at e6741b0. The Metal5 and Metal4 straps down
-each side add about 2.4 fF to each output and 2.9 fF across them, in parallel with CF1 and CF2's
-1011 fF. With this extraction `studies/if_chain/if_chain.py`
-(same commit) moves pole 1 by -2.07 % at typ and -2.31 % at most with load_filter alone, -2.62 %
-at most with both tiles, against -1.69, -1.89 and -2.19 % at e6741b0. The table under "IF poles"
-is of an earlier run.
+The outputs' shares to VSS differ by 0.33 fF and their shares to VCC by 0.70 fF, next to the
+CMs' 1094 fF. The figures under "IF poles" and the area summary under "The five pieces in the
+benches" are of the old tile.
 
 ## level_shifter (designs/level_shifter.toml)
 
