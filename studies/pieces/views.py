@@ -173,7 +173,8 @@ IMBALANCE = [("degeneration", "gm_stage", Q2_EMITTERS),
              ("followers", "level_shifter", HALVES[("level_shifter", "followers")][1]),
              ("degeneration, e1 side", "gm_stage", Q1_EMITTERS)]
 EXTRA_OHM = (0.5, 2.0)
-CF1_PLATES = (pins("cap_cmim", "top", 1, top="OUTP"), pins("cap_cmim", "bottom", 1, top="OUTP"))
+CF1_PLATES = (pins("cap_cmim", "top", 1, top="OUTP", bottom="OUTN"),
+              pins("cap_cmim", "bottom", 1, top="OUTP", bottom="OUTN"))
 
 
 def reference(cell):
