@@ -30,22 +30,21 @@ VCE_REFUSE = 1.5               # the specification's vce_peak limit: a budget pa
 # 0.45 V it read 0.429 V at slow (studies/bias_dc), hence 0.5 V.
 V_RE = 0.5
 TAIL_VCE = 0.5                 # tail sink Vce at the operating point
-# Emitter follower Vce at the operating point. At RF -15 dBm its Vce carries the IF twice (the
-# emitter's swing and the collector's, RC carrying the IF node's charging current) on top of
-# it; with 1.0 V QF1 read 1.455 V at slow, -40 C, 3.6 V on five_r with the loads' common-mode
-# caps (issue 38 trials), with 0.9 V 1.375 V, and 0.52 V least.
+# Follower Vce at the operating point. At RF -15 dBm the collector swings against the emitter
+# (RC carries the IF node's charging current), so 1.0 V left QF1 at 1.455 V at slow, -40 C,
+# 3.6 V on five_r with ideal common-mode caps at the loads; 0.9 V read 1.375 V there, 0.52 V
+# least (vce_large, scratch runs of 2026-12-24 before the layouts).
 FOLLOWER_VCE = 0.9
-# Sink Vce at the operating point, set by a collector drop RK between the IF node and each sink.
-# The sink's Vce follows VCC (0.27 V from 3.0 to 3.6 V at slow, 85 C, on five_r); without RK it
-# read 1.31 V there at the operating point and 1.509 V at RF -15 dBm (issue 38 trials).
+# Sink Vce at the operating point, through a collector drop RK from the IF node. The sink's Vce
+# follows VCC: without RK it read 1.31 V at slow, 85 C, 3.6 V on five_r, 1.509 V at RF -15 dBm
+# (the same scratch runs).
 SINK_VCE = 0.9
-# Common mode at twice the LO at the loads: the quad's emitter nodes charge at 2 f_LO through
-# the loads, and CF between OUTP and OUTN holds only the differential mode. Part of the first
-# pole's capacitance goes from each load to VCC instead, at most this many dB of common mode
-# left at 2 f_LO against the resistive load alone.
+# Common mode at 2 f_LO left at the loads by the caps from each load to VCC, against the
+# resistive load alone. The quad's emitter nodes charge at 2 f_LO through the loads, and CF
+# between OUTP and OUTN holds only the differential mode.
 CM_2LO_DB = 20.0
-# Common mode at 2 f_LO at each load with resistive loads alone, RF -15 dBm: 0.133 V on five_r at
-# slow, -40 C, 3.6 V, 0.079 V on the schematic (issue 38); the budget takes 0.14 V.
+# 2 f_LO common mode at a resistive load at RF -15 dBm: 0.133 V on five_r at slow, -40 C, 3.6 V,
+# 0.079 V on the schematic (vce_large, layouts of 87888cd)
 V_CM_2LO_RL = 0.14
 LO_BASE_AMP = 0.6              # differential LO amplitude at the quad bases: 0.6 V = 23 VT, full switching
 LO_DIV_I = 0.15e-3             # LO bias divider current

@@ -97,7 +97,7 @@ The sizing script simulates the kit's npn13G2, rppd and cap_cmim at the specific
 (ngspice through spicelib, one thread a run) and sizes the mixer by closed forms; it refuses a
 size set whose Vce budget passes 1.5 V. The reference schematics of gm_stage, quad_stage,
 load_filter, level_shifter, bias_gen, mixer_core, rf_pad, probe_mux and mixer_top hold its
-sizes (`tests/test_sizes.py`). Five benches run under signoff on mixer_top's schematic, since no
+sizes (`tests/test_sizes.py`). Six benches run under signoff on mixer_top's schematic, since no
 layout of it exists yet; each prints `name = number`, the post scripts through the measures in
 `src/tafgrid/measure.py`. Figures, margins and the runs that made them: `docs/mixer.md`.
 
@@ -107,6 +107,7 @@ layout of it exists yet; each prints `name = number`, the post scripts through t
 | `benches/conv.sp`, `conv_post.py` | transient, RF -30 dBm, LO 0 dBm, 5 ns + 10 ns | gain_db, gain_base_db, loft_db, vce_peak_v |
 | `benches/noise.sp`, `noise_post.py` | `.noise` at 2.4 GHz, LO static, mixer_top and mixer_core | nf_static_db, nf_core_db, nf_pad_rise_db |
 | `benches/compress.sp`, `compress_post.py` | one transient, 12 RF power levels, -40 to -8 dBm | p1db_dbm, gain_ref_db |
+| `benches/vce_large.sp`, `vce_large_post.py` | transient, RF -15 dBm, LO 0 dBm, 10 ns + 10 ns | vce_peak_v |
 | `benches/probe.sp`, `probe_post.py` | AC at 100 MHz, at sel 0 and 1 | loss_db, phase_deg |
 
 Standalone: `cd benches && ngspice -b conv.sp` (benches/.spiceinit loads the kit's OSDI models),

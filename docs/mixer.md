@@ -13,8 +13,8 @@ Double Balanced IF Down-conversion Mixer"): a Gilbert cell, emitter followers as
 |---|---|---|
 | gm_stage | Q1/Q2 (2 x npn13G2 Nx=10 a side), Re to the tail node, tail sink QT with emitter resistor, RF coupling cmim into Q1's base, Q2's base decoupled by cmim, both bases biased from VBRF through 5 kOhm | RFIN C1 C2 VBRF VBT VSS |
 | quad_stage | Q3 to Q6 (2 x npn13G2 Nx=1 a transistor), LO bias divider to node vlo, 102 ohm feeds to LOP and LON | C1 C2 OUTP OUTN LOP LON VCC VSS |
-| load_filter | rppd loads R_L, first IF pole: cmim between OUTP and OUTN | OUTP OUTN VCC VSS |
-| level_shifter | followers QF1/QF2 with collector drop, series RS (level shift and second IF pole), sinks QS1/QS2 with 0.5 V emitter resistors, cmim between IFP and IFN | OUTP OUTN IFP IFN VBS VCC VSS |
+| load_filter | rppd loads R_L, first IF pole: cmim between OUTP and OUTN and from each load to VCC | OUTP OUTN VCC VSS |
+| level_shifter | followers QF1/QF2 with collector drop RC, series RS (level shift and second IF pole), sinks QS1/QS2 with collector drop RK and 0.5 V emitter resistors, cmim between IFP and IFN | OUTP OUTN IFP IFN VBS VCC VSS |
 | bias_gen | VCC - RREF - VBRF - RSH - VBT - QR (diode) - RER - VSS; VBS from VBT through 5 kOhm; decoupling cmim on each | VBRF VBT VBS VCC VSS |
 | mixer_core | the five pieces, supply decoupling cmim | RFIN LOP LON IFP IFN VCC VSS |
 | rf_pad | the kit's ESD cells of the 2 kV class: diodevdd_2kv PAD to VCC, diodevss_2kv VSS to PAD, 49.9 fF of junction in all (review U3) | PAD VCC VSS |
@@ -45,11 +45,13 @@ source must float or be DC-blocked (docs/parts.md, review 2 case 3). RF is AC-co
 | quad Nx | the smallest Nx whose density when fully on stays at half the peak-fT density (2.36 mA a unit at typ), at every corner: Nx=1 |
 | Re | the per-side signal current reaches I_T/2 at the design P1dB (limit + 3 dB = -12 dBm): Re + re = v(-12 dBm) / I_T |
 | R_L | the least value whose closed-form conversion gain at the worst corner reaches the 11 dB aim + 1.5 dB (X1's 1 dB + 0.5 dB: the closed form read 0.66 dB above conv.gain_db at typ) |
-| IF poles | each at 2.5 x f_IF = 250 MHz: 0.65 dB at 100 MHz, 19.3 dB at 2.3 GHz. Pole 1 is R_L with CF; pole 2 is RS plus the follower's own emitter resistance with the IF node's capacitance: the 0.5 pF load, CP, the probe mux (0.2 pF through the on-gate's resistance on IFP, the off gate on IFN, their mean at 250 MHz) and 18 fF of the tile's wiring |
+| IF poles | each at 2.5 x f_IF = 250 MHz: 0.65 dB at 100 MHz, 19.3 dB at 2.3 GHz. Pole 1 is R_L with CM (each load to VCC) and CF (between the loads); pole 2 is RS plus the follower's own emitter resistance with the IF node's capacitance: the 0.5 pF load, CP, the probe mux (0.2 pF through the on-gate's resistance on IFP, the off gate on IFN, their mean at 250 MHz) and 18 fF of the tile's wiring |
 | mirrors | one density (reference Nx=1 at 0.2 mA); every emitter resistor drops 0.5 V, so that the follower sinks keep 0.45 V at the slow corner (review R8) |
-| followers | current: twice the IF node's charging current at the design P1dB, a whole multiple of the reference: 0.4 mA; collector drop for Vce 1.0 V |
+| load common mode | CM from each load to VCC leaves the common mode at 2 f_LO 20 dB under the resistive load's: 1.09 pF; CF takes the rest of pole 1 between the loads. The quad's emitter nodes charge at 2 f_LO through the loads, and a capacitor between OUTP and OUTN holds only the differential mode |
+| followers | current: twice the IF node's charging current at the design P1dB, a whole multiple of the reference: 0.4 mA; collector drop RC for Vce 0.9 V, since at RF -15 dBm the collector swings against the emitter (RC carries the IF node's charging current) |
+| sinks | collector drop RK for Vce 0.9 V at the operating point; the sink's Vce follows VCC, 0.27 V from 3.0 to 3.6 V |
 | LO bias | quad and gm Vce peaks made equal; 102 ohm feeds give 0.6 V differential LO at the bases from 0 dBm in 100 ohm |
-| refusal | a Vce budget (operating point plus LO lift and IF swing) past 1.5 V at any corner stops the script, naming the transistor and corner |
+| refusal | a Vce budget past 1.5 V at any corner stops the script, naming the transistor, corner and RF level. The budget adds to the operating point the LO lift and the IF a side at RF -30 dBm and at -15 dBm (p1db_in's limit); at -15 dBm also 0.14 V of 2 f_LO common mode at a resistive load, less CM's 20 dB. The follower takes its collector's swing, 1 + RC / (RS + Z_IF) times the IF and 1 + RC / RS times the 2 f_LO. It is at 27 C and the corner's VCC |
 
 ## Sizes
 
