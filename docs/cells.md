@@ -1163,9 +1163,9 @@ Checks at commit eec2335, each on the tile as built:
 compares RL1's supply half in the extracted network (1.309 ohm) with klayout.pex's tesselation
 (1.388 ohm) and allows 3 %. The leads grid reads 1.393 ohm at 100 nm and 1.390 ohm at 50 nm, so
 the two solvers agree and the extracted network is the one apart. The supply current now runs
-along CM1's bottom-plate pin, beside the plate, and the extraction holds each cap plate at one
-node, which shorts that stretch. The test also takes 26 minutes now, since the VCC net holds both
-CM plates.
+along CM1's bottom-plate pin, beside the plate. We think the extraction holds the plate at one
+node, which would short that stretch, but this was not checked. The test also takes 26 minutes
+now, since the VCC net holds both CM plates.
 
 Wiring by net pair, Magic "c" (build/extracted/load_filter.spice, same commit, fF):
 
