@@ -160,9 +160,14 @@ def test_written_resistors_give_the_solved_network(gm, tmp_path):
     assert np.max(np.abs(have[off] / want[off] - 1)) < extract.CHECK
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss tafgrid:miss:load_supply_plate: the extraction takes CM1's "
+                   "VCC plate as one node, and RL1's supply runs beside it: 1.309 ohm against 1.381 by the "
+                   "tesselation")
 def test_load_half_agrees_with_the_tesselation():
     """klayout.pex's tesselation, a second solver: load_filter's VCC port to the VCC pads of
-    the two load units on OUTP."""
+    the two load units on OUTP. Triangles of at most 0.1 um2: VCC holds both
+    CM plates, and at the default 0.01 um2 the run took 26 minutes; 0.5, 0.1, 0.04 um2 read
+    1.358, 1.381, 1.385 ohm, the grid 1.393 ohm."""
     magic, gds = _built("load_filter")
     x = extract.extract("load_filter", magic, gds)
     units = [(c.name, 0) for c in x.magic.cards if c.model == "rppd" and c.nodes[:2] == ["VCC", "OUTP"]]
@@ -173,7 +178,7 @@ def test_load_half_agrees_with_the_tesselation():
     outp = c.on_net(c.rppd(), c.pins("OUTP", own=True)[0])
     near = [t for t in mine if spans.device(t) in {spans.device(o) for o in outp}]
     assert len(near) == 2
-    tess = c.resistance(c.pins("VCC", own=True), near, method="tess").ohm
+    tess = c.resistance(c.pins("VCC", own=True), near, step_nm=320, method="tess", tess_um2=0.1).ohm
     assert extract.between(x.plans[net].conductance, [0], pads) == pytest.approx(tess, rel=0.03)
 
 

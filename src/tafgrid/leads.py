@@ -560,8 +560,9 @@ class Conductors:
         return [t for t in _terminals(terminals, "candidate")
                 if not net[t.layer].overlapping(db.Region(t.box)).is_empty()]
 
-    def resistance(self, a, b, step_nm=STEP_NM, method="grid"):
-        """The Lead from terminal set A to terminal set B; every terminal of a set is shorted."""
+    def resistance(self, a, b, step_nm=STEP_NM, method="grid", tess_um2=TESS_AREA_UM2):
+        """The Lead from terminal set A to terminal set B; every terminal of a set is shorted.
+        Method "tess" takes triangles of at most tess_um2 and step_nm squared."""
         a, b = _terminals(a, "A"), _terminals(b, "B")
         if method not in ("grid", "tess"):
             raise LeadError(f"method {method!r}: must be 'grid' or 'tess'")
@@ -579,7 +580,7 @@ class Conductors:
                     domain[m] += net[m]
         domain = {m: r.merged() for m, r in domain.items()}
         if method == "tess":
-            return _tesselation(self, domain, self.cuts(domain), a, b, step_nm)
+            return _tesselation(self, domain, self.cuts(domain), a, b, step_nm, tess_um2)
         return self.grid(domain, a + b, step_nm).solve(a, b)
 
     def cuts(self, domain):
@@ -922,7 +923,7 @@ def _hangs(shape, layer, via, box, cuts, terminals):
     return True
 
 
-def _tesselation(conductors, domain, cuts, a, b, step_nm):
+def _tesselation(conductors, domain, cuts, a, b, step_nm, tess_um2=TESS_AREA_UM2):
     """The same lead through klayout.pex on a Delaunay tesselation, as an independent check."""
     import klayout.pex as pex
     sheet = conductors.sheet
@@ -934,7 +935,7 @@ def _tesselation(conductors, domain, cuts, a, b, step_nm):
         c = pex.RExtractorTechConductor()
         c.layer, c.resistance = i, sheet.ohm_square(m)
         c.algorithm = pex.RExtractorTechConductor.Tesselation
-        c.triangulation_max_area = min(TESS_AREA_UM2, (step_nm / 1000.0) ** 2)
+        c.triangulation_max_area = min(tess_um2, (step_nm / 1000.0) ** 2)
         tech.add_conductor(c)
         geometry[i] = domain[m]
     # klayout.pex 0.30.12 returned an empty network for a polygon port that holds every cut

@@ -652,9 +652,9 @@ every terminal of one set is shorted, as the devices of one side are in parallel
 |---|---|---|
 | lead | 2 ohm | each Q1 and Q2 base, emitter and collector lead (gm_stage) |
 | return | 2 ohm | an AC-ground return of the RF loop: CD's bottom plate to gm_stage's VSS port |
-| pair | halves within 0.5 ohm | gm_stage: emitter leads, collector leads, the tail to each side's Re; quad_stage: C1/C2 to the emitters, OUTP/OUTN to the collectors, LOP/LON to the bases; load_filter: VCC through each load to its output port; level_shifter: each follower's emitter through RS to its IF port, VCC through RC to each follower's collector |
+| pair | halves within 0.5 ohm | gm_stage: emitter leads, collector leads, the tail to each side's Re; quad_stage: C1/C2 to the emitters, OUTP/OUTN to the collectors, LOP/LON to the bases; load_filter: VCC through each load to its output port; level_shifter: each follower's emitter through RS to its IF port, VCC through RC to each follower's collector, each IF port through RK to its sink's collector |
 | mirror | 1 % of the resistor | the two leads of each mirror emitter resistor: RT (gm_stage), RE1 and RE2 (level_shifter), RER (bias_gen) |
-| series | 2 ohm | every capacitor on a signal or AC-ground node, plate to plate through the ports or device terminals it serves: CC (RFIN to Q1's bases), CD (Q2's bases to VSS), CLO (the rppd pads on vlo to VSS), CF1 and CF2 (OUTP to OUTN), CP1 and CP2 (IFP to IFN), CVBRF, CVBT and CVBS (each bias port to VSS) |
+| series | 2 ohm | every capacitor on a signal or AC-ground node, plate to plate through the ports or device terminals it serves: CC (RFIN to Q1's bases), CD (Q2's bases to VSS), CLO (the rppd pads on vlo to VSS), CF1 and CF2 (OUTP to OUTN), CM1 and CM2 (OUTP and OUTN to VCC), CP1 and CP2 (IFP to IFN), CVBRF, CVBT and CVBS (each bias port to VSS) |
 
 Why these figures:
 - Lead, 2 ohm. A resistance r in series with Q1's base or emitter adds its own thermal noise as a
@@ -1481,10 +1481,11 @@ plates, which adds to the decoupling. The bench runs with the pieces were not re
 
 The three tiles of issue 16 need no new generator: QR is hbt_single with its collector strapped
 to its base, the followers and sinks are hbt_pair at m=1, and every resistor and cap is an
-rppd_array or cmim_array. The five pieces take 28,625 um2 (gm_stage 14,000, quad_stage 6,375,
-load_filter 1,625, level_shifter 3,000, bias_gen 3,625); with the two 51.85 um supply caps of
-mixer_core (60 x 55 um of slots each at one unit, 3,300 um2) 4,775 um2 of core_area's
-40,000 um2 is left for mixer_core's own wiring and rings.
+rppd_array or cmim_array. The five pieces take 31,700 um2 (gm_stage 14,000, quad_stage 6,375,
+load_filter 4,200, level_shifter 3,500, bias_gen 3,625); with the two 51.8 um supply caps of
+mixer_core (60 x 55 um of slots each at one unit, 3,300 um2) 1,700 um2 of core_area's
+40,000 um2 is left for mixer_core's own wiring and rings. core_area is a stretch row; the
+common-mode caps CM1 and CM2 took 2,575 um2 of the margin.
 
 ### IF poles
 

@@ -121,10 +121,10 @@ Generated from `designs/sizes.toml` by `tafgrid size-table` (run by `make sizes`
 
 ## Figures on the schematic
 
-Run: `signoff run signoff/mixer.toml` on 2026-12-23 with the sizes of issue 16 and rf_pad's
-ESD cells of issue 24 (commit 56fef5e's tree); it judged each row's schematic item
-(ROW/schematic) at the five corners, spec in 27 s on 8 cores. Figures from that run's
-`build/signoff/mixer/spec/values.csv`. The clean-clone gate of the commit that holds these sizes
+Run: `signoff sim signoff/mixer.toml dc conv noise compress vce_large probe --schematic -j 2` on
+2026-12-24 with the sizes of issue 38 (commit b9322ee's tree); it judged each row's schematic
+item at the five corners and at the rows' crossings, in 180 s. vce_peak_large_x's crossings
+are -40 and 85 C at 3.0 and 3.6 V with typ, slow and fast. The clean-clone gate of the commit that holds these sizes
 runs the same rows (docs/review.md, run table). Margins are to the specification's limit; the
 aim is issue 7's.
 
@@ -134,14 +134,18 @@ aim is issue 7's.
 | nf_static, dB | <= 7 | | 4.91 | 5.24 | 4.60 | 4.99 | 4.88 | 5.24 (slow) | 1.76 dB |
 | nf_pad_rise, dB | <= 0.5 | | 0.013 | 0.014 | 0.012 | 0.014 | 0.012 | 0.014 (slowhbt_lowres) | 0.486 dB |
 | p1db_in, dBm | >= -15 | | -11.38 | -11.74 | -11.03 | -11.12 | -11.63 | -11.74 (slow) | 3.26 dB |
-| loft_corners, dB | >= 30 | | 42.78 | 44.21 | 41.19 | 40.31 | 45.17 | 40.31 (slowhbt_lowres) | 10.31 dB |
+| loft_corners, dB | >= 30 | | 42.79 | 44.23 | 41.20 | 40.33 | 45.18 | 40.33 (slowhbt_lowres) | 10.33 dB |
 | supply_current, mA | <= 8 | <= 6 | 5.15 | 4.56 | 5.80 | 5.51 | 4.80 | 5.80 (fast) | 2.20 mA |
-| vce_peak, V | <= 1.5 | <= 1.35 | 1.207 | 1.237 | 1.177 | 1.203 | 1.207 | 1.237 (slow) | 0.263 V |
+| vce_peak, V | <= 1.5 | <= 1.35 | 0.998 | 1.039 | 0.977 | 1.052 | 0.977 | 1.052 (slowhbt_lowres) | 0.448 V |
+| vce_peak_large, V | <= 1.5 | | 1.260 | 1.263 | 1.253 | 1.249 | 1.267 | 1.267 (fasthbt_highres) | 0.233 V |
+| vce_peak_large_x, V | <= 1.5 | | 1.372 | 1.379 | 1.361 | | | 1.379 (slow, -40 C, 3.6 V) | 0.121 V |
 | probe_loss, dB, sel 0 | <= 1 | | 0.146 | 0.199 | 0.110 | 0.198 | 0.111 | 0.199 (slow) | 0.801 dB |
 | probe_loss, dB, sel 1 | <= 1 | | 0.146 | 0.200 | 0.110 | 0.198 | 0.111 | 0.200 (slow) | 0.800 dB |
 
-loft_mc (40 samples, fixed seeds, typical corner): least 37.83 dB (sample 34), greatest 44.59 dB;
-margin 7.83 dB (same run).
+loft_mc (40 samples, fixed seeds, typical corner): least 37.89 dB (sample 34), greatest 44.79 dB;
+margin 7.89 dB (same run). nf_static_hot reads 6.07 dB at worst (slow, 85 C, 3.0 V). The vce_peak and
+vce_peak_large rows are the worst of each corner's values; the column of a crossing row is the
+worst over its four crossings at that corner.
 
 With the antenna diodes (the run before, at the same sizes) the rows read: nf_static 5.50 dB and
 nf_pad_rise 0.272 dB at slow, p1db_in -11.47 dBm, loft_corners 40.18 dB, loft_mc 37.70 dB,
@@ -196,45 +200,36 @@ figures are not the rows' verdict; they show what the pieces' layouts cost.
 | five_r | the extraction signoff now simulates for the pieces (`tafgrid extract`, docs/extraction.md): every net a resistor network between its terminals, at typical interconnect |
 | five_r_high | the same at the kit's high-end interconnect (issue 30): the Magic rules' high-end sheet and via resistances, Magic's capacitance at the hrhc style |
 
-### The pieces at both interconnect corners (issue 30)
+### The pieces at both interconnect corners
 
-The fifth review found the pieces' wiring had taken most of nf_static's margin: five_r read
-6.34 dB at slow, and 6.86 dB with the pieces extracted at the high-end values, because every
-capacitor's series path was outside every budget (CF1 13.3 ohm) and the leads were drawn to
-2 ohm at typical values only (design-review V1, V2). All five pieces were redrawn so that every
-span, the new series spans included, holds at both corners (docs/cells.md, "Span budgets" and
-each piece's section), and signoff now runs whole at both. Run: `studies/pieces/views.py
---views five_r --jobs 3` and `--views five_r_high --jobs 3`, side by side on an 8-core machine,
-on 2026-12-23, with the layouts of commit 87888cd (built in a scratch tree whose five GDS are
-byte for byte the commit's; the same extraction code). Each row's worst over the five corners
-(loft_mc over the 40 samples at typ); the schematic column is the signoff run above, and
-"before" is five_r at ccdb4fe with rf_pad's ESD cells (the figures the pending list held).
+Run: `studies/pieces/views.py --views five_r,five_r_high --jobs 2 --out /work/vl_new` on
+2026-12-24, with the layouts of commit cdc4783 (load_filter with CM1 and CM2, level_shifter with
+RK), beside other jobs on an 8-core machine. Each row's worst over the five corners (loft_mc over
+the 40 samples at typ; the crossing rows over their crossings); the schematic column is the
+signoff sim run above.
 
-| row | limit | schematic | five_r before | five_r | five_r_high |
-|---|---|---|---|---|---|
-| conv_gain, dB | >= 8 | 11.70 (slow) | 10.65 (slow) | 10.94 (slow) | 10.66 (slow) |
-| nf_static, dB | <= 7 | 5.24 (slow) | 6.34 (slow) | 5.74 (slow) | 5.87 (slow) |
-| nf_pad_rise, dB | <= 0.5 | 0.014 (slowhbt_lowres) | 0.029 (slow) | 0.028 (slow) | 0.030 (slow) |
-| p1db_in, dBm | >= -15 | -11.74 (slow) | -11.28 (slow) | -11.61 (slow) | -11.50 (slow) |
-| loft_corners, dB | >= 30 | 40.31 (slowhbt_lowres) | 42.62 (slowhbt_lowres) | 44.33 (slowhbt_lowres) | 45.69 (slowhbt_lowres) |
-| loft_mc, dB | >= 30 | 37.83 (sample 34) | 36.06 (sample 7) | 38.41 (sample 21) | 38.71 (sample 21) |
-| supply_current, mA | <= 8 | 5.80 (fast) | | 5.77 (fast) | 5.74 (fast) |
-| vce_peak, V | <= 1.5 | 1.237 (slow) | 1.332 (slow) | 1.327 (slow) | 1.328 (slow) |
-| QT's least Vce at -8 dBm, V (T3) | | | | 0.415 (slowhbt_lowres) | 0.414 (slowhbt_lowres) |
+| row | limit | schematic | five_r | five_r_high |
+|---|---|---|---|---|
+| conv_gain, dB | >= 8 | 11.70 (slow) | 10.94 (slow) | 10.66 (slow) |
+| nf_static, dB | <= 7 | 5.24 (slow) | 5.74 (slow) | 5.87 (slow) |
+| nf_static_hot, dB | <= 7 | 6.07 (slow, 3.0 V) | 6.61 (slow, 3.0 V) | 6.76 (slow, 3.0 V) |
+| nf_pad_rise, dB | <= 0.5 | 0.014 (slowhbt_lowres) | 0.028 (slow) | 0.030 (slow) |
+| p1db_in, dBm | >= -15 | -11.74 (slow) | -11.58 (slow) | -11.46 (slow) |
+| loft_corners, dB | >= 30 | 40.33 (slowhbt_lowres) | 44.60 (slowhbt_lowres) | 46.01 (slowhbt_lowres) |
+| loft_mc, dB | >= 30 | 37.89 (sample 34) | 38.47 (sample 21) | 38.77 (sample 21) |
+| supply_current, mA | <= 8 | 5.80 (fast) | 5.77 (fast) | 5.74 (fast) |
+| vce_peak, V | <= 1.5 | 1.052 (slowhbt_lowres) | 1.047 (slowhbt_lowres) | 1.042 (slowhbt_lowres) |
+| vce_peak_large, V | <= 1.5 | 1.267 (fasthbt_highres) | 1.263 (fasthbt_highres) | 1.258 (fasthbt_highres) |
+| vce_peak_large_x, V | <= 1.5 | 1.379 (slow, -40 C, 3.6 V) | 1.372 (slow, -40 C, 3.6 V) | 1.365 (slow, -40 C, 3.6 V) |
+| QT's least Vce at -8 dBm, V (T3) | | | 0.415 (slowhbt_lowres) | 0.415 (slowhbt_lowres) |
 
-The same noise runs hold the 85 C cases of nf_static_hot (VCC 3.0, 3.3 and 3.6 V at each
-corner): five_r reads 6.62 dB at worst (slow, 3.0 V), five_r_high 6.77 dB (slow, 3.0 V), against
-7.31 dB on five_r at ccdb4fe and 6.07 dB on the schematic. Times: five_r's conv 45 runs in
-130.7 s, its noise, compress and dc in 179.1 s; five_r_high's 135.8 s and 179.9 s.
+Times: five_r's conv 45 runs in 386 s, its noise, compress, dc and vce_large 47 runs in 565 s;
+five_r_high's 335 s and 594 s.
 
-The project's aim for this change was nf_static at most 6.2 dB at slow with typical wires and at
-most 6.5 dB with high-end wires, so that at least 0.5 dB stays for mixer_core's wires, the pad
-route and the probe mux. It reads 5.74 and 5.87 dB: 1.26 and 1.13 dB under the limit. Of the
-0.60 dB that came back at typ, 0.45 dB came with load_filter's and level_shifter's mends
-(5.89 dB at slow with those two mended alone, the series run in docs/cells.md) and 0.15 dB
-with gm_stage's, quad_stage's and bias_gen's, which were not run apart. High-end wires cost 0.13 dB of nf_static, 0.28 dB of gain and 0.11 dB of
-P1dB at slow; loft rose 1.4 dB at slowhbt_lowres. rf_pad, probe_mux and mixer_core's wiring
-are still schematic here.
+The loads' common-mode caps hold the 2 f_LO common mode that the quad's emitter nodes draw
+through the loads, which the followers' Vce carried at RF -15 dBm; they leave the differential
+pole where it was. The follower at 0.9 V and the sinks' RK move each device's operating point
+down by 0.1 to 0.15 V. rf_pad, probe_mux and mixer_core's wiring are still schematic here.
 
 ### Earlier runs
 

@@ -80,6 +80,12 @@ high-end interconnect values, and ran five_r and edited copies of its netlists.
 | V2 | no budget covers a capacitor's series path, and nf_static reads it: CF1 13.3 ohm from OUTP to OUTN | the series span of every capacitor on a signal or AC-ground node, 2 ohm plate to plate at both corners (`tafgrid.spans`; budget tests at 1.999 and 2.001 ohm); its derivation by a run, CF1's links raised in five_r at slow (`studies/pieces/views.py --series`, docs/cells.md "Span budgets": 0.037 dB the first ohm a link); planted case `tests/faults/cf1_series_thin.patch` (load_filter as at ccdb4fe), failed by name by `test_planted_cf1_path_fails_the_series_span`; CF1 and CF2 redrawn with the plates' straps landing on their whole pins (19 TopVia1 cuts on CF1's top plate) and OUTP/OUTN leaving on Metal5 from CF1's pins | covered: cf1 0.168 / 0.275 ohm, cf2 0.718 / 0.974 ohm (typ / high); every other capacitor of the pieces within 2 ohm at both. docs/mixer.md says that nf_static counts this path and that nf_dsb is the switched figure |
 | V3 | a positive strike from PAD to VSS breaks diodevss down even with an ideal clamp | mixer_top's RC-triggered clamp and the transient HBM bench on the four pin pairs (architecture section 4) | open for mixer_top: listed under `tafgrid:cell:mixer_top` |
 
+## Faults filed as issues
+
+| id | finding | covered by | status |
+|---|---|---|---|
+| I38 | followers passed 1.5 V at RF -15 dBm on five_r (1.570 V; 1.702 V at slow, -40 C, 3.6 V) | vce_large bench, rows vce_peak_large and _x; loads' common-mode caps, RK, follower at 0.9 V; budget tested against the bench | covered on the pieces: 1.263 and 1.372 V (five_r) |
+
 ## The three circuit faults on the schematic (issue 8; R1, R2, R6, R9)
 
 Each fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug.
@@ -239,6 +245,15 @@ CI's budget is 60 minutes on 2 cores; a later session's machine may have only 2 
 | `studies/pieces/views.py --imbalance`, on five_r (commit c66fc98) | 13 conv runs at fast | 2 | 55 | 2026-12-23 |
 | `tafgrid extract gm_stage` with the grid's LU ordered COLAMD, then MMD_AT_PLUS_A (commit 300c60a), layouts of 87888cd | one extraction each, equal to 5e-11 | 8 (not pinned; SuperLU runs on one thread) | 30.6, 17.9 | 2026-12-23 |
 | `bash .ci/run` on a clean clone beside the work tree, empty HOME, commit d1c9715 (issue 30) | venv and pip install, make test (`make sizes` ran; layouts; `make extract` at both corners, twice, gm_stage 17 to 21 s each; pytest 1144 passed and 3 xfailed, the listed misses, in 744 s; rules 15 of 15 and spans 12 of 12 tables at both corners; signoff whole at typ: drc 16 s, lvs 19 s, pex 19 s, spec 103 s, faults 108 s; then with `-D wires=high`: drc 18 s, lvs 19 s, pex 19 s, spec 105 s, faults 127 s; both SIGNOFF OPEN; pending printed); other runs of the session on the other cores | 2 (`taskset -c 0,1`) | 1492 | 2026-12-23 |
+| `bash .ci/run` on a clean clone beside the work tree, empty HOME, commit ecb2937 (issue 30) | venv and pip install, make test (layouts; `make extract` once; pytest 1144 passed, 3 xfailed in 871 s; spans 12 of 12 tables; both signoff runs SIGNOFF OPEN; pending printed) | 2 (`taskset -c 0,1`) | 1610 | 2026-12-23 |
+| `studies/pieces/views.py --views five_r,five_r_high --benches vce_large --jobs 2`, tree of ecb2937 with the vce_large bench (the layouts before the mend) | 17 vce_large runs a view | 2 | 172 + 169 | 2026-12-24 |
+| `signoff sim signoff/mixer.toml dc conv noise compress vce_large probe --schematic -j 2`, tree of b9322ee | every row's schematic item with its crossings | 2 | 180 | 2026-12-24 |
+| `make fault-figures`, tree of b9322ee | three patched copies: conv (45 runs), compress (5), noise (20) | 8 | 59.6 | 2026-12-24 |
+| `make layouts extract`, tree of cdc4783 | layouts, the extraction at both corners (load_filter 8.5 and 8.3 s) | 8 | 230 | 2026-12-24 |
+| `make rules`, tree of 58dd011, beside the views run below | the rule script and `tafgrid spans`, 12 of 12 tables | 8 | 225 | 2026-12-24 |
+| `studies/pieces/views.py --views five_r,five_r_high --jobs 2`, layouts of cdc4783, beside helpers' tests | each: conv (5 + 40 samples), then noise (with the 85 C cases), compress, dc, vce_large (with its crossings) | 2 | 386 + 565; 335 + 594 | 2026-12-24 |
+| `pytest tests/test_extract.py -k load_half`, tesselation at 0.01 um2 triangles, layouts of eec2335 | one load_filter extraction and the tesselation of its VCC net with both CM plates | 1 | about 1560 (the helper's figure) | 2026-12-24 |
+| the same at 0.1 um2 triangles | as above | 1 | 12.6 | 2026-12-24 |
 
 Seconds a corner on the schematic, one thread: conv 1.4, compress 12.3, noise 0.36, probe 0.28
 (two runs, sel 0 and 1), dc under 0.3.
@@ -256,4 +271,4 @@ noise, probe and dc 20 runs x 3 s = 60 s, and the three faults' runs 360 + 400 +
 run table's last `.ci/run` row): within the 60 minutes only if the gate stays under 33 minutes.
 conv holds the plan's 15 s cap a run; compress does not hold its 60 s cap (74.6 s with the five
 pieces alone), and the compress bench's segments are to be shortened, or its cap met
-otherwise, when mixer_top's extraction lands.
+otherwise, when mixer_top's extraction lands. The vce_large bench adds 17 runs a signoff run (the five corners and 12 crossings), about 17 x 11 s = 190 CPU-seconds a corner at conv's 8 s a run for its 20 ns, not measured on the tile.
