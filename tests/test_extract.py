@@ -160,9 +160,8 @@ def test_written_resistors_give_the_solved_network(gm, tmp_path):
     assert np.max(np.abs(have[off] / want[off] - 1)) < extract.CHECK
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss tafgrid:miss:load_supply_plate: the extraction takes CM1's "
-                   "VCC plate as one node, and RL1's supply runs beside it: 1.309 ohm against 1.381 by the "
-                   "tesselation")
+@pytest.mark.xfail(strict=True, reason="listed miss tafgrid:miss:load_supply_plate: since CM1 and CM2 the "
+                   "extraction reads RL1's supply 1.309 ohm against 1.381 by the tesselation; cause not run down")
 def test_load_half_agrees_with_the_tesselation():
     """klayout.pex's tesselation, a second solver: load_filter's VCC port to the VCC pads of
     the two load units on OUTP. Triangles of at most 0.1 um2: VCC holds both

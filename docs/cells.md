@@ -1159,13 +1159,16 @@ Checks at commit eec2335, each on the tile as built:
 | extraction | `signoff extract signoff/magic_c.toml`, then `tafgrid extract --out build load_filter` at typ and high | 3 nets networked, 51 resistors, VSS lumped; the four cap_cmim (CF1, CF2 at 12.35 um, CM1, CM2 at 26.95 um) in build/extracted_r/typ/load_filter.spice |
 | rules | `tafgrid rules --out build load_filter` | one closed ring |
 
-`tests/test_extract.py::test_load_half_agrees_with_the_tesselation` fails on this tile. It
+`tests/test_extract.py::test_load_half_agrees_with_the_tesselation` fails on this tile and is
+kept as a strict xfail, listed as `tafgrid:miss:load_supply_plate`. It
 compares RL1's supply half in the extracted network (1.309 ohm) with klayout.pex's tesselation
 (1.388 ohm) and allows 3 %. The leads grid reads 1.393 ohm at 100 nm and 1.390 ohm at 50 nm, so
 the two solvers agree and the extracted network is the one apart. The supply current now runs
 along CM1's bottom-plate pin, beside the plate. We think the extraction holds the plate at one
-node, which would short that stretch, but this was not checked. The test also takes 26 minutes
-now, since the VCC net holds both CM plates.
+node, which would short that stretch, but this was not checked. At the default 0.01 um2
+triangles the tesselation of the VCC net, which holds both CM plates, took 26 minutes, so the test
+runs at 0.1 um2 (`tess_um2`): 0.5, 0.1 and 0.04 um2 read 1.358, 1.381 and 1.385 ohm, in 0.4, 6
+and 62 s.
 
 Wiring by net pair, Magic "c" (build/extracted/load_filter.spice, same commit, fF):
 

@@ -229,7 +229,7 @@ five_r_high's 335 s and 594 s.
 The loads' common-mode caps hold the 2 f_LO common mode that the quad's emitter nodes draw
 through the loads, which the followers' Vce carried at RF -15 dBm; they leave the differential
 pole where it was. The follower at 0.9 V and the sinks' RK move each device's operating point
-down by 0.1 to 0.15 V. rf_pad, probe_mux and mixer_core's wiring are still schematic here.
+down by 0.1 to 0.16 V. rf_pad, probe_mux and mixer_core's wiring are still schematic here.
 
 ### Earlier runs
 
