@@ -20,8 +20,8 @@ from tafgrid import leads  # noqa: E402
 from tafgrid.spans import device, expect, other_pads, port, resistor, rs_and_rk  # noqa: E402
 
 
-def plates(c, pin):
-    return expect(c.on_net(c.cmim("top"), pin) + c.on_net(c.cmim("bottom"), pin), 2, f"cap plates on {pin.name}")
+def plates(c, pin, count=2):
+    return expect(c.on_net(c.cmim("top"), pin) + c.on_net(c.cmim("bottom"), pin), count, f"cap plates on {pin.name}")
 
 
 def load_filter(c):
@@ -36,7 +36,7 @@ def load_filter(c):
             raise leads.LeadError(f"the far pads of {net}'s loads are not all on VCC")
         cases[f"{side}_vcc"] = (vcc, supply)
         cases[f"{side}_out"] = (out, pin)
-        cases[f"{side}_caps"] = (out, plates(c, pin[0]))
+        cases[f"{side}_caps"] = (out, plates(c, pin[0], 3))     # CF1, CF2 and the side's CM
     return cases
 
 

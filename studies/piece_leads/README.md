@@ -10,7 +10,7 @@ terminal or a tile port to the resistor's rppd pads:
 
 | resistor | tile | leads |
 |---|---|---|
-| RL1, RL2 | load_filter | VCC port to the VCC pads; the output pads to the OUTP (OUTN) port; the output pads to the node's two cap plates |
+| RL1, RL2 | load_filter | VCC port to the VCC pads; the output pads to the OUTP (OUTN) port; the output pads to the node's three cap plates (CF1, CF2 and its CM) |
 | RS1, RS2 | level_shifter | follower emitter to the near pad; far pad to the IF port; far pad to RK's pad on the IF node, which feeds the sink's collector; far pad to the node's two cap plates |
 | RE1, RE2 | level_shifter | sink emitter to the near pad; far pad to the VSS port |
 | RC1, RC2 | level_shifter | VCC port to the VCC pad; far pad to the follower's collector |
