@@ -27,6 +27,11 @@ All bias comes from bias_gen on VCC.
 
 Use: LOP and LON are the quad bases, DC-coupled at the on-chip LO bias (2.57 V planned). An LO
 source must float or be DC-blocked (docs/parts.md, review 2 case 3). RF is AC-coupled on chip.
+Every HBT holds the 1.5 V collector-emitter limit for RF inputs up to -15 dBm available (rows
+vce_peak_large and vce_peak_large_x); at -12 dBm, short of the compression point (p1db_in -11.58 dBm
+on five_r), the emitter follower QF1 reaches up to 1.39 V at the five corners and 1.50 to 1.52 V at slow,
+-40 C and 3.6 V, past the limit on five_r and the schematic (five_r 1.507 V, five_r_high 1.497 V,
+schematic 1.515 V; scratch runs of vce_large at -12 dBm, review.md's run table).
 
 ## How it is sized
 

@@ -85,6 +85,7 @@ high-end interconnect values, and ran five_r and edited copies of its netlists.
 | id | finding | covered by | status |
 |---|---|---|---|
 | I38 | followers passed 1.5 V at RF -15 dBm on five_r (1.570 V; 1.702 V at slow, -40 C, 3.6 V) | vce_large bench, rows vce_peak_large and _x; loads' common-mode caps, RK, follower at 0.9 V; budget tested against the bench | covered on the pieces: 1.263 and 1.372 V (five_r) |
+| I39 | the datasheet named no largest RF input for the 1.5 V Vce limit | docs/mixer.md's use paragraph: held to -15 dBm (vce_peak_large, _x); at -12 dBm QF1 passes 1.5 V at slow, -40 C, 3.6 V on five_r and the schematic | stated; scratch runs, run table |
 
 ## The three circuit faults on the schematic (issue 8; R1, R2, R6, R9)
 
@@ -254,6 +255,10 @@ CI's budget is 60 minutes on 2 cores; a later session's machine may have only 2 
 | `studies/pieces/views.py --views five_r,five_r_high --jobs 2`, layouts of cdc4783, beside helpers' tests | each: conv (5 + 40 samples), then noise (with the 85 C cases), compress, dc, vce_large (with its crossings) | 2 | 386 + 565; 335 + 594 | 2026-12-24 |
 | `pytest tests/test_extract.py -k load_half`, tesselation at 0.01 um2 triangles, layouts of eec2335 | one load_filter extraction and the tesselation of its VCC net with both CM plates | 1 | about 1560 (the helper's figure) | 2026-12-24 |
 | the same at 0.1 um2 triangles | as above | 1 | 12.6 | 2026-12-24 |
+| `bash .ci/run` on a clean clone beside the work tree, empty HOME, commit 33d8fd4 (issue 38) | venv and pip install, make test (layouts; `make extract`; pytest 1157 passed and 4 xfailed, the listed misses, in 1580 s, against 871 s at ecb2937, the rise not looked into; rules 15 of 15, spans 12 of 12 tables; both signoff runs SIGNOFF OPEN; pending printed) | 2 (`taskset -c 0,1`) | 2947 | 2026-12-24 |
+| CI on main at 33d8fd4 (stop 40; the `issues` report's figure) | `.ci/run` | CI's runner | 2582 | 2026-12-24 |
+| `signoff sim signoff/mixer.toml vce_large --schematic -j 2`, scratch copy of 33d8fd4 with vce_large's RF EMF at 158.9 mV (-12 dBm) | 17 vce_large runs: five corners 1.363 to 1.390 V, crossings to 1.515 V (QF1, slow, -40 C, 3.6 V) | 2 (`taskset -c 0,1`) | 47.6 | 2026-12-24 |
+| `make layouts extract`, then `studies/pieces/views.py --views five_r,five_r_high --benches vce_large --jobs 2`, the same copy | 17 vce_large runs a view: five_r 1.386 V at the five corners, 1.507 V at slow, -40 C, 3.6 V; five_r_high 1.378 and 1.497 V | 2 (`taskset -c 0,1`) | 566 (views 200 + 219) | 2026-12-24 |
 
 Seconds a corner on the schematic, one thread: conv 1.4, compress 12.3, noise 0.36, probe 0.28
 (two runs, sel 0 and 1), dc under 0.3.
@@ -268,7 +273,8 @@ take longer, by an amount not measured. With 8 s a conv run and 80 s a compress 
 signoff run's spec on the extracted tile is conv 45 x 8 s = 360 s, compress 5 x 80 s = 400 s,
 noise, probe and dc 20 runs x 3 s = 60 s, and the three faults' runs 360 + 400 + 15 s: about
 1,600 CPU-seconds, and 3,200 for the two corners, 27 minutes on 2 cores, plus today's gate (the
-run table's last `.ci/run` row): within the 60 minutes only if the gate stays under 33 minutes.
+run table's last `.ci/run` row): within the 60 minutes only if the gate stays under 33 minutes. The gate
+at 33d8fd4 took 2947 s, 49 minutes.
 conv holds the plan's 15 s cap a run; compress does not hold its 60 s cap (74.6 s with the five
 pieces alone), and the compress bench's segments are to be shortened, or its cap met
 otherwise, when mixer_top's extraction lands. The vce_large bench adds 17 runs a signoff run (the five corners and 12 crossings), about 17 x 11 s = 190 CPU-seconds a corner at conv's 8 s a run for its 20 ns, not measured on the tile.
