@@ -177,7 +177,7 @@ def test_load_half_agrees_with_the_tesselation():
     outp = c.on_net(c.rppd(), c.pins("OUTP", own=True)[0])
     near = [t for t in mine if spans.device(t) in {spans.device(o) for o in outp}]
     assert len(near) == 2
-    tess = c.resistance(c.pins("VCC", own=True), near, step_nm=320, method="tess", tess_um2=0.1).ohm
+    tess = c.resistance(c.pins("VCC", own=True), near, method="tess", tess_um2=0.1).ohm
     assert extract.between(x.plans[net].conductance, [0], pads) == pytest.approx(tess, rel=0.03)
 
 

@@ -188,6 +188,29 @@ def test_l_shape_by_hand_and_by_tesselation():
     assert tess == pytest.approx(hand, rel=0.01)
 
 
+def test_tesselation_area_sets_the_triangles():
+    # the L above: by default the triangles are 50 nm squared at step 50; at 0.1 um2 the
+    # coarser mesh reads 1.1 % under the 8.549 squares, against 0.15 % by default
+    ly, top, d = _layout()
+    d.box("Metal1", 0, 0, 5000, 1000)
+    d.box("Metal1", 4000, 0, 5000, 5000)
+    a = [("Metal1", db.Box(0, 0, 5, 1000))]
+    b = [("Metal1", db.Box(4000, 4995, 5000, 5000))]
+    hand = 8.549 * 0.110
+    c = leads.Conductors(ly, top)
+    fine = c.resistance(a, b, step_nm=50, method="tess").ohm
+    assert c.resistance(a, b, step_nm=50, method="tess", tess_um2=0.0025).ohm == fine
+    coarse = c.resistance(a, b, step_nm=50, method="tess", tess_um2=0.1).ohm
+    assert abs(fine / hand - 1) < 0.005 < abs(coarse / hand - 1) < 0.02
+
+
+@pytest.mark.parametrize("area, method", [(0.0, "tess"), (-0.1, "tess"), (0.1, "grid")])
+def test_a_bad_tesselation_area_fails(area, method):
+    ly, top, a, b = _strap()
+    with pytest.raises(leads.LeadError, match="tess_um2"):
+        leads.Conductors(ly, top).resistance(a, b, method=method, tess_um2=area)
+
+
 def test_wide_pad_fed_by_a_narrow_wire_agrees_with_tesselation():
     # Metal2 wire 0.5 x 10 um into the middle of a 10 x 10 um pad, out at the pad's far edge.
     # By hand the wire alone is 20 squares and the pad at least 1, so R > 21 x 0.088 = 1.85 ohm;

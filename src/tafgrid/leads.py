@@ -560,12 +560,15 @@ class Conductors:
         return [t for t in _terminals(terminals, "candidate")
                 if not net[t.layer].overlapping(db.Region(t.box)).is_empty()]
 
-    def resistance(self, a, b, step_nm=STEP_NM, method="grid", tess_um2=TESS_AREA_UM2):
+    def resistance(self, a, b, step_nm=STEP_NM, method="grid", tess_um2=None):
         """The Lead from terminal set A to terminal set B; every terminal of a set is shorted.
-        Method "tess" takes triangles of at most tess_um2 and step_nm squared."""
+        Method "tess" takes triangles of at most tess_um2, by default the smaller of
+        TESS_AREA_UM2 and step_nm squared."""
         a, b = _terminals(a, "A"), _terminals(b, "B")
         if method not in ("grid", "tess"):
             raise LeadError(f"method {method!r}: must be 'grid' or 'tess'")
+        if tess_um2 is not None and not (method == "tess" and tess_um2 > 0):
+            raise LeadError(f"tess_um2 {tess_um2!r}: a positive area, for method 'tess' only")
         for side, own in (("A", a), ("B", b)):
             for t in own:
                 if self.metal[t.layer].overlapping(db.Region(t.box)).is_empty():
@@ -923,7 +926,7 @@ def _hangs(shape, layer, via, box, cuts, terminals):
     return True
 
 
-def _tesselation(conductors, domain, cuts, a, b, step_nm, tess_um2=TESS_AREA_UM2):
+def _tesselation(conductors, domain, cuts, a, b, step_nm, tess_um2=None):
     """The same lead through klayout.pex on a Delaunay tesselation, as an independent check."""
     import klayout.pex as pex
     sheet = conductors.sheet
@@ -935,7 +938,7 @@ def _tesselation(conductors, domain, cuts, a, b, step_nm, tess_um2=TESS_AREA_UM2
         c = pex.RExtractorTechConductor()
         c.layer, c.resistance = i, sheet.ohm_square(m)
         c.algorithm = pex.RExtractorTechConductor.Tesselation
-        c.triangulation_max_area = min(tess_um2, (step_nm / 1000.0) ** 2)
+        c.triangulation_max_area = tess_um2 or min(TESS_AREA_UM2, (step_nm / 1000.0) ** 2)
         tech.add_conductor(c)
         geometry[i] = domain[m]
     # klayout.pex 0.30.12 returned an empty network for a polygon port that holds every cut

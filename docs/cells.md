@@ -1162,7 +1162,7 @@ Checks at commit eec2335, each on the tile as built:
 `tests/test_extract.py::test_load_half_agrees_with_the_tesselation` fails on this tile and is
 kept as a strict xfail, listed as `tafgrid:miss:load_supply_plate`. It
 compares RL1's supply half in the extracted network (1.309 ohm) with klayout.pex's tesselation
-(1.388 ohm) and allows 3 %. The leads grid reads 1.393 ohm at 100 nm and 1.390 ohm at 50 nm, so
+(1.381 ohm at 0.1 um2 triangles) and allows 3 %. The leads grid reads 1.393 ohm at 100 nm and 1.390 ohm at 50 nm, so
 the two solvers agree and the extracted network is the one apart. The supply current now runs
 along CM1's bottom-plate pin, beside the plate. We think the extraction holds the plate at one
 node, which would short that stretch, but this was not checked. At the default 0.01 um2

@@ -255,10 +255,12 @@ CI's budget is 60 minutes on 2 cores; a later session's machine may have only 2 
 | `studies/pieces/views.py --views five_r,five_r_high --jobs 2`, layouts of cdc4783, beside helpers' tests | each: conv (5 + 40 samples), then noise (with the 85 C cases), compress, dc, vce_large (with its crossings) | 2 | 386 + 565; 335 + 594 | 2026-12-24 |
 | `pytest tests/test_extract.py -k load_half`, tesselation at 0.01 um2 triangles, layouts of eec2335 | one load_filter extraction and the tesselation of its VCC net with both CM plates | 1 | about 1560 (the helper's figure) | 2026-12-24 |
 | the same at 0.1 um2 triangles | as above | 1 | 12.6 | 2026-12-24 |
-| `bash .ci/run` on a clean clone beside the work tree, empty HOME, commit 33d8fd4 (issue 38) | venv and pip install, make test (layouts; `make extract`; pytest 1157 passed and 4 xfailed, the listed misses, in 1580 s, against 871 s at ecb2937, the rise not looked into; rules 15 of 15, spans 12 of 12 tables; both signoff runs SIGNOFF OPEN; pending printed) | 2 (`taskset -c 0,1`) | 2947 | 2026-12-24 |
+| `bash .ci/run` on a clean clone beside the work tree, empty HOME, commit 33d8fd4 (issue 38) | venv and pip install, make test (layouts; `make extract`; pytest 1157 passed and 4 xfailed, the listed misses, in 1580 s, against 871 s at ecb2937 (in a `pytest --durations=30` run on a copy of the same tree, 1628 s, tests/test_spans.py took about 750 s: its typ fixture 255 s, the two planted cases 148 and 118 s, five more 54 to 60 s each; not shortened); rules 15 of 15, spans 12 of 12 tables; both signoff runs SIGNOFF OPEN; pending printed) | 2 (`taskset -c 0,1`) | 2947 | 2026-12-24 |
 | CI on main at 33d8fd4 (stop 40; the `issues` report's figure) | `.ci/run` | CI's runner | 2582 | 2026-12-24 |
 | `signoff sim signoff/mixer.toml vce_large --schematic -j 2`, scratch copy of 33d8fd4 with vce_large's RF EMF at 158.9 mV (-12 dBm) | 17 vce_large runs: five corners 1.363 to 1.390 V, crossings to 1.515 V (QF1, slow, -40 C, 3.6 V) | 2 (`taskset -c 0,1`) | 47.6 | 2026-12-24 |
 | `make layouts extract`, then `studies/pieces/views.py --views five_r,five_r_high --benches vce_large --jobs 2`, the same copy | 17 vce_large runs a view: five_r 1.386 V at the five corners, 1.507 V at slow, -40 C, 3.6 V; five_r_high 1.378 and 1.497 V | 2 (`taskset -c 0,1`) | 566 (views 200 + 219) | 2026-12-24 |
+| `bash .ci/run` on a clean clone beside the work tree, empty HOME, commit 0c32fc5 (issue 39) | venv and pip install, make test (pytest 1157 passed and 4 xfailed in 1592 s; rules 15 of 15; both signoff runs SIGNOFF OPEN; pending printed); the durations run below on cores 2 and 3 | 2 (`taskset -c 0,1`) | 2950 | 2026-12-24 |
+| `pytest -q --durations=30` on a copy of 33d8fd4 with its extractions built | 1157 passed, 4 xfailed | 2 (`taskset -c 2,3`) | 1629 | 2026-12-24 |
 
 Seconds a corner on the schematic, one thread: conv 1.4, compress 12.3, noise 0.36, probe 0.28
 (two runs, sel 0 and 1), dc under 0.3.
