@@ -173,35 +173,35 @@ def test_one_cut_removed_raises_r_by_one_step():
     assert lead.cuts["Via2"] == (7, 7)
 
 
-def test_l_shape_by_hand_and_by_tesselation():
-    # Metal1 L, 1 um wide, arms 5 um along their outer edges, terminals 5 nm deep at the ends:
-    # 3.995 + 3.995 squares of arm and 0.559 for the corner square = 8.549 squares x 0.110
+# Metal1 L, 1 um wide, arms 5 um along their outer edges, terminals 5 nm deep at the ends:
+# 3.995 + 3.995 squares of arm and 0.559 for the corner square = 8.549 squares x 0.110
+L_HAND = 8.549 * 0.110
+
+
+def _l_shape():
     ly, top, d = _layout()
     d.box("Metal1", 0, 0, 5000, 1000)
     d.box("Metal1", 4000, 0, 5000, 5000)
-    a = [("Metal1", db.Box(0, 0, 5, 1000))]
-    b = [("Metal1", db.Box(4000, 4995, 5000, 5000))]
-    hand = 8.549 * 0.110
+    return ly, top, [("Metal1", db.Box(0, 0, 5, 1000))], [("Metal1", db.Box(4000, 4995, 5000, 5000))]
+
+
+def test_l_shape_by_hand_and_by_tesselation():
+    ly, top, a, b = _l_shape()
     grid = leads.resistance(ly, a, b, top, step_nm=50).ohm
     tess = leads.resistance(ly, a, b, top, step_nm=50, method="tess").ohm
-    assert grid == pytest.approx(hand, rel=0.01)
-    assert tess == pytest.approx(hand, rel=0.01)
+    assert grid == pytest.approx(L_HAND, rel=0.01)
+    assert tess == pytest.approx(L_HAND, rel=0.01)
 
 
 def test_tesselation_area_sets_the_triangles():
-    # the L above: by default the triangles are 50 nm squared at step 50; at 0.1 um2 the
-    # coarser mesh reads 1.1 % under the 8.549 squares, against 0.15 % by default
-    ly, top, d = _layout()
-    d.box("Metal1", 0, 0, 5000, 1000)
-    d.box("Metal1", 4000, 0, 5000, 5000)
-    a = [("Metal1", db.Box(0, 0, 5, 1000))]
-    b = [("Metal1", db.Box(4000, 4995, 5000, 5000))]
-    hand = 8.549 * 0.110
+    # by default the triangles are 50 nm squared at step 50; at 0.1 um2 the coarser mesh
+    # reads 1.1 % under the hand figure, against 0.15 % by default
+    ly, top, a, b = _l_shape()
     c = leads.Conductors(ly, top)
     fine = c.resistance(a, b, step_nm=50, method="tess").ohm
     assert c.resistance(a, b, step_nm=50, method="tess", tess_um2=0.0025).ohm == fine
     coarse = c.resistance(a, b, step_nm=50, method="tess", tess_um2=0.1).ohm
-    assert abs(fine / hand - 1) < 0.005 < abs(coarse / hand - 1) < 0.02
+    assert abs(fine / L_HAND - 1) < 0.005 < abs(coarse / L_HAND - 1) < 0.02
 
 
 @pytest.mark.parametrize("area, method", [(0.0, "tess"), (-0.1, "tess"), (0.1, "grid")])
